@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Loop closure with behavioural stand-ins"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from runner import KIT_CELLS, ROOT, say
+
+BLOCKS = ["refbuf", "ring", "taps", "counter", "pfd", "cp", "filter", "bias", "outbuf"]
+KIT_NEEDED = ["DFFHQNx1_ASAP7_75t_R", "BUFx2_ASAP7_75t_R"]
+CORNERS = {
+    "tt": ("tt", 0.70, 25, 1.0),
+    "ss": ("ss", 0.665, 125, 1.2),
+    "ff": ("ff", 0.735, -40, 0.8),
+}
+
+
+def kit_cells(names):
+    """The kit's subcircuits that the named cells use, from its SPICE netlist."""
+    text = KIT_CELLS.read_text()
+    parts = {match[1]: match[0] for match in re.finditer(r"(?ms)^\.subckt (\S+).*?^\.ends", text)}
+    wanted, found = list(names), {}
+    while wanted:
+        name = wanted.pop()
+        if name in found:
+            continue
+        found[name] = parts[name]
+        wanted += [word for word in set(re.findall(r"\b(PM_\S+)", parts[name])) if word in parts and word != name]
+    # name devices as the OSDI models need, as signoff does
+    text = "\n".join(found.values())
+    return re.sub(r"(?m)^M(\S+)(.*?) W=\S+", r"NM\1\2", text)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--standin", default="", help="blocks to replace by their behavioural stand-ins, with commas")
+    parser.add_argument("--corner", default="tt", choices=CORNERS)
+    parser.add_argument("--folder", default="build/closure")
+    parser.add_argument("--bench", default="loop", choices=["loop", "bands"])
+    args = parser.parse_args()
+
+    standins = [name for name in args.standin.split(",") if name]
+    if unknown := set(standins) - set(BLOCKS):
+        raise SystemExit(f"no such block: {', '.join(sorted(unknown))}")
+    folder = (ROOT / args.folder / args.corner / ("_".join(standins) or "transistors")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # write the header and the cells as signoff would
+    process, vdd, temp, scale = CORNERS[args.corner]
+    header = folder / "header.spice"
+    header.write_text("\n".join([
+        f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/ngspice/7nm_{process.upper()}.pm",
+        f".temp {temp}", f".param vdd={vdd}", f".param rscale={scale} cscale={scale}", ""]))
+    cells = [(ROOT / "benches/standins" if name in standins else ROOT / "circuits") / f"{name}.sp" for name in BLOCKS]
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(path.read_text() for path in cells) + "\n" + kit_cells(KIT_NEEDED) + "\n")
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nosdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    say(f"closure: stand-ins {standins or 'none'}, folder {folder}")
+
+    os.environ |= {"SIGNOFF_CORNER": args.corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp),
+                   "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+                   "SPICE_USERINIT_DIR": str(folder)}
+    bench = __import__(args.bench)
+    bench.main()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+"""Free-running ring curves"""
+
+import numpy as np
+
+from runner import MeasureError, preamble, say, simulate
+from measure.edges import crossings, frequency
+
+PHASES = ["ck0", "ck45", "ck90", "ck135", "ck180", "ck225", "ck270", "ck315"]
+RUN_NS = 3.0
+MEASURE_FROM_NS = 1.2
+
+
+def band_bits(band):
+    return [(band >> bit) & 1 for bit in range(4)]
+
+
+def deck(corner, band, vc):
+    """Ring, taps, output buffers with flop loads and tap loads, multiplexer held on the loop input."""
+    lines = [preamble(corner, f"* ring curve, band {band}, vc {vc:.4f} V")]
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "vddl vddl 0 {vdd}",
+        f"vvc vc 0 {vc:.6f}",
+        "vsel sel 0 0",
+        "vselb selb 0 {vdd}",
+        "vref ref 0 0",
+        "vrefb refb 0 {vdd}",
+    ]
+    lines += [f"vb{bit} b{bit} 0 {'{vdd}' if level else 0}" for bit, level in enumerate(band_bits(band))]
+    nodes = " ".join(f"p{k}" for k in range(8))
+    taps = " ".join(f"t{k}" for k in range(8))
+    internal = " ".join(f"u{k}" for k in range(8))
+    lines += [
+        f"xring vc b0 b1 b2 b3 sel selb ref refb {nodes} vdd 0 ring",
+        f"xtaps {nodes} {taps} {internal} vdd 0 taps",
+        f"xoutbuf {taps} {' '.join(PHASES)} vdd 0 outbuf",
+    ]
+    lines += [f"xload{k} u{k} vdd 0 mdll_tapload" for k in range(8)]
+    lines += [f"xflop{k} 0 vddl {name} 0 qn{k} DFFHQNx1_ASAP7_75t_R" for k, name in enumerate(PHASES)]
+    lines += [
+        ".ic " + " ".join(f"v(p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)),
+        ".options method=trap reltol=1e-4",
+        f".tran 1p {RUN_NS}n 0 1p uic",
+        ".save v(p0) v(ck0)",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ring_frequency(corner, band, vc, tag="curve"):
+    """Frequency in Hz at one band and control voltage; 0.0 where the ring has stopped."""
+    name = f"{tag}_b{band}_{round(vc * 1e4):04d}"
+    result = simulate(corner, name, deck(corner, band, vc), RUN_NS * 1e-9)
+    t, v = result.waves["time"], result.waves["v(p0)"]
+    late = t >= MEASURE_FROM_NS * 1e-9
+    edges = crossings(t[late], v[late], corner.vdd / 2)
+    if len(edges) < 3:
+        swing = float(np.ptp(v[late]))
+        if swing < 0.5 * corner.vdd:
+            say(f"  band {band:2d} vc {vc:.3f} V: stopped (swing {swing * 1e3:.0f} mV)")
+            return 0.0, result
+        raise MeasureError(f"{name}: {len(edges)} edges with a {swing:.2f} V swing, neither running nor stopped")
+    hertz = frequency(t, v, corner.vdd / 2, t_from=MEASURE_FROM_NS * 1e-9)
+    say(f"  band {band:2d} vc {vc:.3f} V: {hertz / 1e9:.4f} GHz ({result.seconds:.1f} s CPU, {result.points} points)")
+    return hertz, result
+
+
+def lock_point(corner, target_hz, vc_mid=0.333, span=0.04):
+    """Band search at vc_mid, then the control voltage where the ring runs at target_hz."""
+    low, high = 0, 15
+    tried = {}
+    while low <= high:
+        band = (low + high) // 2
+        tried[band], _ = ring_frequency(corner, band, vc_mid, "search")
+        if tried[band] > target_hz:
+            low = band + 1
+        else:
+            high = band - 1
+    band = min(tried, key=lambda code: abs(tried[code] - target_hz))
+
+    volts = np.array([vc_mid - span, vc_mid, vc_mid + span])
+    hertz = np.array([tried[band] if abs(v - vc_mid) < 1e-9 else ring_frequency(corner, band, v)[0] for v in volts])
+    if np.any(hertz <= 0) or np.any(np.diff(hertz) <= 0):
+        raise MeasureError(f"band {band}: frequency does not rise with vc near {vc_mid} V: {hertz}")
+    fit = np.polyfit(volts, hertz, 2)
+
+    def solve(wanted):
+        roots = np.roots(fit - np.array([0, 0, wanted]))
+        real = [r.real for r in roots if abs(r.imag) < 1e-12 and volts[0] - 0.1 <= r.real <= volts[-1] + 0.1]
+        if not real:
+            raise MeasureError(f"band {band}: {wanted / 1e9:.3f} GHz is outside reach near {vc_mid} V")
+        return min(real, key=lambda r: abs(r - vc_mid))
+
+    vc_lock = solve(target_hz)
+    gain = np.polyval(np.polyder(fit), vc_lock)
+    return band, vc_lock, gain, solve
+
