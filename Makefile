@@ -1,11 +1,13 @@
 # gwaun-mdll
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/mdll.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff demo tables closure bands loop clean
+.PHONY: test unit signoff demo tables closure bands loop clean dr1 dr2 dr5 curves
 
 test: unit signoff
 
@@ -30,3 +32,22 @@ bands loop:
 
 clean:
 	rm -rf build
+
+# Recorded runs of the design review cases
+dr5:
+	rm -rf build/dr5 && mkdir -p build/dr5/tree
+	git ls-files -z | xargs -0 cp --parents -t build/dr5/tree
+	cd build/dr5/tree && patch -p1 < $(CURDIR)/tests/faults/en_low.patch
+	cd build/dr5/tree && $(PYTHON) benches/closure.py --corner tt --folder ../run | tee ../result.txt
+
+dr1:
+	mkdir -p build/dr1
+	$(PYTHON) benches/closure.py --corner tt --bench dr1 --folder build/dr1 | tee build/dr1/result.txt
+
+curves:
+	$(PYTHON) benches/closure.py --corner tt --bench curves --folder build/curves
+
+dr2:
+	$(PYTHON) benches/closure.py --corner tt --step-ps -20 --folder build/dr2
+	$(PYTHON) benches/dr2.py $$(ls -t build/signoff/mdll.sim.loop/spec/loop/*/loop.raw | head -1) | tee build/dr2/result.txt
+	$(PYTHON) benches/dr2.py build/dr2/tt/transistors/loop.raw | tee -a build/dr2/result.txt

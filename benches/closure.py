@@ -21,17 +21,10 @@ CORNERS = {
 def kit_cells(names):
     """The kit's subcircuits that the named cells use, from its SPICE netlist."""
     text = KIT_CELLS.read_text()
-    parts = {match[1]: match[0] for match in re.finditer(r"(?ms)^\.subckt (\S+).*?^\.ends", text)}
-    wanted, found = list(names), {}
-    while wanted:
-        name = wanted.pop()
-        if name in found:
-            continue
-        found[name] = parts[name]
-        wanted += [word for word in set(re.findall(r"\b(PM_\S+)", parts[name])) if word in parts and word != name]
+    parts = {match[1]: match[0] for match in re.finditer(r"(?msi)^\.subckt (\S+).*?^\.ends", text)}
     # name devices as the OSDI models need, as signoff does
-    text = "\n".join(found.values())
-    return re.sub(r"(?m)^M(\S+)(.*?) W=\S+", r"NM\1\2", text)
+    found = "\n".join(parts[name] for name in names)
+    return re.sub(r"(?mi)^M(\S+)(.*?) w=\S+", r"NM\1\2", found)
 
 
 def main():
@@ -39,7 +32,8 @@ def main():
     parser.add_argument("--standin", default="", help="blocks to replace by their behavioural stand-ins, with commas")
     parser.add_argument("--corner", default="tt", choices=CORNERS)
     parser.add_argument("--folder", default="build/closure")
-    parser.add_argument("--bench", default="loop", choices=["loop", "bands"])
+    parser.add_argument("--bench", default="loop", choices=["loop", "bands", "dr1", "curves"])
+    parser.add_argument("--step-ps", type=float, help="reference phase step of the loop bench, in place of its own")
     args = parser.parse_args()
 
     standins = [name for name in args.standin.split(",") if name]
@@ -65,7 +59,9 @@ def main():
                    "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
                    "SPICE_USERINIT_DIR": str(folder)}
     bench = __import__(args.bench)
-    bench.main()
+    if args.step_ps is not None:
+        bench.STEP_PS = args.step_ps
+    return bench.main()
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import csv
 import sys
 
 
-from runner import MeasureError, corner_from_environment, preamble, say, simulate
+from runner import ROOT, MeasureError, corner_from_environment, device_count, flop_loads, preamble, say, simulate
 from ringcurve import band_bits, lock_point
 from measure.loop import cycles, lock_residual, power_mw
 
@@ -18,6 +18,10 @@ STEP_PS = 20.0
 FIRST_EDGE = 0.5e-9
 EDGE = 20e-12
 PRESET_ERROR = -0.01
+
+# The detector is enabled in the low half of the fourth reference cycle. By then injection has aligned
+# the ring and counter to the reference, and the pump's bias has settled from power-up.
+CLOSE_CYCLE = 4
 
 # loop gain per reference cycle, and the pump and filter values that set it
 LOOP_GAIN = 0.19
@@ -43,7 +47,7 @@ def reference_pwl(vdd):
 
 def deck(corner, band, trim, vc_preset, tstop):
     lines = [preamble(corner, "* closed loop, N = 16")]
-    levels = {"bias_en": 1, "preset_en": 0, "ps0": 0, "ps1": 0, "pd_en": 1, "inj_en": 1, "force_up": 0, "mode": 1}
+    levels = {"bias_en": 1, "preset_en": 0, "ps0": 0, "ps1": 0, "inj_en": 1, "force_up": 0, "mode": 1}
     levels |= {f"b{bit}": level for bit, level in enumerate(band_bits(band))}
     levels |= {f"tr{bit}": (trim >> bit) & 1 for bit in range(6)}
     phases = "ck0 ck45 ck90 ck135 ck180 ck225 ck270 ck315"
@@ -51,21 +55,23 @@ def deck(corner, band, trim, vc_preset, tstop):
         "vdd vdd 0 {vdd}",
         "vddl vddl 0 {vdd}",
         f"vrefsrc ref_src 0 PWL({reference_pwl(corner.vdd)})",
-        "xrefdrv 0 vddl ref_src ref_drv BUFx2_ASAP7_75t_R",
+        "xrefdrv ref_src vddl 0 ref_drv BUFx2_ASAP7_75t_R",
         "rsource ref_drv ref_in 200",
         "csource ref_in 0 1f",
     ]
     lines += [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in levels.items()]
+    close = FIRST_EDGE + (CLOSE_CYCLE + 0.5) * T_REF
+    lines += [f"vpd_en pd_en 0 PWL(0 0 {close:.6e} 0 {close + EDGE:.6e} {corner.vdd:g})"]
     lines += [
         "xdut ref_in bias_en preset_en ps0 ps1 pd_en inj_en force_up mode b0 b1 b2 b3 tr0 tr1 tr2 tr3 tr4 tr5",
         f"+ {phases} ref_clk wrap g0 g1 g2 g3 lk_early lk_late vc vdd 0 mdll",
     ]
-    lines += [f"xflop{k} 0 vddl {name} 0 qn{k} DFFHQNx1_ASAP7_75t_R" for k, name in enumerate(phases.split())]
+    lines += flop_loads(phases.split())
     lines += [f"cload_{name} {name} 0 1f" for name in ("ref_clk", "wrap", "g0", "g1", "g2", "g3", "lk_early", "lk_late")]
     ring = " ".join(f"v(xdut.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8))
     lines += [
         f".ic v(vc)={vc_preset:.6f} v(xdut.xfilter.{FILTER_NODE})={vc_preset:.6f} {ring}",
-        ".options method=trap reltol=1e-5",
+        ".options method=trap reltol=1e-5 klu",
         f".tran 1p {tstop * 1e9:.4f}n 0 1p uic",
         ".save i(vdd) v(vc) " + " ".join(f"v(xdut.{name})" for name in SAVED),
         ".end",
@@ -89,8 +95,11 @@ def main():
 
     # run the whole transistor deck
     tstop = FIRST_EDGE + CYCLES * T_REF + 0.3e-9
-    result = simulate(corner, "loop", deck(corner, band, trim, vc_preset, tstop), tstop)
-    say(f"loop: {result.seconds:.0f} s CPU, {result.points} points")
+    text = deck(corner, band, trim, vc_preset, tstop)
+    result = simulate(corner, "loop", text, tstop)
+    devices = device_count(text, [corner.netlist, ROOT / "circuits/mdll.sp"])
+    say(f"loop: {result.seconds:.0f} s CPU, {result.points} points, {devices} transistors, "
+        f"{result.seconds / result.points / devices * 1e6:.1f} us per device-step")
 
     waves = {"time": result.waves["time"], "v(vc)": result.waves["v(vc)"]}
     waves |= {f"v({name})": result.waves[f"v(xdut.{name})"] for name in SAVED}

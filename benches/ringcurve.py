@@ -2,19 +2,20 @@
 
 import numpy as np
 
-from runner import MeasureError, preamble, say, simulate
+from runner import MeasureError, flop_loads, preamble, say, simulate
 from measure.edges import crossings, frequency
 
 PHASES = ["ck0", "ck45", "ck90", "ck135", "ck180", "ck225", "ck270", "ck315"]
 RUN_NS = 3.0
 MEASURE_FROM_NS = 1.2
+LONGER = 4
 
 
 def band_bits(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
-def deck(corner, band, vc):
+def deck(corner, band, vc, run_ns=RUN_NS):
     """Ring, taps, output buffers with flop loads and tap loads, multiplexer held on the loop input."""
     lines = [preamble(corner, f"* ring curve, band {band}, vc {vc:.4f} V")]
     lines += [
@@ -36,11 +37,11 @@ def deck(corner, band, vc):
         f"xoutbuf {taps} {' '.join(PHASES)} vdd 0 outbuf",
     ]
     lines += [f"xload{k} u{k} vdd 0 mdll_tapload" for k in range(8)]
-    lines += [f"xflop{k} 0 vddl {name} 0 qn{k} DFFHQNx1_ASAP7_75t_R" for k, name in enumerate(PHASES)]
+    lines += flop_loads(PHASES)
     lines += [
         ".ic " + " ".join(f"v(p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)),
-        ".options method=trap reltol=1e-4",
-        f".tran 1p {RUN_NS}n 0 1p uic",
+        ".options method=trap reltol=1e-4 klu",
+        f".tran 1p {run_ns:g}n 0 1p uic",
         ".save v(p0) v(ck0)",
         ".end",
     ]
@@ -50,19 +51,24 @@ def deck(corner, band, vc):
 def ring_frequency(corner, band, vc, tag="curve"):
     """Frequency in Hz at one band and control voltage; 0.0 where the ring has stopped."""
     name = f"{tag}_b{band}_{round(vc * 1e4):04d}"
-    result = simulate(corner, name, deck(corner, band, vc), RUN_NS * 1e-9)
-    t, v = result.waves["time"], result.waves["v(p0)"]
-    late = t >= MEASURE_FROM_NS * 1e-9
-    edges = crossings(t[late], v[late], corner.vdd / 2)
-    if len(edges) < 3:
+    run_ns, start_ns = RUN_NS, MEASURE_FROM_NS
+    for attempt in range(3):
+        result = simulate(corner, name, deck(corner, band, vc, run_ns), run_ns * 1e-9)
+        t, v = result.waves["time"], result.waves["v(p0)"]
+        late = t >= start_ns * 1e-9
+        edges = crossings(t[late], v[late], corner.vdd / 2)
         swing = float(np.ptp(v[late]))
+        if len(edges) >= 3:
+            hertz = frequency(t, v, corner.vdd / 2, t_from=start_ns * 1e-9)
+            say(f"  band {band:2d} vc {vc:.3f} V: {hertz / 1e9:.4f} GHz ({result.seconds:.1f} s CPU, {result.points} points)")
+            return hertz, result
         if swing < 0.5 * corner.vdd:
             say(f"  band {band:2d} vc {vc:.3f} V: stopped (swing {swing * 1e3:.0f} mV)")
             return 0.0, result
-        raise MeasureError(f"{name}: {len(edges)} edges with a {swing:.2f} V swing, neither running nor stopped")
-    hertz = frequency(t, v, corner.vdd / 2, t_from=MEASURE_FROM_NS * 1e-9)
-    say(f"  band {band:2d} vc {vc:.3f} V: {hertz / 1e9:.4f} GHz ({result.seconds:.1f} s CPU, {result.points} points)")
-    return hertz, result
+
+        # run longer where a slow ring shows too few edges
+        run_ns, start_ns = run_ns * LONGER, start_ns * LONGER
+    raise MeasureError(f"{name}: {len(edges)} edges in {run_ns:g} ns with a {swing:.2f} V swing, neither running nor stopped")
 
 
 def lock_point(corner, target_hz, vc_mid=0.333, span=0.04):

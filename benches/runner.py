@@ -13,7 +13,19 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.raw import check_log, check_span, read_raw  # noqa: E402
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.cdl"
+
+# The kit flop's clock pin takes 0.470 fF of charge per volt in its extracted netlist and 0.217 fF in
+# its schematic (tt, 0.70 V), so the schematic flop gets the difference as wiring on its clock pin.
+FLOP_CLOCK_WIRING = "0.25f"
+
+
+def flop_loads(clocks, supply="vddl"):
+    """A kit flop on each clock, D tied low, with its clock-pin wiring."""
+    lines = []
+    for k, clock in enumerate(clocks):
+        lines += [f"xflop{k} {clock} 0 qn{k} {supply} 0 DFFHQNx1_ASAP7_75t_R", f"cflop{k} {clock} 0 {FLOP_CLOCK_WIRING}"]
+    return lines
 
 
 @dataclass
@@ -80,6 +92,39 @@ def simulate(corner, name, deck, tstop):
     waves = read_raw(raw_path)
     check_span(waves, tstop)
     return Result(waves, log, seconds, len(waves["time"]))
+
+
+def device_count(deck, files):
+    """Transistors in a deck once its subcircuits are expanded."""
+    import re
+
+    text = "\n".join([deck] + [Path(path).read_text(errors="replace") for path in files])
+    text = re.sub(r"\n\+", " ", text)
+    bodies, top, inside = {}, [], None
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0][0] in "*;$":
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower()
+            bodies[inside] = []
+        elif head == ".ends":
+            inside = None
+        elif head[0] in "nmx":
+            (bodies[inside] if inside else top).append(words)
+
+    def count(lines):
+        total = 0
+        for words in lines:
+            if words[0][0].lower() in "nm":
+                total += 1
+            else:
+                name = [word for word in words[1:] if "=" not in word][-1].lower()
+                total += count(bodies.get(name, []))
+        return total
+
+    return count(top)
 
 
 def say(text):

@@ -6,73 +6,16 @@ Nn out in vss vss nmos_rvt l=20n nfin=2 $ equal tap load on u0 and u3, light log
 Np out in vdd vdd pmos_rvt l=20n nfin=2 $ matches the NMOS
 .ends
 
-* Two-input NAND
-.subckt counter_nand2 a b out vdd vss
-Nna out a mid vss nmos_rvt l=20n nfin=2 $ stack of two drives the latch input gates
-Nnb mid b vss vss nmos_rvt l=20n nfin=2 $ same as the upper device
-Npa out a vdd vdd pmos_rvt l=20n nfin=2 $ single pull-up path
-Npb out b vdd vdd pmos_rvt l=20n nfin=2 $ single pull-up path
-Cw_mid mid vss {cwire*wscale*cscale}
-.ends
-
-* Two-input NOR
-.subckt counter_nor2 a b out vdd vss
-Npa mid a vdd vdd pmos_rvt l=20n nfin=2 $ stack of two, off the critical path
-Npb out b mid vdd pmos_rvt l=20n nfin=2 $ same as the upper device
-Nna out a vss vss nmos_rvt l=20n nfin=2 $ single pull-down path
-Nnb out b vss vss nmos_rvt l=20n nfin=2 $ single pull-down path
-Cw_mid mid vss {cwire*wscale*cscale}
-.ends
-
-* AND-OR-invert, out = not (a.b + c.d)
-.subckt counter_aoi22 a b c d out vdd vss
-Nna out a mid1 vss nmos_rvt l=20n nfin=2 $ stack of two
-Nnb mid1 b vss vss nmos_rvt l=20n nfin=2 $ same as the upper device
-Nnc out c mid2 vss nmos_rvt l=20n nfin=2 $ stack of two
-Nnd mid2 d vss vss nmos_rvt l=20n nfin=2 $ same as the upper device
-Npa top a vdd vdd pmos_rvt l=20n nfin=2 $ stack of two groups
-Npb top b vdd vdd pmos_rvt l=20n nfin=2 $ stack of two groups
-Npc out c top vdd pmos_rvt l=20n nfin=2 $ stack of two groups
-Npd out d top vdd pmos_rvt l=20n nfin=2 $ stack of two groups
-Cw_mid1 mid1 vss {cwire*wscale*cscale}
-Cw_mid2 mid2 vss {cwire*wscale*cscale}
-Cw_top top vss {cwire*wscale*cscale}
-.ends
-
-* OR-AND-invert, out = not ((a + b).(c + d))
-.subckt counter_oai22 a b c d out vdd vss
-Nna out a mid vss nmos_rvt l=20n nfin=2 $ stack of two groups
-Nnb out b mid vss nmos_rvt l=20n nfin=2 $ stack of two groups
-Nnc mid c vss vss nmos_rvt l=20n nfin=2 $ stack of two groups
-Nnd mid d vss vss nmos_rvt l=20n nfin=2 $ stack of two groups
-Npa top1 a vdd vdd pmos_rvt l=20n nfin=2 $ stack of two, has most of a cycle
-Npb out b top1 vdd pmos_rvt l=20n nfin=2 $ same as the upper device
-Npc top2 c vdd vdd pmos_rvt l=20n nfin=2 $ stack of two
-Npd out d top2 vdd pmos_rvt l=20n nfin=2 $ same as the upper device
-Cw_mid mid vss {cwire*wscale*cscale}
-Cw_top1 top1 vss {cwire*wscale*cscale}
-Cw_top2 top2 vss {cwire*wscale*cscale}
-.ends
-
-* OR-AND-invert, out = not ((a + b).(c + d + e))
-.subckt counter_oai32 a b c d e out vdd vss
-Nna out a mid vss nmos_rvt l=20n nfin=2 $ stack of two groups
-Nnb out b mid vss nmos_rvt l=20n nfin=2 $ stack of two groups
-Nnc mid c vss vss nmos_rvt l=20n nfin=2 $ stack of two groups
-Nnd mid d vss vss nmos_rvt l=20n nfin=2 $ stack of two groups
-Nne mid e vss vss nmos_rvt l=20n nfin=2 $ stack of two groups
-Npa top1 a vdd vdd pmos_rvt l=20n nfin=2 $ stack of two, has most of a cycle
-Npb out b top1 vdd pmos_rvt l=20n nfin=2 $ same as the upper device
-Npc top2 c vdd vdd pmos_rvt l=20n nfin=2 $ stack of three, has most of a cycle
-Npd top3 d top2 vdd pmos_rvt l=20n nfin=2 $ same as the upper device
-Npe out e top3 vdd pmos_rvt l=20n nfin=2 $ same as the upper device
-Cw_mid mid vss {cwire*wscale*cscale}
-Cw_top1 top1 vss {cwire*wscale*cscale}
-Cw_top2 top2 vss {cwire*wscale*cscale}
-Cw_top3 top3 vss {cwire*wscale*cscale}
+* Pass a or b, out = s ? a : b
+.subckt counter_mux a b s sb out vdd vss
+Nan out s a vss nmos_rvt l=20n nfin=2 $ passes a while s is high
+Nap out sb a vdd pmos_rvt l=20n nfin=2 $ full swing for a
+Nbn out sb b vss nmos_rvt l=20n nfin=2 $ passes b while s is low
+Nbp out s b vdd pmos_rvt l=20n nfin=2 $ full swing for b
 .ends
 
 * Rising-edge TSPC flop, qb = not d after clk rising
+* Keep logic out of the input stage, because a gate stack there couples charge onto x while it floats with clk high
 .subckt counter_flop d clk qb vdd vss
 Nin1p xp d vdd vdd pmos_rvt l=20n nfin=2 $ input stage, open while clk is low
 Nin1k x clk xp vdd pmos_rvt l=20n nfin=2 $ clock next to x
@@ -92,102 +35,79 @@ Cw_eq eq vss {cwire*wscale*cscale}
 
 .subckt counter u0 u3 mode inj_en sel selb en wrap g0 g1 g2 g3 vdd vss
 
-* Clock from u0, clk in phase with u0
+* Buffer the u0 clock, clk in phase with u0
 Xload0 u0 clkb vdd vss counter_inv
 Nclkn clk clkb vss vss nmos_lvt l=20n nfin=4 $ drives four flops, about 28 fins
 Nclkp clk clkb vdd vdd pmos_lvt l=20n nfin=4 $ matches the NMOS
 
-* Next state, d is g after the next clock
-Xmodeb mode modeb vdd vss counter_inv
-Xnext0 x q1 nx qb1 modeb d0 vdd vss counter_oai32
-Xnext1 x z nx na modeb d1 vdd vss counter_oai32
-Xnext2 qb2 a q3 na d2 vdd vss counter_oai22
-Xnext3 qb2 nz qb3 z d3 vdd vss counter_oai22
-
-* State flops
+* Hold the state, g0 to g3 in phase with the state bits
 Xflop0 d0 clk qb0 vdd vss counter_flop
 Xflop1 d1 clk qb1 vdd vss counter_flop
 Xflop2 d2 clk qb2 vdd vss counter_flop
 Xflop3 d3 clk qb3 vdd vss counter_flop
-
-* State bits, both senses
-Xq0 qb0 q0 vdd vss counter_inv
-Xq1 qb1 q1 vdd vss counter_inv
-Xq2 qb2 q2 vdd vss counter_inv
-Xq3 qb3 q3 vdd vss counter_inv
-
-* Shared terms
-Xxor q2 q3 qb2 qb3 x vdd vss counter_aoi22
-Xxnor q2 qb3 qb2 q3 nx vdd vss counter_aoi22
-Xa qb1 q0 a vdd vss counter_nor2
-Xna q1 qb0 na vdd vss counter_nand2
-Xz q1 q0 z vdd vss counter_nor2
-Xnz qb1 qb0 nz vdd vss counter_nand2
-
-* Last state, registered from the next state so that en leaves with the clock
-* en, wrap and enr are in phase with each other and high for the last state
-Xlast3 d3 d3b vdd vss counter_inv
-Nnextp1 n1 d3b vdd vdd pmos_rvt l=20n nfin=3 $ stack of four, has most of a cycle
-Nnextp2 n2 d2 n1 vdd pmos_rvt l=20n nfin=3 $ stack of four
-Nnextp3 n3 d1 n2 vdd pmos_rvt l=20n nfin=3 $ stack of four
-Nnextp4 next d0 n3 vdd pmos_rvt l=20n nfin=3 $ stack of four
-Nnextn1 next d3b vss vss nmos_rvt l=20n nfin=1 $ single pull-down path
-Nnextn2 next d2 vss vss nmos_rvt l=20n nfin=1 $ single pull-down path
-Nnextn3 next d1 vss vss nmos_rvt l=20n nfin=1 $ single pull-down path
-Nnextn4 next d0 vss vss nmos_rvt l=20n nfin=1 $ single pull-down path
-Xnext next nextb vdd vss counter_inv
-Xflop4 nextb clk enr vdd vss counter_flop
-Nenbn enb enr vss vss nmos_lvt l=20n nfin=2 $ enr is dynamic, so it only drives gates nearby
-Nenbp enb enr vdd vdd pmos_lvt l=20n nfin=2 $ matches the NMOS
-Nenn en enb vss vss nmos_lvt l=20n nfin=3 $ detector input and select flop
-Nenp en enb vdd vdd pmos_lvt l=20n nfin=3 $ matches the NMOS
-Nwrapn wrap enb vss vss nmos_rvt l=20n nfin=4 $ clocks a logic domain
-Nwrapp wrap enb vdd vdd pmos_rvt l=20n nfin=4 $ matches the NMOS
-Xinject en inj_en enib vdd vss counter_nand2
-
-* Output buffers, in phase with the state
 Xg0 qb0 g0 vdd vss counter_inv
 Xg1 qb1 g1 vdd vss counter_inv
 Xg2 qb2 g2 vdd vss counter_inv
 Xg3 qb3 g3 vdd vss counter_inv
 
-* Select flop on u3, q3s takes (en and inj_en) at u3 rising
+* Find the sweep direction of g1 g0, down = g3 xor g2
+Xdown qb2 g2 g3 qb3 down vdd vss counter_mux
+Xdownb down downb vdd vss counter_inv
+
+* Apply the mode to g0 and g1
+* N = 12 skips the states 11 and 01 of g1 g0 while down is high, so both bits clear there
+Xmodeb mode modeb vdd vss counter_inv
+Nfulln downfull mode down vss nmos_rvt l=20n nfin=2 $ passes down for N = 16
+Nfullp downfull modeb down vdd pmos_rvt l=20n nfin=2 $ full swing
+Nfullz downfull modeb vss vss nmos_rvt l=20n nfin=1 $ static clear for N = 12
+Nallown allow1 modeb downb vss nmos_rvt l=20n nfin=2 $ passes downb for N = 12
+Nallowp allow1 mode downb vdd pmos_rvt l=20n nfin=2 $ full swing
+Nallowh allow1 modeb vdd vdd pmos_rvt l=20n nfin=1 $ static set for N = 16
+
+* Form the next state, d is g after the next clock
+Xnext0 downfull downb g1 qb1 d0 vdd vss counter_mux
+Nkeptn kept1 g1 allow1 vss nmos_rvt l=20n nfin=2 $ passes allow1 while g1 is high
+Nkeptp kept1 qb1 allow1 vdd pmos_rvt l=20n nfin=2 $ full swing
+Nkeptz kept1 qb1 vss vss nmos_rvt l=20n nfin=1 $ clears kept1 while g1 is low
+Xnext1 downb kept1 g0 qb0 d1 vdd vss counter_mux
+Xturn2 qb3 g2 g1 qb1 turn2 vdd vss counter_mux
+Xnext2 g2 turn2 g0 qb0 d2 vdd vss counter_mux
+Xturn3 g3 g2 g1 qb1 turn3 vdd vss counter_mux
+Xnext3 g3 turn3 g0 qb0 d3 vdd vss counter_mux
+
+* Decode the last state, en and wrap high for 1000
+* g3 falls only when the state leaves 1000, so en = g3 and not d3 needs two inputs and leaves one gate after qb3 rises
+Nenp1 ent qb3 vdd vdd pmos_lvt l=20n nfin=5 $ stack of two
+Nenp2 en d3 ent vdd pmos_lvt l=20n nfin=5 $ stack of two, d3 falls last on entry
+Nenn1 en qb3 vss vss nmos_lvt l=20n nfin=4 $ en falls one gate after qb3 rises
+Nenn2 en d3 vss vss nmos_lvt l=20n nfin=2 $ single pull-down path
+Xenb en enb vdd vss counter_inv
+Nwrapn wrap enb vss vss nmos_rvt l=20n nfin=4 $ clocks a logic domain
+Nwrapp wrap enb vdd vdd pmos_rvt l=20n nfin=4 $ matches the NMOS
+
+* Latch the select on u3, s1 = not (en and inj_en and en at u3 rising)
+* s1 falls at u3 rising in the last state and floats low from the u3 fall until en falls and sets it
 Xload3 u3 c3 vdd vss counter_inv
-Nf1p f1 enib vdd vdd pmos_lvt l=20n nfin=1 $ input stage, has three eighths of a cycle
-Nf1n f1 enib f1s vss nmos_lvt l=20n nfin=1 $ input stage
-Nf1c f1s c3 vss vss nmos_lvt l=20n nfin=1 $ opens the input stage while c3 is high
-Nf2c f2 c3 vss vss nmos_lvt l=20n nfin=1 $ discharges f2 while c3 is high
-Nf2x f2s f1 vdd vdd pmos_lvt l=20n nfin=2 $ evaluate
-Nf2k f2 c3 f2s vdd pmos_lvt l=20n nfin=2 $ evaluate
-Nf3y f3s f2 vdd vdd pmos_lvt l=20n nfin=3 $ u3 to sel path
-Nf3k q3s c3 f3s vdd pmos_lvt l=20n nfin=3 $ u3 to sel path
-Nf3n q3s f2 vss vss nmos_lvt l=20n nfin=2 $ clears q3s when en has gone
+Xclk3 c3 clk3 vdd vss counter_inv
+Nsn1 s1 clk3 sn1 vss nmos_lvt l=20n nfin=4 $ stack of three, u3 to sel path
+Nsn2 sn1 en sn2 vss nmos_lvt l=20n nfin=4 $ below the clock so that en rising shares no charge with s1
+Nsn3 sn2 inj_en vss vss nmos_lvt l=20n nfin=4 $ static input at the bottom
+Nsp s1 en vdd vdd pmos_lvt l=20n nfin=6 $ sel falls one gate after en, drives both select paths
 
-* Select, sel = en and q3s
+* Drive sel and selb, sel through a pass gate and selb through an inverter
 * sel rises after u3 and falls after u0, selb is its complement
-Nsn1 s1 enr sn1 vss nmos_lvt l=20n nfin=4 $ sel falls with the registered en, the later input on top
-Nsn2 sn1 q3s vss vss nmos_lvt l=20n nfin=4 $ stack of two
-Nsp1 s1 enr vdd vdd pmos_lvt l=20n nfin=3 $ single pull-up path
-Nsp2 s1 q3s vdd vdd pmos_lvt l=20n nfin=3 $ single pull-up path
-
-* Complementary drivers, sel through a pass gate and selb through an inverter
 Ntgn s1 vdd m2 vss nmos_lvt l=20n nfin=3 $ pass gate matches the inverter delay
 Ntgp s1 vss m2 vdd pmos_lvt l=20n nfin=3 $ pass gate matches the inverter delay
 Nman m1 s1 vss vss nmos_lvt l=20n nfin=3 $ inverter of the selb path
 Nmap m1 s1 vdd vdd pmos_lvt l=20n nfin=3 $ inverter of the selb path
-Nx1n m1 m2 vss vss nmos_lvt l=20n nfin=1 $ weak cross pair aligns m1 and m2
-Nx1p m1 m2 vdd vdd pmos_lvt l=20n nfin=1 $ weak cross pair aligns m1 and m2
-Nx2n m2 m1 vss vss nmos_lvt l=20n nfin=1 $ weak cross pair aligns m1 and m2
-Nx2p m2 m1 vdd vdd pmos_lvt l=20n nfin=1 $ weak cross pair aligns m1 and m2
 Nseln sel m2 vss vss nmos_lvt l=20n nfin=6 $ multiplexer gates, about 2 fF
 Nselp sel m2 vdd vdd pmos_lvt l=20n nfin=6 $ matches the NMOS
 Nselbn selb m1 vss vss nmos_lvt l=20n nfin=6 $ multiplexer gates, about 2 fF
 Nselbp selb m1 vdd vdd pmos_lvt l=20n nfin=6 $ matches the NMOS
 
-* Wire loads
+* Add wire loads
 Cw_clkb clkb vss {cwire*wscale*cscale}
 Cw_clk clk vss {cwire*wscale*cscale}
-Cw_modeb modeb vss {cwire*wscale*cscale}
 Cw_d0 d0 vss {cwire*wscale*cscale}
 Cw_d1 d1 vss {cwire*wscale*cscale}
 Cw_d2 d2 vss {cwire*wscale*cscale}
@@ -196,40 +116,27 @@ Cw_qb0 qb0 vss {cwire*wscale*cscale}
 Cw_qb1 qb1 vss {cwire*wscale*cscale}
 Cw_qb2 qb2 vss {cwire*wscale*cscale}
 Cw_qb3 qb3 vss {cwire*wscale*cscale}
-Cw_q0 q0 vss {cwire*wscale*cscale}
-Cw_q1 q1 vss {cwire*wscale*cscale}
-Cw_q2 q2 vss {cwire*wscale*cscale}
-Cw_q3 q3 vss {cwire*wscale*cscale}
-Cw_x x vss {cwire*wscale*cscale}
-Cw_nx nx vss {cwire*wscale*cscale}
-Cw_a a vss {cwire*wscale*cscale}
-Cw_na na vss {cwire*wscale*cscale}
-Cw_z z vss {cwire*wscale*cscale}
-Cw_nz nz vss {cwire*wscale*cscale}
-Cw_d3b d3b vss {cwire*wscale*cscale}
-Cw_n1 n1 vss {cwire*wscale*cscale}
-Cw_n2 n2 vss {cwire*wscale*cscale}
-Cw_n3 n3 vss {cwire*wscale*cscale}
-Cw_next next vss {cwire*wscale*cscale}
-Cw_nextb nextb vss {cwire*wscale*cscale}
-Cw_enr enr vss {cwire*wscale*cscale}
-Cw_enb enb vss {cwire*wscale*cscale}
-Cw_enib enib vss {cwire*wscale*cscale}
-Cw_en en vss {cwire*wscale*cscale}
-Cw_wrap wrap vss {cwire*wscale*cscale}
 Cw_g0 g0 vss {cwire*wscale*cscale}
 Cw_g1 g1 vss {cwire*wscale*cscale}
 Cw_g2 g2 vss {cwire*wscale*cscale}
 Cw_g3 g3 vss {cwire*wscale*cscale}
+Cw_down down vss {cwire*wscale*cscale}
+Cw_downb downb vss {cwire*wscale*cscale}
+Cw_modeb modeb vss {cwire*wscale*cscale}
+Cw_downfull downfull vss {cwire*wscale*cscale}
+Cw_allow1 allow1 vss {cwire*wscale*cscale}
+Cw_kept1 kept1 vss {cwire*wscale*cscale}
+Cw_turn2 turn2 vss {cwire*wscale*cscale}
+Cw_turn3 turn3 vss {cwire*wscale*cscale}
+Cw_ent ent vss {cwire*wscale*cscale}
+Cw_enb enb vss {cwire*wscale*cscale}
+Cw_en en vss {cwire*wscale*cscale}
+Cw_wrap wrap vss {cwire*wscale*cscale}
 Cw_c3 c3 vss {cwire*wscale*cscale}
-Cw_f1 f1 vss {cwire*wscale*cscale}
-Cw_f1s f1s vss {cwire*wscale*cscale}
-Cw_f2 f2 vss {cwire*wscale*cscale}
-Cw_f2s f2s vss {cwire*wscale*cscale}
-Cw_f3s f3s vss {cwire*wscale*cscale}
-Cw_q3s q3s vss {cwire*wscale*cscale}
+Cw_clk3 clk3 vss {cwire*wscale*cscale}
 Cw_s1 s1 vss {cwire*wscale*cscale}
 Cw_sn1 sn1 vss {cwire*wscale*cscale}
+Cw_sn2 sn2 vss {cwire*wscale*cscale}
 Cw_m1 m1 vss {cwire*wscale*cscale}
 Cw_m2 m2 vss {cwire*wscale*cscale}
 Cw_sel sel vss {cwire*wscale*cscale}
