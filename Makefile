@@ -48,6 +48,7 @@ curves:
 	$(PYTHON) benches/closure.py --corner tt --bench curves --folder build/curves
 
 dr2:
-	$(PYTHON) benches/closure.py --corner tt --step-ps -20 --folder build/dr2
-	$(PYTHON) benches/dr2.py $$(ls -t build/signoff/mdll.sim.loop/spec/loop/*/loop.raw | head -1) | tee build/dr2/result.txt
-	$(PYTHON) benches/dr2.py build/dr2/tt/transistors/loop.raw | tee -a build/dr2/result.txt
+	$(PYTHON) benches/closure.py --corner tt --step-ps 20 --cycles 25 --step-cycle 12 --folder build/dr2/late
+	$(PYTHON) benches/closure.py --corner tt --step-ps -20 --cycles 25 --step-cycle 12 --folder build/dr2/early
+	$(PYTHON) benches/dr2.py --first 11 build/dr2/late/tt/transistors/loop.raw | tee build/dr2/result.txt
+	$(PYTHON) benches/dr2.py --first 11 build/dr2/early/tt/transistors/loop.raw | tee -a build/dr2/result.txt

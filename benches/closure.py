@@ -34,6 +34,8 @@ def main():
     parser.add_argument("--folder", default="build/closure")
     parser.add_argument("--bench", default="loop", choices=["loop", "bands", "dr1", "curves"])
     parser.add_argument("--step-ps", type=float, help="reference phase step of the loop bench, in place of its own")
+    parser.add_argument("--cycles", type=int, help="reference cycles of the loop bench, in place of its own")
+    parser.add_argument("--step-cycle", type=int, help="cycle of the loop bench's phase step, in place of its own")
     args = parser.parse_args()
 
     standins = [name for name in args.standin.split(",") if name]
@@ -59,8 +61,9 @@ def main():
                    "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
                    "SPICE_USERINIT_DIR": str(folder)}
     bench = __import__(args.bench)
-    if args.step_ps is not None:
-        bench.STEP_PS = args.step_ps
+    for option, name in ((args.step_ps, "STEP_PS"), (args.cycles, "CYCLES"), (args.step_cycle, "STEP_CYCLE")):
+        if option is not None:
+            setattr(bench, name, option)
     return bench.main()
 
 

@@ -13,11 +13,13 @@ from measure.edges import crossings  # noqa: E402
 from measure.raw import read_raw  # noqa: E402
 
 
-def margins(waves, vdd, first, last):
+def margins(waves, vdd, first, last, after=0.25e-9):
     """Per reference cycle, how far sel's edges clear the edges of fb (p7) and ref at the multiplexer."""
     t = waves["time"]
     half = vdd / 2
     refs = crossings(t, waves["v(xdut.ref_pd)"], half)
+    # skip the power-up glitch of the reference buffer
+    refs = refs[refs > after]
     edges = {
         name: (crossings(t, waves[f"v(xdut.{name})"], half), crossings(t, waves[f"v(xdut.{name})"], half, rising=False))
         for name in ("sel", "ref", "p7")
@@ -50,11 +52,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw", help="loop.raw of a loop bench run")
     parser.add_argument("--vdd", type=float, default=0.70)
-    parser.add_argument("--cycles", type=int, default=10, help="last complete cycles to judge")
+    parser.add_argument("--first", type=int, required=True, help="first reference cycle to judge, counted from the first reference edge")
+    parser.add_argument("--cycles", type=int, default=10, help="cycles to judge")
     args = parser.parse_args()
 
     waves = read_raw(args.raw)
-    rows = margins(waves, args.vdd, -args.cycles - 1, -1)
+    rows = margins(waves, args.vdd, args.first, args.first + args.cycles)
+    if len(rows) != args.cycles:
+        raise MeasureError(f"{len(rows)} cycles found, {args.cycles} wanted")
     print(f"dr2: {len(rows)} cycles of {args.raw}")
     failed = False
     for key in rows[0]:

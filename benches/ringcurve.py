@@ -71,6 +71,15 @@ def ring_frequency(corner, band, vc, tag="curve"):
     raise MeasureError(f"{name}: {len(edges)} edges in {run_ns:g} ns with a {swing:.2f} V swing, neither running nor stopped")
 
 
+def solve_fit(fit, wanted, volts, band, near):
+    """The control voltage where the fitted curve reaches wanted, closest to near."""
+    roots = np.roots(fit - np.array([0, 0, wanted]))
+    real = [r.real for r in roots if abs(r.imag) < 1e-12 and volts[0] - 0.05 <= r.real <= volts[-1] + 0.05]
+    if not real:
+        raise MeasureError(f"band {band}: {wanted / 1e9:.3f} GHz is outside reach of {volts[0]:.3f} to {volts[-1]:.3f} V")
+    return min(real, key=lambda r: abs(r - near))
+
+
 def lock_point(corner, target_hz, vc_mid=0.333, span=0.04):
     """Band search at vc_mid, then the control voltage where the ring runs at target_hz."""
     low, high = 0, 15
@@ -84,18 +93,29 @@ def lock_point(corner, target_hz, vc_mid=0.333, span=0.04):
             high = band - 1
     band = min(tried, key=lambda code: abs(tried[code] - target_hz))
 
-    volts = np.array([vc_mid - span, vc_mid, vc_mid + span])
-    hertz = np.array([tried[band] if abs(v - vc_mid) < 1e-9 else ring_frequency(corner, band, v)[0] for v in volts])
-    if np.any(hertz <= 0) or np.any(np.diff(hertz) <= 0):
-        raise MeasureError(f"band {band}: frequency does not rise with vc near {vc_mid} V: {hertz}")
-    fit = np.polyfit(volts, hertz, 2)
+    measured = {vc_mid: tried[band]}
+    center = vc_mid
+    for attempt in range(4):
+        # fit the three points nearest the estimate, since the curve bends at the bottom of the window
+        for vc in (center - span, center, center + span):
+            vc = round(vc, 4)
+            if vc not in measured:
+                measured[vc] = ring_frequency(corner, band, vc)[0]
+        volts = np.array(sorted(measured, key=lambda v: abs(v - center))[:3])
+        volts.sort()
+        hertz = np.array([measured[v] for v in volts])
+        if np.any(hertz <= 0) or np.any(np.diff(hertz) <= 0):
+            raise MeasureError(f"band {band}: frequency does not rise with vc near {center:.3f} V: {hertz}")
+        fit = np.polyfit(volts, hertz, 2)
+        estimate = solve_fit(fit, target_hz, volts, band, center)
+        if abs(estimate - center) <= span / 2:
+            break
+        center, span = estimate, span / 2
+    else:
+        raise MeasureError(f"band {band}: the lock point did not settle near {center:.3f} V")
 
     def solve(wanted):
-        roots = np.roots(fit - np.array([0, 0, wanted]))
-        real = [r.real for r in roots if abs(r.imag) < 1e-12 and volts[0] - 0.1 <= r.real <= volts[-1] + 0.1]
-        if not real:
-            raise MeasureError(f"band {band}: {wanted / 1e9:.3f} GHz is outside reach near {vc_mid} V")
-        return min(real, key=lambda r: abs(r - vc_mid))
+        return solve_fit(fit, wanted, volts, band, estimate)
 
     vc_lock = solve(target_hz)
     gain = np.polyval(np.polyder(fit), vc_lock)

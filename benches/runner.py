@@ -120,7 +120,7 @@ def device_count(deck, files):
             if words[0][0].lower() in "nm":
                 total += 1
             else:
-                name = [word for word in words[1:] if "=" not in word][-1].lower()
+                name = [word for word in words[1:] if "=" not in word and not word.endswith(":")][-1].lower()
                 total += count(bodies.get(name, []))
         return total
 

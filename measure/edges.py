@@ -55,3 +55,16 @@ def frequency(t, v, level, t_from=None, t_to=None):
     if len(edges) < 3:
         raise MeasureError(f"{len(edges)} rising crossings of {level:g} in the window, 3 needed")
     return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def pulse_time(t, v, high, t_from, t_to):
+    """Time-equivalent of the pulse in a window: the integral of v / high, so a full pulse of width w gives w."""
+    t, v = _check_wave(t, v)
+    if high <= 0 or not t_from < t_to:
+        raise MeasureError(f"bad level {high!r} or window {t_from!r} to {t_to!r}")
+    if t_from < t[0] or t_to > t[-1]:
+        raise MeasureError(f"window {t_from:g} to {t_to:g} s lies outside the signal")
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate([[t_from], t[inside], [t_to]])
+    values = np.concatenate([[np.interp(t_from, t, v)], v[inside], [np.interp(t_to, t, v)]])
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / high)

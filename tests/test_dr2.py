@@ -15,6 +15,7 @@ STEP = 0.5e-12
 REFS = [5e-9, 9e-9, 13e-9]
 
 
+
 def square(t, rises, falls, edge=10e-12):
     """A 0 to VDD signal with linear edges whose midpoints are at the given times."""
     level = np.zeros_like(t)

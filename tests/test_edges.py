@@ -102,3 +102,33 @@ def test_too_few_edges():
 def test_bad_signal(t, v):
     with pytest.raises(MeasureError):
         crossings(t, v, 0.35)
+
+
+# Pulse time
+
+def _trapezoid_pulse(start, width, edge=10e-12, high=0.7):
+    t = np.linspace(0, 2e-9, 4001)
+    rise = np.clip((t - start) / edge + 0.5, 0, 1)
+    fall = np.clip((t - start - width) / edge + 0.5, 0, 1)
+    return t, high * (rise - fall)
+
+
+def test_pulse_time_of_known_pulses():
+    from measure.edges import pulse_time
+    for width in (30e-12, 60e-12):
+        t, v = _trapezoid_pulse(0.5e-9, width)
+        assert pulse_time(t, v, 0.7, 0.2e-9, 1.0e-9) == pytest.approx(width, abs=0.2e-12)
+    t, v = _trapezoid_pulse(0.5e-9, 40e-12)
+    assert pulse_time(t, v, 0.7, 0.6e-9, 1.0e-9) == pytest.approx(0.0, abs=1e-15)
+    assert pulse_time(t, v, 0.35, 0.2e-9, 1.0e-9) == pytest.approx(80e-12, abs=0.4e-12)
+
+
+def test_pulse_time_bad_window_raises():
+    from measure.edges import pulse_time
+    t, v = _trapezoid_pulse(0.5e-9, 40e-12)
+    with pytest.raises(MeasureError):
+        pulse_time(t, v, 0.7, 1.0e-9, 0.2e-9)
+    with pytest.raises(MeasureError):
+        pulse_time(t, v, 0.7, 0.2e-9, 3e-9)
+    with pytest.raises(MeasureError):
+        pulse_time(t, np.full_like(t, np.nan), 0.7, 0.2e-9, 1e-9)
