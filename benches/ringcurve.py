@@ -8,14 +8,13 @@ from measure.edges import crossings, frequency
 PHASES = ["ck0", "ck45", "ck90", "ck135", "ck180", "ck225", "ck270", "ck315"]
 RUN_NS = 3.0
 MEASURE_FROM_NS = 1.2
-LONGER = 4
 
 
 def band_bits(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
-def deck(corner, band, vc, run_ns=RUN_NS):
+def deck(corner, band, vc):
     """Ring, taps, output buffers with flop loads and tap loads, multiplexer held on the loop input."""
     lines = [preamble(corner, f"* ring curve, band {band}, vc {vc:.4f} V")]
     lines += [
@@ -41,34 +40,42 @@ def deck(corner, band, vc, run_ns=RUN_NS):
     lines += [
         ".ic " + " ".join(f"v(p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)),
         ".options method=trap reltol=1e-4 klu",
-        f".tran 1p {run_ns:g}n 0 1p uic",
+        f".tran 1p {RUN_NS:g}n 0 1p uic",
         ".save v(p0) v(ck0)",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def ring_frequency(corner, band, vc, tag="curve"):
-    """Frequency in Hz at one band and control voltage; 0.0 where the ring has stopped."""
-    name = f"{tag}_b{band}_{round(vc * 1e4):04d}"
-    run_ns, start_ns = RUN_NS, MEASURE_FROM_NS
-    for attempt in range(3):
-        result = simulate(corner, name, deck(corner, band, vc, run_ns), run_ns * 1e-9)
-        t, v = result.waves["time"], result.waves["v(p0)"]
-        late = t >= start_ns * 1e-9
-        edges = crossings(t[late], v[late], corner.vdd / 2)
-        swing = float(np.ptp(v[late]))
-        if len(edges) >= 3:
-            hertz = frequency(t, v, corner.vdd / 2, t_from=start_ns * 1e-9)
-            say(f"  band {band:2d} vc {vc:.3f} V: {hertz / 1e9:.4f} GHz ({result.seconds:.1f} s CPU, {result.points} points)")
-            return hertz, result
-        if swing < 0.5 * corner.vdd:
-            say(f"  band {band:2d} vc {vc:.3f} V: stopped (swing {swing * 1e3:.0f} mV)")
-            return 0.0, result
+def frequency_or_bound(t, v, vdd, start, stop):
+    """(frequency, how): the mean frequency, one period, an upper bound, or 0.0 for a stopped ring."""
+    late = t >= start
+    edges = crossings(t[late], v[late], vdd / 2)
+    if len(edges) >= 3:
+        return frequency(t, v, vdd / 2, t_from=start), ""
+    if len(edges) == 2:
+        return 1 / (edges[1] - edges[0]), ", one period"
+    if float(np.ptp(v[late])) < 0.5 * vdd:
+        return 0.0, ", stopped"
+    return (2 if len(edges) else 1) / (stop - start), f", upper bound from {len(edges)} edge(s)"
 
-        # run longer where a slow ring shows too few edges
-        run_ns, start_ns = run_ns * LONGER, start_ns * LONGER
-    raise MeasureError(f"{name}: {len(edges)} edges in {run_ns:g} ns with a {swing:.2f} V swing, neither running nor stopped")
+
+def ring_frequency(corner, band, vc, tag="curve"):
+    """Frequency in Hz at one band and control voltage; 0.0 where the ring has stopped.
+
+    A ring too slow for three rising edges in the window is entered at the highest frequency that its
+    edge count allows: one period where there are two edges, else the bound that one or no edge sets.
+    An upper bound can only raise a band's lower end, so the band range and overlap stay conservative.
+    """
+    name = f"{tag}_b{band}_{round(vc * 1e4):04d}"
+    result = simulate(corner, name, deck(corner, band, vc), RUN_NS * 1e-9)
+    hertz, how = frequency_or_bound(result.waves["time"], result.waves["v(p0)"], corner.vdd,
+                                    MEASURE_FROM_NS * 1e-9, RUN_NS * 1e-9)
+    if hertz == 0.0:
+        say(f"  band {band:2d} vc {vc:.3f} V: stopped")
+        return 0.0, result
+    say(f"  band {band:2d} vc {vc:.3f} V: {hertz / 1e9:.4f} GHz{how} ({result.seconds:.1f} s CPU, {result.points} points)")
+    return hertz, result
 
 
 def solve_fit(fit, wanted, volts, band, near):

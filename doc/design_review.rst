@@ -93,14 +93,16 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - A floor current lifted the lowest band above 2.8 GHz at ff.
      - serious
      - No floor current in the ring.
-     - ``bands`` bench at every corner, -40 and 125 °C.
+     - ``bands`` bench at every corner, -40 and 125 °C. The run with doubled wire loads is not built
+       yet.
    * - R1
      - UP left on when the Nth edge comes is only reset by it, and the next reference sets it again,
        so UP stays on most of each cycle and holds the ring at its fastest.
      - serious
      - The detector clears UP with a short pulse at the falling edge of ``ref_pd``
        (``circuits/pfd.sp``).
-     - Detector bench started with UP set; the model's detector state is not built yet.
+     - ``detector`` bench and the project's row ``detector_stuck_up``, at every corner. Result in
+       ``doc/runs.md``. The model's detector state is not built yet.
    * - R2
      - With the ring slow beyond ``d`` plus the ``sel`` path, ``sel`` and ``en`` end before ``fb``
        rises, so the multiplexer passes a low ``fb`` and the count can gain an edge.
