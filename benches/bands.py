@@ -28,8 +28,8 @@ def main():
         bands.append(tuple(ends))
 
     low, high = band_ends(bands)
-    print(f"low_ghz = {low / 1e9:.4f}")
-    print(f"high_ghz = {high / 1e9:.4f}")
+    print(f"low_ghz = {low:.4f}")
+    print(f"high_ghz = {high:.4f}")
     print(f"overlap_pct = {overlap_pct(bands):.2f}")
     devices = device_count(deck(corner, 0, WINDOW[0]), [corner.netlist, ROOT / "circuits/mdll.sp"])
     say(f"bands: {seconds:.0f} s CPU in ngspice, {points} points, {devices} transistors, "

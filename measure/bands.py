@@ -16,8 +16,8 @@ def _check_bands(bands, codes):
     if not np.all(np.isfinite(table)):
         raise MeasureError("band edges contain NaN or infinite values")
 
-    # Catch GHz passed for Hz and swapped ends
-    if np.any(table < 1e6):
+    # Catch GHz passed for Hz and swapped ends; 0 is a stopped ring
+    if np.any(table < 0) or np.any((table > 0) & (table < 1e6)) or np.any(table[:, 1] < 1e6):
         raise MeasureError("band edges must be given in Hz")
     bad = np.flatnonzero(table[:, 1] <= table[:, 0])
     if len(bad):

@@ -68,3 +68,15 @@ def test_bad_bands(bands):
         overlap_pct(bands)
     with pytest.raises(MeasureError):
         band_ends(bands)
+
+
+def test_stopped_lower_end_counts_as_zero():
+    bands = [(0.0, 3.0e9)] + [(1.0e9 + 0.1e9 * k, 3.5e9 + 0.1e9 * k) for k in range(15)]
+    low, high = band_ends(bands)
+    assert low == 0.0 and high == pytest.approx(4.9)
+    # band 0 spans 0 to 3.0 GHz and band 1 spans 1.0 to 3.5 GHz: 2.0 GHz shared of a 2.5 GHz span
+    assert overlap_pct(bands) == pytest.approx(80.0)
+    with pytest.raises(MeasureError):
+        overlap_pct([(0.0, 0.0)] + bands[1:])
+    with pytest.raises(MeasureError):
+        band_ends([(0.5e3, 3.0e9)] + bands[1:])
