@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.raw import read_raw  # noqa: E402
+from loop import CLOSE_CYCLE, FIRST_EDGE, T_REF  # noqa: E402
 
 
 def newest(root, name):
@@ -39,8 +40,13 @@ def main():
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     top.plot(waves["time"] * 1e9, waves["v(vc)"] * 1e3, linewidth=0.8)
     top.set_ylabel("vc (mV)")
-    times = [float(row["ref_ns"]) for row in rows if row["error_ps"]]
-    errors = [float(row["error_ps"]) for row in rows if row["error_ps"]]
+    # show the cycles from the one before the detector is enabled
+    enabled = (FIRST_EDGE + (CLOSE_CYCLE + 0.5) * T_REF) * 1e9
+    shown = [row for row in rows if row["error_ps"] and float(row["ref_ns"]) > enabled - T_REF * 1e9]
+    times = [float(row["ref_ns"]) for row in shown]
+    errors = [float(row["error_ps"]) for row in shown]
+    for axes in (top, bottom):
+        axes.axvline(enabled, color="grey", linewidth=0.5, linestyle=":")
     bottom.plot(times, errors, "o-", markersize=3, linewidth=0.8)
     bottom.axhline(0, color="grey", linewidth=0.5)
     bottom.set_ylabel("detector error (ps)")

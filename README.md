@@ -40,7 +40,30 @@ simulations in ngspice. Nothing is drawn yet.
 Each figure names the run that made it. "Schematic" means the transistor netlists of `circuits/`
 with estimated wire loads, simulated in ngspice on the kit's models.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Run |
+|---|---|---|---|---|
+| `band_low` | at most 2.8 GHz | 2.721 GHz | ff, 125 °C | bands at every corner, commit 8c800de |
+| `band_high` | at least 4.2 GHz | 4.218 GHz | ss, 125 °C | bands at every corner, commit 8c800de |
+| `band_overlap` | at least 10 % | 77.7 % | ss, 125 °C | bands at every corner, commit 8c800de |
+| `lock_typical` | at most 1 ps | 0.117 ps | tt | clean-clone CI run of commit 7bdd31a |
+| `lock` | at most 1 ps | 0.220 ps | ss (tt 0.117, ff 0.009) | clean-clone CI run of commit 7bdd31a |
+| `power` | at most 8 mW | 0.276 mW | tt | clean-clone CI run of commit 7bdd31a |
+| `detector_stuck_up` (project row) | at most -15 ps | -31.4 ps | ff (tt -31.7, ss -31.5) | clean-clone CI run of commit 7bdd31a |
+
+Every figure is from the schematic. The rows `phase_spacing`, `static_phase_error`,
+`jtf_bandwidth`, `jtf_peaking`, `jitter`, `lock_time`, `model_agreement`, the logic's and the flow's
+rows have no bench yet, and the stretch row `reference_spur` is not measured. In lock the detector
+error settles at +5.1 ps at tt and +7.8 ps at ss (the ring's Nth edge after the reference), which is a
+systematic offset that the `spe` bench will have to account for against its 4 ps limit (+2.8 ps at ff).
+
+The tuning curves at tt (`make curves`, commit 8c800de, schematic):
+
+![tuning curves](doc/tuning_curves.png)
+
+The lock transient at tt (clean-clone CI run of commit 7bdd31a, schematic): the detector is enabled
+at the dotted line with the ring 1 % slow, and the reference steps 20 ps late at 80 ns.
+
+![lock transient](doc/lock_transient.png)
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed in
 `signoff/pending` with their reasons. CI prints that list.
@@ -94,7 +117,16 @@ work on one bench, run it at one corner with `signoff sim signoff/mdll.toml BENC
 
 | Block | File | Transistors | Function |
 |---|---|---|---|
-DEVICE_TABLE
+| `refbuf` | `circuits/refbuf.sp` | 20 | reference buffer: `ref`, `refb` to the multiplexer, `ref_pd` delayed by a tap and buffer to the detector, `ref_clk` |
+| `ring` | `circuits/ring.sp` | 132 | four current-starved pseudo-differential stages, injection multiplexer in stage 0 and dummies in stages 1 to 3, 4-bit capacitor band on every node, V-to-I converter with no floor current |
+| `taps` | `circuits/taps.sp` | 32 | inverting tap and equal internal buffer on every ring node |
+| `counter` | `circuits/counter.sp` | 113 | TSPC Gray mod-16 or mod-12 edge counter, `en`, `sel`, `selb`, `wrap`, `g[3:0]` |
+| `pfd` | `circuits/pfd.sp` | 96 | gated tri-state detector with reset delay, UP cleared while `ref_pd` is low, window flags |
+| `cp` | `circuits/cp.sp` | 33 | charge pump, 6-bit binary trim, `force_up`, replica amplifier holding UP and DN equal |
+| `filter` | `circuits/filter.sp` | 34 | R = 600 Ω in series with C1 = 1.5 pF, C2 = 0.1 pF, preset transmission gates |
+| `bias` | `circuits/bias.sp` | 13 | beta multiplier with start-up, 20 µA to the pump, `vlo`, `vmid`, `vhi` ladder |
+| `outbuf` | `circuits/outbuf.sp` | 16 | eight matched output inverters, each loaded by a kit flop |
+| `mdll` | `circuits/mdll.sp` | 499 | top level, with a dummy tap load on `u1`, `u2`, `u4`, `u5`, `u6` |
 
 Every local net carries `cwire` (0.15 fF) times `wscale`. Resistors and capacitors are ideal and
 scale with the corner's `rscale` and `cscale`. The sizing tables in `sizing/tables/` come from
@@ -111,7 +143,20 @@ injected `p0` edge (8d). The detector's UP flop is clocked by every `ref_pd` edg
 
 ## Simulation cost
 
-CPU_TABLE
+CPU time was measured in the clean-clone CI run of commit 7bdd31a, with all eight cores of the
+machine busy, which raises the cost of a device-step by about 40 % over a lone run.
+
+| Bench | Transistors | Time points | CPU a corner | µs per device-step |
+|---|---|---|---|---|
+| `loop` (one corner) | 695 | 181,400 | 57 min, plus 5 min of ring-curve runs | 27 |
+| `bands` (one temperature) | 388 | 32 runs of 3,012 | 14 to 15 min | 22 to 25 |
+| `detector` (one corner) | 135 | 29,200 | 1.0 to 1.2 min | 15 to 18 |
+
+The whole loop takes about an hour a corner, twice the 30 minutes allowed. A full `signoff run`
+needs about 280 CPU-minutes: about 90 minutes on eight cores, where the last loop to start sets the
+end, and more than the 120 minutes that CI allows on two cores. The next step is the two-run
+replacement of the whole loop: a settling run with a behavioural ring and counter fitted to their
+benches at the corner, and ten reference cycles on transistors alone, started in lock.
 
 ## Repository
 

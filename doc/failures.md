@@ -52,3 +52,22 @@ start-up have no operating point that ngspice finds. Every transient bench start
 **Start-up charge on `vc`.** With the detector enabled from power-up, the first reference edges set UP
 before the counter was aligned and before the pump's bias had settled, and pumped `vc` 38 mV above its
 preset. The loop bench now enables the detector in the fourth reference cycle.
+
+**Loop at ff ran away from a slow start.** At ff the slowest band reaches 4.0 GHz only near
+`vc` = 0.28 V, where its curve is steep (20 GHz/V). The loop bench fitted the curve at 0.293, 0.333
+and 0.373 V and extrapolated below them, so the preset that was meant to be 1 % slow was 4.8 % slow.
+The reference then arrived before `sel`, the ring was not realigned, and stalled at the multiplexer
+until the next reference edge. The detector saw that stalled ring as fast, DN pulled `vc` down and
+the ring stopped. The bench now refits the curve around its own estimate until the lock point lies
+within its fitted points. The underlying limit (no pull-in from a ring slower than the `sel` window)
+is written in the datasheet.
+
+**Band bench took hours at -40 °C.** At 0.20 V and -40 °C the slow bands need tens of ns for three
+edges, and each such run cost minutes. A ring too slow for three edges in the 1.8 ns window is now
+entered at the upper bound that its edge count allows, which can only raise a band's lower end and
+lower the overlap.
+
+**Band figures of 0 GHz.** The band bench divided `band_ends`' figures, already in GHz, by 1e9 again,
+and the band measurement refused a stopped ring's 0 Hz lower end as a unit error. Both showed in the
+clean-clone CI run of commit 7bdd31a. The bench now prints the figures as they come, and a lower end
+of exactly 0 is accepted as a stopped ring (`tests/test_bands.py`).

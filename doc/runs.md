@@ -4,6 +4,25 @@ These runs cover cases of the design review (`doc/design_review.rst`) that are n
 sign-off. Each was run once on the schematic at tt (0.70 V, 25 °C) and its result is copied here. You
 can repeat each with the make target named in its heading.
 
+## Closure on behavioural stand-ins (`make closure`)
+
+The loop was first closed with behavioural stand-ins (`benches/standins/`) for the counter,
+detector, pump and bias, around the transistor ring, taps, output buffers, reference buffer and
+filter. The blocks were then swapped for transistors one at a time. These were shortened runs of the
+loop bench (18 reference cycles, step at cycle 12, detector enabled at cycle 4) at tt, made to see
+that each swap still pulls in. The detector error after the loop closed fell as follows.
+
+| Stand-ins | Error at cycles 6, 8, 10, 12 | Run length |
+|---|---|---|
+| counter, detector, pump, bias | 40.8, 24.0, 14.7, 8.9 ps, and 4.2 ps at cycle 17 | stopped after cycle 17 |
+| counter, detector, bias | 40.0, 22.8, 13.8 ps | stopped after cycle 10 |
+| counter, detector | 40.0, 23.4, 14.3 ps | stopped after cycle 10 |
+| counter | 38.5, 23.7, 16.2, 11.6 ps, and 8.9 ps at cycle 17 | stopped after cycle 17 |
+| none | see the loop bench at tt below | 45 cycles |
+
+The first all-transistor runs, with the detector enabled from power-up, pumped `vc` 38 mV above its
+preset before the loop settled (`doc/failures.md`). These runs used the first counter.
+
 ## DR1: detector with injection off (`make dr1`)
 
 The ring, taps, output buffers with flop loads, counter, detector, pump, filter and bias run on
@@ -24,8 +43,10 @@ DN fires once per 16 ring edges in both cases and `sel` stays low, so `en` is in
 `tests/faults/en_low.patch` ties the detector's `en` input to `vss` in a copy of the project, and the
 loop bench runs on that copy. DN never fires, UP fires every cycle, `vc` rises to the 0.70 V rail
 within about 30 reference cycles and the ring's Nth edge stays 347 ps ahead of the reference. The
-bench reports DR5_FIGURE, so `lock_typical` (at most 1 ps) fails on it. This run used the circuits
-of commit 1104dd3 with the first counter (184 transistors); the patch touches only the top level.
+bench reports `lock_residual_ps = 346.7` (the largest error of the last ten cycles, since none of them
+has a DN pulse), so `lock_typical` (at most 1 ps) fails on it. This run used the first counter
+(184 transistors) and the first lock-point fit, before both were revised; the patch touches only the
+top level.
 
 ## Detector recovery from UP left on
 
@@ -38,4 +59,19 @@ the row fails without the clear.
 
 ## DR2: `sel` against both multiplexer inputs (`make dr2`)
 
-DR2_TEXT
+`benches/dr2.py` times `sel` against the p4 rail's two multiplexer inputs, `ref` and the loop input
+`fb` (node `p7`), in ten locked cycles that start one cycle before a reference step. It reports the
+worst of four margins: `sel` rises after `fb` has fallen and before either input rises, and falls
+after both have risen and before `fb` falls again. Every margin must be positive.
+
+| Margin | +20 ps step | -20 ps step |
+|---|---|---|
+| `sel` rise after `fb` falls | 47.0 ps | 47.0 ps |
+| `sel` rise before `fb` and `ref` rise | 79.6 ps | 59.4 ps |
+| `sel` fall after `fb` and `ref` rise | 85.3 ps | 65.6 ps |
+| `sel` fall before `fb` falls | 30.2 ps | 30.1 ps |
+
+The +20 ps case is cycles 19 to 28 of the tt loop bench in the clean-clone CI run of commit 7bdd31a.
+The -20 ps case is a 25-cycle loop run with the step at cycle 12 (`make dr2`, commit 8c800de),
+judged over cycles 11 to 20. Only tt was run; the review also asks for ss and ff, which are not run
+yet.
