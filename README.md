@@ -101,7 +101,7 @@ work on one bench, run it at one corner with `signoff sim signoff/mdll.toml BENC
 | `ck0` to `ck315` | out | eight phases, `ck(45k)` in phase with ring node `pk` |
 | `mode` | in | 1 for N = 16 (4.0 GHz), 0 for N = 12 (3.0 GHz) |
 | `b0` to `b3` | in | ring band code, 0 fastest |
-| `tr0` to `tr5` | in | pump current code, Icp about 1.7 µA per step |
+| `tr0` to `tr5` | in | pump current code, Icp proportional to the code (designed for about 1.6 µA a step) |
 | `pd_en` | in | detector enable; low holds both detector flops reset |
 | `inj_en` | in | injection enable; gates `sel` only |
 | `force_up` | in | adds one UP current while high |
@@ -144,7 +144,7 @@ injected `p0` edge (8d). The detector's UP flop is clocked by every `ref_pd` edg
 ## Simulation cost
 
 CPU time was measured in the clean-clone CI run of commit 7bdd31a, with all eight cores of the
-machine busy, which raises the cost of a device-step by about 40 % over a lone run.
+machine busy, so a run alone is faster. An 18-transistor ring alone ran at 19 µs per device-step.
 
 | Bench | Transistors | Time points | CPU a corner | µs per device-step |
 |---|---|---|---|---|

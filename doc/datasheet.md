@@ -37,7 +37,9 @@ the run named in each row, unless the row says otherwise.
 | Net UP after UP was left on | -31.7 ps | -31.5 ps | -31.4 ps | at most -15 ps | detector, CI run of 7bdd31a |
 
 The lowest band's figure is an upper bound where the ring shows fewer than three edges in its 1.8 ns
-window (`benches/ringcurve.py`), and "stopped" means no edge and less than half the supply of swing.
+window (`benches/ringcurve.py`), and "stopped" means no edge and less than half the supply of swing
+in that window. A "stopped" end is entered as 0 GHz, which is not a bound: a ring slower than one
+period in 3.6 ns could show the same.
 The ring's own block figures (the tuning curves in `doc/tuning_curves.png`) and the loop's behaviour
 are described in the README.
 
