@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/mdll.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff demo tables closure bands loop clean dr1 dr2 dr5 curves
+.PHONY: test unit signoff demo tables closure bands loop loop-full model logic clean dr1 dr2 dr5 curves
 
 test: unit signoff
 
@@ -27,8 +27,16 @@ tables:
 closure:
 	$(PYTHON) benches/closure.py --corner $(CORNER) --standin "$(STANDIN)"
 
-bands loop:
+bands loop model:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# Whole 45-cycle transistor loop, about an hour a corner
+loop-full:
+	$(SIGNOFF) sim benches/loop_full.toml loop_full --corner $(CORNER)
+
+# Logic in Icarus around the plant model
+logic:
+	$(PYTHON) benches/logic.py
 
 clean:
 	rm -rf build

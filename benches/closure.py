@@ -32,10 +32,11 @@ def main():
     parser.add_argument("--standin", default="", help="blocks to replace by their behavioural stand-ins, with commas")
     parser.add_argument("--corner", default="tt", choices=CORNERS)
     parser.add_argument("--folder", default="build/closure")
-    parser.add_argument("--bench", default="loop", choices=["loop", "bands", "dr1", "curves"])
+    parser.add_argument("--bench", default="loop", choices=["loop", "loop_full", "bands", "dr1", "curves"])
     parser.add_argument("--step-ps", type=float, help="reference phase step of the loop bench, in place of its own")
     parser.add_argument("--cycles", type=int, help="reference cycles of the loop bench, in place of its own")
     parser.add_argument("--step-cycle", type=int, help="cycle of the loop bench's phase step, in place of its own")
+    parser.add_argument("--transistor-step", help="longest step of the loop bench's transistor runs, such as 1p")
     args = parser.parse_args()
 
     standins = [name for name in args.standin.split(",") if name]
@@ -61,7 +62,8 @@ def main():
                    "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
                    "SPICE_USERINIT_DIR": str(folder)}
     bench = __import__(args.bench)
-    for option, name in ((args.step_ps, "STEP_PS"), (args.cycles, "CYCLES"), (args.step_cycle, "STEP_CYCLE")):
+    for option, name in ((args.step_ps, "STEP_PS"), (args.cycles, "CYCLES"), (args.step_cycle, "STEP_CYCLE"),
+                         (args.transistor_step, "TRANSISTOR_STEP")):
         if option is not None:
             setattr(bench, name, option)
     return bench.main()

@@ -1,127 +1,309 @@
 #!/usr/bin/env python3
-"""Closed-loop bench, 4.0 GHz mode"""
+"""Closed-loop bench in two runs, 4.0 GHz mode"""
 
 import csv
 import sys
 
+import numpy as np
 
-from runner import ROOT, MeasureError, corner_from_environment, device_count, flop_loads, preamble, say, simulate
-from ringcurve import band_bits, lock_point
+from runner import (ROOT, MeasureError, corner_from_environment, device_count, driven_nodes, ic_lines, mdll_bench,
+                    reference_pwl, say, simulate, state_at)
+from ringcurve import band_bits
+from settling import (TEST_CODE, FORCE_TIME, fit_curve, settling_cycles, settling_deck, settling_devices,
+                      simulate_settling, stand_in)
+from measure.edges import crossings
+from measure.hold import hold_bad_cycles, period_spread_ps, settled_error, static_offset_ps
+from measure.injection import injection_timing, net_pulse
 from measure.loop import cycles, lock_residual, power_mw
 
 N = 16
 F_REF = 250e6
 T_REF = 1 / F_REF
-CYCLES = 45
-STEP_CYCLE = 20
-STEP_PS = 20.0
-FIRST_EDGE = 0.5e-9
 EDGE = 20e-12
+STEP_PS = 20.0
 PRESET_ERROR = -0.01
-
-# The detector is enabled in the low half of the fourth reference cycle. By then injection has aligned
-# the ring and counter to the reference, and the pump's bias has settled from power-up.
-CLOSE_CYCLE = 4
-
-# loop gain per reference cycle, and the pump and filter values that set it
 LOOP_GAIN = 0.19
-I_LSB = 1.6e-6
-C_FILTER = 1.6e-12
 
-SAVED = ["ref_pd", "u7", "en", "up", "dn", "u0", "sel", "ref", "p7", "p0"]
+# settling run, as the whole loop ran: the detector is enabled in the low half of the fifth reference
+# cycle, after the pump's bias has settled from power-up
+FIRST_EDGE = 0.5e-9
+CLOSE_CYCLE = 4
+STEP_CYCLE = 20
+CYCLES = 45
+
+# The realignment run holds the reference low until the counter has surely reached its last state once,
+# so the ring waits at the multiplexer and is realigned by the first reference edge.
+ALIGN_EDGE = 4.5e-9
+
+# UP and DN are read within this time either side of a ref_pd edge
+PULSE_WINDOW = 0.25e-9
+
+# transistor run: state carried from this long before a reference edge, then three cycles in lock
+LEAD = 0.5e-9
+HOLD_STEP = 3
+HOLD_CYCLES = 10
+TRANSISTOR_STEP = "3p"
 
 
-def trim_code(gain_hz_per_v):
-    """Pump code that gives LOOP_GAIN at the measured ring gain, as the gain calibration would set it."""
-    current = LOOP_GAIN * C_FILTER * N * F_REF ** 2 / gain_hz_per_v
-    return int(min(63, max(1, round(current / I_LSB))))
-
-
-def reference_pwl(vdd):
-    points = [(0.0, 0.0)]
-    for k in range(CYCLES + 1):
-        start = FIRST_EDGE + k * T_REF + (STEP_PS * 1e-12 if k >= STEP_CYCLE else 0.0)
-        points += [(start, 0.0), (start + EDGE, vdd), (start + T_REF / 2, vdd), (start + T_REF / 2 + EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
-
-
-def deck(corner, band, trim, vc_preset, tstop):
-    lines = [preamble(corner, "* closed loop, N = 16")]
-    levels = {"bias_en": 1, "preset_en": 0, "ps0": 0, "ps1": 0, "inj_en": 1, "force_up": 0, "mode": 1}
+def controls(band, trim, pd_en, force_up=0):
+    levels = {"bias_en": 1, "preset_en": 0, "ps0": 0, "ps1": 0, "inj_en": 1, "force_up": force_up, "mode": 1,
+              "pd_en": pd_en}
     levels |= {f"b{bit}": level for bit, level in enumerate(band_bits(band))}
     levels |= {f"tr{bit}": (trim >> bit) & 1 for bit in range(6)}
-    phases = "ck0 ck45 ck90 ck135 ck180 ck225 ck270 ck315"
-    lines += [
-        "vdd vdd 0 {vdd}",
-        "vddl vddl 0 {vdd}",
-        f"vrefsrc ref_src 0 PWL({reference_pwl(corner.vdd)})",
-        "xrefdrv ref_src vddl 0 ref_drv BUFx2_ASAP7_75t_R",
-        "rsource ref_drv ref_in 200",
-        "csource ref_in 0 1f",
-    ]
-    lines += [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in levels.items()]
+    return levels
+
+
+def pulse(start, stop, vdd):
+    return f"0 0 {start:.6e} 0 {start + EDGE:.6e} {vdd:g} {stop:.6e} {vdd:g} {stop + EDGE:.6e} 0"
+
+
+def report(run, result, devices):
+    say(f"loop: {run}: {result.seconds:.1f} s CPU, {result.points} points, {devices} transistors, "
+        f"{result.seconds / result.points / devices * 1e6:.1f} us per device-step")
+
+
+# Transistor decks
+
+RING_START = " ".join(f"v(xdut.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8))
+
+
+def realignment(corner, curve):
+    """Whole transistor deck with vc held at the lock point, one realigned cycle.
+
+    The detector runs, and its pump current goes into the source that holds vc.
+    """
+    rises = [ALIGN_EDGE, ALIGN_EDGE + T_REF]
+    tstop = rises[-1] + 0.5e-9
+    levels = controls(curve.band, TEST_CODE, 1) | {"vc": curve.vc}
+    text = mdll_bench(corner, "* realigned ring at the lock point", "mdll", levels,
+                      reference_pwl(rises, corner.vdd, T_REF / 2, EDGE), tstop, TRANSISTOR_STEP,
+                      ic=[f".ic {RING_START}"], uic=True)
+    result = simulate(corner, "realign", text, tstop)
+    report("realignment run (transistors)", result, device_count(text, [corner.netlist, ROOT / "circuits/mdll.sp"]))
+
+    # Time the realigned cycle
+    names = {name: f"v(xdut.{name})" for name in ("ref", "ref_pd", "p0", "u0", "t7", "u7", "en", "sel")}
+    injection = injection_timing(result.waves, corner.vdd, ALIGN_EDGE - 0.1e-9, names)
+    if injection.count != N:
+        raise MeasureError(f"realignment run: {injection.count} ring periods between injections, {N} expected")
+    if injection.delay > injection.period / 4:
+        raise MeasureError(f"realignment run: injected edge {injection.delay * 1e12:.1f} ps after the reference")
+    if injection.wait < 1.5 * injection.period:
+        raise MeasureError(f"realignment run: the ring did not wait for the first reference edge, the counter "
+                           f"reached its last state after {ALIGN_EDGE * 1e9:.1f} ns")
+    pd = crossings(result.waves["time"], result.waves["v(xdut.ref_pd)"], corner.vdd / 2)
+    net = net_pulse(result.waves, corner.vdd, [pd[np.argmin(np.abs(pd - rises[-1]))]], PULSE_WINDOW,
+                    "v(xdut.up)", "v(xdut.dn)")[0]
+    say(f"loop: realigned cycle at {curve.vc:.4f} V: period {injection.period * 1e12:.2f} ps, "
+        f"injection {injection.delay * 1e12:.2f} ps, Nth edge error {injection.error * 1e12:.2f} ps, "
+        f"net UP time {net * 1e12:.2f} ps, en {injection.enter * 1e12:.1f} ps in and "
+        f"{injection.leave * 1e12:.1f} ps out, sel {injection.select * 1e12:.1f} ps in, "
+        f"t7 fall {injection.gate_fall * 1e12:.1f} ps, u7 rise {injection.u7_rise * 1e12:.1f} ps")
+    return injection, net, state_at(result.waves, rises[-1] - LEAD), result
+
+
+def transistor_run(corner, band, trim, state):
+    """Whole transistor deck started in lock: three cycles, a 20 ps reference step and ten cycles."""
+    rises = [LEAD + k * T_REF + (STEP_PS * 1e-12 if k >= HOLD_STEP else 0.0)
+             for k in range(HOLD_STEP + HOLD_CYCLES + 1)]
+    tstop = rises[-1] + 0.25e-9
+    levels = controls(band, trim, 1)
+    reference = reference_pwl(rises, corner.vdd, T_REF / 2, EDGE)
+    bare = mdll_bench(corner, "* whole loop started in lock", "mdll", levels, reference, tstop, TRANSISTOR_STEP)
+    free = {node: value for node, value in state.items() if node not in driven_nodes(bare)}
+    save = ["i(vdd)", "v(vc)"] + [f"v(xdut.{name})" for name in ("ref", "ref_pd", "u7", "en", "up", "dn", "u0", "p0", "p4")]
+    text = mdll_bench(corner, "* whole loop started in lock", "mdll", levels, reference, tstop, TRANSISTOR_STEP,
+                      ic=ic_lines(free), save=save)
+    result = simulate(corner, "transistors", text, tstop)
+    report("transistor run", result, device_count(text, [corner.netlist, ROOT / "circuits/mdll.sp"]))
+    return result, rises
+
+
+# Settling decks
+
+def calibration(corner, curve, model, cells_text):
+    """Stand-in deck with vc held at the lock point and the detector on.
+
+    The stand-in's Nth-edge phase is then set so that the detector's net UP time at the lock point is
+    the one it gives with the transistor ring, which takes in how the detector takes either ring's edges.
+    """
+    rises = [FIRST_EDGE + k * T_REF for k in range(4)]
+    tstop = rises[-1] + 0.5e-9
+    levels = controls(curve.band, TEST_CODE, 1) | {"vc": curve.vc}
+
+    def deck(held):
+        return settling_deck(corner, "* stand-in calibration at the lock point", model, levels, rises, T_REF / 2,
+                             EDGE, tstop, curve.vc, FIRST_EDGE, cells_text, held)
+
+    result = simulate_settling(corner, "calibration", deck, tstop)
+    report("calibration run (stand-in ring and counter)", result, settling_devices(corner, deck(False)[0]))
+
+    # Read the net UP time and the error after the first whole cycle
+    found = [cycle for cycle in settling_cycles(result, model, corner.vdd, FIRST_EDGE - 0.1e-9)[2:]
+             if cycle.error_ps is not None]
+    if len(found) < 2:
+        raise MeasureError(f"calibration run: {len(found)} cycles with a detector error, 2 needed")
+    nets = net_pulse(result.waves, corner.vdd, [cycle.ref_time for cycle in found], PULSE_WINDOW,
+                     "v(xdut.up)", "v(xdut.dn)")
+    say(f"loop: calibration: stand-in net UP time {', '.join(f'{net * 1e12:.3f}' for net in nets)} ps, "
+        f"errors {', '.join(f'{cycle.error_ps:.3f}' for cycle in found)} ps at the lock point")
+    if np.ptp(nets) > 0.2e-12:
+        raise MeasureError(f"calibration run: net UP times at a held vc spread over {np.ptp(nets) * 1e12:.3f} ps")
+    return nets[-1], found[-1].error_ps, result
+
+
+def pump_rate(corner, curve, model, cells_text):
+    """Rate of vc under force_up at the test code, once the bias has settled, less vc's drift before it."""
+    rises = [FIRST_EDGE + k * T_REF for k in range(5)]
+    force = rises[-1] + 1e-9
+    tstop = force + FORCE_TIME + 1.0e-9
+    levels = controls(curve.band, TEST_CODE, 0, pulse(force, force + FORCE_TIME, corner.vdd))
+
+    def deck(held):
+        return settling_deck(corner, "* force_up into the filter", model, levels, rises, T_REF / 2, EDGE, tstop,
+                             curve.vc, FIRST_EDGE, cells_text, held)
+
+    result = simulate_settling(corner, "pump", deck, tstop)
+    report("pump run (stand-in ring and counter)", result, settling_devices(corner, deck(False)[0]))
+
+    # Take the rate over the pulse, less the drift before it
+    t, vc = result.waves["time"], result.waves["v(vc)"]
+    times = np.array([rises[-1] + 0.2e-9, force - 0.05e-9, tstop - 0.05e-9])
+    start, before, after = np.interp(times, t, vc)
+    drift = (before - start) / (times[1] - times[0])
+    rate = (after - before - drift * (times[2] - times[1])) / FORCE_TIME
+    say(f"loop: pump run: vc drifts {drift / 1e6:.3f} mV/ns before the force_up pulse and "
+        f"moves {(after - before) * 1e3:.2f} mV over it")
+    return rate, result
+
+
+def settling_run(corner, curve, model, trim, cells_text):
+    rises = [FIRST_EDGE + k * T_REF + (STEP_PS * 1e-12 if k >= STEP_CYCLE else 0.0) for k in range(CYCLES)]
+    tstop = rises[-1] + T_REF - LEAD + 0.02e-9
     close = FIRST_EDGE + (CLOSE_CYCLE + 0.5) * T_REF
-    lines += [f"vpd_en pd_en 0 PWL(0 0 {close:.6e} 0 {close + EDGE:.6e} {corner.vdd:g})"]
-    lines += [
-        "xdut ref_in bias_en preset_en ps0 ps1 pd_en inj_en force_up mode b0 b1 b2 b3 tr0 tr1 tr2 tr3 tr4 tr5",
-        f"+ {phases} ref_clk wrap g0 g1 g2 g3 lk_early lk_late vc vdd 0 mdll",
-    ]
-    lines += flop_loads(phases.split())
-    lines += [f"cload_{name} {name} 0 1f" for name in ("ref_clk", "wrap", "g0", "g1", "g2", "g3", "lk_early", "lk_late")]
-    ring = " ".join(f"v(xdut.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8))
-    lines += [
-        f".ic v(vc)={vc_preset:.6f} v(xdut.xfilter.{FILTER_NODE})={vc_preset:.6f} {ring}",
-        ".options method=trap reltol=1e-5 klu",
-        f".tran 1p {tstop * 1e9:.4f}n 0 1p uic",
-        ".save i(vdd) v(vc) " + " ".join(f"v(xdut.{name})" for name in SAVED),
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    vc = model.vc_at(model.hertz(curve.vc) * (1 + PRESET_ERROR))
+    levels = controls(curve.band, trim, pulse(close, tstop + 1e-9, corner.vdd))
+
+    def deck(held):
+        return settling_deck(corner, "* settling run, stand-in ring and counter", model, levels, rises, T_REF / 2,
+                             EDGE, tstop, vc, FIRST_EDGE, cells_text, held)
+
+    result = simulate_settling(corner, "settling", deck, tstop)
+    text, top = deck(False)
+    report("settling run (stand-in ring and counter)", result, settling_devices(corner, text))
+    return result, top, vc, rises
 
 
-FILTER_NODE = "fz"
+def write_cycles(path, runs):
+    with open(path, "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["run", "cycle", "ref_ns", "error_ps", "edges", "up", "dn", "vc_mid_v", "vc_min_v", "vc_max_v"])
+        for run, found, waves in runs:
+            t, vc = waves["time"], waves["v(vc)"]
+            for cycle in found:
+                middle = float(np.interp(cycle.ref_time + T_REF / 2, t, vc))
+                writer.writerow([run, cycle.index, f"{cycle.ref_time * 1e9:.4f}",
+                                 "" if cycle.error_ps is None else f"{cycle.error_ps:.4f}", cycle.edges,
+                                 int(cycle.up_fired), int(cycle.dn_fired), f"{middle:.6f}", f"{cycle.vc_min:.6f}",
+                                 f"{cycle.vc_max:.6f}"])
+
+
+def cycle_lines(run, found):
+    for cycle in found:
+        error = "none" if cycle.error_ps is None else f"{cycle.error_ps:.3f} ps"
+        say(f"  {run} cycle {cycle.index:2d}: error {error}, {cycle.edges} edges, up {int(cycle.up_fired)} "
+            f"dn {int(cycle.dn_fired)}, vc {cycle.vc_min:.4f} to {cycle.vc_max:.4f} V")
 
 
 def main():
     corner = corner_from_environment()
     target = N * F_REF
+    cells_text = corner.netlist.read_text()
+    seconds = {}
     say(f"loop: corner {corner.name}, {corner.vdd} V, {corner.temp} C")
 
-    # find the lock point on the free-running ring
-    band, vc_lock, gain, solve = lock_point(corner, target)
-    vc_preset = solve(target * (1 + PRESET_ERROR))
-    trim = trim_code(gain)
-    say(f"loop: band {band}, lock at {vc_lock:.4f} V, gain {gain / 1e9:.2f} GHz/V, preset {vc_preset:.4f} V, trim {trim}")
+    # Fit the ring at the corner
+    curve = fit_curve(corner, target)
+    seconds["curve runs"] = curve.seconds
+    say(f"loop: band {curve.band}, lock point {curve.vc:.4f} V, ring gain {curve.fit[1] / 1e9:.2f} GHz/V "
+        f"({curve.seconds:.1f} s CPU in the curve runs)")
+    injection, net, ring_state, realigned = realignment(corner, curve)
+    seconds["realignment run"] = realigned.seconds
+    model = stand_in(curve, injection, corner.vdd)
 
-    # run the whole transistor deck
-    tstop = FIRST_EDGE + CYCLES * T_REF + 0.3e-9
-    text = deck(corner, band, trim, vc_preset, tstop)
-    result = simulate(corner, "loop", text, tstop)
-    devices = device_count(text, [corner.netlist, ROOT / "circuits/mdll.sp"])
-    say(f"loop: {result.seconds:.0f} s CPU, {result.points} points, {devices} transistors, "
-        f"{result.seconds / result.points / devices * 1e6:.1f} us per device-step")
+    # Calibrate the stand-in and the pump trim
+    stand_in_net, error, calibrated = calibration(corner, curve, model, cells_text)
+    seconds["calibration run"] = calibrated.seconds
+    model.nth += (net - stand_in_net) * model.frequency
+    rate, pumped = pump_rate(corner, curve, model, cells_text)
+    seconds["pump run"] = pumped.seconds
+    gain = N * model.gain * rate / TEST_CODE / model.frequency ** 2
+    trim = int(min(63, max(1, round(LOOP_GAIN / gain))))
+    say(f"loop: stand-in net UP time {stand_in_net * 1e12:.3f} ps against {net * 1e12:.3f} ps (errors "
+        f"{error:.3f} and {injection.error * 1e12:.3f} ps), Nth edge now at {model.nth:.5f} periods; "
+        f"filter rate {rate / 1e6:.2f} mV/ns at code {TEST_CODE}, trim {trim} for a loop gain of "
+        f"{gain * trim:.3f} per cycle")
 
-    waves = {"time": result.waves["time"], "v(vc)": result.waves["v(vc)"]}
-    waves |= {f"v({name})": result.waves[f"v(xdut.{name})"] for name in SAVED}
-    found = cycles(waves, N, corner.vdd)
-    t_out = 1e12 / target
-    residual, reasons = lock_residual(found, N, t_out)
-
-    with open(corner.folder / "loop_cycles.csv", "w", newline="") as table:
-        writer = csv.writer(table)
-        writer.writerow(["cycle", "ref_ns", "error_ps", "edges", "up", "dn", "vc_min", "vc_max"])
-        for index, cycle in enumerate(found):
-            writer.writerow([index, f"{cycle.ref_time * 1e9:.4f}", "" if cycle.error_ps is None else f"{cycle.error_ps:.3f}",
-                             cycle.edges, int(cycle.up_fired), int(cycle.dn_fired), f"{cycle.vc_min:.4f}", f"{cycle.vc_max:.4f}"])
-            say(f"  cycle {index:2d}: error {cycle.error_ps if cycle.error_ps is None else round(cycle.error_ps, 2)} ps, "
-                f"{cycle.edges} edges, up {int(cycle.up_fired)} dn {int(cycle.dn_fired)}, vc {cycle.vc_min:.4f}..{cycle.vc_max:.4f}")
+    # Settle the loop with the stand-in ring and counter
+    settled, top, preset, settle_rises = settling_run(corner, curve, model, trim, cells_text)
+    seconds["settling run"] = settled.seconds
+    settle_cycles = settling_cycles(settled, model, corner.vdd, FIRST_EDGE - 0.1e-9)
+    cycle_lines("settling", settle_cycles)
+    residual, reasons = lock_residual(settle_cycles, N, 1e12 / target)
     for reason in reasons:
-        say(f"loop: not locked: {reason}")
-
-    last = [cycle for cycle in found if cycle.complete][-10:]
-    power = power_mw(result.waves["time"], result.waves["i(vdd)"], corner.vdd, last[0].ref_time, last[-1].ref_time + T_REF)
+        say(f"loop: settling run not locked: {reason}")
+    tail = [cycle.error_ps for cycle in settle_cycles if cycle.complete][-10:]
+    tail = [error for error in tail if error is not None]
+    say(f"loop: settling run (stand-in ring and counter, band {curve.band}, preset {preset:.4f} V, trim {trim}): "
+        f"lock_residual_ps {residual:.4f}")
     print(f"lock_residual_ps = {residual:.4f}")
+    if not tail:
+        raise MeasureError("settling run: no detector error in the last ten cycles to start the transistor run from")
+    settle_error = float(np.mean(tail))
+    say(f"loop: settling run: settled_error_ps {settle_error:.4f}")
+    print(f"settled_error_ps = {settle_error:.4f}")
+
+    # Start the transistor run from both runs' ends
+    state = dict(ring_state)
+    shared = state_at(settled.waves, settle_rises[-1] + T_REF - LEAD)
+    state |= {node: value for node, value in shared.items() if node in state and node not in top.driven}
+    held, rises = transistor_run(corner, curve.band, trim, state)
+    seconds["transistor run"] = held.seconds
+    waves = {"time": held.waves["time"], "v(vc)": held.waves["v(vc)"]}
+    waves |= {f"v({name})": held.waves[f"v(xdut.{name})"] for name in ("ref_pd", "u7", "en", "up", "dn", "u0")}
+    hold_cycles = cycles(waves, N, corner.vdd, after=LEAD - 0.1e-9)
+    cycle_lines("transistor", hold_cycles)
+    write_cycles(corner.folder / "loop_cycles.csv", [("settling", settle_cycles, settled.waves),
+                                                   ("transistors", hold_cycles, held.waves)])
+
+    # Count the bad cycles after the step and measure power
+    settled_ps = settled_error(hold_cycles, HOLD_STEP)
+    bad, bad_reasons = hold_bad_cycles(hold_cycles, N, HOLD_STEP, settled_ps, HOLD_CYCLES)
+    for reason in bad_reasons:
+        say(f"loop: transistor run: {reason}")
+    t = held.waves["time"]
+    power = power_mw(t, held.waves["i(vdd)"], corner.vdd, rises[-6], rises[-1])
+    say(f"loop: transistor run (whole deck started in lock): settled error {settled_ps:.4f} ps, "
+        f"hold_bad_cycles {bad}, power_mw {power:.4f}")
+    print(f"hold_bad_cycles = {bad}")
     print(f"power_mw = {power:.4f}")
+
+    # Measure the static offset and the period spread before the step
+    references = crossings(t, held.waves["v(xdut.ref)"], corner.vdd / 2)
+    references = references[references > LEAD - 0.1e-9][:HOLD_STEP]
+    rails = {"p0": crossings(t, held.waves["v(xdut.p0)"], corner.vdd / 2),
+             "p4": crossings(t, held.waves["v(xdut.p4)"], corner.vdd / 2, rising=False)}
+    offset, per_rail = static_offset_ps(rails, references, N)
+    spread = period_spread_ps(rails["p0"], references[-2:], N)
+    say(f"loop: transistor run: static_offset_ps {offset:.4f} (p0 {per_rail['p0']:.4f}, p4 {per_rail['p4']:.4f}), "
+        f"period_spread_ps {spread:.4f}")
+    print(f"static_offset_ps = {offset:.4f}")
+    print(f"period_spread_ps = {spread:.4f}")
+
+    # Report the CPU of each run
+    for run, value in seconds.items():
+        say(f"loop: {run}: {value / 60:.2f} CPU-minutes")
+    say(f"loop: whole bench {sum(seconds.values()) / 60:.2f} CPU-minutes in ngspice")
 
 
 if __name__ == "__main__":

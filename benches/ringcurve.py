@@ -1,21 +1,56 @@
 """Free-running ring curves"""
 
+import resource
+
 import numpy as np
 
-from runner import MeasureError, flop_loads, preamble, say, simulate
+from runner import FLOP_CLOCK_WIRING, MeasureError, flop_loads, preamble, say, simulate
+from measure.bands import nearest_band, slope
 from measure.edges import crossings, frequency
+
+# The kit flop's clock pin in its schematic, tt, 0.70 V
+FLOP_CLOCK_PIN = "0.217f"
 
 PHASES = ["ck0", "ck45", "ck90", "ck135", "ck180", "ck225", "ck270", "ck315"]
 RUN_NS = 3.0
 MEASURE_FROM_NS = 1.2
+
+# The bias ladder puts vmid and the 50 mV steps at fixed fractions of vdd.
+VMID_PER_VDD = 0.333 / 0.70
+STEP_PER_VDD = 0.050 / 0.70
+
+# Short runs from .ic: two settling periods, then two timed ones at 50 steps a period. The first
+# period from .ic runs long, so each run lasts seven periods. A ring under 1 GHz has its bias settled
+# within its first period, so one settling and one timed period serve there.
+STEPS_PER_PERIOD = 50
+LONGEST_STEP_PS = 4.0
+SLOW_HZ = 1.0e9
+
+# The bottom of the control window is timed over a fixed run, where a bound serves for a slow ring
+LOW_RUN_NS = 3.0
+LOW_FROM_NS = 0.6
+
+SETTLE_PERIODS = 2
+TIMED_PERIODS = 2
 
 
 def band_bits(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
-def deck(corner, band, vc):
-    """Ring, taps, output buffers with flop loads and tap loads, multiplexer held on the loop input."""
+def ladder(corner):
+    """vlo, vmid and vhi of the bias ladder at the corner's supply."""
+    vmid = VMID_PER_VDD * corner.vdd
+    step = STEP_PER_VDD * corner.vdd
+    return vmid - step, vmid, vmid + step
+
+
+def deck(corner, band, vc, stop_ns=RUN_NS, step_ps=1.0, reltol="1e-5", flops=True):
+    """Ring, taps, output buffers with flop loads and tap loads, multiplexer held on the loop input.
+
+    Without flops each phase output carries the flop's schematic clock-pin capacitance in its place. The
+    flops change the ring's frequency by under 1e-6 at tt and cost more than half of the run's CPU.
+    """
     lines = [preamble(corner, f"* ring curve, band {band}, vc {vc:.4f} V")]
     lines += [
         "vdd vdd 0 {vdd}",
@@ -36,12 +71,18 @@ def deck(corner, band, vc):
         f"xoutbuf {taps} {' '.join(PHASES)} vdd 0 outbuf",
     ]
     lines += [f"xload{k} u{k} vdd 0 mdll_tapload" for k in range(8)]
-    lines += flop_loads(PHASES)
+    if flops:
+        lines += flop_loads(PHASES)
+    else:
+        lines += [f"cpin{k} {clock} 0 {FLOP_CLOCK_PIN}" for k, clock in enumerate(PHASES)]
+        lines += [f"cflop{k} {clock} 0 {FLOP_CLOCK_WIRING}" for k, clock in enumerate(PHASES)]
+    # Start from a clean edge with the bias near its operating point
     lines += [
         ".ic " + " ".join(f"v(p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)),
-        ".options method=trap reltol=1e-4 klu",
-        f".tran 1p {RUN_NS:g}n 0 1p uic",
-        ".save v(p0) v(ck0)",
+        ".ic v(xring.vbp)={vdd-0.36} v(xring.vbn)=0.36",
+        f".options method=trap reltol={reltol} klu",
+        f".tran {step_ps:.4g}p {stop_ns:.5g}n 0 {step_ps:.4g}p uic",
+        ".save v(p0) v(ck0) i(vdd)",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -78,6 +119,138 @@ def ring_frequency(corner, band, vc, tag="curve"):
     return hertz, result
 
 
+class Curves:
+    """Short timed runs of the ring, each sized from a guess of its period, with CPU totals."""
+
+    def __init__(self, corner, tag, steps_per_period=STEPS_PER_PERIOD, fixed_step_ps=None):
+        self.corner = corner
+        self.tag = tag
+        self.steps_per_period = steps_per_period
+        self.fixed_step_ps = fixed_step_ps
+        self.seconds = 0.0
+        self.points = 0
+        self.runs = 0
+        self.failed = 0
+        self.measured = {}
+
+    def _run(self, band, vc, guess_hz, settle=SETTLE_PERIODS, timed=TIMED_PERIODS):
+        period = 1 / guess_hz
+        stop = (settle + timed + 3) * period
+        step_ps = self.fixed_step_ps or period / self.steps_per_period * 1e12
+        if guess_hz >= SLOW_HZ:
+            step_ps = min(step_ps, LONGEST_STEP_PS)
+        name = f"{self.tag}_b{band}_{round(vc * 1e4):04d}"
+
+        # Newton can fail on the starving gates' charge at long steps, so a failed run is repeated at a
+        # quarter of its step and a tighter tolerance, down to 2 ps
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        reltol = "1e-4"
+        while True:
+            try:
+                result = simulate(self.corner, name, deck(self.corner, band, vc, stop * 1e9, step_ps, reltol, flops=False), stop)
+                break
+            except MeasureError as error:
+                if step_ps <= LONGEST_STEP_PS / 2 + 1e-9:
+                    raise
+                step_ps, reltol = max(step_ps / 4, LONGEST_STEP_PS / 2), "1e-5"
+                say(f"  band {band:2d} vc {vc:.3f} V: {error}; repeated at {step_ps:.2f} ps")
+                self.failed += 1
+        self.seconds += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        self.points += result.points
+        self.runs += 1
+
+        # Time whole periods after the settling ones
+        t, v = result.waves["time"], result.waves["v(p0)"]
+        edges = crossings(t, v, self.corner.vdd / 2)
+        kept = edges[settle:]
+        if len(kept) > timed:
+            return (len(kept) - 1) / (kept[-1] - kept[0]), len(kept) - 1, step_ps
+        if float(np.ptp(v[t >= settle * period])) < 0.5 * self.corner.vdd:
+            return 0.0, 0, step_ps
+        if len(edges) >= 2:
+            return None, 1 / (edges[-1] - edges[-2]), step_ps
+        return None, None, step_ps
+
+    def low_end(self, band, vc):
+        """(lowest, highest) frequency in Hz that a fixed window allows for the slow end of a band.
+
+        A ring timed over the window gives its frequency twice; one too slow for two edges gives 0 and
+        the bound that its edge count sets, and a stopped ring gives (0, 0).
+        """
+        stop = LOW_RUN_NS * 1e-9
+        step_ps, reltol = self.fixed_step_ps or LONGEST_STEP_PS, "1e-4"
+        name = f"{self.tag}_b{band}_{round(vc * 1e4):04d}"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        while True:
+            try:
+                result = simulate(self.corner, name, deck(self.corner, band, vc, LOW_RUN_NS, step_ps, reltol, flops=False), stop)
+                break
+            except MeasureError as error:
+                if step_ps <= LONGEST_STEP_PS / 2 + 1e-9:
+                    raise
+                step_ps, reltol = LONGEST_STEP_PS / 2, "1e-5"
+                say(f"  band {band:2d} vc {vc:.3f} V: {error}; repeated at {step_ps:.2f} ps")
+                self.failed += 1
+        self.seconds += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        self.points += result.points
+        self.runs += 1
+        hertz, how = frequency_or_bound(result.waves["time"], result.waves["v(p0)"], self.corner.vdd,
+                                        LOW_FROM_NS * 1e-9, stop)
+        say(f"  band {band:2d} vc {vc:.3f} V: {hertz / 1e9:.4f} GHz{how}, step {step_ps:.2f} ps")
+        return (0.0, hertz) if "bound" in how else (hertz, hertz)
+
+    def frequency(self, band, vc, guess_hz, settle=SETTLE_PERIODS, timed=TIMED_PERIODS):
+        """Frequency in Hz at one band and control voltage; 0.0 where the ring has stopped.
+
+        The run is repeated when the ring ran more than 5 % faster than its guess, so that every figure
+        comes from a run of about 50 steps a period or more, and two timed periods.
+        """
+        key = (band, round(vc, 6))
+        if key in self.measured:
+            return self.measured[key]
+        guess = guess_hz
+        for attempt in range(4):
+            hertz, periods, step_ps = self._run(band, vc, guess, settle, timed)
+            if hertz == 0.0:
+                say(f"  band {band:2d} vc {vc:.3f} V: stopped")
+                break
+            if hertz is None:
+                guess = periods if periods else guess / 3
+                continue
+            if hertz <= 1.05 * guess or self.fixed_step_ps:
+                say(f"  band {band:2d} vc {vc:.3f} V: {hertz / 1e9:.4f} GHz over {periods} periods, step {step_ps:.2f} ps")
+                break
+            guess = 1.02 * hertz
+        else:
+            raise MeasureError(f"band {band} at {vc:.3f} V: no steady frequency after four runs")
+        self.measured[key] = hertz
+        return hertz
+
+
+def search_band(curves, target_hz, vc, guess):
+    """Binary search of the band code at vc, as the start-up logic does it, then the nearest code."""
+    low, high = 0, 15
+    tried = {}
+    while low <= high:
+        band = (low + high) // 2
+        tried[band] = curves.frequency(band, vc, guess(band, vc))
+        if tried[band] > target_hz:
+            low = band + 1
+        else:
+            high = band - 1
+    return nearest_band(tried, target_hz), tried
+
+
+def local_gains(curves, band, points, guess, delta=0.01):
+    """Secant gain df/dvc over vc ± delta at each of the given control voltages."""
+    gains = []
+    for vc in points:
+        below, above = vc - delta, vc + delta
+        gains.append(slope((below, curves.frequency(band, below, guess(band, below))),
+                           (above, curves.frequency(band, above, guess(band, above)))))
+    return gains
+
+
 def solve_fit(fit, wanted, volts, band, near):
     """The control voltage where the fitted curve reaches wanted, closest to near."""
     roots = np.roots(fit - np.array([0, 0, wanted]))
@@ -98,7 +271,7 @@ def lock_point(corner, target_hz, vc_mid=0.333, span=0.04):
             low = band + 1
         else:
             high = band - 1
-    band = min(tried, key=lambda code: abs(tried[code] - target_hz))
+    band = nearest_band(tried, target_hz)
 
     measured = {vc_mid: tried[band]}
     center = vc_mid
@@ -127,4 +300,3 @@ def lock_point(corner, target_hz, vc_mid=0.333, span=0.04):
     vc_lock = solve(target_hz)
     gain = np.polyval(np.polyder(fit), vc_lock)
     return band, vc_lock, gain, solve
-

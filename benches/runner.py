@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -125,6 +127,87 @@ def device_count(deck, files):
         return total
 
     return count(top)
+
+
+PHASES = ["ck0", "ck45", "ck90", "ck135", "ck180", "ck225", "ck270", "ck315"]
+OUTPUTS = ["ref_clk", "wrap", "g0", "g1", "g2", "g3", "lk_early", "lk_late"]
+
+
+def mdll_bench(corner, title, dut, levels, reference, tstop, step, ic=(), uic=False, extra=(), save=(),
+               flops=True, options="reltol=1e-5"):
+    """The MDLL or its settling stand-in, driven and loaded as in the loop benches.
+
+    levels maps each control pin to 0, 1, a voltage or a PWL text. The reference comes from a kit buffer
+    through 200 ohm, and each phase output drives a kit flop when flops is set.
+    """
+    lines = [preamble(corner, title), *extra]
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "vddl vddl 0 {vdd}",
+        f"vrefsrc ref_src 0 PWL({reference})",
+        "xrefdrv ref_src vddl 0 ref_drv BUFx2_ASAP7_75t_R",
+        "rsource ref_drv ref_in 200",
+        "csource ref_in 0 1f",
+    ]
+    for name, level in levels.items():
+        if isinstance(level, str):
+            lines.append(f"v{name} {name} 0 PWL({level})")
+        elif isinstance(level, float):
+            lines.append(f"v{name} {name} 0 {level:.6f}")
+        else:
+            lines.append(f"v{name} {name} 0 {'{vdd}' if level else 0}")
+    lines += [
+        "xdut ref_in bias_en preset_en ps0 ps1 pd_en inj_en force_up mode b0 b1 b2 b3 tr0 tr1 tr2 tr3 tr4 tr5",
+        f"+ {' '.join(PHASES)} {' '.join(OUTPUTS)} vc vdd 0 {dut}",
+    ]
+    if flops:
+        lines += flop_loads(PHASES)
+    lines += [f"cload_{name} {name} 0 1f" for name in OUTPUTS]
+    lines += list(ic)
+    lines += [
+        f".options method=trap {options} klu",
+        f".tran 1p {tstop * 1e9:.4f}n 0 {step}{' uic' if uic else ''}",
+    ]
+    if save:
+        lines.append(".save " + " ".join(save))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def reference_pwl(rises, vdd, high, edge):
+    """A reference that starts low and rises at each time in rises, high for the given time."""
+    points = [(0.0, 0.0)]
+    for start in rises:
+        points += [(start, 0.0), (start + edge, vdd), (start + high, vdd), (start + high + edge, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def driven_nodes(deck):
+    """Nodes that the deck's own top-level voltage sources drive."""
+    nodes = set()
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0][0] in "vV" and words[2] == "0":
+            nodes.add(words[1].lower())
+    return nodes
+
+
+def state_at(waves, time):
+    """Every node voltage of a run at one time, device-internal nodes left out."""
+    t = waves["time"]
+    if not t[0] <= time <= t[-1]:
+        raise MeasureError(f"no state at {time:g} s, the record covers {t[0]:g} to {t[-1]:g} s")
+    return {name[2:-1]: float(np.interp(time, t, wave)) for name, wave in waves.items()
+            if name.startswith("v(") and "#" not in name}
+
+
+def ic_lines(values, per_line=6):
+    """The .ic statement for a dictionary of node voltages."""
+    items = [f"v({node})={value:.9g}" for node, value in sorted(values.items())]
+    if not items:
+        return []
+    return [".ic " + " ".join(items[:per_line])] + ["+ " + " ".join(items[k:k + per_line])
+                                                    for k in range(per_line, len(items), per_line)]
 
 
 def say(text):

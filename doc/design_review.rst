@@ -3,7 +3,7 @@ Design review
 
 The plan of the MDLL was reviewed before any circuit was drawn, by working concrete cases through it
 (headroom, range, stability, start-up, sequences and simulation cost). A second reading of the plan
-added cases R1 to R4. Each finding below is a failing case of the plan as it then stood, the fix that
+added cases R1 to R4. The review of the first landing added L1 to L9, and the review of the revised plan P1 to P5. Each finding below is a failing case of the plan as it then stood, the fix that
 was taken, and the test or run that covers it. "Not built yet" means that the part which carries the
 fix comes in a later landing, and the case stands in ``signoff/pending`` with the part.
 
@@ -43,7 +43,8 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - serious
      - Gain measured around the lock point, target Icp·Kvco/N, 6-bit trim, R·C1 at most a quarter of
        the reference period (0.9 ns in ``circuits/filter.sp``).
-     - ``model`` rows ``jtf_bandwidth`` and ``jtf_peaking``, not built yet.
+     - ``model`` rows ``jtf_bandwidth`` and ``jtf_peaking`` at every corner, both modes, with the
+       bandwidth also printed for the lock point at ``vlo`` and at ``vhi``.
    * - DR5
      - With DN missing the ring stalled at the multiplexer with a constant error, and a residual of 0
        passed the lock row.
@@ -57,22 +58,23 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - ``force_up`` fought acquisition.
      - serious
      - Pull-in runs realigned. ``force_up`` gives one cycle of charge after 8 short counts.
-     - Logic bench around the model, not built yet.
+     - Logic bench (``benches/logic.py``): cold start from 50 ring phases in both modes, and a ring one
+       edge short that must be forced up.
    * - DR7
      - A mode change or a failed recovery never returned to band search.
      - serious
      - A ``mode`` write reruns band search and gain. No lock in 64 cycles restarts at band search.
-     - Logic bench, not built yet.
+     - Logic bench: 12 to 16 relock within 2 µs, and the recovery timeout ending in ``cal_fail``.
    * - DR8
      - The fractional count did not line up with the wrap count.
      - serious
      - Two wrap counters, one on each ``g[3]`` edge, chosen by the sampled ``g[3]``.
-     - Logic bench, not built yet.
+     - Logic bench: ring phase swept in 5 ps steps with 2 ps rms jitter, no count error and no slip.
    * - DR9
      - A 1 % reference step tripped loss of lock.
      - minor
      - Loss of lock after 8 cycles running.
-     - Model case, not built yet.
+     - Logic bench and ``model`` bench: ±1 % reference steps keep lock.
    * - DR10
      - CI time could not hold at the planned simulation rate.
      - serious
@@ -102,7 +104,8 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - The detector clears UP with a short pulse at the falling edge of ``ref_pd``
        (``circuits/pfd.sp``).
      - ``detector`` bench and the project's row ``detector_stuck_up``, at every corner. Result in
-       ``doc/runs.md``. The model's detector state is not built yet.
+       ``doc/runs.md``. The plant model (``model/plant.py``) carries the detector's stored state, and
+       the cold start runs through it.
    * - R2
      - With the ring slow beyond ``d`` plus the ``sel`` path, ``sel`` and ``en`` end before ``fb``
        rises, so the multiplexer passes a low ``fb`` and the count can gain an edge.
@@ -115,11 +118,93 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - serious
      - Use the band whose range is nearest and set ``cal_fail`` only if the extrapolated lock point
        leaves the ``vc`` window.
-     - Logic bench, not built yet.
+     - Logic bench case with the target between two bands' ranges.
    * - R4
      - The pump trim sees only ring gain, so the spread of Icp with temperature and R moves the
        bandwidth outside 6 to 12 MHz at crossed corners.
      - serious
      - Add a calibration step that presets ``vc``, applies a fixed ``force_up`` charge and counts the
        frequency change, and set ``trim`` from it.
-     - Logic bench and crossed-corner model runs, not built yet.
+     - Logic bench case with pump current, R and C at ±20 % against slow and fast ring gain.
+   * - L1
+     - The loop settles with the detector error at +5.1 ps (tt), +7.8 ps (ss) and +2.8 ps (ff), over the
+       1 ps budget before mismatch.
+     - serious
+     - Causes found on the open-loop offset bench: the pump switched at its sources, unequal UP and DN
+       drivers, a ``force_up`` leak, the replica mirror's density, and ``ref_pd`` 7 ps ahead of ``u7``.
+       A steered pump and a tap-copy ``ref_pd`` path reach -0.53, -2.14 and -1.88 ps, so ss and ff
+       still miss. Not landed.
+     - ``settled_error_ps`` and ``static_offset_ps`` of the ``loop`` bench at every corner; listed as
+       ``static-offset`` in ``signoff/pending``.
+   * - L2
+     - The ring's gain changes about 6:1 between ``vlo`` and ``vhi``.
+     - serious
+     - A degenerated V-to-I gave 1.32 to 1.34 at ff, 125 °C in the redrawn ring, which is not landed.
+     - ``bands`` prints ``gain_ratio``, held by the project row ``ring_gain_ratio``.
+   * - L3
+     - The top band has 0.4 % margin, and the loop locks in the end bands at ss and ff.
+     - serious
+     - Redrawn ring with a wider range, not landed.
+     - Project rows ``band_low_margin``, ``band_high_margin`` and ``edge_band_margin`` on ``bands``.
+   * - L4
+     - CI does not fit a machine with two cores.
+     - serious
+     - Two-run ``loop`` bench: a settling run with a behavioural ring and counter fitted at the corner,
+       and 13 reference cycles of the whole transistor deck started in lock.
+     - The CPU table in ``README.md`` from the CI run. The whole 45-cycle loop is ``make loop-full``.
+   * - L5
+     - R2 is still open.
+     - serious
+     - As R2.
+     - As R2.
+   * - L6
+     - The ``sel`` path is about 87 ps at ss against 50 ps.
+     - serious
+     - Not fixed in the landed counter.
+     - DR2 at tt, ss and ff in both modes; listed as ``counter-sel-end``.
+   * - L7
+     - The starving devices are far below DR12's size.
+     - serious
+     - The redrawn ring has 768-fin and 544-fin starving devices and is not landed.
+     - One-stage mismatch bench over 20 seeds; listed as ``stage-mismatch``.
+   * - L8
+     - Power is 0.28 mW against 8 mW.
+     - note
+     - The redrawn ring spends current on range, gain and matching, and is not landed.
+     - ``power`` row.
+   * - L9
+     - The output period that holds the reference's falling edge is about 0.9 ps short.
+     - serious
+     - Select devices on both sides of the idle data pair keep the edge off the shared starving nodes
+       in the redrawn ring, which is not landed.
+     - ``period_spread_ps`` of the ``loop`` bench's transistor run at every corner; listed as
+       ``period-spread``.
+   * - P1
+     - The transistor run could not start close enough to lock for the agreement row.
+     - serious
+     - Every node the two runs share is carried from the settling run, and three cycles in lock
+       precede the step.
+     - ``loop`` bench at every corner. ``model_agreement`` is not built yet.
+   * - P2
+     - The CPU budget left out the seeds and the faults.
+     - serious
+     - Each fault aims at a short bench: the tenfold zero resistor at ``model``, the Gray bits at
+       ``logic``.
+     - The CPU table in ``README.md`` from the CI run.
+   * - P3
+     - The ``force_up`` gain measurement overshoots the band.
+     - serious
+     - The preset is released first, the calibration step straddles the target, and 64 cycles are
+       counted before and after.
+     - Logic bench calibration and crossed-corner cases; ``lock_time``.
+   * - P4
+     - Static phase error was defined at the detector's pins.
+     - serious
+     - It is taken at the ring, on both rails.
+     - ``static_offset_ps`` in the ``loop`` bench's transistor run; the ``spe`` bench is not built yet.
+   * - P5
+     - The hold check read the sign at the detector alone.
+     - moderate
+     - A cycle is bad when its error lies over 1 ps from the settled error and moves further from it,
+       read at the ring's own Nth edge.
+     - Unit tests of the hold measurement in ``tests/test_hold.py``, a reversed gain among them.

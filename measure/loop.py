@@ -31,9 +31,16 @@ class Cycle:
     complete: bool
 
 
-def cycles(waves, n, vdd, names=None):
+def cycles(waves, n, vdd, names=None, clock_edges=None, after=None):
+    """Per reference cycle: detector error, clock edges, UP and DN, and vc extremes.
+
+    A ring without a clock waveform (a behavioural ring) passes its clock edge times instead. Reference
+    edges before after, such as a start-up glitch, are left out.
+    """
     signals = dict(DEFAULT_NAMES)
     signals.update(names or {})
+    if clock_edges is not None:
+        signals.pop("clock")
     if "time" not in waves:
         raise MeasureError("waveforms have no time vector")
     missing = [name for name in signals.values() if name not in waves]
@@ -46,12 +53,19 @@ def cycles(waves, n, vdd, names=None):
 
     # Find reference, ring, clock and detector edges
     refs = crossings(t, waves[signals["ref"]], half)
+    if after is not None:
+        refs = refs[refs >= after]
     if len(refs) < 2:
         raise MeasureError(f"{len(refs)} reference edges, at least 2 needed")
     period = float(np.median(np.diff(refs)))
     ring = crossings(t, waves[signals["ring"]], half)
     ring_enabled = ring[np.interp(ring, t, waves[signals["enable"]]) > half]
-    clock = crossings(t, waves[signals["clock"]], half)
+    if clock_edges is None:
+        clock = crossings(t, waves[signals["clock"]], half)
+    else:
+        clock = np.sort(np.asarray(clock_edges, dtype=float))
+        if clock.ndim != 1 or not np.all(np.isfinite(clock)):
+            raise MeasureError("clock edge times are not a finite list")
     ups = crossings(t, waves[signals["up"]], half)
     dns = crossings(t, waves[signals["dn"]], half)
     vc = np.asarray(waves[signals["vc"]], dtype=float)

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
+from measure.edges import crossings
 from measure.loop import cycles, lock_residual, power_mw
 
 VDD = 0.7
@@ -267,3 +268,39 @@ def test_power_nan():
     current[50] = np.nan
     with pytest.raises(MeasureError, match="NaN"):
         power_mw(np.linspace(0, 1e-9, 101), current, 0.7, 0.0, 1e-9)
+
+
+# Take clock edges from a behavioural ring
+
+def test_clock_edge_times_in_place_of_a_wave():
+    waves = loop_record()
+    clock = crossings(waves["time"], waves.pop("v(u0)"), VDD / 2)
+    result = cycles(waves, N, VDD, clock_edges=clock)
+    assert [cycle.edges for cycle in result[:-1]] == [N] * (COUNT - 1)
+    np.testing.assert_allclose([cycle.error_ps for cycle in result], ERRORS, atol=1e-4)
+
+
+def test_clock_edge_times_count_a_missing_edge():
+    waves = loop_record()
+    clock = np.delete(crossings(waves["time"], waves.pop("v(u0)"), VDD / 2), 100)
+    result = cycles(waves, N, VDD, clock_edges=clock)
+    assert sorted(cycle.edges for cycle in result[:-1]) == [N - 1] + [N] * (COUNT - 2)
+
+
+def test_clock_edge_times_garbled():
+    waves = loop_record()
+    del waves["v(u0)"]
+    with pytest.raises(MeasureError, match="finite"):
+        cycles(waves, N, VDD, clock_edges=[1e-9, np.nan])
+    with pytest.raises(MeasureError, match="v\\(u0\\)"):
+        cycles(waves, N, VDD)
+
+
+def test_reference_edges_before_start_left_out():
+    waves = loop_record()
+    glitch = (waves["time"] > 0.1e-9) & (waves["time"] < 0.12e-9)
+    waves["v(ref_pd)"] = np.where(glitch, VDD, waves["v(ref_pd)"])
+    assert len(cycles(waves, N, VDD)) == COUNT + 1
+    result = cycles(waves, N, VDD, after=FIRST - 0.1e-9)
+    assert len(result) == COUNT
+    assert result[0].ref_time == pytest.approx(FIRST, abs=1e-15)

@@ -51,3 +51,50 @@ def test_frequency_or_bound():
     slow = np.where(t < 2e-9, 0.0, 0.7)
     hertz, how = frequency_or_bound(t, slow, 0.7, 1.2e-9, 3e-9)
     assert hertz == pytest.approx(2 / 1.8e-9) and "1 edge" in how
+
+
+# Ladder levels, band search and local gain on a known curve
+
+class FakeCorner:
+    vdd = 0.70
+
+
+class FakeCurves:
+    """A ring whose frequency is 1 / (a + b * band) times a line in vc, in place of simulations."""
+
+    def __init__(self):
+        self.calls = []
+
+    def frequency(self, band, vc, guess):
+        self.calls.append((band, round(vc, 4)))
+        return 1e9 / (0.1 + 0.025 * band) * (1 + 2.0 * (vc - 0.333))
+
+
+def test_ladder_scales_with_vdd():
+    from ringcurve import ladder
+    assert ladder(FakeCorner()) == pytest.approx((0.283, 0.333, 0.383))
+    FakeCorner.vdd = 0.665
+    try:
+        assert ladder(FakeCorner()) == pytest.approx((0.26885, 0.31635, 0.36385))
+    finally:
+        FakeCorner.vdd = 0.70
+
+
+@pytest.mark.parametrize("target, band", [(4.0e9, 6), (3.0e9, 9), (9.0e9, 0), (2.0e9, 15)])
+def test_search_band_matches_a_full_scan(target, band):
+    from ringcurve import search_band
+    curves = FakeCurves()
+    found, tried = search_band(curves, target, 0.333, lambda code, vc: 1e9)
+    assert found == band
+    assert len(tried) <= 5 and tried[band] == pytest.approx(curves.frequency(band, 0.333, 0))
+    scan = {code: curves.frequency(code, 0.333, 0) for code in range(16)}
+    assert found == min(scan, key=lambda code: abs(scan[code] - target))
+
+
+def test_local_gains_of_a_line():
+    from ringcurve import local_gains
+    curves = FakeCurves()
+    gains = local_gains(curves, 4, (0.283, 0.383), lambda code, vc: 1e9)
+    # 2 per volt of the 5 GHz at band 4 and vmid
+    assert gains == pytest.approx([10e9, 10e9])
+    assert curves.calls == [(4, 0.273), (4, 0.293), (4, 0.373), (4, 0.393)]

@@ -1,0 +1,823 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, then the phase-domain model"""
+
+import argparse
+import dataclasses
+import math
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from runner import ROOT, MeasureError, corner_from_environment, preamble, say
+import ringcurve
+from measure.edges import crossings, pulse_time
+from measure.raw import read_raw
+from model import extract, loop, noise, sequence
+from model.plant import Plant, PlantError, PlantParams
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+MODES = {1: 16, 0: 12}
+
+# Ring curve runs: 2.5 ps steps gave the same frequency as 1 ps to 0.02 % at tt, band 7. The ring's
+# bias settles over nanoseconds after vc moves, less after a band change, and from its initial
+# conditions the ring took 1.8 ns to start and 1.5 ns more to settle at tt.
+CURVE_PERIODS = 3.2
+CURVE_STEP_PS = 2.5
+FIRST_SETTLE = 4.5e-9
+STEP_SETTLE = 1.5e-9
+BAND_SETTLE = 0.3e-9
+STEADY = 0.003
+HOLD_MARGIN = 0.65
+
+# Impulse sensitivity: small charge kicks on p2, three periods apart, each read over two periods
+# against the free periods either side. At tt a 2.5 ps step and reltol 1e-4 gave a period jitter
+# within 0.5 % of a 1 ps step and reltol 1e-5, at half the CPU time. The kick is a small share of
+# the charge that a node swings, which the supply current sets.
+KICKS = 20
+KICK_SHARE = 0.02
+KICK_WIDTH = 2e-12
+KICK_SETTLE_PERIODS = 2
+KICK_SPACING = 3
+GOLDEN = (math.sqrt(5) - 1) / 2
+ISF_STEP_PS = 2.5
+ISF_RELTOL = 1e-4
+NOISE_POINTS = 8
+
+# Detector and pump with imposed offsets, a short reference period after the pump settles
+PUMP_SETTLE = 120e-9
+DETECTOR_SETTLE = 0.4e-9
+DETECTOR_PERIOD = 0.5e-9
+DETECTOR_OFFSETS = [-10e-12, -3e-12, 3e-12, 10e-12]
+DETECTOR_TRIM = 32
+EDGE = 15e-12
+
+TRACK_CYCLES = 400
+REFERENCE_STEP = 0.01
+HOLD_CYCLES = 200
+COLDSTART = ROOT / "benches/logic.py"
+
+
+class Bench:
+    """One corner's block runs, each in one ngspice process."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.cpu = 0.0
+        self.supply = {}
+        self.levels = (0.0, 0.0, 0.0)
+
+    def run(self, name, lines, outputs):
+        """Run a deck with a control block; every output file must appear. Returns their paths."""
+        folder = self.corner.folder
+        deck = folder / f"{name}.sp"
+        log = folder / f"{name}.log"
+        for output in outputs:
+            (folder / output).unlink(missing_ok=True)
+        deck.write_text("\n".join(lines) + "\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True)
+        seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        self.cpu += seconds
+        text = log.read_text(errors="replace") if log.exists() else ""
+        if done.returncode != 0:
+            raise MeasureError(f"{name}: ngspice exited with {done.returncode}: {done.stderr[-300:]}")
+        for line in text.splitlines():
+            lowered = line.lower()
+            if lowered.startswith(("error", "fatal")) or "simulation interrupted" in lowered or "timestep too small" in lowered:
+                raise MeasureError(f"{name}: {line.strip()}")
+        missing = [output for output in outputs if not (folder / output).exists()]
+        if missing:
+            raise MeasureError(f"{name}: no {', '.join(missing)} in {folder}")
+        say(f"  {name}: {seconds:.1f} s CPU")
+        return [folder / output for output in outputs]
+
+    @staticmethod
+    def table(path, columns, rows=2):
+        """Columns of a wrdata file; every value must be finite."""
+        try:
+            data = np.loadtxt(path, skiprows=1, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path.name}: {error}") from error
+        if data.shape[1] < columns or len(data) < rows or not np.all(np.isfinite(data)):
+            raise MeasureError(f"{path.name}: expected {columns} finite columns, got shape {data.shape}")
+        return data
+
+    # bias ladder and filter
+    def bias_and_filter(self):
+        """The bias ladder's levels, then the filter's impedance in its own deck fed by them.
+
+        Each block runs alone, because the bias found no operating point beside the filter at ff.
+        """
+        lines = [preamble(self.corner, "* bias ladder"), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
+                 "xbias bias_en ibias vlo vmid vhi vdd 0 bias", "vload ibias 0 0.3", ".options itl1=1000",
+                 ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "op",
+                 "wrdata ladder.txt v(vlo) v(vmid) v(vhi)", "quit", ".endc", ".end"]
+        (ladder,) = self.run("ladder", lines, ["ladder.txt"])
+        levels = [float(v) for v in self.table(ladder, 4, rows=1)[0, -3:]]
+        if not 0 < levels[0] < levels[1] < levels[2] < self.corner.vdd:
+            raise MeasureError(f"bias ladder out of order: {levels}")
+
+        lines = [preamble(self.corner, "* filter impedance"), "vdd vdd 0 {vdd}", "vps0 ps0 0 0", "vpreset preset_en 0 0",
+                 f"vlo vlo 0 {levels[0]:.6f}", f"vmid vmid 0 {levels[1]:.6f}", f"vhi vhi 0 {levels[2]:.6f}",
+                 "xfilter fnode preset_en ps0 ps0 vlo vmid vhi vdd 0 filter", "iac 0 fnode dc 0 ac 1",
+                 "rhold fnode fhold 1e9", f"vfhold fhold 0 {levels[1]:.6f}",
+                 # the filter's operating point at ff and -40 C needs more iterations than the default
+                 ".options itl1=1000", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                 "ac dec 10 1e6 1e12", "wrdata filter.txt v(fnode)", "quit", ".endc", ".end"]
+        (impedance,) = self.run("filter", lines, ["filter.txt"])
+        data = self.table(impedance, 3)
+        r_zero, c1, c2 = extract.fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 2])
+        return dict(levels=levels, r_zero=r_zero, c1=c1, c2=c2)
+
+    def internal_nodes(self, cells):
+        """Hierarchical names of the nodes inside the named subcircuits, as instances xcp and xbias."""
+        text = self.corner.netlist.read_text(errors="replace")
+        names = []
+        for cell, instance in cells.items():
+            inside = False
+            ports = []
+            for line in text.splitlines():
+                words = line.split()
+                if not words:
+                    continue
+                if words[0].lower() == ".subckt" and words[1] == cell:
+                    inside, ports = True, words[2:]
+                elif words[0].lower() == ".ends":
+                    inside = False
+                elif inside and words[0][0].lower() in "nmrc":
+                    terminals = words[1:5] if words[0][0].lower() in "nm" else words[1:3]
+                    names += [f"{instance}.{node}" for node in terminals if node not in ports and node != "0"]
+        if not names:
+            raise MeasureError(f"no internal nodes found for {', '.join(cells)}")
+        return sorted(set(names))
+
+    # pump and bias settled from a cold start
+    def settle_pump(self, vc):
+        """Node voltages of the pump and bias after PUMP_SETTLE with both sources off.
+
+        Their operating point is not found reliably at every corner, and the replica loop takes
+        tens of nanoseconds to settle, so a coarse transient from zero volts stands in for it.
+        """
+        nodes = self.internal_nodes({"cp": "xcp", "bias": "xbias"}) + ["ibias"]
+        lines = [preamble(self.corner, "* pump and bias settling"), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
+                 "xbias bias_en ibias_out vlo vmid vhi vdd 0 bias", "vbias_sense ibias_out ibias 0", "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0",
+                 "vdnb dnb 0 {vdd}", "vforce force_up 0 0",
+                 "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc vdd 0 cp", f"vvc vc 0 {vc:.6f}"]
+        lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if (DETECTOR_TRIM >> bit) & 1 else 0}" for bit in range(6)]
+        lines += [".options method=trap reltol=1e-5", ".control", "set wr_singlescale", "set wr_vecnames",
+                  "option numdgt=12", f"tran 10p {PUMP_SETTLE * 1e9:.1f}n 0 50p uic",
+                  "wrdata settle.txt " + " ".join(f"v({node})" for node in nodes) + " i(vbias_sense)", "quit", ".endc", ".end"]
+        (path,) = self.run("settle", lines, ["settle.txt"])
+        data = self.table(path, len(nodes) + 2)
+        if data[-1, 0] < PUMP_SETTLE * 0.999:
+            raise MeasureError(f"pump settling stopped at {data[-1, 0]:.4g} s")
+        # judge the settling on the bias lines, since nodes behind open switches creep on by leakage
+        earlier = int(np.searchsorted(data[:, 0], PUMP_SETTLE - 20e-9))
+        for node in ("xcp.vbn", "xcp.vbp", "ibias"):
+            column = nodes.index(node) + 1
+            drift = abs(data[-1, column] - data[earlier, column])
+            if drift > 0.5e-3:
+                raise MeasureError(f"the pump has not settled: {node} moved {drift * 1e3:.2f} mV in the last 20 ns")
+        settled = {node: float(data[-1, k + 1]) for k, node in enumerate(nodes)}
+        return settled, float(data[-1, -1])
+
+    # pump noise of the up source, and the bias's output noise
+    def pump_noise(self, vc, settled, bias_current):
+        """Current noise that the pump puts on vc while a source is on, and the bias's share of it.
+
+        UP is steered to vc and fed an ideal copy of the bias current, and the bias is held at its
+        settled output voltage, because the two joined find no operating point at ff and -40 C. With
+        both sources on vc the node that the replica amplifier holds at vc floats, so DN is taken as
+        equal to UP, since the amplifier sets the down source to the up source's current.
+        """
+        ibias = settled["ibias"]
+        lines = [preamble(self.corner, "* pump and bias noise"), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
+                 "xbias bias_en ibias_out vlo vmid vhi vdd 0 bias", "vbsense ibias_out ibias_hold 0",
+                 f"vbhold ibias_hold 0 {ibias:.6f}", "hbsense bnoise 0 vbsense 1", "rbsense bnoise 0 1e6",
+                 "vsupply vdd ibias_src 0", f"isupply ibias_src ibias {bias_current:.6e}",
+                 "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "vforce force_up 0 0",
+                 "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc vdd 0 cp", "vsense vc vcs 0",
+                 f"vvc vcs 0 {vc:.6f}", "hsense isense 0 vsense 1", "rsense isense 0 1e6", "vnin nin 0 dc 0 ac 1",
+                 "rnin nin 0 1k"]
+        lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if (DETECTOR_TRIM >> bit) & 1 else 0}" for bit in range(6)]
+        lines += [".nodeset " + " ".join(f"v({node})={level:.6f}" for node, level in settled.items() if node.startswith("xcp."))]
+        lines += [".options gmin=1e-15", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "op",
+                  "wrdata pump_op.txt i(vsense) i(vbsense)", "noise v(isense) vnin dec 10 1e4 1e10", "setplot previous",
+                  "wrdata pump_noise.txt onoise_spectrum", "destroy all", "noise v(bnoise) vnin dec 10 1e4 1e10",
+                  "setplot previous", "wrdata bias_noise.txt onoise_spectrum", "quit", ".endc", ".end"]
+        operating, pump, bias = self.run("pump_noise", lines, ["pump_op.txt", "pump_noise.txt", "bias_noise.txt"])
+        up, held = self.table(operating, 3, rows=1)[0, -2:]
+        if abs(held - bias_current) > 0.1 * abs(bias_current):
+            raise MeasureError(f"the held bias gives {held * 1e6:.2f} uA against {bias_current * 1e6:.2f} uA settled")
+        pump_data, bias_data = self.table(pump, 2), self.table(bias, 2)
+        if not np.allclose(pump_data[:, 0], bias_data[:, 0]):
+            raise MeasureError("pump and bias noise lie on different frequencies")
+        # the bias's noise reaches each source through the mirror's gain, UP and DN alike
+        gain = float(up) / bias_current
+        density = 2 * (pump_data[:, 1] ** 2 + gain ** 2 * bias_data[:, 1] ** 2)
+        return dict(up=float(up), freqs=pump_data[:, 0], density=density, mirror=gain)
+
+    # ring curves
+    def ring_curves(self, runs, expected_hz):
+        """Frequency at every (band, vc) in runs, as a staircase of vc and band code in one transient.
+
+        The ring's bias settles over nanoseconds after vc moves, so each step holds for STEP_SETTLE
+        (FIRST_SETTLE for the first) and is timed over its last CURVE_PERIODS periods. A step whose
+        first and last timed periods differ by more than STEADY is refused as still settling.
+        """
+        vdd = self.corner.vdd
+        lines, text = self.ring_deck_lines(runs[0][0], runs[0][1])
+        lines = [line for line in lines if not line.startswith(("vvc ", "vb0 ", "vb1 ", "vb2 ", "vb3 "))]
+        windows, t = [], 0.0
+        vc_points, bit_points = [(0.0, runs[0][1])], {bit: [(0.0, 0.0)] for bit in range(4)}
+        previous = None
+        for band, vc in runs:
+            # size the window for a ring a third slower than expected, as at vlo of the band in use
+            hold = CURVE_PERIODS / (HOLD_MARGIN * expected_hz)
+            settle = FIRST_SETTLE if previous is None else STEP_SETTLE if previous[1] != vc else BAND_SETTLE
+            if previous is not None:
+                vc_points += [(t, previous[1]), (t + EDGE, vc)]
+            for bit, level in enumerate(ringcurve.band_bits(band)):
+                bit_points[bit] += [(t, bit_points[bit][-1][1]), (t + EDGE, vdd if level else 0.0)]
+            windows.append((t + settle, t + settle + hold))
+            t += settle + hold
+            previous = (band, vc)
+        stop = t
+        lines.append(f"vvc vc 0 PWL({' '.join(f'{a:.6e} {b:.6f}' for a, b in vc_points)})")
+        lines += [f"vb{bit} b{bit} 0 PWL({' '.join(f'{a:.6e} {b:g}' for a, b in points)})" for bit, points in bit_points.items()]
+        lines += [line for line in text.splitlines() if line.startswith(".ic")]
+        lines += [".options method=trap reltol=1e-4 klu", ".control", "set wr_singlescale", "set wr_vecnames",
+                  "option numdgt=12", f"tran {CURVE_STEP_PS}p {stop * 1e9:.4f}n 0 {CURVE_STEP_PS}p uic",
+                  "wrdata staircase.txt v(p0) i(vdd)", "quit", ".endc", ".end"]
+        name = "curves_" + "_".join(f"b{band}" for band in sorted({band for band, _ in runs}))
+        (path,) = self.run(name, lines, ["staircase.txt"])
+        data = self.table(path, 3)
+        if data[-1, 0] < stop * 0.999:
+            raise MeasureError(f"{path.name}: run stopped at {data[-1, 0]:.4g} s")
+        edges = crossings(data[:, 0], data[:, 1], vdd / 2)
+        result = {}
+        for (band, vc), (begin, finish) in zip(runs, windows):
+            inside = edges[(edges >= begin) & (edges <= finish)]
+            if len(inside) < 3:
+                raise MeasureError(f"band {band} at {vc:.3f} V: {len(inside)} edges in its window, the ring is too slow")
+            periods = np.diff(inside)
+            if abs(periods[-1] / periods[0] - 1) > STEADY:
+                raise MeasureError(f"band {band} at {vc:.3f} V: the period moved from {periods[0] * 1e12:.2f} to "
+                                   f"{periods[-1] * 1e12:.2f} ps in its window, the ring is still settling")
+            hertz = (len(inside) - 1) / (inside[-1] - inside[0])
+            result[(band, round(vc, 6))] = hertz
+            window = (data[:, 0] >= inside[0]) & (data[:, 0] <= inside[-1])
+            self.supply[(band, round(vc, 6))] = -float(np.mean(data[window, 2]))
+            say(f"  band {band:2d} at {vc:.3f} V: {hertz / 1e9:.4f} GHz")
+        return result
+
+    def bands(self, levels):
+        """The 4.0 GHz band at vlo, vmid and vhi, and the band scale at vmid.
+
+        Beyond vlo and vhi the plant carries the curve on straight, so a calibration step that passes
+        vhi sees the gain at vhi.
+
+        A band's capacitors load every node alike, so every band's curve is taken as the measured
+        curve times that band's frequency ratio at vmid, with the period linear in the band code.
+        """
+        vlo, vmid, vhi = levels
+        self.levels = levels
+        ends = self.ring_curves([(0, vmid), (15, vmid)], 1.5e9)
+        f_first, f_last = ends[(0, round(vmid, 6))], ends[(15, round(vmid, 6))]
+        scales = extract.band_scales(f_first, f_last)
+        target = MODES[1] * F_REF
+        band = extract.nearest_band(scales, f_first, target)
+        slow = extract.nearest_band(scales, f_first, MODES[0] * F_REF)
+        anchors = {0: f_first, 15: f_last}
+        curves = {}
+        volts = curve_volts(levels)
+        for attempt in range(3):
+            # walk the curve upward, and time the 3.0 GHz band at vmid on the way
+            runs = [(band, vc) for vc in volts[:2]]
+            if slow not in anchors and slow != band:
+                runs.append((slow, vmid))
+            runs += [(band, vc) for vc in volts[2:]]
+            measured = self.ring_curves(runs, target)
+            curves[band] = np.array([measured[(band, round(vc, 6))] for vc in volts])
+            if (slow, round(vmid, 6)) in measured:
+                anchors[slow] = measured[(slow, round(vmid, 6))]
+            step = 1 if curves[band][0] > target else -1 if curves[band][-1] < target else 0
+            if step == 0 or not 0 <= band + step <= 15 or band + step in curves:
+                break
+            band += step
+        anchors[band] = curves[band][1]
+        return dict(levels=levels, volts=volts, curve=curves[band], band=band, anchors=anchors)
+
+    def ring_deck_lines(self, band, vc):
+        """The curve deck with the flops replaced by their clock-pin capacitance, less its analysis.
+
+        The flops load the output buffers, two stages from the ring. Replacing them moved the ring's
+        frequency by under 0.02 % at tt and halves the devices.
+        """
+        text = ringcurve.deck(self.corner, band, vc)
+        lines = []
+        for line in text.splitlines():
+            if line.startswith((".tran", ".save", ".end", ".options", ".ic")):
+                continue
+            if line.lower().startswith("xflop"):
+                clock = line.split()[1]
+                lines.append(f"cflopgate_{clock} {clock} 0 0.22f")
+                continue
+            lines.append(line)
+        return lines, text
+
+    # impulse sensitivity and node noise of the ring
+    def ring_noise(self, band, vc, period, kick_charge):
+        vdd = self.corner.vdd
+        lines, text = self.ring_deck_lines(band, vc)
+        first_kick = FIRST_SETTLE
+        # step the kick's phase by the golden ratio, so the phases still spread if the ring runs a little
+        # off the expected period
+        kicks = [first_kick + k * KICK_SPACING * period + (k * GOLDEN % 1.0) * period for k in range(KICKS)]
+        stop = kicks[-1] + (KICK_SETTLE_PERIODS + 2.5) * period
+        amplitude = kick_charge / KICK_WIDTH
+        points = ["0 0"]
+        for kick in kicks:
+            points += [f"{kick - KICK_WIDTH / 2 - 0.25e-12:.6e} 0", f"{kick - KICK_WIDTH / 2 + 0.25e-12:.6e} {amplitude:.6e}",
+                       f"{kick + KICK_WIDTH / 2 - 0.25e-12:.6e} {amplitude:.6e}", f"{kick + KICK_WIDTH / 2 + 0.25e-12:.6e} 0"]
+        lines += [line for line in text.splitlines() if line.startswith(".ic")]
+        lines += [f"ikick 0 p2 PWL({' '.join(points)})", f".options method=trap reltol={ISF_RELTOL:g} klu", ".control",
+                  "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                  f"tran {ISF_STEP_PS}p {stop * 1e9:.4f}n 0 {ISF_STEP_PS}p uic",
+                  "wrdata isf.txt " + " ".join(f"v(p{k})" for k in range(8)), "quit", ".endc", ".end"]
+        (path,) = self.run("isf", lines, ["isf.txt"])
+        data = self.table(path, 9)
+        if data[-1, 0] < stop * 0.999:
+            raise MeasureError(f"isf run stopped at {data[-1, 0]:.4g} s")
+        t = data[:, 0]
+        edges = crossings(t, data[:, 1], vdd / 2)
+        free = extract.period_from_edges(edges, first_kick - 3.5 * period, first_kick - 0.2 * period)
+        phases, sensitivity = extract.isf_from_edges(edges, kicks, kick_charge, KICK_SETTLE_PERIODS)
+
+        # hold every node at its level along one free period and read p2's current noise
+        start = edges[np.searchsorted(edges, first_kick - 1.2 * free)]
+        bias_phases = np.arange(NOISE_POINTS) / NOISE_POINTS
+        held = [[float(np.interp(start + phase * free, t, data[:, 1 + node])) for node in range(8)] for phase in bias_phases]
+        lines, _ = self.ring_deck_lines(band, vc)
+        lines = [line.replace(" p2 ", " p2s ", 1) if line.startswith(("xring", "xtaps")) else line for line in lines]
+        lines += [f"vhold{node} p{node} 0 {held[0][node]:.6f}" for node in range(8) if node != 2]
+        lines += [f"vhold2 p2h 0 {held[0][2]:.6f}"]
+        lines += ["vsense p2s p2h 0", "hsense isense 0 vsense 1", "rsense isense 0 1e6", "vnin nin 0 dc 0 ac 1",
+                  "rnin nin 0 1k", ".options gmin=1e-15", ".control", "set wr_singlescale",
+                  "set wr_vecnames", "option numdgt=12"]
+        outputs = []
+        for point, levels in enumerate(held):
+            lines += [f"alter vhold{node} = {level:.6f}" for node, level in enumerate(levels)]
+            lines += ["noise v(isense) vnin dec 5 1e4 1e10", "setplot previous", f"wrdata node{point}.txt onoise_spectrum",
+                      "destroy all"]
+            outputs.append(f"node{point}.txt")
+        lines += ["quit", ".endc", ".end"]
+        paths = self.run("node_noise", lines, outputs)
+        white, flicker = [], []
+        for path in paths:
+            data = self.table(path, 2)
+            w, k = extract.fit_white_and_flicker(data[:, 0], data[:, 1] ** 2)
+            white.append(w)
+            flicker.append(k)
+        return dict(period=free, isf_phase=phases, isf=sensitivity, noise_phase=bias_phases,
+                    white=np.array(white), flicker=np.array(flicker))
+
+    # detector and pump with imposed offsets
+    def detector(self, vc, settled):
+        """Charge per cycle of pfd, pump and bias at imposed offsets.
+
+        The pump and bias start from their settled state and the detector's flops from zero volts,
+        held reset for the first half cycle, because the flops have no operating point.
+        """
+        vdd = self.corner.vdd
+        cycles = len(DETECTOR_OFFSETS) + 1
+        first = DETECTOR_SETTLE
+        refs = [first + k * DETECTOR_PERIOD for k in range(cycles)]
+        offsets = [0.0] + DETECTOR_OFFSETS
+        ring_period = 250e-12
+        ref_edges = [(r, True) for r in refs] + [(r + DETECTOR_PERIOD / 2, False) for r in refs]
+        ring_edges, window = [], []
+        for r, offset in zip(refs, offsets):
+            nth = r + offset
+            ring_edges += [(nth + j * ring_period, True) for j in (-1, 0)]
+            ring_edges += [(nth + (j + 0.5) * ring_period, False) for j in (-1, 0)]
+            window += [(nth - 150e-12, True), (nth + 80e-12, False)]
+        stop = refs[-1] + DETECTOR_PERIOD - 0.1e-9
+
+        def pwl(edges):
+            points = [(0.0, vdd)]
+            for when, rising in sorted(edges):
+                # drive through an inverter, so the source carries the inverse
+                low, high = (vdd, 0.0) if rising else (0.0, vdd)
+                points += [(when - EDGE / 2, low), (when + EDGE / 2, high)]
+            return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+        lines = [preamble(self.corner, "* detector and pump with imposed offsets"), "vdd vdd 0 {vdd}",
+                 "vbias_en bias_en 0 {vdd}", "xbias bias_en ibias vlo vmid vhi vdd 0 bias"]
+        # give the driven nodes too, or uic leaves them at zero behind their capacitors
+        driven = {"vdd": vdd, "bias_en": vdd, "vc": vc, "force_up": 0.0, "pd_en": 0.0}
+        driven |= {f"tr{bit}": vdd if (DETECTOR_TRIM >> bit) & 1 else 0.0 for bit in range(6)}
+        lines += [".ic " + " ".join(f"v({node})={level:.6f}" for node, level in (settled | driven).items())]
+        for name, edges in (("ref_pd", ref_edges), ("u7", ring_edges), ("en", window)):
+            lines += [f"v{name}_src {name}_src 0 PWL({pwl(edges)})",
+                      f"Nn_{name} {name} {name}_src 0 0 nmos_rvt l=20n nfin=2",
+                      f"Np_{name} {name} {name}_src vdd vdd pmos_rvt l=20n nfin=2"]
+        close = first - DETECTOR_PERIOD / 2
+        lines += [f"vpd_en pd_en 0 PWL(0 0 {close:.6e} 0 {close + EDGE:.6e} {vdd:g})", "vforce force_up 0 0",
+                  "xpfd ref_pd u7 en pd_en up upb dn dnb lk_early lk_late vdd 0 pfd",
+                  "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc vdd 0 cp",
+                  f"vvc vc 0 {vc:.6f}", "clk_early lk_early 0 1f", "clk_late lk_late 0 1f"]
+        lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if (DETECTOR_TRIM >> bit) & 1 else 0}" for bit in range(6)]
+        lines += [".options method=trap reltol=1e-5", ".control", "set wr_singlescale", "set wr_vecnames",
+                  "option numdgt=12", f"tran 0.5p {stop * 1e9:.4f}n 0 1p uic", "wrdata detector.txt i(vvc) v(up) v(dn)",
+                  "quit", ".endc", ".end"]
+        (path,) = self.run("detector", lines, ["detector.txt"])
+        data = self.table(path, 4)
+        t = data[:, 0]
+        if t[-1] < stop * 0.999:
+            raise MeasureError(f"detector run stopped at {t[-1]:.4g} s")
+
+        windows = [(r - 0.15e-9, r + 0.3e-9) for r in refs[1:]]
+        charges = extract.charge_per_window(t, data[:, 1], windows)
+        idle = extract.charge_per_window(t, data[:, 1], [(close - 0.1e-9, close)])[0] / 0.1e-9
+        zero, late, early = extract.detector_line(DETECTOR_OFFSETS, charges)
+        up = [pulse_time(t, data[:, 2], vdd, a, b) for a, b in windows]
+        dn = [pulse_time(t, data[:, 3], vdd, a, b) for a, b in windows]
+        for offset, charge, width_up, width_dn in zip(DETECTOR_OFFSETS, charges, up, dn):
+            say(f"  offset {offset * 1e12:+5.1f} ps: {charge * 1e15:+8.3f} fC, UP {width_up * 1e12:5.1f} ps, DN {width_dn * 1e12:5.1f} ps")
+        if abs(idle) > 0.05 * min(late, early):
+            raise MeasureError(f"the pump draws {idle * 1e6:.2f} uA with the detector reset: it has not settled")
+        late_dn = [width for offset, width in zip(DETECTOR_OFFSETS, dn) if offset > 0]
+        return dict(offset=zero, late=late, early=early, reset=float(np.mean(late_dn)), idle=idle)
+
+    # reference buffer
+    def open_refbuf(self):
+        """The reference buffer's subcircuit with any cross-coupled pair on ref and refb left out.
+
+        Such a pair gives the buffer no single operating point along its transfer curve, where its
+        noise is read.
+        Its devices are a small share of the drivers, so the estimate leaves out their noise and their
+        help to the edge alike.
+        """
+        text = self.corner.netlist.read_text(errors="replace")
+        lines, inside, dropped = [], False, 0
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".subckt" and words[1] == "refbuf":
+                inside = True
+                lines.append(line.replace(" refbuf ", " refbuf_open ", 1))
+                continue
+            if inside:
+                if words and words[0].lower() == ".ends":
+                    lines.append(line)
+                    break
+                if words and words[0][0].lower() in "nm" and {words[1], words[2]} == {"ref", "refb"}:
+                    dropped += 1
+                    continue
+                lines.append(line)
+        if not lines or not lines[-1].lower().startswith(".ends"):
+            raise MeasureError("no refbuf subcircuit in the netlist")
+        return lines, dropped
+
+    def reference(self):
+        """Jitter that the reference buffer adds to an edge, from its noise along the edge and its slew.
+
+        The buffer is held where ref sits at 30 % and 70 % of the supply, and ref's noise above the edge's
+        own bandwidth, over the edge's slope, estimates the jitter. Below that bandwidth the noise moves every stage
+        together during one edge, so it is left out.
+        """
+        vdd = self.corner.vdd
+        loads = ["cref ref 0 1f", "crefb refb 0 1f", "xpdload ref_pd vdd 0 mdll_tapload", "cclk ref_clk 0 1f"]
+        head = [preamble(self.corner, "* reference buffer edge, transfer and noise"), "vdd vdd 0 {vdd}",
+                "vddl vddl 0 {vdd}"]
+
+        # time one rising edge, started from the state that ref_in low sets
+        points = [(0.0, 0.0), (0.2e-9, 0.0), (0.2e-9 + 20e-12, vdd)]
+        lines = head + ["xref ref_in ref refb ref_pd ref_clk vdd 0 refbuf"] + loads + [
+            f"vsrc ref_src 0 PWL({' '.join(f'{t:.6e} {v:g}' for t, v in points)})",
+            "xdrv ref_src vddl 0 ref_drv BUFx2_ASAP7_75t_R", "rsource ref_drv ref_in 200", "csource ref_in 0 1f",
+            ".ic v(ref_in)=0 v(xref.in_n)={vdd} v(ref)=0 v(refb)={vdd} v(vdd)={vdd} v(vddl)={vdd}",
+            ".options method=trap reltol=1e-5 klu", ".control", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=12", "tran 0.2p 0.6n 0 0.2p uic", "wrdata refedge.txt v(ref)", "quit", ".endc", ".end"]
+        (path,) = self.run("refedge", lines, ["refedge.txt"])
+        data = self.table(path, 2)
+        t, v = data[:, 0], data[:, 1]
+        late = t > 0.15e-9
+        rise = [crossings(t[late], v[late], vdd * level)[0] for level in (0.2, 0.5, 0.8)]
+        slope = 0.6 * vdd / (rise[2] - rise[0])
+        corner_hz = 1 / (2 * math.pi * (rise[2] - rise[0]))
+
+        # sweep the buffer without its cross-coupled pair
+        subcircuit, dropped = self.open_refbuf()
+        opened = head + subcircuit + ["xref ref_in ref refb ref_pd ref_clk vdd 0 refbuf_open"] + loads
+        lines = opened + ["vin ref_in 0 0", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                          f"dc vin 0 {vdd:.4f} 0.0005", "wrdata reftrip.txt v(ref)", "quit", ".endc", ".end"]
+        (path,) = self.run("reftrip", lines, ["reftrip.txt"])
+        data = self.table(path, 2)
+
+        # read the noise where ref is at 30 % and 70 % of the supply, since the trip itself has no stable
+        # operating point at ff and -40 C
+        rising = data[-1, 1] > data[0, 1]
+        levels = []
+        for share in (0.3, 0.7):
+            found = crossings(data[:, 0], data[:, 1], share * vdd, rising=rising)
+            if len(found) != 1:
+                raise MeasureError(f"ref crosses {share:.0%} of the supply {len(found)} times in the input sweep")
+            levels.append(float(found[0]))
+        control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+        for k, level in enumerate(levels):
+            control += [f"alter vin dc = {level:.6f}", "noise v(ref) vin dec 10 1e6 1e11", "setplot previous",
+                        f"wrdata refnoise{k}.txt onoise_spectrum", "destroy all"]
+        lines = opened + ["vin ref_in 0 dc 0 ac 1"] + control + ["quit", ".endc", ".end"]
+        paths = self.run("refnoise", lines, [f"refnoise{k}.txt" for k in range(len(levels))])
+        powers = []
+        for path in paths:
+            data = self.table(path, 2)
+            band = data[:, 0] >= corner_hz
+            if band.sum() < 5:
+                raise MeasureError("reference noise spectrum ends below the edge bandwidth")
+            powers.append(np.trapezoid(data[band, 1] ** 2, data[band, 0]))
+        volts = math.sqrt(np.mean(powers))
+        return dict(jitter=volts / slope, slope=slope, corner_hz=corner_hz, levels=levels, dropped=dropped)
+
+
+def curve_volts(levels):
+    """Control voltages of a band's curve: the three presets."""
+    return list(levels)
+
+
+def plant_params(corner, small, rings, detector, jitter_rms_s):
+    """PlantParams at the corner from the block runs.
+
+    The pump's current a code is its charge slope in the detector run, the late side for UP and the
+    early side for DN, at the detector run's code. Every band is the measured curve times its
+    frequency ratio at vmid. The curves are tabled at the measured points, since the ring's curve bends too sharply near vlo for a low-order polynomial,
+    and a cubic fit is kept beside them for readers of band_coeffs.
+    """
+    levels = small["levels"]
+    volts = np.array(rings["volts"])
+    hertz = np.array(rings["curve"])
+    if np.any(np.diff(hertz) <= 0):
+        raise MeasureError(f"frequency does not rise with vc: {hertz}")
+    band = rings["band"]
+    codes = np.array(sorted(rings["anchors"]))
+    periods = np.array([1 / rings["anchors"][code] for code in codes])
+    ratio = (1 / np.interp(np.arange(16), codes, periods)) / hertz[1]
+    shape = np.polyfit(volts, hertz, len(volts) - 1)
+
+    params = PlantParams(
+        f_ref=F_REF, vdd=corner.vdd, band_coeffs=[list(shape * ratio[code]) for code in range(16)],
+        vc_lo_valid=float(volts[0]), vc_hi_valid=float(volts[-1]), vlo=levels[0], vmid=levels[1], vhi=levels[2],
+        vc_window=(0.20, 0.45), icp_lsb_up=detector["late"] / DETECTOR_TRIM, icp_lsb_dn=detector["early"] / DETECTOR_TRIM,
+        r_zero=small["r_zero"], c1=small["c1"], c2=small["c2"],
+        detector_offset_s=PlantParams.offset_for_zero(detector["offset"], detector["reset"], detector["late"], detector["early"]),
+        reset_delay_s=detector["reset"], jitter_rms_s=jitter_rms_s, corner=corner.name,
+        source=f"model bench at {corner.name} (schematic block runs)",
+        table_vc=[float(v) for v in volts], table_hz=[list(hertz * ratio[code]) for code in range(16)])
+    vc_lock = float(brentq(lambda v: params.frequency(band, v) - MODES[1] * F_REF, volts[0], volts[-1]))
+    return params, vc_lock
+
+
+def calibrated(params, mode, count_error, band=None, seed=5):
+    """Band, trim and lock point after the start-up sequence on a quiet plant."""
+    quiet = dataclasses.replace(params, jitter_rms_s=0.0)
+    plant = Plant(quiet, seed=seed, ring_phase=0.37)
+    outcome = sequence.StartUp(plant, mode, count_error=count_error, band=band).start(track_cycles=TRACK_CYCLES)
+    if outcome.locked_at < 0:
+        raise PlantError(f"mode {mode}: the loop did not lock after calibration (band {outcome.band}, trim {outcome.trim})")
+    return outcome, plant.vc
+
+
+def transfer_case(params, mode, count_error, freqs, band=None, done=None):
+    """A small late and a small early reference step after calibration.
+
+    done maps (mode, band, trim) to results already found, since a count error often leaves the
+    trim where it was.
+    """
+    outcome, vc = calibrated(params, mode, count_error, band)
+    key = (mode, outcome.band, outcome.trim)
+    if done is not None and key in done:
+        return done[key]
+    results = []
+    for step in (1e-12, -1e-12):
+        transfer = loop.plant_transfer(params, outcome.band, outcome.trim, mode, vc, step, freqs)
+        bandwidth, peak = loop.bandwidth_and_peaking(freqs, transfer)
+        passband = loop.last_edge_transfer(transfer, freqs, params.f_ref)
+        results.append((bandwidth, max(peak, 0.0), float(20 * np.log10(np.abs(passband)).max()), outcome))
+    if done is not None:
+        done[key] = results
+    return results
+
+
+def shifted(params, band, vc):
+    """The band's curve moved so that N f_ref falls at vc, its gain there unchanged."""
+    shift = MODES[1] * params.f_ref - params.frequency(band, vc)
+    coeffs = [list(c) for c in params.band_coeffs]
+    coeffs[band][-1] += shift
+    table = [list(hertz) for hertz in params.table_hz]
+    table[band] = [f + shift for f in table[band]]
+    return dataclasses.replace(params, band_coeffs=coeffs, table_hz=table)
+
+
+def jitter_sources(params, pump, ring, reference, trim, kelvin):
+    period_jitter = noise.ring_period_jitter(ring["isf_phase"], ring["isf"], ring["noise_phase"], ring["white"], ring["period"])
+    flicker = noise.ring_flicker(ring["isf_phase"], ring["isf"], ring["noise_phase"], ring["flicker"], ring["period"])
+    white, _ = extract.fit_white_and_flicker(pump["freqs"], pump["density"])
+    pump = math.sqrt(white * trim / DETECTOR_TRIM / 2 * params.reset_delay_s)
+    filter_vc = noise.resistor_vc_noise(params.r_zero, params.c1, params.c2, params.f_ref, kelvin)
+    return noise.NoiseSources(period_jitter_s=period_jitter, flicker_s2=flicker, reference_s=reference["jitter"],
+                              pump_charge_c=pump, filter_vc_v=filter_vc)
+
+
+def plot_phase_noise(results, f_out, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    labels = {"ring": "ring after realignment", "reference": "reference buffer", "pump_filter_bias": "pump, filter and bias",
+              "total": "all sources"}
+    edges = np.geomspace(1e4, 125e6, 61)
+    for group, (rms, freqs, density) in results.items():
+        # average the density in log-spaced bins, so the curves read as spectra, not periodograms
+        centres, averages = [], []
+        for low, high in zip(edges[:-1], edges[1:]):
+            inside = (freqs >= low) & (freqs < high)
+            if inside.any():
+                centres.append(math.sqrt(low * high))
+                averages.append(density[inside].mean())
+        axes.semilogx(centres, noise.phase_noise_dbc(np.array(centres), np.array(averages), f_out),
+                      label=f"{labels[group]}, {rms * 1e12:.2f} ps", linewidth=1.6 if group == "total" else 1.0)
+    axes.set_xlabel("offset from 4.0 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title("Estimated phase noise by source (model, .noise and impulse sensitivity)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+
+
+def lock_time(params, folder, script):
+    """Worst cold start of the logic around this plant, from the logic's own bench, or None.
+
+    A cold start that does not lock is a result, not a failed run: the reason is logged and no
+    figure is printed, so the row fails as unmeasured.
+    """
+    if not Path(script).exists():
+        say(f"lock time: {script} is not there, so lock_time_us is not printed")
+        return None
+    path = folder / "plant.json"
+    params.to_json(path)
+    done = subprocess.run([sys.executable, str(script), "--coldstart", str(path)], cwd=ROOT, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    (folder / "coldstart.log").write_text(done.stdout + done.stderr)
+    values = [line.split("=", 1)[1] for line in done.stdout.splitlines() if line.replace(" ", "").startswith("lock_time_us=")]
+    if done.returncode != 0 or len(values) != 1:
+        tail = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()][-3:]
+        say(f"lock time: the cold start exited with {done.returncode} and printed {len(values)} lock_time_us lines: "
+            + " | ".join(tail))
+        return None
+    return float(values[0])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--coldstart", default=str(COLDSTART), help="script that prints the logic's cold-start lock time")
+    args = parser.parse_args()
+    corner = corner_from_environment()
+    bench = Bench(corner)
+    say(f"model bench at {corner.name}: block runs")
+
+    small = bench.bias_and_filter()
+    say(f"  vlo, vmid, vhi {', '.join(f'{v:.4f}' for v in small['levels'])} V; filter R {small['r_zero']:.1f} ohm, "
+        f"C1 {small['c1'] * 1e12:.4f} pF, C2 {small['c2'] * 1e12:.4f} pF")
+    rings = bench.bands(small["levels"])
+    settled, bias_current = bench.settle_pump(small["levels"][1])
+    detector = bench.detector(small["levels"][1], settled)
+    say(f"  detector and pump offset {detector['offset'] * 1e12:+.2f} ps, UP {detector['late'] * 1e6:.1f} uA, "
+        f"DN {detector['early'] * 1e6:.1f} uA at code {DETECTOR_TRIM}, reset {detector['reset'] * 1e12:.1f} ps, "
+        f"{detector['idle'] * 1e9:+.1f} nA idle")
+    pump = bench.pump_noise(small["levels"][1], settled, bias_current)
+    # scale the noise to the current that the detector run delivered, as a mirror's noise goes with its current
+    ratio = detector["late"] / pump["up"]
+    if abs(ratio - 1) > 0.25:
+        say(f"  note: the up source gives {pump['up'] * 1e6:.1f} uA at its operating point against "
+            f"{detector['late'] * 1e6:.1f} uA in the detector run, so its noise is scaled by {ratio:.2f}")
+    pump["density"] = pump["density"] * ratio
+    params, vc_lock = plant_params(corner, small, rings, detector, 0.0)
+    params.to_json(corner.folder / "plant_blocks.json")
+    # kick each node with a small share of the charge it swings, I / (8 f) from the supply current
+    nearest = min((key for key in bench.supply if key[0] == rings["band"]), key=lambda key: abs(key[1] - vc_lock))
+    kick = KICK_SHARE * bench.supply[nearest] / (8 * MODES[1] * F_REF)
+    if kick <= 0:
+        raise MeasureError(f"the ring draws {bench.supply[nearest] * 1e6:.1f} uA, so no kick can be sized")
+    say(f"  kick {kick * 1e15:.3f} fC from {bench.supply[nearest] * 1e6:.1f} uA of supply current")
+    ring = bench.ring_noise(rings["band"], vc_lock, 1 / (MODES[1] * F_REF), kick)
+    reference = bench.reference()
+    say(f"  block runs: {bench.cpu:.1f} s CPU")
+
+    # calibrate in both modes, at either end of the count error
+    say("model: jitter transfer after calibration")
+    freqs = loop.frequency_grid(F_REF)
+    cases, done = [], {}
+    for mode in (1, 0):
+        for count_error in (0.0, 0.02, -0.02):
+            for bandwidth, peak, passband, outcome in transfer_case(params, mode, count_error, freqs, done=done):
+                cases.append((mode, count_error, bandwidth, peak, passband, outcome))
+                say(f"  N = {MODES[mode]}, count error {count_error:+.0%}: band {outcome.band}, trim {outcome.trim}, "
+                    f"{bandwidth / 1e6:.2f} MHz, peaking {peak:.3f} dB, last-edge peaking {passband:.2f} dB")
+    worst_bandwidth = loop.worst_bandwidth([case[2] for case in cases])
+    worst_peak = max(case[3] for case in cases)
+
+    # force the lock point to each end of the band's range
+    forced = {}
+    for name, vc in (("vlo", params.vlo), ("vhi", params.vhi)):
+        moved = shifted(params, rings["band"], vc)
+        results = transfer_case(moved, 1, 0.0, freqs, band=rings["band"])
+        forced[name] = loop.worst_bandwidth([result[0] for result in results])
+        say(f"  lock point forced to {name}: {forced[name] / 1e6:.2f} MHz")
+
+    # jitter at 4.0 GHz
+    say("model: jitter estimate")
+    outcome, vc = calibrated(params, 1, 0.0)
+    sources = jitter_sources(params, pump, ring, reference, outcome.trim, corner.temp + 273.15)
+    say(f"  ring period jitter {sources.period_jitter_s * 1e15:.1f} fs rms white, flicker {sources.flicker_s2:.3g} s^2, "
+        f"reference {sources.reference_s * 1e15:.1f} fs, pump {sources.pump_charge_c * 1e18:.2f} aC a cycle, "
+        f"filter {sources.filter_vc_v * 1e6:.2f} uV")
+    numbers = noise.LoopNumbers(f_ref=F_REF, n=16, icp=outcome.trim * (params.icp_lsb_up + params.icp_lsb_dn) / 2,
+                                kvco=params.gain(outcome.band, vc), c_total=params.c1 + params.c2,
+                                kick=loop.kick_share(params.r_zero, params.c1, params.c2, F_REF))
+    jitter = noise.jitter_by_source(numbers, sources)
+    say("  the jitter is an estimate from .noise and impulse sensitivity, since the devices are silent in a transient")
+    plot_phase_noise(jitter, 16 * F_REF, corner.folder / "phase_noise.png")
+
+    # give the plant the ring's white jitter over one reference cycle of 16 periods
+    params = dataclasses.replace(params, jitter_rms_s=sources.period_jitter_s * 4)
+
+    # reference spur from the settled pattern
+    state, settled = loop.settled_state(params, outcome.band, outcome.trim, 1, vc)
+    quiet = dataclasses.replace(params, jitter_rms_s=0.0)
+    plant = Plant(quiet, seed=1)
+    plant.start_in_lock(outcome.band, state["vc"], state["v_int"], 1, settled)
+    edges = plant.reference_cycle(loop.controls(outcome.band, outcome.trim, 1))["edges"]
+    if len(edges) != 16:
+        raise PlantError(f"{len(edges)} edges in a settled cycle")
+    pattern = np.array(edges) - np.arange(16) * T_REF / 16
+    spur = noise.spur_dbc(pattern - pattern.mean(), 16 * F_REF)
+
+    # mode change from 12 to 16, and a 1 % reference step in lock
+    say("model: mode change and reference step")
+    plant = Plant(params, seed=11, ring_phase=0.61)
+    first = sequence.StartUp(plant, 0).start()
+    if first.locked_at < 0:
+        raise PlantError("N = 12 did not lock before the mode change")
+    written = first.locked_at
+    change = sequence.StartUp(plant, 1)
+    change.cycle = written
+    relock = change.start(bias=False, track_cycles=sequence.TIMEOUT_CYCLES)
+    relock_us = (relock.locked_at - written) * T_REF * 1e6 if relock.locked_at >= 0 else float("nan")
+    say(f"  12 to 16: band {relock.band}, trim {relock.trim}, relocked {relock_us:.3f} us after the write, "
+        f"{relock.restarts} restarts")
+    steps = {}
+    for sign in (1, -1):
+        plant = Plant(params, seed=13, ring_phase=0.2)
+        locked = sequence.StartUp(plant, 1).start()
+        period = T_REF / (1 + sign * REFERENCE_STEP)
+        worst, _ = sequence.hold(plant, locked.band, locked.trim, 1, HOLD_CYCLES, period)
+        steps[sign] = worst
+        say(f"  reference {sign * REFERENCE_STEP:+.0%}: longest run of flagged cycles {worst}, lock "
+            f"{'holds' if worst < sequence.LOSS_CYCLES else 'lost'}")
+
+    # cold start with the logic
+    lock_us = lock_time(params, corner.folder, Path(args.coldstart))
+    params.to_json(corner.folder / "plant.json")
+
+    say(f"model bench: {bench.cpu:.1f} s CPU in ngspice, {time.process_time():.1f} s in Python")
+    print(f"jtf_bandwidth_mhz = {worst_bandwidth / 1e6:.3f}")
+    print(f"jtf_peaking_db = {worst_peak:.3f}")
+    print(f"jtf_bandwidth_vlo_mhz = {forced['vlo'] / 1e6:.3f}")
+    print(f"jtf_bandwidth_vhi_mhz = {forced['vhi'] / 1e6:.3f}")
+    print(f"last_edge_peaking_db = {max(case[4] for case in cases):.3f}")
+    print(f"jitter_rms_ps = {jitter['total'][0] * 1e12:.3f}")
+    for group in ("ring", "reference", "pump_filter_bias"):
+        print(f"jitter_{group}_ps = {jitter[group][0] * 1e12:.3f}")
+    if lock_us is not None:
+        print(f"lock_time_us = {lock_us:.3f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"relock_us = {relock_us:.3f}")
+    print(f"reference_step_flagged_cycles = {max(steps.values())}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, PlantError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)

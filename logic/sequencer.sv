@@ -1,0 +1,460 @@
+// Start-up sequencer, band search and gain calibration
+
+module sequencer #(
+    parameter int BIAS_CYCLES   = 13,
+    parameter int SETTLE_CYCLES = 4,
+    parameter int SEARCH_CYCLES = 16,
+    parameter int CHECK_CYCLES  = 32,
+    parameter int CAL_CYCLES    = 64,
+    // preset levels and the control window, in mV
+    parameter int VLO_MV        = 280,
+    parameter int VHI_MV        = 380,
+    parameter int VC_MIN_MV     = 200,
+    parameter int VC_MAX_MV     = 450,
+    // Calibration codes a wanted change of the 64-cycle count needs, times 16 over the ring's change
+    // between vlo and vhi in 32 cycles: 16 (VHI_MV - VLO_MV) / (2 x 4 mV), 4 mV being what one code
+    // of force_up puts on the filter in a cycle
+    parameter int CAL_SCALE_Q4  = 200,
+    parameter int CAL_CODE_MIN  = 2,
+    parameter int CAL_CODE_MAX  = 31,
+    // loop gain Icp Kvco / (N C fref^2) of 0.19 a cycle, times 64 cycles and 256
+    parameter int GAIN_Q8       = 3113,
+    parameter int RESTARTS      = 2
+) (
+    input  logic               clock,
+    input  logic               reset_n,
+
+    input  logic               mode,
+    input  logic               mode_write,
+    input  logic               band_force,
+    input  logic [3:0]         host_band,
+    input  logic               trim_force,
+    input  logic [5:0]         host_trim,
+
+    input  logic signed [11:0] edges,
+    input  logic               lock,
+    input  logic               timeout,
+    input  logic               recover,
+
+    output logic               bias_en,
+    output logic               preset_en,
+    output logic [1:0]         preset_sel,
+    output logic [3:0]         band,
+    output logic [5:0]         trim,
+    output logic               pd_en,
+    output logic               inj_en,
+    output logic               force_up,
+    output logic               track,
+    output logic [4:0]         ratio,
+
+    output logic               bias_ok,
+    output logic               band_done,
+    output logic               cal_done,
+    output logic               cal_fail
+);
+
+    localparam logic [1:0] VLO = 2'b00, VMID = 2'b01, VHI = 2'b10;
+
+    typedef enum logic [3:0] {
+        BIAS, SEARCH, CHECK_LOW, CHECK_HIGH, CHECK_DECIDE,
+        CAL_START, CAL_BEFORE, CAL_CODE, CAL_KICK, CAL_AFTER, CAL_TRIM, CLOSE, TRACK, FAIL
+    } state_t;
+
+    state_t state;
+
+    logic [7:0]          cycle;
+    logic signed [13:0]  count;
+    logic signed [13:0]  count_next;
+    logic [7:0]          window;
+    logic                counting;
+    logic                window_end;
+
+    logic [1:0]          bit_index;
+    logic [3:0]          work_band;
+    logic [1:0]          direction;
+    logic                have_prev;
+    logic [3:0]          prev_band;
+    logic signed [13:0]  prev_low, prev_high, prev_distance;
+    logic signed [13:0]  count_low, count_high;
+    logic [1:0]          start_sel;
+    logic signed [13:0]  mid_count;
+    logic [3:0]          mid_band;
+    logic                mid_known;
+    logic [4:0]          cal_code;
+    logic signed [13:0]  count_before;
+    logic signed [13:0]  count_end;
+    logic [1:0]          close_sel;
+    logic                close_preset;
+    logic [5:0]          cal_trim;
+    logic [1:0]          restarts;
+    logic                divider_started;
+
+    localparam logic [1:0] STILL = 2'd0, SLOWER = 2'd1, FASTER = 2'd2;
+
+    // targets in edges for each window
+    logic signed [13:0] target_search, target_check;
+    assign ratio         = mode ? 5'd16 : 5'd12;
+    assign target_search = 14'(SEARCH_CYCLES) * $signed({9'b0, ratio});
+    assign target_check  = 14'(CHECK_CYCLES) * $signed({9'b0, ratio});
+
+    // measurement window
+    always_comb begin
+        case (state)
+            SEARCH:                window = 8'(SEARCH_CYCLES);
+            CHECK_LOW, CHECK_HIGH: window = 8'(CHECK_CYCLES);
+            default:               window = 8'(CAL_CYCLES);
+        endcase
+    end
+    assign counting   = cycle >= 8'(SETTLE_CYCLES);
+    assign window_end = cycle == 8'(SETTLE_CYCLES) + window - 8'd1;
+    assign count_next = count + 14'(edges);
+
+    // band check: bracket, distance, lock point inside the control window
+    logic               too_fast, too_slow;
+    logic signed [13:0] span, distance;
+    logic signed [23:0] lock_scaled, window_min, window_max;
+    logic               lock_inside;
+    logic               step_slower, step_faster, take_prev;
+
+    assign too_fast    = count_low > target_check;
+    assign too_slow    = count_high < target_check;
+    assign distance    = too_fast ? count_low - target_check : target_check - count_high;
+    assign step_slower = too_fast && work_band != 4'd15 && direction != FASTER && !band_force;
+    assign step_faster = too_slow && work_band != 4'd0 && direction != SLOWER && !band_force;
+    assign take_prev   = (too_fast || too_slow) && have_prev && prev_distance < distance;
+
+    logic signed [13:0] chosen_low, chosen_high;
+    assign chosen_low  = take_prev ? prev_low : count_low;
+    assign chosen_high = take_prev ? prev_high : count_high;
+    assign span        = chosen_high - chosen_low;
+    assign lock_scaled = 24'(target_check - chosen_low) * 24'(VHI_MV - VLO_MV);
+    assign window_min  = 24'(span) * 24'(VC_MIN_MV - VLO_MV);
+    assign window_max  = 24'(span) * 24'(VC_MAX_MV - VLO_MV);
+    assign lock_inside = span > 0 && lock_scaled >= window_min && lock_scaled <= window_max;
+
+    // Start the calibration step at the highest preset level at least 1.6 % below the target, taking
+    // vmid's count from the band search where it has one, so that the step can straddle the lock point
+    logic signed [13:0] mid_level, start_limit;
+    logic [1:0]         start_level;
+    assign mid_level   = mid_known && mid_band == (take_prev ? prev_band : work_band) ? mid_count
+                       : (chosen_low + chosen_high) >>> 1;
+    assign start_limit = target_check - (target_check >>> 6);
+    always_comb begin
+        if (chosen_high <= start_limit)    start_level = VHI;
+        else if (mid_level <= start_limit) start_level = VMID;
+        else                               start_level = VLO;
+    end
+
+    // Size the step to end as far above the target as it started below, and at least 3 % of it
+    logic signed [13:0] target_cal, deficit, wanted;
+    assign target_cal = 14'(CAL_CYCLES) * $signed({9'b0, ratio});
+    assign deficit    = target_cal - count_before;
+    assign wanted     = (deficit <<< 1) > (target_cal >>> 5) ? deficit <<< 1 : target_cal >>> 5;
+
+    // Close the loop from the level nearest above the target among the presets and the step's end,
+    // because a fast ring pulls in without missing the reference
+    logic signed [13:0] excess_low, excess_mid, excess_high, excess_end, best_excess;
+    logic [1:0]         best_sel;
+    logic               best_preset;
+    assign excess_low  = count_low - target_check;
+    assign excess_mid  = mid_level - target_check;
+    assign excess_high = count_high - target_check;
+    assign excess_end  = (count_end >>> 1) - target_check;
+
+    function automatic logic nearer(input logic signed [13:0] excess, input logic signed [13:0] best);
+        return (excess >= 0 && (best < 0 || excess < best)) || (excess < 0 && best < 0 && excess > best);
+    endfunction
+
+    always_comb begin
+        best_sel    = VMID;
+        best_preset = 1'b0;
+        best_excess = excess_end;
+        if (nearer(excess_high, best_excess)) begin
+            best_sel = VHI;  best_preset = 1'b1; best_excess = excess_high;
+        end
+        if (nearer(excess_mid, best_excess)) begin
+            best_sel = VMID; best_preset = 1'b1; best_excess = excess_mid;
+        end
+        if (nearer(excess_low, best_excess)) begin
+            best_sel = VLO;  best_preset = 1'b1; best_excess = excess_low;
+        end
+    end
+
+    // divider for the calibration code and the trim
+    logic               divider_start, divider_done, divider_overflow;
+    logic [21:0]        dividend;
+    logic [18:0]        divisor;
+    logic [5:0]         quotient;
+    logic signed [13:0] gain_count;
+
+    assign gain_count = count_next - count_before;
+
+    always_comb begin
+        if (state == CAL_CODE) begin
+            dividend = 22'(CAL_SCALE_Q4) * 22'(wanted) + (22'(span) << 3);
+            divisor  = 19'(span) << 4;
+        end else begin
+            dividend = 22'(GAIN_Q8) * 22'(cal_code) * 22'(ratio) + (22'(count_before) << 7);
+            divisor  = 19'(count_before) << 8;
+        end
+    end
+
+    divider #(.DIVIDEND_BITS(22), .DIVISOR_BITS(19), .QUOTIENT_BITS(6)) divide (
+        .clock, .reset_n, .start(divider_start), .dividend, .divisor,
+        .done(divider_done), .overflow(divider_overflow), .quotient
+    );
+
+    assign divider_start = (state == CAL_CODE || state == CAL_TRIM) && !divider_started;
+
+    logic calibrating, released;
+    assign calibrating = state == CAL_BEFORE || state == CAL_CODE || state == CAL_KICK || state == CAL_AFTER
+                      || state == CAL_TRIM;
+    assign released    = calibrating || state == TRACK || (state == CLOSE && !close_preset);
+
+    // outputs to the analog blocks, registered
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            bias_en    <= 1'b0;
+            preset_en  <= 1'b0;
+            preset_sel <= VMID;
+            band       <= '0;
+            trim       <= '0;
+            pd_en      <= 1'b0;
+            inj_en     <= 1'b0;
+            force_up   <= 1'b0;
+            track      <= 1'b0;
+        end else begin
+            bias_en    <= 1'b1;
+            preset_en  <= !released;
+            case (state)
+                CHECK_LOW:  preset_sel <= VLO;
+                CHECK_HIGH: preset_sel <= VHI;
+                CAL_START:  preset_sel <= start_sel;
+                CLOSE:      preset_sel <= close_sel;
+                default:    preset_sel <= VMID;
+            endcase
+            band       <= state == SEARCH ? work_band | (4'd1 << bit_index) : work_band;
+            trim       <= calibrating ? 6'(cal_code)
+                        : trim_force ? host_trim : cal_trim;
+            pd_en      <= state == TRACK;
+            inj_en     <= state == TRACK;
+            force_up   <= state == CAL_KICK || (state == TRACK && recover);
+            track      <= state == TRACK && !mode_write;
+        end
+
+    // sequence
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            state           <= BIAS;
+            cycle           <= '0;
+            count           <= '0;
+            bit_index       <= 2'd3;
+            work_band       <= '0;
+            direction       <= STILL;
+            have_prev       <= 1'b0;
+            prev_band       <= '0;
+            prev_low        <= '0;
+            prev_high       <= '0;
+            prev_distance   <= '0;
+            count_low       <= '0;
+            count_high      <= '0;
+            start_sel       <= VMID;
+            mid_count       <= '0;
+            mid_band        <= '0;
+            mid_known       <= 1'b0;
+            cal_code        <= 5'(CAL_CODE_MIN);
+            count_before    <= '0;
+            count_end       <= '0;
+            close_sel       <= VMID;
+            close_preset    <= 1'b0;
+            cal_trim        <= '0;
+            restarts        <= '0;
+            divider_started <= 1'b0;
+            bias_ok         <= 1'b0;
+            band_done       <= 1'b0;
+            cal_done        <= 1'b0;
+            cal_fail        <= 1'b0;
+        end else begin
+            cycle <= cycle + 8'd1;
+            if (counting) count <= count_next;
+
+            // restart at the band search on a mode write, with the loop open
+            if (mode_write && state != BIAS) begin
+                state     <= SEARCH;
+                cycle     <= '0;
+                count     <= '0;
+                bit_index <= 2'd3;
+                work_band <= band_force ? host_band : 4'd0;
+                mid_known <= 1'b0;
+                direction <= STILL;
+                have_prev <= 1'b0;
+                restarts  <= '0;
+                band_done <= 1'b0;
+                cal_done  <= 1'b0;
+                cal_fail  <= 1'b0;
+                divider_started <= 1'b0;
+            end else begin
+                case (state)
+
+                    // wait for the bias with vc preset to vmid
+                    BIAS: if (cycle == 8'(BIAS_CYCLES - 1)) begin
+                        bias_ok   <= 1'b1;
+                        state     <= SEARCH;
+                        cycle     <= '0;
+                        count     <= '0;
+                        bit_index <= 2'd3;
+                        work_band <= band_force ? host_band : 4'd0;
+                        mid_known <= 1'b0;
+                    end
+
+                    // keep each trial bit whose band is still faster than the target at vmid
+                    SEARCH: if (band_force) begin
+                        work_band <= host_band;
+                        mid_known <= 1'b0;
+                        state     <= CHECK_LOW;
+                        cycle     <= '0;
+                        count     <= '0;
+                    end else if (window_end) begin
+                        if (count_next > target_search) begin
+                            work_band <= work_band | (4'd1 << bit_index);
+                            mid_band  <= work_band | (4'd1 << bit_index);
+                            mid_count <= count_next <<< 1;
+                            mid_known <= 1'b1;
+                        end
+                        cycle <= '0;
+                        count <= '0;
+                        if (bit_index == 2'd0) state <= CHECK_LOW;
+                        else                   bit_index <= bit_index - 2'd1;
+                    end
+
+                    // count at vlo and at vhi
+                    CHECK_LOW: if (window_end) begin
+                        count_low <= count_next;
+                        state     <= CHECK_HIGH;
+                        cycle     <= '0;
+                        count     <= '0;
+                    end
+                    CHECK_HIGH: if (window_end) begin
+                        count_high <= count_next;
+                        state      <= CHECK_DECIDE;
+                    end
+
+                    // step one band, take the nearest band, or fail
+                    CHECK_DECIDE: begin
+                        cycle <= '0;
+                        count <= '0;
+                        if (step_slower || step_faster) begin
+                            have_prev     <= 1'b1;
+                            prev_band     <= work_band;
+                            prev_low      <= count_low;
+                            prev_high     <= count_high;
+                            prev_distance <= distance;
+                            direction     <= step_slower ? SLOWER : FASTER;
+                            work_band     <= step_slower ? work_band + 4'd1 : work_band - 4'd1;
+                            state         <= CHECK_LOW;
+                        end else if (!lock_inside) begin
+                            cal_fail <= 1'b1;
+                            state    <= FAIL;
+                        end else begin
+                            if (take_prev) work_band <= prev_band;
+                            count_low  <= chosen_low;
+                            count_high <= chosen_high;
+                            start_sel  <= start_level;
+                            have_prev  <= 1'b0;
+                            band_done  <= 1'b1;
+                            state      <= CAL_START;
+                        end
+                    end
+
+                    // preset vc to the start level, or close the loop there with a host trim
+                    CAL_START: if (cycle == 8'd1) begin
+                        if (trim_force) state <= TRACK;
+                        else            state <= CAL_BEFORE;
+                        cycle <= '0;
+                        count <= '0;
+                    end
+
+                    // count with the preset released, then size the step from that count
+                    CAL_BEFORE: if (window_end) begin
+                        count_before    <= count_next;
+                        divider_started <= 1'b0;
+                        state           <= CAL_CODE;
+                    end
+                    CAL_CODE: begin
+                        divider_started <= 1'b1;
+                        if (divider_done) begin
+                            if (divider_overflow || quotient > 6'(CAL_CODE_MAX)) cal_code <= 5'(CAL_CODE_MAX);
+                            else if (quotient < 6'(CAL_CODE_MIN))                cal_code <= 5'(CAL_CODE_MIN);
+                            else                                                 cal_code <= quotient[4:0];
+                            state <= CAL_KICK;
+                        end
+                    end
+
+                    // give one cycle of force_up and count again
+                    CAL_KICK: begin
+                        state <= CAL_AFTER;
+                        cycle <= '0;
+                        count <= '0;
+                    end
+                    CAL_AFTER: if (window_end) begin
+                        count_before    <= gain_count;
+                        count_end       <= count_next;
+                        divider_started <= 1'b0;
+                        if (gain_count <= 0 || gain_count >= 14'sd2048) begin
+                            cal_fail <= 1'b1;
+                            state    <= FAIL;
+                        end else begin
+                            state <= CAL_TRIM;
+                        end
+                    end
+
+                    // set the trim from the counted change, rounded
+                    CAL_TRIM: begin
+                        divider_started <= 1'b1;
+                        if (divider_done) begin
+                            if (divider_overflow || quotient == 6'd0) begin
+                                cal_fail <= 1'b1;
+                                state    <= FAIL;
+                            end else begin
+                                cal_trim     <= quotient;
+                                cal_done     <= 1'b1;
+                                close_sel    <= best_sel;
+                                close_preset <= best_preset;
+                                state        <= CLOSE;
+                                cycle        <= '0;
+                            end
+                        end
+                    end
+
+                    // preset vc for the loop to start from, then release it as the loop closes
+                    CLOSE: if (cycle == 8'd1) state <= TRACK;
+
+                    // loop closed; restart at the band search when lock does not come
+                    TRACK: begin
+                        if (lock) restarts <= '0;
+                        if (timeout) begin
+                            if (restarts == 2'(RESTARTS)) begin
+                                cal_fail <= 1'b1;
+                                state    <= FAIL;
+                            end else begin
+                                restarts  <= restarts + 2'd1;
+                                state     <= SEARCH;
+                                cycle     <= '0;
+                                count     <= '0;
+                                bit_index <= 2'd3;
+                                work_band <= band_force ? host_band : 4'd0;
+                                mid_known <= 1'b0;
+                                direction <= STILL;
+                                have_prev <= 1'b0;
+                                band_done <= 1'b0;
+                                cal_done  <= 1'b0;
+                            end
+                        end
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+
+endmodule

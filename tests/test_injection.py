@@ -1,0 +1,155 @@
+"""Injection timing checks"""
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.injection import injection_timing, net_pulse
+
+VDD = 0.7
+N = 16
+PERIOD = 250e-12
+FIRST = 1.0e-9
+T_REF = 4e-9 + 2e-12
+DELAY = 30e-12
+TAP = 17e-12
+PD = 10e-12
+NTH = 15.9 * PERIOD
+ENTER = 60e-12
+SELECT = 135e-12
+LEAVE = 48e-12
+GATE_FALL = 8e-12
+U7_RISE = 5e-12
+WAIT = 700e-12
+
+
+def ramp_wave(t, edges, rise):
+    """A waveform that rises through edges[::2] and falls through edges[1::2], with linear 0 to 100 % ramps.
+
+    The ramp lasts rise / 0.6, so its 20 to 80 % time is exactly rise.
+    """
+    full = rise / 0.6
+    corners, levels = [], []
+    for k, edge in enumerate(edges):
+        low, high = (0.0, VDD) if k % 2 == 0 else (VDD, 0.0)
+        corners += [edge - full / 2, edge + full / 2]
+        levels += [low, high]
+    return np.interp(t, corners, levels, left=0.0, right=levels[-1] if levels else 0.0)
+
+
+def pulses(t, rises, width, rise=4e-12):
+    return ramp_wave(t, sorted([r for r in rises] + [r + width for r in rises]), rise)
+
+
+def realigned(nth=NTH, count=N, delay=DELAY, period=PERIOD, wait=WAIT):
+    t = np.arange(0, FIRST + T_REF + 1.0e-9, 0.25e-12)
+    refs = [FIRST, FIRST + T_REF]
+    start = FIRST + delay
+    edges = [start - wait, start - wait - period] + [start + k * period for k in range(count)]
+    stop = refs[1] + delay
+    edges += [stop, stop + period]
+    last = edges[count + 1]
+    u7 = [e + 0.875 * period + TAP for e in edges[2:count + 1]] + [start + nth]
+    waves = {
+        "time": t,
+        "v(ref)": pulses(t, refs, T_REF / 2, rise=10e-12),
+        "v(ref_pd)": pulses(t, [r + PD for r in refs], T_REF / 2),
+        "v(p0)": pulses(t, edges, period / 2, rise=20e-12),
+        "v(u0)": pulses(t, [e + TAP for e in edges], period / 2),
+        "v(u7)": pulses(t, u7, period / 2, rise=U7_RISE),
+        "v(t7)": VDD - pulses(t, [e - 7e-12 for e in u7], period / 2, rise=GATE_FALL),
+        "v(en)": pulses(t, [last + ENTER], stop + LEAVE - last - ENTER),
+        "v(sel)": pulses(t, [last + SELECT], stop + 60e-12 - last - SELECT),
+    }
+    return waves
+
+
+def test_known_timing():
+    found = injection_timing(realigned(), VDD, FIRST - 0.1e-9)
+    assert found.count == N
+    assert found.delay == pytest.approx(DELAY, abs=1e-14)
+    assert found.wait == pytest.approx(WAIT, abs=1e-14)
+    assert found.period == pytest.approx(PERIOD, abs=1e-14)
+    assert found.nth == pytest.approx(NTH, abs=1e-14)
+    assert found.error == pytest.approx(DELAY + NTH - T_REF - PD, abs=1e-14)
+    assert found.enter == pytest.approx(ENTER, abs=1e-14)
+    assert found.select == pytest.approx(SELECT, abs=1e-14)
+    assert found.leave == pytest.approx(LEAVE, abs=1e-14)
+    assert found.tap == pytest.approx(TAP, abs=1e-14)
+    assert found.gate_fall == pytest.approx(GATE_FALL, abs=1e-14)
+    assert found.u7_rise == pytest.approx(U7_RISE, abs=1e-14)
+
+
+@pytest.mark.parametrize("nth", [15.8 * PERIOD, 16.05 * PERIOD])
+def test_nth_edge_early_and_late(nth):
+    found = injection_timing(realigned(nth=nth), VDD, FIRST - 0.1e-9)
+    assert found.nth == pytest.approx(nth, abs=1e-14)
+    assert found.error == pytest.approx(DELAY + nth - T_REF - PD, abs=1e-14)
+    assert (found.error > 0) == (nth > T_REF + PD - DELAY)
+
+
+@pytest.mark.parametrize("count", [15, 17])
+def test_count_follows_the_edges(count):
+    period = N * PERIOD / count
+    found = injection_timing(realigned(nth=(count - 0.1) * period, count=count, period=period), VDD, FIRST - 0.1e-9)
+    assert found.count == count
+    assert found.period == pytest.approx(period, abs=1e-14)
+
+
+def test_ring_not_injected_fails():
+    # The first p0 edge comes far more than half a period after the reference
+    with pytest.raises(MeasureError, match="no p0 edge injected by the first reference edge within"):
+        injection_timing(realigned(delay=140e-12), VDD, FIRST - 0.1e-9)
+
+
+def test_reference_edges_needed():
+    with pytest.raises(MeasureError, match="reference edges"):
+        injection_timing(realigned(), VDD, FIRST + 0.1e-9)
+
+
+def test_missing_signal():
+    waves = realigned()
+    del waves["v(sel)"]
+    with pytest.raises(MeasureError, match="v\\(sel\\)"):
+        injection_timing(waves, VDD, FIRST - 0.1e-9)
+
+
+def test_custom_names():
+    waves = {("v(xdut.p0)" if name == "v(p0)" else name): wave for name, wave in realigned().items()}
+    found = injection_timing(waves, VDD, FIRST - 0.1e-9, names={"p0": "v(xdut.p0)"})
+    assert found.period == pytest.approx(PERIOD, abs=1e-14)
+
+
+def test_garbled_wave():
+    waves = realigned()
+    waves["v(u7)"] = waves["v(u7)"].copy()
+    waves["v(u7)"][100] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        injection_timing(waves, VDD, FIRST - 0.1e-9)
+
+
+def test_ring_that_did_not_wait():
+    found = injection_timing(realigned(wait=PERIOD), VDD, FIRST - 0.1e-9)
+    assert found.wait == pytest.approx(PERIOD, abs=1e-14)
+
+
+# Measure the detector's net UP time
+
+@pytest.mark.parametrize("up_width, dn_width", [(45e-12, 30e-12), (30e-12, 45e-12), (20e-12, 20e-12)])
+def test_net_pulse_both_signs(up_width, dn_width):
+    t = np.arange(0, 10e-9, 0.5e-12)
+    refs = [2e-9, 6e-9]
+    waves = {"time": t, "v(up)": pulses(t, refs, up_width, rise=6e-12),
+             "v(dn)": pulses(t, [r + 5e-12 for r in refs], dn_width, rise=6e-12)}
+    nets = net_pulse(waves, VDD, refs, 1e-9)
+    assert nets == pytest.approx([up_width - dn_width] * 2, abs=1e-15)
+
+
+def test_net_pulse_missing_or_outside():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    waves = {"time": t, "v(up)": np.zeros_like(t)}
+    with pytest.raises(MeasureError, match="v\\(dn\\)"):
+        net_pulse(waves, VDD, [2e-9], 1e-9)
+    waves["v(dn)"] = np.zeros_like(t)
+    with pytest.raises(MeasureError, match="outside"):
+        net_pulse(waves, VDD, [3.5e-9], 1e-9)

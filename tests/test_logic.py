@@ -1,0 +1,169 @@
+"""Logic testbench: result parsing, reset test, synthesis and the plant settings of its cases"""
+
+import dataclasses
+import importlib.util
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Put the project root first, because other tests add benches/, whose model.py would hide the model package
+sys.path[:0] = [str(ROOT / "logic" / "tb"), str(ROOT)]
+
+import cases  # noqa: E402
+from model.plant import PlantParams  # noqa: E402
+
+# load the bench by path, since benches/ also holds a module named model
+_spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+
+def result(case, checks=4, failures=1):
+    return {"case": case, "checks": checks, "failures": failures, "failed": ["x"] * failures, "figures": {}}
+
+
+def write_results(path, rows):
+    path.write_text("".join(json.dumps(row) + "\n" for row in rows))
+
+
+# reset test output
+
+def test_parse_reset_reads_both_counts():
+    assert bench.parse_reset("reset_test checks = 941\nreset_test failures = 3\n") == (941, 3)
+
+
+@pytest.mark.parametrize("text", [
+    "", "reset_test checks = 941\n", "reset_test failures = 0\n",
+    "reset_test checks = 0\nreset_test failures = 0\n", "reset_test checks = many\nreset_test failures = 0\n",
+])
+def test_parse_reset_refuses_missing_or_garbled_output(text):
+    with pytest.raises(bench.BenchError):
+        bench.parse_reset(text)
+
+
+# case results
+
+def test_read_results_keeps_the_expected_order(tmp_path):
+    path = tmp_path / "r.jsonl"
+    write_results(path, [result("b", 5, 0), result("a", 4, 2)])
+    assert [(r["case"], r["failures"]) for r in bench.read_results(path, ["a", "b"])] == [("a", 2), ("b", 0)]
+
+
+@pytest.mark.parametrize("rows, expected", [
+    ([result("a")], ["a", "b"]),
+    ([result("a"), result("a")], ["a"]),
+    ([result("a", checks=0, failures=0)], ["a"]),
+    ([result("a", checks=2, failures=3)], ["a"]),
+    ([{"case": "a", "checks": 2}], ["a"]),
+])
+def test_read_results_refuses_incomplete_results(tmp_path, rows, expected):
+    path = tmp_path / "r.jsonl"
+    write_results(path, rows)
+    with pytest.raises(bench.BenchError):
+        bench.read_results(path, expected)
+
+
+def test_read_results_refuses_garbled_and_missing_files(tmp_path):
+    path = tmp_path / "r.jsonl"
+    path.write_text('{"case": "a", "checks": 2,\n')
+    with pytest.raises(bench.BenchError):
+        bench.read_results(path, ["a"])
+    with pytest.raises(bench.BenchError):
+        bench.read_results(tmp_path / "none.jsonl", ["a"])
+
+
+# reset test in Icarus
+
+def test_reset_test_passes_on_the_logic(tmp_path):
+    checks, failures = bench.reset_test(tmp_path)
+    assert checks > 500 and failures == 0
+
+
+def test_reset_test_fails_on_a_flop_left_without_reset(tmp_path):
+    logic = tmp_path / "logic"
+    shutil.copytree(ROOT / "logic", logic, ignore=shutil.ignore_patterns("tb"))
+    sequencer = logic / "sequencer.sv"
+    text = sequencer.read_text()
+    assert "            band       <= '0;\n" in text
+    sequencer.write_text(text.replace("            band       <= '0;\n", "", 1))
+    checks, failures = bench.reset_test(tmp_path, logic)
+    assert failures > 0
+
+
+# synthesis
+
+def test_logic_synthesises_without_latches(tmp_path):
+    script = f"read_slang {' '.join(str(f) for f in bench.sources())}; synth -top {bench.TOP}; stat"
+    run = subprocess.run(["yosys", "-q", "-p", script, "-l", str(tmp_path / "yosys.log")],
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    log = (tmp_path / "yosys.log").read_text()
+    assert not re.search(r"\$_?(dlatch|DLATCH)", log, re.I)
+    assert int(re.findall(r"^\s+(\d+) cells$", log, re.M)[-1]) > 500
+
+
+# plants of the cases
+
+def test_budget_bands_meet_the_gain_ratio_and_spacing():
+    params = PlantParams.nominal()
+    bands = cases.budget_bands(params)
+    assert bands.frequency(7, params.vmid) == pytest.approx(4.0e9, rel=1e-9)
+    assert bands.frequency(8, params.vmid) == pytest.approx(4.0e9 / 1.05, rel=1e-9)
+    ratio = bands.gain(7, params.vlo) / bands.gain(7, params.vhi)
+    assert ratio == pytest.approx(1.5, rel=1e-3)
+    assert bands.gain(7, params.vmid) == pytest.approx(1.5 * 4.0e9, rel=1e-3)
+
+
+def test_linear_bands_put_the_target_at_its_share():
+    params = PlantParams.nominal()
+    bands = cases.linear_bands(params, 7, 4.0e9 / 0.948, 1.12)
+    assert bands.frequency(7, params.vlo) == pytest.approx(0.95 * 4.0e9 / 0.948, rel=2e-3)
+    assert bands.frequency(8, params.vhi) == pytest.approx(1.05 * 4.0e9 / 0.948 / 1.12, rel=2e-3)
+    assert bands.frequency(8, params.vhi) < 4.0e9 < bands.frequency(7, params.vlo)
+
+
+@pytest.mark.parametrize("factor", [0.7, 1.4])
+def test_scaled_gain_keeps_vmid_and_scales_the_slope(factor):
+    params = PlantParams.nominal()
+    scaled = cases.scaled_gain(params, factor)
+    for band in (0, 7, 15):
+        assert scaled.frequency(band, params.vmid) == pytest.approx(params.frequency(band, params.vmid), rel=1e-9)
+        assert scaled.gain(band, 0.31) == pytest.approx(factor * params.gain(band, 0.31), rel=1e-6)
+
+
+def test_short_vc_gives_n_less_1_3_edges():
+    params = PlantParams.nominal()
+    vc = cases.short_vc(params, 7, 16, 0.31)
+    assert params.frequency(7, vc) / params.f_ref == pytest.approx(14.7, abs=1e-3)
+
+
+class FakeLoop:
+    def __init__(self, params, trim, band, vc, mode):
+        self.params = params
+        self.plant = type("Plant", (), {"vc": vc})()
+        self.ctl = {"trim": trim, "band": band, "mode": mode}
+
+    def controls(self):
+        return self.ctl
+
+
+def test_loop_gain_has_the_known_answer():
+    params = dataclasses.replace(PlantParams.nominal(), icp_lsb_up=1.6e-6, icp_lsb_dn=1.6e-6, c1=1.5e-12, c2=0.1e-12)
+    kvco = params.gain(7, 0.31)
+    expected = 32 * 1.6e-6 * kvco / (16 * 1.6e-12 * 250e6 ** 2)
+    assert cases.loop_gain(FakeLoop(params, 32, 7, 0.31, 1)) == pytest.approx(expected, rel=1e-9)
+    assert cases.loop_gain(FakeLoop(params, 32, 7, 0.31, 0)) == pytest.approx(expected * 16 / 12, rel=1e-9)
+
+
+def test_tally_counts_checks_and_failures():
+    tally = cases.Tally("x")
+    tally.check(True, "a")
+    tally.check(False, "b")
+    assert tally.result()["checks"] == 2 and tally.result()["failures"] == 1 and tally.failed == ["b"]

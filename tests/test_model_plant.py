@@ -1,0 +1,191 @@
+"""Per-cycle plant against known answers"""
+
+import dataclasses
+import json
+
+import numpy as np
+import pytest
+
+from model.plant import GRAY_12, GRAY_16, LoopFilter, Plant, PlantError, PlantParams
+
+T_REF = 4e-9
+
+
+def quiet():
+    return dataclasses.replace(PlantParams.nominal(), jitter_rms_s=0.0)
+
+
+def controls(**changes):
+    ctl = dict(bias_en=1, preset_en=0, preset_sel=1, band=7, trim=32, pd_en=1, inj_en=1, force_up=0, mode=1)
+    ctl.update(changes)
+    return ctl
+
+
+def run(plant, ctl, cycles):
+    for _ in range(cycles):
+        out = plant.reference_cycle(ctl)
+    return out
+
+
+def test_gray_sequences_step_one_bit_and_end_at_1000():
+    for sequence, n in ((GRAY_16, 16), (GRAY_12, 12)):
+        assert len(set(sequence)) == n
+        assert sequence[-1] == 0b1000
+        for a, b in zip(sequence, sequence[1:] + sequence[:1]):
+            assert bin(a ^ b).count("1") == 1
+
+
+def test_filter_charge_and_kick():
+    r, c1, c2 = 600.0, 1.5e-12, 0.1e-12
+    loop = LoopFilter(r, c1, c2, 0.7)
+    loop.hold(0.3)
+    current, width = 50e-6, 40e-12
+    area = loop.step(current, width) * width
+    peak = loop.vc
+
+    # the kick relaxes to the shared charge, and its area is Q R (C1 / (C1 + C2))^2
+    for _ in range(200):
+        area += loop.step(0.0, 10e-12) * 10e-12
+    charge = current * width
+    final = 0.3 + charge / (c1 + c2)
+    assert loop.vc == pytest.approx(final, abs=1e-9)
+    assert loop.v_int == pytest.approx(final, abs=1e-9)
+    assert peak > final + 0.5 * charge / (c1 + c2)
+    excess = area - 0.3 * (width + 2e-9) - charge / (c1 + c2) * (2e-9 + width / 2)
+    assert excess == pytest.approx(charge * r * (c1 / (c1 + c2)) ** 2, rel=0.02)
+
+
+def test_free_running_ring_follows_its_curve():
+    params = quiet()
+    plant = Plant(params, seed=1, ring_phase=0.0)
+    out = run(plant, controls(preset_en=1, pd_en=0, inj_en=0), 3)
+    spacing = np.diff(out["edges"])
+    assert out["vc"] == pytest.approx(params.vmid)
+    assert np.mean(spacing) == pytest.approx(1 / params.frequency(7, params.vmid), rel=1e-6)
+
+
+def test_settles_at_the_detector_offset_in_both_modes():
+    for mode, n, band in ((1, 16, 7), (0, 12, 15)):
+        plant = Plant(quiet(), seed=2, ring_phase=0.4)
+        run(plant, controls(preset_en=1, pd_en=0, inj_en=0, band=band, mode=mode), 2)
+        out = run(plant, controls(band=band, mode=mode), 300)
+        assert len(out["edges"]) == n
+        assert out["error_s"] == pytest.approx(5.1e-12, abs=0.05e-12)
+        assert not out["lk_early"] and not out["lk_late"]
+        assert out["up_s"] == pytest.approx(41e-12, abs=1e-15)
+
+
+def test_stopped_ring_gets_up_alone():
+    params = quiet()
+    plant = Plant(params, seed=3, ring_phase=0.5)
+    out = plant.reference_cycle(controls())
+    assert out["edges"] == [] and out["error_s"] is None and out["lk_late"] and not out["lk_early"]
+    assert out["up_s"] == pytest.approx(T_REF / 2)
+    assert out["vc"] == pytest.approx(32 * 1.6e-6 * T_REF / 2 / 1.6e-12, rel=1e-6)
+
+
+def test_ring_one_edge_short_is_driven_up():
+    # band 8 at vmid runs about 3.71 GHz, under 15 edges of 16 a cycle
+    plant = Plant(quiet(), seed=4, ring_phase=0.1)
+    run(plant, controls(band=8, preset_en=1, pd_en=0, inj_en=0), 2)
+    rising = []
+    for _ in range(3):
+        before = plant.vc
+        out = plant.reference_cycle(controls(band=8))
+        rising.append(out["vc"] > before)
+        assert out["lk_late"]
+    assert all(rising)
+
+
+def test_fast_ring_stalls_and_gets_dn():
+    # band 7 at vhi runs about 4.25 GHz against 4.0
+    plant = Plant(quiet(), seed=5, ring_phase=0.0)
+    run(plant, controls(preset_en=1, preset_sel=2, pd_en=0, inj_en=0), 2)
+    run(plant, controls(preset_en=1, preset_sel=2), 2)
+    before = plant.vc
+    out = plant.reference_cycle(controls())
+    assert len(out["edges"]) == 16 and out["edges"][0] == 0.0
+    assert out["lk_early"] and not out["lk_late"]
+    assert out["error_s"] < -100e-12
+    assert out["vc"] < before
+
+
+def test_bias_off_and_presets():
+    params = quiet()
+    plant = Plant(params, seed=6)
+    out = plant.reference_cycle(controls(bias_en=0))
+    assert out["vc"] == 0.0 and out["edges"] == []
+    for select, level in ((0, params.vlo), (1, params.vmid), (2, params.vhi)):
+        out = plant.reference_cycle(controls(preset_en=1, preset_sel=select))
+        assert out["vc"] == pytest.approx(level)
+
+
+def test_force_up_adds_one_up_current():
+    params = quiet()
+    plant = Plant(params, seed=7)
+    run(plant, controls(preset_en=1, pd_en=0, inj_en=0), 2)
+    plant.reference_cycle(controls(pd_en=0, inj_en=0, force_up=1, trim=5))
+    shared = (params.c1 * plant.filter.v_int + params.c2 * plant.vc) / (params.c1 + params.c2)
+    assert shared - params.vmid == pytest.approx(5 * 1.6e-6 * T_REF / 1.6e-12, rel=1e-6)
+    assert plant.vc - plant.filter.v_int == pytest.approx(5 * 1.6e-6 * params.r_zero * params.c1 / (params.c1 + params.c2), rel=1e-3)
+
+
+def test_random_jitter_per_reference_cycle():
+    params = dataclasses.replace(PlantParams.nominal(), jitter_rms_s=2e-12)
+    plant = Plant(params, seed=8)
+    run(plant, controls(preset_en=1, pd_en=0, inj_en=0), 2)
+    edges = []
+    offset = 0.0
+    for _ in range(1200):
+        edges += [offset + e for e in plant.reference_cycle(controls(preset_en=1, pd_en=0, inj_en=0))["edges"]]
+        offset += T_REF
+    spans = np.array(edges[16:]) - np.array(edges[:-16])
+    assert np.std(spans) == pytest.approx(2e-12, rel=0.15)
+
+
+def test_json_round_trip_and_bad_files(tmp_path):
+    params = PlantParams.nominal()
+    path = tmp_path / "plant.json"
+    params.to_json(path)
+    again = PlantParams.from_json(path)
+    assert again.frequency(7, 0.31) == pytest.approx(params.frequency(7, 0.31))
+
+    data = json.loads(path.read_text())
+    for name, value in (("c1", "1.5p"), ("band_coeffs", [[1.0]] * 15), ("r_zero", float("nan")), ("vlo", 0.5)):
+        broken = dict(data, **{name: value})
+        path.write_text(json.dumps(broken))
+        with pytest.raises(PlantError):
+            PlantParams.from_json(path)
+    for name in ("icp_lsb_dn", "band_coeffs"):
+        path.write_text(json.dumps({k: v for k, v in data.items() if k != name}))
+        with pytest.raises(PlantError, match="missing"):
+            PlantParams.from_json(path)
+    path.write_text("{ not json")
+    with pytest.raises(PlantError):
+        PlantParams.from_json(path)
+    with pytest.raises(PlantError):
+        PlantParams.from_json(tmp_path / "absent.json")
+
+
+def test_bad_controls_fail():
+    plant = Plant(quiet())
+    with pytest.raises(PlantError, match="missing"):
+        plant.reference_cycle({k: v for k, v in controls().items() if k != "trim"})
+    for name, value in (("band", 16), ("trim", -1), ("mode", True), ("preset_sel", 3), ("pd_en", 0.5)):
+        with pytest.raises(PlantError):
+            plant.reference_cycle(controls(**{name: value}))
+
+
+def test_offset_for_zero_in_both_orders():
+    # the plant with these currents must settle with its Nth edge at the measured zero
+    for i_up, i_dn in ((66e-6, 57e-6), (57e-6, 66e-6)):
+        lsb_up, lsb_dn = i_up / 32, i_dn / 32
+        offset = PlantParams.offset_for_zero(-1e-12, 44e-12, i_up, i_dn)
+        params = dataclasses.replace(quiet(), icp_lsb_up=lsb_up, icp_lsb_dn=lsb_dn, detector_offset_s=offset,
+                                     reset_delay_s=44e-12)
+        plant = Plant(params, seed=9)
+        run(plant, controls(preset_en=1, pd_en=0, inj_en=0), 2)
+        out = run(plant, controls(), 300)
+        assert out["error_s"] == pytest.approx(-1e-12, abs=0.05e-12)
+    with pytest.raises(PlantError):
+        PlantParams.offset_for_zero(0.0, 44e-12, 0.0, 1e-6)

@@ -71,3 +71,67 @@ lower the overlap.
 and the band measurement refused a stopped ring's 0 Hz lower end as a unit error. Both showed in the
 clean-clone CI run of commit 7bdd31a. The bench now prints the figures as they come, and a lower end
 of exactly 0 is accepted as a stopped ring (`tests/test_bands.py`).
+
+## Static offset
+
+**Pump offset from source switching.** The loop settled with the detector error at +5.1 ps (tt),
++7.8 ps (ss) and +2.8 ps (ff). The pump's PMOS and NMOS sources are switched at their sources and turn
+on at different rates, which alone gave +5.75, +7.71 and +3.95 ps with identical inputs, and the UP
+and DN drivers differed by 1.1 to 2.6 ps. A pump whose sources run continuously and are steered
+between `vc` and a dump node by equal NMOS pairs, with identical cross-coupled NAND drivers, brought
+the detector and pump offset to -0.1 to -1.0 ps on the open-loop offset bench. Three further causes
+were found on the way: `force_up` leaked 13 nA into `vc` at 125 °C (+0.77 ps at ss), the replica
+amplifier's mirror ran at half the down source's current density (about 1.5 ps), and a 100 fF dump
+node gave each comparison a memory of the last (-11.5 ps). This pump is not landed, because it has
+not yet been closed in the whole loop.
+
+**`ref_pd` faster than `u7`.** The reference reached the detector 7.2 ps (tt), 7.7 ps (ss) and 6.5 ps
+(ff) before the ring's own Nth edge would have, for equal times at the multiplexer. `ref_pd` had a
+4-fin chain and `u7` the 2-fin tap chain behind a slow starved `p7` edge. A copy of the tap chain
+with three fins of extra load leaves +0.03, +1.02 and -0.63 ps. The rest follows the corner because a
+CMOS delay scales with it and the `p7` edge, fixed by the 4 GHz lock, does not. With the multiplexer's
+rails 2.6 ps apart at ss, the whole offset was -0.53 ps (tt), -2.14 ps (ss) and -1.88 ps (ff), so the
+1 ps budget is not met at ss and ff. This is the third attempt listed under `static-offset` in
+`signoff/pending`.
+
+## Model and logic
+
+**Zero resistor at a tenth not caught.** The planted fault with the filter's zero resistor at 60 Ω
+left `jtf_peaking` at 0 dB at every corner. The loop is first order in frequency, and the resistor
+only adds a proportional kick, so a smaller resistor removes peaking rather than adding it. The patch
+stays as a listed miss, and the fault in the configuration is the resistor at ten times its value.
+
+**Operating points at ff and -40 °C.** The bias with the pump, the filter, the reference buffer's trip
+and the steered pump's both-on state had no operating point that ngspice found. The model bench
+starts the pump and bias from a 120 ns transient from 0 V, and runs the ladder and filter alone with
+`itl1=1000`.
+
+**Bent ring curve fitted by a polynomial.** A polynomial through the first ring's bent curve wiggled
+to 0.37 GHz/V at `vhi`, which gave trim 63 and 24 MHz. The model now uses a monotone cubic table of
+the measured points.
+
+**Impulse sensitivity read an unsettled ring.** With kicks one period apart the ring's frequency was
+still drifting and every kick read 6.6 ps. The kicks are now three periods apart, each read against
+the free periods on either side.
+
+**Plant dropped DN after an early injection.** When the ring's own `fb` edge came after the injected
+reference, the plant dropped that DN and gave UP for half a period, so every +1 % reference step lost
+lock in the logic bench. The plant now lets `p7` set DN when injection comes early, as the detector
+does.
+
+**False `force_up` at loop close.** The first realigned cycle counted 4 of 16 edges, recovery fired
+and kicked `vc` to 0.49 V. The monitor ignores the first 6 cycles after the loop closes, and needs
+both 4-cycle halves of its 8-cycle window to be 2 edges short, because a single 15-edge cycle during
+pull-in fired it too.
+
+**`lost` set by a mode write.** The counter's modulus changed while the monitor was enabled. The
+monitor is disabled in the same cycle as the mode write.
+
+**Restart at the moment of lock.** At N = 12, pull-in from `vmid` took 64 cycles and hit the restart
+timeout. The loop now closes from the nearest preset above the target.
+
+**Calibration code too large at N = 12.** A 6 % step from `vmid` on the flat part of the first ring's
+curve asked for trim 81. The calibration step now starts below the target and straddles it.
+
+**`$isunknown` in Icarus 13.** `if ($isunknown(x))` was taken even where the call returned 0. The
+reset test uses `(^x) === 1'bx`.

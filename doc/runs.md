@@ -75,3 +75,45 @@ The +20 ps case is cycles 19 to 28 of the tt loop bench in the clean-clone CI ru
 The -20 ps case is a 25-cycle loop run with the step at cycle 12 (`make dr2`, commit 8c800de),
 judged over cycles 11 to 20. Only tt was run; the review also asks for ss and ff, which are not run
 yet.
+
+## Logic testbench (`python3 benches/logic.py`)
+
+The logic runs in Icarus with cocotb around the plant model (`model/plant.py`) at its typical
+parameters. On the landed tree it gives `failures = 0` and `cases = 10` in 80 CPU-seconds. Cold
+start locked in every one of 50 ring phases in each mode, with the worst lock at 1.548 µs. The
+12 to 16 relock took 1.45 to 1.50 µs. With `tests/faults/gray_bits_swapped.patch` applied to a copy,
+the bench gave `failures = 279`. These are model figures.
+
+## Zero resistor faults on the model bench
+
+The zero resistor at a tenth of its value (`tests/faults/zero_resistor_tenth.patch`) was run on the
+model bench at tt, ss and ff with the redrawn ring and the steered pump, which are not landed. It gave
+`jtf_peaking_db` of 0.038, 0 and 0 dB, so the fault is not caught, and `jtf_bandwidth_mhz` of 7.18,
+7.65 and 7.50 MHz. The resistor at ten times its value
+(`tests/faults/zero_resistor_tenfold.patch`) on the same circuits at tt gave 1.852 dB of peaking and
+5.68 MHz, so `jtf_peaking` and `jtf_bandwidth` both fail. The CI run checks it on the landed circuits.
+
+## Model bench on the redrawn ring and steered pump
+
+These circuits are not landed. The model bench ran on a copy of the working tree at tt, ss and ff.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `jtf_bandwidth_mhz` | 6.949 | 7.297 | 7.336 |
+| `jtf_peaking_db` | 0.038 | 0.000 | 0.000 |
+| bandwidth with lock at `vlo` / `vhi` (MHz) | 8.85 / 8.81 | 7.81 / 7.15 | 7.34 / 7.32 |
+| `jitter_rms_ps` (estimate) | 0.990 | 1.127 | 0.920 |
+| `lock_time_us` | 1.520 | 1.544 | 1.520 |
+| `spur_dbc` | -86.2 | -87.8 | -51.2 |
+
+The calibrated trim was 3 to 5, so one code step is 20 to 33 % of the loop gain, which is listed as
+`pump-trim-step`.
+
+## Offset bench on the steered pump
+
+`benches/offset.py` finds the detector and pump offset at zero net charge from three imposed input
+offsets, and adds the `ref` to `ref_pd` against `p7` to `u7` path and the multiplexer's path
+difference. With the steered pump and the first ring it gave an offset at the ring of -0.53 ps (tt),
+-2.14 ps (ss) and -1.88 ps (ff), of which the pump's part was within -0.1 to -1.0 ps. With the first
+pump the pump's part alone was +4.5 ps at tt. The bench needs the steered pump's dump node and is not
+in the configuration until that pump lands.
