@@ -38,23 +38,43 @@ simulations in ngspice. Nothing is drawn yet.
 ## Results
 
 Each figure names the run that made it. "Schematic" means the transistor netlists of `circuits/`
-with estimated wire loads, simulated in ngspice on the kit's models.
+with estimated wire loads, simulated in ngspice on the kit's models. "Model" means the phase-domain
+model with parameters from schematic block runs at the same corner. The CI run is the clean-clone
+run of commit c3dfb52, whose circuits are those of this commit.
 
-| Row | Limit | Worst figure | Where | Run |
+| Row | Limit | Worst figure | Where | Run, source |
 |---|---|---|---|---|
-| `band_low` | at most 2.8 GHz | 2.721 GHz | ff, 125 °C | bands at every corner, commit 8c800de |
-| `band_high` | at least 4.2 GHz | 4.218 GHz | ss, 125 °C | bands at every corner, commit 8c800de |
-| `band_overlap` | at least 10 % | 77.7 % | ss, 125 °C | bands at every corner, commit 8c800de |
-| `lock_typical` | at most 1 ps | 0.117 ps | tt | clean-clone CI run of commit 7bdd31a |
-| `lock` | at most 1 ps | 0.220 ps | ss (tt 0.117, ff 0.009) | clean-clone CI run of commit 7bdd31a |
-| `power` | at most 8 mW | 0.276 mW | tt | clean-clone CI run of commit 7bdd31a |
-| `detector_stuck_up` (project row) | at most -15 ps | -31.4 ps | ff (tt -31.7, ss -31.5) | clean-clone CI run of commit 7bdd31a |
+| `band_low` | at most 2.8 GHz | 2.720 GHz | ff, 125 °C | `bands`, CI run, schematic |
+| `band_high` | at least 4.2 GHz | 4.214 GHz | ss, 125 °C | `bands`, CI run, schematic |
+| `band_overlap` | at least 10 % | 64.0 % | ss, -40 °C | `bands`, CI run, schematic |
+| `band_low_margin` (project) | at most 2.66 GHz | 2.720 GHz, not met | ff, 125 °C | `bands`, CI run, schematic |
+| `band_high_margin` (project) | at least 4.41 GHz | 4.214 GHz, not met | ss, 125 °C | `bands`, CI run, schematic |
+| `ring_gain_ratio` (project) | at most 1.5 | 12.6, not met | ss, -40 °C | `bands`, CI run, schematic |
+| `edge_band_margin` (project) | at least 1 | 0, not met | tt, ss and ff | `bands`, CI run, schematic |
+| `lock_typical` | at most 1 ps | 0.133 ps | tt | `loop` settling run, CI run, schematic with behavioural ring and counter |
+| `lock` | at most 1 ps | 0.220 ps | ss (tt 0.133, ff 0.004) | `loop` settling run, CI run (ff: run B), schematic with behavioural ring and counter |
+| `hold_typical` | 0 | 1, not met | tt | `loop` transistor run, CI run, schematic |
+| `hold` | 0 | 2, not met | ss (tt 1, ff 0) | `loop` transistor run, CI run (ff: run B), schematic |
+| `power` | at most 8 mW | 0.276 mW | tt | `loop` transistor run, CI run, schematic |
+| `detector_stuck_up` (project) | at most -15 ps | -31.39 ps | ff (tt -31.73, ss -31.52) | `detector`, CI run, schematic |
+| `jtf_bandwidth` | 6 to 12 MHz | 10.38 MHz | ss (tt 10.37) | `model`, CI run, model |
+| `jtf_peaking` | at most 1 dB | 0.000 dB | tt and ss | `model`, CI run, model |
+| `jitter` | at most 4 ps | 2.04 ps, an estimate | ss (tt 1.27) | `model`, CI run, model from `.noise` and impulse sensitivity |
+| `lock_time` | at most 2 µs | not printed, not met | | `model`, CI run: the cold start around the plant fitted to this ring does not lock every ring phase |
+| `reference_spur` (stretch) | at most -40 dBc | -29.8 dBc | ss (tt -32.7) | `model`, CI run, model |
+| `logic_failures` | 0 | 0 | | `logic`, CI run, model |
+| `logic_cases` | at least 7 | 10 | | `logic`, CI run, model |
 
-Every figure is from the schematic. The rows `phase_spacing`, `static_phase_error`,
-`jtf_bandwidth`, `jtf_peaking`, `jitter`, `lock_time`, `model_agreement`, the logic's and the flow's
-rows have no bench yet, and the stretch row `reference_spur` is not measured. In lock the detector
-error settles at +5.1 ps at tt and +7.8 ps at ss (the ring's Nth edge after the reference), which is a
-systematic offset that the `spe` bench will have to account for against its 4 ps limit (+2.8 ps at ff).
+Run B is the same `loop` bench at ff on a copy of the tree, made while the CI run was still going.
+In lock the settled detector error is +5.75 ps at tt, +9.49 ps at ss and +3.10 ps at ff (settling
+run), and the static offset at the ring is -0.83 ps at tt, -3.27 ps at ss and +2.31 ps at ff
+(transistor run). The free output periods spread 0.79, 1.51 and 0.87 ps from their median. These are
+the first ring's and pump's, because their repairs are not landed (`doc/failures.md`). At ff the
+model bench stops, because the first ring's top band is already above 4.0 GHz at the lowest point of
+its curve run.
+
+The rows `phase_spacing`, `static_phase_error`, `model_agreement` and the flow's rows have no bench
+yet. `signoff/pending` gives the reason for every row that is not met, with its figure.
 
 The tuning curves at tt (`make curves`, commit 8c800de, schematic):
 
@@ -78,6 +98,7 @@ You need these on the machine:
 | ngspice 45 with OSDI | Every simulation. |
 | ASAP7 in `$PDK_ROOT/asap7` | Device models (`bsimcmg.osdi`, `7nm_TT.pm`, `_SS`, `_FF`) and the kit cells that drive and load the MDLL in the benches. |
 | Python 3.11 with NumPy, SciPy, Matplotlib and pytest | Sizing tables, benches, measurements and tests (`requirements.txt`). |
+| Icarus Verilog 13 and cocotb | The logic's testbench and its reset test (`benches/logic.py`). cocotb comes from `requirements.txt`. |
 
 ## Getting started
 
@@ -92,6 +113,13 @@ make test    # unit tests, then signoff run signoff/mdll.toml
 work on one bench, run it at one corner with `signoff sim signoff/mdll.toml BENCH --corner tt`.
 `make closure STANDIN=counter,pfd` closes the loop with behavioural stand-ins for the named blocks
 (`benches/standins/`), which is how the loop was first closed.
+
+| Target | What it runs |
+|---|---|
+| `make loop CORNER=ss` | the `loop` bench at one corner: settling run and transistor run |
+| `make loop-full CORNER=ss` | the whole 45-cycle transistor loop, about an hour a corner |
+| `make model CORNER=ss` | block runs at the corner, then the phase-domain model |
+| `make logic` | the logic in Icarus around the plant model, with its reset test |
 
 ## Pins
 
@@ -143,27 +171,34 @@ injected `p0` edge (8d). The detector's UP flop is clocked by every `ref_pd` edg
 
 ## Simulation cost
 
-CPU time was measured in the clean-clone CI run of commit 7bdd31a, with all eight cores of the
-machine busy, so a run alone is faster. An 18-transistor ring alone ran at 19 µs per device-step.
+CPU time was measured while other simulations kept most of the machine's eight cores busy, at 24 to
+58 µs per device-step against 19 to 27 µs on a quiet machine, so these are upper figures. Every row
+comes from the clean-clone CI run of commit c3dfb52, except the `loop` bench at ff, which comes from
+run B (Results).
 
 | Bench | Transistors | Time points | CPU a corner | µs per device-step |
 |---|---|---|---|---|
-| `loop` (one corner) | 695 | 181,400 | 57 min, plus 5 min of ring-curve runs | 27 |
-| `bands` (one temperature) | 388 | 32 runs of 3,012 | 14 to 15 min | 22 to 25 |
-| `detector` (one corner) | 135 | 29,200 | 1.0 to 1.2 min | 15 to 18 |
+| `loop`, settling run and its fitting runs | 208 (stand-ins for ring and counter), 695 for the fitting | 22,500 to 54,600 | 4.7 to 10.7 min | 24 to 48 |
+| `loop`, transistor run | 695 | 17,800 to 18,500 | 8.1 to 14.2 min | 39 to 58 |
+| `loop`, whole bench | | | 12.9 (ss) to 24.8 (ff) min | |
+| `bands` (one temperature) | 196 a run | 30,300 to 51,000 | 4.4 to 7.7 min | 37 to 46 |
+| `model` (one corner) | 20 to 400 a run | | 3.0 min, of which 2.7 in ngspice | |
+| `logic` (no corners) | | | 1.3 min | |
+| `detector` (one corner) | 135 | 29,200 | about 1 min | |
 
-The whole loop takes about an hour a corner, twice the 30 minutes allowed. A full `signoff run`
-needs about 280 CPU-minutes: about 90 minutes on eight cores, where the last loop to start sets the
-end, and more than the 120 minutes that CI allows on two cores. The next step is the two-run
-replacement of the whole loop: a settling run with a behavioural ring and counter fitted to their
-benches at the corner, and ten reference cycles on transistors alone, started in lock.
+The two faults rerun `model` at every corner and `logic` once. The whole `signoff run` comes to
+about 115 CPU-minutes at these loaded rates: `loop` 57, `bands` 33, `model` with its fault 18,
+`logic` with its fault 3 and `detector` 3. The whole 45-cycle transistor loop is kept as
+`make loop-full`, at about an hour a corner.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top level `mdll.sp` |
-| `benches/` | command benches (`bands.py`, `loop.py`), recorded runs (`dr1.py`, `dr2.py`), behavioural stand-ins |
+| `benches/` | command benches (`bands.py`, `loop.py`, `model.py`, `logic.py`, `detector.py`), recorded runs (`dr1.py`, `dr2.py`), the settling run's stand-ins in `standins/` |
+| `model/` | phase-domain model: the plant the logic closes its loops around, the cycle model, noise and parameter extraction |
+| `logic/` | SystemVerilog logic at the reference rate, and its cocotb testbench in `tb/` |
 | `measure/` | waveform measurements used by the benches |
 | `sizing/` | gm/ID and delay tables and their generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |

@@ -135,3 +135,43 @@ curve asked for trim 81. The calibration step now starts below the target and st
 
 **`$isunknown` in Icarus 13.** `if ($isunknown(x))` was taken even where the call returned 0. The
 reset test uses `(^x) === 1'bx`.
+
+## Redraw of the ring and counter, not landed
+
+**Select and reference lines of the redrawn ring.** A ring redrawn for range, gain linearity and
+matching (768-fin and 544-fin starving devices, 480-fin data devices, 384-fin select devices, a
+degenerated V-to-I) puts about 125 fF on each of `sel` and `selb` and about 52 fF on `ref` and `refb`,
+against about 2 fF before. The counter's 5-fin select drivers then gave 150 ps edges, and the
+reference buffer's 4-fin drivers moved `ref` from 35 % to 63 % of the supply in about 165 ps. A
+counter with tapered select drivers, a fast clear of the select node and a hold of `sel` and `en`
+until `fb` has risen reached DR2 margins of 18.6 ps at ss and N = 16 (40 ps or more elsewhere) with a
+64-fin stand-in for the reference drivers. The redraw has not been closed in the whole loop, so none
+of these circuits is landed. Smaller select and data devices in the ring are the next step.
+
+**Held select stopped the ring.** Holding `sel` until `u3` fell stopped the ring when the reference
+was early enough that the ring's own Nth edge died in stage 0, because `u3` then never fell. A timer
+that ends the hold after the counter leaves its last state fixed it in the redrawn counter.
+
+**Floating nodes under `uic`.** OSDI devices start without charge, and the first step moved floating
+nodes by up to about 0.3 V, so the TSPC state came up wrong. The counter benches start the counter
+from every node of a run of the counter alone.
+
+**Gain of the redrawn ring fell at high current.** At ff and 125 °C the gain ratio between `vlo` and
+`vhi` was 1.8 with 192-fin data devices, because the drop across the data path pushed the starving
+devices out of saturation. Data and select devices of 480 and 384 fins brought it to 1.40.
+
+**Redrawn ring stopped in a static state.** With a 24-fin latch the ring stopped at ss, 125 °C and
+0.45 V. A 36-fin latch keeps it running.
+
+**Reference coupling grew with device size.** With large data devices in the idle multiplexer path,
+the reference edge moved the free periods by up to 3.9 ps. Select devices on both sides of the idle
+data pair keep the edge off the shared starving nodes, and every free period then lies within 0.15 ps
+of the median at tt.
+
+**Time step too small at the starving bias.** Steps above about 4 ps stopped the redrawn ring's runs
+at `vbp`, where the gates of the 768-fin starving devices meet. The band bench caps the step at 4 ps
+and repeats a failed run at 2 ps with reltol 1e-5.
+
+**Bounded band ends raised the overlap.** A band end that is only an upper bound, taken as the band's
+low end, can raise the overlap figure. The overlap is now a guaranteed minimum
+(`bounded_overlap_pct`).

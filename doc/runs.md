@@ -117,3 +117,47 @@ difference. With the steered pump and the first ring it gave an offset at the ri
 -2.14 ps (ss) and -1.88 ps (ff), of which the pump's part was within -0.1 to -1.0 ps. With the first
 pump the pump's part alone was +4.5 ps at tt. The bench needs the steered pump's dump node and is not
 in the configuration until that pump lands.
+
+## Loop bench runs A and B
+
+The `loop` bench ran on copies of the tree of commit c3dfb52, at tt (run A) and at ss and ff (run B),
+before that commit's CI run had finished. The settling run has a behavioural ring and counter fitted at
+the corner and transistors for the rest, and the transistor run is the whole deck started in lock.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, lock point | 7, 0.305 V | 0, 0.312 V | 15, 0.279 V |
+| `lock_residual_ps` (settling run) | 0.133 | 0.220 | 0.004 |
+| `settled_error_ps` (settling run) | 5.75 | 9.49 | 3.10 |
+| `hold_bad_cycles` (transistor run) | see below | 2 | 0 |
+| `power_mw` (transistor run) | see below | 0.264 | 0.308 |
+| `static_offset_ps` (transistor run) | see below | -3.27 | +2.31 |
+| `period_spread_ps` (transistor run) | see below | 1.51 | 0.87 |
+
+An earlier run of the bench at tt on the same circuits, whose bench differed only in its settling
+checks, gave `hold_bad_cycles` 0, 0.276 mW, -0.34 ps and 0.76 ps. At ff the settling run's first
+attempt stopped on a time step too small at the reference driver, and the bench's second attempt,
+with a tighter charge tolerance and a 10 ps step limit, ran through.
+
+## Redrawn ring, not landed
+
+The redrawn ring (degenerated V-to-I, 768-fin and 544-fin starving devices, 480-fin data devices,
+select devices on both sides of the idle multiplexer path, 35 fF band unit) ran on the `bands` bench
+with `wscale` 1 at every corner and temperature. It is not landed, because its 52 fF reference load
+and 125 fF select load have not been closed in the whole loop.
+
+| Corner | °C | low GHz | high GHz | overlap % | gain ratio | band for 3.0 / 4.0 GHz |
+|---|---|---|---|---|---|---|
+| tt | 25 | 0.471 | 9.500 | 60.75 | 1.041 | 5 / 3 |
+| tt | -40 | 0.490 | 9.323 | 59.12 | 1.061 | 4 / 2 |
+| tt | 125 | 0.833 | 9.527 | 61.87 | 1.312 | 7 / 4 |
+| ss | -40 | 0.833 | 8.595 | 42.41 | 1.194 | 2 / 1 |
+| ss | 125 | 0.507 | 8.488 | 58.42 | 1.163 | 4 / 3 |
+| ff | -40 | 0.482 | 9.947 | 71.26 | 1.025 | 7 / 4 |
+| ff | 125 | 1.033 | 10.420 | 92.81 | 1.396 | 12 / 7 |
+
+With `wscale` 2 at ss the figures moved by under 1 %. The one-stage mismatch bench (20 seeds,
+3.0 GHz, tt) gave a stage-delay sigma of 0.530 ps on the falling edge of the p0 rail, against
+0.5 ps, and 0.26 to 0.36 ps on the other edges. Ring, taps and output buffers took 5.8 mW at tt and
+4.0 GHz. Each band run was 0.7 % high at band 0 and 0.45 V against a 1 ps run, and within 0.06 %
+elsewhere.
