@@ -180,7 +180,7 @@ run B (Results).
 |---|---|---|---|---|
 | `loop`, settling run and its fitting runs | 208 (stand-ins for ring and counter), 695 for the fitting | 22,500 to 54,600 | 4.7 to 10.7 min | 24 to 48 |
 | `loop`, transistor run | 695 | 17,800 to 18,500 | 8.1 to 14.2 min | 39 to 58 |
-| `loop`, whole bench | | | 12.9 (ss) to 24.8 (ff) min | |
+| `loop`, whole bench | | | 14.1 (ss), 15.4 (tt), 24.8 (ff, run B) min | |
 | `bands` (one temperature) | 196 a run | 30,300 to 51,000 | 4.4 to 7.7 min | 37 to 46 |
 | `model` (one corner) | 20 to 400 a run | | 3.0 min, of which 2.7 in ngspice | |
 | `logic` (no corners) | | | 1.3 min | |
