@@ -49,13 +49,24 @@ ISF_STEP_PS = 2.5
 ISF_RELTOL = 1e-4
 NOISE_POINTS = 8
 
-# Detector and pump with imposed offsets, a short reference period after the pump settles
-PUMP_SETTLE = 120e-9
+# Detector and pump with imposed offsets, a short reference period after the pump settles. From
+# zero volts at code 32 the pump's dump node and replica amplifier take about 190 ns at tt to settle.
+PUMP_SETTLE = 300e-9
 DETECTOR_SETTLE = 0.4e-9
 DETECTOR_PERIOD = 0.5e-9
 DETECTOR_OFFSETS = [-10e-12, -3e-12, 3e-12, 10e-12]
 DETECTOR_TRIM = 32
 EDGE = 15e-12
+DETECTOR_NODES = ["up", "upb", "dn", "dnb", "lk_early", "lk_late", "ref_pd", "u7", "en", "ref_pd_src", "u7_src", "en_src"]
+
+
+def detector_inputs(sources):
+    """The detector's inputs, each driven through an inverter from a source, as a gate would drive it."""
+    lines = []
+    for name, source in sources.items():
+        lines += [f"v{name}_src {name}_src 0 {source}", f"Nn_{name} {name} {name}_src 0 0 nmos_rvt l=20n nfin=2",
+                  f"Np_{name} {name} {name}_src vdd vdd pmos_rvt l=20n nfin=2"]
+    return lines
 
 TRACK_CYCLES = 400
 REFERENCE_STEP = 0.01
@@ -136,57 +147,44 @@ class Bench:
         r_zero, c1, c2 = extract.fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 2])
         return dict(levels=levels, r_zero=r_zero, c1=c1, c2=c2)
 
-    def internal_nodes(self, cells):
-        """Hierarchical names of the nodes inside the named subcircuits, as instances xcp and xbias."""
-        text = self.corner.netlist.read_text(errors="replace")
-        names = []
-        for cell, instance in cells.items():
-            inside = False
-            ports = []
-            for line in text.splitlines():
-                words = line.split()
-                if not words:
-                    continue
-                if words[0].lower() == ".subckt" and words[1] == cell:
-                    inside, ports = True, words[2:]
-                elif words[0].lower() == ".ends":
-                    inside = False
-                elif inside and words[0][0].lower() in "nmrc":
-                    terminals = words[1:5] if words[0][0].lower() in "nm" else words[1:3]
-                    names += [f"{instance}.{node}" for node in terminals if node not in ports and node != "0"]
-        if not names:
-            raise MeasureError(f"no internal nodes found for {', '.join(cells)}")
-        return sorted(set(names))
-
-    # pump and bias settled from a cold start
+    # pump, bias and detector settled from a cold start
     def settle_pump(self, vc):
-        """Node voltages of the pump and bias after PUMP_SETTLE with both sources off.
+        """Node voltages of the pump, bias and held detector after PUMP_SETTLE with both sources off.
 
         Their operating point is not found reliably at every corner, and the replica loop takes
-        tens of nanoseconds to settle, so a coarse transient from zero volts stands in for it.
+        tens of nanoseconds to settle, so a coarse transient from zero volts stands in for it. The
+        detector sits in it with its inputs as the detector run starts them, so that the detector run
+        can start from every node without uic.
         """
-        nodes = self.internal_nodes({"cp": "xcp", "bias": "xbias"}) + ["ibias"]
-        lines = [preamble(self.corner, "* pump and bias settling"), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
-                 "xbias bias_en ibias_out vlo vmid vhi vdd 0 bias", "vbias_sense ibias_out ibias 0", "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0",
-                 "vdnb dnb 0 {vdd}", "vforce force_up 0 0",
+        lines = [preamble(self.corner, "* pump, bias and detector settling"), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
+                 "xbias bias_en ibias_out vlo vmid vhi vdd 0 bias", "vbias_sense ibias_out ibias 0", "vforce force_up 0 0",
+                 "vpd_en pd_en 0 0", "xpfd ref_pd u7 en pd_en up upb dn dnb lk_early lk_late vdd 0 pfd",
+                 "clk_early lk_early 0 1f", "clk_late lk_late 0 1f",
                  "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc vdd 0 cp", f"vvc vc 0 {vc:.6f}"]
+        lines += detector_inputs({name: "{vdd}" for name in ("ref_pd", "u7", "en")})
         lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if (DETECTOR_TRIM >> bit) & 1 else 0}" for bit in range(6)]
         lines += [".options method=trap reltol=1e-5", ".control", "set wr_singlescale", "set wr_vecnames",
-                  "option numdgt=12", f"tran 10p {PUMP_SETTLE * 1e9:.1f}n 0 50p uic",
-                  "wrdata settle.txt " + " ".join(f"v({node})" for node in nodes) + " i(vbias_sense)", "quit", ".endc", ".end"]
+                  "option numdgt=12", f"tran 10p {PUMP_SETTLE * 1e9:.1f}n 0 50p uic", "wrdata settle.txt all", "quit",
+                  ".endc", ".end"]
         (path,) = self.run("settle", lines, ["settle.txt"])
-        data = self.table(path, len(nodes) + 2)
-        if data[-1, 0] < PUMP_SETTLE * 0.999:
-            raise MeasureError(f"pump settling stopped at {data[-1, 0]:.4g} s")
+        names = path.read_text().split("\n", 1)[0].split()
+        data = self.table(path, len(names))
+        if data.shape[1] != len(names) or data[-1, 0] < PUMP_SETTLE * 0.999:
+            raise MeasureError(f"pump settling stopped at {data[-1, 0]:.4g} s or wrote {data.shape[1]} columns for {len(names)} names")
+        column = {name.lower(): k for k, name in enumerate(names)}
+        missing = [node for node in ["xcp.vbn", "xcp.vbp", "xcp.dump", "ibias", "vbias_sense#branch"] + DETECTOR_NODES if node not in column]
+        if missing:
+            raise MeasureError(f"the settling run wrote no {', '.join(missing)}")
         # judge the settling on the bias lines, since nodes behind open switches creep on by leakage
         earlier = int(np.searchsorted(data[:, 0], PUMP_SETTLE - 20e-9))
         for node in ("xcp.vbn", "xcp.vbp", "ibias"):
-            column = nodes.index(node) + 1
-            drift = abs(data[-1, column] - data[earlier, column])
+            drift = abs(data[-1, column[node]] - data[earlier, column[node]])
             if drift > 0.5e-3:
                 raise MeasureError(f"the pump has not settled: {node} moved {drift * 1e3:.2f} mV in the last 20 ns")
-        settled = {node: float(data[-1, k + 1]) for k, node in enumerate(nodes)}
-        return settled, float(data[-1, -1])
+        nodes = [name for name in column if "#" not in name and (name.startswith(("xcp.", "xbias.", "xpfd."))
+                                                                or name in DETECTOR_NODES or name == "ibias")]
+        settled = {node: float(data[-1, column[node]]) for node in nodes}
+        return settled, float(data[-1, column["vbias_sense#branch"]])
 
     # pump noise of the up source, and the bias's output noise
     def pump_noise(self, vc, settled, bias_current):
@@ -393,8 +391,7 @@ class Bench:
     def detector(self, vc, settled):
         """Charge per cycle of pfd, pump and bias at imposed offsets.
 
-        The pump and bias start from their settled state and the detector's flops from zero volts,
-        held reset for the first half cycle, because the flops have no operating point.
+        Every node starts from the settled run, with the detector held reset for the first half cycle.
         """
         vdd = self.corner.vdd
         cycles = len(DETECTOR_OFFSETS) + 1
@@ -421,14 +418,14 @@ class Bench:
 
         lines = [preamble(self.corner, "* detector and pump with imposed offsets"), "vdd vdd 0 {vdd}",
                  "vbias_en bias_en 0 {vdd}", "xbias bias_en ibias vlo vmid vhi vdd 0 bias"]
-        # give the driven nodes too, or uic leaves them at zero behind their capacitors
+        # Start every node from the settled run and solve the operating point with them held. A start
+        # from uic leaves the devices' internal charge at zero, and its kick on vbn and dump took tens of
+        # nanoseconds to leave a pump of a few microamperes.
         driven = {"vdd": vdd, "bias_en": vdd, "vc": vc, "force_up": 0.0, "pd_en": 0.0}
         driven |= {f"tr{bit}": vdd if (DETECTOR_TRIM >> bit) & 1 else 0.0 for bit in range(6)}
-        lines += [".ic " + " ".join(f"v({node})={level:.6f}" for node, level in (settled | driven).items())]
-        for name, edges in (("ref_pd", ref_edges), ("u7", ring_edges), ("en", window)):
-            lines += [f"v{name}_src {name}_src 0 PWL({pwl(edges)})",
-                      f"Nn_{name} {name} {name}_src 0 0 nmos_rvt l=20n nfin=2",
-                      f"Np_{name} {name} {name}_src vdd vdd pmos_rvt l=20n nfin=2"]
+        items = [f"v({node})={level:.6f}" for node, level in (settled | driven).items()]
+        lines += [".ic " + " ".join(items[:6])] + ["+ " + " ".join(items[k:k + 6]) for k in range(6, len(items), 6)]
+        lines += detector_inputs({name: f"PWL({pwl(edges)})" for name, edges in (("ref_pd", ref_edges), ("u7", ring_edges), ("en", window))})
         close = first - DETECTOR_PERIOD / 2
         lines += [f"vpd_en pd_en 0 PWL(0 0 {close:.6e} 0 {close + EDGE:.6e} {vdd:g})", "vforce force_up 0 0",
                   "xpfd ref_pd u7 en pd_en up upb dn dnb lk_early lk_late vdd 0 pfd",
@@ -436,7 +433,7 @@ class Bench:
                   f"vvc vc 0 {vc:.6f}", "clk_early lk_early 0 1f", "clk_late lk_late 0 1f"]
         lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if (DETECTOR_TRIM >> bit) & 1 else 0}" for bit in range(6)]
         lines += [".options method=trap reltol=1e-5", ".control", "set wr_singlescale", "set wr_vecnames",
-                  "option numdgt=12", f"tran 0.5p {stop * 1e9:.4f}n 0 1p uic", "wrdata detector.txt i(vvc) v(up) v(dn)",
+                  "option numdgt=12", f"tran 0.5p {stop * 1e9:.4f}n 0 1p", "wrdata detector.txt i(vvc) v(up) v(dn)",
                   "quit", ".endc", ".end"]
         (path,) = self.run("detector", lines, ["detector.txt"])
         data = self.table(path, 4)

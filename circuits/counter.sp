@@ -37,8 +37,8 @@ Cw_eq eq vss {cwire*wscale*cscale}
 
 * Buffer the u0 clock, clk in phase with u0
 Xload0 u0 clkb vdd vss counter_inv
-Nclkn clk clkb vss vss nmos_lvt l=20n nfin=4 $ drives four flops, about 28 fins
-Nclkp clk clkb vdd vdd pmos_lvt l=20n nfin=4 $ matches the NMOS
+Nclkn clk clkb vss vss nmos_lvt l=20n nfin=3 $ drives four flops, about 28 fins, light load on clkb
+Nclkp clk clkb vdd vdd pmos_lvt l=20n nfin=3 $ matches the NMOS
 
 * Hold the state, g0 to g3 in phase with the state bits
 Xflop0 d0 clk qb0 vdd vss counter_flop
@@ -75,35 +75,79 @@ Xnext2 g2 turn2 g0 qb0 d2 vdd vss counter_mux
 Xturn3 g3 g2 g1 qb1 turn3 vdd vss counter_mux
 Xnext3 g3 turn3 g0 qb0 d3 vdd vss counter_mux
 
-* Decode the last state, en and wrap high for 1000
-* g3 falls only when the state leaves 1000, so en = g3 and not d3 needs two inputs and leaves one gate after qb3 rises
-Nenp1 ent qb3 vdd vdd pmos_lvt l=20n nfin=5 $ stack of two
-Nenp2 en d3 ent vdd pmos_lvt l=20n nfin=5 $ stack of two, d3 falls last on entry
-Nenn1 en qb3 vss vss nmos_lvt l=20n nfin=4 $ en falls one gate after qb3 rises
-Nenn2 en d3 vss vss nmos_lvt l=20n nfin=2 $ single pull-down path
-Xenb en enb vdd vss counter_inv
-Nwrapn wrap enb vss vss nmos_rvt l=20n nfin=4 $ clocks a logic domain
-Nwrapp wrap enb vdd vdd pmos_rvt l=20n nfin=4 $ matches the NMOS
+* Decode the last state, last and wrap high for 1000
+* g3 falls only when the state leaves 1000, so last = g3 and not d3 needs two inputs and leaves one gate after qb3 rises
+Nlastp1 lastt qb3 vdd vdd pmos_lvt l=20n nfin=5 $ stack of two
+Nlastp2 last d3 lastt vdd pmos_lvt l=20n nfin=5 $ stack of two, d3 falls last on entry
+Nlastn1 last qb3 vss vss nmos_lvt l=20n nfin=4 $ last falls one gate after qb3 rises
+Nlastn2 last d3 vss vss nmos_lvt l=20n nfin=2 $ single pull-down path
+Xlastb last lastb vdd vss counter_inv
+Nwrapn wrap lastb vss vss nmos_rvt l=20n nfin=4 $ clocks a logic domain
+Nwrapp wrap lastb vdd vdd pmos_rvt l=20n nfin=4 $ matches the NMOS
 
-* Latch the select on u3, s1 = not (en and inj_en and en at u3 rising)
-* s1 falls at u3 rising in the last state and floats low from the u3 fall until en falls and sets it
+* Buffer the u3 clock, clk3 in phase with u3
 Xload3 u3 c3 vdd vss counter_inv
-Xclk3 c3 clk3 vdd vss counter_inv
-Nsn1 s1 clk3 sn1 vss nmos_lvt l=20n nfin=4 $ stack of three, u3 to sel path
-Nsn2 sn1 en sn2 vss nmos_lvt l=20n nfin=4 $ below the clock so that en rising shares no charge with s1
-Nsn3 sn2 inj_en vss vss nmos_lvt l=20n nfin=4 $ static input at the bottom
-Nsp s1 en vdd vdd pmos_lvt l=20n nfin=6 $ sel falls one gate after en, drives both select paths
+Nclk3n clk3 c3 vss vss nmos_lvt l=20n nfin=4 $ drives the set and clear stacks, about 18 fins
+Nclk3p clk3 c3 vdd vdd pmos_lvt l=20n nfin=4 $ matches the NMOS
 
-* Drive sel and selb, sel through a pass gate and selb through an inverter
-* sel rises after u3 and falls after u0, selb is its complement
-Ntgn s1 vdd m2 vss nmos_lvt l=20n nfin=3 $ pass gate matches the inverter delay
-Ntgp s1 vss m2 vdd pmos_lvt l=20n nfin=3 $ pass gate matches the inverter delay
-Nman m1 s1 vss vss nmos_lvt l=20n nfin=3 $ inverter of the selb path
-Nmap m1 s1 vdd vdd pmos_lvt l=20n nfin=3 $ inverter of the selb path
-Nseln sel m2 vss vss nmos_lvt l=20n nfin=6 $ multiplexer gates, about 2 fF
-Nselp sel m2 vdd vdd pmos_lvt l=20n nfin=6 $ matches the NMOS
-Nselbn selb m1 vss vss nmos_lvt l=20n nfin=6 $ multiplexer gates, about 2 fF
-Nselbp selb m1 vdd vdd pmos_lvt l=20n nfin=6 $ matches the NMOS
+* Hold en on e1, en = last or not e1
+* e1 falls at u3 rising in the last state and rises at u0 rising once u3 has fallen, so en covers the
+* ring's own fb rising edge even when the reference injects early and the state has already moved on.
+Nes1 e1 last es vss nmos_lvt l=20n nfin=1 $ last next to e1, so u3 rising in other states shares no charge with it
+Nes2 es clk3 vss vss nmos_lvt l=20n nfin=1 $ not timing critical, e1 has until 8d
+Nec1 ec clk3 vdd vdd pmos_lvt l=20n nfin=1 $ clear stack, open while u3 is low
+Nec2 e1 clkb ec vdd pmos_lvt l=20n nfin=1 $ clear stack, light load on clkb
+Nek e1 en vdd vdd pmos_lvt l=20n nfin=1 $ holds e1 high outside the last state
+Nenp1 en lastb vdd vdd pmos_lvt l=20n nfin=2 $ detector enable input and one keeper gate
+Nenp2 en e1 vdd vdd pmos_lvt l=20n nfin=2 $ same
+Nenn1 en lastb enx vss nmos_lvt l=20n nfin=2 $ stack of two
+Nenn2 enx e1 vss vss nmos_lvt l=20n nfin=2 $ stack of two
+
+* Time out the select hold
+* When the reference comes so early that the ring's own Nth edge dies in the multiplexer, u3 never
+* falls and the held select would stop the ring. tm ramps up once the state has left 1000 and ends the
+* hold 80 ps (ff) to 210 ps (ss) after u0, later than a surviving fb edge can still rise.
+Ntr tm last vss vss nmos_lvt l=20n nfin=2 $ clears the timer within a gate on entry
+Ntc1 tm1 last vdd vdd pmos_rvt l=20n nfin=1 $ weak stack of three sets the ramp
+Ntc2 tm2 last tm1 vdd pmos_rvt l=20n nfin=1 $ same
+Ntc3 tm last tm2 vdd pmos_rvt l=20n nfin=1 $ same
+Ctm tm vss {1.2f*cscale}
+Ntin timeout tm vss vss nmos_rvt l=20n nfin=1 $ light load on the ramp
+Ntip timeout tm vdd vdd pmos_rvt l=20n nfin=1 $ same
+
+* Arm the select in the last state while injection is on
+Narmp1 armb last vdd vdd pmos_lvt l=20n nfin=2 $ not timing critical, arm has until 3d
+Narmp2 armb inj_en vdd vdd pmos_lvt l=20n nfin=2 $ same
+Narmn1 armb last armx vss nmos_lvt l=20n nfin=2 $ stack of two
+Narmn2 armx inj_en vss vss nmos_lvt l=20n nfin=2 $ stack of two
+Narmn arm armb vss vss nmos_lvt l=20n nfin=3 $ drives the set stack
+Narmp arm armb vdd vdd pmos_lvt l=20n nfin=3 $ matches the NMOS
+
+* Hold the select on s1, low while sel is on
+* s1 falls at u3 rising in the last state and rises at u0 rising once u3 has fallen. When the
+* reference injects early, u0 rises before the ring's own fb has risen, and u3 (the other rail of the
+* last stage) still high holds sel on until fb is high or the timer runs out.
+Nsn1 s1 clk3 sn1 vss nmos_slvt l=20n nfin=8 $ stack of two, u3 to sel path
+Nsn2 sn1 arm vss vss nmos_slvt l=20n nfin=8 $ below the clock so that arm rising shares no charge with s1
+Nsc1 sc clkb vdd vdd pmos_slvt l=20n nfin=8 $ clear stack, open while u0 is high
+Nsc2 s1 clk3 sc vdd pmos_slvt l=20n nfin=8 $ clear stack, u3 next to s1 because the held select ends on it
+Nst s1 timeout vdd vdd pmos_lvt l=20n nfin=2 $ ends the hold, and holds s1 high outside the last state
+
+* Drive sel and selb
+* Each select line carries the gates of six 384-fin select devices, about 125 fF, so both lines are
+* tapered up from s1 in steps of about five. sel is three gates from s1 and selb four.
+Nsan sa s1 vss vss nmos_slvt l=20n nfin=12 $ light load on s1
+Nsap sa s1 vdd vdd pmos_slvt l=20n nfin=12 $ matches the NMOS
+Nsbn sb sa vss vss nmos_slvt l=20n nfin=48 $ fanout of four
+Nsbp sb sa vdd vdd pmos_slvt l=20n nfin=48 $ matches the NMOS
+Nseln sel sb vss vss nmos_slvt l=20n nfin=240 $ fanout of five into the select line
+Nselp sel sb vdd vdd pmos_slvt l=20n nfin=240 $ matches the NMOS
+Nsdn sd sa vss vss nmos_slvt l=20n nfin=12 $ selb branch
+Nsdp sd sa vdd vdd pmos_slvt l=20n nfin=12 $ matches the NMOS
+Nsen se sd vss vss nmos_slvt l=20n nfin=48 $ fanout of four
+Nsep se sd vdd vdd pmos_slvt l=20n nfin=48 $ matches the NMOS
+Nselbn selb se vss vss nmos_slvt l=20n nfin=240 $ fanout of five into the select line
+Nselbp selb se vdd vdd pmos_slvt l=20n nfin=240 $ matches the NMOS
 
 * Add wire loads
 Cw_clkb clkb vss {cwire*wscale*cscale}
@@ -128,17 +172,31 @@ Cw_allow1 allow1 vss {cwire*wscale*cscale}
 Cw_kept1 kept1 vss {cwire*wscale*cscale}
 Cw_turn2 turn2 vss {cwire*wscale*cscale}
 Cw_turn3 turn3 vss {cwire*wscale*cscale}
-Cw_ent ent vss {cwire*wscale*cscale}
-Cw_enb enb vss {cwire*wscale*cscale}
+Cw_lastt lastt vss {cwire*wscale*cscale}
+Cw_last last vss {cwire*wscale*cscale}
+Cw_lastb lastb vss {cwire*wscale*cscale}
+Cw_e1 e1 vss {cwire*wscale*cscale}
+Cw_es es vss {cwire*wscale*cscale}
+Cw_ec ec vss {cwire*wscale*cscale}
 Cw_en en vss {cwire*wscale*cscale}
+Cw_enx enx vss {cwire*wscale*cscale}
+Cw_tm tm vss {cwire*wscale*cscale}
+Cw_tm1 tm1 vss {cwire*wscale*cscale}
+Cw_tm2 tm2 vss {cwire*wscale*cscale}
+Cw_timeout timeout vss {cwire*wscale*cscale}
 Cw_wrap wrap vss {cwire*wscale*cscale}
 Cw_c3 c3 vss {cwire*wscale*cscale}
 Cw_clk3 clk3 vss {cwire*wscale*cscale}
+Cw_armb armb vss {cwire*wscale*cscale}
+Cw_armx armx vss {cwire*wscale*cscale}
+Cw_arm arm vss {cwire*wscale*cscale}
 Cw_s1 s1 vss {cwire*wscale*cscale}
 Cw_sn1 sn1 vss {cwire*wscale*cscale}
-Cw_sn2 sn2 vss {cwire*wscale*cscale}
-Cw_m1 m1 vss {cwire*wscale*cscale}
-Cw_m2 m2 vss {cwire*wscale*cscale}
+Cw_sc sc vss {cwire*wscale*cscale}
+Cw_sa sa vss {cwire*wscale*cscale}
+Cw_sb sb vss {cwire*wscale*cscale}
+Cw_sd sd vss {cwire*wscale*cscale}
+Cw_se se vss {cwire*wscale*cscale}
 Cw_sel sel vss {cwire*wscale*cscale}
 Cw_selb selb vss {cwire*wscale*cscale}
 .ends

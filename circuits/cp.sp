@@ -2,8 +2,9 @@
 
 .subckt cp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc vdd vss
 
-* The up and dnb pins are left unconnected, because each source is switched at its
-* own source terminal by upb or dn alone.
+* Both sources run all the time and are steered between vc and the node dump by NMOS pairs of the
+* same size, driven alike from the detector. The amplifier trims the down source until dump sits at
+* vc, so the two currents are equal at the voltage where they are delivered.
 
 * Mirror the reference
 Nref ibias ibias ref_s vss nmos_slvt l=20n nfin=29 $ 20 uA in, about 0.8 uA per bit-0 fin
@@ -24,37 +25,49 @@ Nsel4 trim_s4 tr4 vss vss nmos_rvt l=20n nfin=16 $ same fins as its bit
 Nsel5 trim_s5 tr5 vss vss nmos_rvt l=20n nfin=32 $ same fins as its bit
 
 * Return it through the PMOS diode
-Npdsw pd_s vss vdd vdd pmos_rvt l=20n nfin=8 $ always on, copies the up switch drop at the same density
-Npdiode vbp vbp pd_s vdd pmos_slvt l=20n nfin=32 $ up to 50 uA, weak inversion for low Vdsat
+* Every PMOS source on vbp is a stacked rvt pair under an rvt switch of the same width per fin. A
+* single slvt device let DIBL bend the code line by 14 % between codes 6 and 38, and at 125 C the slvt
+* diode sat at a 26 mV drop, out of saturation, at the low codes.
+Npdsw pd_s vss vdd vdd pmos_rvt l=20n nfin=64 $ always on, same drop per fin as Nfusw
+Npdiode pd_m vbp pd_s vdd pmos_rvt l=20n nfin=256 $ four times each source, so Icp is a quarter of the trim current
+Npdiode2 vbp vbp pd_m vdd pmos_rvt l=20n nfin=256 $ stacked for low DIBL
 Cvbp vbp vdd {200f*cscale} $ holds vbp against switch kicks
 
-* Switch the up source
-Nupsw up_s upb vdd vdd pmos_rvt l=20n nfin=16 $ rvt for low off leakage
-Nupsrc vc vbp up_s vdd pmos_slvt l=20n nfin=64 $ twice the diode, so Icp is twice the trim current
+* Steer the up source
+Nupsw up_s vss vdd vdd pmos_rvt l=20n nfin=16 $ always on, copy of Nfusw, so force_up gives the up current
+Nupsrc up_m vbp up_s vdd pmos_rvt l=20n nfin=64 $ about 0.2 uA a code
+Nupsrc2 up_t vbp up_m vdd pmos_rvt l=20n nfin=64 $ stacked like the diode
+Nupon up_t up vc vss nmos_slvt l=20n nfin=32 $ same pair as the down side, large for Vgs of 0.2 V at vc = 0.45 V and ss
+Nupoff up_t upb dump vss nmos_slvt l=20n nfin=32 $ same as Nupon
+
+* Steer the down source
+Ndnsrc dn_t vbn vss vss nmos_slvt l=20n nfin=64 $ weak inversion, saturated near 0.1 V at vc = 0.2 V
+Ndnon vc dn dn_t vss nmos_slvt l=20n nfin=32 $ same as Nupon
+Ndnoff dump dnb dn_t vss nmos_slvt l=20n nfin=32 $ same as Nupon
+
+* Cancel the switches' charge on vc
+Nupdum vc upb vc vss nmos_slvt l=20n nfin=16 $ half of Nupon, driven by its complement
+Ndndum vc dnb vc vss nmos_slvt l=20n nfin=16 $ half of Ndnon, driven by its complement
+Cdump dump vss {2p*cscale} $ dump moves 0.2 mV for a 6 ps error, since each mV on dump is 0.3 ps of offset
 
 * Add one up source on force_up
 Nfinvp force_b force_up vdd vdd pmos_rvt l=20n nfin=2 $ minimum inverter
 Nfinvn force_b force_up vss vss nmos_rvt l=20n nfin=2 $ minimum inverter
-Nfusw fu_s force_b vdd vdd pmos_rvt l=20n nfin=16 $ same as Nupsw
-Nfusrc vc vbp fu_s vdd pmos_slvt l=20n nfin=64 $ same as Nupsrc
+Nfusw fu_s force_b vdd vdd pmos_rvt l=20n nfin=16 $ rvt for low off leakage
+Nfusrc fu_m vbp fu_s vdd pmos_rvt l=20n nfin=64 $ same as Nupsrc
+Nfusrc2 vc vbp fu_m vdd pmos_rvt l=20n nfin=64 $ same as Nupsrc2
+Nfuclr fu_s force_b dump vss nmos_rvt l=20n nfin=2 $ holds fu_s at dump, near vc, while off, else 11 to 13 nA leak into vc at 125 C
 
-* Switch the down source
-Ndnsrc vc vbn dn_s vss nmos_slvt l=20n nfin=64 $ weak inversion, saturated near 0.1 V at vc = 0.2 V
-Ndnsw dn_s dn vss vss nmos_rvt l=20n nfin=16 $ rvt for low off leakage
-
-* Copy both sources in a replica
-Nrepsw rep_ps vss vdd vdd pmos_rvt l=20n nfin=8 $ half of Nupsw, always on
-Nrepup rep vbp rep_ps vdd pmos_slvt l=20n nfin=32 $ half of Nupsrc
-Nrepdn rep vbn rep_ns vss nmos_slvt l=20n nfin=32 $ half of Ndnsrc
-Nrepnsw rep_ns vdd vss vss nmos_rvt l=20n nfin=8 $ half of Ndnsw, always on
-
-* Drive vbn until rep equals vc
-Ntail amp_t vbp vdd vdd pmos_slvt l=20n nfin=4 $ 1/8 of the diode current, sets the vbn slew at start-up
-Ninp amp_d rep amp_t vdd pmos_slvt l=20n nfin=4 $ PMOS pair keeps gain down to vc = 0.2 V
+* Drive vbn until dump equals vc
+Ntailsw tail_s vss vdd vdd pmos_rvt l=20n nfin=4 $ always on, same drop per fin as Nupsw
+Ntail tail_m vbp tail_s vdd pmos_rvt l=20n nfin=16 $ a quarter of Icp, sets the vbn slew and the loop's damping
+Ntail2 amp_t vbp tail_m vdd pmos_rvt l=20n nfin=16 $ stacked like the diode
+Ninp amp_d dump amp_t vdd pmos_slvt l=20n nfin=4 $ PMOS pair keeps gain down to vc = 0.2 V
 Ninn vbn vc amp_t vdd pmos_slvt l=20n nfin=4 $ matched to Ninp
-Nldd amp_d amp_d vss vss nmos_slvt l=20n nfin=4 $ same fin density as Ndnsrc, so vbn sits near balance
-Nldo vbn amp_d vss vss nmos_slvt l=20n nfin=4 $ mirror of Nldd
-Cvbn vbn vss {400f*cscale} $ dominant pole of the replica loop, also holds vbn against dn kicks
+Nldd amp_d amp_d vss vss nmos_slvt l=20n nfin=8 $ same current density as Ndnsrc, so vbn sits at balance
+Nldo vbn amp_d vss vss nmos_slvt l=20n nfin=8 $ mirror of Nldd
+Rzero vbn vbn_z {48k*rscale} $ zero at 8 MHz, damps the loop with Cdump from about Icp = 6 uA up
+Cvbn vbn_z vss {400f*cscale} $ integrates the amplifier current, so dump settles at vc
 
 * Load the local nets
 Cw_ref_s ref_s vss {cwire*wscale*cscale}
@@ -65,16 +78,21 @@ Cw_trim_s3 trim_s3 vss {cwire*wscale*cscale}
 Cw_trim_s4 trim_s4 vss {cwire*wscale*cscale}
 Cw_trim_s5 trim_s5 vss {cwire*wscale*cscale}
 Cw_pd_s pd_s vss {cwire*wscale*cscale}
+Cw_pd_m pd_m vss {cwire*wscale*cscale}
 Cw_vbp vbp vss {cwire*wscale*cscale}
 Cw_up_s up_s vss {cwire*wscale*cscale}
+Cw_up_m up_m vss {cwire*wscale*cscale}
+Cw_up_t up_t vss {cwire*wscale*cscale}
+Cw_dn_t dn_t vss {cwire*wscale*cscale}
+Cw_dump dump vss {cwire*wscale*cscale}
 Cw_force_b force_b vss {cwire*wscale*cscale}
 Cw_fu_s fu_s vss {cwire*wscale*cscale}
-Cw_dn_s dn_s vss {cwire*wscale*cscale}
-Cw_rep_ps rep_ps vss {cwire*wscale*cscale}
-Cw_rep rep vss {cwire*wscale*cscale}
-Cw_rep_ns rep_ns vss {cwire*wscale*cscale}
+Cw_fu_m fu_m vss {cwire*wscale*cscale}
+Cw_tail_s tail_s vss {cwire*wscale*cscale}
+Cw_tail_m tail_m vss {cwire*wscale*cscale}
 Cw_amp_t amp_t vss {cwire*wscale*cscale}
 Cw_amp_d amp_d vss {cwire*wscale*cscale}
 Cw_vbn vbn vss {cwire*wscale*cscale}
+Cw_vbn_z vbn_z vss {cwire*wscale*cscale}
 Cw_vc vc vss {cwire*wscale*cscale}
 .ends cp

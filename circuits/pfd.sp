@@ -42,17 +42,21 @@ Cw_arm_2 arm_2 vss {cwire*wscale*cscale}
 Cw_arm_3 arm_3 vss {cwire*wscale*cscale}
 .ends
 
-* Complementary switch driver. out is in phase with q, out_b inverted from q.
-* The pass gate on out_b matches the extra inverter on out.
+* Complementary switch driver, a cross-coupled NAND pair. Each output falls only after the other
+* has risen, so one switch of the pump's steering pair is always on and its source never floats.
+* up and dn use the same driver, so the two pairs switch alike at every corner.
 .subckt pfd_driver q qb out out_b vdd vss
-Npo out qb vdd vdd pmos_rvt l=20n nfin=3 $ pump switch gates, 1 fF plus wire
-Nno out qb vss vss nmos_rvt l=20n nfin=3 $ same
-Npi inverse q vdd vdd pmos_rvt l=20n nfin=3 $ sets the out_b rise, tuned at tt
-Nni inverse q vss vss nmos_rvt l=20n nfin=2 $ sets the out_b fall, tuned at tt
-Npt inverse vss out_b vdd pmos_rvt l=20n nfin=1 $ delay match, tuned at tt
-Nnt inverse vdd out_b vss nmos_rvt l=20n nfin=1 $ same
+Npo1 out qb vdd vdd pmos_rvt l=20n nfin=3 $ out rises one gate after qb falls, 32-fin switch gate plus wire
+Npo2 out out_b vdd vdd pmos_rvt l=20n nfin=3 $ same as Npo1
+Nno1 out qb out_1 vss nmos_rvt l=20n nfin=3 $ stacked, so out falls after out_b has risen
+Nno2 out_1 out_b vss vss nmos_rvt l=20n nfin=3 $ same
+Npb1 out_b q vdd vdd pmos_rvt l=20n nfin=3 $ mirror of the out half
+Npb2 out_b out vdd vdd pmos_rvt l=20n nfin=3 $ same
+Nnb1 out_b q out_b_1 vss nmos_rvt l=20n nfin=3 $ same
+Nnb2 out_b_1 out vss vss nmos_rvt l=20n nfin=3 $ same
 
-Cw_inverse inverse vss {cwire*wscale*cscale}
+Cw_out_1 out_1 vss {cwire*wscale*cscale}
+Cw_out_b_1 out_b_1 vss {cwire*wscale*cscale}
 .ends
 
 * Window flag. flag takes the level of pulse when the window closes and

@@ -3,39 +3,61 @@
 * ref, ref_pd and ref_clk are in phase with ref_in, refb is inverted.
 .subckt refbuf ref_in ref refb ref_pd ref_clk vdd vss
 
-* buffer the input
-Npin in_n ref_in vdd vdd pmos_rvt l=20n nfin=2 $ light load on the 200 ohm source
-Nnin in_n ref_in vss vss nmos_rvt l=20n nfin=2 $ same
-Npsp split in_n vdd vdd pmos_rvt l=20n nfin=3 $ drives the refb stage
-Nnsp split in_n vss vss nmos_rvt l=20n nfin=3 $ same
+* Buffer the input
+Npin in_n ref_in vdd vdd pmos_rvt l=20n nfin=3 $ light load on the 200 ohm source
+Nnin in_n ref_in vss vss nmos_rvt l=20n nfin=3 $ same
+Npmd mid in_n vdd vdd pmos_rvt l=20n nfin=5 $ drives both branches, mid in phase with ref_in
+Nnmd mid in_n vss vss nmos_rvt l=20n nfin=5 $ same
 
-* drive ref
-Npgt in_n vss ref_gate vdd pmos_rvt l=20n nfin=2 $ matches the split stage delay
-Nngt in_n vdd ref_gate vss nmos_rvt l=20n nfin=2 $ same
-Nptr ref ref_gate vdd vdd pmos_rvt l=20n nfin=4 $ mux gates 4 to 8 fins, edge under 15 ps (sizing/tables/inverter_delay.csv)
-Nntr ref ref_gate vss vss nmos_rvt l=20n nfin=4 $ same
+* Drive ref
+* Each of ref and refb carries the data gates of one multiplexer path, about 52 fF. The drivers are
+* sized for a ref rise about as slow as p7's own rise at 4.0 GHz (39, 57 and 30 ps from 20 to 80 % at
+* tt, ss and ff, against 41, 50 and 38 ps). With 96-fin drivers ref_pd ran ahead of u7, and the offset
+* at the ring was about 2 ps further from zero at tt and ff than with 24 fins.
+Npgi ref_gate mid vdd vdd pmos_slvt l=20n nfin=5 $ fanout of about four into the driver
+Nngi ref_gate mid vss vss nmos_slvt l=20n nfin=5 $ same
+Nptr ref ref_gate vdd vdd pmos_slvt l=20n nfin=14 $ the rising edge that injects
+Nntr ref ref_gate vss vss nmos_slvt l=20n nfin=10 $ falling edge lands while sel is low
 
-* drive refb
-Npcb refb split vdd vdd pmos_rvt l=20n nfin=4 $ same as the ref driver
-Nncb refb split vss vss nmos_rvt l=20n nfin=4 $ same
-Npbl refb_load refb vdd vdd pmos_rvt l=20n nfin=4 $ balances the ref_pd chain on ref
-Nnbl refb_load refb vss vss nmos_rvt l=20n nfin=4 $ same
+* Drive refb
+* The multiplexer's p0 rail is a stack of three PMOS against two on the loop path, so refb must fall
+* about 5 ps before ref rises for both rails to land alike. The ref branch is slvt and the refb branch
+* rvt, which keeps that lead within 4.7 to 5.1 ps over the corners, where rvt in both spread it from
+* 2.3 to 6.3 ps.
+Npgt mid vss refb_gate vdd pmos_rvt l=20n nfin=10 $ pass gate in place of an inverter, sets the lead
+Nngt mid vdd refb_gate vss nmos_rvt l=20n nfin=10 $ same
+Npcb refb refb_gate vdd vdd pmos_rvt l=20n nfin=14 $ rising edge lands while sel is low
+Nncb refb refb_gate vss vss nmos_rvt l=20n nfin=25 $ the falling edge that injects, sets the lead with the pass gate
+Npbl refb_load refb vdd vdd pmos_slvt l=20n nfin=3 $ tap inverter load, as on ref
+Nnbl refb_load refb vss vss nmos_slvt l=20n nfin=3 $ same
 
-* delay ref_pd like the tap and internal buffer
-Nptp tap ref vdd vdd pmos_rvt l=20n nfin=4 $ tap inverter size, about 5 ps a stage (sizing/tables/inverter_delay.csv)
-Nntp tap ref vss vss nmos_rvt l=20n nfin=4 $ tap inverter size
-Npdm dummy tap vdd vdd pmos_rvt l=20n nfin=4 $ stands for the output buffer input
-Nndm dummy tap vss vss nmos_rvt l=20n nfin=4 $ same
-Npbf ref_pd tap vdd vdd pmos_rvt l=20n nfin=4 $ internal buffer size
-Nnbf ref_pd tap vss vss nmos_rvt l=20n nfin=4 $ internal buffer size
+* Tie ref and refb with a weak cross-coupled pair
+Npxa refb ref vdd vdd pmos_rvt l=20n nfin=5 $ weak beside the drivers
+Nnxa refb ref vss vss nmos_rvt l=20n nfin=5 $ same
+Npxb ref refb vdd vdd pmos_rvt l=20n nfin=5 $ same
+Nnxb ref refb vss vss nmos_rvt l=20n nfin=5 $ same
 
-* drive ref_clk
+* Copy the tap chain of p7 to u7
+* The tap and internal buffer are those of taps.sp, and the dummy is the output buffer input of
+* outbuf.sp with its flop's clock pin. The dummy has 3 fins more than outbuf.sp, because the
+* multiplexer's path from ref is 0.8 to 2.0 ps slower than its path from p7. The extra load holds
+* ref_pd back by 1.2 to 2.7 ps against u7.
+Nptp tap ref vdd vdd pmos_slvt l=20n nfin=3 $ tap inverter of taps.sp
+Nntp tap ref vss vss nmos_slvt l=20n nfin=3 $ same
+Npdm dummy tap vdd vdd pmos_rvt l=20n nfin=6 $ output buffer input, 3 fins, and 3 for the multiplexer's ref path
+Nndm dummy tap vss vss nmos_rvt l=20n nfin=6 $ same
+Cdm dummy vss {0.47f*cscale} $ kit flop clock pin with its wiring, as on ck315
+Npbf ref_pd tap vdd vdd pmos_slvt l=20n nfin=3 $ internal buffer of taps.sp
+Nnbf ref_pd tap vss vss nmos_slvt l=20n nfin=3 $ same
+
+* Drive ref_clk
 Npck ref_clk in_n vdd vdd pmos_rvt l=20n nfin=2 $ logic clock pin, about 1 fF
 Nnck ref_clk in_n vss vss nmos_rvt l=20n nfin=2 $ same
 
 Cw_in_n in_n vss {cwire*wscale*cscale}
-Cw_split split vss {cwire*wscale*cscale}
+Cw_mid mid vss {cwire*wscale*cscale}
 Cw_ref_gate ref_gate vss {cwire*wscale*cscale}
+Cw_refb_gate refb_gate vss {cwire*wscale*cscale}
 Cw_ref ref vss {cwire*wscale*cscale}
 Cw_refb refb vss {cwire*wscale*cscale}
 Cw_refb_load refb_load vss {cwire*wscale*cscale}

@@ -4,27 +4,33 @@
 .subckt ring_rail a sela selab b selb selbb out vbp vbn latch_in vdd vss
 
 * Share one starving pair
-Npst sp vbp vdd vdd pmos_lvt l=20n nfin=24 $ large for current matching, sizing/tables/gmid_pmos_lvt.csv
-Nnst sn vbn vss vss nmos_lvt l=20n nfin=24 $ large for current matching, sizing/tables/gmid_nmos_lvt.csv
+Npst sp vbp vdd vdd pmos_lvt l=20n nfin=768 $ 0.54 mV threshold sigma, saturated down to a 0.2 V drop
+Nnst sn vbn vss vss nmos_lvt l=20n nfin=544 $ 0.64 mV threshold sigma, falling edge as fast as the rising one
 
-* Path a
-Npda pa a sp vdd pmos_slvt l=20n nfin=3 $ data, equal to path b
-Npsa out selab pa vdd pmos_slvt l=20n nfin=3 $ select, equal to data
-Nnsa out sela na vss nmos_slvt l=20n nfin=3 $ select, equal to data
-Nnda na a sn vss nmos_slvt l=20n nfin=3 $ data, equal to path b
+* Path a, opened on both sides of its data pair
+* While sel is low the data gates still follow a (ref in stage 0). Select devices on both sides keep
+* that edge off sp, sn and out, which are shared with the running path.
+Npsa1 pa1 selab sp vdd pmos_slvt l=20n nfin=384 $ isolates the idle data device from sp
+Npda pa a pa1 vdd pmos_slvt l=20n nfin=480 $ data, equal to path b
+Npsa out selab pa vdd pmos_slvt l=20n nfin=384 $ select, equal to path b
+Nnsa out sela na vss nmos_slvt l=20n nfin=384 $ select, equal to path b
+Nnda na a na1 vss nmos_slvt l=20n nfin=480 $ data, equal to path b
+Nnsa1 na1 sela sn vss nmos_slvt l=20n nfin=384 $ isolates the idle data device from sn
 
 * Path b
-Npdb pb b sp vdd pmos_slvt l=20n nfin=3 $ data, stage delay at 5.5 GHz
-Npsb out selbb pb vdd pmos_slvt l=20n nfin=3 $ select, equal to data
-Nnsb out selb nb vss nmos_slvt l=20n nfin=3 $ select, equal to data
-Nndb nb b sn vss nmos_slvt l=20n nfin=3 $ data, stage delay at 5.5 GHz
+Npdb pb b sp vdd pmos_slvt l=20n nfin=480 $ data, drop small beside the starving device at ff, 125 C
+Npsb out selbb pb vdd pmos_slvt l=20n nfin=384 $ select, fully on, so smaller than data
+Nnsb out selb nb vss nmos_slvt l=20n nfin=384 $ select, fully on, so smaller than data
+Nndb nb b sn vss nmos_slvt l=20n nfin=480 $ data, drop small beside the starving device at ff, 125 C
 
 * Latch half on the same starving pair
-Npl out latch_in sp vdd pmos_slvt l=20n nfin=2 $ 8 fins a stage with its partner
-Nnl out latch_in sn vss nmos_slvt l=20n nfin=2 $ 8 fins a stage with its partner
+Npl out latch_in sp vdd pmos_slvt l=20n nfin=36 $ keeps the rails complementary, at 24 fins the ring stops at ss, 125 C, 0.45 V
+Nnl out latch_in sn vss nmos_slvt l=20n nfin=36 $ 144 fins a stage, any more slows the fastest band at ss, -40 C
 
 Cw_sp sp vss {cwire*wscale*cscale}
 Cw_sn sn vss {cwire*wscale*cscale}
+Cw_pa1 pa1 vss {cwire*wscale*cscale}
+Cw_na1 na1 vss {cwire*wscale*cscale}
 Cw_pa pa vss {cwire*wscale*cscale}
 Cw_na na vss {cwire*wscale*cscale}
 Cw_pb pb vss {cwire*wscale*cscale}
@@ -33,14 +39,14 @@ Cw_nb nb vss {cwire*wscale*cscale}
 
 * Binary capacitor band
 .subckt ring_band node b0 b1 b2 b3 vdd vss
-Cb0 node x0 {0.18f*cscale}
-Nsw0 x0 b0 vss vss nmos_lvt l=20n nfin=1 $ switch, unit step of the band
-Cb1 node x1 {0.36f*cscale}
-Nsw1 x1 b1 vss vss nmos_lvt l=20n nfin=1 $ switch, 2 units
-Cb2 node x2 {0.72f*cscale}
-Nsw2 x2 b2 vss vss nmos_lvt l=20n nfin=2 $ switch, 4 units
-Cb3 node x3 {1.44f*cscale}
-Nsw3 x3 b3 vss vss nmos_lvt l=20n nfin=4 $ switch, 8 units
+Cb0 node x0 {35f*cscale}
+Nsw0 x0 b0 vss vss nmos_lvt l=20n nfin=20 $ switch, unit step of the band
+Cb1 node x1 {70f*cscale}
+Nsw1 x1 b1 vss vss nmos_lvt l=20n nfin=40 $ switch, 2 units
+Cb2 node x2 {140f*cscale}
+Nsw2 x2 b2 vss vss nmos_lvt l=20n nfin=80 $ switch, 4 units
+Cb3 node x3 {280f*cscale}
+Nsw3 x3 b3 vss vss nmos_lvt l=20n nfin=160 $ switch, 8 units
 
 Cw_x0 x0 vss {cwire*wscale*cscale}
 Cw_x1 x1 vss {cwire*wscale*cscale}
@@ -50,11 +56,14 @@ Cw_x3 x3 vss {cwire*wscale*cscale}
 
 .subckt ring vc b0 b1 b2 b3 sel selb ref refb p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
 
-* Convert vc to starving biases
-Nvin vbp vc vss vss nmos_slvt l=20n nfin=4 $ low threshold, conducts at the bottom of the vc window
-Npdio vbp vbp vdd vdd pmos_lvt l=20n nfin=4 $ mirror ratio 24:4 to each rail
-Npmir vbn vbp vdd vdd pmos_lvt l=20n nfin=4 $ copies the input current
-Nndio vbn vbn vss vss nmos_lvt l=20n nfin=4 $ mirror ratio 24:4 to each rail
+* Convert vc to current
+Nvin vbp vc sdeg vss nmos_slvt l=20n nfin=400 $ weak inversion, so the resistor sets the gain
+Rdeg sdeg vss {355*rscale} $ 4.0 GHz one band above the fastest at ss, -40 C
+Npdio vbp vbp vdd vdd pmos_lvt l=20n nfin=96 $ 8 to 1 into each rail's Npst
+
+* Mirror to the NMOS starving bias
+Npmir vbn vbp vdd vdd pmos_lvt l=20n nfin=96 $ copies the input current
+Nndio vbn vbn vss vss nmos_lvt l=20n nfin=68 $ 8 to 1 into each rail's Nnst
 
 * Injection multiplexer, stage 0
 * p4 = not ref while sel is high, not p7 while low
@@ -81,6 +90,7 @@ Xb5 p5 b0 b1 b2 b3 vdd vss ring_band
 Xb6 p6 b0 b1 b2 b3 vdd vss ring_band
 Xb7 p7 b0 b1 b2 b3 vdd vss ring_band
 
+Cw_sdeg sdeg vss {cwire*wscale*cscale}
 Cw_vbp vbp vss {cwire*wscale*cscale}
 Cw_vbn vbn vss {cwire*wscale*cscale}
 Cw_p0 p0 vss {cwire*wscale*cscale}

@@ -2,8 +2,8 @@
 
 * One size for tap and internal buffer, so every tk sees the same load
 .subckt taps_inverter in out vdd vss
-Np out in vdd vdd pmos_rvt l=20n nfin=2 $ light load on the ring node, sizing/tables/inverter_delay.csv
-Nn out in vss vss nmos_rvt l=20n nfin=2 $ light load on the ring node, sizing/tables/inverter_delay.csv
+Np out in vdd vdd pmos_slvt l=20n nfin=3 $ fast edge into the counter and output buffer, light beside the ring node
+Nn out in vss vss nmos_slvt l=20n nfin=3 $ same
 .ends taps_inverter
 
 .subckt taps p0 p1 p2 p3 p4 p5 p6 p7 t0 t1 t2 t3 t4 t5 t6 t7 u0 u1 u2 u3 u4 u5 u6 u7 vdd vss

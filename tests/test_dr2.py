@@ -1,69 +1,127 @@
 """Select timing margins on known edges"""
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from dr2 import margins  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError
+from measure.select import MARGINS, select_margins, worst
 
 VDD = 0.7
 STEP = 0.5e-12
-REFS = [5e-9, 9e-9, 13e-9]
-
+PERIOD = 250e-12
+REFS = [1.0e-9, 2.0e-9]
 
 
 def square(t, rises, falls, edge=10e-12):
     """A 0 to VDD signal with linear edges whose midpoints are at the given times."""
     level = np.zeros_like(t)
-    for time in sorted([(x, 1) for x in rises] + [(x, -1) for x in falls]):
-        ramp = np.clip((t - time[0]) / edge + 0.5, 0, 1)
-        level = level + ramp if time[1] > 0 else level - ramp
+    for time, sign in sorted([(x, 1) for x in rises] + [(x, -1) for x in falls]):
+        level = level + sign * np.clip((t - time) / edge + 0.5, 0, 1)
     return VDD * np.clip(level, 0, 1)
 
 
-def waves(sel_rise=-100e-12, sel_fall=80e-12, fb_rise=-5e-12):
-    t = np.arange(0, 15e-9, STEP)
-    ring_period = 250e-12
-    fb_rises = [r + fb_rise + k * ring_period for r in REFS for k in (-1, 0)]
-    fb_falls = [x + ring_period / 2 for x in fb_rises]
-    return {
-        "time": t,
-        "v(xdut.ref_pd)": square(t, REFS, [r + 2e-9 for r in REFS]),
-        "v(xdut.ref)": square(t, [r - 9e-12 for r in REFS], [r + 2e-9 - 9e-12 for r in REFS]),
-        "v(xdut.p7)": square(t, fb_rises, fb_falls),
-        "v(xdut.sel)": square(t, [r + sel_rise for r in REFS], [r + sel_fall for r in REFS]),
+def waves(sel_on=-100e-12, sel_off=80e-12, selb_on=None, selb_off=None, fb_rise=-5e-12, ref_rise=-9e-12):
+    """fb is a 250 ps clock with one rising edge at each reference plus fb_rise; sel is a pulse around it."""
+    selb_on = sel_on if selb_on is None else selb_on
+    selb_off = sel_off if selb_off is None else selb_off
+    t = np.arange(0, 3e-9, STEP)
+    fb_rises = [r + fb_rise + k * PERIOD for r in REFS for k in (-1, 0)]
+    return t, {
+        "ref": square(t, [r + ref_rise for r in REFS], [r + ref_rise + 0.4e-9 for r in REFS]),
+        "fb": square(t, fb_rises, [x + PERIOD / 2 for x in fb_rises]),
+        "sel": square(t, [r + sel_on for r in REFS], [r + sel_off for r in REFS]),
+        "selb": VDD - square(t, [r + selb_on for r in REFS], [r + selb_off for r in REFS]),
     }
 
 
+def margins(**shape):
+    t, w = waves(**shape)
+    return select_margins(t, w["ref"], w["fb"], w["sel"], w["selb"], VDD, REFS, PERIOD)
+
+
+# Known answers
+
 def test_known_margins():
-    rows = margins(waves(), VDD, 0, 3)
-    assert len(rows) == 3
+    rows = margins()
+    assert len(rows) == 2
     for row in rows:
-        # fb falls at -5 - 125 ps, rises at -5 ps, falls again at +120 ps; ref rises at -9 ps
-        assert row["rise_after_fb_low"] == pytest.approx(30e-12, abs=0.5e-12)
-        assert row["rise_before_inputs"] == pytest.approx(91e-12, abs=0.5e-12)
-        assert row["fall_after_inputs"] == pytest.approx(85e-12, abs=0.5e-12)
-        assert row["fall_before_fb_low"] == pytest.approx(40e-12, abs=0.5e-12)
+        # fb falls at -130 ps, rises at -5 ps and falls again at +120 ps; ref rises at -9 ps
+        assert row["rise_after_fb_low"] == pytest.approx(30e-12, abs=0.3e-12)
+        assert row["rise_before_inputs"] == pytest.approx(91e-12, abs=0.3e-12)
+        assert row["fall_after_inputs"] == pytest.approx(85e-12, abs=0.3e-12)
+        assert row["fall_before_fb_low"] == pytest.approx(40e-12, abs=0.3e-12)
+        assert row["fb_after_ref"] == pytest.approx(4e-12, abs=0.3e-12)
+
+
+def test_late_reference_sets_the_fall_margin():
+    row = margins(ref_rise=15e-12)[0]
+    assert row["rise_before_inputs"] == pytest.approx(95e-12, abs=0.3e-12)
+    assert row["fall_after_inputs"] == pytest.approx(65e-12, abs=0.3e-12)
+    assert row["fb_after_ref"] == pytest.approx(-20e-12, abs=0.3e-12)
+
+
+# The later of sel and selb counts, in either order
+
+def test_selb_behind_sel():
+    row = margins(selb_on=-90e-12, selb_off=95e-12)[0]
+    assert row["rise_after_fb_low"] == pytest.approx(30e-12, abs=0.3e-12)
+    assert row["rise_before_inputs"] == pytest.approx(81e-12, abs=0.3e-12)
+    assert row["fall_after_inputs"] == pytest.approx(85e-12, abs=0.3e-12)
+    assert row["fall_before_fb_low"] == pytest.approx(25e-12, abs=0.3e-12)
+
+
+def test_sel_behind_selb():
+    row = margins(sel_on=-90e-12, sel_off=95e-12, selb_on=-100e-12, selb_off=80e-12)[0]
+    assert row["rise_after_fb_low"] == pytest.approx(30e-12, abs=0.3e-12)
+    assert row["rise_before_inputs"] == pytest.approx(81e-12, abs=0.3e-12)
+    assert row["fall_before_fb_low"] == pytest.approx(25e-12, abs=0.3e-12)
+
+
+def test_early_select_edges_fall_before_the_window():
+    row = margins(selb_on=-140e-12)[0]
+    assert row["rise_after_fb_low"] == pytest.approx(-10e-12, abs=0.3e-12)
 
 
 def test_late_select_gives_negative_margins():
-    rows = margins(waves(sel_rise=20e-12, sel_fall=60e-12), VDD, 0, 3)
-    assert all(row["rise_before_inputs"] == pytest.approx(-29e-12, abs=0.5e-12) for row in rows)
-    rows = margins(waves(sel_fall=-7e-12), VDD, 0, 3)
-    assert all(row["fall_after_inputs"] == pytest.approx(-2e-12, abs=0.5e-12) for row in rows)
+    row = margins(sel_on=20e-12, sel_off=60e-12)[0]
+    assert row["rise_before_inputs"] == pytest.approx(-29e-12, abs=0.3e-12)
+    row = margins(sel_off=130e-12)[0]
+    assert row["fall_before_fb_low"] == pytest.approx(-10e-12, abs=0.3e-12)
 
 
-def test_sel_before_fb_low_is_negative():
-    rows = margins(waves(sel_rise=-200e-12), VDD, 0, 3)
-    assert all(row["rise_after_fb_low"] == pytest.approx(-70e-12, abs=0.5e-12) for row in rows)
+# Worst over cycles, in both orders
+
+def test_worst_takes_each_smallest():
+    low = {key: 1.0 for key in MARGINS}
+    high = {key: 2.0 for key in MARGINS}
+    mixed = dict(high, fall_before_fb_low=-3.0)
+    assert worst([low, mixed]) == dict(low, fall_before_fb_low=-3.0)
+    assert worst([mixed, low]) == dict(low, fall_before_fb_low=-3.0)
+    assert worst([high, low]) == low
 
 
-def test_missing_sel_raises():
-    data = waves()
-    data["v(xdut.sel)"] = np.zeros_like(data["time"])
+def test_worst_of_nothing_fails():
     with pytest.raises(MeasureError):
-        margins(data, VDD, 0, 3)
+        worst([])
+
+
+# Missing or garbled input
+
+def test_missing_sel_fails():
+    t, w = waves()
+    with pytest.raises(MeasureError):
+        select_margins(t, w["ref"], w["fb"], np.zeros_like(t), w["selb"], VDD, REFS, PERIOD)
+
+
+def test_missing_reference_edge_fails():
+    t, w = waves()
+    with pytest.raises(MeasureError):
+        select_margins(t, w["ref"], w["fb"], w["sel"], w["selb"], VDD, REFS + [2.8e-9], PERIOD)
+
+
+def test_garbled_wave_fails():
+    t, w = waves()
+    broken = w["fb"].copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        select_margins(t, w["ref"], broken, w["sel"], w["selb"], VDD, REFS, PERIOD)

@@ -39,14 +39,14 @@ Bgate gate vss v = v(vdd)*(1
 + - v(run_b)*0.25*(1+tanh((v(phase_b)-nth)/ramp))*(1+tanh((nth+0.5-v(phase_b))/ramp)))
 Rgate gate gate_rc {edge/1f}
 Cgate gate_rc vss 1f
-Nu7n u7 gate_rc vss vss nmos_rvt l=20n nfin=2 $ internal tap buffer
-Nu7p u7 gate_rc vdd vdd pmos_rvt l=20n nfin=2 $ internal tap buffer
+Nu7n u7 gate_rc vss vss nmos_slvt l=20n nfin=3 $ internal tap buffer
+Nu7p u7 gate_rc vdd vdd pmos_slvt l=20n nfin=3 $ internal tap buffer
 
 * Load the reference outputs like the multiplexer gates
-Nrefn ref_load ref vss vss nmos_slvt l=20n nfin=3 $ data device of the injecting path
-Nrefp ref_load ref vdd vdd pmos_slvt l=20n nfin=3 $ data device of the injecting path
-Nrefbn refb_load refb vss vss nmos_slvt l=20n nfin=3 $ data device of the injecting path
-Nrefbp refb_load refb vdd vdd pmos_slvt l=20n nfin=3 $ data device of the injecting path
-Cref_load ref_load vss 0.3f
-Crefb_load refb_load vss 0.3f
+Nrefn ref_load ref vss vss nmos_slvt l=20n nfin=480 $ data device of the injecting path
+Nrefp ref_load ref vdd vdd pmos_slvt l=20n nfin=480 $ data device of the injecting path
+Nrefbn refb_load refb vss vss nmos_slvt l=20n nfin=480 $ data device of the injecting path
+Nrefbp refb_load refb vdd vdd pmos_slvt l=20n nfin=480 $ data device of the injecting path
+Cref_load ref_load vss 30f
+Crefb_load refb_load vss 30f
 .ends ring_phase
