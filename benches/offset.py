@@ -47,7 +47,8 @@ BUFFER_GUESS = 60e-12
 EDGE = 20e-12
 SETTLE_NS = 200
 
-# A 2 ps step moved the offsets by under 0.05 ps against a 0.5 ps step, at 55 % of the 1 ps cost.
+# Against a 1 ps step, a 2 ps step moved the detector's zero by 0.13 ps and the path figures by under
+# 0.07 ps at tt, at 60 % of the cost.
 STEP = "2p"
 
 PHASES = ["ck0", "ck45", "ck90", "ck135", "ck180", "ck225", "ck270", "ck315"]
@@ -363,24 +364,27 @@ def placed_runs(corner, band, vc, trim, period, state, idle):
         runs.append((shift, rows[0], arrivals))
         return cpu
 
+    def missing():
+        errors = [row["error"] for _, row, _ in runs]
+        return [target for target in TARGETS_PS
+                if min(abs(error - target * 1e-12) for error in errors) > REUSE_PS * 1e-12]
+
     seconds += run(0.0, "own_edge")
     for attempt in range(len(TARGETS_PS) + EXTRA_RUNS):
-        errors = [row["error"] for _, row, _ in runs]
-        missing = [target for target in TARGETS_PS
-                   if min(abs(error - target * 1e-12) for error in errors) > REUSE_PS * 1e-12]
-        if not missing:
+        if not missing():
             break
-        target = missing[0] * 1e-12
+        target = missing()[0]
         shifts = [shift for shift, _, _ in runs]
+        errors = [row["error"] for _, row, _ in runs]
         if len(set(shifts)) > 1:
             slope, intercept = np.polyfit(shifts, errors, 1)
         else:
             slope, intercept = -1.0, errors[0]
         if slope >= 0:
             raise MeasureError(f"the error does not fall as the reference comes later (slope {slope:.3g})")
-        seconds += run((target - intercept) / slope, f"{missing[0]:+.0f}ps_{attempt}")
-    else:
-        raise MeasureError(f"the comparisons did not come within {REUSE_PS:g} ps of {TARGETS_PS} ps")
+        seconds += run((target * 1e-12 - intercept) / slope, f"{target:+.0f}ps_{attempt}")
+    if missing():
+        raise MeasureError(f"no comparison came within {REUSE_PS:g} ps of {missing()} ps")
 
     # keep the run nearest each target
     chosen = [min(runs, key=lambda item: abs(item[1]["error"] - target * 1e-12)) for target in TARGETS_PS]

@@ -11,23 +11,24 @@ Nnmd mid in_n vss vss nmos_rvt l=20n nfin=5 $ same
 
 * Drive ref
 * Each of ref and refb carries the data gates of one multiplexer path, about 52 fF. The drivers are
-* sized for a ref rise about as slow as p7's own rise at 4.0 GHz (39, 57 and 30 ps from 20 to 80 % at
+* sized for a ref rise about as slow as p7's own rise at 4.0 GHz (45, 70 and 34 ps from 20 to 80 % at
 * tt, ss and ff, against 41, 50 and 38 ps). With 96-fin drivers ref_pd ran ahead of u7, and the offset
-* at the ring was about 2 ps further from zero at tt and ff than with 24 fins.
+* at the ring was about 2 ps further from zero at tt and ff than with 24 fins. A slower edge also
+* lowers the offset at ss against tt and ff, where the pump's own part is highest.
 Npgi ref_gate mid vdd vdd pmos_slvt l=20n nfin=5 $ fanout of about four into the driver
 Nngi ref_gate mid vss vss nmos_slvt l=20n nfin=5 $ same
-Nptr ref ref_gate vdd vdd pmos_slvt l=20n nfin=14 $ the rising edge that injects
-Nntr ref ref_gate vss vss nmos_slvt l=20n nfin=10 $ falling edge lands while sel is low
+Nptr ref ref_gate vdd vdd pmos_slvt l=20n nfin=12 $ the rising edge that injects
+Nntr ref ref_gate vss vss nmos_slvt l=20n nfin=9 $ falling edge lands while sel is low
 
 * Drive refb
 * The multiplexer's p0 rail is a stack of three PMOS against two on the loop path, so refb must fall
-* about 5 ps before ref rises for both rails to land alike. The ref branch is slvt and the refb branch
-* rvt, which keeps that lead within 4.7 to 5.1 ps over the corners, where rvt in both spread it from
-* 2.3 to 6.3 ps.
-Npgt mid vss refb_gate vdd pmos_rvt l=20n nfin=10 $ pass gate in place of an inverter, sets the lead
-Nngt mid vdd refb_gate vss nmos_rvt l=20n nfin=10 $ same
+* about 6 ps before ref rises for both rails to land alike. The ref branch is slvt and the refb branch
+* rvt, which keeps that lead within 5.6 to 6.5 ps over the corners. With rvt in both it followed the
+* CMOS delay, from 2.3 ps at ff to 6.3 ps at ss.
+Npgt mid vss refb_gate vdd pmos_rvt l=20n nfin=9 $ pass gate in place of an inverter, sets the lead
+Nngt mid vdd refb_gate vss nmos_rvt l=20n nfin=9 $ same
 Npcb refb refb_gate vdd vdd pmos_rvt l=20n nfin=14 $ rising edge lands while sel is low
-Nncb refb refb_gate vss vss nmos_rvt l=20n nfin=25 $ the falling edge that injects, sets the lead with the pass gate
+Nncb refb refb_gate vss vss nmos_rvt l=20n nfin=23 $ the falling edge that injects, sets the lead with the pass gate
 Npbl refb_load refb vdd vdd pmos_slvt l=20n nfin=3 $ tap inverter load, as on ref
 Nnbl refb_load refb vss vss nmos_slvt l=20n nfin=3 $ same
 
@@ -39,13 +40,13 @@ Nnxb ref refb vss vss nmos_rvt l=20n nfin=5 $ same
 
 * Copy the tap chain of p7 to u7
 * The tap and internal buffer are those of taps.sp, and the dummy is the output buffer input of
-* outbuf.sp with its flop's clock pin. The dummy has 3 fins more than outbuf.sp, because the
-* multiplexer's path from ref is 0.8 to 2.0 ps slower than its path from p7. The extra load holds
-* ref_pd back by 1.2 to 2.7 ps against u7.
+* outbuf.sp with its flop's clock pin. The dummy has 2 fins more than outbuf.sp, because the
+* multiplexer's path from ref is 0.5 to 2.9 ps slower than its path from p7. The extra load holds
+* ref_pd back by 0.9 to 2.4 ps against u7.
 Nptp tap ref vdd vdd pmos_slvt l=20n nfin=3 $ tap inverter of taps.sp
 Nntp tap ref vss vss nmos_slvt l=20n nfin=3 $ same
-Npdm dummy tap vdd vdd pmos_rvt l=20n nfin=6 $ output buffer input, 3 fins, and 3 for the multiplexer's ref path
-Nndm dummy tap vss vss nmos_rvt l=20n nfin=6 $ same
+Npdm dummy tap vdd vdd pmos_rvt l=20n nfin=5 $ output buffer input, 3 fins, and 2 for the multiplexer's ref path
+Nndm dummy tap vss vss nmos_rvt l=20n nfin=5 $ same
 Cdm dummy vss {0.47f*cscale} $ kit flop clock pin with its wiring, as on ck315
 Npbf ref_pd tap vdd vdd pmos_slvt l=20n nfin=3 $ internal buffer of taps.sp
 Nnbf ref_pd tap vss vss nmos_slvt l=20n nfin=3 $ same
