@@ -175,3 +175,26 @@ and repeats a failed run at 2 ps with reltol 1e-5.
 **Bounded band ends raised the overlap.** A band end that is only an upper bound, taken as the band's
 low end, can raise the overlap figure. The overlap is now a guaranteed minimum
 (`bounded_overlap_pct`).
+
+## Reference buffer for the redrawn ring
+
+**Reference buffer too weak for the redrawn ring.** With 4-fin drivers into about 52 fF, `ref` took
+about 200 ps to rise, so the offset bench could not find the reference edge and the DR2 bench could
+not place it within 3 ps. Tapered drivers give a 45 ps rise at tt, close to `p7`'s own.
+
+**Multiplexer's ref path slower than its loop path.** Path a is a stack of three devices against two,
+so the injected edge came 0.5 to 2.9 ps late, and fast reference edges let `ref_pd` run ahead of `u7`,
+which put the offset at the ring at -2.2 to -4.4 ps. The reference edge was slowed and the `ref_pd`
+dummy load given 2 more fins. A lasting fix is the same stack on both paths in the ring.
+
+**p0 rail needs refb early.** That rail's PMOS stack is slower still, so `refb` must fall 5 to 6 ps
+before `ref` rises. With rvt in both branches the lead followed the corner from 2.3 ps (ff) to 6.3 ps
+(ss). An slvt `ref` branch with an rvt `refb` branch holds it at 5.6 to 6.5 ps.
+
+**Offset bench's select did not match the new ring.** Its 6-fin select drivers gave about 150 ps edges
+into 125 fF, and the select fell in the middle of the injected transition. The bench now sets the
+select from `u3` and clears it from `u0` through the counter's tapered drivers.
+
+**Offset comparisons could not share a run.** The launch moves the ring's bias, which recovers over
+about 150 ps at ss, so comparisons placed one after another missed their targets. Each comparison now
+has its own run, and the reference is placed by a straight-line fit through the runs so far.

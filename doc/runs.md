@@ -161,3 +161,18 @@ With `wscale` 2 at ss the figures moved by under 1 %. The one-stage mismatch ben
 0.5 ps, and 0.26 to 0.36 ps on the other edges. Ring, taps and output buffers took 5.8 mW at tt and
 4.0 GHz. Each band run was 0.7 % high at band 0 and 0.45 V against a 1 ps run, and within 0.06 %
 elsewhere.
+
+## Offset, DR2 and sel_end benches on the redrawn blocks
+
+Schematic, on a copy of this branch before the pump's step was changed (trim 8, 10 and 7 at 1.6 uA a
+code). Band 3 at 0.336, 0.330 and 0.334 V.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `pump_offset_ps` | -0.395 | +0.867 | -1.025 |
+| `path_offset_ps` | +0.279 | -0.569 | +0.894 |
+| `offset_ps` | -0.674 | +0.441 | -0.596 |
+| DR2 worst margin | 41.0 ps | 22.6 ps | 37.9 ps |
+| sel_end extra / missing edges, DN pulses | 0 / 0 / 1 | 0 / 0 / 1 | 0 / 0 / 1 |
+| detector `net_up_ps` | -35.62 | -35.41 | -34.54 |
+| CPU of offset, dr2, sel_end | 173, 236, 116 s | 148, 254, 111 s | 178, 190, 124 s |
