@@ -50,7 +50,7 @@ ISF_RELTOL = 1e-4
 NOISE_POINTS = 8
 
 # Detector and pump with imposed offsets, a short reference period after the pump settles. From
-# zero volts at code 32 the pump's dump node and replica amplifier take about 190 ns at tt to settle.
+# zero volts at code 38 the pump's replica amplifier settled in 126 ns at tt and 158 ns at ss.
 PUMP_SETTLE = 300e-9
 DETECTOR_SETTLE = 0.4e-9
 DETECTOR_PERIOD = 0.5e-9
@@ -205,8 +205,9 @@ class Bench:
                  f"vvc vcs 0 {vc:.6f}", "hsense isense 0 vsense 1", "rsense isense 0 1e6", "vnin nin 0 dc 0 ac 1",
                  "rnin nin 0 1k"]
         lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if (DETECTOR_TRIM >> bit) & 1 else 0}" for bit in range(6)]
-        lines += [".nodeset " + " ".join(f"v({node})={level:.6f}" for node, level in settled.items() if node.startswith("xcp."))]
-        lines += [".options gmin=1e-15", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "op",
+        # With UP held on, dump and vbn sit far from their settled levels, so the settled state is no
+        # guide, and the operating point needs more iterations than the default at ff and -40 C.
+        lines += [".options gmin=1e-15 itl1=1000 itl6=200", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "op",
                   "wrdata pump_op.txt i(vsense) i(vbsense)", "noise v(isense) vnin dec 10 1e4 1e10", "setplot previous",
                   "wrdata pump_noise.txt onoise_spectrum", "destroy all", "noise v(bnoise) vnin dec 10 1e4 1e10",
                   "setplot previous", "wrdata bias_noise.txt onoise_spectrum", "quit", ".endc", ".end"]

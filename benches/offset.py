@@ -21,7 +21,7 @@ SECANT_SPAN = 0.04
 # pump code from the ring's gain, as the gain calibration sets it
 LOOP_GAIN = 0.19
 C_LOOP = 1.6e-12
-I_LSB = 0.2e-6
+I_LSB = 0.32e-6
 
 # Free-running ring for the lock point. The ring's bias takes about 0.8 ns to settle from its .ic start,
 # so periods are timed after 0.9 ns.

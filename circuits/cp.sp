@@ -25,37 +25,39 @@ Nsel4 trim_s4 tr4 vss vss nmos_rvt l=20n nfin=16 $ same fins as its bit
 Nsel5 trim_s5 tr5 vss vss nmos_rvt l=20n nfin=32 $ same fins as its bit
 
 * Return it through the PMOS diode
-* Every PMOS source on vbp is a stacked rvt pair under an rvt switch of the same width per fin. A
-* single slvt device let DIBL bend the code line by 14 % between codes 6 and 38, and at 125 C the slvt
-* diode sat at a 26 mV drop, out of saturation, at the low codes.
-Npdsw pd_s vss vdd vdd pmos_rvt l=20n nfin=64 $ always on, same drop per fin as Nfusw
-Npdiode pd_m vbp pd_s vdd pmos_rvt l=20n nfin=256 $ four times each source, so Icp is a quarter of the trim current
-Npdiode2 vbp vbp pd_m vdd pmos_rvt l=20n nfin=256 $ stacked for low DIBL
+* Every PMOS device on vbp is a stacked rvt pair under an always-on rvt switch, with the fins of each
+* switch in the ratio of Nfusw to its source. A single slvt device let DIBL bend the code line by 14 %
+* between codes 6 and 38, the slvt diode fell out of saturation at low codes at 125 C, and without the
+* switches the up source gave 12 to 40 % more than force_up.
+Npdsw pd_s vss vdd vdd pmos_rvt l=20n nfin=40 $ always on, same drop per fin as Nfusw
+Npdiode pd_m vbp pd_s vdd pmos_rvt l=20n nfin=160 $ 2.5 times each source, about 0.32 uA of Icp a code
+Npdiode2 vbp vbp pd_m vdd pmos_rvt l=20n nfin=160 $ stacked for low DIBL
 Cvbp vbp vdd {200f*cscale} $ holds vbp against switch kicks
 
 * Steer the up source
 Nupsw up_s vss vdd vdd pmos_rvt l=20n nfin=16 $ always on, copy of Nfusw, so force_up gives the up current
-Nupsrc up_m vbp up_s vdd pmos_rvt l=20n nfin=64 $ about 0.2 uA a code
+Nupsrc up_m vbp up_s vdd pmos_rvt l=20n nfin=64 $ size kept from the single slvt source
 Nupsrc2 up_t vbp up_m vdd pmos_rvt l=20n nfin=64 $ stacked like the diode
-Nupon up_t up vc vss nmos_slvt l=20n nfin=32 $ same pair as the down side, large for Vgs of 0.2 V at vc = 0.45 V and ss
-Nupoff up_t upb dump vss nmos_slvt l=20n nfin=32 $ same as Nupon
+Nupon up_t up vc vss nmos_slvt l=20n nfin=8 $ same pair as the down side, small, since its gate charge dominates at a few uA
+Nupoff up_t upb dump vss nmos_slvt l=20n nfin=8 $ same as Nupon
 
 * Steer the down source
 Ndnsrc dn_t vbn vss vss nmos_slvt l=20n nfin=64 $ weak inversion, saturated near 0.1 V at vc = 0.2 V
-Ndnon vc dn dn_t vss nmos_slvt l=20n nfin=32 $ same as Nupon
-Ndnoff dump dnb dn_t vss nmos_slvt l=20n nfin=32 $ same as Nupon
+Ndnon vc dn dn_t vss nmos_slvt l=20n nfin=8 $ same as Nupon
+Ndnoff dump dnb dn_t vss nmos_slvt l=20n nfin=8 $ same as Nupon
 
 * Cancel the switches' charge on vc
-Nupdum vc upb vc vss nmos_slvt l=20n nfin=16 $ half of Nupon, driven by its complement
-Ndndum vc dnb vc vss nmos_slvt l=20n nfin=16 $ half of Ndnon, driven by its complement
-Cdump dump vss {2p*cscale} $ dump moves 0.2 mV for a 6 ps error, since each mV on dump is 0.3 ps of offset
+Nupdum vc upb vc vss nmos_slvt l=20n nfin=4 $ half of Nupon, driven by its complement
+Ndndum vc dnb vc vss nmos_slvt l=20n nfin=4 $ half of Ndnon, driven by its complement
+Cdump dump vss {2p*cscale} $ dump moves 0.04 mV for a 6 ps error at 12 uA
 
 * Add one up source on force_up
 Nfinvp force_b force_up vdd vdd pmos_rvt l=20n nfin=2 $ minimum inverter
 Nfinvn force_b force_up vss vss nmos_rvt l=20n nfin=2 $ minimum inverter
 Nfusw fu_s force_b vdd vdd pmos_rvt l=20n nfin=16 $ rvt for low off leakage
 Nfusrc fu_m vbp fu_s vdd pmos_rvt l=20n nfin=64 $ same as Nupsrc
-Nfusrc2 vc vbp fu_m vdd pmos_rvt l=20n nfin=64 $ same as Nupsrc2
+Nfusrc2 fu_d vbp fu_m vdd pmos_rvt l=20n nfin=64 $ same as Nupsrc2
+Nfuon fu_d vdd vc vss nmos_slvt l=20n nfin=8 $ always on, copy of Nupon, so force_up sees the same drop as UP
 Nfuclr fu_s force_b dump vss nmos_rvt l=20n nfin=2 $ holds fu_s at dump, near vc, while off, else 11 to 13 nA leak into vc at 125 C
 
 * Drive vbn until dump equals vc
@@ -88,6 +90,7 @@ Cw_dump dump vss {cwire*wscale*cscale}
 Cw_force_b force_b vss {cwire*wscale*cscale}
 Cw_fu_s fu_s vss {cwire*wscale*cscale}
 Cw_fu_m fu_m vss {cwire*wscale*cscale}
+Cw_fu_d fu_d vss {cwire*wscale*cscale}
 Cw_tail_s tail_s vss {cwire*wscale*cscale}
 Cw_tail_m tail_m vss {cwire*wscale*cscale}
 Cw_amp_t amp_t vss {cwire*wscale*cscale}

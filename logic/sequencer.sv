@@ -12,11 +12,14 @@ module sequencer #(
     parameter int VC_MIN_MV     = 200,
     parameter int VC_MAX_MV     = 450,
     // Calibration codes a wanted change of the 64-cycle count needs, times 16 over the ring's change
-    // between vlo and vhi in 32 cycles: 16 (VHI_MV - VLO_MV) / (2 x 4 mV), 4 mV being what one code
-    // of force_up puts on the filter in a cycle
-    parameter int CAL_SCALE_Q4  = 200,
-    parameter int CAL_CODE_MIN  = 2,
-    parameter int CAL_CODE_MAX  = 31,
+    // between vlo and vhi in 32 cycles: 16 (VHI_MV - VLO_MV) / (2 x 0.8 mV), 0.8 mV being what one
+    // code of force_up puts on the filter in a cycle (0.32 uA for 4 ns on 1.6 pF). The trim is scaled
+    // from the calibration code as if the pump were linear, and its current a code falls by 5 to 6 %
+    // from code 12 to 38, so no lower code is used. The whole trim range is open to the step, since
+    // even code 63 moves vc by only about 50 mV.
+    parameter int CAL_SCALE_Q4  = 1000,
+    parameter int CAL_CODE_MIN  = 12,
+    parameter int CAL_CODE_MAX  = 63,
     // loop gain Icp Kvco / (N C fref^2) of 0.19 a cycle, times 64 cycles and 256
     parameter int GAIN_Q8       = 3113,
     parameter int RESTARTS      = 2
@@ -80,7 +83,7 @@ module sequencer #(
     logic signed [13:0]  mid_count;
     logic [3:0]          mid_band;
     logic                mid_known;
-    logic [4:0]          cal_code;
+    logic [5:0]          cal_code;
     logic signed [13:0]  count_before;
     logic signed [13:0]  count_end;
     logic [1:0]          close_sel;
@@ -234,7 +237,7 @@ module sequencer #(
                 default:    preset_sel <= VMID;
             endcase
             band       <= state == SEARCH ? work_band | (4'd1 << bit_index) : work_band;
-            trim       <= calibrating ? 6'(cal_code)
+            trim       <= calibrating ? cal_code
                         : trim_force ? host_trim : cal_trim;
             pd_en      <= state == TRACK;
             inj_en     <= state == TRACK;
@@ -262,7 +265,7 @@ module sequencer #(
             mid_count       <= '0;
             mid_band        <= '0;
             mid_known       <= 1'b0;
-            cal_code        <= 5'(CAL_CODE_MIN);
+            cal_code        <= 6'(CAL_CODE_MIN);
             count_before    <= '0;
             count_end       <= '0;
             close_sel       <= VMID;
@@ -383,9 +386,9 @@ module sequencer #(
                     CAL_CODE: begin
                         divider_started <= 1'b1;
                         if (divider_done) begin
-                            if (divider_overflow || quotient > 6'(CAL_CODE_MAX)) cal_code <= 5'(CAL_CODE_MAX);
-                            else if (quotient < 6'(CAL_CODE_MIN))                cal_code <= 5'(CAL_CODE_MIN);
-                            else                                                 cal_code <= quotient[4:0];
+                            if (divider_overflow || quotient > 6'(CAL_CODE_MAX)) cal_code <= 6'(CAL_CODE_MAX);
+                            else if (quotient < 6'(CAL_CODE_MIN))                cal_code <= 6'(CAL_CODE_MIN);
+                            else                                                 cal_code <= quotient;
                             state <= CAL_KICK;
                         end
                     end

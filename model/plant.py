@@ -16,18 +16,13 @@ SEQUENCES = {0: GRAY_12, 1: GRAY_16}
 PRESET_NAMES = {0: "vlo", 1: "vmid", 2: "vhi"}
 CONTROLS = ("bias_en", "preset_en", "preset_sel", "band", "trim", "pd_en", "inj_en", "force_up", "mode")
 
-# First landing's tuning curves at tt (schematic), GHz at vc = 0.20 to 0.45 V in 50 mV steps
-FIRST_LANDING_VC = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45]
-FIRST_LANDING_GHZ = {
-    0: [1.6495, 4.6825, 5.5382, 5.8244, 5.9570, 6.0224],
-    3: [1.4258, 4.0877, 4.8408, 5.0937, 5.2109, 5.2688],
-    4: [1.3036, 3.7516, 4.4439, 4.6764, 4.7843, 4.8376],
-    7: [1.1599, 3.3527, 3.9721, 4.1805, 4.2772, 4.3250],
-    8: [1.0441, 3.0224, 3.5789, 3.7660, 3.8527, 3.8956],
-    11: [0.9500, 2.7556, 3.2626, 3.4330, 3.5121, 3.5512],
-    12: [0.8942, 2.5959, 3.0729, 3.2333, 3.3077, 3.3444],
-    15: [0.8243, 2.3955, 2.8351, 2.9828, 3.0514, 3.0852],
-}
+# Redrawn ring at tt (schematic): band 2's curve from free-running ring runs, and the frequency of four
+# bands at vmid from the model bench. The other bands follow with the period linear in band code.
+RING_VC = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45]
+RING_BAND = 2
+RING_GHZ = [1.1522, 2.3355, 3.6678, 5.0282, 6.3229, 7.4316]
+RING_VMID = 0.3321
+RING_VMID_GHZ = {0: 6.2768, 2: 4.5372, 5: 3.0013, 15: 1.3571}
 
 
 class PlantError(ValueError):
@@ -180,23 +175,21 @@ class PlantParams:
 
     @classmethod
     def nominal(cls):
-        """The first landing's typical corner, typed in from its schematic benches."""
-        measured = sorted(FIRST_LANDING_GHZ)
-        volts = np.array(FIRST_LANDING_VC)
-        coeffs = []
-        for band in range(16):
-            # interpolate the period linearly in band code, as the band capacitors load every node
-            low = max(b for b in measured if b <= band)
-            high = min(b for b in measured if b >= band)
-            share = 0.0 if high == low else (band - low) / (high - low)
-            period = (1 - share) / np.array(FIRST_LANDING_GHZ[low]) + share / np.array(FIRST_LANDING_GHZ[high])
-            coeffs.append(list(np.polyfit(volts, 1e9 / period, 5)))
+        """The redrawn ring and the pump with its fine trim step at tt, typed in from their schematic benches."""
+        volts = np.array(RING_VC)
+        curve = np.array(RING_GHZ) * 1e9
+        codes = sorted(RING_VMID_GHZ)
+
+        # interpolate the period linearly in band code, as the band capacitors load every node
+        periods = np.interp(np.arange(16), codes, [1 / RING_VMID_GHZ[code] for code in codes])
+        ratio = 1 / periods / RING_VMID_GHZ[RING_BAND]
+        shape = np.polyfit(volts, curve, len(volts) - 1)
         return cls(
-            f_ref=250e6, vdd=0.70, band_coeffs=coeffs, vc_lo_valid=0.20, vc_hi_valid=0.45,
-            vlo=0.283, vmid=0.332, vhi=0.381, vc_window=(0.20, 0.45),
-            icp_lsb_up=1.6e-6, icp_lsb_dn=1.6e-6, r_zero=600.0, c1=1.5e-12, c2=0.1e-12,
-            detector_offset_s=5.1e-12, reset_delay_s=41e-12, jitter_rms_s=2e-12,
-            corner="tt", source="first landing, schematic benches at tt",
+            f_ref=250e6, vdd=0.70, band_coeffs=[list(shape * r) for r in ratio], vc_lo_valid=0.20, vc_hi_valid=0.45,
+            vlo=0.283, vmid=RING_VMID, vhi=0.381, vc_window=(0.20, 0.45),
+            icp_lsb_up=0.363e-6, icp_lsb_dn=0.346e-6, r_zero=600.0, c1=1.5e-12, c2=0.1e-12,
+            detector_offset_s=1.7e-12, reset_delay_s=43.5e-12, jitter_rms_s=2e-12,
+            corner="tt", source="redrawn ring and fine-step pump, schematic benches at tt",
         )
 
 

@@ -14,7 +14,7 @@ LOSS_CYCLES = 8
 TIMEOUT_CYCLES = 64
 RESTARTS = 2
 TARGET_GAIN = 0.19
-CAL_CODE_RANGE = (2, 31)
+CAL_CODE_RANGE = (12, 63)
 VLO, VMID, VHI = 0, 1, 2
 
 
@@ -107,7 +107,8 @@ class StartUp:
         span = high - low
         if span <= 0:
             raise PlantError(f"band {band}: vhi does not run faster than vlo")
-        code = int((24 * target + 8 * span) // (16 * span))
+        # size the step for about 6 % of the target at 0.8 mV a code, as the logic's CAL_SCALE_Q4 does
+        code = int((120 * target + 8 * span) // (16 * span))
         code = min(max(code, CAL_CODE_RANGE[0]), CAL_CODE_RANGE[1])
         start = target - low - (target >> 5)
         level = VLO if 4 * start < span else VMID if 4 * start < 3 * span else VHI

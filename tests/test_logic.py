@@ -118,7 +118,7 @@ def test_budget_bands_meet_the_gain_ratio_and_spacing():
     assert bands.frequency(8, params.vmid) == pytest.approx(4.0e9 / 1.05, rel=1e-9)
     ratio = bands.gain(7, params.vlo) / bands.gain(7, params.vhi)
     assert ratio == pytest.approx(1.5, rel=1e-3)
-    assert bands.gain(7, params.vmid) == pytest.approx(1.5 * 4.0e9, rel=1e-3)
+    assert bands.gain(7, params.vmid) == pytest.approx(6.0 * 4.0e9, rel=1e-3)
 
 
 def test_linear_bands_put_the_target_at_its_share():
@@ -140,8 +140,8 @@ def test_scaled_gain_keeps_vmid_and_scales_the_slope(factor):
 
 def test_short_vc_gives_n_less_1_3_edges():
     params = PlantParams.nominal()
-    vc = cases.short_vc(params, 7, 16, 0.31)
-    assert params.frequency(7, vc) / params.f_ref == pytest.approx(14.7, abs=1e-3)
+    vc = cases.short_vc(params, 2, 16, 0.31)
+    assert params.frequency(2, vc) / params.f_ref == pytest.approx(14.7, abs=1e-3)
 
 
 class FakeLoop:
@@ -155,11 +155,11 @@ class FakeLoop:
 
 
 def test_loop_gain_has_the_known_answer():
-    params = dataclasses.replace(PlantParams.nominal(), icp_lsb_up=1.6e-6, icp_lsb_dn=1.6e-6, c1=1.5e-12, c2=0.1e-12)
-    kvco = params.gain(7, 0.31)
-    expected = 32 * 1.6e-6 * kvco / (16 * 1.6e-12 * 250e6 ** 2)
-    assert cases.loop_gain(FakeLoop(params, 32, 7, 0.31, 1)) == pytest.approx(expected, rel=1e-9)
-    assert cases.loop_gain(FakeLoop(params, 32, 7, 0.31, 0)) == pytest.approx(expected * 16 / 12, rel=1e-9)
+    params = dataclasses.replace(PlantParams.nominal(), icp_lsb_up=0.36e-6, icp_lsb_dn=0.36e-6, c1=1.5e-12, c2=0.1e-12)
+    kvco = params.gain(2, 0.31)
+    expected = 32 * 0.36e-6 * kvco / (16 * 1.6e-12 * 250e6 ** 2)
+    assert cases.loop_gain(FakeLoop(params, 32, 2, 0.31, 1)) == pytest.approx(expected, rel=1e-9)
+    assert cases.loop_gain(FakeLoop(params, 32, 2, 0.31, 0)) == pytest.approx(expected * 16 / 12, rel=1e-9)
 
 
 def test_tally_counts_checks_and_failures():

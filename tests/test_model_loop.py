@@ -13,7 +13,8 @@ F_REF = 250e6
 
 
 def quiet():
-    return dataclasses.replace(PlantParams.nominal(), jitter_rms_s=0.0)
+    params = PlantParams.nominal()
+    return dataclasses.replace(params, jitter_rms_s=0.0, icp_lsb_dn=params.icp_lsb_up)
 
 
 def test_first_order_bandwidth_from_per_cycle_gain():
@@ -44,10 +45,10 @@ def test_kick_share_and_its_effect():
 
 def test_plant_step_matches_the_closed_form():
     params = quiet()
-    state, settled = loop.settled_state(params, 7, 32, 1, 0.30)
+    state, settled = loop.settled_state(params, 2, 32, 1, 0.31)
     assert settled == pytest.approx(params.detector_offset_s, abs=0.01e-12)
     errors = np.array(loop.step_response(params, state, 40, 2e-12)) - settled
-    gain = loop.per_cycle_gain(32 * params.icp_lsb_up, params.gain(7, state["vc"]), 16, params.c1 + params.c2, F_REF)
+    gain = loop.per_cycle_gain(32 * params.icp_lsb_up, params.gain(2, state["vc"]), 16, params.c1 + params.c2, F_REF)
     kick = loop.kick_share(params.r_zero, params.c1, params.c2, F_REF)
 
     # the step's own cycle, then g (1 + kick) of the step, then the slow root of z^2 + (g (1 + k) - 1) z - g k
@@ -68,11 +69,11 @@ def test_plant_step_matches_the_closed_form():
 def test_plant_transfer_matches_the_closed_form():
     params = quiet()
     freqs = loop.frequency_grid(F_REF)
-    state, _ = loop.settled_state(params, 7, 32, 1, 0.30)
-    gain = loop.per_cycle_gain(32 * params.icp_lsb_up, params.gain(7, state["vc"]), 16, params.c1 + params.c2, F_REF)
+    state, _ = loop.settled_state(params, 2, 32, 1, 0.31)
+    gain = loop.per_cycle_gain(32 * params.icp_lsb_up, params.gain(2, state["vc"]), 16, params.c1 + params.c2, F_REF)
     kick = loop.kick_share(params.r_zero, params.c1, params.c2, F_REF)
     closed, _ = loop.bandwidth_and_peaking(freqs, loop.tracking_transfer(gain, kick, freqs, F_REF))
-    model, peak = loop.bandwidth_and_peaking(freqs, loop.plant_transfer(params, 7, 32, 1, 0.30, 1e-12, freqs))
+    model, peak = loop.bandwidth_and_peaking(freqs, loop.plant_transfer(params, 2, 32, 1, 0.31, 1e-12, freqs))
     assert model == pytest.approx(closed, rel=0.03)
     assert peak < 0.1
 
@@ -102,15 +103,16 @@ def test_worst_bandwidth_in_both_orders():
 
 def test_step_response_needs_a_whole_state():
     with pytest.raises(PlantError, match="v_int"):
-        loop.step_response(quiet(), dict(band=7, trim=32, mode=1, vc=0.3), 5, 1e-12)
+        loop.step_response(quiet(), dict(band=2, trim=32, mode=1, vc=0.31), 5, 1e-12)
 
 
 def test_start_up_locks_and_calibrates():
     plant = Plant(quiet(), seed=4, ring_phase=0.7)
     outcome = sequence.StartUp(plant, 1).start()
-    assert outcome.band == 7
+    assert outcome.band == 2
     assert 0 < outcome.locked_at * 4e-9 < 2e-6
-    gain = loop.per_cycle_gain(outcome.trim * 1.6e-6, plant.params.gain(7, plant.vc), 16, 1.6e-12, F_REF)
+    assert sequence.CAL_CODE_RANGE[0] <= outcome.cal_code <= sequence.CAL_CODE_RANGE[1]
+    gain = loop.per_cycle_gain(outcome.trim * plant.params.icp_lsb_up, plant.params.gain(2, plant.vc), 16, 1.6e-12, F_REF)
     assert gain == pytest.approx(sequence.TARGET_GAIN, rel=0.15)
 
     # a counted change read 20 % high must give a smaller trim
@@ -119,17 +121,18 @@ def test_start_up_locks_and_calibrates():
 
 
 def test_reference_step_holds_lock():
-    plant = Plant(PlantParams.nominal(), seed=13, ring_phase=0.2)
+    params = PlantParams.nominal()
+    plant = Plant(params, seed=13, ring_phase=0.2)
     locked = sequence.StartUp(plant, 1).start()
     worst, errors = sequence.hold(plant, locked.band, locked.trim, 1, 60, 4e-9 / 1.01)
     assert worst < sequence.LOSS_CYCLES
-    assert errors[1] == pytest.approx(40e-12 + 5.1e-12, abs=8e-12)
+    assert errors[1] == pytest.approx(40e-12 + params.detector_offset_s, abs=8e-12)
 
 
 def test_step_from_a_settled_state_with_pump_mismatch():
     # with UP and DN unequal the loop settles away from the detector offset, and must start there
-    params = dataclasses.replace(quiet(), icp_lsb_dn=1.3e-6)
-    state, settled = loop.settled_state(params, 7, 32, 1, 0.30)
+    params = dataclasses.replace(quiet(), icp_lsb_dn=0.8 * quiet().icp_lsb_up)
+    state, settled = loop.settled_state(params, 2, 32, 1, 0.31)
     assert abs(settled - params.detector_offset_s) > 1e-12
     still = np.array(loop.step_response(params, state, 6, 0.0)) - settled
     assert np.max(np.abs(still)) < 0.01e-12

@@ -12,11 +12,12 @@ T_REF = 4e-9
 
 
 def quiet():
-    return dataclasses.replace(PlantParams.nominal(), jitter_rms_s=0.0)
+    params = PlantParams.nominal()
+    return dataclasses.replace(params, jitter_rms_s=0.0, icp_lsb_dn=params.icp_lsb_up)
 
 
 def controls(**changes):
-    ctl = dict(bias_en=1, preset_en=0, preset_sel=1, band=7, trim=32, pd_en=1, inj_en=1, force_up=0, mode=1)
+    ctl = dict(bias_en=1, preset_en=0, preset_sel=1, band=2, trim=32, pd_en=1, inj_en=1, force_up=0, mode=1)
     ctl.update(changes)
     return ctl
 
@@ -61,18 +62,19 @@ def test_free_running_ring_follows_its_curve():
     out = run(plant, controls(preset_en=1, pd_en=0, inj_en=0), 3)
     spacing = np.diff(out["edges"])
     assert out["vc"] == pytest.approx(params.vmid)
-    assert np.mean(spacing) == pytest.approx(1 / params.frequency(7, params.vmid), rel=1e-6)
+    assert np.mean(spacing) == pytest.approx(1 / params.frequency(2, params.vmid), rel=1e-6)
 
 
 def test_settles_at_the_detector_offset_in_both_modes():
-    for mode, n, band in ((1, 16, 7), (0, 12, 15)):
-        plant = Plant(quiet(), seed=2, ring_phase=0.4)
+    params = quiet()
+    for mode, n, band in ((1, 16, 2), (0, 12, 5)):
+        plant = Plant(params, seed=2, ring_phase=0.4)
         run(plant, controls(preset_en=1, pd_en=0, inj_en=0, band=band, mode=mode), 2)
         out = run(plant, controls(band=band, mode=mode), 300)
         assert len(out["edges"]) == n
-        assert out["error_s"] == pytest.approx(5.1e-12, abs=0.05e-12)
+        assert out["error_s"] == pytest.approx(params.detector_offset_s, abs=0.05e-12)
         assert not out["lk_early"] and not out["lk_late"]
-        assert out["up_s"] == pytest.approx(41e-12, abs=1e-15)
+        assert out["up_s"] == pytest.approx(params.reset_delay_s, abs=1e-15)
 
 
 def test_stopped_ring_gets_up_alone():
@@ -81,27 +83,27 @@ def test_stopped_ring_gets_up_alone():
     out = plant.reference_cycle(controls())
     assert out["edges"] == [] and out["error_s"] is None and out["lk_late"] and not out["lk_early"]
     assert out["up_s"] == pytest.approx(T_REF / 2)
-    assert out["vc"] == pytest.approx(32 * 1.6e-6 * T_REF / 2 / 1.6e-12, rel=1e-6)
+    assert out["vc"] == pytest.approx(32 * params.icp_lsb_up * T_REF / 2 / 1.6e-12, rel=1e-6)
 
 
 def test_ring_one_edge_short_is_driven_up():
-    # band 8 at vmid runs about 3.71 GHz, under 15 edges of 16 a cycle
+    # band 1 at vlo runs about 3.72 GHz, under 15 edges of 16 a cycle, and a low code keeps it there
     plant = Plant(quiet(), seed=4, ring_phase=0.1)
-    run(plant, controls(band=8, preset_en=1, pd_en=0, inj_en=0), 2)
+    run(plant, controls(band=1, preset_en=1, preset_sel=0, pd_en=0, inj_en=0), 2)
     rising = []
     for _ in range(3):
         before = plant.vc
-        out = plant.reference_cycle(controls(band=8))
+        out = plant.reference_cycle(controls(band=1, trim=4))
         rising.append(out["vc"] > before)
         assert out["lk_late"]
     assert all(rising)
 
 
 def test_fast_ring_stalls_and_gets_dn():
-    # band 7 at vhi runs about 4.25 GHz against 4.0
+    # band 2 at vmid runs about 4.54 GHz against 4.0
     plant = Plant(quiet(), seed=5, ring_phase=0.0)
-    run(plant, controls(preset_en=1, preset_sel=2, pd_en=0, inj_en=0), 2)
-    run(plant, controls(preset_en=1, preset_sel=2), 2)
+    run(plant, controls(preset_en=1, pd_en=0, inj_en=0), 2)
+    run(plant, controls(preset_en=1), 2)
     before = plant.vc
     out = plant.reference_cycle(controls())
     assert len(out["edges"]) == 16 and out["edges"][0] == 0.0
@@ -126,8 +128,8 @@ def test_force_up_adds_one_up_current():
     run(plant, controls(preset_en=1, pd_en=0, inj_en=0), 2)
     plant.reference_cycle(controls(pd_en=0, inj_en=0, force_up=1, trim=5))
     shared = (params.c1 * plant.filter.v_int + params.c2 * plant.vc) / (params.c1 + params.c2)
-    assert shared - params.vmid == pytest.approx(5 * 1.6e-6 * T_REF / 1.6e-12, rel=1e-6)
-    assert plant.vc - plant.filter.v_int == pytest.approx(5 * 1.6e-6 * params.r_zero * params.c1 / (params.c1 + params.c2), rel=1e-3)
+    assert shared - params.vmid == pytest.approx(5 * params.icp_lsb_up * T_REF / 1.6e-12, rel=1e-6)
+    assert plant.vc - plant.filter.v_int == pytest.approx(5 * params.icp_lsb_up * params.r_zero * params.c1 / (params.c1 + params.c2), rel=1e-3)
 
 
 def test_random_jitter_per_reference_cycle():

@@ -248,6 +248,11 @@ async def one_edge_short(dut, params):
     return tally
 
 
+# The linear bands' gain is about a sixth of the ring's, so their pump step is six times the ring's,
+# which keeps the loop gain and the calibrated trim where the ring's own would be.
+LINEAR_PUMP = 6.0
+
+
 def linear_bands(params, centre_band, centre_hz, spacing):
     """Bands of equal shape and a linear gain, band k at centre_hz spacing^(centre_band - k) at vmid.
 
@@ -275,7 +280,7 @@ async def between_bands(dut, params):
         target = ratio(mode) * params.f_ref
         for label, share, expected in setups:
             what = f"N = {ratio(mode)}, {label}"
-            bands = linear_bands(params, 7, target / share, 1.12)
+            bands = scaled_passives(linear_bands(params, 7, target / share, 1.12), LINEAR_PUMP, 1.0, 1.0)
             loop = await start(dut, bands, mode, seed=21, phase=0.25)
             lock = await until_lock(loop, loop.reset_cycle)
             tally.check(not loop.flag("cal_fail"), f"{what}: cal_fail set")
@@ -306,11 +311,11 @@ def scaled_passives(params, pump, resistor, capacitor):
         r_zero=params.r_zero * resistor, c1=params.c1 * capacitor, c2=params.c2 * capacitor)
 
 
-def budget_bands(params, ratio_lo_hi=1.5, spacing=1.05, gain_per_hz=1.5):
+def budget_bands(params, ratio_lo_hi=1.5, spacing=1.05, gain_per_hz=6.0):
     """Bands whose gain falls 1.5:1 from vlo to vhi, the most that the ring's budget allows.
 
     Band 7 runs at 4.0 GHz at vmid and each band is 5 % slower than the one before, with a gain of
-    1.5 times the band's frequency per volt at vmid.
+    6 times the band's frequency per volt at vmid, about the redrawn ring's 24 GHz/V at 4.0 GHz.
     """
     curvature = (1 - 1 / ratio_lo_hi) / (params.vhi - params.vlo)
     coeffs = []
@@ -407,7 +412,7 @@ async def phase_sweep(dut, params):
 async def cannot_reach(dut, params):
     """A ring that cannot reach N fref ends in cal_fail with the loop open."""
     tally = Tally("cannot_reach")
-    for mode, scale in ((1, 0.6), (0, 0.45)):
+    for mode, scale in ((1, 0.3), (0, 0.22)):
         what = f"N = {ratio(mode)}, every band x{scale}"
         slow = dataclasses.replace(params, band_coeffs=[[c * scale for c in band] for band in params.band_coeffs])
         loop = await start(dut, slow, mode, seed=51, phase=0.1)

@@ -198,3 +198,24 @@ select from `u3` and clears it from `u0` through the counter's tapered drivers.
 **Offset comparisons could not share a run.** The launch moves the ring's bias, which recovers over
 about 150 ps at ss, so comparisons placed one after another missed their targets. Each comparison now
 has its own run, and the reference is placed by a straight-line fit through the runs so far.
+
+## Pump with a fine current step
+
+**force_up weaker than UP.** force_up gave 12 to 40 % less current than UP, because the drop across
+its switch lowered its source's gate drive. Every PMOS source on `vbp` now has an always-on switch
+with the same fins per source fin, and the force path has an always-on copy of the UP switch.
+
+**Trim code line bent.** A single slvt PMOS mirror bent the code line by 14 % from code 6 to 38, and
+at 125 °C the diode sat at a 26 mV drop at low codes. Stacked rvt pairs bring this to 4 to 6 %.
+
+**Replica amplifier slow at a few uA.** At about 6 uA the amplifier was underdamped and still moving
+after 300 ns. The tail is now a quarter of Icp, the loads 8 fins and the zero resistor 48 kohm.
+
+**Switch charge dominated small currents.** At 6.5 uA the 32-fin steering switches gave detector
+slopes of 9.2 and 14.8 uA, and the plant did not lock. The switches are now 8 fins, so Icp at ss,
+-40 °C and `vc` 0.45 V drops to 4.6 uA.
+
+**Calibration step short of the lock point.** With one cycle of force_up even code 63 moves `vc` by
+about 50 mV, so the secant is taken below the lock point and the logic bench's crossed-corner case
+calibrates 5 to 11 % low (failures 10 of 10 cases). A multi-cycle kick or a start level nearer the
+lock point is needed in the sequencer.

@@ -176,3 +176,21 @@ code). Band 3 at 0.336, 0.330 and 0.334 V.
 | sel_end extra / missing edges, DN pulses | 0 / 0 / 1 | 0 / 0 / 1 | 0 / 0 / 1 |
 | detector `net_up_ps` | -35.62 | -35.41 | -34.54 |
 | CPU of offset, dr2, sel_end | 173, 236, 116 s | 148, 254, 111 s | 178, 190, 124 s |
+
+## Model bench with the fine-step pump
+
+Model, with parameters from schematic block runs of this branch's redrawn ring and fine-step pump
+(about 0.32 uA a code at DC).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `jtf_bandwidth_mhz` | 7.674 | 7.409 | 7.524 |
+| `jtf_peaking_db` | 0 | 0 | 0 |
+| `jitter_rms_ps` (estimate) | 0.744 | 0.771 | 0.611 |
+| `lock_time_us` | 1.544 | 1.544 | 1.540 |
+| `spur_dbc` | -55.23 | -55.47 | -52.42 |
+| trim, N = 16 / N = 12 | 31 to 32 / 31 to 32 | 39 to 41 / 45 to 47 | 21 to 22 / 23 to 24 |
+
+The logic bench gives failures 10 of 10 cases, all in the crossed-corner calibration case (doc/failures.md).
+On a copy with the first ring and trim 39 the offset bench gave a pump part of +1.17, +2.12 and
++0.32 ps at tt, ss and ff.
