@@ -33,7 +33,7 @@ def say(text):
 
 
 def work_folder():
-    base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic" / "bench"
+    base = Path(os.environ["SIGNOFF_DIR"]).resolve() if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic" / "bench"
     base.mkdir(parents=True, exist_ok=True)
     return base
 
@@ -117,9 +117,11 @@ def closed_loop(folder, case, params=None, phases=None):
         environment["LOGIC_PARAMS"] = str(Path(params).resolve())
     if phases:
         environment["LOGIC_PHASES"] = str(phases)
+    # put the project first, since benches/ holds a module named model that would hide the package
     for path in (str(TESTBENCH), str(ROOT)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
+        while path in sys.path:
+            sys.path.remove(path)
+        sys.path.insert(0, path)
 
     global RUNNER
     build = folder / "sim_build"

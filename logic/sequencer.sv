@@ -11,12 +11,12 @@ module sequencer #(
     parameter int VHI_MV        = 380,
     parameter int VC_MIN_MV     = 200,
     parameter int VC_MAX_MV     = 450,
-    // Calibration codes a wanted change of the 64-cycle count needs, times 16 over the ring's change
-    // between vlo and vhi in 32 cycles: 16 (VHI_MV - VLO_MV) / (2 x 0.8 mV), 0.8 mV being what one
-    // code of force_up puts on the filter in a cycle (0.32 uA for 4 ns on 1.6 pF). The trim is scaled
-    // from the calibration code as if the pump were linear, and its current a code falls by 5 to 6 %
-    // from code 12 to 38, so no lower code is used. The whole trim range is open to the step, since
-    // even code 63 moves vc by only about 50 mV.
+    // Code-cycles of force_up that a wanted change of the 64-cycle count needs, times 16 over the
+    // ring's change between vlo and vhi in 32 cycles: 16 (VHI_MV - VLO_MV) / (2 x 0.8 mV), 0.8 mV being
+    // what one code puts on the filter in a cycle (0.32 uA for 4 ns on 1.6 pF). The trim is scaled from
+    // the calibration code as if the pump were linear, and its current a code falls by 5 to 6 % from
+    // code 12 to 38, so no lower code is used. One cycle at code 63 moves vc by only about 50 mV, so
+    // a kick runs for up to 8 cycles.
     parameter int CAL_SCALE_Q4  = 1000,
     parameter int CAL_CODE_MIN  = 12,
     parameter int CAL_CODE_MAX  = 63,
@@ -57,10 +57,11 @@ module sequencer #(
 );
 
     localparam logic [1:0] VLO = 2'b00, VMID = 2'b01, VHI = 2'b10;
+    localparam int         KICK_SHIFT_MAX = 3;
 
     typedef enum logic [3:0] {
         BIAS, SEARCH, CHECK_LOW, CHECK_HIGH, CHECK_DECIDE,
-        CAL_START, CAL_BEFORE, CAL_CODE, CAL_KICK, CAL_AFTER, CAL_TRIM, CLOSE, TRACK, FAIL
+        CAL_START, CAL_LEAD, CAL_BEFORE, CAL_CODE, CAL_KICK, CAL_AFTER, CAL_TRIM, CLOSE, TRACK, FAIL
     } state_t;
 
     state_t state;
@@ -84,6 +85,9 @@ module sequencer #(
     logic [3:0]          mid_band;
     logic                mid_known;
     logic [5:0]          cal_code;
+    logic [1:0]          kick_shift;
+    logic                lead_given;
+    logic signed [13:0]  start_count;
     logic signed [13:0]  count_before;
     logic signed [13:0]  count_end;
     logic [1:0]          close_sel;
@@ -148,11 +152,32 @@ module sequencer #(
         else                               start_level = VLO;
     end
 
-    // Size the step to end as far above the target as it started below, and at least 3 % of it
-    logic signed [13:0] target_cal, deficit, wanted;
-    assign target_cal = 14'(CAL_CYCLES) * $signed({9'b0, ratio});
-    assign deficit    = target_cal - count_before;
-    assign wanted     = (deficit <<< 1) > (target_cal >>> 5) ? deficit <<< 1 : target_cal >>> 5;
+    // count at the start level
+    logic signed [13:0] start_level_count;
+    always_comb begin
+        case (start_level)
+            VHI:     start_level_count = chosen_high;
+            VMID:    start_level_count = mid_level;
+            default: start_level_count = chosen_low;
+        endcase
+    end
+
+    // Lead the released vc three eighths of the way to the target, as if each code-cycle gave 0.8 mV
+    logic signed [13:0] target_cal, start_deficit, lead_wanted;
+    assign target_cal    = 14'(CAL_CYCLES) * $signed({9'b0, ratio});
+    assign start_deficit = target_cal - start_count;
+    assign lead_wanted   = start_deficit > 0 ? (start_deficit >>> 2) + (start_deficit >>> 3) : '0;
+
+    // Size the kick to end as far above the target as it starts below, and at least 3 % of it. The
+    // lead's own change of the count, where there was one, gives the codes that this needs.
+    logic signed [13:0] deficit, wanted, lead_change;
+    logic [8:0]         lead_charge;
+    logic               measured;
+    assign deficit     = target_cal - count_before;
+    assign wanted      = (deficit <<< 1) > (target_cal >>> 5) ? deficit <<< 1 : target_cal >>> 5;
+    assign lead_change = count_before - start_count;
+    assign lead_charge = 9'(cal_code) << kick_shift;
+    assign measured    = lead_given && lead_change > 0;
 
     // Close the loop from the level nearest above the target among the presets and the step's end,
     // because a fast ring pulls in without missing the reference
@@ -183,35 +208,63 @@ module sequencer #(
         end
     end
 
-    // divider for the calibration code and the trim
+    // divider for the lead, the kick and the trim
     logic               divider_start, divider_done, divider_overflow;
-    logic [21:0]        dividend;
+    logic [25:0]        dividend;
     logic [18:0]        divisor;
-    logic [5:0]         quotient;
+    logic [8:0]         quotient;
     logic signed [13:0] gain_count;
 
     assign gain_count = count_next - count_before;
 
     always_comb begin
-        if (state == CAL_CODE) begin
-            dividend = 22'(CAL_SCALE_Q4) * 22'(wanted) + (22'(span) << 3);
+        if (state == CAL_START) begin
+            dividend = 26'(CAL_SCALE_Q4) * 26'(lead_wanted) + (26'(span) << 3);
+            divisor  = 19'(span) << 4;
+        end else if (state == CAL_CODE && measured) begin
+            dividend = 26'(wanted) * 26'(lead_charge) + 26'(lead_change >>> 1);
+            divisor  = 19'(lead_change);
+        end else if (state == CAL_CODE) begin
+            dividend = 26'(CAL_SCALE_Q4) * 26'(wanted) + (26'(span) << 3);
             divisor  = 19'(span) << 4;
         end else begin
-            dividend = 22'(GAIN_Q8) * 22'(cal_code) * 22'(ratio) + (22'(count_before) << 7);
+            dividend = (26'(GAIN_Q8) * 26'(cal_code) * 26'(ratio) << kick_shift) + (26'(count_before) << 7);
             divisor  = 19'(count_before) << 8;
         end
     end
 
-    divider #(.DIVIDEND_BITS(22), .DIVISOR_BITS(19), .QUOTIENT_BITS(6)) divide (
+    divider #(.DIVIDEND_BITS(26), .DIVISOR_BITS(19), .QUOTIENT_BITS(9)) divide (
         .clock, .reset_n, .start(divider_start), .dividend, .divisor,
         .done(divider_done), .overflow(divider_overflow), .quotient
     );
 
-    assign divider_start = (state == CAL_CODE || state == CAL_TRIM) && !divider_started;
+    assign divider_start = (state == CAL_START || state == CAL_CODE || state == CAL_TRIM) && !divider_started;
+
+    // Split a charge in code-cycles into the shortest kick of 2^shift cycles whose rounded code
+    // stays at or under CAL_CODE_MAX
+    logic [5:0] split_code;
+    logic [1:0] split_shift;
+    always_comb begin
+        split_code  = 6'(CAL_CODE_MAX);
+        split_shift = 2'(KICK_SHIFT_MAX);
+        if (!divider_overflow) begin
+            for (int shift = KICK_SHIFT_MAX; shift >= 0; shift--)
+                if (quotient <= 9'(CAL_CODE_MAX << shift)) begin
+                    split_code  = 6'((quotient + 9'((1 << shift) >> 1)) >> shift);
+                    split_shift = 2'(shift);
+                end
+            if (quotient < 9'(CAL_CODE_MIN)) split_code = 6'(CAL_CODE_MIN);
+        end
+    end
+
+    // a lead too short for the lowest code is left out
+    logic kick_end, lead_due;
+    assign kick_end = cycle == (8'd1 << kick_shift) - 8'd1;
+    assign lead_due = divider_overflow || quotient >= 9'(CAL_CODE_MIN);
 
     logic calibrating, released;
-    assign calibrating = state == CAL_BEFORE || state == CAL_CODE || state == CAL_KICK || state == CAL_AFTER
-                      || state == CAL_TRIM;
+    assign calibrating = state == CAL_LEAD || state == CAL_BEFORE || state == CAL_CODE || state == CAL_KICK
+                      || state == CAL_AFTER || state == CAL_TRIM;
     assign released    = calibrating || state == TRACK || (state == CLOSE && !close_preset);
 
     // outputs to the analog blocks, registered
@@ -241,7 +294,7 @@ module sequencer #(
                         : trim_force ? host_trim : cal_trim;
             pd_en      <= state == TRACK;
             inj_en     <= state == TRACK;
-            force_up   <= state == CAL_KICK || (state == TRACK && recover);
+            force_up   <= state == CAL_LEAD || state == CAL_KICK || (state == TRACK && recover);
             track      <= state == TRACK && !mode_write;
         end
 
@@ -266,6 +319,9 @@ module sequencer #(
             mid_band        <= '0;
             mid_known       <= 1'b0;
             cal_code        <= 6'(CAL_CODE_MIN);
+            kick_shift      <= '0;
+            lead_given      <= 1'b0;
+            start_count     <= '0;
             count_before    <= '0;
             count_end       <= '0;
             close_sel       <= VMID;
@@ -360,24 +416,45 @@ module sequencer #(
                             state    <= FAIL;
                         end else begin
                             if (take_prev) work_band <= prev_band;
-                            count_low  <= chosen_low;
-                            count_high <= chosen_high;
-                            start_sel  <= start_level;
-                            have_prev  <= 1'b0;
-                            band_done  <= 1'b1;
-                            state      <= CAL_START;
+                            count_low       <= chosen_low;
+                            count_high      <= chosen_high;
+                            start_sel       <= start_level;
+                            start_count     <= start_level_count <<< 1;
+                            divider_started <= 1'b0;
+                            have_prev       <= 1'b0;
+                            band_done       <= 1'b1;
+                            state           <= CAL_START;
                         end
                     end
 
-                    // preset vc to the start level, or close the loop there with a host trim
-                    CAL_START: if (cycle == 8'd1) begin
-                        if (trim_force) state <= TRACK;
-                        else            state <= CAL_BEFORE;
+                    // preset vc to the start level and size the lead, or close the loop there with a host trim
+                    CAL_START: begin
+                        divider_started <= 1'b1;
+                        if (trim_force) begin
+                            if (cycle == 8'd1) begin
+                                state <= TRACK;
+                                cycle <= '0;
+                                count <= '0;
+                            end
+                        end else if (divider_done) begin
+                            lead_given <= lead_due;
+                            cal_code   <= split_code;
+                            kick_shift <= split_shift;
+                            if (lead_due) state <= CAL_LEAD;
+                            else          state <= CAL_BEFORE;
+                            cycle      <= '0;
+                            count      <= '0;
+                        end
+                    end
+
+                    // release the preset with the lead kick
+                    CAL_LEAD: if (kick_end) begin
+                        state <= CAL_BEFORE;
                         cycle <= '0;
                         count <= '0;
                     end
 
-                    // count with the preset released, then size the step from that count
+                    // count with the preset released, then size the kick
                     CAL_BEFORE: if (window_end) begin
                         count_before    <= count_next;
                         divider_started <= 1'b0;
@@ -386,15 +463,15 @@ module sequencer #(
                     CAL_CODE: begin
                         divider_started <= 1'b1;
                         if (divider_done) begin
-                            if (divider_overflow || quotient > 6'(CAL_CODE_MAX)) cal_code <= 6'(CAL_CODE_MAX);
-                            else if (quotient < 6'(CAL_CODE_MIN))                cal_code <= 6'(CAL_CODE_MIN);
-                            else                                                 cal_code <= quotient;
-                            state <= CAL_KICK;
+                            cal_code   <= split_code;
+                            kick_shift <= split_shift;
+                            state      <= CAL_KICK;
+                            cycle      <= '0;
                         end
                     end
 
-                    // give one cycle of force_up and count again
-                    CAL_KICK: begin
+                    // give the kick and count again
+                    CAL_KICK: if (kick_end) begin
                         state <= CAL_AFTER;
                         cycle <= '0;
                         count <= '0;
@@ -415,11 +492,11 @@ module sequencer #(
                     CAL_TRIM: begin
                         divider_started <= 1'b1;
                         if (divider_done) begin
-                            if (divider_overflow || quotient == 6'd0) begin
+                            if (divider_overflow || quotient == 9'd0 || quotient > 9'd63) begin
                                 cal_fail <= 1'b1;
                                 state    <= FAIL;
                             end else begin
-                                cal_trim     <= quotient;
+                                cal_trim     <= 6'(quotient);
                                 cal_done     <= 1'b1;
                                 close_sel    <= best_sel;
                                 close_preset <= best_preset;

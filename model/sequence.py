@@ -13,9 +13,17 @@ LOCK_CYCLES = 32
 LOSS_CYCLES = 8
 TIMEOUT_CYCLES = 64
 RESTARTS = 2
-TARGET_GAIN = 0.19
-CAL_CODE_RANGE = (12, 63)
 VLO, VMID, VHI = 0, 1, 2
+
+# the sequencer's parameters, in the same integer units
+VLO_MV, VHI_MV = 280, 380
+VC_MIN_MV, VC_MAX_MV = 200, 450
+CAL_SCALE_Q4 = 1000
+CAL_CODE_RANGE = (12, 63)
+KICK_SHIFT_MAX = 3
+GAIN_Q8 = 3113
+TARGET_GAIN = GAIN_Q8 / (CAL_CYCLES * 256)
+QUOTIENT_LIMIT = 1 << 9
 
 
 @dataclass
@@ -23,11 +31,70 @@ class Outcome:
     band: int = -1
     trim: int = 0
     cal_code: int = 0
+    kick_cycles: int = 0
+    lead_code: int = 0
+    lead_cycles: int = 0
     gain_count: int = 0
+    kick_from_v: float = 0.0
+    kick_to_v: float = 0.0
     locked_at: int = -1
     restarts: int = 0
     cal_fail: bool = False
     log: list = field(default_factory=list)
+
+
+def divide(dividend, divisor):
+    """The sequencer's serial divider: (quotient, overflow) of two non-negative integers."""
+    if divisor <= 0 or dividend < 0 or dividend >= divisor * QUOTIENT_LIMIT:
+        return 0, True
+    return dividend // divisor, False
+
+
+def split_kick(codes, overflow=False):
+    """Code and cycles of force_up for a charge of codes code-cycles.
+
+    The kick is the shortest power of two in cycles that keeps the rounded code at or under the top
+    of its range. A charge under the lowest code gets that code for one cycle.
+    """
+    low, high = CAL_CODE_RANGE
+    if overflow:
+        return high, 1 << KICK_SHIFT_MAX
+    if codes < low:
+        return low, 1
+    for shift in range(KICK_SHIFT_MAX + 1):
+        if codes <= high << shift:
+            return (codes + (1 << shift >> 1)) >> shift, 1 << shift
+    return high, 1 << KICK_SHIFT_MAX
+
+
+def lead_kick(deficit, span):
+    """Code and cycles of the lead, or (0, 0) for none.
+
+    deficit is the 64-cycle count short of the target at the start level, span the 32-cycle change
+    from vlo to vhi. The lead is sized for three eighths of the deficit at 0.8 mV a code-cycle.
+    """
+    wanted = (deficit >> 2) + (deficit >> 3) if deficit > 0 else 0
+    codes, overflow = divide(CAL_SCALE_Q4 * wanted + 8 * span, 16 * span)
+    if not overflow and codes < CAL_CODE_RANGE[0]:
+        return 0, 0
+    return split_kick(codes, overflow)
+
+
+def counted_kick(target, before, span, lead_charge, lead_change):
+    """Code and cycles of the counted kick, to end as far above the target as it starts below.
+
+    The lead's charge in code-cycles and the change of the count that it made give the codes
+    needed, and where there was no lead the kick is sized at 0.8 mV a code-cycle.
+    """
+    wanted = max(2 * (target - before), target >> 5)
+    if lead_charge and lead_change > 0:
+        return split_kick(*divide(wanted * lead_charge + (lead_change >> 1), lead_change))
+    return split_kick(*divide(CAL_SCALE_Q4 * wanted + 8 * span, 16 * span))
+
+
+def trim_from_count(code, cycles, n, gain_count):
+    """The trim for a loop gain of TARGET_GAIN from the counted change of a kick, rounded."""
+    return (GAIN_Q8 * code * cycles * n + 128 * gain_count) // (256 * gain_count)
 
 
 class StartUp:
@@ -71,66 +138,108 @@ class StartUp:
         return edges
 
     def search(self):
-        """Four binary steps at vmid, keeping each bit whose band is still too fast."""
-        band = 0
+        """Four binary steps at vmid, keeping each bit whose band is still too fast.
+
+        Returns the band, and the last band kept with its vmid count scaled to CHECK_CYCLES (None
+        where no bit was kept).
+        """
+        band, mid = 0, None
         for bit in (8, 4, 2, 1):
-            if self._count(band | bit, VMID, SEARCH_CYCLES) > SEARCH_CYCLES * self.n:
+            count = self._count(band | bit, VMID, SEARCH_CYCLES)
+            if count > SEARCH_CYCLES * self.n:
                 band |= bit
-        return band
+                mid = (band, 2 * count)
+        return band, mid
 
     def check(self, band):
-        """Step one band until vlo and vhi bracket the target; returns (band, low, high) counts."""
+        """Step one band until vlo and vhi bracket the target, then keep the nearer of the last two.
+
+        Returns (band, low, high) counts over CHECK_CYCLES, or None where the extrapolated lock point
+        leaves the control window.
+        """
         target = CHECK_CYCLES * self.n
-        tried = {}
+        previous = None
         direction = 0
         while True:
             low = self._count(band, VLO, CHECK_CYCLES)
             high = self._count(band, VHI, CHECK_CYCLES)
-            tried[band] = (low, high)
             too_fast, too_slow = low > target, high < target
+            distance = low - target if too_fast else target - high
+            take_previous = (too_fast or too_slow) and previous is not None and previous[3] < distance
             step = 1 if too_fast else -1 if too_slow else 0
-            if step == 0 or self.forced_band is not None or not 0 <= band + step <= 15 or step == -direction:
-                break
-            direction = step
-            band += step
+            free = self.forced_band is None and 0 <= band + step <= 15 and step != -direction
+            if step and free:
+                previous = (band, low, high, distance)
+                direction = step
+                band += step
+                continue
+            if take_previous:
+                band, low, high = previous[:3]
+            span = high - low
+            lock = (target - low) * (VHI_MV - VLO_MV)
+            if span <= 0 or not span * (VC_MIN_MV - VLO_MV) <= lock <= span * (VC_MAX_MV - VLO_MV):
+                return None
+            return band, low, high
 
-        def distance(code):
-            low, high = tried[code]
-            return max(low - target, target - high, 0)
-
-        band = min(tried, key=distance)
-        return (band, *tried[band])
-
-    def calibrate(self, band, low, high):
-        """One cycle of force_up at a small code, the frequency change counted before and after."""
+    def start_level(self, low, high, mid):
+        """The highest preset at least 1.6 % below the target, with its count over CHECK_CYCLES."""
         target = CHECK_CYCLES * self.n
+        limit = target - (target >> 6)
+        if high <= limit:
+            return VHI, high
+        if mid <= limit:
+            return VMID, mid
+        return VLO, low
+
+    def calibrate(self, band, low, high, mid):
+        """Lead from the start level, count, kick across the lock point and count again; returns the trim."""
+        target = CAL_CYCLES * self.n
         span = high - low
         if span <= 0:
             raise PlantError(f"band {band}: vhi does not run faster than vlo")
-        # size the step for about 6 % of the target at 0.8 mV a code, as the logic's CAL_SCALE_Q4 does
-        code = int((120 * target + 8 * span) // (16 * span))
-        code = min(max(code, CAL_CODE_RANGE[0]), CAL_CODE_RANGE[1])
-        start = target - low - (target >> 5)
-        level = VLO if 4 * start < span else VMID if 4 * start < 3 * span else VHI
+        level, start = self.start_level(low, high, mid)
+        start *= CAL_CYCLES // CHECK_CYCLES
 
+        # preset, then release it with the lead
         self._run(SETTLE_CYCLES, band=band, preset_en=1, preset_sel=level)
-        self._run(SETTLE_CYCLES, band=band, trim=code)
-        before, _ = self._run(CAL_CYCLES, band=band, trim=code)
-        self._run(1, band=band, trim=code, force_up=1)
-        self._run(SETTLE_CYCLES, band=band, trim=code)
-        after, _ = self._run(CAL_CYCLES, band=band, trim=code)
+        lead_code, lead_cycles = lead_kick(target - start, span)
+        self._run(lead_cycles, band=band, trim=lead_code, force_up=1)
+
+        # count, then kick across the lock point
+        before = self._count(band, level, CAL_CYCLES, preset=False)
+        code, cycles = counted_kick(target, before, span, lead_code * lead_cycles, before - start)
+        self.outcome.kick_from_v = self.plant.vc
+        self._run(cycles, band=band, trim=code, force_up=1)
+
+        # count again and trim from the change
+        after = self._count(band, level, CAL_CYCLES, preset=False)
+        self.outcome.kick_to_v = self.plant.vc
         gain_count = round((after - before) * (1 + self.count_error))
-        if gain_count <= 0:
-            raise PlantError(f"band {band}: force_up did not speed the ring ({gain_count} edges)")
-        scale = round(TARGET_GAIN * CAL_CYCLES * 256)
-        trim = (scale * code * self.n + 128 * gain_count) // (256 * gain_count)
-        self.outcome.cal_code, self.outcome.gain_count = code, gain_count
+        self.outcome.cal_code, self.outcome.kick_cycles = code, cycles
+        self.outcome.lead_code, self.outcome.lead_cycles = lead_code, lead_cycles
+        self.outcome.gain_count = gain_count
+        if gain_count <= 0 or gain_count >= 2048:
+            raise PlantError(f"band {band}: force_up changed the count by {gain_count} edges")
+        trim = trim_from_count(code, cycles, self.n, gain_count)
         if not 1 <= trim <= 63:
             self.outcome.cal_fail = True
+        self.close_level = self._close_level(low, high, mid, after)
         return min(max(trim, 1), 63)
+
+    def _close_level(self, low, high, mid, after):
+        """The preset nearest above the target, or None to close from the kick's end."""
+        target = CHECK_CYCLES * self.n
+        best, best_excess = None, (after >> 1) - target
+        for level, count in ((VHI, high), (VMID, mid), (VLO, low)):
+            excess = count - target
+            if (excess >= 0 and (best_excess < 0 or excess < best_excess)) or (excess < 0 and best_excess < 0 and excess > best_excess):
+                best, best_excess = level, excess
+        return best
 
     def track(self, cycles):
         """Close the loop; returns the cycle of the lock flag or -1."""
+        if self.close_level is not None:
+            self._run(2, band=self.outcome.band, trim=self.outcome.trim, preset_en=1, preset_sel=self.close_level)
         run = 0
         for _ in range(cycles):
             _, (out,) = self._run(1, band=self.outcome.band, trim=self.outcome.trim, pd_en=1, inj_en=1)
@@ -145,9 +254,17 @@ class StartUp:
         if bias:
             self._run(BIAS_CYCLES, preset_en=1)
         for attempt in range(restarts + 1):
-            band = self.search() if self.forced_band is None else self.forced_band
-            self.outcome.band, low, high = self.check(band)
-            self.outcome.trim = self.calibrate(self.outcome.band, low, high)
+            if self.forced_band is None:
+                band, mid = self.search()
+            else:
+                band, mid = self.forced_band, None
+            checked = self.check(band)
+            if checked is None:
+                self.outcome.cal_fail = True
+                break
+            self.outcome.band, low, high = checked
+            mid_count = mid[1] if mid is not None and mid[0] == self.outcome.band else (low + high) >> 1
+            self.outcome.trim = self.calibrate(self.outcome.band, low, high, mid_count)
             self.outcome.locked_at = self.track(track_cycles)
             self.outcome.restarts = attempt
             if self.outcome.locked_at >= 0:

@@ -1,4 +1,4 @@
-"""Logic testbench: result parsing, reset test, synthesis and the plant settings of its cases"""
+"""Logic testbench: result parsing, reset test, synthesis, the plant settings of its cases and the model's own start-up steps"""
 
 import dataclasses
 import importlib.util
@@ -167,3 +167,24 @@ def test_tally_counts_checks_and_failures():
     tally.check(True, "a")
     tally.check(False, "b")
     assert tally.result()["checks"] == 2 and tally.result()["failures"] == 1 and tally.failed == ["b"]
+
+
+class RecordedLoop:
+    def __init__(self, rows):
+        self.records = [{"ctl": {"force_up": force, "pd_en": pd_en, "trim": trim}, "vc": vc}
+                        for force, pd_en, trim, vc in rows]
+
+
+def test_calibration_kicks_reads_each_open_loop_run_of_force_up():
+    rows = [(0, 0, 12, 0.283), (1, 0, 20, 0.290), (0, 0, 20, 0.301), (0, 0, 20, 0.301),
+            (1, 0, 43, 0.310), (1, 0, 43, 0.330), (0, 0, 43, 0.340), (0, 0, 43, 0.348),
+            (1, 1, 45, 0.320), (0, 1, 45, 0.320)]
+    kicks = cases.calibration_kicks(RecordedLoop(rows))
+    assert [(code, cycles) for code, cycles, _, _ in kicks] == [(20, 1), (43, 2)]
+    assert kicks[1][2:] == (0.301, 0.348)
+    assert cases.calibration_kicks(RecordedLoop(rows[:1])) == []
+
+
+def test_logic_and_python_steps_choose_the_same_kicks(tmp_path):
+    result = bench.closed_loop(tmp_path, "calibration_mirror")
+    assert result["checks"] >= 30 and result["failures"] == 0, result["failed"]

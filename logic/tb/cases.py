@@ -6,6 +6,8 @@ import math
 import numpy as np
 
 from harness import COUNTER_DELAY_S, Loop
+from model import sequence
+from model.plant import Plant
 
 MODE, BAND, TRIM, STATUS = 0, 1, 2, 3
 LOCK_LIMIT_S = 2e-6
@@ -56,6 +58,23 @@ def loop_gain(loop):
     kvco = params.gain(ctl["band"], plant.vc)
     icp = ctl["trim"] * (params.icp_lsb_up + params.icp_lsb_dn) / 2
     return icp * kvco / (ratio(ctl["mode"]) * (params.c1 + params.c2) * params.f_ref ** 2)
+
+
+def calibration_kicks(loop):
+    """Each run of force_up with the loop open, as (code, cycles, vc before, vc after)."""
+    records, runs, index = loop.records, [], 0
+    while index < len(records):
+        ctl = records[index]["ctl"]
+        if not (ctl["force_up"] and not ctl["pd_en"]):
+            index += 1
+            continue
+        end = index
+        while end + 1 < len(records) and records[end + 1]["ctl"]["force_up"] and not records[end + 1]["ctl"]["pd_en"]:
+            end += 1
+        after = records[min(end + 2, len(records) - 1)]["vc"]
+        runs.append((ctl["trim"], end - index + 1, records[max(index - 1, 0)]["vc"], after))
+        index = end + 1
+    return runs
 
 
 def lock_time_s(loop, since_cycle):
@@ -331,9 +350,10 @@ def budget_bands(params, ratio_lo_hi=1.5, spacing=1.05, gain_per_hz=6.0):
 async def crossed_corners(dut, params):
     """Gain calibration at crossed corners: Icp Kvco / (N C) within half a trim step and 4 % of its target.
 
-    The ring has the largest gain change that its budget allows between vlo and vhi. The plant's own
-    curves are run as well, and their figure is printed but not judged, since the calibration can
-    only be as good as the ring is linear.
+    The ring has the largest gain change that its budget allows between vlo and vhi, and the counted
+    kick must run from below its lock point to above it. The plant's own curves are run as well, and
+    their figures are printed but not judged, since the calibration can only be as good as the ring
+    is linear.
     """
     tally = Tally("crossed_corners")
     setups = (
@@ -354,18 +374,23 @@ async def crossed_corners(dut, params):
                 lock = await until_lock(loop, loop.reset_cycle)
                 trim = loop.controls()["trim"]
                 error = loop_gain(loop) / TARGET_GAIN - 1 if lock is not None else math.nan
+                kicks = calibration_kicks(loop)
+                straddles = bool(kicks) and kicks[-1][2] < loop.plant.vc < kicks[-1][3]
                 if rings == "budget":
                     tally.check(lock is not None, f"{what}: no lock within 2 us")
                     if lock is not None:
                         tolerance = 0.5 / trim + GAIN_TOLERANCE
                         tally.check(abs(error) <= tolerance,
                                     f"{what}: loop gain {error * 100:+.1f} % from its target, more than {tolerance * 100:.1f} %")
+                        tally.check(straddles, f"{what}: the counted kick runs from {kicks[-1][2] if kicks else math.nan:.3f} "
+                                               f"to {kicks[-1][3] if kicks else math.nan:.3f} V, not across the lock point")
                     tally.counts(loop, what)
                 if lock is not None:
                     worst = max(worst, abs(error))
                     locked += 1
-                print(f"crossed corner {what}: trim {trim}, loop gain {error * 100:+.1f} % from target, "
-                      f"vc {loop.plant.vc:.3f} V", flush=True)
+                steps = ", ".join(f"{code} x {cycles} ({before:.3f} to {after:.3f} V)" for code, cycles, before, after in kicks)
+                print(f"crossed corner {what}: force_up {steps}, trim {trim}, loop gain {error * 100:+.1f} % from target, "
+                      f"vc {loop.plant.vc:.3f} V, lock {lock * 1e6 if lock else float('nan'):.3f} us", flush=True)
         if locked:
             tally.figures[f"loop_gain_error_pct_worst_{rings}_ring"] = worst * 100
         tally.figures[f"locked_runs_{rings}_ring"] = locked
@@ -446,4 +471,37 @@ async def recovery_timeout(dut, params):
     tally.check(all(not r["ctl"]["pd_en"] and not r["ctl"]["inj_en"] for r in tail), f"{what}: loop not left open")
     tally.check(not any(loop.locked(r) for r in loop.records), f"{what}: lock was declared")
     print(f"recovery timeout {what}: closed at cycles {closes}, for {spans} cycles, cal_fail at {failed}", flush=True)
+    return tally
+
+
+async def calibration_mirror(dut, params):
+    """The Python start-up steps choose the logic's kicks and trim around the same plants."""
+    tally = Tally("calibration_mirror")
+    setups = (
+        ("budget ring, passives +20 %, slow ring", budget_bands(params), (1.2, 1.2, 1.2), 0.7),
+        ("budget ring, pump -20 %, R and C +20 %", budget_bands(params), (0.8, 1.2, 1.2), 1.0),
+        ("budget ring, pump +20 %, R and C -20 %", budget_bands(params), (1.2, 0.8, 0.8), 1.0),
+        ("budget ring, pump -50 %, fast ring", budget_bands(params), (0.5, 1.0, 1.0), 1.4),
+        ("plant ring, passives +20 %, slow ring", params, (1.2, 1.2, 1.2), 0.7),
+    )
+    for mode in (1, 0):
+        for label, base, passives, gain in setups:
+            what = f"{label}, N = {ratio(mode)}"
+            corner = scaled_passives(scaled_gain(base, gain), *passives)
+            loop = await start(dut, corner, mode, seed=31, phase=0.45)
+            lock = await until_lock(loop, loop.reset_cycle)
+            logic = [(code, cycles) for code, cycles, _, _ in calibration_kicks(loop)]
+            trim = loop.controls()["trim"]
+
+            model = sequence.StartUp(Plant(corner, seed=31, ring_phase=0.45), mode).start()
+            steps = [(model.lead_code, model.lead_cycles)] if model.lead_cycles else []
+            steps.append((model.cal_code, model.kick_cycles))
+
+            tally.check(lock is not None and model.locked_at >= 0, f"{what}: logic lock {lock}, model lock at {model.locked_at}")
+            agree = len(logic) == len(steps) and all(
+                cycles == model_cycles and abs(code - model_code) <= 1
+                for (code, cycles), (model_code, model_cycles) in zip(logic, steps))
+            tally.check(agree, f"{what}: force_up {logic} in the logic, {steps} in the model")
+            tally.check(abs(trim - model.trim) <= 1, f"{what}: trim {trim} in the logic, {model.trim} in the model")
+            print(f"calibration mirror {what}: logic {logic} trim {trim}, model {steps} trim {model.trim}", flush=True)
     return tally

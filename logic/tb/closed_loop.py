@@ -69,3 +69,8 @@ async def cannot_reach(dut):
 @cocotb.test()
 async def recovery_timeout(dut):
     report(await cases.recovery_timeout(dut, plant_params()))
+
+
+@cocotb.test()
+async def calibration_mirror(dut):
+    report(await cases.calibration_mirror(dut, plant_params()))
