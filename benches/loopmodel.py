@@ -1,0 +1,263 @@
+"""Cycle model of the loop bench's transistor run"""
+
+import dataclasses
+import re
+import time
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+from runner import ROOT, MeasureError, say
+from settling import subckt
+from measure.agreement import agreement_pct, step_errors
+from measure.edges import pulse_time
+from model import loop
+from model.plant import PlantError, PlantParams
+
+MODES = {16: 1, 12: 0}
+SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+# The filter state is the mean over one ring period that ends ahead of either detector pulse, because
+# the ring's edges couple a ripple onto vc
+STATE_SPAN = 250e-12
+STATE_GUARD = 30e-12
+
+# UP and DN are read within this time either side of a ref_pd edge
+PULSE_WINDOW = 0.25e-9
+
+# The ring's level is searched within this share of its frequency either side of the fitted curve
+LEVEL_SHARES = (0.0025, 0.01, 0.04)
+
+
+@dataclass
+class Comparison:
+    percent: float
+    run_ps: list
+    model_ps: list
+    settled_ps: float
+    still_ps: float
+    params: PlantParams
+    state: dict
+    seconds: float
+
+
+# Read the circuit
+
+def corner_scales(header_text):
+    """rscale and cscale from the .param lines of a corner header."""
+    found = {}
+    for line in header_text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            for name, value in re.findall(r"(\w+)\s*=\s*([^\s]+)", line):
+                found[name.lower()] = value
+    scales = {}
+    for name in ("rscale", "cscale"):
+        try:
+            scales[name] = float(found[name])
+        except KeyError:
+            raise MeasureError(f"the corner header sets no {name}")
+        except ValueError:
+            raise MeasureError(f"the corner header sets {name} to {found[name]!r}")
+        if not scales[name] > 0:
+            raise MeasureError(f"the corner header sets {name} to {scales[name]}")
+    return scales
+
+
+def scaled_value(text, scales):
+    """A value written as {number*rscale} or {number*cscale}, at the corner."""
+    match = re.fullmatch(r"\{\s*([0-9.]+(?:e[+-]?\d+)?)(meg|[fpnumk]?)\s*\*\s*(rscale|cscale)\s*\}", text.strip(),
+                         re.IGNORECASE)
+    if not match:
+        raise MeasureError(f"value {text!r} is not a number times rscale or cscale")
+    number, suffix, scale = match.groups()
+    return float(number) * SUFFIXES[suffix.lower()] * scales[scale.lower()]
+
+
+def filter_values(filter_text, scales):
+    """(R, C1, C2) of the loop filter at the corner, read from its netlist.
+
+    Rzero runs from vc to the integrating node, Cint holds that node and Cripple holds vc.
+    """
+    _, body = subckt(filter_text, "filter")
+    elements = {line.split()[0].lower(): line.split() for line in body}
+    values = []
+    for name, ends in (("rzero", {"vc", "fz"}), ("cint", {"fz", "vss"}), ("cripple", {"vc", "vss"})):
+        words = elements.get(name)
+        if words is None or len(words) < 4:
+            raise MeasureError(f"the filter has no element {name}")
+        if {words[1].lower(), words[2].lower()} != ends:
+            raise MeasureError(f"filter element {name} joins {words[1]} and {words[2]}, not {' and '.join(sorted(ends))}")
+        values.append(scaled_value(words[3], scales))
+    return tuple(values)
+
+
+# Measure the run in lock
+
+def reset_delay(waves, vdd, references, window=PULSE_WINDOW, up="v(xdut.up)", dn="v(xdut.dn)"):
+    """Mean width of the shorter detector pulse at each reference edge.
+
+    Both pulses end together at reset, so the one that started last lasts the reset delay.
+    """
+    t = np.asarray(waves["time"], dtype=float)
+    widths = []
+    for reference in references:
+        both = [pulse_time(t, waves[name], vdd, reference - window, reference + window) for name in (up, dn)]
+        if min(both) <= 0:
+            raise MeasureError(f"no UP and DN pair at {reference * 1e9:.4f} ns")
+        widths.append(min(both))
+    if not widths:
+        raise MeasureError("no reference edge to read the reset delay at")
+    return float(np.mean(widths))
+
+
+def filter_state(waves, reference, vc="v(vc)", integrating="v(xdut.xfilter.fz)"):
+    """(vc, integrating node) just before a reference edge."""
+    for name in ("time", vc, integrating):
+        if name not in waves:
+            raise MeasureError(f"waveforms lack {name}")
+    t = np.asarray(waves["time"], dtype=float)
+    stop = reference - STATE_GUARD
+    start = stop - STATE_SPAN
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"no filter state before the reference edge at {reference * 1e9:.4f} ns")
+    grid = np.linspace(start, stop, 101)
+    return tuple(float(np.mean(np.interp(grid, t, waves[name]))) for name in (vc, integrating))
+
+
+# Build the plant
+
+def fitted_span(points, center):
+    """Lowest and highest control voltage of the three curve points that the fit goes through."""
+    nearest = sorted(points, key=lambda vc: abs(vc - center))[:3]
+    if len(nearest) < 3:
+        raise MeasureError(f"{len(nearest)} curve points, 3 needed")
+    return min(nearest), max(nearest)
+
+
+def ring_coefficients(fit, center):
+    """Coefficients in vc of a polynomial given in vc - center."""
+    return list(np.poly1d(fit)(np.poly1d([1.0, -center])).coeffs)
+
+
+def plant_params(corner, f_ref, ring, span, rate, test_code, filter_rc, presets, zero_s, reset_s):
+    """PlantParams at the corner from the loop bench's own measurements.
+
+    ring is the stand-in ring (frequency, gain, bend about vc), whose curve comes from the curve runs
+    around the lock point and is scaled to the period between injections in the realignment run. span
+    is the range of control voltages that the fit goes through. rate is vc's rate under force_up at
+    test_code into the whole filter. zero_s is the run's settled error, where the detector's net charge
+    is zero in lock, reset_s the reset delay read from its UP and DN pulses, and presets the run's bias
+    levels.
+    """
+    r_zero, c1, c2 = filter_rc
+
+    # Take the pump current from the rate into both capacitors
+    # The ring's V-to-I gate (400 fins, about 0.04 fF a fin in the sizing tables) adds about 16 fF on vc
+    # in the transistor run. That is 1 % of the filter and is left out.
+    icp_lsb = rate * (c1 + c2) / test_code
+
+    # Repeat the lock band's curve in every band, since only that band runs
+    curve = ring_coefficients([ring.bend, ring.gain, ring.frequency], ring.vc)
+    vlo, vmid, vhi = presets
+
+    # The replica amplifier holds the down source equal to the up source at vc, so DN takes the
+    # force_up current as well
+    try:
+        return PlantParams(
+            f_ref=f_ref, vdd=corner.vdd, band_coeffs=[list(curve) for _ in range(16)],
+            vc_lo_valid=span[0], vc_hi_valid=span[1], vlo=vlo, vmid=vmid, vhi=vhi, vc_window=(0.20, 0.45),
+            icp_lsb_up=icp_lsb, icp_lsb_dn=icp_lsb, r_zero=r_zero, c1=c1, c2=c2,
+            detector_offset_s=PlantParams.offset_for_zero(zero_s, reset_s, icp_lsb, icp_lsb),
+            reset_delay_s=reset_s, jitter_rms_s=0.0, corner=corner.name,
+            source=f"loop bench at {corner.name} (schematic runs)")
+    except PlantError as error:
+        raise MeasureError(f"cycle model: {error}") from error
+
+
+def shifted(params, band, hertz):
+    """The band's curve moved by hertz, its gain unchanged."""
+    coeffs = [list(c) for c in params.band_coeffs]
+    coeffs[band][-1] += hertz
+    return dataclasses.replace(params, band_coeffs=coeffs)
+
+
+def anchored(params, state, settled_s):
+    """params with the band's curve moved so that the model, started from state, holds settled_s.
+
+    A level 0.1 % off moves the error by 4 ps a cycle at 16 periods, as much as the response to the
+    step, so the level is taken from the run's own lock and the gain from the curve.
+    """
+    band = state["band"]
+
+    def held(hertz):
+        error = loop.step_response(shifted(params, band, hertz), state, 1, 0.0)[0]
+        if error is None:
+            raise PlantError(f"DN did not fire with the ring {hertz / 1e6:+.2f} MHz off its curve")
+        return error - settled_s
+
+    # Widen the search until the error changes sign
+    top = params.frequency(band, state["vc"])
+    here = held(0.0)
+    for share in LEVEL_SHARES:
+        # a faster ring comes earlier
+        far = share * top if here > 0 else -share * top
+        there = held(far)
+        if here * there <= 0:
+            return shifted(params, band, brentq(held, 0.0, far, xtol=1.0))
+    raise PlantError(f"no ring level within {LEVEL_SHARES[-1]:.0%} of the curve holds {settled_s * 1e12:.3f} ps")
+
+
+# Compare
+
+def compare(corner, waves, found, settled_ps, step, count, step_s, n, f_ref, ring, span, rate, test_code, band,
+            trim, presets):
+    """The cycle model started from the run's state in the cycle before the step, against the run."""
+    started = time.process_time()
+    by_index = {cycle.index: cycle for cycle in found}
+    before = [by_index.get(index) for index in (step - 2, step - 1)]
+    if None in before or by_index.get(step) is None or by_index[step].error_ps is None:
+        raise MeasureError(f"cycles {step - 2} to {step} are not all in the record with an error")
+    if before[-1].error_ps is None:
+        raise MeasureError(f"cycle {step - 1} has no detector error")
+    run_ps = step_errors(found, step, count)
+
+    # Measure the run's state and the circuit's filter
+    vc, v_int = filter_state(waves, before[-1].ref_time)
+    reset_s = reset_delay(waves, corner.vdd, [cycle.ref_time for cycle in before])
+    scales = corner_scales(corner.header.read_text())
+    filter_rc = filter_values((ROOT / "circuits/filter.sp").read_text(), scales)
+    state = dict(band=band, trim=trim, mode=MODES[n], vc=vc, v_int=v_int, error_s=before[-1].error_ps * 1e-12)
+    say(f"loop: cycle model: R {filter_rc[0]:.1f} ohm, C1 {filter_rc[1] * 1e12:.4f} pF, C2 {filter_rc[2] * 1e12:.4f} pF, "
+        f"pump {rate * (filter_rc[1] + filter_rc[2]) / test_code * 1e6:.4f} uA a code, reset {reset_s * 1e12:.2f} ps, "
+        f"zero {settled_ps:.3f} ps; start at vc {vc:.5f} V, integrating node {v_int:.5f} V, error "
+        f"{before[-1].error_ps:.3f} ps")
+
+    # Run the model from the run's state, then without the step as a check of its lock
+    params = plant_params(corner, f_ref, ring, span, rate, test_code, filter_rc, presets, settled_ps * 1e-12, reset_s)
+    try:
+        params = anchored(params, state, settled_ps * 1e-12)
+        stepped = loop.step_response(params, state, count + 1, step_s)
+        still = loop.step_response(params, state, count + 1, 0.0)
+    except PlantError as error:
+        raise MeasureError(f"cycle model: {error}") from error
+    if any(error is None for error in stepped + still):
+        raise MeasureError("cycle model: DN did not fire in every cycle")
+    model_ps = [error * 1e12 for error in stepped]
+    still_ps = max(abs(error * 1e12 - settled_ps) for error in still)
+    curve = ring_coefficients([ring.bend, ring.gain, ring.frequency], ring.vc)
+    say(f"loop: cycle model: ring {(params.band_coeffs[band][-1] - curve[-1]) / 1e6:+.3f} MHz off its curve, gain "
+        f"{params.gain(band, vc) / 1e9:.3f} GHz/V at the start; without the step it stays within {still_ps:.3f} ps")
+
+    # Both must see the step's own cycle move with the step
+    run_first = by_index[step].error_ps - settled_ps
+    model_first = model_ps[0] - settled_ps
+    if run_first * model_first <= 0:
+        raise MeasureError(f"the step moves the run's error by {run_first:.2f} ps and the model's by {model_first:.2f} ps")
+    percent = agreement_pct(model_ps[1:], run_ps, settled_ps, settled_ps)
+    say(f"  step cycle {step:2d}: run {run_first:+.3f} ps, model {model_first:+.3f} ps (left out)")
+    for offset, (run_error, model_error) in enumerate(zip(run_ps, model_ps[1:]), start=1):
+        say(f"  step cycle {step + offset:2d}: run {run_error - settled_ps:+.3f} ps, model {model_error - settled_ps:+.3f} ps")
+    return Comparison(percent, run_ps, model_ps[1:], settled_ps, still_ps, params, state,
+                      time.process_time() - started)

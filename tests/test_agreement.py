@@ -1,0 +1,314 @@
+"""Cycle model against the transistor run's step response"""
+
+import dataclasses
+import math
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loopmodel  # noqa: E402
+from runner import Corner  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure.agreement import agreement_pct, step_errors  # noqa: E402
+from measure.loop import Cycle  # noqa: E402
+from model import loop  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RESPONSE = [4.0, 3.2, 2.6, 2.1, 1.7, 1.4, 1.1, 0.9, 0.7, 0.6]
+SETTLED = 5.0
+STEP = 3
+COUNT = 10
+T_REF = 4e-9
+FIRST = 1.0e-9
+VDD = 0.7
+
+
+def shifted(response, settled=SETTLED, scale=1.0):
+    return [settled + scale * value for value in response]
+
+
+def record(errors):
+    return [Cycle(index=k, ref_time=FIRST + k * T_REF, error_ps=error, edges=16, up_fired=True, dn_fired=True,
+                  vc_min=0.33, vc_max=0.34, complete=True) for k, error in enumerate(errors)]
+
+
+# Compare two responses
+
+def test_equal_responses_agree_exactly():
+    print("agreement of a model equal to the run")
+    assert agreement_pct(shifted(RESPONSE), shifted(RESPONSE), SETTLED, SETTLED) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_each_response_is_taken_less_its_own_settled_error():
+    model = shifted(RESPONSE, settled=-2.0)
+    assert agreement_pct(model, shifted(RESPONSE), -2.0, SETTLED) == pytest.approx(0.0, abs=1e-9)
+    assert agreement_pct(model, shifted(RESPONSE), SETTLED, SETTLED) == pytest.approx(7.0 / 4.0 * 100)
+
+
+def test_half_response_gives_fifty():
+    assert agreement_pct(shifted(RESPONSE, scale=0.5), shifted(RESPONSE), SETTLED, SETTLED) == pytest.approx(50.0)
+    # the run's peak is the scale, so the other way round the figure doubles
+    assert agreement_pct(shifted(RESPONSE), shifted(RESPONSE, scale=0.5), SETTLED, SETTLED) == pytest.approx(100.0)
+
+
+def test_reversed_sign_gives_two_hundred():
+    assert agreement_pct(shifted(RESPONSE, scale=-1.0), shifted(RESPONSE), SETTLED, SETTLED) == pytest.approx(200.0)
+
+
+def test_worst_difference_first_or_last():
+    early = list(RESPONSE)
+    early[0] += 1.2
+    early[-1] -= 0.4
+    late = list(RESPONSE)
+    late[0] += 0.4
+    late[-1] -= 1.2
+    for model in (early, late):
+        assert agreement_pct(shifted(model), shifted(RESPONSE), SETTLED, SETTLED) == pytest.approx(30.0)
+
+
+def test_peak_of_either_sign_and_place():
+    ringing = [-1.0, 2.0, -5.0, 1.0, -0.5, 0.2, 0.1, 0.0, 0.0, 0.0]
+    model = list(ringing)
+    model[2] += 1.0
+    assert agreement_pct(shifted(model), shifted(ringing), SETTLED, SETTLED) == pytest.approx(20.0)
+    model = list(ringing)
+    model[0] -= 1.0
+    assert agreement_pct(shifted(model), shifted(ringing), SETTLED, SETTLED) == pytest.approx(20.0)
+
+
+def test_refuses_missing_and_garbled_responses():
+    run = shifted(RESPONSE)
+    for model in ([None] + run[1:], run[:4] + [float("nan")] + run[5:], run[:-1] + ["3.0"], "1.0 2.0", None, 3.0):
+        with pytest.raises(MeasureError):
+            agreement_pct(model, run, SETTLED, SETTLED)
+        with pytest.raises(MeasureError):
+            agreement_pct(run, model, SETTLED, SETTLED)
+    for settled in (None, float("inf"), "5.0", True):
+        with pytest.raises(MeasureError, match="settled"):
+            agreement_pct(run, run, settled, SETTLED)
+        with pytest.raises(MeasureError, match="settled"):
+            agreement_pct(run, run, SETTLED, settled)
+
+
+def test_refuses_unequal_lengths_short_runs_and_no_response():
+    run = shifted(RESPONSE)
+    with pytest.raises(MeasureError, match="against"):
+        agreement_pct(run[:-1], run, SETTLED, SETTLED)
+    with pytest.raises(MeasureError, match="against"):
+        agreement_pct(run, run[:-1], SETTLED, SETTLED)
+    with pytest.raises(MeasureError, match="8 needed"):
+        agreement_pct(run[:7], run[:7], SETTLED, SETTLED)
+    assert agreement_pct(run[:8], run[:8], SETTLED, SETTLED) == 0.0
+    with pytest.raises(MeasureError, match="no response"):
+        agreement_pct(run, [SETTLED] * len(run), SETTLED, SETTLED)
+
+
+# Pick the cycles after the step
+
+def test_step_errors_leave_out_the_step_cycle():
+    errors = [SETTLED] * STEP + [SETTLED - 20.0] + shifted(RESPONSE)
+    assert step_errors(record(errors), STEP, COUNT) == shifted(RESPONSE)
+    assert step_errors(record(errors), STEP, 4) == shifted(RESPONSE)[:4]
+
+
+def test_step_errors_refuse_missing_cycles_and_errors():
+    errors = [SETTLED] * STEP + [SETTLED - 20.0] + shifted(RESPONSE)
+    with pytest.raises(MeasureError, match="cycle 14"):
+        step_errors(record(errors), STEP, COUNT + 1)
+    errors[8] = None
+    with pytest.raises(MeasureError, match="cycle 8 has no detector error"):
+        step_errors(record(errors), STEP, COUNT)
+    gap = [cycle for cycle in record(shifted(RESPONSE) * 2) if cycle.index != 6]
+    with pytest.raises(MeasureError, match="cycle 6"):
+        step_errors(gap, STEP, COUNT)
+
+
+# Read the circuit and the run
+
+def test_corner_scales_and_filter_values():
+    scales = loopmodel.corner_scales("* ss\n.temp 125\n.param vdd=0.665\n.param rscale=1.2\n.param cscale=0.8\n")
+    assert scales == {"rscale": 1.2, "cscale": 0.8}
+    r_zero, c1, c2 = loopmodel.filter_values((ROOT / "circuits/filter.sp").read_text(), scales)
+    assert r_zero == pytest.approx(1440.0)
+    assert c1 == pytest.approx(1.2e-12)
+    assert c2 == pytest.approx(0.08e-12)
+    assert loopmodel.corner_scales(".param rscale=0.8 cscale=1.2 vdd=0.7") == {"rscale": 0.8, "cscale": 1.2}
+
+
+def test_corner_and_filter_refuse_garbled_text():
+    for header in (".param rscale=1.2", ".param cscale=1.2", ".param rscale=x cscale=1", ".param rscale=0 cscale=1"):
+        with pytest.raises(MeasureError):
+            loopmodel.corner_scales(header)
+    scales = {"rscale": 1.0, "cscale": 1.0}
+    good = (ROOT / "circuits/filter.sp").read_text()
+    for wrong in (good.replace("{1.2k*rscale}", "600"), good.replace("{1.5p*cscale}", "{1.5p*wscale}"),
+                  good.replace("Cripple vc vss", "Cripple fz vss"), good.replace("Cint fz", "Cbig fz")):
+        with pytest.raises(MeasureError):
+            loopmodel.filter_values(wrong, scales)
+    assert loopmodel.scaled_value("{2.2meg*rscale}", scales) == pytest.approx(2.2e6)
+
+
+def pulses(t, starts, width, edge=4e-12):
+    wave = np.zeros_like(t)
+    for start in starts:
+        wave += np.interp(t, [start - edge / 2, start + edge / 2, start + width - edge / 2, start + width + edge / 2],
+                          [0.0, VDD, VDD, 0.0], left=0.0, right=0.0)
+    return wave
+
+
+def test_reset_delay_is_the_shorter_pulse():
+    t = np.arange(0.0, 10e-9, 0.5e-12)
+    refs = [2e-9, 6e-9]
+    late = {"time": t, "v(xdut.up)": pulses(t, refs, 47e-12), "v(xdut.dn)": pulses(t, [r + 7e-12 for r in refs], 40e-12)}
+    early = {"time": t, "v(xdut.up)": late["v(xdut.dn)"], "v(xdut.dn)": late["v(xdut.up)"]}
+    assert loopmodel.reset_delay(late, VDD, refs) == pytest.approx(40e-12, abs=0.1e-12)
+    assert loopmodel.reset_delay(early, VDD, refs) == pytest.approx(40e-12, abs=0.1e-12)
+    with pytest.raises(MeasureError, match="no UP and DN"):
+        loopmodel.reset_delay(dict(late, **{"v(xdut.dn)": np.zeros_like(t)}), VDD, refs)
+    with pytest.raises(MeasureError):
+        loopmodel.reset_delay(late, VDD, [9.9e-9])
+
+
+def test_filter_state_averages_the_ripple_ahead_of_the_pulses():
+    t = np.arange(0.0, 4e-9, 0.25e-12)
+    ripple = 0.330 + 0.002 * np.sin(2 * np.pi * 4e9 * t)
+    kick = np.where(t > 2e-9 - 10e-12, 0.02, 0.0)
+    waves = {"time": t, "v(vc)": ripple + kick, "v(xdut.xfilter.fz)": np.full_like(t, 0.3295)}
+    vc, v_int = loopmodel.filter_state(waves, 2e-9)
+    assert vc == pytest.approx(0.330, abs=0.05e-3)
+    assert v_int == pytest.approx(0.3295)
+    with pytest.raises(MeasureError, match="fz"):
+        loopmodel.filter_state({"time": t, "v(vc)": ripple}, 2e-9)
+    with pytest.raises(MeasureError):
+        loopmodel.filter_state(waves, 0.1e-9)
+
+
+def test_curve_about_the_lock_point_in_absolute_volts():
+    coeffs = loopmodel.ring_coefficients([2e10, 1.5e10, 4e9], 0.33)
+    for vc in (0.31, 0.33, 0.36):
+        assert np.polyval(coeffs, vc) == pytest.approx(4e9 + 1.5e10 * (vc - 0.33) + 2e10 * (vc - 0.33) ** 2)
+    points = {0.30: 1, 0.318: 2, 0.342: 3, 0.33: 4, 0.37: 5}
+    assert loopmodel.fitted_span(points, 0.331) == (0.318, 0.342)
+    with pytest.raises(MeasureError):
+        loopmodel.fitted_span({0.3: 1, 0.31: 2}, 0.3)
+
+
+# Build and run the model
+
+RING = SimpleNamespace(vc=0.33, frequency=4.0e9, gain=12e9, bend=-5e9)
+RATE = 20e-3 / 1e-9
+TRIM = 18
+
+
+def corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n.param rscale=1\n.param cscale=1\n")
+    return Corner("tt", VDD, 25.0, header, tmp_path / "cells.spice", tmp_path)
+
+
+def built(tmp_path, rate=RATE):
+    filter_rc = loopmodel.filter_values((ROOT / "circuits/filter.sp").read_text(), {"rscale": 1.0, "cscale": 1.0})
+    return loopmodel.plant_params(corner(tmp_path), 250e6, RING, (0.318, 0.342), rate, 32, filter_rc,
+                                  (0.28, 0.33, 0.38), SETTLED * 1e-12, 40e-12)
+
+
+def test_plant_from_bench_figures(tmp_path):
+    params = built(tmp_path)
+    assert params.icp_lsb_up == pytest.approx(RATE * 1.6e-12 / 32)
+    assert params.icp_lsb_dn == params.icp_lsb_up
+    assert (params.r_zero, params.c1, params.c2) == pytest.approx((1200.0, 1.5e-12, 0.1e-12))
+    assert params.detector_offset_s == pytest.approx(SETTLED * 1e-12)
+    assert params.frequency(9, 0.34) == pytest.approx(4e9 + 12e9 * 0.01 - 5e9 * 1e-4)
+    assert params.gain(9, 0.33) == pytest.approx(12e9, rel=1e-6)
+    with pytest.raises(MeasureError, match="cycle model"):
+        built(tmp_path, rate=-RATE)
+
+
+def test_anchored_model_holds_the_measured_lock(tmp_path):
+    params = built(tmp_path)
+    state = dict(band=9, trim=TRIM, mode=1, vc=0.3312, v_int=0.3312, error_s=SETTLED * 1e-12)
+    held = loopmodel.anchored(params, state, SETTLED * 1e-12)
+    still = np.array(loop.step_response(held, state, 12, 0.0)) - SETTLED * 1e-12
+    assert np.max(np.abs(still)) < 0.02e-12
+    # the curve moved to 16 periods in the reference period and the error at the filter's shared level,
+    # the gain kept
+    shared = 0.3312
+    moved = held.band_coeffs[9][-1] - params.band_coeffs[9][-1]
+    assert moved == pytest.approx(16 / (T_REF + SETTLED * 1e-12) - params.frequency(9, shared), rel=0.01)
+    assert held.gain(9, 0.33) == pytest.approx(params.gain(9, 0.33))
+
+
+def test_reference_later_makes_the_ring_early_then_late(tmp_path):
+    # the bench's step makes every reference edge from the step on come later, as a positive step_s does
+    params = built(tmp_path)
+    state = dict(band=9, trim=TRIM, mode=1, vc=0.3312, v_int=0.3312, error_s=SETTLED * 1e-12)
+    held = loopmodel.anchored(params, state, SETTLED * 1e-12)
+    errors = (np.array(loop.step_response(held, state, 4, 20e-12)) - SETTLED * 1e-12) * 1e12
+    assert errors[0] == pytest.approx(-20.0, abs=0.05)
+    assert errors[1] > 1.0
+
+
+def run_record(tmp_path, params, step_s, settled=SETTLED, vc=0.3312):
+    """A transistor run made by the plant itself, with the waves that compare reads."""
+    state = dict(band=9, trim=TRIM, mode=1, vc=vc, v_int=vc, error_s=settled * 1e-12)
+    held = loopmodel.anchored(params, state, settled * 1e-12)
+    after = [error * 1e12 for error in loop.step_response(held, state, COUNT + 1, step_s)]
+    found = record([settled] * STEP + after)
+    t = np.arange(0.0, FIRST + (STEP + COUNT + 1) * T_REF, 0.5e-12)
+    refs = [cycle.ref_time for cycle in found]
+    waves = {"time": t, "v(vc)": np.full_like(t, vc), "v(xdut.xfilter.fz)": np.full_like(t, vc),
+             "v(xdut.up)": pulses(t, refs, 40e-12), "v(xdut.dn)": pulses(t, refs, 40e-12)}
+    return waves, found
+
+
+def compared(tmp_path, waves, found, settled=SETTLED):
+    return loopmodel.compare(corner(tmp_path), waves, found, settled, STEP, COUNT, 20e-12, 16, 250e6, RING,
+                             (0.318, 0.342), RATE, 32, 9, TRIM, (0.28, 0.33, 0.38))
+
+
+def test_compare_a_run_made_by_the_same_plant(tmp_path):
+    print("cycle model against a run of the same plant")
+    waves, found = run_record(tmp_path, built(tmp_path), 20e-12)
+    result = compared(tmp_path, waves, found)
+    assert result.percent < 0.5
+    assert len(result.run_ps) == len(result.model_ps) == COUNT
+    assert result.run_ps[0] - SETTLED > 1.0
+    assert result.still_ps < 0.02
+
+
+def test_compare_sees_a_pump_at_twice_the_current(tmp_path):
+    truth = built(tmp_path)
+    stronger = dataclasses.replace(truth, icp_lsb_up=2 * truth.icp_lsb_up, icp_lsb_dn=2 * truth.icp_lsb_dn)
+    waves, found = run_record(tmp_path, stronger, 20e-12)
+    assert compared(tmp_path, waves, found).percent > 30
+
+
+def test_compare_refuses_a_step_the_other_way(tmp_path):
+    waves, found = run_record(tmp_path, built(tmp_path), -20e-12)
+    with pytest.raises(MeasureError, match="step moves"):
+        compared(tmp_path, waves, found)
+
+
+def test_compare_refuses_a_missing_node_or_cycle(tmp_path):
+    waves, found = run_record(tmp_path, built(tmp_path), 20e-12)
+    with pytest.raises(MeasureError, match="fz"):
+        compared(tmp_path, {name: wave for name, wave in waves.items() if "fz" not in name}, found)
+    with pytest.raises(MeasureError, match="cycle 13"):
+        compared(tmp_path, waves, found[:-1])
+    with pytest.raises(MeasureError, match="cycles 1 to 3"):
+        compared(tmp_path, waves, [cycle for cycle in found if cycle.index != 2])
+    gone = [dataclasses.replace(cycle, error_ps=None) if cycle.index == 9 else cycle for cycle in found]
+    with pytest.raises(MeasureError, match="cycle 9"):
+        compared(tmp_path, waves, gone)
+
+
+def test_model_that_cannot_run_fails_the_comparison(tmp_path):
+    waves, found = run_record(tmp_path, built(tmp_path), 20e-12)
+    with pytest.raises(MeasureError, match="cycle model"):
+        loopmodel.compare(corner(tmp_path), waves, found, SETTLED, STEP, COUNT, 20e-12, 16, 250e6, RING,
+                          (0.318, 0.342), RATE, 32, 9, TRIM, (0.38, 0.33, 0.28))
+    assert math.isfinite(compared(tmp_path, waves, found).percent)
