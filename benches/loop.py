@@ -9,6 +9,7 @@ import numpy as np
 
 from runner import (ROOT, MeasureError, corner_from_environment, device_count, driven_nodes, ic_lines, mdll_bench,
                     preamble, reference_pwl, say, simulate, state_at)
+import loopmodel
 from ringcurve import band_bits
 from settling import (TEST_CODE, FORCE_TIME, fit_curve, settling_cycles, settling_deck, settling_devices,
                       simulate_settling, stand_in)
@@ -22,7 +23,7 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 EDGE = 20e-12
 STEP_PS = 20.0
-PRESET_ERROR = -0.01
+PRESET_ERROR = 0.01
 LOOP_GAIN = 0.19
 
 # settling run, as the whole loop ran: the detector is enabled in the low half of the fifth reference
@@ -33,8 +34,11 @@ STEP_CYCLE = 20
 CYCLES = 45
 
 # The realignment run holds the reference low until the counter has surely reached its last state once,
-# so the ring waits at the multiplexer and is realigned by the first reference edge.
+# so the ring waits at the multiplexer and is realigned by the first reference edge. The cycle it times
+# is the next one, injected while the ring runs into the reference as it does in lock, since an edge
+# injected into a waiting ring lands up to 20 ps away from one injected into a running ring.
 ALIGN_EDGE = 4.5e-9
+ALIGN_CYCLES = 2
 
 # The detector's first cycles after enable differ by up to 0.4 ps of net UP time, so the
 # calibration run compares its last two of six
@@ -96,11 +100,11 @@ RING_START = " ".join(f"v(xdut.p{k})={'0' if k < 4 else '{vdd}'}" for k in range
 
 
 def realignment(corner, curve):
-    """Whole transistor deck with vc held at the lock point, one realigned cycle.
+    """Whole transistor deck with vc held at the lock point, realigned twice, the second cycle timed.
 
     The detector runs, and its pump current goes into the source that holds vc.
     """
-    rises = [ALIGN_EDGE, ALIGN_EDGE + T_REF]
+    rises = [ALIGN_EDGE + k * T_REF for k in range(ALIGN_CYCLES + 1)]
     tstop = rises[-1] + 0.5e-9
     levels = controls(curve.band, TEST_CODE, 1) | {"vc": curve.vc}
     def deck(step):
@@ -114,17 +118,22 @@ def realignment(corner, curve):
 
     # Time the realigned cycle
     names = {name: f"v(xdut.{name})" for name in ("ref", "ref_pd", "p0", "u0", "t7", "u7", "en", "sel")}
-    injection = injection_timing(result.waves, corner.vdd, ALIGN_EDGE - 0.1e-9, names)
-    if injection.count != N:
-        raise MeasureError(f"realignment run: {injection.count} ring periods between injections, {N} expected")
-    if injection.delay > injection.period / 4:
-        raise MeasureError(f"realignment run: injected edge {injection.delay * 1e12:.1f} ps after the reference")
-    if injection.wait < 1.5 * injection.period:
+    first = injection_timing(result.waves, corner.vdd, ALIGN_EDGE - 0.1e-9, names)
+    if first.wait < 1.5 * first.period:
         raise MeasureError(f"realignment run: the ring did not wait for the first reference edge, the counter "
                            f"reached its last state after {ALIGN_EDGE * 1e9:.1f} ns")
+    injection = injection_timing(result.waves, corner.vdd, rises[-2] - 0.1e-9, names)
+    for cycle, timed in (("first", first), ("timed", injection)):
+        if timed.count != N:
+            raise MeasureError(f"realignment run: {timed.count} ring periods in the {cycle} cycle, {N} expected")
+        if timed.delay > timed.period / 4:
+            raise MeasureError(f"realignment run: injected edge {timed.delay * 1e12:.1f} ps after the reference "
+                               f"in the {cycle} cycle")
     pd = crossings(result.waves["time"], result.waves["v(xdut.ref_pd)"], corner.vdd / 2)
     net = net_pulse(result.waves, corner.vdd, [pd[np.argmin(np.abs(pd - rises[-1]))]], PULSE_WINDOW,
                     "v(xdut.up)", "v(xdut.dn)")[0]
+    say(f"loop: realigned cycle after a wait: Nth edge error {first.error * 1e12:.2f} ps, injection "
+        f"{first.delay * 1e12:.2f} ps")
     say(f"loop: realigned cycle at {curve.vc:.4f} V: period {injection.period * 1e12:.2f} ps, "
         f"injection {injection.delay * 1e12:.2f} ps, Nth edge error {injection.error * 1e12:.2f} ps, "
         f"net UP time {net * 1e12:.2f} ps, en {injection.enter * 1e12:.1f} ps in and "
@@ -148,6 +157,7 @@ def transistor_run(corner, band, trim, state, shift):
                       flops="pins")
     free = {node: value for node, value in state.items() if node not in driven_nodes(bare)}
     save = ["i(vdd)", "v(vc)"] + [f"v(xdut.{name})" for name in ("ref", "ref_pd", "u7", "en", "up", "dn", "u0", "p0", "p4")]
+    save.append("v(xdut.xfilter.fz)")
 
     def deck(step):
         return mdll_bench(corner, "* whole loop started in lock", "mdll", levels, reference, tstop, step,
@@ -375,6 +385,17 @@ def main():
         f"period_spread_ps {spread:.4f}")
     print(f"static_offset_ps = {offset:.4f}")
     print(f"period_spread_ps = {spread:.4f}")
+
+    # Compare the cycle model, started from the cycle before the step, with the transistor run
+    presets = [state.get(f"xdut.{name}") for name in ("vlo", "vmid", "vhi")]
+    if None in presets:
+        raise MeasureError("the transistor run's start state lacks the bias levels")
+    compared = loopmodel.compare(corner, held.waves, hold_cycles, settled_ps, HOLD_STEP, HOLD_CYCLES, STEP_PS * 1e-12,
+                                 N, F_REF, model, loopmodel.fitted_span(curve.points, curve.vc), rate, TEST_CODE,
+                                 curve.band, trim, presets)
+    say(f"loop: transistor run against the cycle model (plant from this bench's runs, {compared.seconds:.2f} s CPU): "
+        f"agreement_pct {compared.percent:.2f}")
+    print(f"agreement_pct = {compared.percent:.2f}")
 
     # Report the CPU of each run
     for run, value in seconds.items():
