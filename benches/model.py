@@ -492,7 +492,11 @@ class Bench:
         together during one edge, so it is left out.
         """
         vdd = self.corner.vdd
-        loads = ["cref ref 0 1f", "crefb refb 0 1f", "xpdload ref_pd vdd 0 mdll_tapload", "cclk ref_clk 0 1f"]
+        # Load ref and refb with the data gates of the multiplexer's injecting paths, as in the ring
+        loads = [f"N{name}{kind} {name}_load {name} {rail} {rail} {kind}mos_slvt l=20n nfin=480"
+                 for name in ("ref", "refb") for kind, rail in (("n", 0), ("p", "vdd"))]
+        loads += ["cref_load ref_load 0 30f", "crefb_load refb_load 0 30f", "xpdload ref_pd vdd 0 mdll_tapload",
+                  "cclk ref_clk 0 1f"]
         head = [preamble(self.corner, "* reference buffer edge, transfer and noise"), "vdd vdd 0 {vdd}",
                 "vddl vddl 0 {vdd}"]
 
