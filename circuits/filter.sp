@@ -3,7 +3,7 @@
 .subckt filter vc preset_en ps0 ps1 vlo vmid vhi vdd vss
 
 * Filter vc
-Rzero vc fz {600*rscale} $ zero at 1/(2 pi R C1) = 177 MHz, R C1 = 0.9 ns, under a quarter of the 4 ns reference period
+Rzero vc fz {1.2k*rscale} $ kick of about 0.4 of the integral step, so the error falls monotonically after a step although an early ring edge shortens the next injected cycle
 Cint fz vss {1.5p*cscale} $ integrating capacitor, sets the loop gain with Icp
 Cripple vc vss {0.1p*cscale} $ about C1/15, trims the resistor kick without eroding phase margin
 
