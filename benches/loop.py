@@ -2,12 +2,13 @@
 """Closed-loop bench in two runs, 4.0 GHz mode"""
 
 import csv
+import resource
 import sys
 
 import numpy as np
 
 from runner import (ROOT, MeasureError, corner_from_environment, device_count, driven_nodes, ic_lines, mdll_bench,
-                    reference_pwl, say, simulate, state_at)
+                    preamble, reference_pwl, say, simulate, state_at)
 from ringcurve import band_bits
 from settling import (TEST_CODE, FORCE_TIME, fit_curve, settling_cycles, settling_deck, settling_devices,
                       simulate_settling, stand_in)
@@ -35,6 +36,10 @@ CYCLES = 45
 # so the ring waits at the multiplexer and is realigned by the first reference edge.
 ALIGN_EDGE = 4.5e-9
 
+# The detector's first cycles after enable differ by up to 0.4 ps of net UP time, so the
+# calibration run compares its last two of six
+CALIBRATION_CYCLES = 6
+
 # UP and DN are read within this time either side of a ref_pd edge
 PULSE_WINDOW = 0.25e-9
 
@@ -42,7 +47,11 @@ PULSE_WINDOW = 0.25e-9
 LEAD = 0.5e-9
 HOLD_STEP = 3
 HOLD_CYCLES = 10
-TRANSISTOR_STEP = "3p"
+TRANSISTOR_STEP = "2p"
+
+# The pump's amplifier takes 80 to 100 ns to settle from power-up
+PUMP_SETTLE = 200e-9
+FINE_STEP = "1p"
 
 
 def controls(band, trim, pd_en, force_up=0):
@@ -64,6 +73,25 @@ def report(run, result, devices):
 
 # Transistor decks
 
+def simulate_stepped(corner, name, deck, tstop):
+    """Run a transistor deck at the bench's step, and at 1 ps if that stops; CPU of both counts.
+
+    Returns the result and the step that it ran at.
+    """
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    step = TRANSISTOR_STEP
+    try:
+        result = simulate(corner, name, deck(step), tstop)
+    except MeasureError as error:
+        if step == FINE_STEP:
+            raise
+        say(f"loop: {name}: {error}; running again with steps up to {FINE_STEP}")
+        step = FINE_STEP
+        result = simulate(corner, name, deck(step), tstop)
+    result.seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return result, step
+
+
 RING_START = " ".join(f"v(xdut.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8))
 
 
@@ -75,11 +103,14 @@ def realignment(corner, curve):
     rises = [ALIGN_EDGE, ALIGN_EDGE + T_REF]
     tstop = rises[-1] + 0.5e-9
     levels = controls(curve.band, TEST_CODE, 1) | {"vc": curve.vc}
-    text = mdll_bench(corner, "* realigned ring at the lock point", "mdll", levels,
-                      reference_pwl(rises, corner.vdd, T_REF / 2, EDGE), tstop, TRANSISTOR_STEP,
-                      ic=[f".ic {RING_START}"], uic=True)
-    result = simulate(corner, "realign", text, tstop)
-    report("realignment run (transistors)", result, device_count(text, [corner.netlist, ROOT / "circuits/mdll.sp"]))
+    def deck(step):
+        return mdll_bench(corner, "* realigned ring at the lock point", "mdll", levels,
+                          reference_pwl(rises, corner.vdd, T_REF / 2, EDGE), tstop, step,
+                          ic=[f".ic {RING_START}"], uic=True, flops="pins")
+
+    result, step = simulate_stepped(corner, "realign", deck, tstop)
+    report(f"realignment run (transistors, steps up to {step})", result,
+           device_count(deck(step), [corner.netlist, ROOT / "circuits/mdll.sp"]))
 
     # Time the realigned cycle
     names = {name: f"v(xdut.{name})" for name in ("ref", "ref_pd", "p0", "u0", "t7", "u7", "en", "sel")}
@@ -102,45 +133,53 @@ def realignment(corner, curve):
     return injection, net, state_at(result.waves, rises[-1] - LEAD), result
 
 
-def transistor_run(corner, band, trim, state):
-    """Whole transistor deck started in lock: three cycles, a 20 ps reference step and ten cycles."""
-    rises = [LEAD + k * T_REF + (STEP_PS * 1e-12 if k >= HOLD_STEP else 0.0)
+def transistor_run(corner, band, trim, state, shift):
+    """Whole transistor deck started in lock: three cycles, a 20 ps reference step and ten cycles.
+
+    The reference comes shift earlier than the carried ring's own phase, so that its first Nth edge
+    lands at the settled error.
+    """
+    rises = [LEAD - shift + k * T_REF + (STEP_PS * 1e-12 if k >= HOLD_STEP else 0.0)
              for k in range(HOLD_STEP + HOLD_CYCLES + 1)]
     tstop = rises[-1] + 0.25e-9
     levels = controls(band, trim, 1)
     reference = reference_pwl(rises, corner.vdd, T_REF / 2, EDGE)
-    bare = mdll_bench(corner, "* whole loop started in lock", "mdll", levels, reference, tstop, TRANSISTOR_STEP)
+    bare = mdll_bench(corner, "* whole loop started in lock", "mdll", levels, reference, tstop, TRANSISTOR_STEP,
+                      flops="pins")
     free = {node: value for node, value in state.items() if node not in driven_nodes(bare)}
     save = ["i(vdd)", "v(vc)"] + [f"v(xdut.{name})" for name in ("ref", "ref_pd", "u7", "en", "up", "dn", "u0", "p0", "p4")]
-    text = mdll_bench(corner, "* whole loop started in lock", "mdll", levels, reference, tstop, TRANSISTOR_STEP,
-                      ic=ic_lines(free), save=save)
-    result = simulate(corner, "transistors", text, tstop)
-    report("transistor run", result, device_count(text, [corner.netlist, ROOT / "circuits/mdll.sp"]))
+
+    def deck(step):
+        return mdll_bench(corner, "* whole loop started in lock", "mdll", levels, reference, tstop, step,
+                          ic=ic_lines(free), save=save, flops="pins")
+
+    result, step = simulate_stepped(corner, "transistors", deck, tstop)
+    report(f"transistor run (steps up to {step})", result, device_count(deck(step), [corner.netlist, ROOT / "circuits/mdll.sp"]))
     return result, rises
 
 
 # Settling decks
 
-def calibration(corner, curve, model, cells_text):
+def calibration(corner, curve, model, carried, cells_text):
     """Stand-in deck with vc held at the lock point and the detector on.
 
     The stand-in's Nth-edge phase is then set so that the detector's net UP time at the lock point is
     the one it gives with the transistor ring, which takes in how the detector takes either ring's edges.
     """
-    rises = [FIRST_EDGE + k * T_REF for k in range(4)]
+    rises = [FIRST_EDGE + k * T_REF for k in range(CALIBRATION_CYCLES)]
     tstop = rises[-1] + 0.5e-9
     levels = controls(curve.band, TEST_CODE, 1) | {"vc": curve.vc}
 
     def deck(held):
         return settling_deck(corner, "* stand-in calibration at the lock point", model, levels, rises, T_REF / 2,
-                             EDGE, tstop, curve.vc, FIRST_EDGE, cells_text, held)
+                             EDGE, tstop, curve.vc, FIRST_EDGE, cells_text, held, carried)
 
     result = simulate_settling(corner, "calibration", deck, tstop)
     report("calibration run (stand-in ring and counter)", result, settling_devices(corner, deck(False)[0]))
 
     # Read the net UP time and the error after the first whole cycle
     found = [cycle for cycle in settling_cycles(result, model, corner.vdd, FIRST_EDGE - 0.1e-9)[2:]
-             if cycle.error_ps is not None]
+             if cycle.error_ps is not None][-2:]
     if len(found) < 2:
         raise MeasureError(f"calibration run: {len(found)} cycles with a detector error, 2 needed")
     nets = net_pulse(result.waves, corner.vdd, [cycle.ref_time for cycle in found], PULSE_WINDOW,
@@ -152,7 +191,7 @@ def calibration(corner, curve, model, cells_text):
     return nets[-1], found[-1].error_ps, result
 
 
-def pump_rate(corner, curve, model, cells_text):
+def pump_rate(corner, curve, model, carried, cells_text):
     """Rate of vc under force_up at the test code, once the bias has settled, less vc's drift before it."""
     rises = [FIRST_EDGE + k * T_REF for k in range(5)]
     force = rises[-1] + 1e-9
@@ -161,7 +200,7 @@ def pump_rate(corner, curve, model, cells_text):
 
     def deck(held):
         return settling_deck(corner, "* force_up into the filter", model, levels, rises, T_REF / 2, EDGE, tstop,
-                             curve.vc, FIRST_EDGE, cells_text, held)
+                             curve.vc, FIRST_EDGE, cells_text, held, carried)
 
     result = simulate_settling(corner, "pump", deck, tstop)
     report("pump run (stand-in ring and counter)", result, settling_devices(corner, deck(False)[0]))
@@ -177,6 +216,27 @@ def pump_rate(corner, curve, model, cells_text):
     return rate, result
 
 
+def pump_bias(corner, trim, vc):
+    """Pump and bias alone with vc held and the switches off, powered up from zero and run until the pump's
+    amplifier has settled.
+
+    Returns their internal node voltages under the names they have in the MDLL.
+    """
+    bits = " ".join(f"tr{bit}" for bit in range(6))
+    lines = [preamble(corner, "* pump bias settled at the lock point"), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
+             f"vvc vc 0 {vc:.6f}", "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+             "vforce force_up 0 0"]
+    lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if (trim >> bit) & 1 else 0}" for bit in range(6)]
+    lines += ["xbias bias_en ibias vlo vmid vhi vdd 0 bias", f"xcp up upb dn dnb {bits} force_up ibias vc vdd 0 cp",
+              ".options method=trap reltol=1e-5", f".tran 1p {PUMP_SETTLE * 1e9:g}n 0 20p uic", ".end"]
+    result = simulate(corner, "pump_bias", "\n".join(lines) + "\n", PUMP_SETTLE)
+    state = state_at(result.waves, PUMP_SETTLE)
+    carried = {f"xdut.{node}": value for node, value in state.items() if node.startswith(("xcp.", "xbias."))}
+    carried |= {f"xdut.{node}": state[node] for node in ("ibias", "vlo", "vmid", "vhi")}
+    say(f"loop: pump bias run: {result.seconds:.1f} s CPU, {len(carried)} nodes carried from {PUMP_SETTLE * 1e9:.0f} ns")
+    return carried, result
+
+
 def settling_run(corner, curve, model, trim, cells_text):
     rises = [FIRST_EDGE + k * T_REF + (STEP_PS * 1e-12 if k >= STEP_CYCLE else 0.0) for k in range(CYCLES)]
     tstop = rises[-1] + T_REF - LEAD + 0.02e-9
@@ -184,13 +244,18 @@ def settling_run(corner, curve, model, trim, cells_text):
     vc = model.vc_at(model.hertz(curve.vc) * (1 + PRESET_ERROR))
     levels = controls(curve.band, trim, pulse(close, tstop + 1e-9, corner.vdd))
 
+    # Start the pump's bias settled, as the start-up sequence leaves it, since a few mV of kick on vc
+    # from its power-up are percents of frequency
+    carried, biased = pump_bias(corner, trim, vc)
+
     def deck(held):
         return settling_deck(corner, "* settling run, stand-in ring and counter", model, levels, rises, T_REF / 2,
-                             EDGE, tstop, vc, FIRST_EDGE, cells_text, held)
+                             EDGE, tstop, vc, FIRST_EDGE, cells_text, held, carried)
 
     result = simulate_settling(corner, "settling", deck, tstop)
     text, top = deck(False)
     report("settling run (stand-in ring and counter)", result, settling_devices(corner, text))
+    result.seconds += biased.seconds
     return result, top, vc, rises
 
 
@@ -232,10 +297,11 @@ def main():
     model = stand_in(curve, injection, corner.vdd)
 
     # Calibrate the stand-in and the pump trim
-    stand_in_net, error, calibrated = calibration(corner, curve, model, cells_text)
-    seconds["calibration run"] = calibrated.seconds
+    carried, biased = pump_bias(corner, TEST_CODE, curve.vc)
+    stand_in_net, error, calibrated = calibration(corner, curve, model, carried, cells_text)
+    seconds["calibration run"] = calibrated.seconds + biased.seconds
     model.nth += (net - stand_in_net) * model.frequency
-    rate, pumped = pump_rate(corner, curve, model, cells_text)
+    rate, pumped = pump_rate(corner, curve, model, carried, cells_text)
     seconds["pump run"] = pumped.seconds
     gain = N * model.gain * rate / TEST_CODE / model.frequency ** 2
     trim = int(min(63, max(1, round(LOOP_GAIN / gain))))
@@ -265,13 +331,23 @@ def main():
 
     # Start the transistor run from both runs' ends
     state = dict(ring_state)
-    shared = state_at(settled.waves, settle_rises[-1] + T_REF - LEAD)
+    save = settle_rises[-1] + T_REF - LEAD
+    shared = state_at(settled.waves, save)
     state |= {node: value for node, value in shared.items() if node in state and node not in top.driven}
-    held, rises = transistor_run(corner, curve.band, trim, state)
+
+    # Phase the reference to the carried ring, which ran at the lock point's vc until LEAD before its edge
+    t = settled.waves["time"]
+    last = (t > save - T_REF) & (t <= save)
+    vc_end = np.trapezoid(settled.waves["v(vc)"][last], t[last]) / (t[last][-1] - t[last][0])
+    expected = injection.error + LEAD * (model.hertz(curve.vc) / model.hertz(vc_end) - 1)
+    shift = settle_error * 1e-12 - expected
+    say(f"loop: transistor run: ring carried from {curve.vc:.4f} V into {vc_end:.4f} V, first error expected "
+        f"{expected * 1e12:.2f} ps, reference {shift * 1e12:.2f} ps earlier to meet {settle_error:.2f} ps")
+    held, rises = transistor_run(corner, curve.band, trim, state, shift)
     seconds["transistor run"] = held.seconds
     waves = {"time": held.waves["time"], "v(vc)": held.waves["v(vc)"]}
     waves |= {f"v({name})": held.waves[f"v(xdut.{name})"] for name in ("ref_pd", "u7", "en", "up", "dn", "u0")}
-    hold_cycles = cycles(waves, N, corner.vdd, after=LEAD - 0.1e-9)
+    hold_cycles = cycles(waves, N, corner.vdd, after=rises[0] - 0.1e-9)
     cycle_lines("transistor", hold_cycles)
     write_cycles(corner.folder / "loop_cycles.csv", [("settling", settle_cycles, settled.waves),
                                                    ("transistors", hold_cycles, held.waves)])
@@ -290,7 +366,7 @@ def main():
 
     # Measure the static offset and the period spread before the step
     references = crossings(t, held.waves["v(xdut.ref)"], corner.vdd / 2)
-    references = references[references > LEAD - 0.1e-9][:HOLD_STEP]
+    references = references[references > rises[0] - 0.1e-9][:HOLD_STEP]
     rails = {"p0": crossings(t, held.waves["v(xdut.p0)"], corner.vdd / 2),
              "p4": crossings(t, held.waves["v(xdut.p4)"], corner.vdd / 2, rising=False)}
     offset, per_rail = static_offset_ps(rails, references, N)

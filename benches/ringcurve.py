@@ -4,12 +4,9 @@ import resource
 
 import numpy as np
 
-from runner import FLOP_CLOCK_WIRING, MeasureError, flop_loads, preamble, say, simulate
+from runner import FLOP_CLOCK_PIN, FLOP_CLOCK_WIRING, MeasureError, flop_loads, preamble, say, simulate
 from measure.bands import nearest_band, slope
 from measure.edges import crossings, frequency
-
-# The kit flop's clock pin in its schematic, tt, 0.70 V
-FLOP_CLOCK_PIN = "0.217f"
 
 PHASES = ["ck0", "ck45", "ck90", "ck135", "ck180", "ck225", "ck270", "ck315"]
 RUN_NS = 3.0
@@ -20,11 +17,9 @@ VMID_PER_VDD = 0.333 / 0.70
 STEP_PER_VDD = 0.050 / 0.70
 
 # Short runs from .ic: two settling periods, then two timed ones at 50 steps a period. The first
-# period from .ic runs long, so each run lasts seven periods. A ring under 1 GHz has its bias settled
-# within its first period, so one settling and one timed period serve there.
+# period from .ic runs long, so each run lasts seven periods.
 STEPS_PER_PERIOD = 50
 LONGEST_STEP_PS = 4.0
-SLOW_HZ = 1.0e9
 
 # The bottom of the control window is timed over a fixed run, where a bound serves for a slow ring
 LOW_RUN_NS = 3.0
@@ -136,9 +131,7 @@ class Curves:
     def _run(self, band, vc, guess_hz, settle=SETTLE_PERIODS, timed=TIMED_PERIODS):
         period = 1 / guess_hz
         stop = (settle + timed + 3) * period
-        step_ps = self.fixed_step_ps or period / self.steps_per_period * 1e12
-        if guess_hz >= SLOW_HZ:
-            step_ps = min(step_ps, LONGEST_STEP_PS)
+        step_ps = self.fixed_step_ps or min(period / self.steps_per_period * 1e12, LONGEST_STEP_PS)
         name = f"{self.tag}_b{band}_{round(vc * 1e4):04d}"
 
         # Newton can fail on the starving gates' charge at long steps, so a failed run is repeated at a

@@ -20,6 +20,7 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7s
 # The kit flop's clock pin takes 0.470 fF of charge per volt in its extracted netlist and 0.217 fF in
 # its schematic (tt, 0.70 V), so the schematic flop gets the difference as wiring on its clock pin.
 FLOP_CLOCK_WIRING = "0.25f"
+FLOP_CLOCK_PIN = "0.217f"
 
 
 def flop_loads(clocks, supply="vddl"):
@@ -138,7 +139,8 @@ def mdll_bench(corner, title, dut, levels, reference, tstop, step, ic=(), uic=Fa
     """The MDLL or its settling stand-in, driven and loaded as in the loop benches.
 
     levels maps each control pin to 0, 1, a voltage or a PWL text. The reference comes from a kit buffer
-    through 200 ohm, and each phase output drives a kit flop when flops is set.
+    through 200 ohm, and each phase output drives a kit flop when flops is set, or the flop's
+    schematic clock-pin capacitance and wiring when flops is "pins".
     """
     lines = [preamble(corner, title), *extra]
     lines += [
@@ -160,7 +162,10 @@ def mdll_bench(corner, title, dut, levels, reference, tstop, step, ic=(), uic=Fa
         "xdut ref_in bias_en preset_en ps0 ps1 pd_en inj_en force_up mode b0 b1 b2 b3 tr0 tr1 tr2 tr3 tr4 tr5",
         f"+ {' '.join(PHASES)} {' '.join(OUTPUTS)} vc vdd 0 {dut}",
     ]
-    if flops:
+    if flops == "pins":
+        lines += [f"cpin{k} {clock} 0 {FLOP_CLOCK_PIN}" for k, clock in enumerate(PHASES)]
+        lines += [f"cflop{k} {clock} 0 {FLOP_CLOCK_WIRING}" for k, clock in enumerate(PHASES)]
+    elif flops:
         lines += flop_loads(PHASES)
     lines += [f"cload_{name} {name} 0 1f" for name in OUTPUTS]
     lines += list(ic)

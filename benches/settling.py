@@ -196,7 +196,7 @@ def ring_run(corner, band, vc, run, tag):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for longest in (step, "1p"):
         text, count = re.subn(r"(?m)^\.tran .*$", f".tran 1p {length * 1e9:g}n 0 {longest} uic",
-                              ring_deck(corner, band, vc))
+                              ring_deck(corner, band, vc, flops=False))
         if count != 1:
             raise MeasureError("the ring curve deck has no single .tran line")
         try:
@@ -317,11 +317,15 @@ def guide(rises):
     ]
 
 
-def settling_deck(corner, title, model, levels, rises, high, edge, tstop, vc, first_edge, cells_text, held=False):
-    """A deck of the stand-in top, started from vc with the ring armed for the first reference edge."""
+def settling_deck(corner, title, model, levels, rises, high, edge, tstop, vc, first_edge, cells_text, held=False,
+                  carried=None):
+    """A deck of the stand-in top, started from vc with the ring armed for the first reference edge.
+
+    carried holds further node voltages to start from, such as a settled pump bias.
+    """
     mdll_text = (ROOT / "circuits/mdll.sp").read_text()
     top = settling_top(mdll_text, cells_text, model)
-    state = {"vc": vc} | {node: vc for node in top.filter_nodes} | model.start(first_edge)
+    state = {"vc": vc} | {node: vc for node in top.filter_nodes} | model.start(first_edge) | dict(carried or {})
     ic = [".ic " + " ".join(f"v({node})={value:.9g}" for node, value in state.items())]
     extra = [f'.include "{STANDINS / "ring_phase.sp"}"', f'.include "{STANDINS / "counter_phase.sp"}"', top.text]
     if not held:

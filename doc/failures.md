@@ -175,3 +175,28 @@ and repeats a failed run at 2 ps with reltol 1e-5.
 **Bounded band ends raised the overlap.** A band end that is only an upper bound, taken as the band's
 low end, can raise the overlap figure. The overlap is now a guaranteed minimum
 (`bounded_overlap_pct`).
+
+## Loop bench on the redrawn blocks, not landed
+
+**Settling run pulled to twice the frequency.** With the redrawn ring's 23.5 GHz/V, the settling run
+lost lock and settled at 32 edges a cycle with `vc` at 0.54 V. The deck started the pump from 0 V under
+`uic`. Its nodes took 3 mV off `vc` at power-up, and the steered pump's amplifier, which takes 80 to
+100 ns to settle, was still far from balance when the detector was enabled at 18 ns, so the first
+pulses moved `vc` by 23 mV. The stand-in ring then ran 3 % slow, its select came after the reference
+edge, and the realignment slipped a little more each cycle. The settling run now starts the pump and
+bias from a 200 ns run of the two alone, at the lock point's `vc` and the loop's trim, as the start-up
+sequence leaves them.
+
+**Calibration run spread.** The stand-in's net UP time at a held `vc` differed by 0.4 ps between the
+first two cycles after the detector was enabled. The calibration run now takes the last two of six.
+
+**Transistor run stopped at 3 ps steps.** The whole-deck run of the redrawn ring ended without data
+at a 3 ps step limit and took 40 CPU-minutes at 1 ps with the kit flops as loads. The loop's
+transistor decks now load each phase output with the flop's clock-pin capacitance and wiring, which
+moved the ring's frequency by under 1e-6 on the curve deck, and run at 2 ps. At tt the 2 ps run gave
+the 1 ps run's per-cycle errors within 0.25 ps and took 9.8 CPU-minutes.
+
+**Hold cycles from an unsettled pump.** On the landed circuits the transistor run had counted 1 bad
+cycle at tt and 2 at ss, because its deck had not settled in the three cycles before the step. With
+the pump's bias carried from its own settled run into the settling run, and the reference placed so
+that the first Nth edge meets the settled error, tt and ss give 0 and ff gives 1 (doc/runs.md).

@@ -161,3 +161,56 @@ With `wscale` 2 at ss the figures moved by under 1 %. The one-stage mismatch ben
 0.5 ps, and 0.26 to 0.36 ps on the other edges. Ring, taps and output buffers took 5.8 mW at tt and
 4.0 GHz. Each band run was 0.7 % high at band 0 and 0.45 V against a 1 ps run, and within 0.06 %
 elsewhere.
+
+## Loop bench with the pump's bias carried
+
+The `loop` bench of this commit ran on a copy of its tree at tt, ss and ff before its CI run. Its
+settling runs now start the pump and bias from a 200 ns run of the two alone, and its transistor decks
+load each phase output with the flop's clock-pin capacitance and run at a 2 ps step (below).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, lock point | 7, 0.305 V | 0, 0.312 V | 15, 0.279 V |
+| `lock_residual_ps` (settling run) | 0.111 | 0.203 | 0.074 |
+| `settled_error_ps` (settling run) | 5.81 | 9.48 | 3.15 |
+| `hold_bad_cycles` (transistor run) | 0 | 0 | 1 |
+| `power_mw` (transistor run) | 0.277 | 0.265 | 0.307 |
+| `static_offset_ps` (transistor run) | -0.32 | -2.18 | +1.65 |
+| `period_spread_ps` (transistor run) | 0.85 | 1.44 | 0.84 |
+| CPU of the bench | 9.8 min | 9.6 min | 13.1 min |
+
+At ff the transistor run's first cycles still move from the carried state (3.11, 4.76 and 4.25 ps
+before the step, against the settling run's 3.15 ps), so the mean of cycles 1 and 2 stands 1.4 ps
+above where the deck settles, and cycle 12 counts as bad.
+
+## Loop bench on the redrawn blocks, not landed
+
+The `loop` bench ran on a copy of the working tree with the redrawn ring, the redrawn counter, the
+steered pump and detector drivers, and a reference buffer with 64-fin drivers that stands in for one
+sized for the ring's 52 fF reference load. None of these circuits is landed. They are kept on the
+branch `redraw` of the repository.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, lock point, ring gain | 3, 0.336 V, 23.5 GHz/V | 3, 0.329 V, 18.6 GHz/V | settling run stopped |
+| trim from the pump run | 12 | not printed | 6 |
+| `lock_residual_ps` (settling run) | 0.042 | 0.028 | |
+| `settled_error_ps` (settling run) | 4.59 | 2.27 | |
+| `hold_bad_cycles` (transistor run) | 8 | 4 | |
+| `power_mw` (transistor run) | 5.97 | 5.51 | |
+| `static_offset_ps` (transistor run) | -19.5 | -8.7 | |
+| `period_spread_ps` (transistor run) | 7.2 | 5.9 | |
+| CPU of the bench | 16.3 min | 10.8 min | |
+
+At ff the settling run stopped at 138 ns on a time step too small at the reference driver's output,
+at both of the bench's attempts. At ss the transistor run's errors alternate in sign after the step
+(19.1, -6.9, 14.2, -3.9, 9.6 ps), so the loop over-corrects each cycle. The trim comes from the pump's
+rate into the filter, which leaves out the resistor's kick, and with the ring's 18.6 GHz/V the kick
+that decays within the cycle moves the ring's phase more than the charge that stays does. The filter's
+zero resistor, or the trim rule, must be set for the redrawn ring's gain before it can land. At tt the
+transistor run did not settle in its three cycles before the step (errors 3.0, 29.1, 4.8 ps against a
+settled 4.3 to 4.6 ps), so its settled error and its static offset are not yet figures of the lock.
+
+At tt the transistor run ran once at a 1 ps step with the kit flops as loads (40.1 CPU-minutes), and
+once at 2 ps with the flops' clock-pin capacitance in their place (9.8 CPU-minutes). Every per-cycle
+error agreed within 0.25 ps, the static offset within 0.2 ps and the power within 0.001 mW.
