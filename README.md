@@ -40,7 +40,7 @@ simulations in ngspice. Nothing is drawn yet.
 Each figure names the run that made it. "Schematic" means the transistor netlists of `circuits/`
 with estimated wire loads, simulated in ngspice on the kit's models. "Model" means the phase-domain
 model with parameters from schematic block runs at the same corner. The CI run is the clean-clone
-run of commit c3dfb52, whose circuits are those of this commit.
+run of commit 3823147, whose circuits and benches are those of this commit.
 
 | Row | Limit | Worst figure | Where | Run, source |
 |---|---|---|---|---|
@@ -51,11 +51,11 @@ run of commit c3dfb52, whose circuits are those of this commit.
 | `band_high_margin` (project) | at least 4.41 GHz | 4.214 GHz, not met | ss, 125 °C | `bands`, CI run, schematic |
 | `ring_gain_ratio` (project) | at most 1.5 | 12.6, not met | ss, -40 °C | `bands`, CI run, schematic |
 | `edge_band_margin` (project) | at least 1 | 0, not met | tt, ss and ff | `bands`, CI run, schematic |
-| `lock_typical` | at most 1 ps | 0.133 ps | tt | `loop` settling run, CI run, schematic with behavioural ring and counter |
-| `lock` | at most 1 ps | 0.220 ps | ss (tt 0.133, ff 0.004) | `loop` settling run, CI run (ff: run B), schematic with behavioural ring and counter |
-| `hold_typical` | 0 | 1, not met | tt | `loop` transistor run, CI run, schematic |
-| `hold` | 0 | 2, not met | ss (tt 1, ff 0) | `loop` transistor run, CI run (ff: run B), schematic |
-| `power` | at most 8 mW | 0.276 mW | tt | `loop` transistor run, CI run, schematic |
+| `lock_typical` | at most 1 ps | 0.111 ps | tt | `loop` settling run, CI run, schematic with behavioural ring and counter |
+| `lock` | at most 1 ps | 0.203 ps | ss (tt 0.111, ff 0.074) | `loop` settling run, CI run, schematic with behavioural ring and counter |
+| `hold_typical` | 0 | 0 | tt | `loop` transistor run, CI run, schematic |
+| `hold` | 0 | 1, not met | ff (tt 0, ss 0) | `loop` transistor run, CI run, schematic |
+| `power` | at most 8 mW | 0.277 mW | tt | `loop` transistor run, CI run, schematic |
 | `detector_stuck_up` (project) | at most -15 ps | -31.39 ps | ff (tt -31.73, ss -31.52) | `detector`, CI run, schematic |
 | `jtf_bandwidth` | 6 to 12 MHz | 10.38 MHz | ss (tt 10.37) | `model`, CI run, model |
 | `jtf_peaking` | at most 1 dB | 0.000 dB | tt and ss | `model`, CI run, model |
@@ -65,11 +65,11 @@ run of commit c3dfb52, whose circuits are those of this commit.
 | `logic_failures` | 0 | 0 | | `logic`, CI run, model |
 | `logic_cases` | at least 7 | 10 | | `logic`, CI run, model |
 
-Run B is the same `loop` bench at ff on a copy of the tree, made while the CI run was still going.
-In lock the settled detector error is +5.75 ps at tt, +9.49 ps at ss and +3.10 ps at ff (settling
-run), and the static offset at the ring is -0.83 ps at tt, -3.27 ps at ss and +2.31 ps at ff
-(transistor run). The free output periods spread 0.79, 1.51 and 0.87 ps from their median. These are
-the first ring's and pump's, because their repairs are not landed (`doc/failures.md`). At ff the
+In lock the settled detector error is +5.81 ps at tt, +9.48 ps at ss and +3.15 ps at ff (settling
+run), and the static offset at the ring is -0.32 ps at tt, -2.18 ps at ss and +1.65 ps at ff
+(transistor run). The free output periods spread 0.85, 1.44 and 0.84 ps from their median. These are
+the first ring's and pump's, because their repairs are not landed. The redrawn blocks are kept on the
+branch `redraw` until the whole loop closes on them (`doc/runs.md`). At ff the
 model bench stops, because the first ring's top band is already above 4.0 GHz at the lowest point of
 its curve run.
 
@@ -171,25 +171,25 @@ injected `p0` edge (8d). The detector's UP flop is clocked by every `ref_pd` edg
 
 ## Simulation cost
 
-CPU time was measured while other simulations kept most of the machine's eight cores busy, at 24 to
-58 µs per device-step against 19 to 27 µs on a quiet machine, so these are upper figures. Every row
-comes from the clean-clone CI run of commit c3dfb52, except the `loop` bench at ff, which comes from
-run B (Results).
+CPU time was measured while other simulations kept the machine's eight cores busy, at 22 to 32 µs
+per device-step against 19 to 27 µs on a quiet machine, so these are upper figures. Every row comes
+from the clean-clone CI run of commit 3823147, which took 22 minutes of wall time and 72 CPU-minutes
+in all.
 
 | Bench | Transistors | Time points | CPU a corner | µs per device-step |
 |---|---|---|---|---|
-| `loop`, settling run and its fitting runs | 208 (stand-ins for ring and counter), 695 for the fitting | 22,500 to 54,600 | 4.7 to 10.7 min | 24 to 48 |
-| `loop`, transistor run | 695 | 17,800 to 18,500 | 8.1 to 14.2 min | 39 to 58 |
-| `loop`, whole bench | | | 14.1 (ss), 15.4 (tt), 24.8 (ff, run B) min | |
-| `bands` (one temperature) | 196 a run | 30,300 to 51,000 | 4.4 to 7.7 min | 37 to 46 |
-| `model` (one corner) | 20 to 400 a run | | 3.0 min, of which 2.7 in ngspice | |
-| `logic` (no corners) | | | 1.3 min | |
+| `loop`, fitting, realignment, calibration and pump runs | 196 to 503 | | 1.9 to 2.5 min | |
+| `loop`, settling run and the pump's bias run | 208 (stand-ins for ring and counter) | 22,500 to 55,000 | 1.8 (tt, ss) and 4.5 (ff, two attempts) min | 22 to 23 |
+| `loop`, transistor run | 503 | 26,600 to 26,900 | 5.5 to 6.4 min | 25 to 28 |
+| `loop`, whole bench | | | 9.3 (tt), 9.2 (ss), 13.4 (ff) min | |
+| `bands` (one temperature) | 196 a run | 30,300 to 51,000 | 2.8 to 5.3 min | 24 to 32 |
+| `model` (one corner) | 20 to 400 a run | | 1.9 min, of which 1.75 in ngspice | |
+| `logic` (no corners) | | | 1.0 min | |
 | `detector` (one corner) | 135 | 29,200 | about 1 min | |
 
-The two faults rerun `model` at every corner and `logic` once. The whole `signoff run` comes to
-about 115 CPU-minutes at these loaded rates: `loop` 57, `bands` 33, `model` with its fault 18,
-`logic` with its fault 3 and `detector` 3. The whole 45-cycle transistor loop is kept as
-`make loop-full`, at about an hour a corner.
+The two faults rerun `model` at every corner and `logic` once. The whole `signoff run` came to about
+70 CPU-minutes: `loop` 32, `bands` 21, `model` with its fault 12, `logic` with its fault 2 and
+`detector` 3.
 
 ## Repository
 

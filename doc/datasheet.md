@@ -28,13 +28,14 @@ the run named in each row, unless the row says otherwise.
 | Lowest band at 0.20 V, -40 / 125 °C | 0.56 / 1.91 GHz | stopped / 1.27 GHz | 0.84 / 2.72 GHz | at most 2.8 GHz | bands, commit 8c800de |
 | Highest band at 0.45 V, -40 / 125 °C | 6.53 / 5.52 GHz | 5.03 / 4.22 GHz | 8.15 / 6.95 GHz | at least 4.2 GHz | bands, commit 8c800de |
 | Smallest overlap of adjacent bands, -40 / 125 °C | 93.9 / 78.4 % | 89.0 / 77.7 % | 99.4 / 82.3 % | at least 10 % | bands, commit 8c800de |
-| Band and lock point at 4.0 GHz | 7, 0.305 V | 0, 0.311 V | 15, 0.279 V | 0.20 to 0.45 V | loop, CI run of 7bdd31a |
-| Ring gain at the lock point | 5.9 GHz/V | 3.6 GHz/V | 20 GHz/V | | loop, CI run of 7bdd31a |
-| Pump code for a loop gain of 0.19 | 32 | 53 | 9 | 1 to 63 | loop, CI run of 7bdd31a |
-| Lock residual, last ten cycles | 0.117 ps | 0.220 ps | 0.009 ps | at most 1 ps | loop, CI run of 7bdd31a |
-| Settled detector error | +5.1 ps | +7.8 ps | +2.8 ps | | loop, CI run of 7bdd31a |
-| Supply power in lock at 4.0 GHz | 0.276 mW | 0.256 mW | 0.311 mW | at most 8 mW at tt | loop, CI run of 7bdd31a |
-| Net UP after UP was left on | -31.7 ps | -31.5 ps | -31.4 ps | at most -15 ps | detector, CI run of 7bdd31a |
+| Band and lock point at 4.0 GHz | 7, 0.305 V | 0, 0.312 V | 15, 0.279 V | 0.20 to 0.45 V | loop, CI run of 3823147 |
+| Ring gain at the lock point | 5.7 GHz/V | 3.5 GHz/V | 18 GHz/V | | loop, CI run of 3823147 |
+| Pump code for a loop gain of 0.19 | 33 | 60 | 7 | 1 to 63 | loop, CI run of 3823147 |
+| Lock residual, last ten cycles | 0.111 ps | 0.203 ps | 0.074 ps | at most 1 ps | loop settling run, CI run of 3823147 |
+| Settled detector error | +5.8 ps | +9.5 ps | +3.1 ps | | loop settling run, CI run of 3823147 |
+| Static offset at the ring | -0.32 ps | -2.18 ps | +1.65 ps | | loop transistor run, CI run of 3823147 |
+| Supply power in lock at 4.0 GHz | 0.277 mW | 0.265 mW | 0.307 mW | at most 8 mW at tt | loop transistor run, CI run of 3823147 |
+| Net UP after UP was left on | -31.7 ps | -31.5 ps | -31.4 ps | at most -15 ps | detector, CI run of 3823147 |
 
 The lowest band's figure is an upper bound where the ring shows fewer than three edges in its 1.8 ns
 window (`benches/ringcurve.py`), and "stopped" means no edge and less than half the supply of swing
