@@ -214,3 +214,26 @@ settled 4.3 to 4.6 ps), so its settled error and its static offset are not yet f
 At tt the transistor run ran once at a 1 ps step with the kit flops as loads (40.1 CPU-minutes), and
 once at 2 ps with the flops' clock-pin capacitance in their place (9.8 CPU-minutes). Every per-cycle
 error agreed within 0.25 ps, the static offset within 0.2 ps and the power within 0.001 mW.
+
+## Corner crossings of the detector and band benches
+
+The `detector` and `bands` benches of commit 3823147 ran outside CI at the crossings that the
+specification's ranges allow, with `signoff sim ... --at`. The ss corner already carries resistors and
+capacitors at +20 % and the ff corner at -20 %, so the crossings of the passives are ss at -20 %, ff at
++20 % and tt at both. The band runs are at 125 °C, where the lowest band's top and the highest band's
+bottom are closest to their limits.
+
+| Crossing | `net_up_ps` | `band_low` GHz | `band_high` GHz | overlap % |
+|---|---|---|---|---|
+| ss, -40 °C | -31.89 | 0.833 (CI run) | 5.029 (CI run) | 64.0 (CI run) |
+| ff, 125 °C, 0.665 V | -31.61 | 2.709 | 6.521 | 77.1 |
+| tt, passives +20 % | -31.86 | 1.683 | 5.145 | 76.4 |
+| tt, passives -20 % | -31.58 | 2.204 | 5.936 | 80.8 |
+| ss, passives -20 % | -31.64 | 1.683 | 4.916 | 81.5 |
+| ff, passives +20 % | -31.63 | 2.109 | 6.117 | 77.9 |
+
+Every crossing meets `detector_stuck_up` (at most -15 ps), `band_low` (at most 2.8 GHz),
+`band_high` (at least 4.2 GHz) and `band_overlap` (at least 10 %). The band margin, gain ratio and
+edge-band rows miss at the crossings as they do at the corners, on the landed ring. The `loop` and
+`model` benches, and the blocks that only they exercise (counter, pump, filter, bias), have not been
+run at the crossings.
