@@ -185,11 +185,11 @@ in all.
 | `bands` (one temperature) | 196 a run | 30,300 to 51,000 | 2.8 to 5.3 min | 24 to 32 |
 | `model` (one corner) | 20 to 400 a run | | 1.9 min, of which 1.75 in ngspice | |
 | `logic` (no corners) | | | 1.0 min | |
-| `detector` (one corner) | 135 | 29,200 | about 1 min | |
+| `detector` (one corner) | 135 | 29,200 | 1.4 to 1.5 min | |
 
 The two faults rerun `model` at every corner and `logic` once. The whole `signoff run` came to about
-70 CPU-minutes: `loop` 32, `bands` 21, `model` with its fault 12, `logic` with its fault 2 and
-`detector` 3.
+72 CPU-minutes: `loop` 32, `bands` 21, `model` with its fault 12, `detector` 4.4 and `logic` with its
+fault 2.3.
 
 ## Repository
 

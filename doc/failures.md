@@ -194,7 +194,8 @@ first two cycles after the detector was enabled. The calibration run now takes t
 at a 3 ps step limit and took 40 CPU-minutes at 1 ps with the kit flops as loads. The loop's
 transistor decks now load each phase output with the flop's clock-pin capacitance and wiring, which
 moved the ring's frequency by under 1e-6 on the curve deck, and run at 2 ps. At tt the 2 ps run gave
-the 1 ps run's per-cycle errors within 0.25 ps and took 9.8 CPU-minutes.
+the 1 ps run's per-cycle errors within 0.21 ps from the step on (0.54 ps before it) and took 9.8
+CPU-minutes.
 
 **Hold cycles from an unsettled pump.** On the landed circuits the transistor run had counted 1 bad
 cycle at tt and 2 at ss, because its deck had not settled in the three cycles before the step. With

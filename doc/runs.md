@@ -193,7 +193,7 @@ branch `redraw` of the repository.
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, lock point, ring gain | 3, 0.336 V, 23.5 GHz/V | 3, 0.329 V, 18.6 GHz/V | settling run stopped |
-| trim from the pump run | 12 | not printed | 6 |
+| trim from the pump run | 12 | 18 | 6 |
 | `lock_residual_ps` (settling run) | 0.042 | 0.028 | |
 | `settled_error_ps` (settling run) | 4.59 | 2.27 | |
 | `hold_bad_cycles` (transistor run) | 8 | 4 | |
@@ -212,8 +212,9 @@ transistor run did not settle in its three cycles before the step (errors 3.0, 2
 settled 4.3 to 4.6 ps), so its settled error and its static offset are not yet figures of the lock.
 
 At tt the transistor run ran once at a 1 ps step with the kit flops as loads (40.1 CPU-minutes), and
-once at 2 ps with the flops' clock-pin capacitance in their place (9.8 CPU-minutes). Every per-cycle
-error agreed within 0.25 ps, the static offset within 0.2 ps and the power within 0.001 mW.
+once at 2 ps with the flops' clock-pin capacitance in their place (9.8 CPU-minutes). The per-cycle
+errors agreed within 0.21 ps from the step on and within 0.54 ps in the three cycles before it, the
+static offset within 0.2 ps and the power within 0.001 mW.
 
 ## Corner crossings of the detector and band benches
 
