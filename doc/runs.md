@@ -194,3 +194,79 @@ Model, with parameters from schematic block runs of this branch's redrawn ring a
 The logic bench gives failures 10 of 10 cases, all in the crossed-corner calibration case (doc/failures.md).
 On a copy with the first ring and trim 39 the offset bench gave a pump part of +1.17, +2.12 and
 +0.32 ps at tt, ss and ff.
+## Loop bench with the pump's bias carried
+
+The `loop` bench of this commit ran on a copy of its tree at tt, ss and ff before its CI run. Its
+settling runs now start the pump and bias from a 200 ns run of the two alone, and its transistor decks
+load each phase output with the flop's clock-pin capacitance and run at a 2 ps step (below).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, lock point | 7, 0.305 V | 0, 0.312 V | 15, 0.279 V |
+| `lock_residual_ps` (settling run) | 0.111 | 0.203 | 0.074 |
+| `settled_error_ps` (settling run) | 5.81 | 9.48 | 3.15 |
+| `hold_bad_cycles` (transistor run) | 0 | 0 | 1 |
+| `power_mw` (transistor run) | 0.277 | 0.265 | 0.307 |
+| `static_offset_ps` (transistor run) | -0.32 | -2.18 | +1.65 |
+| `period_spread_ps` (transistor run) | 0.85 | 1.44 | 0.84 |
+| CPU of the bench | 9.8 min | 9.6 min | 13.1 min |
+
+At ff the transistor run's first cycles still move from the carried state (3.11, 4.76 and 4.25 ps
+before the step, against the settling run's 3.15 ps), so the mean of cycles 1 and 2 stands 1.4 ps
+above where the deck settles, and cycle 12 counts as bad.
+
+## Loop bench on the redrawn blocks, not landed
+
+The `loop` bench ran on a copy of the working tree with the redrawn ring, the redrawn counter, the
+steered pump and detector drivers, and a reference buffer with 64-fin drivers that stands in for one
+sized for the ring's 52 fF reference load. None of these circuits is landed. They are kept on the
+branch `redraw` of the repository.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, lock point, ring gain | 3, 0.336 V, 23.5 GHz/V | 3, 0.329 V, 18.6 GHz/V | settling run stopped |
+| trim from the pump run | 12 | 18 | 6 |
+| `lock_residual_ps` (settling run) | 0.042 | 0.028 | |
+| `settled_error_ps` (settling run) | 4.59 | 2.27 | |
+| `hold_bad_cycles` (transistor run) | 8 | 4 | |
+| `power_mw` (transistor run) | 5.97 | 5.51 | |
+| `static_offset_ps` (transistor run) | -19.5 | -8.7 | |
+| `period_spread_ps` (transistor run) | 7.2 | 5.9 | |
+| CPU of the bench | 16.3 min | 10.8 min | |
+
+At ff the settling run stopped at 138 ns on a time step too small at the reference driver's output,
+at both of the bench's attempts. At ss the transistor run's errors alternate in sign after the step
+(19.1, -6.9, 14.2, -3.9, 9.6 ps), so the loop over-corrects each cycle. The trim comes from the pump's
+rate into the filter, which leaves out the resistor's kick, and with the ring's 18.6 GHz/V the kick
+that decays within the cycle moves the ring's phase more than the charge that stays does. The filter's
+zero resistor, or the trim rule, must be set for the redrawn ring's gain before it can land. At tt the
+transistor run did not settle in its three cycles before the step (errors 3.0, 29.1, 4.8 ps against a
+settled 4.3 to 4.6 ps), so its settled error and its static offset are not yet figures of the lock.
+
+At tt the transistor run ran once at a 1 ps step with the kit flops as loads (40.1 CPU-minutes), and
+once at 2 ps with the flops' clock-pin capacitance in their place (9.8 CPU-minutes). The per-cycle
+errors agreed within 0.21 ps from the step on and within 0.54 ps in the three cycles before it, the
+static offset within 0.2 ps and the power within 0.001 mW.
+
+## Corner crossings of the detector and band benches
+
+The `detector` and `bands` benches of commit 3823147 ran outside CI at the crossings that the
+specification's ranges allow, with `signoff sim ... --at`. The ss corner already carries resistors and
+capacitors at +20 % and the ff corner at -20 %, so the crossings of the passives are ss at -20 %, ff at
++20 % and tt at both. The band runs are at 125 °C, where the lowest band's top and the highest band's
+bottom are closest to their limits.
+
+| Crossing | `net_up_ps` | `band_low` GHz | `band_high` GHz | overlap % |
+|---|---|---|---|---|
+| ss, -40 °C | -31.89 | 0.833 (CI run) | 5.029 (CI run) | 64.0 (CI run) |
+| ff, 125 °C, 0.665 V | -31.61 | 2.709 | 6.521 | 77.1 |
+| tt, passives +20 % | -31.86 | 1.683 | 5.145 | 76.4 |
+| tt, passives -20 % | -31.58 | 2.204 | 5.936 | 80.8 |
+| ss, passives -20 % | -31.64 | 1.683 | 4.916 | 81.5 |
+| ff, passives +20 % | -31.63 | 2.109 | 6.117 | 77.9 |
+
+Every crossing meets `detector_stuck_up` (at most -15 ps), `band_low` (at most 2.8 GHz),
+`band_high` (at least 4.2 GHz) and `band_overlap` (at least 10 %). The band margin, gain ratio and
+edge-band rows miss at the crossings as they do at the corners, on the landed ring. The `loop` and
+`model` benches, and the blocks that only they exercise (counter, pump, filter, bias), have not been
+run at the crossings.
