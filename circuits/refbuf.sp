@@ -6,8 +6,8 @@
 * Buffer the input
 Npin in_n ref_in vdd vdd pmos_rvt l=20n nfin=3 $ light load on the 200 ohm source
 Nnin in_n ref_in vss vss nmos_rvt l=20n nfin=3 $ same
-Npmd mid in_n vdd vdd pmos_rvt l=20n nfin=5 $ drives both branches, mid in phase with ref_in
-Nnmd mid in_n vss vss nmos_rvt l=20n nfin=5 $ same
+Npmd mid in_n vdd vdd pmos_rvt l=20n nfin=15 $ drives both branches, mid in phase with ref_in
+Nnmd mid in_n vss vss nmos_rvt l=20n nfin=15 $ same
 
 * Drive ref
 * Each of ref and refb carries the data gates of one multiplexer path, about 52 fF. The drivers are
@@ -15,28 +15,28 @@ Nnmd mid in_n vss vss nmos_rvt l=20n nfin=5 $ same
 * tt, ss and ff, against 41, 50 and 38 ps). With 96-fin drivers ref_pd ran ahead of u7, and the offset
 * at the ring was about 2 ps further from zero at tt and ff than with 24 fins. A slower edge also
 * lowers the offset at ss against tt and ff, where the pump's own part is highest.
-Npgi ref_gate mid vdd vdd pmos_slvt l=20n nfin=5 $ fanout of about four into the driver
-Nngi ref_gate mid vss vss nmos_slvt l=20n nfin=5 $ same
-Nptr ref ref_gate vdd vdd pmos_slvt l=20n nfin=12 $ the rising edge that injects
-Nntr ref ref_gate vss vss nmos_slvt l=20n nfin=9 $ falling edge lands while sel is low
+Npgi ref_gate mid vdd vdd pmos_slvt l=20n nfin=15 $ fanout of about four into the driver
+Nngi ref_gate mid vss vss nmos_slvt l=20n nfin=15 $ same
+Nptr ref ref_gate vdd vdd pmos_slvt l=20n nfin=36 $ the rising edge that injects
+Nntr ref ref_gate vss vss nmos_slvt l=20n nfin=27 $ falling edge lands while sel is low
 
 * Drive refb
 * The multiplexer's p0 rail is a stack of three PMOS against two on the loop path, so refb must fall
 * about 6 ps before ref rises for both rails to land alike. The ref branch is slvt and the refb branch
 * rvt, which keeps that lead within 5.6 to 6.5 ps over the corners. With rvt in both it followed the
 * CMOS delay, from 2.3 ps at ff to 6.3 ps at ss.
-Npgt mid vss refb_gate vdd pmos_rvt l=20n nfin=9 $ pass gate in place of an inverter, sets the lead
-Nngt mid vdd refb_gate vss nmos_rvt l=20n nfin=9 $ same
-Npcb refb refb_gate vdd vdd pmos_rvt l=20n nfin=14 $ rising edge lands while sel is low
-Nncb refb refb_gate vss vss nmos_rvt l=20n nfin=23 $ the falling edge that injects, sets the lead with the pass gate
+Npgt mid vss refb_gate vdd pmos_rvt l=20n nfin=27 $ pass gate in place of an inverter, sets the lead
+Nngt mid vdd refb_gate vss nmos_rvt l=20n nfin=27 $ same
+Npcb refb refb_gate vdd vdd pmos_rvt l=20n nfin=42 $ rising edge lands while sel is low
+Nncb refb refb_gate vss vss nmos_rvt l=20n nfin=69 $ the falling edge that injects, sets the lead with the pass gate
 Npbl refb_load refb vdd vdd pmos_slvt l=20n nfin=3 $ tap inverter load, as on ref
 Nnbl refb_load refb vss vss nmos_slvt l=20n nfin=3 $ same
 
 * Tie ref and refb with a weak cross-coupled pair
-Npxa refb ref vdd vdd pmos_rvt l=20n nfin=5 $ weak beside the drivers
-Nnxa refb ref vss vss nmos_rvt l=20n nfin=5 $ same
-Npxb ref refb vdd vdd pmos_rvt l=20n nfin=5 $ same
-Nnxb ref refb vss vss nmos_rvt l=20n nfin=5 $ same
+Npxa refb ref vdd vdd pmos_rvt l=20n nfin=15 $ weak beside the drivers
+Nnxa refb ref vss vss nmos_rvt l=20n nfin=15 $ same
+Npxb ref refb vdd vdd pmos_rvt l=20n nfin=15 $ same
+Nnxb ref refb vss vss nmos_rvt l=20n nfin=15 $ same
 
 * Copy the tap chain of p7 to u7
 * The tap and internal buffer are those of taps.sp, and the dummy is the output buffer input of
