@@ -215,11 +215,17 @@ after 300 ns. The tail is now a quarter of Icp, the loads 8 fins and the zero re
 slopes of 9.2 and 14.8 uA, and the plant did not lock. The switches are now 8 fins, so Icp at ss,
 -40 °C and `vc` 0.45 V drops to 4.6 uA.
 
-**Calibration step short of the lock point.** With one cycle of force_up even code 63 moves `vc` by
-about 50 mV, so the secant is taken below the lock point and the logic bench's crossed-corner case
-calibrates 5 to 11 % low (failures 10 of 10 cases). A multi-cycle kick or a start level nearer the
-lock point is needed in the sequencer.
-## Loop bench on the redrawn blocks, not landed
+**Calibration step short of the lock point.** With one cycle of `force_up`, even code 63 moved `vc` by
+only about 50 mV, so the secant was taken below the lock point and the crossed-corner case calibrated
+5 to 11 % low. A single kick sized in advance cannot be centred on the lock point, because the volts a
+code-cycle gives vary 2.2 to 1 with pump current and C. The sequencer now gives a lead kick for 3/8 of
+the distance as it releases the preset, and the count change from that lead sizes the counted kick to
+end as far above the target as it starts below. Kicks run for 1, 2, 4 or 8 cycles with codes 12 to 63,
+and the trim scales with the length. The crossed-corner case now calibrates within 4.2 % (model). About
+2.3 % of each error comes from `force_up` using only the UP current, and a lock point above `vmid` in
+a band without a searched `vmid` count still calibrates 5 to 7.5 % low.
+
+## Loop bench on the redrawn blocks
 
 **Settling run pulled to twice the frequency.** With the redrawn ring's 23.5 GHz/V, the settling run
 lost lock and settled at 32 edges a cycle with `vc` at 0.54 V. The deck started the pump from 0 V under
@@ -244,3 +250,51 @@ CPU-minutes.
 cycle at tt and 2 at ss, because its deck had not settled in the three cycles before the step. With
 the pump's bias carried from its own settled run into the settling run, and the reference placed so
 that the first Nth edge meets the settled error, tt and ss give 0 and ff gives 1 (doc/runs.md).
+
+**Reference edge moved by the ring's own timing.** With the reference drivers sized for a rise as
+slow as `p7`'s (12-fin PMOS into 52 fF), the delay from the reference source to `ref` changed by
+-0.29 ps per ps of detector error in the transistor run at tt, from 59.5 to 68.6 ps. The multiplexer's
+data gates load `ref` differently when the ring's own edge has already passed than when it is still
+coming. Each cycle's error then pushed about half of itself, with the opposite sign, into the next, and
+the error alternated after the step (17.4, -2.1, 10.9, 1.5 ps). The drivers are now three times
+stronger, and at tt the `ref` delay moves by under 0.4 ps over the run.
+
+**Offset at the ring with strong reference drivers.** With drivers three times stronger, the offset
+at the ring was -5.0 ps (tt), -4.7 ps (ss) and -4.1 ps (ff). The fast `ref` edge tripped the `ref_pd`
+tap sooner than `p7`'s slow edge trips its own tap, and it cut the `refb` lead to between -0.8 and
++0.2 ps, which left the `p0` rail 0.9 to 3.9 ps below the `p4` rail. A 7-fin tap dummy brings `ref` to
+`ref_pd` within 0.1 ps of `p7` to `u7` at every corner, and an slvt falling-edge driver on `refb` gives
+a lead of 3.6 to 5.9 ps, which brings the two rails within 0.35 ps. The offset is now -1.57 ps (tt),
++1.98 ps (ss) and -1.90 ps (ff). The rest comes from the multiplexer, whose path from `ref` is 0.7 ps
+(tt) and 1.0 ps (ff) slower than its loop path but 1.8 ps faster at ss. Every delay in the reference
+buffer grows by 1.2 to 1.45 times at ss, so none can follow this. The same stack on both multiplexer
+paths is the lasting fix.
+
+**Stand-in calibrated on an injection into a waiting ring.** The realignment run timed the cycle
+injected into a ring that had waited at the multiplexer. An edge injected into a running ring, as in
+lock, lands up to 20 ps away (tt -11.1 against +8.5 ps, ff -20.0 against -1.9 ps), so the transistor
+run started 10 to 35 ps from its lock and did not settle before the step. The realignment run now
+times the second cycle, and at tt the transistor run's first three errors are 1.8, 1.7 and 1.4 ps.
+
+**Settling run lost the ring from a slow preset.** At ss the realigned cycle's Nth edge came 33 ps
+late at the fitted lock point. A preset 1 % slow added 40 ps, which put the Nth edge after `en` had
+closed, and the stand-in stopped. The settling run now starts 1 % fast, as the logic closes the loop
+from the nearest level above the target.
+
+**Step response rose after the step at tt.** After the 20 ps step the error rose from 3.3 to 4.0 ps
+in the next cycle, one bad cycle at tt. An edge of the ring that comes early against the reference
+shortens the next injected cycle's first period by about 0.05 ps per ps, against the resistor's kick.
+The zero resistor is now 1.2 kohm, so the kick is about 0.4 of the integral step, and the error falls
+from 4.1 to 3.6 ps. A smaller resistor (150 ohm) made it worse (2.8 to 4.3 ps) and did not change ss.
+
+**Alternating error at ss.** At ss the error still alternates after the step (15.7, -2.5, 9.9, 0.7 ps
+with 1.2 kohm). The first period of each injected cycle moves by -0.27 ps per ps of the previous
+error, and the injection delay by about -0.1 ps per ps, with the 1.2, 0.6 and 0.15 kohm resistors
+alike, so the kick is not its cause. The cause in the multiplexer has not been found, and `hold` is
+not met at ss.
+
+**Model's reference noise run loaded ref with 1 fF.** The redrawn ring loads `ref` and `refb` with
+about 52 fF of data gates. With 1 fF the edge ran faster than the noise sweep's top frequency and the
+bench stopped at tt. The run now loads both with the data devices' gates. At ff and -40 °C the open
+buffer has no operating point that Newton finds near its trip, and the model bench still stops there.
+
