@@ -520,7 +520,7 @@ class Bench:
         subcircuit, dropped = self.open_refbuf()
         opened = head + subcircuit + ["xref ref_in ref refb ref_pd ref_clk vdd 0 refbuf_open"] + loads
         lines = opened + ["vin ref_in 0 0", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                          f"dc vin 0 {vdd:.4f} 0.0005", "wrdata reftrip.txt v(ref)", "quit", ".endc", ".end"]
+                          f"dc vin 0 {vdd:.4f} 0.0001", "wrdata reftrip.txt v(ref)", "quit", ".endc", ".end"]
         (path,) = self.run("reftrip", lines, ["reftrip.txt"])
         data = self.table(path, 2)
 

@@ -110,9 +110,12 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - With the ring slow beyond ``d`` plus the ``sel`` path, ``sel`` and ``en`` end before ``fb``
        rises, so the multiplexer passes a low ``fb`` and the count can gain an edge.
      - serious
-     - Not fixed yet. Ending ``sel`` and ``en`` on the later of the ``p0`` and ``p7`` edges needs the
-       counter to see ``u7``, which changes the equal tap loads.
-     - Open, listed in ``signoff/pending``.
+     - The counter holds ``en`` and ``sel`` until ``u3``, the other rail of the last stage, has fallen,
+       so both end only after ``fb`` has risen, with a timer that ends the hold when the ring's own
+       edge died in the multiplexer. The equal tap loads are kept.
+     - ``sel_end`` bench at every corner (3.0 GHz, ff run with the reference about 115 ps early): no
+       extra edge and one DN pulse, held by the project rows ``sel_end_extra_edges`` and
+       ``sel_end_dn_pulses``.
    * - R3
      - Calibration fails on targets that fall between two bands' ``vlo`` to ``vhi`` ranges.
      - serious
@@ -132,19 +135,23 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - serious
      - Causes found on the open-loop offset bench: the pump switched at its sources, unequal UP and DN
        drivers, a ``force_up`` leak, the replica mirror's density, and ``ref_pd`` 7 ps ahead of ``u7``.
-       A steered pump and a tap-copy ``ref_pd`` path reach -0.53, -2.14 and -1.88 ps, so ss and ff
-       still miss. Not landed.
-     - ``settled_error_ps`` and ``static_offset_ps`` of the ``loop`` bench at every corner; listed as
-       ``static-offset`` in ``signoff/pending``.
+       The steered pump, a tap-copy ``ref_pd`` path and reference drivers strong enough that the
+       ring's own edge no longer moves ``ref`` bring the settled error to +0.76, +0.67 and +1.24 ps.
+       The offset at the ring is -1.57, +1.98 and -1.90 ps, because the multiplexer's path from
+       ``ref`` against its path from ``p7`` changes sign at ss. Same stack on both paths is the fix.
+     - ``settled_error_ps`` and ``static_offset_ps`` of the ``loop`` bench, ``offset_systematic`` and
+       ``detector_pump_offset`` of the ``offset`` bench; listed as ``static-offset`` and
+       ``offset_systematic`` in ``signoff/pending``.
    * - L2
      - The ring's gain changes about 6:1 between ``vlo`` and ``vhi``.
      - serious
-     - A degenerated V-to-I gave 1.32 to 1.34 at ff, 125 °C in the redrawn ring, which is not landed.
+     - The redrawn ring's degenerated V-to-I gives at most 1.40 at every corner and temperature.
      - ``bands`` prints ``gain_ratio``, held by the project row ``ring_gain_ratio``.
    * - L3
      - The top band has 0.4 % margin, and the loop locks in the end bands at ss and ff.
      - serious
-     - Redrawn ring with a wider range, not landed.
+     - Redrawn ring with a wider range and a 35 fF band unit. 3.0 and 4.0 GHz lock at least one band
+       inside either end at every corner and crossing run.
      - Project rows ``band_low_margin``, ``band_high_margin`` and ``edge_band_margin`` on ``bands``.
    * - L4
      - CI does not fit a machine with two cores.
@@ -153,30 +160,32 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
        and 13 reference cycles of the whole transistor deck started in lock.
      - The CPU table in ``README.md`` from the CI run. The whole 45-cycle loop is ``make loop-full``.
    * - L5
-     - R2 is still open.
+     - R2 was still open.
      - serious
      - As R2.
      - As R2.
    * - L6
      - The ``sel`` path is about 87 ps at ss against 50 ps.
      - serious
-     - Not fixed in the landed counter.
-     - DR2 at tt, ss and ff in both modes; listed as ``counter-sel-end``.
+     - Redrawn counter with tapered select drivers, ``sel`` set from ``u3`` and ended after ``fb``.
+       DR2 worst margins 41.0, 22.6 and 37.9 ps with an earlier reference buffer.
+     - ``sel_end`` bench rows at every corner; DR2 listed as ``dr2-margins``.
    * - L7
      - The starving devices are far below DR12's size.
      - serious
-     - The redrawn ring has 768-fin and 544-fin starving devices and is not landed.
+     - The redrawn ring has 768-fin and 544-fin starving devices. The bench gives 0.530 ps at tt.
      - One-stage mismatch bench over 20 seeds; listed as ``stage-mismatch``.
    * - L8
      - Power is 0.28 mW against 8 mW.
      - note
-     - The redrawn ring spends current on range, gain and matching, and is not landed.
+     - The redrawn ring spends current on range, gain and matching, about 6 mW in the loop.
      - ``power`` row.
    * - L9
      - The output period that holds the reference's falling edge is about 0.9 ps short.
      - serious
      - Select devices on both sides of the idle data pair keep the edge off the shared starving nodes
-       in the redrawn ring, which is not landed.
+       on the ring's own bench (0.15 ps), but in the loop with the strong reference drivers the period
+       is about 4 ps short. Not fixed.
      - ``period_spread_ps`` of the ``loop`` bench's transistor run at every corner; listed as
        ``period-spread``.
    * - P1
@@ -184,7 +193,9 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - serious
      - Every node the two runs share is carried from the settling run, and three cycles in lock
        precede the step.
-     - ``loop`` bench at every corner. ``model_agreement`` is not built yet.
+     - ``loop`` bench at every corner, which prints ``agreement_pct``. The realigned cycle the stand-in
+       is calibrated on is now one injected into a running ring; at ss and ff the run still starts
+       7 to 11 ps from lock.
    * - P2
      - The CPU budget left out the seeds and the faults.
      - serious
@@ -194,8 +205,9 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
    * - P3
      - The ``force_up`` gain measurement overshoots the band.
      - serious
-     - The preset is released first, the calibration step straddles the target, and 64 cycles are
-       counted before and after.
+     - The preset is released first with a lead kick for 3/8 of the distance, and the counted kick,
+       sized from the lead's own count change and split into 1 to 8 cycles, straddles the target.
+       64 cycles are counted before and after.
      - Logic bench calibration and crossed-corner cases; ``lock_time``.
    * - P4
      - Static phase error was defined at the detector's pins.

@@ -129,7 +129,7 @@ work on one bench, run it at one corner with `signoff sim signoff/mdll.toml BENC
 | `ck0` to `ck315` | out | eight phases, `ck(45k)` in phase with ring node `pk` |
 | `mode` | in | 1 for N = 16 (4.0 GHz), 0 for N = 12 (3.0 GHz) |
 | `b0` to `b3` | in | ring band code, 0 fastest |
-| `tr0` to `tr5` | in | pump current code, Icp proportional to the code (designed for about 1.6 µA a step) |
+| `tr0` to `tr5` | in | pump current code, Icp proportional to the code (about 0.32 µA a step) |
 | `pd_en` | in | detector enable; low holds both detector flops reset |
 | `inj_en` | in | injection enable; gates `sel` only |
 | `force_up` | in | adds one UP current while high |
@@ -145,16 +145,16 @@ work on one bench, run it at one corner with `signoff sim signoff/mdll.toml BENC
 
 | Block | File | Transistors | Function |
 |---|---|---|---|
-| `refbuf` | `circuits/refbuf.sp` | 20 | reference buffer: `ref`, `refb` to the multiplexer, `ref_pd` delayed by a tap and buffer to the detector, `ref_clk` |
-| `ring` | `circuits/ring.sp` | 132 | four current-starved pseudo-differential stages, injection multiplexer in stage 0 and dummies in stages 1 to 3, 4-bit capacitor band on every node, V-to-I converter with no floor current |
+| `refbuf` | `circuits/refbuf.sp` | 26 | reference buffer: `ref`, `refb` to the multiplexer, `ref_pd` delayed by a tap and buffer to the detector, `ref_clk` |
+| `ring` | `circuits/ring.sp` | 148 | four current-starved pseudo-differential stages, injection multiplexer in stage 0 with select devices on both sides of each data pair and dummies in stages 1 to 3, 4-bit capacitor band on every node, degenerated V-to-I converter with no floor current |
 | `taps` | `circuits/taps.sp` | 32 | inverting tap and equal internal buffer on every ring node |
-| `counter` | `circuits/counter.sp` | 113 | TSPC Gray mod-16 or mod-12 edge counter, `en`, `sel`, `selb`, `wrap`, `g[3:0]` |
-| `pfd` | `circuits/pfd.sp` | 96 | gated tri-state detector with reset delay, UP cleared while `ref_pd` is low, window flags |
-| `cp` | `circuits/cp.sp` | 33 | charge pump, 6-bit binary trim, `force_up`, replica amplifier holding UP and DN equal |
-| `filter` | `circuits/filter.sp` | 34 | R = 600 Ω in series with C1 = 1.5 pF, C2 = 0.1 pF, preset transmission gates |
+| `counter` | `circuits/counter.sp` | 139 | TSPC Gray mod-16 or mod-12 edge counter, `en` and `sel` held until `u3` falls, tapered select drivers, `wrap`, `g[3:0]` |
+| `pfd` | `circuits/pfd.sp` | 100 | gated tri-state detector with reset delay, UP cleared while `ref_pd` is low, window flags |
+| `cp` | `circuits/cp.sp` | 41 | steered charge pump, 6-bit binary trim, `force_up`, replica amplifier holding the dump node at `vc` |
+| `filter` | `circuits/filter.sp` | 34 | R = 1.2 kΩ in series with C1 = 1.5 pF, C2 = 0.1 pF, preset transmission gates |
 | `bias` | `circuits/bias.sp` | 13 | beta multiplier with start-up, 20 µA to the pump, `vlo`, `vmid`, `vhi` ladder |
 | `outbuf` | `circuits/outbuf.sp` | 16 | eight matched output inverters, each loaded by a kit flop |
-| `mdll` | `circuits/mdll.sp` | 499 | top level, with a dummy tap load on `u1`, `u2`, `u4`, `u5`, `u6` |
+| `mdll` | `circuits/mdll.sp` | 559 | top level, with a dummy tap load on `u1`, `u2`, `u4`, `u5`, `u6` |
 
 Every local net carries `cwire` (0.15 fF) times `wscale`. Resistors and capacitors are ideal and
 scale with the corner's `rscale` and `cscale`. The sizing tables in `sizing/tables/` come from

@@ -297,4 +297,6 @@ not met at ss.
 about 52 fF of data gates. With 1 fF the edge ran faster than the noise sweep's top frequency and the
 bench stopped at tt. The run now loads both with the data devices' gates. At ff and -40 °C the open
 buffer has no operating point that Newton finds near its trip, and the model bench still stops there.
+With the 7-fin tap dummy and the slvt `refb` driver the buffer's transfer sweep also stopped at ss, at
+0.3385 V in 0.5 mV steps. It now sweeps in 0.1 mV steps, which passes at ss.
 

@@ -87,7 +87,7 @@ the bench gave `failures = 279`. These are model figures.
 ## Zero resistor faults on the model bench
 
 The zero resistor at a tenth of its value (`tests/faults/zero_resistor_tenth.patch`) was run on the
-model bench at tt, ss and ff with the redrawn ring and the steered pump, which are not landed. It gave
+model bench at tt, ss and ff with the redrawn ring, the steered pump and a 600 ohm zero resistor, before they were landed. It gave
 `jtf_peaking_db` of 0.038, 0 and 0 dB, so the fault is not caught, and `jtf_bandwidth_mhz` of 7.18,
 7.65 and 7.50 MHz. The resistor at ten times its value
 (`tests/faults/zero_resistor_tenfold.patch`) on the same circuits at tt gave 1.852 dB of peaking and
@@ -95,7 +95,7 @@ model bench at tt, ss and ff with the redrawn ring and the steered pump, which a
 
 ## Model bench on the redrawn ring and steered pump
 
-These circuits are not landed. The model bench ran on a copy of the working tree at tt, ss and ff.
+The model bench ran on a copy of the working tree at tt, ss and ff, before these circuits were landed.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -139,12 +139,11 @@ checks, gave `hold_bad_cycles` 0, 0.276 mW, -0.34 ps and 0.76 ps. At ff the sett
 attempt stopped on a time step too small at the reference driver, and the bench's second attempt,
 with a tighter charge tolerance and a 10 ps step limit, ran through.
 
-## Redrawn ring, not landed
+## Redrawn ring on the bands bench
 
 The redrawn ring (degenerated V-to-I, 768-fin and 544-fin starving devices, 480-fin data devices,
 select devices on both sides of the idle multiplexer path, 35 fF band unit) ran on the `bands` bench
-with `wscale` 1 at every corner and temperature. It is not landed, because its 52 fF reference load
-and 125 fF select load have not been closed in the whole loop.
+with `wscale` 1 at every corner and temperature.
 
 | Corner | °C | low GHz | high GHz | overlap % | gain ratio | band for 3.0 / 4.0 GHz |
 |---|---|---|---|---|---|---|
@@ -215,7 +214,7 @@ At ff the transistor run's first cycles still move from the carried state (3.11,
 before the step, against the settling run's 3.15 ps), so the mean of cycles 1 and 2 stands 1.4 ps
 above where the deck settles, and cycle 12 counts as bad.
 
-## Loop bench on the redrawn blocks, not landed
+## Loop bench on the redrawn blocks, first attempts
 
 The `loop` bench ran on a copy of the working tree with the redrawn ring, the redrawn counter, the
 steered pump and detector drivers, and a reference buffer with 64-fin drivers that stands in for one
@@ -239,7 +238,8 @@ at both of the bench's attempts. At ss the transistor run's errors alternate in 
 (19.1, -6.9, 14.2, -3.9, 9.6 ps), so the loop over-corrects each cycle. The trim comes from the pump's
 rate into the filter, which leaves out the resistor's kick, and with the ring's 18.6 GHz/V the kick
 that decays within the cycle moves the ring's phase more than the charge that stays does. The filter's
-zero resistor, or the trim rule, must be set for the redrawn ring's gain before it can land. At tt the
+zero resistor, or the trim rule, must be set for the redrawn ring's gain before it can land. The runs
+in the next section showed that the kick was not the cause. At tt the
 transistor run did not settle in its three cycles before the step (errors 3.0, 29.1, 4.8 ps against a
 settled 4.3 to 4.6 ps), so its settled error and its static offset are not yet figures of the lock.
 
@@ -270,3 +270,77 @@ Every crossing meets `detector_stuck_up` (at most -15 ps), `band_low` (at most 2
 edge-band rows miss at the crossings as they do at the corners, on the landed ring. The `loop` and
 `model` benches, and the blocks that only they exercise (counter, pump, filter, bias), have not been
 run at the crossings.
+
+## Loop bench on the redrawn blocks: reference drivers, realignment and zero resistor
+
+Each column is one `loop` bench run at one corner on a copy of the working tree, schematic. Runs A to D
+differ in the reference buffer's drivers (weak: 12-fin PMOS on `ref`; strong: three times that), in the
+realigned cycle that the stand-in is calibrated on (after a wait, or the next one, injected into a
+running ring), in the preset (1 % slow or fast) and in the zero resistor. The pump steps about 0.3 uA
+a code in all of them.
+
+| Run | Drivers | Timed cycle | Preset | Rzero | Corner | `settled_error_ps` | `hold_bad_cycles` | `static_offset_ps` | first errors of the transistor run (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | weak | after a wait | slow | 600 | tt | 0.72 | 5 | -9.87 | 1.9, 13.6, 2.9 |
+| A | weak | after a wait | slow | 600 | ss | settling run lost the ring | | | |
+| A | weak | after a wait | slow | 600 | ff | 1.42 | 7 | stopped: 17 periods in the first cycle | 2.1, 29.6, 2.7 |
+| A | weak | after a wait | fast | 600 | ss | 1.62 | 5 | +26.5 | -0.1, -34.7, -10.8 |
+| B | strong | after a wait | fast | 600 | tt | 0.55 | 8 | -18.5 | -0.3, 22.8, 10.2 |
+| C | weak | running | fast | 600 | tt | 0.84 | 3 | +5.24 | -0.7, -4.9, -2.2 |
+| C | strong | running | fast | 600 | tt | 0.75 | 1 | +4.19 | 1.8, 1.7, 1.5 |
+| C | strong | running | fast | 600 | ss | 0.67 | 5 | -7.82 | 0.8, 11.2, 3.0 |
+| C | strong | running | fast | 600 | ff | 1.17 | 7 | -2.85 | 0.5, 8.0, 6.9 |
+| D | strong | running | fast | 150 | tt | 0.69 | 1 | +4.19 | 1.8, 1.7, 1.4 |
+| D | strong | running | fast | 150 | ss | 0.67 | 4 | -8.18 | 0.8, 11.2, 3.4 |
+| D | strong | running | fast | 1200 | tt | 0.76 | 0 | +4.27 | 1.8, 1.7, 1.4 |
+| D | strong | running | fast | 1200 | ss | 0.67 | 4 | -7.38 | 0.8, 11.1, 2.3 |
+| D | strong | running | fast | 1200 | ff | 1.24 | 7 | -2.64 | 0.6, 7.9, 6.7 |
+
+In run A at tt the delay from the reference source to `ref` moved between 59.5 and 68.6 ps with the
+ring's own timing, and the error alternated after the step (17.4, -2.1, 10.9, 1.5 ps). With the strong
+drivers it moved by under 0.4 ps (run C, tt). Timing the running cycle brought the transistor run's
+first errors to within 1 ps of the settling run's lock at tt, but not at ss and ff. With 1.2 kohm the
+tt error falls after the step (4.13, 3.64, 2.96 ps) where with 600 ohm it rose (3.34, 4.03 ps). At ss
+the error alternates after the step with every resistor (1.2 kohm: 15.7, -2.5, 9.9, 0.7 ps).
+
+Run D with 1.2 kohm also gave `lock_residual_ps` of 0.044, 0.132 and 0.069 ps, `power_mw` of 5.98,
+5.52 and 6.49 mW, `period_spread_ps` of 4.34, 4.09 and 5.42 ps and `agreement_pct` of 103, 121 and
+131 % at tt, ss and ff. It took 20, 17 and 29 CPU-minutes with eight runs sharing the machine's cores.
+The trim was 45, 60 and 24. These runs used the strong drivers before the tap dummy and the `refb`
+driver were sized again (next section).
+
+## Offset bench with the strong reference drivers
+
+The `offset` bench ran at tt, ss and ff on a copy of the working tree, schematic. With the drivers
+three times stronger it gave `offset_ps` of -5.00, -4.67 and -4.07 ps (`pump_offset_ps` -0.78,
+-0.52 and -0.77 ps). Eleven sizings of the tap dummy, the `refb` pass gate and driver, and extra
+loads on `ref_pd` were tried on the bench's three comparison decks at one pump voltage. A tap dummy of
+7 fins with an slvt `refb` falling-edge driver gives -1.57, +1.98 and -1.90 ps on the whole bench
+(`pump_offset_ps` -0.76, -0.45 and -0.80 ps), which is the least miss at the worst corner. A 9-fin
+dummy with the pass gate in slvt as well would meet tt and ff (about +0.8 and -0.9 ps) and miss ss by
+about 3 ps, estimated from one pump voltage. The detector bench at tt gave `net_up_ps` -32.39 ps on
+the same copy.
+
+## Logic testbench with the lead kick
+
+`python3 benches/logic.py` on the working tree with the lead kick gave `failures = 0` and `cases = 10`
+in 70 to 78 CPU-seconds (model). The worst cold-start lock took 1.612 us, a target between two bands
+1.888 us and the 12 to 16 relock 1.556 us. In the crossed-corner case the worst loop-gain error was
+4.16 % on the budget ring and 4.43 % on the plant's own ring (printed, not judged).
+
+## Model bench with the 1.2 kohm zero resistor
+
+On a copy with the strong reference drivers and the 1.2 kohm resistor, before the tap dummy's last
+change, the model bench gave at tt and ss (model, from schematic block runs):
+
+| Figure | tt | ss |
+|---|---|---|
+| `jtf_bandwidth_mhz` | 7.159 | 7.074 |
+| `jtf_peaking_db` | 0 | 0 |
+| `jitter_rms_ps` (estimate) | 0.852 | 0.892 |
+| `lock_time_us` | 1.608 | 1.608 |
+| `spur_dbc` | -55.21 | -55.54 |
+
+At ff it stopped in the reference buffer's noise run. The open buffer has no operating point that
+Newton finds near its trip at ff and -40 °C, from scratch, with `.nodeset` values taken from the
+sweep, or with larger gmin or iteration limits.
