@@ -6,6 +6,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/mdll.toml
 CORNER ?= tt
+# Run at most four benches at once. Eight side by side slowed each ngspice run from 19 to 27 us per
+# device-step to 27 to 50 us, which cost CPU time as well as wall time.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 .PHONY: test unit signoff demo tables closure bands loop loop-full model logic clean dr1 dr2 dr5 curves
 
@@ -15,7 +18,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 demo:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt

@@ -41,6 +41,10 @@ HOLD_MARGIN = 0.65
 # the charge that a node swings, which the supply current sets.
 KICKS = 20
 KICK_SHARE = 0.02
+
+# Inverters from ref_in to the injecting edge of ref, by their output nodes in circuits/refbuf.sp
+REFERENCE_CHAIN = ["ref_in", "in_n", "mid", "ref_gate", "ref"]
+PORTS = {"ref_in", "ref", "refb", "ref_pd", "ref_clk"}
 KICK_WIDTH = 2e-12
 KICK_SETTLE_PERIODS = 2
 KICK_SPACING = 3
@@ -139,8 +143,9 @@ class Bench:
                  f"vlo vlo 0 {levels[0]:.6f}", f"vmid vmid 0 {levels[1]:.6f}", f"vhi vhi 0 {levels[2]:.6f}",
                  "xfilter fnode preset_en ps0 ps0 vlo vmid vhi vdd 0 filter", "iac 0 fnode dc 0 ac 1",
                  "rhold fnode fhold 1e9", f"vfhold fhold 0 {levels[1]:.6f}",
-                 # the filter's operating point at ff and -40 C needs more iterations than the default
-                 ".options itl1=1000", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                 # Give every node 1 Tohm to ground, since with the 1.2 kohm resistor the filter's operating
+                 # point at ff and -40 C is not found without it; that is 1e7 times the filter's 100 kohm at 1 MHz
+                 ".options itl1=1000 rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                  "ac dec 10 1e6 1e12", "wrdata filter.txt v(fnode)", "quit", ".endc", ".end"]
         (impedance,) = self.run("filter", lines, ["filter.txt"])
         data = self.table(impedance, 3)
@@ -485,13 +490,18 @@ class Bench:
         return lines, dropped
 
     def reference(self):
-        """Jitter that the reference buffer adds to an edge, from its noise along the edge and its slew.
+        """Jitter that the reference buffer adds to the injecting edge of ref, stage by stage.
 
-        The buffer is held where ref sits at 30 % and 70 % of the supply, and ref's noise above the edge's
-        own bandwidth, over the edge's slope, estimates the jitter. Below that bandwidth the noise moves every stage
-        together during one edge, so it is left out.
+        Each inverter on the way from ref_in to ref is driven alone from a source at its input, held where
+        its output sits at 30 % and 70 % of the supply, and its output noise above that node's own edge
+        bandwidth, over that node's slope in the edge, is the stage's jitter. The stages' jitters add in
+        power. Below an edge's bandwidth the noise moves the whole edge together, so it is left out. The
+        node after each stage's output is held at half the supply, so the stages beyond load the output
+        without adding their gain. The whole open chain is not swept, because its gain leaves Newton no
+        operating point near the trip at ff and -40 C.
         """
         vdd = self.corner.vdd
+
         # Load ref and refb with the data gates of the multiplexer's injecting paths, as in the ring
         loads = [f"N{name}{kind} {name}_load {name} {rail} {rail} {kind}mos_slvt l=20n nfin=480"
                  for name in ("ref", "refb") for kind, rail in (("n", 0), ("p", "vdd"))]
@@ -499,56 +509,103 @@ class Bench:
                   "cclk ref_clk 0 1f"]
         head = [preamble(self.corner, "* reference buffer edge, transfer and noise"), "vdd vdd 0 {vdd}",
                 "vddl vddl 0 {vdd}"]
+        subcircuit, dropped = self.open_refbuf()
+        probes = {node: (f"v(xref.{node})" if node not in PORTS else f"v({node})") for node in REFERENCE_CHAIN[1:]}
 
-        # time one rising edge, started from the state that ref_in low sets
+        # time one rising edge at every node of the chain, started from the state that ref_in low sets
         points = [(0.0, 0.0), (0.2e-9, 0.0), (0.2e-9 + 20e-12, vdd)]
         lines = head + ["xref ref_in ref refb ref_pd ref_clk vdd 0 refbuf"] + loads + [
             f"vsrc ref_src 0 PWL({' '.join(f'{t:.6e} {v:g}' for t, v in points)})",
             "xdrv ref_src vddl 0 ref_drv BUFx2_ASAP7_75t_R", "rsource ref_drv ref_in 200", "csource ref_in 0 1f",
             ".ic v(ref_in)=0 v(xref.in_n)={vdd} v(ref)=0 v(refb)={vdd} v(vdd)={vdd} v(vddl)={vdd}",
             ".options method=trap reltol=1e-5 klu", ".control", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=12", "tran 0.2p 0.6n 0 0.2p uic", "wrdata refedge.txt v(ref)", "quit", ".endc", ".end"]
+            "option numdgt=12", "tran 0.2p 0.6n 0 0.2p uic", f"wrdata refedge.txt {' '.join(probes.values())}",
+            "quit", ".endc", ".end"]
         (path,) = self.run("refedge", lines, ["refedge.txt"])
-        data = self.table(path, 2)
-        t, v = data[:, 0], data[:, 1]
-        late = t > 0.15e-9
-        rise = [crossings(t[late], v[late], vdd * level)[0] for level in (0.2, 0.5, 0.8)]
-        slope = 0.6 * vdd / (rise[2] - rise[0])
-        corner_hz = 1 / (2 * math.pi * (rise[2] - rise[0]))
+        data = self.table(path, 1 + len(probes))
+        t, late = data[:, 0], data[:, 0] > 0.15e-9
+        edges = {}
+        for column, node in enumerate(probes, start=1):
+            v = data[:, column]
+            rising = v[-1] > v[0]
+            found = [crossings(t[late], v[late], vdd * level, rising=rising) for level in (0.2, 0.8)]
+            if any(len(times) == 0 for times in found):
+                raise MeasureError(f"reference edge: {node} does not cross 20 and 80 % of the supply")
+            span = abs(found[1][0] - found[0][0])
+            edges[node] = (0.6 * vdd / span, 1 / (2 * math.pi * span))
 
-        # sweep the buffer without its cross-coupled pair
-        subcircuit, dropped = self.open_refbuf()
-        opened = head + subcircuit + ["xref ref_in ref refb ref_pd ref_clk vdd 0 refbuf_open"] + loads
-        lines = opened + ["vin ref_in 0 0", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                          f"dc vin 0 {vdd:.4f} 0.0001", "wrdata reftrip.txt v(ref)", "quit", ".endc", ".end"]
-        (path,) = self.run("reftrip", lines, ["reftrip.txt"])
-        data = self.table(path, 2)
-
-        # read the noise where ref is at 30 % and 70 % of the supply, since the trip itself has no stable
-        # operating point at ff and -40 C
-        rising = data[-1, 1] > data[0, 1]
-        levels = []
-        for share in (0.3, 0.7):
-            found = crossings(data[:, 0], data[:, 1], share * vdd, rising=rising)
-            if len(found) != 1:
-                raise MeasureError(f"ref crosses {share:.0%} of the supply {len(found)} times in the input sweep")
-            levels.append(float(found[0]))
-        control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-        for k, level in enumerate(levels):
-            control += [f"alter vin dc = {level:.6f}", "noise v(ref) vin dec 10 1e6 1e11", "setplot previous",
-                        f"wrdata refnoise{k}.txt onoise_spectrum", "destroy all"]
-        lines = opened + ["vin ref_in 0 dc 0 ac 1"] + control + ["quit", ".endc", ".end"]
-        paths = self.run("refnoise", lines, [f"refnoise{k}.txt" for k in range(len(levels))])
-        powers = []
-        for path in paths:
+        # noise of each stage alone at its output's 30 % and 70 % points
+        powers = {}
+        for k, (source, node) in enumerate(zip(REFERENCE_CHAIN, REFERENCE_CHAIN[1:])):
+            pin = REFERENCE_CHAIN[k + 2] if k + 2 < len(REFERENCE_CHAIN) else None
+            stage = staged_refbuf(subcircuit, source, pin, vdd / 2)
+            if source in PORTS:
+                lines = head + stage + loads + ["xref stage_in ref refb ref_pd ref_clk vdd 0 refbuf_stage"]
+            else:
+                lines = head + stage + loads + [
+                    "xref ref_in ref refb ref_pd ref_clk vdd 0 stage_in refbuf_stage", "vin ref_in 0 0"]
+            sweep = lines + ["vstage stage_in 0 0", ".control",
+                             "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                             f"dc vstage 0 {vdd:.4f} 0.0001", f"wrdata stagetrip{k}.txt {probes[node]}", "quit",
+                             ".endc", ".end"]
+            (path,) = self.run(f"stagetrip{k}", sweep, [f"stagetrip{k}.txt"])
             data = self.table(path, 2)
-            band = data[:, 0] >= corner_hz
-            if band.sum() < 5:
-                raise MeasureError("reference noise spectrum ends below the edge bandwidth")
-            powers.append(np.trapezoid(data[band, 1] ** 2, data[band, 0]))
-        volts = math.sqrt(np.mean(powers))
-        return dict(jitter=volts / slope, slope=slope, corner_hz=corner_hz, levels=levels, dropped=dropped)
+            levels = []
+            for share in (0.3, 0.7):
+                found = crossings(data[:, 0], data[:, 1], share * vdd, rising=data[-1, 1] > data[0, 1])
+                if len(found) != 1:
+                    raise MeasureError(f"stage {node} crosses {share:.0%} of the supply {len(found)} times")
+                levels.append(float(found[0]))
+            slope, corner_hz = edges[node]
+            stage_powers = []
+            for j, level in enumerate(levels):
+                deck = lines + [f"vstage stage_in 0 dc {level:.7f} ac 1",
+                                ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                                f"noise {probes[node]} vstage dec 10 1e6 1e12", "setplot previous",
+                                f"wrdata stagenoise{k}_{j}.txt onoise_spectrum", "quit", ".endc", ".end"]
+                (path,) = self.run(f"stagenoise{k}_{j}", deck, [f"stagenoise{k}_{j}.txt"])
+                spectrum = self.table(path, 2)
+                band = spectrum[:, 0] >= corner_hz
+                if band.sum() < 5:
+                    raise MeasureError(f"stage {node}: noise spectrum ends below the edge bandwidth")
+                stage_powers.append(np.trapezoid(spectrum[band, 1] ** 2, spectrum[band, 0]) / slope ** 2)
+            powers[node] = float(np.mean(stage_powers))
+            say(f"  reference stage {node}: {math.sqrt(powers[node]) * 1e15:.1f} fs rms, slope "
+                f"{slope / 1e9:.2f} V/ns, edge bandwidth {corner_hz / 1e9:.1f} GHz")
+        slope, corner_hz = edges[REFERENCE_CHAIN[-1]]
+        return dict(jitter=math.sqrt(sum(powers.values())), slope=slope, corner_hz=corner_hz,
+                    stages=powers, dropped=dropped)
 
+
+
+
+def staged_refbuf(subcircuit, source, pin, level):
+    """The open reference buffer with the inverter after source driven alone.
+
+    An internal source becomes the new port stage_in, and the inverter that drives it (devices with
+    their drain on source and their source on a rail) is left out. The node after the stage's output,
+    where there is one, is held at level, so that the stages beyond load the output without adding
+    their gain.
+    """
+    header, *body = subcircuit
+    words = header.split()
+    if words[0].lower() != ".subckt" or not body or not body[-1].lower().startswith(".ends"):
+        raise MeasureError("the reference buffer's subcircuit has no .subckt and .ends lines")
+    internal = source not in words[2:]
+    lines = [" ".join([words[0], "refbuf_stage", *words[2:], *(["stage_in"] if internal else [])])]
+    driven = not internal
+    for line in body[:-1]:
+        parts = line.split()
+        if internal and parts and parts[0][0].lower() in "nm" and len(parts) > 4 and parts[1] == source \
+                and parts[3] in ("vdd", "vss"):
+            driven = True
+            continue
+        lines.append(" ".join("stage_in" if internal and part == source else part for part in parts))
+    if not driven:
+        raise MeasureError(f"no device in the reference buffer drives {source}")
+    if pin is not None:
+        lines.append(f"vpin {pin} vss {level:.6f}")
+    return lines + [body[-1]]
 
 def curve_volts(levels):
     """Control voltages of a band's curve: the three presets."""

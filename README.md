@@ -40,48 +40,56 @@ simulations in ngspice. Nothing is drawn yet.
 Each figure names the run that made it. "Schematic" means the transistor netlists of `circuits/`
 with estimated wire loads, simulated in ngspice on the kit's models. "Model" means the phase-domain
 model with parameters from schematic block runs at the same corner. The CI run is the clean-clone
-run of commit 3823147, whose circuits and benches are those of this commit.
+run of commit d8c5c1f. The commits after it changed only the model bench's reference buffer and
+filter runs, with which the model bench ran at every corner (`signoff sim` of the final commit,
+marked "model run" below).
 
 | Row | Limit | Worst figure | Where | Run, source |
 |---|---|---|---|---|
-| `band_low` | at most 2.8 GHz | 2.720 GHz | ff, 125 °C | `bands`, CI run, schematic |
-| `band_high` | at least 4.2 GHz | 4.214 GHz | ss, 125 °C | `bands`, CI run, schematic |
-| `band_overlap` | at least 10 % | 64.0 % | ss, -40 °C | `bands`, CI run, schematic |
-| `band_low_margin` (project) | at most 2.66 GHz | 2.720 GHz, not met | ff, 125 °C | `bands`, CI run, schematic |
-| `band_high_margin` (project) | at least 4.41 GHz | 4.214 GHz, not met | ss, 125 °C | `bands`, CI run, schematic |
-| `ring_gain_ratio` (project) | at most 1.5 | 12.6, not met | ss, -40 °C | `bands`, CI run, schematic |
-| `edge_band_margin` (project) | at least 1 | 0, not met | tt, ss and ff | `bands`, CI run, schematic |
-| `lock_typical` | at most 1 ps | 0.111 ps | tt | `loop` settling run, CI run, schematic with behavioural ring and counter |
-| `lock` | at most 1 ps | 0.203 ps | ss (tt 0.111, ff 0.074) | `loop` settling run, CI run, schematic with behavioural ring and counter |
+| `band_low` | at most 2.8 GHz | 1.033 GHz | ff, 125 °C | `bands`, CI run, schematic |
+| `band_high` | at least 4.2 GHz | 8.488 GHz | ss, 125 °C | `bands`, CI run, schematic |
+| `band_overlap` | at least 10 % | 42.4 % | ss, -40 °C | `bands`, CI run, schematic |
+| `band_low_margin` (project) | at most 2.66 GHz | 1.033 GHz | ff, 125 °C | `bands`, CI run, schematic |
+| `band_high_margin` (project) | at least 4.41 GHz | 8.488 GHz | ss, 125 °C | `bands`, CI run, schematic |
+| `ring_gain_ratio` (project) | at most 1.5 | 1.396 | ff, 125 °C | `bands`, CI run, schematic |
+| `edge_band_margin` (project) | at least 1 | 1 | ss, -40 °C | `bands`, CI run, schematic |
+| `lock_typical` | at most 1 ps | 0.093 ps | tt | `loop` settling run, CI run, schematic with behavioural ring and counter |
+| `lock` | at most 1 ps | 0.104 ps | ss (tt 0.093, ff 0.067) | `loop` settling run, CI run, schematic with behavioural ring and counter |
 | `hold_typical` | 0 | 0 | tt | `loop` transistor run, CI run, schematic |
-| `hold` | 0 | 1, not met | ff (tt 0, ss 0) | `loop` transistor run, CI run, schematic |
-| `power` | at most 8 mW | 0.277 mW | tt | `loop` transistor run, CI run, schematic |
-| `detector_stuck_up` (project) | at most -15 ps | -31.39 ps | ff (tt -31.73, ss -31.52) | `detector`, CI run, schematic |
-| `jtf_bandwidth` | 6 to 12 MHz | 10.38 MHz | ss (tt 10.37) | `model`, CI run, model |
-| `jtf_peaking` | at most 1 dB | 0.000 dB | tt and ss | `model`, CI run, model |
-| `jitter` | at most 4 ps | 2.04 ps, an estimate | ss (tt 1.27) | `model`, CI run, model from `.noise` and impulse sensitivity |
-| `lock_time` | at most 2 µs | not printed, not met | | `model`, CI run: the cold start around the plant fitted to this ring does not lock every ring phase |
-| `reference_spur` (stretch) | at most -40 dBc | -29.8 dBc | ss (tt -32.7) | `model`, CI run, model |
+| `hold` | 0 | 7, not met | ff (tt 0, ss 3) | `loop` transistor run, CI run, schematic |
+| `model_agreement` | at most 20 % | 134 %, not met | ff (tt 86, ss 117) | `loop` transistor run against the cycle model, CI run |
+| `power` | at most 8 mW | 5.98 mW | tt | `loop` transistor run, CI run, schematic |
+| `detector_stuck_up` (project) | at most -15 ps | -31.78 ps | ff | `detector`, CI run, schematic |
+| `offset_systematic` (project) | -1 to 1 ps | +1.98 ps, not met | ss (tt -1.57, ff -1.90) | `offset`, CI run, schematic |
+| `detector_pump_offset` (project) | -1 to 1 ps | -0.80 ps | ff (tt -0.76, ss -0.45) | `offset`, CI run, schematic |
+| `sel_end_extra_edges` (project) | 0 | 0 | tt, ss and ff | `sel_end`, CI run, schematic |
+| `sel_end_dn_pulses` (project) | at least 1 | 1 | tt, ss and ff | `sel_end`, CI run, schematic |
+| `jtf_bandwidth` | 6 to 12 MHz | 7.07 MHz | ss (tt 7.16, ff 7.35) | `model`, model run |
+| `jtf_peaking` | at most 1 dB | 0 dB | tt, ss and ff | `model`, model run |
+| `jitter` | at most 4 ps | 0.90 ps, an estimate | ss (tt 0.85, ff 0.70) | `model`, model run, from `.noise` and impulse sensitivity |
+| `lock_time` | at most 2 µs | 1.608 µs | tt and ss (ff 1.604) | `model`, model run |
+| `reference_spur` (stretch) | at most -40 dBc | -52.4 dBc | ff (tt -55.2, ss -55.5) | `model`, model run |
 | `logic_failures` | 0 | 0 | | `logic`, CI run, model |
 | `logic_cases` | at least 7 | 10 | | `logic`, CI run, model |
 
-In lock the settled detector error is +5.81 ps at tt, +9.48 ps at ss and +3.15 ps at ff (settling
-run), and the static offset at the ring is -0.32 ps at tt, -2.18 ps at ss and +1.65 ps at ff
-(transistor run). The free output periods spread 0.85, 1.44 and 0.84 ps from their median. These are
-the first ring's and pump's, because their repairs are not landed. The redrawn blocks are kept on the
-branch `redraw` until the whole loop closes on them (`doc/runs.md`). At ff the
-model bench stops, because the first ring's top band is already above 4.0 GHz at the lowest point of
-its curve run.
+In lock at 4.0 GHz the settled detector error is +0.44 ps at tt, +0.66 ps at ss and +1.27 ps at ff
+(settling run), and the static offset at the ring is +0.20, -7.75 and -4.02 ps (transistor run, of
+which the ss and ff runs are not settled before the step). The period that holds the reference's
+falling edge is about 4 ps short, so the free output periods spread 4.8, 4.4 and 6.0 ps from their
+median. At ss the error alternates in sign after the 20 ps step, and at ff the transistor run is still
+settling when the step comes, so `hold` is met at tt only.
 
-The rows `phase_spacing`, `static_phase_error`, `model_agreement` and the flow's rows have no bench
-yet. `signoff/pending` gives the reason for every row that is not met, with its figure.
+The rows `phase_spacing`, `static_phase_error` and the flow's rows have no bench yet.
+`signoff/pending` gives the reason for every row that is not met, with its figure.
 
-The tuning curves at tt (`make curves`, commit 8c800de, schematic):
+The tuning curves of the redrawn ring at tt (`make curves`, commit 342dd93, schematic):
 
 ![tuning curves](doc/tuning_curves.png)
 
-The lock transient at tt (clean-clone CI run of commit 7bdd31a, schematic): the detector is enabled
-at the dotted line with the ring 1 % slow, and the reference steps 20 ps late at 80 ns.
+The lock transient below is the first ring's, before the redraw (clean-clone CI run of commit
+7bdd31a, schematic): the detector is enabled at the dotted line with the ring 1 % slow, and the
+reference steps 20 ps late at 80 ns. It has not been made again for the landed blocks, because the
+whole transistor loop (`make demo`) takes about an hour of one core.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -165,31 +173,37 @@ scale with the corner's `rscale` and `cscale`. The sizing tables in `sizing/tabl
 Take t = 0 as the rising edge of `p0` that starts the last ring cycle, with stage delay d = T/8. Every
 tap inverts, so each edge is named at the ring node that causes it. The counter enters its last state
 (1000 in both modes) on the `u0` edge at t = 0, and `en` covers the loop input `fb` (node `p7`) rising
-at 7d. `sel` rises after the edge caused by `p3` rising (3d) and falls when `en` falls after the
-injected `p0` edge (8d). The detector's UP flop is clocked by every `ref_pd` edge and cleared while
+at 7d. `sel` rises after the edge caused by `p3` rising (3d). Both `en` and `sel` are held until `u3`,
+the other rail of the last stage, has fallen after the injected `p0` edge, so they end only after
+`fb` has risen even when the reference injects early. A timer ends the hold when the ring's own edge
+died in the multiplexer. The detector's UP flop is clocked by every `ref_pd` edge and cleared while
 `ref_pd` is low, and its DN flop by the `u7` edge that marks `fb` rising, only while `en` is high.
 
 ## Simulation cost
 
-CPU time was measured while other simulations kept the machine's eight cores busy, at 22 to 32 µs
-per device-step against 19 to 27 µs on a quiet machine, so these are upper figures. Every row comes
-from the clean-clone CI run of commit 3823147, which took 22 minutes of wall time and 72 CPU-minutes
-in all.
+Every row comes from the clean-clone CI run of commit d8c5c1f, which took 38 minutes of wall time on
+eight cores. The benches ran side by side, at 27 to 50 µs per device-step against 19 to 27 µs on a
+quiet machine, so these are upper figures.
 
 | Bench | Transistors | Time points | CPU a corner | µs per device-step |
 |---|---|---|---|---|
-| `loop`, fitting, realignment, calibration and pump runs | 196 to 503 | | 1.9 to 2.5 min | |
-| `loop`, settling run and the pump's bias run | 208 (stand-ins for ring and counter) | 22,500 to 55,000 | 1.8 (tt, ss) and 4.5 (ff, two attempts) min | 22 to 23 |
-| `loop`, transistor run | 503 | 26,600 to 26,900 | 5.5 to 6.4 min | 25 to 28 |
-| `loop`, whole bench | | | 9.3 (tt), 9.2 (ss), 13.4 (ff) min | |
-| `bands` (one temperature) | 196 a run | 30,300 to 51,000 | 2.8 to 5.3 min | 24 to 32 |
-| `model` (one corner) | 20 to 400 a run | | 1.9 min, of which 1.75 in ngspice | |
-| `logic` (no corners) | | | 1.0 min | |
-| `detector` (one corner) | 135 | 29,200 | 1.4 to 1.5 min | |
+| `loop`, curve, realignment, calibration and pump runs | 212 to 563 | | 3.8 (ss) to 6.1 (ff) min | 25 to 50 |
+| `loop`, settling run and the pump's bias run | 226 (stand-ins for ring and counter) | 24,800 to 59,200 | 3.5 (ss), 6.4 (tt) and 6.1 (ff) min, two attempts at tt and ff | 27 to 35 |
+| `loop`, transistor run | 563 | 27,000 to 34,900 | 8.3 (ss) to 15.3 (ff) min | 33 to 50 |
+| `loop`, whole bench | | | 21.9 (tt), 15.6 (ss), 27.4 (ff) min | |
+| `bands` (one temperature) | 212 a run | 30,900 to 55,300 | 3.7 to 5.1 min, 9.3 min at ff and -40 °C (38 runs repeated at a finer step) | 32 to 48 |
+| `model` (one corner) | 20 to 560 a run | | 3.6 min at tt, of which 3.3 in ngspice | |
+| `offset` (one corner) | 413 a run | | 3.6 to 5.4 min | |
+| `sel_end` (one corner) | 708 a run | | 2.0 to 2.7 min | |
+| `detector` (one corner) | 141 (pfd and cp) | | 1.3 to 1.9 min | |
+| `logic` (no corners) | | | 1.3 min | |
 
-The two faults rerun `model` at every corner and `logic` once. The whole `signoff run` came to about
-72 CPU-minutes: `loop` 32, `bands` 21, `model` with its fault 12, `detector` 4.4 and `logic` with its
-fault 2.3.
+At ss and ff the model bench stopped in its reference buffer runs within seconds in this CI run. The
+two faults rerun `model` at every corner and `logic` once, 5.3 CPU-minutes in all. The whole
+`signoff run` came to about 132 CPU-minutes: `loop` 65, `bands` 32, `offset` 14, `sel_end` 7,
+`model` with its fault 7, `detector` 5 and `logic` with its fault 3. That is over the plan's
+120 CPU-minutes, and `signoff/pending` lists it (`cpu-budget`). With the model bench running at ss, as
+it does from commit 342dd93, the total grows by about 7 minutes.
 
 ## Repository
 

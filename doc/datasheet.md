@@ -3,9 +3,9 @@
 gwaun-mdll multiplies a 250 MHz reference to 4.0 GHz or 3.0 GHz in eight phases for the transmitter
 of a quarter-rate serializer on ASAP7. The ring is realigned to the reference on every reference
 edge, so the reference's phase reaches the output directly and the loop only trims the ring's
-frequency. This release is a pre-layout schematic on the predictive ASAP7 models. The logic that
-sequences start-up, band search and gain calibration, and the phase-domain model, are not built
-yet, so the codes below are set from outside.
+frequency. This release is a pre-layout schematic on the predictive ASAP7 models. The logic in
+`logic/` sequences start-up, band search and gain calibration; it has been simulated around the
+phase-domain model, not with the transistor loop.
 
 ## Operating conditions
 
@@ -20,52 +20,54 @@ yet, so the codes below are set from outside.
 
 ## Measured performance
 
-All figures come from schematic simulations in ngspice, run by `signoff run signoff/mdll.toml` in
-the run named in each row, unless the row says otherwise.
+Figures come from the clean-clone CI run of commit d8c5c1f (`signoff run signoff/mdll.toml`) unless
+the row says otherwise. "Schematic" rows are transistor simulations in ngspice, "model" rows come
+from the phase-domain model with parameters from schematic block runs at the same corner.
 
-| Parameter | tt | ss | ff | Limit | Run |
+| Parameter | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest band at 0.20 V, -40 / 125 °C | 0.56 / 1.91 GHz | stopped / 1.27 GHz | 0.84 / 2.72 GHz | at most 2.8 GHz | bands, commit 8c800de |
-| Highest band at 0.45 V, -40 / 125 °C | 6.53 / 5.52 GHz | 5.03 / 4.22 GHz | 8.15 / 6.95 GHz | at least 4.2 GHz | bands, commit 8c800de |
-| Smallest overlap of adjacent bands, -40 / 125 °C | 93.9 / 78.4 % | 89.0 / 77.7 % | 99.4 / 82.3 % | at least 10 % | bands, commit 8c800de |
-| Band and lock point at 4.0 GHz | 7, 0.305 V | 0, 0.312 V | 15, 0.279 V | 0.20 to 0.45 V | loop, CI run of 3823147 |
-| Ring gain at the lock point | 5.7 GHz/V | 3.5 GHz/V | 18 GHz/V | | loop, CI run of 3823147 |
-| Pump code for a loop gain of 0.19 | 33 | 60 | 7 | 1 to 63 | loop, CI run of 3823147 |
-| Lock residual, last ten cycles | 0.111 ps | 0.203 ps | 0.074 ps | at most 1 ps | loop settling run, CI run of 3823147 |
-| Settled detector error | +5.8 ps | +9.5 ps | +3.1 ps | | loop settling run, CI run of 3823147 |
-| Static offset at the ring | -0.32 ps | -2.18 ps | +1.65 ps | | loop transistor run, CI run of 3823147 |
-| Supply power in lock at 4.0 GHz | 0.277 mW | 0.265 mW | 0.307 mW | at most 8 mW at tt | loop transistor run, CI run of 3823147 |
-| Net UP after UP was left on | -31.7 ps | -31.5 ps | -31.4 ps | at most -15 ps | detector, CI run of 3823147 |
+| Lowest band at 0.20 V, -40 / 125 °C | 0.49 / 0.83 GHz | 0.83 / 0.51 GHz | 0.48 / 1.03 GHz | at most 2.8 GHz | bands, schematic |
+| Highest band at 0.45 V, -40 / 125 °C | 9.32 / 9.53 GHz | 8.60 / 8.49 GHz | 9.95 / 10.42 GHz | at least 4.2 GHz | bands, schematic |
+| Ring gain ratio between `vlo` and `vhi`, worst band | 1.31 | 1.19 | 1.40 | at most 1.5 | bands, schematic |
+| Band and lock point at 4.0 GHz | 3, 0.336 V | 3, 0.329 V | 2, 0.318 V | 0.20 to 0.45 V | loop, schematic |
+| Ring gain at the lock point | 23.5 GHz/V | 18.6 GHz/V | 31.5 GHz/V | | loop, schematic |
+| Pump code for a loop gain of 0.19 | 45 | 59 | 24 | 1 to 63 | loop, schematic |
+| Lock residual, last ten cycles | 0.093 ps | 0.104 ps | 0.067 ps | at most 1 ps | loop settling run, schematic with behavioural ring and counter |
+| Settled detector error | +0.44 ps | +0.66 ps | +1.27 ps | | loop settling run, as above |
+| Bad cycles after a 20 ps reference step | 0 | 3 | 7 | 0 | loop transistor run, schematic |
+| Systematic offset at the ring | -1.57 ps | +1.98 ps | -1.90 ps | -1 to 1 ps (project) | offset, schematic |
+| Supply power in lock at 4.0 GHz | 5.98 mW | 5.52 mW | 6.49 mW | at most 8 mW at tt | loop transistor run, schematic |
+| Jitter-transfer bandwidth | 7.16 MHz | 7.07 MHz | 7.35 MHz | 6 to 12 MHz | model (`signoff sim` of the final commit) |
+| Jitter peaking | 0 dB | 0 dB | 0 dB | at most 1 dB | model, as above |
+| Random jitter, 10 kHz to 125 MHz | 0.85 ps | 0.90 ps | 0.70 ps | at most 4 ps | model estimate, as above |
+| Lock time from cold start | 1.608 µs | 1.608 µs | 1.604 µs | at most 2 µs | model with the logic, as above |
 
 The lowest band's figure is an upper bound where the ring shows fewer than three edges in its 1.8 ns
-window (`benches/ringcurve.py`), and "stopped" means no edge and less than half the supply of swing
-in that window. A "stopped" end is entered as 0 GHz, which is not a bound: a ring slower than one
-period in 3.6 ns could show the same.
-The ring's own block figures (the tuning curves in `doc/tuning_curves.png`) and the loop's behaviour
-are described in the README.
+window (`benches/ringcurve.py`). `signoff/pending` lists every row that is not met, with its reason.
 
 ## Using the MDLL
 
-Until the logic exists, you set the codes as the loop bench does (`benches/loop.py`):
+The logic (`logic/mdll_logic.sv`) runs at the reference rate from `ref_clk` and does the following
+after reset:
 
-1. Raise `bias_en` and set `mode`.
-2. Choose the band whose ring runs nearest N × 250 MHz at `vc` = 0.333 V (binary search over the
-   band code), and find the lock point on that band's curve.
-3. Set `tr5..tr0` so that the per-cycle loop gain Icp·Kvco/(C·N·fref²) is about 0.19, with Kvco the
-   ring's gain at the lock point and C = 1.6 pF.
-4. Hold `vc` near its lock point (`preset_en` with `vlo`, `vmid` or `vhi`), raise `inj_en`, release
-   the preset and raise `pd_en` in a low half of `ref_in`, after the pump's bias has settled (about
-   15 ns after `bias_en`).
+1. It raises `bias_en` and waits for the bias with `vc` at `vmid`. It then picks the band by a binary
+   search at `vmid`, counting ring edges over 16 reference cycles, and checks the band's range at
+   `vlo` and `vhi` over 32 cycles, stepping a band where the target lies outside it.
+2. It presets `vc` to the highest level below the target and releases it with a lead kick of
+   `force_up`, counts 64 cycles, gives a counted kick of 1 to 8 cycles at a code of 12 to 63, and
+   counts again. The trim is set from the count change so that Icp·Kvco/(C·N·fref²) is 0.19.
+3. It closes the loop from the level nearest above the target with `inj_en` and `pd_en` raised, and
+   `lock_monitor.sv` flags lock after 32 cycles with a correct edge count and quiet window flags.
 
-The detector is held reset while `pd_en` is low, and its UP flop is cleared while `ref_pd` is low, so
-UP can never last into the next reference edge. The detector must not be enabled before injection has
-aligned the ring and counter to the reference (two reference cycles), because an UP pulse with no
-Nth edge in its cycle lasts the whole high half of the reference.
+You can force the band (`band_force`) and the trim (`trim_force`) from the registers. A ring that
+cannot reach N·fref in any band ends in `cal_fail`.
 
 ## Limitations
 
-- The ring must start within about one stage delay of lock. A ring slower than that misses the
-  `sel` window, is not realigned, and then looks fast to the detector, which drives it slower still
-  (seen at ff when the preset was 5 % slow, `doc/failures.md`).
-- `sel` and `en` end on the injected `p0` edge only (case R2 of the design review, open).
-- The band, trim and preset codes must come from outside until the logic is built.
+- At ss the error alternates in sign for several cycles after a reference phase step, because the
+  first period of each injected cycle moves with the ring's own edge. At ff the loop settles for more
+  than ten cycles after a step from the transistor run's start.
+- The systematic offset at the ring is up to 2 ps, because the multiplexer's path from `ref` tracks
+  its path from `p7` differently at ss than at tt and ff.
+- In lock the output period that holds the reference's falling edge is about 4 ps short.
+- The pump code lands at 59 of 63 at ss, so the range has about 6 % left there.

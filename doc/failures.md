@@ -295,8 +295,16 @@ not met at ss.
 
 **Model's reference noise run loaded ref with 1 fF.** The redrawn ring loads `ref` and `refb` with
 about 52 fF of data gates. With 1 fF the edge ran faster than the noise sweep's top frequency and the
-bench stopped at tt. The run now loads both with the data devices' gates. At ff and -40 °C the open
-buffer has no operating point that Newton finds near its trip, and the model bench still stops there.
-With the 7-fin tap dummy and the slvt `refb` driver the buffer's transfer sweep also stopped at ss, at
-0.3385 V in 0.5 mV steps. It now sweeps in 0.1 mV steps, which passes at ss.
+bench stopped at tt. The run now loads both with the data devices' gates.
 
+**No operating point near the reference buffer's trip.** With the strong drivers the open buffer's
+four inverters in a row have so much gain that Newton found no operating point near the trip at ff
+and -40 °C, from scratch, with `.nodeset` values taken from the transfer sweep, or with larger gmin
+and iteration limits, and at ss the transfer sweep itself stopped at 0.3385 V. The bench now drives
+each inverter alone from a source at its input, with the node after its output held at half the
+supply, reads that stage's noise over its own edge's slope, and adds the stages in power. The
+estimate at tt rose from 14 fs to 52 fs, because the first three stages are now counted too.
+
+**Filter run without an operating point at ff.** With the 1.2 kohm zero resistor the filter's
+impedance deck found no operating point at ff and -40 °C. A 1 Tohm shunt from every node to ground,
+1e7 times the filter's impedance at 1 MHz, lets it converge.

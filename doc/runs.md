@@ -344,3 +344,33 @@ change, the model bench gave at tt and ss (model, from schematic block runs):
 At ff it stopped in the reference buffer's noise run. The open buffer has no operating point that
 Newton finds near its trip at ff and -40 °C, from scratch, with `.nodeset` values taken from the
 sweep, or with larger gmin or iteration limits.
+
+## CI run of commit d8c5c1f
+
+The clean-clone `.ci/run` of commit d8c5c1f, with an empty HOME, ended in SIGNOFF OPEN with exit 0
+after 38 minutes of wall time on eight cores. The unit tests gave 443 passed and 1 expected failure.
+Every figure is schematic unless marked model.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, lock point, ring gain | 3, 0.336 V, 23.5 GHz/V | 3, 0.329 V, 18.6 GHz/V | 2, 0.318 V, 31.5 GHz/V |
+| trim from the pump run | 45 | 59 | 24 |
+| `lock_residual_ps` (settling run) | 0.093 | 0.104 | 0.067 |
+| `settled_error_ps` (settling run) | 0.440 | 0.659 | 1.268 |
+| `hold_bad_cycles` (transistor run) | 0 | 3 | 7 |
+| `power_mw` (transistor run) | 5.980 | 5.522 | 6.488 |
+| `static_offset_ps` (transistor run) | +0.198 | -7.752 | -4.025 |
+| `period_spread_ps` (transistor run) | 4.751 | 4.416 | 6.011 |
+| `agreement_pct` (transistor run against the cycle model) | 86.1 | 117.2 | 134.3 |
+| `offset_ps`, `pump_offset_ps` (`offset`) | -1.568, -0.764 | +1.982, -0.447 | -1.903, -0.797 |
+| `net_up_ps` (`detector`) | -32.39 | -32.69 | -31.78 |
+| `sel_end` extra edges, DN pulses | 0, 1 | 0, 1 | 0, 1 |
+| `model` (model) | 7.16 MHz, 0 dB, 0.85 ps, 1.608 us | stopped in the buffer's transfer sweep | stopped in the filter run |
+
+The transistor runs' errors were 1.25, 1.75, 1.41, then -16.96 at the step and 4.42, 3.30, 2.80,
+2.35 ps at tt; 0.70, 8.75, 1.57, then -12.52 and 15.36, -4.82, 10.43, -1.42 ps at ss; and 0.13,
+7.53, 6.20, then -11.56 and 4.64, 6.79, 5.32, 4.33 ps at ff. The `bands` bench gave the figures of
+the redrawn ring's own runs (section above) at all six points: lowest band at most 1.033 GHz, highest
+at least 8.488 GHz, overlap at least 42.4 %, gain ratio at most 1.396 and edge band margin at least 1.
+The tenfold zero-resistor fault was caught at tt (it cannot be counted while ss and ff stop), and the
+Gray-bit fault was caught by `logic_failures`.
