@@ -6,8 +6,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/mdll.toml
 CORNER ?= tt
-# Run at most four benches at once. Eight side by side slowed each ngspice run from 19 to 27 us per
-# device-step to 27 to 50 us, which cost CPU time as well as wall time.
+# Benches run side by side in make signoff
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 .PHONY: test unit signoff demo tables closure bands loop loop-full model logic clean dr1 dr2 dr5 curves

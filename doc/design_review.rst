@@ -195,7 +195,7 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
        precede the step.
      - ``loop`` bench at every corner, which prints ``agreement_pct``. The realigned cycle the stand-in
        is calibrated on is now one injected into a running ring; at ss and ff the run still starts
-       7 to 11 ps from lock.
+       6 to 8 ps from lock.
    * - P2
      - The CPU budget left out the seeds and the faults.
      - serious

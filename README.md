@@ -40,9 +40,7 @@ simulations in ngspice. Nothing is drawn yet.
 Each figure names the run that made it. "Schematic" means the transistor netlists of `circuits/`
 with estimated wire loads, simulated in ngspice on the kit's models. "Model" means the phase-domain
 model with parameters from schematic block runs at the same corner. The CI run is the clean-clone
-run of commit d8c5c1f. The commits after it changed only the model bench's reference buffer and
-filter runs, with which the model bench ran at every corner (`signoff sim` of the final commit,
-marked "model run" below).
+run of commit c16bf7c, whose circuits and benches are those of this commit.
 
 | Row | Limit | Worst figure | Where | Run, source |
 |---|---|---|---|---|
@@ -64,11 +62,11 @@ marked "model run" below).
 | `detector_pump_offset` (project) | -1 to 1 ps | -0.80 ps | ff (tt -0.76, ss -0.45) | `offset`, CI run, schematic |
 | `sel_end_extra_edges` (project) | 0 | 0 | tt, ss and ff | `sel_end`, CI run, schematic |
 | `sel_end_dn_pulses` (project) | at least 1 | 1 | tt, ss and ff | `sel_end`, CI run, schematic |
-| `jtf_bandwidth` | 6 to 12 MHz | 7.07 MHz | ss (tt 7.16, ff 7.35) | `model`, model run |
-| `jtf_peaking` | at most 1 dB | 0 dB | tt, ss and ff | `model`, model run |
-| `jitter` | at most 4 ps | 0.90 ps, an estimate | ss (tt 0.85, ff 0.70) | `model`, model run, from `.noise` and impulse sensitivity |
-| `lock_time` | at most 2 µs | 1.608 µs | tt and ss (ff 1.604) | `model`, model run |
-| `reference_spur` (stretch) | at most -40 dBc | -52.4 dBc | ff (tt -55.2, ss -55.5) | `model`, model run |
+| `jtf_bandwidth` | 6 to 12 MHz | 7.07 MHz | ss (tt 7.16, ff 7.35) | `model`, CI run, model |
+| `jtf_peaking` | at most 1 dB | 0 dB | tt, ss and ff | `model`, CI run, model |
+| `jitter` | at most 4 ps | 0.90 ps, an estimate | ss (tt 0.85, ff 0.70) | `model`, CI run, model from `.noise` and impulse sensitivity |
+| `lock_time` | at most 2 µs | 1.608 µs | tt and ss (ff 1.604) | `model`, CI run, model |
+| `reference_spur` (stretch) | at most -40 dBc | -52.4 dBc | ff (tt -55.2, ss -55.5) | `model`, CI run, model |
 | `logic_failures` | 0 | 0 | | `logic`, CI run, model |
 | `logic_cases` | at least 7 | 10 | | `logic`, CI run, model |
 
@@ -181,29 +179,28 @@ died in the multiplexer. The detector's UP flop is clocked by every `ref_pd` edg
 
 ## Simulation cost
 
-Every row comes from the clean-clone CI run of commit d8c5c1f, which took 38 minutes of wall time on
-eight cores. The benches ran side by side, at 27 to 50 µs per device-step against 19 to 27 µs on a
-quiet machine, so these are upper figures.
+Every row comes from the clean-clone CI run of commit c16bf7c, which took 59 minutes of wall time on
+eight cores with four benches at a time. The host ran slow during that run, at 31 to 73 µs per
+device-step against 19 to 27 µs on a quiet machine, so these are upper figures. The earlier CI run of
+d8c5c1f, with eight benches at a time, gave 27 to 50 µs and about 132 CPU-minutes in all.
 
 | Bench | Transistors | Time points | CPU a corner | µs per device-step |
 |---|---|---|---|---|
-| `loop`, curve, realignment, calibration and pump runs | 212 to 563 | | 3.8 (ss) to 6.1 (ff) min | 25 to 50 |
-| `loop`, settling run and the pump's bias run | 226 (stand-ins for ring and counter) | 24,800 to 59,200 | 3.5 (ss), 6.4 (tt) and 6.1 (ff) min, two attempts at tt and ff | 27 to 35 |
-| `loop`, transistor run | 563 | 27,000 to 34,900 | 8.3 (ss) to 15.3 (ff) min | 33 to 50 |
-| `loop`, whole bench | | | 21.9 (tt), 15.6 (ss), 27.4 (ff) min | |
-| `bands` (one temperature) | 212 a run | 30,900 to 55,300 | 3.7 to 5.1 min, 9.3 min at ff and -40 °C (38 runs repeated at a finer step) | 32 to 48 |
-| `model` (one corner) | 20 to 560 a run | | 3.6 min at tt, of which 3.3 in ngspice | |
-| `offset` (one corner) | 413 a run | | 3.6 to 5.4 min | |
-| `sel_end` (one corner) | 708 a run | | 2.0 to 2.7 min | |
-| `detector` (one corner) | 141 (pfd and cp) | | 1.3 to 1.9 min | |
-| `logic` (no corners) | | | 1.3 min | |
+| `loop`, curve, realignment, calibration and pump runs | 212 to 563 | | 6.3 (tt), 5.4 (ss) and 7.4 (ff) min | |
+| `loop`, settling run and the pump's bias run | 226 (stand-ins for ring and counter) | 24,800 to 59,200 | 4.2 (ss), 8.4 (tt) and 7.7 (ff) min, two attempts at tt and ff | 34 to 43 |
+| `loop`, transistor run | 563 | 27,000 to 34,900 | 10.4 (ss), 13.2 (tt) and 17.3 (ff) min | 41 to 53 |
+| `loop`, whole bench | | | 27.9 (tt), 20.0 (ss), 32.5 (ff) min | |
+| `bands` (one temperature) | 212 a run | 30,900 to 55,300 | 4.5 to 6.5 min, 12.1 min at ff and -40 °C (runs repeated at a finer step) | 40 to 62 |
+| `model` (one corner) | 20 to 560 a run | | 4.4 to 5.2 min | |
+| `offset` (one corner) | 413 a run | | 3.7 to 6.2 min | 31 to 73 |
+| `sel_end` (one corner) | 708 a run | | 3.0 to 3.1 min | 31 to 73 |
+| `detector` (one corner) | 141 (pfd and cp) | | 1.5 to 1.7 min | |
+| `logic` (no corners) | | | 1.7 min | |
 
-At ss and ff the model bench stopped in its reference buffer runs within seconds in this CI run. The
-two faults rerun `model` at every corner and `logic` once, 5.3 CPU-minutes in all. The whole
-`signoff run` came to about 132 CPU-minutes: `loop` 65, `bands` 32, `offset` 14, `sel_end` 7,
-`model` with its fault 7, `detector` 5 and `logic` with its fault 3. That is over the plan's
-120 CPU-minutes, and `signoff/pending` lists it (`cpu-budget`). With the model bench running at ss, as
-it does from commit 342dd93, the total grows by about 7 minutes.
+The two faults rerun `model` at every corner and `logic` once, 12.6 CPU-minutes in all. The whole
+`signoff run` came to about 176 CPU-minutes: `loop` 80, `bands` 39, `model` with its fault 25,
+`offset` 15, `sel_end` 9, `detector` 5 and `logic` with its fault 3. That is well over the plan's
+120 CPU-minutes, and `signoff/pending` lists it (`cpu-budget`).
 
 ## Repository
 

@@ -20,8 +20,7 @@ phase-domain model, not with the transistor loop.
 
 ## Measured performance
 
-Figures come from the clean-clone CI run of commit d8c5c1f (`signoff run signoff/mdll.toml`) unless
-the row says otherwise. "Schematic" rows are transistor simulations in ngspice, "model" rows come
+Figures come from the clean-clone CI run of commit c16bf7c (`signoff run signoff/mdll.toml`). "Schematic" rows are transistor simulations in ngspice, "model" rows come
 from the phase-domain model with parameters from schematic block runs at the same corner.
 
 | Parameter | tt | ss | ff | Limit | Source |
@@ -37,7 +36,7 @@ from the phase-domain model with parameters from schematic block runs at the sam
 | Bad cycles after a 20 ps reference step | 0 | 3 | 7 | 0 | loop transistor run, schematic |
 | Systematic offset at the ring | -1.57 ps | +1.98 ps | -1.90 ps | -1 to 1 ps (project) | offset, schematic |
 | Supply power in lock at 4.0 GHz | 5.98 mW | 5.52 mW | 6.49 mW | at most 8 mW at tt | loop transistor run, schematic |
-| Jitter-transfer bandwidth | 7.16 MHz | 7.07 MHz | 7.35 MHz | 6 to 12 MHz | model (`signoff sim` of the final commit) |
+| Jitter-transfer bandwidth | 7.16 MHz | 7.07 MHz | 7.35 MHz | 6 to 12 MHz | model |
 | Jitter peaking | 0 dB | 0 dB | 0 dB | at most 1 dB | model, as above |
 | Random jitter, 10 kHz to 125 MHz | 0.85 ps | 0.90 ps | 0.70 ps | at most 4 ps | model estimate, as above |
 | Lock time from cold start | 1.608 µs | 1.608 µs | 1.604 µs | at most 2 µs | model with the logic, as above |

@@ -374,3 +374,36 @@ the redrawn ring's own runs (section above) at all six points: lowest band at mo
 at least 8.488 GHz, overlap at least 42.4 %, gain ratio at most 1.396 and edge band margin at least 1.
 The tenfold zero-resistor fault was caught at tt (it cannot be counted while ss and ff stop), and the
 Gray-bit fault was caught by `logic_failures`.
+
+## Corner crossings of the loop and model benches
+
+The `loop` bench ran at the crossings on commit 4dd5844 (strong reference drivers, before the tap
+dummy and `refb` driver were sized again), and the `model` bench on commit 342dd93, outside CI with
+`signoff sim ... --at`. The loop runs were stopped after their settling runs, to keep the machine
+free for the CI run, so they give no transistor-run figures.
+
+| Crossing | band, ring gain | trim | `lock_residual_ps` | `settled_error_ps` | model: bandwidth, peaking, jitter, lock time |
+|---|---|---|---|---|---|
+| ss, -40 °C | 1, 32.7 GHz/V | | calibration run stopped | | filter run stopped |
+| ff, 125 °C, 0.665 V | 7, 13.8 GHz/V | 33 | 0.124 | 1.160 | 8.27 MHz, 0 dB, 0.69 ps, 1.596 us |
+| tt, passives +20 % | 1, 27.6 GHz/V | 54 | 0.025 | 0.860 | 7.04 MHz, 0 dB, 0.92 ps, 1.616 us |
+| tt, passives -20 % | 5, 21.9 GHz/V | 31 | 0.099 | 0.517 | 7.35 MHz, 0 dB, 0.74 ps, 1.608 us |
+| ss, passives -20 % | 6, 11.0 GHz/V | 45 | 0.084 | 0.285 | 7.78 MHz, 0 dB, 0.70 ps, 1.608 us |
+| ff, passives +20 % | | | not run | | filter run stopped |
+
+At ss and -40 °C the loop bench's calibration run stopped, because the stand-in's net UP times at a
+held `vc` spread over 0.64 ps between its last two cycles, against the bench's 0.2 ps. The model's
+filter run stopped at ss -40 °C and at ff with passives +20 %, the failure that the 1 Tohm shunt of
+the final commit mends at ff. Every crossing that ran meets `lock`, and every model crossing meets
+`jtf_bandwidth`, `jtf_peaking`, `jitter` and `lock_time`.
+
+## CI run of commit c16bf7c
+
+The clean-clone `.ci/run` of commit c16bf7c, with an empty HOME and four benches at a time, ended in
+SIGNOFF OPEN with exit 0 after 59 minutes of wall time. The unit tests gave 447 passed and 1
+expected failure. The `loop`, `bands`, `offset`, `detector`, `sel_end` and `logic` benches gave the
+figures of the run of d8c5c1f above. The `model` bench ran at every corner: `jtf_bandwidth_mhz`
+7.159, 7.074 and 7.351, `jtf_peaking_db` 0, `jitter_rms_ps` 0.854, 0.896 and 0.697 (estimates) and
+`lock_time_us` 1.608, 1.608 and 1.604 at tt, ss and ff. The tenfold zero-resistor fault failed
+`jtf_peaking` at tt and ff, but at ss the model bench stopped with it (the plant did not lock after
+calibration), so signoff did not count it as caught. The Gray-bit fault was caught.
