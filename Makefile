@@ -6,8 +6,6 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/mdll.toml
 CORNER ?= tt
-# Benches run side by side in make signoff
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 .PHONY: test unit signoff demo tables closure bands loop loop-full model logic clean dr1 dr2 dr5 curves
 
@@ -17,7 +15,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
+	$(SIGNOFF) run $(CONFIG)
 
 demo:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
