@@ -23,13 +23,13 @@ Nntr ref ref_gate vss vss nmos_slvt l=20n nfin=27 $ falling edge lands while sel
 * The multiplexer's p0 rail is a stack of three PMOS against two on the loop path, so refb must fall
 * before ref rises for both rails to land alike. With the injecting driver in slvt behind an rvt pass
 * gate, refb falls 4.4, 5.9 and 3.6 ps ahead of ref at tt, ss and ff, and the p0 rail lands within
-* 0.35 ps of the p4 rail. The lead is largest at ss, where the p0 rail needs most. With rvt in both
+* 0.35 ps of the p4 rail. refb is furthest ahead at ss, where the p0 rail needs most. With rvt in both
 * devices refb fell 0.8 ps ahead of ref at ff and 0.2 ps behind it at ss, and the p0 rail lay 0.9 to
 * 3.9 ps below the p4 rail.
-Npgt mid vss refb_gate vdd pmos_rvt l=20n nfin=27 $ pass gate in place of an inverter, sets the lead
+Npgt mid vss refb_gate vdd pmos_rvt l=20n nfin=27 $ pass gate in place of an inverter, sets how far refb leads ref
 Nngt mid vdd refb_gate vss nmos_rvt l=20n nfin=27 $ same
 Npcb refb refb_gate vdd vdd pmos_rvt l=20n nfin=42 $ rising edge lands while sel is low
-Nncb refb refb_gate vss vss nmos_slvt l=20n nfin=69 $ the falling edge that injects, slvt for the lead
+Nncb refb refb_gate vss vss nmos_slvt l=20n nfin=69 $ the falling edge that injects, slvt so that refb falls ahead of ref
 Npbl refb_load refb vdd vdd pmos_slvt l=20n nfin=3 $ tap inverter load, as on ref
 Nnbl refb_load refb vss vss nmos_slvt l=20n nfin=3 $ same
 

@@ -210,8 +210,9 @@ def corner(tmp_path):
     return Corner("tt", VDD, 25.0, header, tmp_path / "cells.spice", tmp_path)
 
 
-def built(tmp_path, rate=RATE):
-    filter_rc = loopmodel.filter_values((ROOT / "circuits/filter.sp").read_text(), {"rscale": 1.0, "cscale": 1.0})
+def built(tmp_path, rate=RATE, filter_rc=None):
+    if filter_rc is None:
+        filter_rc = loopmodel.filter_values((ROOT / "circuits/filter.sp").read_text(), {"rscale": 1.0, "cscale": 1.0})
     return loopmodel.plant_params(corner(tmp_path), 250e6, RING, (0.318, 0.342), rate, 32, filter_rc,
                                   (0.28, 0.33, 0.38), SETTLED * 1e-12, 40e-12)
 
@@ -229,14 +230,15 @@ def test_plant_from_bench_figures(tmp_path):
 
 
 def test_anchored_model_holds_the_measured_lock(tmp_path):
-    params = built(tmp_path)
-    state = dict(band=9, trim=TRIM, mode=1, vc=0.3312, v_int=0.3312, error_s=SETTLED * 1e-12)
+    # a fixed 600 ohm filter, so the case does not move with the circuit's resistor
+    params = built(tmp_path, filter_rc=(600.0, 1.5e-12, 0.1e-12))
+    state = dict(band=9, trim=TRIM, mode=1, vc=0.3312, v_int=0.3311, error_s=SETTLED * 1e-12)
     held = loopmodel.anchored(params, state, SETTLED * 1e-12)
     still = np.array(loop.step_response(held, state, 12, 0.0)) - SETTLED * 1e-12
     assert np.max(np.abs(still)) < 0.02e-12
     # the curve moved to 16 periods in the reference period and the error at the filter's shared level,
     # the gain kept
-    shared = 0.3312
+    shared = (1.5 * 0.3311 + 0.1 * 0.3312) / 1.6
     moved = held.band_coeffs[9][-1] - params.band_coeffs[9][-1]
     assert moved == pytest.approx(16 / (T_REF + SETTLED * 1e-12) - params.frequency(9, shared), rel=0.01)
     assert held.gain(9, 0.33) == pytest.approx(params.gain(9, 0.33))
