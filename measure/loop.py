@@ -128,11 +128,11 @@ def lock_residual(cycles, n, t_out, last=10, window=(0.20, 0.45), error_limit_ps
             reasons.append(f"{label}: vc {cycle.vc_min:.3f} to {cycle.vc_max:.3f} V "
                            f"outside {window[0]:.2f} to {window[1]:.2f} V")
 
-    # Report the residual in lock and the worst error otherwise
+    # Report the residual in lock, and otherwise a figure no lock row can pass
     errors = [cycle.error_ps for cycle in tail if cycle.error_ps is not None]
     if not reasons:
         return max(errors) - min(errors), reasons
-    figure = max((abs(error) for error in errors), default=0.0)
+    figure = max([error_limit_ps] + [abs(error) for error in errors])
     if count_wrong:
         figure = max(figure, t_out)
     return figure, reasons

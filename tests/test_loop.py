@@ -169,14 +169,14 @@ def test_count_window_starts_half_a_clock_after_reference(drop, extra, cycle, ed
 def test_missing_dn(cycle):
     figure, reasons = lock_residual(cycles(loop_record(no_dn=(cycle,)), N, VDD), N, 250.0)
     assert reasons == [f"cycle {cycle}: no DN"]
-    assert figure == pytest.approx(6.0, abs=1e-4)
+    assert figure == 20.0
 
 
 @pytest.mark.parametrize("cycle", [4, 12])
 def test_missing_up(cycle):
     figure, reasons = lock_residual(cycles(loop_record(no_up=(cycle,)), N, VDD), N, 250.0)
     assert reasons == [f"cycle {cycle}: no UP"]
-    assert figure == pytest.approx(6.0, abs=1e-4)
+    assert figure == 20.0
 
 
 @pytest.mark.parametrize("first, second", [(25.0, -30.0), (-30.0, 25.0), (30.0, -25.0)])
@@ -202,8 +202,41 @@ def test_vc_out_of_window(cycle, height):
     result = cycles(loop_record(vc_bumps=((cycle, height),)), N, VDD)
     figure, reasons = lock_residual(result, N, 250.0)
     assert len(reasons) == 1 and reasons[0].startswith(f"cycle {cycle}: vc ")
-    assert figure == pytest.approx(6.0, abs=1e-4)
+    assert figure == 20.0
     assert lock_residual(result, N, 250.0, window=(0.10, 0.50))[1] == []
+
+
+# Fail a lock with sub-picosecond errors
+
+SMALL = [0.1 * error for error in ERRORS]
+
+
+def test_small_errors_lock():
+    figure, reasons = lock_residual(cycles(loop_record(errors=SMALL), N, VDD), N, 250.0)
+    assert reasons == []
+    assert figure == pytest.approx(1.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("failure, reason", [
+    (dict(no_dn=(7,)), "cycle 7: no DN"),
+    (dict(no_up=(9,)), "cycle 9: no UP"),
+    (dict(vc_bumps=((6, 0.14),)), "cycle 6: vc "),
+    (dict(vc_bumps=((11, -0.15),)), "cycle 11: vc "),
+])
+def test_small_errors_with_a_failed_cycle(failure, reason):
+    result = cycles(loop_record(errors=SMALL, **failure), N, VDD)
+    figure, reasons = lock_residual(result, N, 250.0)
+    assert len(reasons) == 1 and reasons[0].startswith(reason)
+    assert figure > 1.0
+    assert figure == 20.0
+    assert lock_residual(result, N, 250.0, error_limit_ps=35.0)[0] == 35.0
+
+
+def test_small_errors_with_a_wrong_count():
+    figure, reasons = lock_residual(cycles(loop_record(errors=SMALL, drop=((8, 3),), no_dn=(5,)), N, VDD), N, 250.0)
+    assert reasons == ["cycle 5: no DN", "cycle 8: 15 edges"]
+    assert figure == 250.0
+    assert lock_residual(cycles(loop_record(errors=SMALL, drop=((8, 3),)), N, VDD), N, 12.5)[0] == 20.0
 
 
 def test_missing_ring_edge_counts_as_wrong():
