@@ -16,7 +16,7 @@ from scipy.optimize import brentq
 from runner import ROOT, MeasureError, corner_from_environment, preamble, say
 import ringcurve
 from measure.edges import crossings, pulse_time
-from measure.raw import read_raw
+from measure.raw import check_run, check_sweep, control_outputs, read_raw, read_table
 from model import extract, loop, noise, sequence
 from model.plant import Plant, PlantError, PlantParams
 
@@ -78,6 +78,10 @@ HOLD_CYCLES = 200
 COLDSTART = ROOT / "benches/logic.py"
 
 
+# Sweep of every output of a checked run, by path
+CHECKED = {}
+
+
 class Bench:
     """One corner's block runs, each in one ngspice process."""
 
@@ -92,36 +96,43 @@ class Bench:
         folder = self.corner.folder
         deck = folder / f"{name}.sp"
         log = folder / f"{name}.log"
+        text = "\n".join(lines) + "\n"
+
+        # Take each output's sweep from the deck's own analysis lines
+        sweeps, reports = control_outputs(text)
+        unwritten = [output for output in outputs if output not in sweeps]
+        if unwritten:
+            raise MeasureError(f"{name}: the deck writes no {', '.join(unwritten)}")
+
         for output in outputs:
             (folder / output).unlink(missing_ok=True)
-        deck.write_text("\n".join(lines) + "\n")
+        log.unlink(missing_ok=True)
+        deck.write_text(text)
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         done = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
                               capture_output=True, text=True)
         seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         self.cpu += seconds
-        text = log.read_text(errors="replace") if log.exists() else ""
         if done.returncode != 0:
             raise MeasureError(f"{name}: ngspice exited with {done.returncode}: {done.stderr[-300:]}")
-        for line in text.splitlines():
-            lowered = line.lower()
-            if lowered.startswith(("error", "fatal")) or "simulation interrupted" in lowered or "timestep too small" in lowered:
-                raise MeasureError(f"{name}: {line.strip()}")
-        missing = [output for output in outputs if not (folder / output).exists()]
-        if missing:
-            raise MeasureError(f"{name}: no {', '.join(missing)} in {folder}")
+        if not log.exists():
+            raise MeasureError(f"{name}: ngspice wrote no log")
+        paths = {folder / output: sweeps[output] for output in outputs}
+        check_run(name, log.read_text(errors="replace"), paths, reports)
+        CHECKED.update(paths)
         say(f"  {name}: {seconds:.1f} s CPU")
-        return [folder / output for output in outputs]
+        return list(paths)
 
     @staticmethod
     def table(path, columns, rows=2):
-        """Columns of a wrdata file; every value must be finite."""
-        try:
-            data = np.loadtxt(path, skiprows=1, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path.name}: {error}") from error
-        if data.shape[1] < columns or len(data) < rows or not np.all(np.isfinite(data)):
+        """Columns of a wrdata file from a checked run; every value must be finite."""
+        path = Path(path)
+        if path not in CHECKED:
+            raise MeasureError(f"{path.name}: not written by a checked run")
+        data = read_table(path)
+        if data.shape[1] < columns or len(data) < rows:
             raise MeasureError(f"{path.name}: expected {columns} finite columns, got shape {data.shape}")
+        check_sweep(data[:, 0], CHECKED[path], path.name)
         return data
 
     # bias ladder and filter

@@ -13,9 +13,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.raw import check_log, check_span, read_raw  # noqa: E402
+from measure.raw import Sweep, check_log, check_output, dot_analyses  # noqa: E402
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.cdl"
+
+def kit_root():
+    """The kit's folder under PDK_ROOT, which every bench needs."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set: point it at the folder that holds the asap7 kit")
+    return Path(root) / "asap7"
 
 # The kit flop's clock pin takes 0.470 fF of charge per volt in its extracted netlist and 0.217 fF in
 # its schematic (tt, 0.70 V), so the schematic flop gets the difference as wiring on its clock pin.
@@ -82,8 +88,17 @@ def simulate(corner, name, deck, tstop):
     """Run one deck in batch mode and return its waveforms; any sign of a failed run raises."""
     folder = corner.folder
     deck_path, raw_path, log_path = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
+
+    # Hold the run to the later of tstop and the deck's own stop time
+    stops = [plot.end for plot in dot_analyses(deck) if plot.kind == "tran"]
+    if not stops:
+        raise MeasureError(f"{name}: the deck has no .tran line")
+    end = max([tstop] + stops)
+    sweep = Sweep("tran", f"{name} to {end:.6g} s", 0.0, end, None, 1e-3 * end)
+
     deck_path.write_text(deck)
     raw_path.unlink(missing_ok=True)
+    log_path.unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", "-r", str(raw_path), "-o", str(log_path), str(deck_path)],
                           cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
@@ -91,9 +106,8 @@ def simulate(corner, name, deck, tstop):
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     if done.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited with {done.returncode}: {done.stderr[-400:]}")
-    check_log(log, tstop)
-    waves = read_raw(raw_path)
-    check_span(waves, tstop)
+    check_log(log, end, name)
+    waves = check_output(raw_path, sweep, name)
     return Result(waves, log, seconds, len(waves["time"]))
 
 

@@ -2,6 +2,8 @@
 
 import math
 import re
+import warnings
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,10 @@ ABORT_PATTERNS = (
     r"singular matrix",
     r"stepping failed",
     r"no simulations run",
+    r"iteration limit reached",
+    r"simulation interrupted",
+    r"no such vector",
+    r"mif-error",
     r"\bfatal\b",
     r"^\s*error\b",
     r"\berror:",
@@ -146,25 +152,32 @@ def _ascii_body(path, body, count, points):
     return grid[:, 1:]
 
 
-def check_log(text, tstop):
-    if not tstop or tstop <= 0 or not math.isfinite(tstop):
-        raise MeasureError(f"bad stop time {tstop!r}")
-
-    # Look for aborts first
+def check_aborts(text, name):
     for line in text.splitlines():
         lowered = line.strip().lower()
         if lowered.startswith("warning"):
             continue
         for pattern in ABORT_PATTERNS:
             if re.search(pattern, lowered):
-                raise MeasureError(f"simulation failed before {tstop:g} s: {line.strip()}")
+                raise MeasureError(f"{name}: {line.strip()}")
+
+
+def check_log(text, tstop, name="run"):
+    if not tstop or tstop <= 0 or not math.isfinite(tstop):
+        raise MeasureError(f"{name}: bad stop time {tstop!r}")
+
+    # Look for aborts first
+    try:
+        check_aborts(text, name)
+    except MeasureError as error:
+        raise MeasureError(f"simulation failed before {tstop:g} s: {error}") from None
 
     # Require a transient that ran to its end
     lowered = text.lower()
     if not any(mark in lowered for mark in ("initial transient solution", "transient analysis", "using transient initial conditions")):
-        raise MeasureError("log shows no transient analysis")
+        raise MeasureError(f"{name}: log shows no transient analysis")
     if not re.search(r"no\. of data rows\s*:\s*[1-9]", text, re.IGNORECASE):
-        raise MeasureError("log shows no stored data rows")
+        raise MeasureError(f"{name}: log shows no stored data rows")
 
 
 def check_span(waves, tstop):
@@ -175,3 +188,275 @@ def check_span(waves, tstop):
         raise MeasureError("time vector has fewer than two points")
     if time[-1] < tstop * (1 - 1e-3):
         raise MeasureError(f"transient stopped at {time[-1]:.4g} s, expected {tstop:.4g} s")
+
+
+# Analyses and the tables they write
+
+ANALYSES = ("op", "dc", "ac", "noise", "tran", "tf", "pz", "sens", "disto", "sp", "pss")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+            "t": 1e12, "mil": 25.4e-6}
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """What one analysis leaves in its plot: the first column's start and end, and the row count.
+
+    A transient's rows are left to the simulator (rows is None), and its end is a lower bound.
+    """
+
+    kind: str
+    line: str
+    start: float | None = None
+    end: float | None = None
+    rows: int | None = None
+    tolerance: float = 0.0
+
+
+def spice_number(token, line):
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*",
+                         token.strip().lower())
+    if not match:
+        raise MeasureError(f"cannot read {token!r} in {line.strip()!r}")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def frequency_sweep(kind, line, spacing, count, first, last):
+    """The plot of an ac or noise sweep. ngspice fits a decade sweep to its stop frequency, but not an
+    octave sweep."""
+    points = spice_number(count, line)
+    start, stop = spice_number(first, line), spice_number(last, line)
+    if points < 1 or start <= 0 or stop < start:
+        raise MeasureError(f"bad frequency sweep in {line.strip()!r}")
+    spacing = spacing.lower()
+    if spacing == "lin":
+        rows, end = int(round(points)), stop
+    elif spacing == "dec":
+        steps = math.floor(points * math.log10(stop / start) + 1e-6)
+        rows, end = steps + 1, stop
+    elif spacing == "oct":
+        steps = math.floor(points * math.log2(stop / start) + 1e-6)
+        rows, end = steps + 1, start * 2 ** (steps / points)
+    else:
+        raise MeasureError(f"unknown sweep {spacing!r} in {line.strip()!r}")
+    return Sweep(kind, line.strip(), start, end, rows, 1e-5 * end)
+
+
+def parse_analysis(line):
+    """The plots that one analysis line makes, oldest first; None for any other line."""
+    words = line.split()
+    if not words or words[0].lower().lstrip(".") not in ANALYSES:
+        return None
+    kind = words[0].lower().lstrip(".")
+    text = line.strip()
+
+    # Operating point
+    if kind == "op":
+        return [Sweep("op", text, rows=1)]
+
+    # Transient up to its stop time
+    if kind == "tran":
+        numbers = [word for word in words[1:] if word.lower() != "uic"]
+        if len(numbers) < 2:
+            raise MeasureError(f"no stop time in {text!r}")
+        stop = spice_number(numbers[1], text)
+        start = spice_number(numbers[2], text) if len(numbers) > 2 else 0.0
+        if stop <= start:
+            raise MeasureError(f"stop time not after start in {text!r}")
+        return [Sweep("tran", text, start, stop, None, 1e-3 * stop)]
+
+    # DC sweep, its first source in the first column
+    if kind == "dc":
+        groups = words[1:]
+        if len(groups) not in (4, 8):
+            raise MeasureError(f"cannot read the sweep {text!r}")
+        rows, first = 1, None
+        for at in range(0, len(groups), 4):
+            start, stop, step = (spice_number(word, text) for word in groups[at + 1:at + 4])
+            if step == 0 or (stop - start) / step < 0:
+                raise MeasureError(f"sweep step points away from its stop in {text!r}")
+            steps = math.floor((stop - start) / step * (1 + 1e-9) + 1e-6)
+            rows *= steps + 1
+            if first is None:
+                first = (start, start + steps * step, 1e-3 * abs(step))
+        start, end, tolerance = first
+        return [Sweep("dc", text, start, end, rows, tolerance)]
+
+    # AC sweep
+    if kind == "ac":
+        if len(words) != 5:
+            raise MeasureError(f"cannot read the sweep {text!r}")
+        return [frequency_sweep("ac", text, *words[1:5])]
+
+    # Noise spectrum, then its integrated plot
+    if kind == "noise":
+        match = re.match(r"\S+\s+(v\([^)]*\)|\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.IGNORECASE)
+        if not match:
+            raise MeasureError(f"cannot read the sweep {text!r}")
+        spectrum = frequency_sweep("noise", text, *match.groups()[2:6])
+        return [spectrum, Sweep("noise total", text, rows=1)]
+    return [Sweep(kind, text)]
+
+
+def deck_lines(deck):
+    """The deck's lines with continuations joined."""
+    lines = []
+    for line in deck.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def dot_analyses(deck):
+    """Plots of the deck's own dot analyses, in the order that a run makes them."""
+    plots, inside = [], False
+    for line in deck_lines(deck):
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        elif word.startswith(".endc"):
+            inside = False
+        elif not inside and word.startswith("."):
+            plots += parse_analysis(line) or []
+    return plots
+
+
+def control_outputs(deck):
+    """The files that the deck's control block writes, each with the sweep of the plot it reads, and the
+    number of finished analyses that the log must report.
+
+    The control block is followed as written, so a file written after "setplot previous" gets the plot
+    made before the current one. A file whose plot can't be told gets a sweep of kind "unknown", and
+    analyses inside a loop are not counted in the reports.
+    """
+    outputs, plots, current, reports, depth, inside = {}, [], None, 0, 0, False
+    for line in deck_lines(deck):
+        stripped = line.strip()
+        if stripped.lower().startswith(".control"):
+            inside = True
+            continue
+        if stripped.lower().startswith(".endc"):
+            inside = False
+            continue
+        if not inside:
+            continue
+        for command in stripped.split(";"):
+            words = command.split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+
+            # Analyses and loops
+            made = dot_analyses(deck) if head == "run" else parse_analysis(command)
+            if made is not None:
+                plots += made
+                current = len(plots) - 1 if made else current
+                if depth == 0:
+                    reports += sum(1 for plot in made if plot.kind in ("op", "dc", "ac", "noise", "noise total", "tran"))
+            elif head in ("foreach", "repeat", "while", "dowhile", "if"):
+                depth += 1
+            elif head == "end":
+                depth = max(0, depth - 1)
+
+            # Plot changes
+            elif head == "setplot" and len(words) > 1:
+                target = words[1].lower()
+                step = {"previous": -1, "next": 1}.get(target)
+                if target == "new":
+                    plots.append(Sweep("unknown", command.strip()))
+                    current = len(plots) - 1
+                elif step is None or current is None or not 0 <= current + step < len(plots):
+                    current = None
+                else:
+                    current += step
+            elif head == "destroy":
+                if len(words) > 1 and words[1].lower() == "all":
+                    plots = []
+                elif len(words) == 1 and current is not None:
+                    del plots[current]
+                current = None
+            elif head == "linearize" and current is not None:
+                plots.append(plots[current])
+                current = len(plots) - 1
+
+            # Files written from the current plot
+            elif head in ("wrdata", "write") and len(words) > 1:
+                plot = plots[current] if current is not None else Sweep("unknown", command.strip())
+                outputs[words[1]] = plot
+    return outputs, reports
+
+
+def read_table(path):
+    """A wrdata table, with or without its names line; every value must be finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: no such table")
+    with open(path, errors="replace") as handle:
+        first = handle.readline().split()
+    try:
+        [float(word) for word in first]
+        names = 0
+    except ValueError:
+        names = 1
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, skiprows=names, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path.name}: {error}") from None
+    if data.size == 0:
+        raise MeasureError(f"{path.name}: no data rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name}: data contains NaN or infinite values")
+    return data
+
+
+def check_sweep(scale, sweep, label):
+    """The first column of a table against the sweep that wrote it."""
+    scale = np.asarray(scale, dtype=float)
+    if sweep.kind not in ("op", "dc", "ac", "noise", "noise total", "tran"):
+        raise MeasureError(f"{label}: cannot tell which analysis wrote it ({sweep.line or sweep.kind})")
+    if sweep.rows is not None and len(scale) != sweep.rows:
+        raise MeasureError(f"{label}: {len(scale)} rows, {sweep.line!r} gives {sweep.rows}")
+    if sweep.kind == "tran":
+        if len(scale) < 2:
+            raise MeasureError(f"{label}: {len(scale)} rows, a transient needs at least 2")
+        if scale[-1] < sweep.end - sweep.tolerance:
+            raise MeasureError(f"{label}: transient stopped at {scale[-1]:.6g} s, {sweep.line!r} runs to {sweep.end:.6g} s")
+        return
+    if sweep.end is not None and abs(scale[-1] - sweep.end) > sweep.tolerance:
+        raise MeasureError(f"{label}: {sweep.kind} sweep ends at {scale[-1]:.6g}, {sweep.line!r} ends at {sweep.end:.6g}")
+    if sweep.start is not None and abs(scale[0] - sweep.start) > sweep.tolerance:
+        raise MeasureError(f"{label}: {sweep.kind} sweep starts at {scale[0]:.6g}, {sweep.line!r} starts at {sweep.start:.6g}")
+
+
+def check_output(path, sweep, name):
+    """A raw file or wrdata table checked against its sweep; returns its waveforms or its table."""
+    path = Path(path)
+    label = f"{name}: {path.name}"
+    if path.suffix == ".raw":
+        try:
+            waves = read_raw(path)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+        check_sweep(next(iter(waves.values())), sweep, label)
+        return waves
+    try:
+        data = read_table(path)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from None
+    check_sweep(data[:, 0], sweep, label)
+    return data
+
+
+def check_run(name, log, outputs, reports=0):
+    """One ngspice run: no abort in its log, every analysis reported, and every output whole.
+
+    outputs maps each file to the sweep that wrote it. Returns each file's waveforms or table.
+    """
+    check_aborts(log, name)
+    finished = len(re.findall(r"no\. of data rows\s*:", log, re.IGNORECASE))
+    if finished < reports:
+        raise MeasureError(f"{name}: the log reports {finished} finished analyses of {reports}")
+    return {Path(path): check_output(path, sweep, name) for path, sweep in outputs.items()}
