@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/mdll.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff demo tables closure bands loop loop-full model logic clean dr1 dr2 dr5 curves
+.PHONY: test unit signoff demo tables bands loop loop-full model logic clean dr1 dr2 dr5 curves
 
 test: unit signoff
 
@@ -24,9 +24,6 @@ demo:
 tables:
 	$(PYTHON) sizing/make_tables.py
 
-closure:
-	$(PYTHON) benches/closure.py --corner $(CORNER) --standin "$(STANDIN)"
-
 bands loop model:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
@@ -42,21 +39,16 @@ clean:
 	rm -rf build
 
 # Recorded runs of the design review cases
+REVIEW = benches/review.toml
+
 dr5:
 	rm -rf build/dr5 && mkdir -p build/dr5/tree
 	git ls-files -z | xargs -0 cp --parents -t build/dr5/tree
 	cd build/dr5/tree && patch -p1 < $(CURDIR)/tests/faults/en_low.patch
-	cd build/dr5/tree && $(PYTHON) benches/closure.py --corner tt --folder ../run | tee ../result.txt
+	cd build/dr5/tree && $(SIGNOFF) sim $(CONFIG) loop --corner tt --out ../run | tee ../result.txt
 
-dr1:
-	mkdir -p build/dr1
-	$(PYTHON) benches/closure.py --corner tt --bench dr1 --folder build/dr1 | tee build/dr1/result.txt
+dr1 dr2:
+	mkdir -p build && $(SIGNOFF) sim $(REVIEW) $@ --corner $(CORNER) --out build/$@ | tee build/$@.txt
 
 curves:
-	$(PYTHON) benches/closure.py --corner tt --bench curves --folder build/curves
-
-dr2:
-	$(PYTHON) benches/closure.py --corner tt --step-ps 20 --cycles 25 --step-cycle 12 --folder build/dr2/late
-	$(PYTHON) benches/closure.py --corner tt --step-ps -20 --cycles 25 --step-cycle 12 --folder build/dr2/early
-	$(PYTHON) benches/dr2.py --first 11 build/dr2/late/tt/transistors/loop.raw | tee build/dr2/result.txt
-	$(PYTHON) benches/dr2.py --first 11 build/dr2/early/tt/transistors/loop.raw | tee -a build/dr2/result.txt
+	mkdir -p build && $(SIGNOFF) sim $(REVIEW) curves --corner tt --out build/curves | tee build/curves.txt

@@ -2,14 +2,12 @@
 """One-stage mismatch bench"""
 
 import argparse
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from runner import ROOT, Corner, MeasureError, say, simulate
+from runner import ROOT, Corner, MeasureError, kit_root, say, simulate
 from ringcurve import ladder
 from measure.bands import nearest_band
 from measure.edges import crossings
@@ -31,7 +29,7 @@ CHECK_OFFSET = 0.02
 def write_corner(name, folder):
     """Header and start-up file for one corner, as signoff writes them."""
     process, vdd, temp, scale = CORNERS[name]
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models"
+    kit = kit_root() / "models"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text("\n".join([

@@ -15,7 +15,7 @@ from measure import MeasureError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.hold import phase_edges  # noqa: E402
 from measure.injection import Injection  # noqa: E402
-from measure.raw import check_log, read_raw  # noqa: E402
+from measure.raw import check_log, check_output, dot_analyses  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -138,7 +138,7 @@ def test_ic_lines_and_driven_nodes():
 
 # Run the stand-ins alone on a held vc
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = Path(os.environ["PDK_ROOT"]) if os.environ.get("PDK_ROOT") else None
 F0 = 4e9
 REST = -0.12
 T_REF = 4e-9
@@ -174,12 +174,12 @@ def stand_in_run(tmp_path, nth, vc):
     done = subprocess.run(["ngspice", "-b", "-r", "standin.raw", "-o", "standin.log", "standin.sp"], cwd=tmp_path,
                           capture_output=True, text=True, env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
     assert done.returncode == 0, done.stderr[-400:]
-    check_log((tmp_path / "standin.log").read_text(), rises[-1] + 0.3e-9)
-    return read_raw(tmp_path / "standin.raw"), rises, model
+    check_log((tmp_path / "standin.log").read_text(), rises[-1] + 0.3e-9, "standin")
+    return check_output(tmp_path / "standin.raw", dot_analyses(deck)[0], "standin"), rises, model
 
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not (PDK / "asap7").is_dir(),
-                                   reason="ngspice or the kit is not installed")
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or PDK is None or not (PDK / "asap7").is_dir(),
+                                   reason="ngspice is not installed, or PDK_ROOT does not hold the kit")
 
 
 @pytest.mark.ngspice

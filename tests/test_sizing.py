@@ -191,3 +191,55 @@ def test_delay_table_is_complete():
         rise, fall, mean = (float(row[name]) for name in ("tpd_rise_ps", "tpd_fall_ps", "tpd_ps"))
         assert 0 < rise < 50 and 0 < fall < 50
         assert mean == pytest.approx((rise + fall) / 2, abs=2e-3)
+
+
+# Checked runs and the kit's root
+
+def fake_ngspice(log_text, table=None):
+    def run(command, cwd, stdout, **options):
+        stdout.write(log_text)
+        if table is not None:
+            (Path(cwd) / "sweep.txt").write_text(table)
+        return None
+    return run
+
+
+SWEEP_DECK = "* sweep\nvin in 0 0\nr1 in 0 1k\n.control\ndc vin 0 0.7 0.35\nwrdata sweep.txt v(in)\n.endc\n.end\n"
+SWEEP_TABLE = " v-sweep v(in)\n 0 0\n 0.35 0.35\n 0.7 0.7\n"
+SWEEP_LOG = f"No. of Data Rows : 3\n{make_tables.DONE}\n"
+
+
+def test_run_deck_passes_a_whole_sweep(tmp_path, monkeypatch):
+    monkeypatch.setattr(make_tables.subprocess, "run", fake_ngspice(SWEEP_LOG, SWEEP_TABLE))
+    assert make_tables.run_deck(tmp_path, "sweep", SWEEP_DECK, 1) == SWEEP_LOG
+
+
+@pytest.mark.parametrize("log, table, message", [
+    ("dc simulation(s) aborted\n" + SWEEP_LOG, SWEEP_TABLE, "aborted"),
+    ("doAnalyses: iteration limit reached\n" + SWEEP_LOG, SWEEP_TABLE, "iteration limit"),
+    (SWEEP_LOG, " v-sweep v(in)\n 0 0\n 0.35 0.35\n", "2 rows"),
+    (SWEEP_LOG, " v-sweep v(in)\n 0 0\n 0.1 0.1\n 0.35 0.35\n", "ends at 0.35"),
+    (SWEEP_LOG, None, "no such table"),
+])
+def test_run_deck_refuses_a_failed_run(tmp_path, monkeypatch, log, table, message):
+    monkeypatch.setattr(make_tables.subprocess, "run", fake_ngspice(log, table))
+    with pytest.raises(SizingError, match=message):
+        make_tables.run_deck(tmp_path, "sweep", SWEEP_DECK, 1)
+
+
+def test_aborted_case_log_fails(tmp_path, monkeypatch):
+    log = (REPO / "tests/cases/aborted.log").read_text() + make_tables.DONE + "\n"
+    monkeypatch.setattr(make_tables.subprocess, "run", fake_ngspice(log, SWEEP_TABLE))
+    with pytest.raises(SizingError, match="aborted"):
+        make_tables.run_deck(tmp_path, "sweep", SWEEP_DECK, 1)
+
+
+def test_no_pdk_root(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SizingError, match="PDK_ROOT is not set"):
+        make_tables.kit_models()
+    monkeypatch.setattr(make_tables.sys, "argv", ["make_tables.py", "--scratch", str(tmp_path)])
+    assert make_tables.main() == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert make_tables.kit_models() == tmp_path / "asap7" / "models"
