@@ -50,8 +50,9 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
        passed the lock row.
      - serious
      - The residual is reported only when every one of the last ten cycles has N edges, UP and DN,
-       an error under 20 ps and ``vc`` in its window. Otherwise the largest error is reported, and
-       at least one output period for a wrong count (``measure/loop.py``).
+       an error under 20 ps and ``vc`` in its window. Otherwise the larger of the 20 ps error limit
+       and the largest error is reported, and at least one output period for a wrong count
+       (``measure/loop.py``).
      - Unit tests in ``tests/test_loop.py``. The planted ``en``-low patch (``make dr5``) must fail
        ``lock_typical``. Result in ``doc/runs.md``.
    * - DR6

@@ -117,8 +117,8 @@ make test    # unit tests, then signoff run signoff/mdll.toml
 
 `make demo` takes about an hour of one core, and `make test` longer (see the CPU table). While you
 work on one bench, run it at one corner with `signoff sim signoff/mdll.toml BENCH --corner tt`.
-`make closure STANDIN=counter,pfd` closes the loop with behavioural stand-ins for the named blocks
-(`benches/standins/`), which is how the loop was first closed.
+The recorded runs of the design review run on `signoff sim` too, from `benches/review.toml`, and
+`doc/runs.md` gives their results.
 
 | Target | What it runs |
 |---|---|
@@ -126,6 +126,10 @@ work on one bench, run it at one corner with `signoff sim signoff/mdll.toml BENC
 | `make loop-full CORNER=ss` | the whole 45-cycle transistor loop, about an hour a corner |
 | `make model CORNER=ss` | block runs at the corner, then the phase-domain model |
 | `make logic` | the logic in Icarus around the plant model, with its reset test |
+| `make dr1 CORNER=ss` | the detector with injection off, ring 3 % fast and slow (DR1) |
+| `make dr2 CORNER=ss` | `sel` timed against both multiplexer inputs in both modes (DR2) |
+| `make dr5` | the `loop` bench at tt on a copy with the detector's enable held low (DR5) |
+| `make curves` | the ring's tuning curves at tt, written to `doc/tuning_curves.csv` and `.png` |
 
 ## Pins
 
@@ -207,7 +211,7 @@ The two faults rerun `model` at every corner and `logic` once, 12.6 CPU-minutes 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top level `mdll.sp` |
-| `benches/` | command benches (`bands.py`, `loop.py`, `model.py`, `logic.py`, `detector.py`), recorded runs (`dr1.py`, `dr2.py`), the settling run's stand-ins in `standins/` |
+| `benches/` | command benches (`bands.py`, `loop.py`, `model.py`, `logic.py`, `detector.py`), recorded runs (`dr1.py`, `dr2.py`, `curves.py`, configured in `review.toml`), the settling run's stand-ins in `standins/` |
 | `model/` | phase-domain model: the plant the logic closes its loops around, the cycle model, noise and parameter extraction |
 | `logic/` | SystemVerilog logic at the reference rate, and its cocotb testbench in `tb/` |
 | `measure/` | waveform measurements used by the benches |

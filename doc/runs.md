@@ -4,11 +4,10 @@ These runs cover cases of the design review (`doc/design_review.rst`) that are n
 sign-off. Each was run once on the schematic at tt (0.70 V, 25 °C) and its result is copied here. You
 can repeat each with the make target named in its heading.
 
-## Closure on behavioural stand-ins (`make closure`)
+## Closure on behavioural stand-ins
 
-The loop was first closed with behavioural stand-ins (`benches/standins/`) for the counter,
-detector, pump and bias, around the transistor ring, taps, output buffers, reference buffer and
-filter. The blocks were then swapped for transistors one at a time. These were shortened runs of the
+The loop was first closed with behavioural stand-ins for the counter, detector, pump and bias,
+around the transistor ring, taps, output buffers, reference buffer and filter. The blocks were then swapped for transistors one at a time. These were shortened runs of the
 loop bench (18 reference cycles, step at cycle 12, detector enabled at cycle 4) at tt, made to see
 that each swap still pulls in. The detector error after the loop closed fell as follows.
 
@@ -22,6 +21,9 @@ that each swap still pulls in. The detector error after the loop closed fell as 
 
 The first all-transistor runs, with the detector enabled from power-up, pumped `vc` 38 mV above its
 preset before the loop settled (`doc/failures.md`). These runs used the first counter.
+
+The script that ran them wrote its own corner header and kit set-up in place of `signoff sim`, so it
+was removed with those four stand-ins, and these runs can't be repeated on the present tree.
 
 ## DR1: detector with injection off (`make dr1`)
 
@@ -43,8 +45,9 @@ DN fires once per 16 ring edges in both cases and `sel` stays low, so `en` is in
 `tests/faults/en_low.patch` ties the detector's `en` input to `vss` in a copy of the project, and the
 loop bench runs on that copy. DN never fires, UP fires every cycle, `vc` rises to the 0.70 V rail
 within about 30 reference cycles and the ring's Nth edge stays 347 ps ahead of the reference. The
-bench reports `lock_residual_ps = 346.7` (the largest error of the last ten cycles, since none of them
-has a DN pulse), so `lock_typical` (at most 1 ps) fails on it. This run used the first counter
+bench reports `lock_residual_ps = 346.7`, so `lock_typical` (at most 1 ps) fails on it. A cycle
+without DN gives at least the 20 ps error limit, and here the largest error of the last ten cycles is
+the larger figure. This run used the first counter
 (184 transistors) and the first lock-point fit, before both were revised; the patch touches only the
 top level.
 
@@ -72,8 +75,9 @@ after both have risen and before `fb` falls again. Every margin must be positive
 | `sel` fall before `fb` falls | 30.2 ps | 30.1 ps |
 
 The +20 ps case is cycles 19 to 28 of the tt loop bench in the clean-clone CI run of commit 7bdd31a.
-The -20 ps case is a 25-cycle loop run with the step at cycle 12 (`make dr2`, commit 8c800de),
-judged over cycles 11 to 20. Only tt was run; the review also asks for ss and ff, which are not run
+The -20 ps case is a 25-cycle loop run with the step at cycle 12 (commit 8c800de), judged over
+cycles 11 to 20. `make dr2` now runs `benches/dr2.py`, which places the reference on held runs of
+the locked ring in both modes and prints the four margins of each. Only tt was run; the review also asks for ss and ff, which are not run
 yet.
 
 ## Logic testbench (`python3 benches/logic.py`)
