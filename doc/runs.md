@@ -76,9 +76,21 @@ after both have risen and before `fb` falls again. Every margin must be positive
 
 The +20 ps case is cycles 19 to 28 of the tt loop bench in the clean-clone CI run of commit 7bdd31a.
 The -20 ps case is a 25-cycle loop run with the step at cycle 12 (commit 8c800de), judged over
-cycles 11 to 20. `make dr2` now runs `benches/dr2.py`, which places the reference on held runs of
-the locked ring in both modes and prints the four margins of each. Only tt was run; the review also asks for ss and ff, which are not run
-yet.
+cycles 11 to 20.
+
+`make dr2` now runs `benches/dr2.py`, which places the reference on held runs of the locked ring in
+both modes and prints the four margins of each. At tt on commit faca54a it gave the margins below
+(band 3 for N = 16 and band 5 for N = 12), a worst margin of 40.6 ps, in 6.9 CPU-minutes.
+
+| Margin | N = 16 | N = 12 |
+|---|---|---|
+| `sel` rise after `fb` falls | 46.9 ps | 48.3 ps |
+| `sel` rise before `fb` and `ref` rise | 53.1 ps | 99.4 ps |
+| `sel` fall after `fb` and `ref` rise | 51.4 ps | 62.7 ps |
+| `sel` fall before `fb` falls | 40.6 ps | 71.7 ps |
+
+Only tt was run with the review's target. The review also asks for ss and ff, and the section on
+the redrawn blocks below gives the worst margin at all three corners from an earlier copy.
 
 ## Logic testbench (`python3 benches/logic.py`)
 
