@@ -3,6 +3,7 @@
 import bisect
 import json
 import math
+import sys
 from dataclasses import asdict, dataclass, field, fields
 from pathlib import Path
 
@@ -23,6 +24,9 @@ RING_BAND = 2
 RING_GHZ = [1.1522, 2.3355, 3.6678, 5.0282, 6.3229, 7.4316]
 RING_VMID = 0.3321
 RING_VMID_GHZ = {0: 6.2768, 2: 4.5372, 5: 3.0013, 15: 1.3571}
+
+ROOT = Path(__file__).resolve().parents[1]
+FILTER_NETLIST = ROOT / "circuits/filter.sp"
 
 
 class PlantError(ValueError):
@@ -184,10 +188,18 @@ class PlantParams:
         periods = np.interp(np.arange(16), codes, [1 / RING_VMID_GHZ[code] for code in codes])
         ratio = 1 / periods / RING_VMID_GHZ[RING_BAND]
         shape = np.polyfit(volts, curve, len(volts) - 1)
+
+        # read R, C1 and C2 at rscale = cscale = 1 with the loop bench's reader, appending benches/
+        # last, since its model.py would hide this package
+        benches = str(ROOT / "benches")
+        if benches not in sys.path:
+            sys.path.append(benches)
+        from loopmodel import filter_values
+        r_zero, c1, c2 = filter_values(FILTER_NETLIST.read_text(), {"rscale": 1.0, "cscale": 1.0})
         return cls(
             f_ref=250e6, vdd=0.70, band_coeffs=[list(shape * r) for r in ratio], vc_lo_valid=0.20, vc_hi_valid=0.45,
             vlo=0.283, vmid=RING_VMID, vhi=0.381, vc_window=(0.20, 0.45),
-            icp_lsb_up=0.363e-6, icp_lsb_dn=0.346e-6, r_zero=600.0, c1=1.5e-12, c2=0.1e-12,
+            icp_lsb_up=0.363e-6, icp_lsb_dn=0.346e-6, r_zero=r_zero, c1=c1, c2=c2,
             detector_offset_s=1.7e-12, reset_delay_s=43.5e-12, jitter_rms_s=2e-12,
             corner="tt", source="redrawn ring and fine-step pump, schematic benches at tt",
         )
