@@ -7,7 +7,7 @@ import numpy as np
 
 from harness import COUNTER_DELAY_S, Loop
 from model import sequence
-from model.plant import Plant
+from model.plant import Plant, PlantParams
 
 MODE, BAND, TRIM, STATUS = 0, 1, 2, 3
 LOCK_LIMIT_S = 2e-6
@@ -347,54 +347,98 @@ def budget_bands(params, ratio_lo_hi=1.5, spacing=1.05, gain_per_hz=6.0):
     return dataclasses.replace(params, band_coeffs=coeffs)
 
 
-async def crossed_corners(dut, params):
+def design_passives(params, design, pump, resistor, capacitor):
+    """The plant with R, C1 and C2 at the design values times their factors, and the pump times its factor.
+
+    The corner's own passive spread is taken out, so a crossing never stacks on it.
+    """
+    return dataclasses.replace(
+        params, icp_lsb_up=params.icp_lsb_up * pump, icp_lsb_dn=params.icp_lsb_dn * pump,
+        r_zero=design.r_zero * resistor, c1=design.c1 * capacitor, c2=design.c2 * capacitor)
+
+
+def lock_point(params, band, mode):
+    """The vc at which the band runs at N f_ref, or None outside the valid range."""
+    wanted = ratio(mode) * params.f_ref
+    low, high = params.vc_lo_valid, params.vc_hi_valid
+    if not params.frequency(band, low) <= wanted <= params.frequency(band, high):
+        return None
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (middle, high) if params.frequency(band, middle) < wanted else (low, middle)
+    return (low + high) / 2
+
+
+def needed_trim(params, band, mode):
+    """The trim code that gives the target loop gain at the band's lock point, unrounded and unlimited."""
+    vc = lock_point(params, band, mode)
+    if vc is None:
+        return math.nan
+    per_code = (params.icp_lsb_up + params.icp_lsb_dn) / 2 * params.gain(band, vc)
+    return TARGET_GAIN * ratio(mode) * (params.c1 + params.c2) * params.f_ref ** 2 / per_code
+
+
+CROSSINGS = (
+    ("passives +20 %, slow ring", (1.2, 1.2, 1.2), 0.7),
+    ("passives +20 %, fast ring", (1.2, 1.2, 1.2), 1.4),
+    ("passives -20 %, slow ring", (0.8, 0.8, 0.8), 0.7),
+    ("passives -20 %, fast ring", (0.8, 0.8, 0.8), 1.4),
+    ("pump -20 %, R and C +20 %", (0.8, 1.2, 1.2), 1.0),
+    ("pump +20 %, R and C -20 %", (1.2, 0.8, 0.8), 1.0),
+)
+PLANT_CROSSINGS = (
+    ("passives +20 %", (1.2, 1.2, 1.2), 1.0),
+    ("passives -20 %", (0.8, 0.8, 0.8), 1.0),
+    ("pump -20 %, R and C +20 %", (0.8, 1.2, 1.2), 1.0),
+    ("pump +20 %, R and C -20 %", (1.2, 0.8, 0.8), 1.0),
+)
+
+
+async def crossed_corners(dut, params, design=None):
     """Gain calibration at crossed corners: Icp Kvco / (N C) within half a trim step and 4 % of its target.
 
-    The ring has the largest gain change that its budget allows between vlo and vhi, and the counted
-    kick must run from below its lock point to above it. The plant's own curves are run as well, and
-    their figures are printed but not judged, since the calibration can only be as good as the ring
-    is linear.
+    R, C1 and C2 are set from the design values, so that a crossing replaces the corner's own passive
+    spread, and the pump's factor multiplies the pump of the plant. The budget ring has the largest gain
+    change that its budget allows between vlo and vhi, slowed or sped up as a ring at a crossing would
+    be. The plant's own ring is the corner's, so it runs at the passive crossings alone. In each setup
+    the counted kick must run from below the lock point to above it.
     """
     tally = Tally("crossed_corners")
-    setups = (
-        ("passives +20 %, slow ring", (1.2, 1.2, 1.2), 0.7),
-        ("passives +20 %, fast ring", (1.2, 1.2, 1.2), 1.4),
-        ("passives -20 %, slow ring", (0.8, 0.8, 0.8), 0.7),
-        ("passives -20 %, fast ring", (0.8, 0.8, 0.8), 1.4),
-        ("pump -20 %, R and C +20 %", (0.8, 1.2, 1.2), 1.0),
-        ("pump +20 %, R and C -20 %", (1.2, 0.8, 0.8), 1.0),
-    )
-    for rings, base in (("budget", budget_bands(params)), ("plant", params)):
-        worst, locked = 0.0, 0
+    design = PlantParams.nominal() if design is None else design
+    rings = (("budget", budget_bands(params), CROSSINGS), ("plant", params, PLANT_CROSSINGS))
+    for name, base, setups in rings:
+        worst, locked, codes = 0.0, 0, []
         for mode in (1, 0):
             for label, passives, gain in setups:
-                what = f"{rings} ring, N = {ratio(mode)}, {label}"
-                corner = scaled_passives(scaled_gain(base, gain), *passives)
+                what = f"{name} ring, N = {ratio(mode)}, {label}"
+                corner = design_passives(scaled_gain(base, gain), design, *passives)
                 loop = await start(dut, corner, mode, seed=31, phase=0.45)
                 lock = await until_lock(loop, loop.reset_cycle)
-                trim = loop.controls()["trim"]
+                trim, band = loop.controls()["trim"], loop.controls()["band"]
+                needed = needed_trim(corner, band, mode)
+                codes.append(needed)
                 error = loop_gain(loop) / TARGET_GAIN - 1 if lock is not None else math.nan
                 kicks = calibration_kicks(loop)
                 straddles = bool(kicks) and kicks[-1][2] < loop.plant.vc < kicks[-1][3]
-                if rings == "budget":
-                    tally.check(lock is not None, f"{what}: no lock within 2 us")
-                    if lock is not None:
-                        tolerance = 0.5 / trim + GAIN_TOLERANCE
-                        tally.check(abs(error) <= tolerance,
-                                    f"{what}: loop gain {error * 100:+.1f} % from its target, more than {tolerance * 100:.1f} %")
-                        tally.check(straddles, f"{what}: the counted kick runs from {kicks[-1][2] if kicks else math.nan:.3f} "
-                                               f"to {kicks[-1][3] if kicks else math.nan:.3f} V, not across the lock point")
-                    tally.counts(loop, what)
+                tally.check(lock is not None, f"{what}: no lock within 2 us (cal_fail {int(loop.flag('cal_fail'))}, "
+                                              f"band {band}, needed trim {needed:.1f})")
                 if lock is not None:
+                    tolerance = 0.5 / trim + GAIN_TOLERANCE
+                    tally.check(abs(error) <= tolerance,
+                                f"{what}: loop gain {error * 100:+.1f} % from its target, more than {tolerance * 100:.1f} %")
+                    tally.check(straddles, f"{what}: the counted kick runs from {kicks[-1][2] if kicks else math.nan:.3f} "
+                                           f"to {kicks[-1][3] if kicks else math.nan:.3f} V, not across the lock point")
                     worst = max(worst, abs(error))
                     locked += 1
+                tally.counts(loop, what)
                 steps = ", ".join(f"{code} x {cycles} ({before:.3f} to {after:.3f} V)" for code, cycles, before, after in kicks)
-                print(f"crossed corner {what}: force_up {steps}, trim {trim}, loop gain {error * 100:+.1f} % from target, "
+                print(f"crossed corner {what}: force_up {steps}, band {band}, trim {trim}, needed {needed:.1f}, "
+                      f"cal_fail {int(loop.flag('cal_fail'))}, loop gain {error * 100:+.1f} % from target, "
                       f"vc {loop.plant.vc:.3f} V, lock {lock * 1e6 if lock else float('nan'):.3f} us", flush=True)
         if locked:
-            tally.figures[f"loop_gain_error_pct_worst_{rings}_ring"] = worst * 100
-        tally.figures[f"locked_runs_{rings}_ring"] = locked
-    tally.notes.append("the plant ring's figure is not judged")
+            tally.figures[f"loop_gain_error_pct_worst_{name}_ring"] = worst * 100
+        tally.figures[f"locked_runs_{name}_ring"] = locked
+        tally.figures[f"needed_trim_max_{name}_ring"] = max((code for code in codes if not math.isnan(code)), default=math.nan)
     return tally
 
 
