@@ -20,6 +20,9 @@ CASES = (
     "cold_start", "relock_12_to_16", "reference_step", "one_edge_short", "between_bands",
     "crossed_corners", "phase_sweep", "cannot_reach", "recovery_timeout",
 )
+# The model bench runs every case of the closed-loop testbench around its corner's plant, the
+# calibration mirror as well, which the unit tests run around the nominal plant.
+PLANT_CASES = CASES + ("calibration_mirror",)
 RESULT_KEYS = ("case", "checks", "failures", "failed", "figures")
 RUNNER = None
 
@@ -144,22 +147,57 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def cold_start_lock_us(result):
+    """The worst lock time of a cold start in us, or None when one of its checks failed."""
+    worst = result.get("worst_lock_s", {})
+    for mode, n in (("1", 16), ("0", 12)):
+        locked = result["figures"].get(f"locked_runs_n{n}", 0)
+        say(f"N = {n}: {locked} runs locked, worst {worst.get(mode) or float('nan'):.3e} s")
+    for what in result["failed"]:
+        say(f"failed: {what}")
+    if result["failures"] or any(worst.get(mode) is None for mode in ("1", "0")):
+        say(f"the cold start failed {result['failures']} of {result['checks']} checks, so no lock time is given")
+        return None
+    return max(worst.values()) * 1e6
+
+
 def cold_start_only(params):
     """Cold start in both modes around the plant of a PlantParams file; prints the worst lock time."""
     folder = work_folder() / "coldstart"
     folder.mkdir(parents=True, exist_ok=True)
     say(f"cold start around {params}, both modes, 50 ring phases")
-    result = closed_loop(folder, "cold_start", params=params)
-    worst = result.get("worst_lock_s", {})
-    for mode, n in (("1", 16), ("0", 12)):
-        locked = result["figures"].get(f"locked_runs_n{n}", 0)
-        say(f"N = {n}: {locked} of 50 runs locked, worst {worst.get(mode) or float('nan'):.3e} s")
-    for what in result["failed"]:
-        say(f"failed: {what}")
-    if any(worst.get(mode) is None for mode in ("1", "0")):
-        say("some runs did not lock within 2 us, so no lock time is given")
+    lock_us = cold_start_lock_us(closed_loop(folder, "cold_start", params=params))
+    if lock_us is None:
         return 1
-    print(f"lock_time_us = {max(worst.values()) * 1e6:.4f}")
+    print(f"lock_time_us = {lock_us:.4f}")
+    say(f"CPU {cpu_seconds():.1f} s")
+    return 0
+
+
+def plant_cases(params):
+    """Every case of the closed-loop testbench around the plant of a PlantParams file.
+
+    Prints the failed checks over all cases, and the cold start's worst lock time when it failed none.
+    A case that does not run to its end stops the bench with no figure.
+    """
+    folder = work_folder() / "cases"
+    folder.mkdir(parents=True, exist_ok=True)
+    say(f"every case of the closed-loop testbench around {params}")
+    total, lock_us = 0, None
+    for case in PLANT_CASES:
+        before = cpu_seconds()
+        say(f"case {case}")
+        result = closed_loop(folder, case, params=params)
+        for what in result["failed"]:
+            say(f"  failed: {what}")
+        say(f"  {result['checks']} checks, {result['failures']} failed, CPU {cpu_seconds() - before:.1f} s")
+        total += result["failures"]
+        if case == "cold_start":
+            lock_us = cold_start_lock_us(result)
+    if lock_us is not None:
+        print(f"lock_time_us = {lock_us:.4f}")
+    print(f"logic_case_failures = {total}")
+    print(f"logic_cases = {len(PLANT_CASES)}")
     say(f"CPU {cpu_seconds():.1f} s")
     return 0
 
@@ -184,7 +222,7 @@ def full():
         say(f"  {result['checks']} checks, {result['failures']} failed, CPU {cpu_seconds() - before:.1f} s")
         total += result["failures"]
         cases += 1
-        if case == "cold_start":
+        if case == "cold_start" and not result["failures"]:
             for mode, n in (("1", 16), ("0", 12)):
                 worst = result.get("worst_lock_s", {}).get(mode)
                 if worst is not None:
@@ -198,10 +236,14 @@ def full():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--coldstart", metavar="PARAMS.json", help="cold start only, around this plant")
+    choice = parser.add_mutually_exclusive_group()
+    choice.add_argument("--coldstart", metavar="PARAMS.json", help="cold start only, around this plant")
+    choice.add_argument("--plant", metavar="PARAMS.json", help="every closed-loop case around this plant")
     args = parser.parse_args()
     try:
         check_tools()
+        if args.plant:
+            return plant_cases(args.plant)
         return cold_start_only(args.coldstart) if args.coldstart else full()
     except BenchError as error:
         say(f"error: {error}")

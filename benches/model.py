@@ -723,32 +723,49 @@ def plot_phase_noise(results, f_out, path):
     figure.savefig(path, dpi=110)
 
 
-def lock_time(params, folder, script):
-    """Worst cold start of the logic around this plant, from the logic's own bench, or None.
+def logic_cases(params, folder, script):
+    """Every case of the logic's testbench around this plant, by the logic's own bench.
 
-    A cold start that does not lock is a result, not a failed run: the reason is logged and no
-    figure is printed, so the row fails as unmeasured.
+    Returns the worst cold-start lock time and the failed checks over all cases, each None when the
+    bench did not give it. A cold start with a failed check gives no lock time, and a case that did not
+    run to its end gives no failure count, so each row fails as unmeasured.
     """
     if not Path(script).exists():
-        say(f"lock time: {script} is not there, so lock_time_us is not printed")
-        return None
+        say(f"logic cases: {script} is not there, so neither lock_time_us nor logic_case_failures is printed")
+        return None, None
     path = folder / "plant.json"
     params.to_json(path)
-    done = subprocess.run([sys.executable, str(script), "--coldstart", str(path)], cwd=ROOT, capture_output=True, text=True,
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run([sys.executable, str(script), "--plant", str(path)], cwd=ROOT, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
-    (folder / "coldstart.log").write_text(done.stdout + done.stderr)
-    values = [line.split("=", 1)[1] for line in done.stdout.splitlines() if line.replace(" ", "").startswith("lock_time_us=")]
-    if done.returncode != 0 or len(values) != 1:
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / "logic_cases.log").write_text(done.stdout + done.stderr)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip() in ("lock_time_us", "logic_case_failures"):
+            figures.setdefault(name.strip(), []).append(value.strip())
+    for line in done.stdout.splitlines():
+        if line.lstrip().startswith(("case ", "failed:", "error:")) or " checks, " in line:
+            say(f"  {line.strip()}")
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    say(f"  logic cases: {cpu:.1f} s CPU")
+    if done.returncode != 0 or any(len(values) > 1 for values in figures.values()):
         tail = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()][-3:]
-        say(f"lock time: the cold start exited with {done.returncode} and printed {len(values)} lock_time_us lines: "
-            + " | ".join(tail))
-        return None
-    return float(values[0])
+        say(f"logic cases: the bench exited with {done.returncode}, so neither figure is taken: " + " | ".join(tail))
+        return None, None
+    try:
+        lock_us = float(figures["lock_time_us"][0]) if "lock_time_us" in figures else None
+        failures = int(figures["logic_case_failures"][0]) if "logic_case_failures" in figures else None
+    except ValueError as error:
+        say(f"logic cases: a figure could not be read ({error}), so neither is taken")
+        return None, None
+    return lock_us, failures
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--coldstart", default=str(COLDSTART), help="script that prints the logic's cold-start lock time")
+    parser.add_argument("--coldstart", default=str(COLDSTART), help="script that runs the logic's cases around a plant")
     args = parser.parse_args()
     corner = corner_from_environment()
     bench = Bench(corner)
@@ -854,8 +871,8 @@ def main():
         say(f"  reference {sign * REFERENCE_STEP:+.0%}: longest run of flagged cycles {worst}, lock "
             f"{'holds' if worst < sequence.LOSS_CYCLES else 'lost'}")
 
-    # cold start with the logic
-    lock_us = lock_time(params, corner.folder, Path(args.coldstart))
+    # every case of the logic around this plant, the cold start among them
+    lock_us, case_failures = logic_cases(params, corner.folder, Path(args.coldstart))
     params.to_json(corner.folder / "plant.json")
 
     say(f"model bench: {bench.cpu:.1f} s CPU in ngspice, {time.process_time():.1f} s in Python")
@@ -869,6 +886,8 @@ def main():
         print(f"jitter_{group}_ps = {jitter[group][0] * 1e12:.3f}")
     if lock_us is not None:
         print(f"lock_time_us = {lock_us:.3f}")
+    if case_failures is not None:
+        print(f"logic_case_failures = {case_failures}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"relock_us = {relock_us:.3f}")
     print(f"reference_step_flagged_cycles = {max(steps.values())}")
