@@ -179,7 +179,7 @@ class PlantParams:
 
     @classmethod
     def nominal(cls):
-        """The redrawn ring and the pump with its fine trim step at tt, typed in from their schematic benches."""
+        """The landed blocks at tt: the filter's design values, and the other figures typed in from block runs."""
         volts = np.array(RING_VC)
         curve = np.array(RING_GHZ) * 1e9
         codes = sorted(RING_VMID_GHZ)
@@ -196,12 +196,15 @@ class PlantParams:
             sys.path.append(benches)
         from loopmodel import filter_values
         r_zero, c1, c2 = filter_values(FILTER_NETLIST.read_text(), {"rscale": 1.0, "cscale": 1.0})
+
+        # The presets, pump, detector and ring jitter are the model bench's at tt on commit dba71e0
+        # (schematic block runs), whose band 2 lies within 0.2 % of the tabled curve at vlo, vmid and vhi.
         return cls(
             f_ref=250e6, vdd=0.70, band_coeffs=[list(shape * r) for r in ratio], vc_lo_valid=0.20, vc_hi_valid=0.45,
-            vlo=0.283, vmid=RING_VMID, vhi=0.381, vc_window=(0.20, 0.45),
+            vlo=0.2830, vmid=RING_VMID, vhi=0.3812, vc_window=(0.20, 0.45),
             icp_lsb_up=0.363e-6, icp_lsb_dn=0.346e-6, r_zero=r_zero, c1=c1, c2=c2,
-            detector_offset_s=1.7e-12, reset_delay_s=43.5e-12, jitter_rms_s=2e-12,
-            corner="tt", source="redrawn ring and fine-step pump, schematic benches at tt",
+            detector_offset_s=1.73e-12, reset_delay_s=43.5e-12, jitter_rms_s=0.96e-12,
+            corner="tt", source="filter design values and the model bench's block runs at tt",
         )
 
 
