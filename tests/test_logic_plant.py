@@ -241,3 +241,45 @@ def test_model_bench_takes_no_figure_from_a_failed_or_garbled_run(tmp_path, text
 
 def test_model_bench_takes_no_figure_without_the_script(tmp_path):
     assert model_bench.logic_cases(PlantParams.nominal(), tmp_path, tmp_path / "none.py") == (None, None)
+
+
+# case plants built on a measured plant, whose tabled curves take the place of its polynomials
+
+def tabled_plant():
+    params = PlantParams.nominal()
+    volts = [0.283, 0.332, 0.381]
+    table = [[1.1 * params.frequency(band, v) for v in volts] for band in range(16)]
+    return dataclasses.replace(params, table_vc=volts, table_hz=table, vc_lo_valid=volts[0], vc_hi_valid=volts[-1])
+
+
+def test_tabled_plant_differs_from_its_polynomials():
+    params = tabled_plant()
+    assert params.frequency(7, 0.332) == pytest.approx(1.1 * PlantParams.nominal().frequency(7, 0.332), rel=1e-9)
+
+
+def test_synthetic_bands_replace_a_tabled_ring():
+    params = tabled_plant()
+    bands = cases.linear_bands(params, 7, 4.0e9 / 0.948, 1.12)
+    assert bands.frequency(7, params.vmid) == pytest.approx(4.0e9 / 0.948, rel=1e-9)
+    assert bands.frequency(7, 0.44) == pytest.approx(4.0e9 / 0.948 * (1 + 0.05 * (0.44 - params.vmid) / (params.vhi - params.vmid)),
+                                                     rel=1e-9)
+    budget = cases.budget_bands(params)
+    assert budget.frequency(7, params.vmid) == pytest.approx(4.0e9, rel=1e-9)
+    assert budget.gain(7, params.vlo) / budget.gain(7, params.vhi) == pytest.approx(1.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("scale", [0.3, 0.22])
+def test_scaled_bands_slow_a_tabled_ring(scale):
+    params = tabled_plant()
+    slow = cases.scaled_bands(params, scale)
+    for band, vc in ((0, 0.30), (7, 0.35), (15, 0.38)):
+        assert slow.frequency(band, vc) == pytest.approx(scale * params.frequency(band, vc), rel=1e-9)
+
+
+@pytest.mark.parametrize("factor", [0.7, 1.4])
+def test_scaled_gain_scales_a_tabled_ring(factor):
+    params = tabled_plant()
+    scaled = cases.scaled_gain(params, factor)
+    for band in (0, 7, 15):
+        assert scaled.frequency(band, params.vmid) == pytest.approx(params.frequency(band, params.vmid), rel=1e-9)
+        assert scaled.gain(band, 0.31) == pytest.approx(factor * params.gain(band, 0.31), rel=1e-6)

@@ -267,6 +267,21 @@ async def one_edge_short(dut, params):
     return tally
 
 
+def synthetic_bands(params, coeffs, **changes):
+    """The plant with polynomial bands in place of its own, valid across the vc window.
+
+    A measured plant tables its curves, and a table takes the place of the polynomials, so it is dropped.
+    """
+    return dataclasses.replace(params, band_coeffs=coeffs, table_vc=[], table_hz=[], vc_lo_valid=params.vc_window[0],
+                               vc_hi_valid=params.vc_window[1], **changes)
+
+
+def scaled_bands(params, scale):
+    """Every band's frequency times scale, tabled curves included."""
+    return dataclasses.replace(params, band_coeffs=[[c * scale for c in band] for band in params.band_coeffs],
+                               table_hz=[[f * scale for f in hertz] for hertz in params.table_hz])
+
+
 # The linear bands' gain is about a sixth of the ring's, so their pump step is six times the ring's,
 # which keeps the loop gain and the calibrated trim where the ring's own would be.
 LINEAR_PUMP = 6.0
@@ -282,7 +297,7 @@ def linear_bands(params, centre_band, centre_hz, spacing):
     for band in range(16):
         middle = centre_hz * spacing ** (centre_band - band)
         coeffs.append([middle * slope, middle * (1 - slope * params.vmid)])
-    return dataclasses.replace(params, band_coeffs=coeffs)
+    return synthetic_bands(params, coeffs)
 
 
 async def between_bands(dut, params):
@@ -314,14 +329,16 @@ async def between_bands(dut, params):
 
 
 def scaled_gain(params, factor):
-    """Every band's gain times factor about its frequency at vmid."""
-    coeffs = []
+    """Every band's gain times factor about its frequency at vmid, tabled curves included."""
+    coeffs, table = [], []
     for band, band_coeffs in enumerate(params.band_coeffs):
         pivot = params.frequency(band, params.vmid)
         scaled = [c * factor for c in band_coeffs]
         scaled[-1] += (1 - factor) * pivot
         coeffs.append(scaled)
-    return dataclasses.replace(params, band_coeffs=coeffs)
+        if params.table_hz:
+            table.append([pivot + factor * (f - pivot) for f in params.table_hz[band]])
+    return dataclasses.replace(params, band_coeffs=coeffs, table_hz=table)
 
 
 def scaled_passives(params, pump, resistor, capacitor):
@@ -344,7 +361,7 @@ def budget_bands(params, ratio_lo_hi=1.5, spacing=1.05, gain_per_hz=6.0):
         square = -slope * curvature / 2
         linear = slope + slope * curvature * params.vlo
         coeffs.append([square, linear, middle - square * params.vmid ** 2 - linear * params.vmid])
-    return dataclasses.replace(params, band_coeffs=coeffs)
+    return synthetic_bands(params, coeffs)
 
 
 def design_passives(params, design, pump, resistor, capacitor):
@@ -454,7 +471,7 @@ async def phase_sweep(dut, params):
         what = f"N = {n}, free-running"
         period = 1.0 / params.f_ref
         hertz = n / (period - 5e-12)
-        free = dataclasses.replace(params, band_coeffs=[[hertz]] * 16, jitter_rms_s=2e-12)
+        free = synthetic_bands(params, [[hertz]] * 16, jitter_rms_s=2e-12)
         loop = await start(dut, free, mode, seed=41, phase=0.5)
         cycles = n * 50 + 30
         await loop.run_until(lambda record: False, cycles)
@@ -483,7 +500,7 @@ async def cannot_reach(dut, params):
     tally = Tally("cannot_reach")
     for mode, scale in ((1, 0.3), (0, 0.22)):
         what = f"N = {ratio(mode)}, every band x{scale}"
-        slow = dataclasses.replace(params, band_coeffs=[[c * scale for c in band] for band in params.band_coeffs])
+        slow = scaled_bands(params, scale)
         loop = await start(dut, slow, mode, seed=51, phase=0.1)
         failed = await loop.run_until(lambda record: record["status"] >> 3 & 1, limit_cycles(params))
         tally.check(failed is not None, f"{what}: cal_fail not set within 2 us")
