@@ -535,9 +535,13 @@ async def recovery_timeout(dut, params):
     return tally
 
 
-async def calibration_mirror(dut, params):
-    """The Python start-up steps choose the logic's kicks and trim around the same plants."""
+async def calibration_mirror(dut, params, design=None):
+    """The Python start-up steps choose the logic's kicks and trim around the same plants.
+
+    The setups set R, C1 and C2 from the design values, as the crossed corners do.
+    """
     tally = Tally("calibration_mirror")
+    design = PlantParams.nominal() if design is None else design
     setups = (
         ("budget ring, passives +20 %, slow ring", budget_bands(params), (1.2, 1.2, 1.2), 0.7),
         ("budget ring, pump -20 %, R and C +20 %", budget_bands(params), (0.8, 1.2, 1.2), 1.0),
@@ -548,7 +552,7 @@ async def calibration_mirror(dut, params):
     for mode in (1, 0):
         for label, base, passives, gain in setups:
             what = f"{label}, N = {ratio(mode)}"
-            corner = scaled_passives(scaled_gain(base, gain), *passives)
+            corner = design_passives(scaled_gain(base, gain), design, *passives)
             loop = await start(dut, corner, mode, seed=31, phase=0.45)
             lock = await until_lock(loop, loop.reset_cycle)
             logic = [(code, cycles) for code, cycles, _, _ in calibration_kicks(loop)]
