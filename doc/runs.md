@@ -407,3 +407,40 @@ figures of the run of d8c5c1f above. The `model` bench ran at every corner: `jtf
 `lock_time_us` 1.608, 1.608 and 1.604 at tt, ss and ff. The tenfold zero-resistor fault failed
 `jtf_peaking` at tt and ff, but at ss the model bench stopped with it (the plant did not lock after
 calibration), so signoff did not count it as caught. The Gray-bit fault was caught.
+
+## Logic cases around each corner's plant
+
+The `model` bench runs every case of the logic's closed-loop testbench around the plant that it has
+just measured (`python3 benches/logic.py --plant plant.json`), through the same SystemVerilog in
+Icarus, and prints the failed checks over all cases as `logic_case_failures`. The cold start is one
+of those cases, and `lock_time_us` is printed only when it failed no check. The case plants that
+stand in for the ring (the linear bands, the budget ring, the free-running ring and the slowed bands)
+now drop or scale the measured plant's tabled curves, which otherwise take the place of their
+polynomials. Before that, around the tt and ss plants the between-bands and cannot-reach cases failed
+14 and 25 checks. The crossed setups set R, C1 and C2 from the filter's design values, so a crossing
+replaces the corner's own passive spread, and the pump's factor multiplies the corner's pump.
+
+The runs below are from commit 3c89eef (model, from schematic block runs).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `logic_case_failures` | 0 | 0 | 2 |
+| `lock_time_us` | 1.608 | 1.608 | 1.604 |
+| CPU of the cases, of which the cold start | 125, 52 s | 130, 60 s | 131, 62 s |
+| plant ring's trim at the four crossings, N = 16 | 31, 31, 46, 21 | 34, 33, 50, 22 | 27, 27, 40, 18 |
+| plant ring's trim at the four crossings, N = 12 | 31, 31, 46, 21 | 37, 37, 56, 24 | 30, 29, 44, 20 |
+| largest code needed, plant ring and budget ring | 47.5, 49.8 | 57.0, 45.2 | 45.4, 44.8 |
+| worst loop-gain error, plant ring and budget ring | 3.2, 4.2 % | 5.1, 3.3 % | 4.2, 4.6 % |
+
+The crossings are passives +20 %, passives -20 %, pump -20 % with R and C +20 %, and pump +20 % with
+R and C -20 %. No setup ran out of the 6-bit trim range. The model's pump gives about 0.36 uA a
+code at tt from the detector run, and these plants calibrate to 31 (tt), 34 (ss) and 27 (ff), below
+the loop bench's 45, 59 and 24. At ff two checks fail. With the ring held one edge short for 16
+cycles at N = 12, the first `force_up` came 13 cycles after the drop against 12. In the calibration
+mirror's budget ring with the pump at -50 % and a fast ring (N = 16), the logic gave the counted kick
+as code 32 for 4 cycles and the Python start-up steps as code 63 for 2, both ending at trim 41.
+
+The `logic` bench around the nominal plant, now built from the filter's design values (1.2 kohm,
+1.5 pF and 0.1 pF) and the model bench's tt figures (0.96 ps of ring jitter a reference cycle), gave
+`failures = 0` and `cases = 10` in 110 CPU-seconds, with the worst cold-start lock at 1.608 us. With
+`tests/faults/gray_bits_swapped.patch` applied to a copy, it gave `failures = 307`.
