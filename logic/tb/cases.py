@@ -7,7 +7,7 @@ import numpy as np
 
 from harness import COUNTER_DELAY_S, Loop
 from model import sequence
-from model.plant import Plant
+from model.plant import Plant, PlantParams
 
 MODE, BAND, TRIM, STATUS = 0, 1, 2, 3
 LOCK_LIMIT_S = 2e-6
@@ -267,6 +267,21 @@ async def one_edge_short(dut, params):
     return tally
 
 
+def synthetic_bands(params, coeffs, **changes):
+    """The plant with polynomial bands in place of its own, valid across the vc window.
+
+    A measured plant tables its curves, and a table takes the place of the polynomials, so it is dropped.
+    """
+    return dataclasses.replace(params, band_coeffs=coeffs, table_vc=[], table_hz=[], vc_lo_valid=params.vc_window[0],
+                               vc_hi_valid=params.vc_window[1], **changes)
+
+
+def scaled_bands(params, scale):
+    """Every band's frequency times scale, tabled curves included."""
+    return dataclasses.replace(params, band_coeffs=[[c * scale for c in band] for band in params.band_coeffs],
+                               table_hz=[[f * scale for f in hertz] for hertz in params.table_hz])
+
+
 # The linear bands' gain is about a sixth of the ring's, so their pump step is six times the ring's,
 # which keeps the loop gain and the calibrated trim where the ring's own would be.
 LINEAR_PUMP = 6.0
@@ -282,7 +297,7 @@ def linear_bands(params, centre_band, centre_hz, spacing):
     for band in range(16):
         middle = centre_hz * spacing ** (centre_band - band)
         coeffs.append([middle * slope, middle * (1 - slope * params.vmid)])
-    return dataclasses.replace(params, band_coeffs=coeffs)
+    return synthetic_bands(params, coeffs)
 
 
 async def between_bands(dut, params):
@@ -314,14 +329,16 @@ async def between_bands(dut, params):
 
 
 def scaled_gain(params, factor):
-    """Every band's gain times factor about its frequency at vmid."""
-    coeffs = []
+    """Every band's gain times factor about its frequency at vmid, tabled curves included."""
+    coeffs, table = [], []
     for band, band_coeffs in enumerate(params.band_coeffs):
         pivot = params.frequency(band, params.vmid)
         scaled = [c * factor for c in band_coeffs]
         scaled[-1] += (1 - factor) * pivot
         coeffs.append(scaled)
-    return dataclasses.replace(params, band_coeffs=coeffs)
+        if params.table_hz:
+            table.append([pivot + factor * (f - pivot) for f in params.table_hz[band]])
+    return dataclasses.replace(params, band_coeffs=coeffs, table_hz=table)
 
 
 def scaled_passives(params, pump, resistor, capacitor):
@@ -344,57 +361,101 @@ def budget_bands(params, ratio_lo_hi=1.5, spacing=1.05, gain_per_hz=6.0):
         square = -slope * curvature / 2
         linear = slope + slope * curvature * params.vlo
         coeffs.append([square, linear, middle - square * params.vmid ** 2 - linear * params.vmid])
-    return dataclasses.replace(params, band_coeffs=coeffs)
+    return synthetic_bands(params, coeffs)
 
 
-async def crossed_corners(dut, params):
+def design_passives(params, design, pump, resistor, capacitor):
+    """The plant with R, C1 and C2 at the design values times their factors, and the pump times its factor.
+
+    The corner's own passive spread is taken out, so a crossing never stacks on it.
+    """
+    return dataclasses.replace(
+        params, icp_lsb_up=params.icp_lsb_up * pump, icp_lsb_dn=params.icp_lsb_dn * pump,
+        r_zero=design.r_zero * resistor, c1=design.c1 * capacitor, c2=design.c2 * capacitor)
+
+
+def lock_point(params, band, mode):
+    """The vc at which the band runs at N f_ref, or None outside the valid range."""
+    wanted = ratio(mode) * params.f_ref
+    low, high = params.vc_lo_valid, params.vc_hi_valid
+    if not params.frequency(band, low) <= wanted <= params.frequency(band, high):
+        return None
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (middle, high) if params.frequency(band, middle) < wanted else (low, middle)
+    return (low + high) / 2
+
+
+def needed_trim(params, band, mode):
+    """The trim code that gives the target loop gain at the band's lock point, unrounded and unlimited."""
+    vc = lock_point(params, band, mode)
+    if vc is None:
+        return math.nan
+    per_code = (params.icp_lsb_up + params.icp_lsb_dn) / 2 * params.gain(band, vc)
+    return TARGET_GAIN * ratio(mode) * (params.c1 + params.c2) * params.f_ref ** 2 / per_code
+
+
+CROSSINGS = (
+    ("passives +20 %, slow ring", (1.2, 1.2, 1.2), 0.7),
+    ("passives +20 %, fast ring", (1.2, 1.2, 1.2), 1.4),
+    ("passives -20 %, slow ring", (0.8, 0.8, 0.8), 0.7),
+    ("passives -20 %, fast ring", (0.8, 0.8, 0.8), 1.4),
+    ("pump -20 %, R and C +20 %", (0.8, 1.2, 1.2), 1.0),
+    ("pump +20 %, R and C -20 %", (1.2, 0.8, 0.8), 1.0),
+)
+PLANT_CROSSINGS = (
+    ("passives +20 %", (1.2, 1.2, 1.2), 1.0),
+    ("passives -20 %", (0.8, 0.8, 0.8), 1.0),
+    ("pump -20 %, R and C +20 %", (0.8, 1.2, 1.2), 1.0),
+    ("pump +20 %, R and C -20 %", (1.2, 0.8, 0.8), 1.0),
+)
+
+
+async def crossed_corners(dut, params, design=None):
     """Gain calibration at crossed corners: Icp Kvco / (N C) within half a trim step and 4 % of its target.
 
-    The ring has the largest gain change that its budget allows between vlo and vhi, and the counted
-    kick must run from below its lock point to above it. The plant's own curves are run as well, and
-    their figures are printed but not judged, since the calibration can only be as good as the ring
-    is linear.
+    R, C1 and C2 are set from the design values, so that a crossing replaces the corner's own passive
+    spread, and the pump's factor multiplies the pump of the plant. The budget ring has the largest gain
+    change that its budget allows between vlo and vhi, slowed or sped up as a ring at a crossing would
+    be. The plant's own ring is the corner's, so it runs at the passive crossings alone. In each setup
+    the counted kick must run from below the lock point to above it.
     """
     tally = Tally("crossed_corners")
-    setups = (
-        ("passives +20 %, slow ring", (1.2, 1.2, 1.2), 0.7),
-        ("passives +20 %, fast ring", (1.2, 1.2, 1.2), 1.4),
-        ("passives -20 %, slow ring", (0.8, 0.8, 0.8), 0.7),
-        ("passives -20 %, fast ring", (0.8, 0.8, 0.8), 1.4),
-        ("pump -20 %, R and C +20 %", (0.8, 1.2, 1.2), 1.0),
-        ("pump +20 %, R and C -20 %", (1.2, 0.8, 0.8), 1.0),
-    )
-    for rings, base in (("budget", budget_bands(params)), ("plant", params)):
-        worst, locked = 0.0, 0
+    design = PlantParams.nominal() if design is None else design
+    rings = (("budget", budget_bands(params), CROSSINGS), ("plant", params, PLANT_CROSSINGS))
+    for name, base, setups in rings:
+        worst, locked, codes = 0.0, 0, []
         for mode in (1, 0):
             for label, passives, gain in setups:
-                what = f"{rings} ring, N = {ratio(mode)}, {label}"
-                corner = scaled_passives(scaled_gain(base, gain), *passives)
+                what = f"{name} ring, N = {ratio(mode)}, {label}"
+                corner = design_passives(scaled_gain(base, gain), design, *passives)
                 loop = await start(dut, corner, mode, seed=31, phase=0.45)
                 lock = await until_lock(loop, loop.reset_cycle)
-                trim = loop.controls()["trim"]
+                trim, band = loop.controls()["trim"], loop.controls()["band"]
+                needed = needed_trim(corner, band, mode)
+                codes.append(needed)
                 error = loop_gain(loop) / TARGET_GAIN - 1 if lock is not None else math.nan
                 kicks = calibration_kicks(loop)
                 straddles = bool(kicks) and kicks[-1][2] < loop.plant.vc < kicks[-1][3]
-                if rings == "budget":
-                    tally.check(lock is not None, f"{what}: no lock within 2 us")
-                    if lock is not None:
-                        tolerance = 0.5 / trim + GAIN_TOLERANCE
-                        tally.check(abs(error) <= tolerance,
-                                    f"{what}: loop gain {error * 100:+.1f} % from its target, more than {tolerance * 100:.1f} %")
-                        tally.check(straddles, f"{what}: the counted kick runs from {kicks[-1][2] if kicks else math.nan:.3f} "
-                                               f"to {kicks[-1][3] if kicks else math.nan:.3f} V, not across the lock point")
-                    tally.counts(loop, what)
+                tally.check(lock is not None, f"{what}: no lock within 2 us (cal_fail {int(loop.flag('cal_fail'))}, "
+                                              f"band {band}, needed trim {needed:.1f})")
                 if lock is not None:
+                    tolerance = 0.5 / trim + GAIN_TOLERANCE
+                    tally.check(abs(error) <= tolerance,
+                                f"{what}: loop gain {error * 100:+.1f} % from its target, more than {tolerance * 100:.1f} %")
+                    tally.check(straddles, f"{what}: the counted kick runs from {kicks[-1][2] if kicks else math.nan:.3f} "
+                                           f"to {kicks[-1][3] if kicks else math.nan:.3f} V, not across the lock point")
                     worst = max(worst, abs(error))
                     locked += 1
+                tally.counts(loop, what)
                 steps = ", ".join(f"{code} x {cycles} ({before:.3f} to {after:.3f} V)" for code, cycles, before, after in kicks)
-                print(f"crossed corner {what}: force_up {steps}, trim {trim}, loop gain {error * 100:+.1f} % from target, "
+                print(f"crossed corner {what}: force_up {steps}, band {band}, trim {trim}, needed {needed:.1f}, "
+                      f"cal_fail {int(loop.flag('cal_fail'))}, loop gain {error * 100:+.1f} % from target, "
                       f"vc {loop.plant.vc:.3f} V, lock {lock * 1e6 if lock else float('nan'):.3f} us", flush=True)
         if locked:
-            tally.figures[f"loop_gain_error_pct_worst_{rings}_ring"] = worst * 100
-        tally.figures[f"locked_runs_{rings}_ring"] = locked
-    tally.notes.append("the plant ring's figure is not judged")
+            tally.figures[f"loop_gain_error_pct_worst_{name}_ring"] = worst * 100
+        tally.figures[f"locked_runs_{name}_ring"] = locked
+        tally.figures[f"needed_trim_max_{name}_ring"] = max((code for code in codes if not math.isnan(code)), default=math.nan)
     return tally
 
 
@@ -410,7 +471,7 @@ async def phase_sweep(dut, params):
         what = f"N = {n}, free-running"
         period = 1.0 / params.f_ref
         hertz = n / (period - 5e-12)
-        free = dataclasses.replace(params, band_coeffs=[[hertz]] * 16, jitter_rms_s=2e-12)
+        free = synthetic_bands(params, [[hertz]] * 16, jitter_rms_s=2e-12)
         loop = await start(dut, free, mode, seed=41, phase=0.5)
         cycles = n * 50 + 30
         await loop.run_until(lambda record: False, cycles)
@@ -439,7 +500,7 @@ async def cannot_reach(dut, params):
     tally = Tally("cannot_reach")
     for mode, scale in ((1, 0.3), (0, 0.22)):
         what = f"N = {ratio(mode)}, every band x{scale}"
-        slow = dataclasses.replace(params, band_coeffs=[[c * scale for c in band] for band in params.band_coeffs])
+        slow = scaled_bands(params, scale)
         loop = await start(dut, slow, mode, seed=51, phase=0.1)
         failed = await loop.run_until(lambda record: record["status"] >> 3 & 1, limit_cycles(params))
         tally.check(failed is not None, f"{what}: cal_fail not set within 2 us")
@@ -474,9 +535,13 @@ async def recovery_timeout(dut, params):
     return tally
 
 
-async def calibration_mirror(dut, params):
-    """The Python start-up steps choose the logic's kicks and trim around the same plants."""
+async def calibration_mirror(dut, params, design=None):
+    """The Python start-up steps choose the logic's kicks and trim around the same plants.
+
+    The setups set R, C1 and C2 from the design values, as the crossed corners do.
+    """
     tally = Tally("calibration_mirror")
+    design = PlantParams.nominal() if design is None else design
     setups = (
         ("budget ring, passives +20 %, slow ring", budget_bands(params), (1.2, 1.2, 1.2), 0.7),
         ("budget ring, pump -20 %, R and C +20 %", budget_bands(params), (0.8, 1.2, 1.2), 1.0),
@@ -487,7 +552,7 @@ async def calibration_mirror(dut, params):
     for mode in (1, 0):
         for label, base, passives, gain in setups:
             what = f"{label}, N = {ratio(mode)}"
-            corner = scaled_passives(scaled_gain(base, gain), *passives)
+            corner = design_passives(scaled_gain(base, gain), design, *passives)
             loop = await start(dut, corner, mode, seed=31, phase=0.45)
             lock = await until_lock(loop, loop.reset_cycle)
             logic = [(code, cycles) for code, cycles, _, _ in calibration_kicks(loop)]
