@@ -53,6 +53,8 @@ class PlantParams:
     source: str = ""
     table_vc: list = field(default_factory=list)
     table_hz: list = field(default_factory=list)
+    # force_up's current a code; files written before it was measured leave it out, and take UP's
+    icp_lsb_force: float = None
 
     def __post_init__(self):
         self.validate()
@@ -65,6 +67,8 @@ class PlantParams:
                 if not isinstance(value, str):
                     raise PlantError(f"{item.name} must be text, not {value!r}")
             elif item.name in ("table_vc", "table_hz"):
+                continue
+            elif item.name == "icp_lsb_force" and value is None:
                 continue
             elif item.name == "band_coeffs":
                 if not isinstance(value, (list, tuple)) or len(value) != 16:
@@ -83,8 +87,8 @@ class PlantParams:
         for name in positive:
             if getattr(self, name) <= 0:
                 raise PlantError(f"{name} must be positive, not {getattr(self, name)}")
-        for name in ("icp_lsb_up", "icp_lsb_dn", "r_zero", "jitter_rms_s"):
-            if getattr(self, name) < 0:
+        for name in ("icp_lsb_up", "icp_lsb_dn", "r_zero", "jitter_rms_s", "icp_lsb_force"):
+            if getattr(self, name) is not None and getattr(self, name) < 0:
                 raise PlantError(f"{name} must not be negative, not {getattr(self, name)}")
         if not 0 <= self.vc_lo_valid < self.vc_hi_valid <= self.vdd:
             raise PlantError(f"valid range {self.vc_lo_valid} to {self.vc_hi_valid} V does not fit 0 to vdd")
@@ -423,7 +427,7 @@ class Plant:
             self.filter.hold(preset)
         i_up = c["trim"] * p.icp_lsb_up
         i_dn = c["trim"] * p.icp_lsb_dn
-        i_force = i_up if c["force_up"] else 0.0
+        i_force = (i_up if p.icp_lsb_force is None else c["trim"] * p.icp_lsb_force) if c["force_up"] else 0.0
         last = self.n - 1
         hertz = p.frequency(band, self.filter.vc)
 

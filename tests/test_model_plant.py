@@ -132,6 +132,33 @@ def test_force_up_adds_one_up_current():
     assert plant.vc - plant.filter.v_int == pytest.approx(5 * params.icp_lsb_up * params.r_zero * params.c1 / (params.c1 + params.c2), rel=1e-3)
 
 
+
+def test_force_up_takes_its_own_current(tmp_path):
+    # a force source at 0.6 or 1.5 of UP moves the charge by that share; DN and UP are untouched
+    for share in (0.6, 1.5):
+        params = dataclasses.replace(quiet(), icp_lsb_force=share * quiet().icp_lsb_up)
+        plant = Plant(params, seed=7)
+        run(plant, controls(preset_en=1, pd_en=0, inj_en=0), 2)
+        plant.reference_cycle(controls(pd_en=0, inj_en=0, force_up=1, trim=5))
+        shared = (params.c1 * plant.filter.v_int + params.c2 * plant.vc) / (params.c1 + params.c2)
+        assert shared - params.vmid == pytest.approx(5 * share * params.icp_lsb_up * T_REF / 1.6e-12, rel=1e-6)
+
+    # a file written before the force current was measured reads, and force_up then takes UP's
+    path = tmp_path / "old.json"
+    data = json.loads(json.dumps(dataclasses.asdict(quiet())))
+    del data["icp_lsb_force"]
+    path.write_text(json.dumps(data))
+    assert PlantParams.from_json(path).icp_lsb_force is None
+    measured = dataclasses.replace(quiet(), icp_lsb_force=0.3e-6)
+    measured.to_json(path)
+    assert PlantParams.from_json(path).icp_lsb_force == pytest.approx(0.3e-6)
+
+    # a negative, text or infinite force current is refused
+    for value in (-0.3e-6, "0.3u", float("inf")):
+        path.write_text(json.dumps(dict(data, icp_lsb_force=value)))
+        with pytest.raises(PlantError):
+            PlantParams.from_json(path)
+
 def test_random_jitter_per_reference_cycle():
     params = dataclasses.replace(PlantParams.nominal(), jitter_rms_s=2e-12)
     plant = Plant(params, seed=8)
