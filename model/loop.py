@@ -31,6 +31,27 @@ def tracking_transfer(gain, kick, freqs, f_ref):
     return open_loop / (1 + open_loop)
 
 
+
+def tracking_poles(gain, kick):
+    """Closed-loop poles of the tracking loop, the roots of z^2 + (g (1 + kick) - 1) z - g kick."""
+    for name, value in (("gain", gain), ("kick", kick)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise PlantError(f"the per-cycle {name} must be a finite number at or over zero, not {value!r}")
+    if gain == 0:
+        raise PlantError("a per-cycle gain of zero leaves the loop open")
+    return np.roots([1.0, gain * (1 + kick) - 1, -gain * kick])
+
+
+def tracking_figures(gain, kick, freqs, f_ref):
+    """(-3 dB frequency, peaking in dB) of the tracking transfer with a per-cycle gain and kick.
+
+    A loop with a pole on or outside the unit circle has no bounded response, so both figures are
+    then not a number and infinite, and any limit fails on them.
+    """
+    if np.max(np.abs(tracking_poles(gain, kick))) >= 1:
+        return math.nan, math.inf
+    return bandwidth_and_peaking(freqs, tracking_transfer(gain, kick, freqs, f_ref))
+
 def last_edge_transfer(tracking, freqs, f_ref):
     """Reference phase to the ring's own Nth edge: the all-pass injected edge plus the loop's error.
 
@@ -129,7 +150,9 @@ def plant_transfer(params, band, trim, mode, vc, step_s, freqs, cycles=200):
 
 
 def worst_bandwidth(bandwidths, low=6e6, high=12e6):
-    """The bandwidth with the least margin to either limit."""
+    """The bandwidth with the least margin to either limit; not a number where any of them is not."""
     if len(bandwidths) == 0:
         raise PlantError("no bandwidths to judge")
+    if any(math.isnan(value) for value in bandwidths):
+        return math.nan
     return min(bandwidths, key=lambda value: min(value - low, high - value))

@@ -34,6 +34,40 @@ def test_first_order_bandwidth_from_per_cycle_gain():
     assert peak == pytest.approx(20 * math.log10(1.37 / 0.63), abs=0.05)
 
 
+
+def test_tracking_figures_of_known_loops():
+    freqs = loop.frequency_grid(F_REF)
+
+    # first order: no peaking, and the bandwidth of g / (z - 1 + g)
+    for gain in (0.19, 0.38):
+        pole = 1 - gain
+        expected = math.acos((1 + pole ** 2 - 2 * gain ** 2) / (2 * pole)) / (2 * math.pi) * F_REF
+        bandwidth, peak = loop.tracking_figures(gain, 0.0, freqs, F_REF)
+        assert bandwidth == pytest.approx(expected, rel=0.003)
+        assert peak == pytest.approx(0.0, abs=0.01)
+
+    # a large kick rings at half the reference rate, where the open loop is -g (1 + 2 kick) / 2
+    for gain, kick in ((0.19, 4.22), (0.19, 3.4)):
+        nyquist = -gain * (1 + 2 * kick) / 2
+        _, peak = loop.tracking_figures(gain, kick, freqs, F_REF)
+        assert peak == pytest.approx(20 * math.log10(abs(nyquist / (1 + nyquist))), abs=0.01)
+    assert loop.tracking_figures(0.19, 4.22, freqs, F_REF)[1] > loop.tracking_figures(0.19, 3.4, freqs, F_REF)[1] > 9
+
+    # past g (1 + 2 kick) = 2 a pole leaves the unit circle, and neither figure is bounded
+    assert max(abs(loop.tracking_poles(0.19, 6.07))) > 1
+    bandwidth, peak = loop.tracking_figures(0.19, 6.07, freqs, F_REF)
+    assert math.isnan(bandwidth) and peak == math.inf
+    assert math.isnan(loop.worst_bandwidth([7e6, bandwidth])) and math.isnan(loop.worst_bandwidth([bandwidth, 7e6]))
+
+    # the poles are those the step response decays with
+    assert sorted(loop.tracking_poles(0.19, 0.42).real) == pytest.approx([-0.0965, 0.8267], abs=1e-4)
+
+    # a missing, garbled or negative gain or kick is refused
+    for gain, kick in ((None, 0.4), (0.19, None), (float("nan"), 0.4), ("0.19", 0.4), (-0.19, 0.4), (0.19, -0.4),
+                       (0.0, 0.4), (True, 0.4)):
+        with pytest.raises(PlantError):
+            loop.tracking_figures(gain, kick, freqs, F_REF)
+
 def test_kick_share_and_its_effect():
     assert loop.kick_share(600, 1.5e-12, 0.1e-12, F_REF) == pytest.approx(600 * 1.5e-12 ** 2 * F_REF / 1.6e-12)
     freqs = loop.frequency_grid(F_REF)
