@@ -15,6 +15,7 @@ from scipy.optimize import brentq
 
 from runner import ROOT, MeasureError, corner_from_environment, preamble, say
 import ringcurve
+import settling
 from measure.edges import crossings, pulse_time
 from measure.raw import read_raw
 from model import extract, loop, noise, sequence
@@ -24,23 +25,14 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 MODES = {1: 16, 0: 12}
 
-# Ring curve runs: 2.5 ps steps gave the same frequency as 1 ps to 0.02 % at tt, band 7. The ring's
-# bias settles over nanoseconds after vc moves, less after a band change, and from its initial
-# conditions the ring took 1.8 ns to start and 1.5 ns more to settle at tt.
-CURVE_PERIODS = 3.2
-CURVE_STEP_PS = 2.5
-FIRST_SETTLE = 4.5e-9
-STEP_SETTLE = 1.5e-9
-BAND_SETTLE = 0.3e-9
-STEADY = 0.003
-HOLD_MARGIN = 0.65
-
 # Impulse sensitivity: small charge kicks on p2, three periods apart, each read over two periods
 # against the free periods either side. At tt a 2.5 ps step and reltol 1e-4 gave a period jitter
 # within 0.5 % of a 1 ps step and reltol 1e-5, at half the CPU time. The kick is a small share of
-# the charge that a node swings, which the supply current sets.
+# the charge that a node swings, which the supply current sets. From its initial conditions the ring
+# took 1.8 ns to start and 1.5 ns more to settle at tt, so the first kick comes after FIRST_SETTLE.
 KICKS = 20
 KICK_SHARE = 0.02
+FIRST_SETTLE = 4.5e-9
 
 # Inverters from ref_in to the injecting edge of ref, by their output nodes in circuits/refbuf.sp
 REFERENCE_CHAIN = ["ref_in", "in_n", "mid", "ref_gate", "ref"]
@@ -53,11 +45,16 @@ ISF_STEP_PS = 2.5
 ISF_RELTOL = 1e-4
 NOISE_POINTS = 8
 
-# Detector and pump with imposed offsets, a short reference period after the pump settles. From
-# zero volts at code 38 the pump's replica amplifier settled in 126 ns at tt and 158 ns at ss.
+# Detector and pump with imposed offsets at the reference period, after the pump settles, then force_up
+# alone in the last cycle. From zero volts at code 38 the pump's replica amplifier settled in 126 ns at
+# tt and 158 ns at ss.
 PUMP_SETTLE = 300e-9
 DETECTOR_SETTLE = 0.4e-9
-DETECTOR_PERIOD = 0.5e-9
+DETECTOR_PERIOD = 4e-9
+DETECTOR_CLOSE = 0.25e-9
+FORCE_START = 0.45e-9
+FORCE_TIME = 1.0e-9
+FORCE_TAIL = 0.45e-9
 DETECTOR_OFFSETS = [-10e-12, -3e-12, 3e-12, 10e-12]
 DETECTOR_TRIM = 32
 EDGE = 15e-12
@@ -84,8 +81,6 @@ class Bench:
     def __init__(self, corner):
         self.corner = corner
         self.cpu = 0.0
-        self.supply = {}
-        self.levels = (0.0, 0.0, 0.0)
 
     def run(self, name, lines, outputs):
         """Run a deck with a control block; every output file must appear. Returns their paths."""
@@ -228,96 +223,36 @@ class Bench:
         density = 2 * (pump_data[:, 1] ** 2 + gain ** 2 * bias_data[:, 1] ** 2)
         return dict(up=float(up), freqs=pump_data[:, 0], density=density, mirror=gain)
 
-    # ring curves
-    def ring_curves(self, runs, expected_hz):
-        """Frequency at every (band, vc) in runs, as a staircase of vc and band code in one transient.
-
-        The ring's bias settles over nanoseconds after vc moves, so each step holds for STEP_SETTLE
-        (FIRST_SETTLE for the first) and is timed over its last CURVE_PERIODS periods. A step whose
-        first and last timed periods differ by more than STEADY is refused as still settling.
-        """
-        vdd = self.corner.vdd
-        lines, text = self.ring_deck_lines(runs[0][0], runs[0][1])
-        lines = [line for line in lines if not line.startswith(("vvc ", "vb0 ", "vb1 ", "vb2 ", "vb3 "))]
-        windows, t = [], 0.0
-        vc_points, bit_points = [(0.0, runs[0][1])], {bit: [(0.0, 0.0)] for bit in range(4)}
-        previous = None
-        for band, vc in runs:
-            # size the window for a ring a third slower than expected, as at vlo of the band in use
-            hold = CURVE_PERIODS / (HOLD_MARGIN * expected_hz)
-            settle = FIRST_SETTLE if previous is None else STEP_SETTLE if previous[1] != vc else BAND_SETTLE
-            if previous is not None:
-                vc_points += [(t, previous[1]), (t + EDGE, vc)]
-            for bit, level in enumerate(ringcurve.band_bits(band)):
-                bit_points[bit] += [(t, bit_points[bit][-1][1]), (t + EDGE, vdd if level else 0.0)]
-            windows.append((t + settle, t + settle + hold))
-            t += settle + hold
-            previous = (band, vc)
-        stop = t
-        lines.append(f"vvc vc 0 PWL({' '.join(f'{a:.6e} {b:.6f}' for a, b in vc_points)})")
-        lines += [f"vb{bit} b{bit} 0 PWL({' '.join(f'{a:.6e} {b:g}' for a, b in points)})" for bit, points in bit_points.items()]
-        lines += [line for line in text.splitlines() if line.startswith(".ic")]
-        lines += [".options method=trap reltol=1e-4 klu", ".control", "set wr_singlescale", "set wr_vecnames",
-                  "option numdgt=12", f"tran {CURVE_STEP_PS}p {stop * 1e9:.4f}n 0 {CURVE_STEP_PS}p uic",
-                  "wrdata staircase.txt v(p0) i(vdd)", "quit", ".endc", ".end"]
-        name = "curves_" + "_".join(f"b{band}" for band in sorted({band for band, _ in runs}))
-        (path,) = self.run(name, lines, ["staircase.txt"])
-        data = self.table(path, 3)
-        if data[-1, 0] < stop * 0.999:
-            raise MeasureError(f"{path.name}: run stopped at {data[-1, 0]:.4g} s")
-        edges = crossings(data[:, 0], data[:, 1], vdd / 2)
-        result = {}
-        for (band, vc), (begin, finish) in zip(runs, windows):
-            inside = edges[(edges >= begin) & (edges <= finish)]
-            if len(inside) < 3:
-                raise MeasureError(f"band {band} at {vc:.3f} V: {len(inside)} edges in its window, the ring is too slow")
-            periods = np.diff(inside)
-            if abs(periods[-1] / periods[0] - 1) > STEADY:
-                raise MeasureError(f"band {band} at {vc:.3f} V: the period moved from {periods[0] * 1e12:.2f} to "
-                                   f"{periods[-1] * 1e12:.2f} ps in its window, the ring is still settling")
-            hertz = (len(inside) - 1) / (inside[-1] - inside[0])
-            result[(band, round(vc, 6))] = hertz
-            window = (data[:, 0] >= inside[0]) & (data[:, 0] <= inside[-1])
-            self.supply[(band, round(vc, 6))] = -float(np.mean(data[window, 2]))
-            say(f"  band {band:2d} at {vc:.3f} V: {hertz / 1e9:.4f} GHz")
-        return result
-
+    # ring curves, by the loop bench's own search
     def bands(self, levels):
-        """The 4.0 GHz band at vlo, vmid and vhi, and the band scale at vmid.
+        """The loop bench's band search and lock-point curve, that band out to vlo and vhi, and the 3.0 GHz band.
 
-        Beyond vlo and vhi the plant carries the curve on straight, so a calibration step that passes
-        vhi sees the gain at vhi.
-
-        A band's capacitors load every node alike, so every band's curve is taken as the measured
-        curve times that band's frequency ratio at vmid, with the period linear in the band code.
+        The 3.0 GHz band is guessed from the searched bands and timed at vmid by a curve run, since
+        the search's short runs give only a bound for a ring that slow.
         """
-        vlo, vmid, vhi = levels
-        self.levels = levels
-        ends = self.ring_curves([(0, vmid), (15, vmid)], 1.5e9)
-        f_first, f_last = ends[(0, round(vmid, 6))], ends[(15, round(vmid, 6))]
-        scales = extract.band_scales(f_first, f_last)
-        target = MODES[1] * F_REF
-        band = extract.nearest_band(scales, f_first, target)
-        slow = extract.nearest_band(scales, f_first, MODES[0] * F_REF)
-        anchors = {0: f_first, 15: f_last}
-        curves = {}
-        volts = curve_volts(levels)
-        for attempt in range(3):
-            # walk the curve upward, and time the 3.0 GHz band at vmid on the way
-            runs = [(band, vc) for vc in volts[:2]]
-            if slow not in anchors and slow != band:
-                runs.append((slow, vmid))
-            runs += [(band, vc) for vc in volts[2:]]
-            measured = self.ring_curves(runs, target)
-            curves[band] = np.array([measured[(band, round(vc, 6))] for vc in volts])
-            if (slow, round(vmid, 6)) in measured:
-                anchors[slow] = measured[(slow, round(vmid, 6))]
-            step = 1 if curves[band][0] > target else -1 if curves[band][-1] < target else 0
-            if step == 0 or not 0 <= band + step <= 15 or band + step in curves:
-                break
-            band += step
-        anchors[band] = curves[band][1]
-        return dict(levels=levels, volts=volts, curve=curves[band], band=band, anchors=anchors)
+        curve = settling.fit_curve(self.corner, MODES[1] * F_REF)
+        self.cpu += curve.seconds
+        band = curve.band
+        say(f"  band {band}, lock point {curve.vc:.4f} V, ring gain {curve.fit[1] / 1e9:.2f} GHz/V "
+            f"({curve.seconds:.1f} s CPU in the loop bench's curve runs)")
+
+        # extend the band in use to the presets that the start-up sequence counts at
+        points, supply = dict(curve.points), {}
+        for vc in (levels[0], levels[2]):
+            hertz, result = settling.ring_run(self.corner, band, vc, settling.CURVE_RUN, "curve")
+            self.cpu += result.seconds
+            points[round(vc, 4)] = hertz
+            late = result.waves["time"] >= settling.CURVE_RUN[1]
+            supply[vc] = -float(np.mean(result.waves["i(vdd)"][late]))
+
+        # time the 3.0 GHz band, which runs slower and so has a higher code
+        guess = band_ratios(curve.searched, band) * curve.searched[band]
+        slow = max(int(np.argmin(np.abs(guess - MODES[0] * F_REF))), band + 1)
+        slow_hz, result = settling.ring_run(self.corner, slow, levels[1], settling.CURVE_RUN, "curve")
+        self.cpu += result.seconds
+        volts = sorted(points)
+        return dict(levels=levels, band=band, lock=curve.vc, gain=float(curve.fit[1]), volts=volts,
+                    curve=[points[vc] for vc in volts], slow=slow, slow_hz=slow_hz, supply=supply)
 
     def ring_deck_lines(self, band, vc):
         """The curve deck with the flops replaced by their clock-pin capacitance, less its analysis.
@@ -395,9 +330,12 @@ class Bench:
 
     # detector and pump with imposed offsets
     def detector(self, vc, settled):
-        """Charge per cycle of pfd, pump and bias at imposed offsets.
+        """Charge per cycle of pfd, pump and bias at imposed offsets, then force_up's current.
 
-        Every node starts from the settled run, with the detector held reset for the first half cycle.
+        Every node starts from the settled run, with the detector held reset until DETECTOR_CLOSE before
+        the first reference edge. force_up is raised for FORCE_TIME in the last cycle, clear of the
+        reference's edges, and its charge is read to FORCE_TAIL after it falls, less the pump's drift in
+        the quiet end of the cycle before.
         """
         vdd = self.corner.vdd
         cycles = len(DETECTOR_OFFSETS) + 1
@@ -432,8 +370,11 @@ class Bench:
         items = [f"v({node})={level:.6f}" for node, level in (settled | driven).items()]
         lines += [".ic " + " ".join(items[:6])] + ["+ " + " ".join(items[k:k + 6]) for k in range(6, len(items), 6)]
         lines += detector_inputs({name: f"PWL({pwl(edges)})" for name, edges in (("ref_pd", ref_edges), ("u7", ring_edges), ("en", window))})
-        close = first - DETECTOR_PERIOD / 2
-        lines += [f"vpd_en pd_en 0 PWL(0 0 {close:.6e} 0 {close + EDGE:.6e} {vdd:g})", "vforce force_up 0 0",
+        close = first - DETECTOR_CLOSE
+        force = refs[-1] + FORCE_START
+        lines += [f"vpd_en pd_en 0 PWL(0 0 {close:.6e} 0 {close + EDGE:.6e} {vdd:g})",
+                  f"vforce force_up 0 PWL(0 0 {force:.6e} 0 {force + EDGE:.6e} {vdd:g} {force + FORCE_TIME:.6e} {vdd:g} "
+                  f"{force + FORCE_TIME + EDGE:.6e} 0)",
                   "xpfd ref_pd u7 en pd_en up upb dn dnb lk_early lk_late vdd 0 pfd",
                   "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc vdd 0 cp",
                   f"vvc vc 0 {vc:.6f}", "clk_early lk_early 0 1f", "clk_late lk_late 0 1f"]
@@ -458,7 +399,17 @@ class Bench:
         if abs(idle) > 0.05 * min(late, early):
             raise MeasureError(f"the pump draws {idle * 1e6:.2f} uA with the detector reset: it has not settled")
         late_dn = [width for offset, width in zip(DETECTOR_OFFSETS, dn) if offset > 0]
-        return dict(offset=zero, late=late, early=early, reset=float(np.mean(late_dn)), idle=idle)
+
+        # force_up's charge over its pulse, less the drift before it
+        quiet = (refs[-2] + DETECTOR_PERIOD / 2 + 0.5e-9, refs[-1] - 0.2e-9)
+        drift = extract.charge_per_window(t, data[:, 1], [quiet])[0] / (quiet[1] - quiet[0])
+        span = (force - 0.1e-9, force + FORCE_TIME + FORCE_TAIL)
+        pushed = extract.charge_per_window(t, data[:, 1], [span])[0] - drift * (span[1] - span[0])
+        forced = pushed / FORCE_TIME
+        if not forced > 0.5 * late:
+            raise MeasureError(f"force_up gives {forced * 1e6:.2f} uA against UP's {late * 1e6:.2f} uA: it does not reach vc")
+        return dict(offset=zero, late=late, early=early, reset=float(np.mean(late_dn)), idle=idle, force=forced,
+                    drift=drift)
 
     # reference buffer
     def open_refbuf(self):
@@ -607,69 +558,111 @@ def staged_refbuf(subcircuit, source, pin, level):
         lines.append(f"vpin {pin} vss {level:.6f}")
     return lines + [body[-1]]
 
-def curve_volts(levels):
-    """Control voltages of a band's curve: the three presets."""
-    return list(levels)
+
+def band_ratios(anchors, band):
+    """Every band's frequency over the given band's, from the frequencies of some bands at one vc.
+
+    A band's capacitors load every node alike, so the period is linear in the band code: it is
+    interpolated between the timed codes and carried on beyond them with the line through them all.
+    """
+    codes = np.array(sorted(anchors))
+    if len(codes) < 2 or band not in anchors:
+        raise MeasureError(f"band ratios need band {band} and one more timed band, not {sorted(anchors)}")
+    periods = np.array([1 / anchors[code] for code in codes])
+    if np.any(np.diff(periods) <= 0):
+        raise MeasureError(f"the period does not rise with the band code: {dict(zip(codes, periods))}")
+    slope = np.polyfit(codes, periods, 1)[0]
+    every = np.arange(16)
+    spread = np.interp(every, codes, periods)
+    spread = np.where(every < codes[0], periods[0] + slope * (every - codes[0]), spread)
+    spread = np.where(every > codes[-1], periods[-1] + slope * (every - codes[-1]), spread)
+    if np.any(spread <= 0):
+        raise MeasureError(f"the band periods carried beyond codes {codes[0]} to {codes[-1]} reach zero")
+    return (1 / anchors[band]) / spread
 
 
 def plant_params(corner, small, rings, detector, jitter_rms_s):
     """PlantParams at the corner from the block runs.
 
     The pump's current a code is its charge slope in the detector run, the late side for UP and the
-    early side for DN, at the detector run's code. Every band is the measured curve times its
-    frequency ratio at vmid. The curves are tabled at the measured points, since the ring's curve bends too sharply near vlo for a low-order polynomial,
-    and a cubic fit is kept beside them for readers of band_coeffs.
+    early side for DN, and force_up's own charge, all at the detector run's code. The band in use is
+    tabled at its measured points, since the ring's curve bends too sharply near vlo for a low-order
+    polynomial. Every other band is that table times its ratio at vmid, from the band in use and the
+    3.0 GHz band, and a cubic fit is kept beside the tables for readers of band_coeffs.
     """
     levels = small["levels"]
     volts = np.array(rings["volts"])
     hertz = np.array(rings["curve"])
-    if np.any(np.diff(hertz) <= 0):
-        raise MeasureError(f"frequency does not rise with vc: {hertz}")
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(hertz) <= 0):
+        raise MeasureError(f"frequency does not rise with vc: {dict(zip(volts, hertz))}")
     band = rings["band"]
-    codes = np.array(sorted(rings["anchors"]))
-    periods = np.array([1 / rings["anchors"][code] for code in codes])
-    ratio = (1 / np.interp(np.arange(16), codes, periods)) / hertz[1]
-    shape = np.polyfit(volts, hertz, len(volts) - 1)
-
-    params = PlantParams(
-        f_ref=F_REF, vdd=corner.vdd, band_coeffs=[list(shape * ratio[code]) for code in range(16)],
+    shape = np.polyfit(volts, hertz, min(3, len(volts) - 1))
+    base = dict(
+        f_ref=F_REF, vdd=corner.vdd, band_coeffs=[list(shape)] * 16,
         vc_lo_valid=float(volts[0]), vc_hi_valid=float(volts[-1]), vlo=levels[0], vmid=levels[1], vhi=levels[2],
         vc_window=(0.20, 0.45), icp_lsb_up=detector["late"] / DETECTOR_TRIM, icp_lsb_dn=detector["early"] / DETECTOR_TRIM,
-        r_zero=small["r_zero"], c1=small["c1"], c2=small["c2"],
+        icp_lsb_force=detector["force"] / DETECTOR_TRIM, r_zero=small["r_zero"], c1=small["c1"], c2=small["c2"],
         detector_offset_s=PlantParams.offset_for_zero(detector["offset"], detector["reset"], detector["late"], detector["early"]),
         reset_delay_s=detector["reset"], jitter_rms_s=jitter_rms_s, corner=corner.name,
         source=f"model bench at {corner.name} (schematic block runs)",
-        table_vc=[float(v) for v in volts], table_hz=[list(hertz * ratio[code]) for code in range(16)])
-    vc_lock = float(brentq(lambda v: params.frequency(band, v) - MODES[1] * F_REF, volts[0], volts[-1]))
-    return params, vc_lock
+        table_vc=[float(v) for v in volts], table_hz=[list(hertz)] * 16)
+
+    # read the band in use at vmid as the plant interpolates it
+    anchors = {band: PlantParams(**base).frequency(band, levels[1]), rings["slow"]: rings["slow_hz"]}
+    ratio = band_ratios(anchors, band)
+    params = PlantParams(**(base | dict(band_coeffs=[list(shape * ratio[code]) for code in range(16)],
+                                        table_hz=[list(hertz * ratio[code]) for code in range(16)])))
+    return params, lock_point(params, band, MODES[1])
+
+
+def lock_point(params, band, n):
+    """The control voltage inside the vc window where the band runs at n f_ref."""
+    low, high = params.vc_window
+    miss = [params.frequency(band, v) - n * params.f_ref for v in (low, high)]
+    if miss[0] >= 0 or miss[1] <= 0:
+        raise PlantError(f"band {band} does not reach {n * params.f_ref / 1e9:.3f} GHz inside {low:.2f} to {high:.2f} V")
+    return float(brentq(lambda v: params.frequency(band, v) - n * params.f_ref, low, high, xtol=1e-7))
 
 
 def calibrated(params, mode, count_error, band=None, seed=5):
-    """Band, trim and lock point after the start-up sequence on a quiet plant."""
+    """The start-up sequence on a quiet plant: its outcome, and vc where it locked or else None."""
     quiet = dataclasses.replace(params, jitter_rms_s=0.0)
     plant = Plant(quiet, seed=seed, ring_phase=0.37)
     outcome = sequence.StartUp(plant, mode, count_error=count_error, band=band).start(track_cycles=TRACK_CYCLES)
-    if outcome.locked_at < 0:
-        raise PlantError(f"mode {mode}: the loop did not lock after calibration (band {outcome.band}, trim {outcome.trim})")
-    return outcome, plant.vc
+    return outcome, (plant.vc if outcome.locked_at >= 0 else None)
 
 
 def transfer_case(params, mode, count_error, freqs, band=None, done=None):
-    """A small late and a small early reference step after calibration.
+    """Tracking transfer after calibration, for a late error on UP's current and an early one on DN's.
 
-    done maps (mode, band, trim) to results already found, since a count error often leaves the
-    trim where it was.
+    The per-cycle gain is the calibrated trim's current times the ring's gain at the lock point, and
+    the kick is the filter's. Where the plant locked, its own step responses are logged beside them.
+    done maps (mode, band, trim) to results already found, since a count error often leaves the trim
+    where it was.
     """
     outcome, vc = calibrated(params, mode, count_error, band)
     key = (mode, outcome.band, outcome.trim)
     if done is not None and key in done:
         return done[key]
+    n = MODES[mode]
+    kick = loop.kick_share(params.r_zero, params.c1, params.c2, params.f_ref)
+    kvco = params.gain(outcome.band, lock_point(params, outcome.band, n))
     results = []
-    for step in (1e-12, -1e-12):
-        transfer = loop.plant_transfer(params, outcome.band, outcome.trim, mode, vc, step, freqs)
-        bandwidth, peak = loop.bandwidth_and_peaking(freqs, transfer)
-        passband = loop.last_edge_transfer(transfer, freqs, params.f_ref)
-        results.append((bandwidth, max(peak, 0.0), float(20 * np.log10(np.abs(passband)).max()), outcome))
+    for side, lsb, step in (("UP", params.icp_lsb_up, 1e-12), ("DN", params.icp_lsb_dn, -1e-12)):
+        gain = loop.per_cycle_gain(outcome.trim * lsb, kvco, n, params.c1 + params.c2, params.f_ref)
+        bandwidth, peak = loop.tracking_figures(gain, kick, freqs, params.f_ref)
+        passband = math.inf
+        if math.isfinite(peak):
+            edge = loop.last_edge_transfer(loop.tracking_transfer(gain, kick, freqs, params.f_ref), freqs, params.f_ref)
+            passband = float(20 * np.log10(np.abs(edge)).max())
+        cycle = "did not lock"
+        if vc is not None:
+            stepped = loop.plant_transfer(params, outcome.band, outcome.trim, mode, vc, step, freqs)
+            cycle_bandwidth, cycle_peak = loop.bandwidth_and_peaking(freqs, stepped)
+            cycle = f"{cycle_bandwidth / 1e6:.2f} MHz, {max(cycle_peak, 0.0):.3f} dB"
+        say(f"    {side}: per-cycle gain {gain:.4f}, kick {kick:.3f}, poles "
+            f"{', '.join(f'{pole:.3f}' for pole in loop.tracking_poles(gain, kick))}; cycle model {cycle}")
+        results.append((bandwidth, max(peak, 0.0), passband, outcome))
     if done is not None:
         done[key] = results
     return results
@@ -762,7 +755,8 @@ def main():
     detector = bench.detector(small["levels"][1], settled)
     say(f"  detector and pump offset {detector['offset'] * 1e12:+.2f} ps, UP {detector['late'] * 1e6:.1f} uA, "
         f"DN {detector['early'] * 1e6:.1f} uA at code {DETECTOR_TRIM}, reset {detector['reset'] * 1e12:.1f} ps, "
-        f"{detector['idle'] * 1e9:+.1f} nA idle")
+        f"{detector['idle'] * 1e9:+.1f} nA idle; force_up {detector['force'] * 1e6:.2f} uA over "
+        f"{detector['drift'] * 1e9:+.1f} nA of drift")
     pump = bench.pump_noise(small["levels"][1], settled, bias_current)
     # scale the noise to the current that the detector run delivered, as a mirror's noise goes with its current
     ratio = detector["late"] / pump["up"]
@@ -772,23 +766,31 @@ def main():
     pump["density"] = pump["density"] * ratio
     params, vc_lock = plant_params(corner, small, rings, detector, 0.0)
     params.to_json(corner.folder / "plant_blocks.json")
+    say(f"  plant: band {rings['band']} locks at {vc_lock:.4f} V with {params.gain(rings['band'], vc_lock) / 1e9:.2f} GHz/V "
+        f"(the curve runs' fit: {rings['lock']:.4f} V, {rings['gain'] / 1e9:.2f} GHz/V)")
+
     # kick each node with a small share of the charge it swings, I / (8 f) from the supply current
-    nearest = min((key for key in bench.supply if key[0] == rings["band"]), key=lambda key: abs(key[1] - vc_lock))
-    kick = KICK_SHARE * bench.supply[nearest] / (8 * MODES[1] * F_REF)
+    (low, drawn_low), (high, drawn_high) = sorted(rings["supply"].items())
+    drawn = drawn_low + (drawn_high - drawn_low) * (vc_lock - low) / (high - low)
+    kick = KICK_SHARE * drawn / (8 * MODES[1] * F_REF)
     if kick <= 0:
-        raise MeasureError(f"the ring draws {bench.supply[nearest] * 1e6:.1f} uA, so no kick can be sized")
-    say(f"  kick {kick * 1e15:.3f} fC from {bench.supply[nearest] * 1e6:.1f} uA of supply current")
+        raise MeasureError(f"the ring draws {drawn * 1e6:.1f} uA, so no kick can be sized")
+    say(f"  kick {kick * 1e15:.3f} fC from {drawn * 1e6:.1f} uA of supply current")
     ring = bench.ring_noise(rings["band"], vc_lock, 1 / (MODES[1] * F_REF), kick)
     reference = bench.reference()
     say(f"  block runs: {bench.cpu:.1f} s CPU")
 
-    # calibrate in both modes, at either end of the count error
+    # calibrate in both modes, at either end of the count error, N = 16 in the loop bench's band
     say("model: jitter transfer after calibration")
+    own, _ = calibrated(params, 1, 0.0)
+    say(f"  the start-up sequence's own search takes band {own.band} (trim {own.trim}), the loop bench's search band "
+        f"{rings['band']}")
     freqs = loop.frequency_grid(F_REF)
     cases, done = [], {}
     for mode in (1, 0):
         for count_error in (0.0, 0.02, -0.02):
-            for bandwidth, peak, passband, outcome in transfer_case(params, mode, count_error, freqs, done=done):
+            band = rings["band"] if mode == 1 else None
+            for bandwidth, peak, passband, outcome in transfer_case(params, mode, count_error, freqs, band, done):
                 cases.append((mode, count_error, bandwidth, peak, passband, outcome))
                 say(f"  N = {MODES[mode]}, count error {count_error:+.0%}: band {outcome.band}, trim {outcome.trim}, "
                     f"{bandwidth / 1e6:.2f} MHz, peaking {peak:.3f} dB, last-edge peaking {passband:.2f} dB")
@@ -805,47 +807,61 @@ def main():
 
     # jitter at 4.0 GHz
     say("model: jitter estimate")
-    outcome, vc = calibrated(params, 1, 0.0)
+    outcome, vc = calibrated(params, 1, 0.0, rings["band"])
     sources = jitter_sources(params, pump, ring, reference, outcome.trim, corner.temp + 273.15)
     say(f"  ring period jitter {sources.period_jitter_s * 1e15:.1f} fs rms white, flicker {sources.flicker_s2:.3g} s^2, "
         f"reference {sources.reference_s * 1e15:.1f} fs, pump {sources.pump_charge_c * 1e18:.2f} aC a cycle, "
         f"filter {sources.filter_vc_v * 1e6:.2f} uV")
     numbers = noise.LoopNumbers(f_ref=F_REF, n=16, icp=outcome.trim * (params.icp_lsb_up + params.icp_lsb_dn) / 2,
-                                kvco=params.gain(outcome.band, vc), c_total=params.c1 + params.c2,
-                                kick=loop.kick_share(params.r_zero, params.c1, params.c2, F_REF))
-    jitter = noise.jitter_by_source(numbers, sources)
-    say("  the jitter is an estimate from .noise and impulse sensitivity, since the devices are silent in a transient")
-    plot_phase_noise(jitter, 16 * F_REF, corner.folder / "phase_noise.png")
+                                kvco=params.gain(outcome.band, lock_point(params, outcome.band, MODES[1])),
+                                c_total=params.c1 + params.c2, kick=loop.kick_share(params.r_zero, params.c1, params.c2, F_REF))
+    poles = loop.tracking_poles(loop.per_cycle_gain(numbers.icp, numbers.kvco, 16, numbers.c_total, F_REF), numbers.kick)
+    jitter = None
+    if np.max(np.abs(poles)) < 1:
+        jitter = noise.jitter_by_source(numbers, sources)
+        say("  the jitter is an estimate from .noise and impulse sensitivity, since the devices are silent in a transient")
+        plot_phase_noise(jitter, 16 * F_REF, corner.folder / "phase_noise.png")
+    else:
+        say(f"  the calibrated loop is unstable (poles {', '.join(f'{pole:.3f}' for pole in poles)}), so its jitter is "
+            f"unbounded and jitter_rms_ps is not printed")
 
     # give the plant the ring's white jitter over one reference cycle of 16 periods
     params = dataclasses.replace(params, jitter_rms_s=sources.period_jitter_s * 4)
 
-    # reference spur from the settled pattern
-    state, settled = loop.settled_state(params, outcome.band, outcome.trim, 1, vc)
-    quiet = dataclasses.replace(params, jitter_rms_s=0.0)
-    plant = Plant(quiet, seed=1)
-    plant.start_in_lock(outcome.band, state["vc"], state["v_int"], 1, settled)
-    edges = plant.reference_cycle(loop.controls(outcome.band, outcome.trim, 1))["edges"]
-    if len(edges) != 16:
-        raise PlantError(f"{len(edges)} edges in a settled cycle")
-    pattern = np.array(edges) - np.arange(16) * T_REF / 16
-    spur = noise.spur_dbc(pattern - pattern.mean(), 16 * F_REF)
+    # Record a plant that does not lock or settle as a result: its figures are left out, so their rows
+    # fail as unmeasured, and the figures before them still count.
+    spur = relock_us = None
+    try:
+        # reference spur from the settled pattern
+        if vc is None:
+            raise PlantError(f"N = 16 did not lock after calibration (band {outcome.band}, trim {outcome.trim})")
+        state, settled = loop.settled_state(params, outcome.band, outcome.trim, 1, vc)
+        quiet = dataclasses.replace(params, jitter_rms_s=0.0)
+        plant = Plant(quiet, seed=1)
+        plant.start_in_lock(outcome.band, state["vc"], state["v_int"], 1, settled)
+        edges = plant.reference_cycle(loop.controls(outcome.band, outcome.trim, 1))["edges"]
+        if len(edges) != 16:
+            raise PlantError(f"{len(edges)} edges in a settled cycle")
+        pattern = np.array(edges) - np.arange(16) * T_REF / 16
+        spur = noise.spur_dbc(pattern - pattern.mean(), 16 * F_REF)
 
-    # mode change from 12 to 16, and a 1 % reference step in lock
-    say("model: mode change and reference step")
-    plant = Plant(params, seed=11, ring_phase=0.61)
-    first = sequence.StartUp(plant, 0).start()
-    if first.locked_at < 0:
-        raise PlantError("N = 12 did not lock before the mode change")
-    written = first.locked_at
-    change = sequence.StartUp(plant, 1)
-    change.cycle = written
-    relock = change.start(bias=False, track_cycles=sequence.TIMEOUT_CYCLES)
-    relock_us = (relock.locked_at - written) * T_REF * 1e6 if relock.locked_at >= 0 else float("nan")
-    say(f"  12 to 16: band {relock.band}, trim {relock.trim}, relocked {relock_us:.3f} us after the write, "
-        f"{relock.restarts} restarts")
+        # mode change from 12 to 16, and a 1 % reference step in lock
+        say("model: mode change and reference step")
+        plant = Plant(params, seed=11, ring_phase=0.61)
+        first = sequence.StartUp(plant, 0).start()
+        if first.locked_at < 0:
+            raise PlantError("N = 12 did not lock before the mode change")
+        written = first.locked_at
+        change = sequence.StartUp(plant, 1)
+        change.cycle = written
+        relock = change.start(bias=False, track_cycles=sequence.TIMEOUT_CYCLES)
+        relock_us = (relock.locked_at - written) * T_REF * 1e6 if relock.locked_at >= 0 else float("nan")
+        say(f"  12 to 16: band {relock.band}, trim {relock.trim}, relocked {relock_us:.3f} us after the write, "
+            f"{relock.restarts} restarts")
+    except PlantError as error:
+        say(f"model: {error}, so the spur, relock and reference step figures are not printed")
     steps = {}
-    for sign in (1, -1):
+    for sign in (1, -1) if relock_us is not None else ():
         plant = Plant(params, seed=13, ring_phase=0.2)
         locked = sequence.StartUp(plant, 1).start()
         period = T_REF / (1 + sign * REFERENCE_STEP)
@@ -859,19 +875,26 @@ def main():
     params.to_json(corner.folder / "plant.json")
 
     say(f"model bench: {bench.cpu:.1f} s CPU in ngspice, {time.process_time():.1f} s in Python")
+    main_case = next(case for case in cases if case[0] == 1 and case[1] == 0.0)
+    print(f"band = {main_case[5].band}")
+    print(f"trim = {main_case[5].trim}")
     print(f"jtf_bandwidth_mhz = {worst_bandwidth / 1e6:.3f}")
     print(f"jtf_peaking_db = {worst_peak:.3f}")
     print(f"jtf_bandwidth_vlo_mhz = {forced['vlo'] / 1e6:.3f}")
     print(f"jtf_bandwidth_vhi_mhz = {forced['vhi'] / 1e6:.3f}")
     print(f"last_edge_peaking_db = {max(case[4] for case in cases):.3f}")
-    print(f"jitter_rms_ps = {jitter['total'][0] * 1e12:.3f}")
-    for group in ("ring", "reference", "pump_filter_bias"):
-        print(f"jitter_{group}_ps = {jitter[group][0] * 1e12:.3f}")
+    if jitter is not None:
+        print(f"jitter_rms_ps = {jitter['total'][0] * 1e12:.3f}")
+        for group in ("ring", "reference", "pump_filter_bias"):
+            print(f"jitter_{group}_ps = {jitter[group][0] * 1e12:.3f}")
     if lock_us is not None:
         print(f"lock_time_us = {lock_us:.3f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"relock_us = {relock_us:.3f}")
-    print(f"reference_step_flagged_cycles = {max(steps.values())}")
+    if spur is not None:
+        print(f"spur_dbc = {spur:.2f}")
+    if relock_us is not None:
+        print(f"relock_us = {relock_us:.3f}")
+    if steps:
+        print(f"reference_step_flagged_cycles = {max(steps.values())}")
 
 
 if __name__ == "__main__":

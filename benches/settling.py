@@ -220,6 +220,7 @@ class Curve:
     points: dict
     seconds: float
     steps: float
+    searched: dict = field(default_factory=dict)
 
 
 def fit_curve(corner, target):
@@ -281,7 +282,7 @@ def fit_curve(corner, target):
 
     # Refer the fit to the lock point
     shifted = np.polyfit(volts - lock, hertz, 2)
-    return Curve(band, float(lock), shifted, dict(points), seconds, steps)
+    return Curve(band, float(lock), shifted, dict(points), seconds, steps, dict(tried))
 
 
 def stand_in(curve, injection, vdd):
