@@ -657,9 +657,12 @@ def transfer_case(params, mode, count_error, freqs, band=None, done=None):
             passband = float(20 * np.log10(np.abs(edge)).max())
         cycle = "did not lock"
         if vc is not None:
-            stepped = loop.plant_transfer(params, outcome.band, outcome.trim, mode, vc, step, freqs)
-            cycle_bandwidth, cycle_peak = loop.bandwidth_and_peaking(freqs, stepped)
-            cycle = f"{cycle_bandwidth / 1e6:.2f} MHz, {max(cycle_peak, 0.0):.3f} dB"
+            try:
+                stepped = loop.plant_transfer(params, outcome.band, outcome.trim, mode, vc, step, freqs)
+                cycle_bandwidth, cycle_peak = loop.bandwidth_and_peaking(freqs, stepped)
+                cycle = f"{cycle_bandwidth / 1e6:.2f} MHz, {max(cycle_peak, 0.0):.3f} dB"
+            except PlantError as error:
+                cycle = f"gives no transfer: {error}"
         say(f"    {side}: per-cycle gain {gain:.4f}, kick {kick:.3f}, poles "
             f"{', '.join(f'{pole:.3f}' for pole in loop.tracking_poles(gain, kick))}; cycle model {cycle}")
         results.append((bandwidth, max(peak, 0.0), passband, outcome))
