@@ -407,3 +407,32 @@ figures of the run of d8c5c1f above. The `model` bench ran at every corner: `jtf
 `lock_time_us` 1.608, 1.608 and 1.604 at tt, ss and ff. The tenfold zero-resistor fault failed
 `jtf_peaking` at tt and ff, but at ss the model bench stopped with it (the plant did not lock after
 calibration), so signoff did not count it as caught. The Gray-bit fault was caught.
+
+## Model bench on the loop bench's band and pump
+
+The `model` bench takes its band and lock-point curve from the loop bench's own search, extends that
+band to `vlo` and `vhi` with the same curve runs, and tables the band in use at its measured points.
+Its detector run now has the 4 ns reference period, and `force_up` has its own current, measured in
+the run's last cycle. The bandwidth and peaking come from the tracking transfer with the calibrated
+per-cycle gain (UP's current for a late error, DN's for an early one) and the filter's kick. The
+runs below are schematic, with model figures, on this branch before its CI run.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, lock point, ring gain | 3, 0.3359 V, 23.5 GHz/V | 3, 0.3288 V, 18.6 GHz/V | 2, 0.3184 V, 31.5 GHz/V |
+| trim (loop bench in the CI run of d8c5c1f) | 43 (45) | 60 (59) | 23 (24) |
+| `force_up`, UP, DN at code 32 | 9.62, 11.6, 11.1 uA | 10.60, 12.7, 12.3 uA | 10.82, 12.9, 12.4 uA |
+| `jtf_bandwidth_mhz`, `jtf_peaking_db` | 9.712, 0 | 9.485, 0 | 9.857, 0 |
+| `jitter_rms_ps` (estimate), `lock_time_us` | 0.772, 1.596 | 0.791, 1.592 | 0.830, 1.592 |
+| CPU in ngspice and Python | 252 s, 20 s | 294 s, 29 s | 370 s, 23 s |
+
+The loop's gain is trimmed with `force_up`, whose current is 0.83 to 0.86 of the detector's charge
+slope on the UP side, so the per-cycle gain in lock is about 0.23 and the bandwidth about 9.5 MHz.
+At tt the loop bench's pump run gives 9.22 uA for `force_up`, 4 % under the model's 9.62 uA, and
+so trims 45 against 43. In that run the source's inner node `fu_m` sits at 0.034 V before the
+pulse, where the operating point with `force_up` off puts it at 0.336 V, and the 1 ns pulse spends
+part of its charge lifting it. The stand-in decks start from `uic`.
+
+With the tenfold zero resistor (`tests/faults/zero_resistor_tenfold.patch`) the calibrated loop has
+a pole outside the unit circle at tt (-1.09) and ss (-1.53), so the bench prints an unbounded
+`jtf_peaking_db` there and the row fails as unmeasured. At ff it prints 9.081 dB.
