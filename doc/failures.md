@@ -82,8 +82,7 @@ between `vc` and a dump node by equal NMOS pairs, with identical cross-coupled N
 the detector and pump offset to -0.1 to -1.0 ps on the open-loop offset bench. Three further causes
 were found on the way: `force_up` leaked 13 nA into `vc` at 125 °C (+0.77 ps at ss), the replica
 amplifier's mirror ran at half the down source's current density (about 1.5 ps), and a 100 fF dump
-node gave each comparison a memory of the last (-11.5 ps). This pump is not landed, because it has
-not yet been closed in the whole loop.
+node gave each comparison a memory of the last (-11.5 ps). This steered pump is the one in `circuits/cp.sp`.
 
 **`ref_pd` faster than `u7`.** The reference reached the detector 7.2 ps (tt), 7.7 ps (ss) and 6.5 ps
 (ff) before the ring's own Nth edge would have, for equal times at the multiplexer. `ref_pd` had a
@@ -136,7 +135,7 @@ curve asked for trim 81. The calibration step now starts below the target and st
 **`$isunknown` in Icarus 13.** `if ($isunknown(x))` was taken even where the call returned 0. The
 reset test uses `(^x) === 1'bx`.
 
-## Redraw of the ring and counter, not landed
+## Redraw of the ring and counter
 
 **Select and reference lines of the redrawn ring.** A ring redrawn for range, gain linearity and
 matching (768-fin and 544-fin starving devices, 480-fin data devices, 384-fin select devices, a
@@ -145,8 +144,8 @@ against about 2 fF before. The counter's 5-fin select drivers then gave 150 ps e
 reference buffer's 4-fin drivers moved `ref` from 35 % to 63 % of the supply in about 165 ps. A
 counter with tapered select drivers, a fast clear of the select node and a hold of `sel` and `en`
 until `fb` has risen reached DR2 margins of 18.6 ps at ss and N = 16 (40 ps or more elsewhere) with a
-64-fin stand-in for the reference drivers. The redraw has not been closed in the whole loop, so none
-of these circuits is landed. Smaller select and data devices in the ring are the next step.
+64-fin stand-in for the reference drivers. The reference buffer was later sized for that load.
+Smaller select and data devices in the ring are still to come.
 
 **Held select stopped the ring.** Holding `sel` until `u3` fell stopped the ring when the reference
 was early enough that the ring's own Nth edge died in stage 0, because `u3` then never fell. A timer

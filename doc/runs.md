@@ -234,8 +234,8 @@ above where the deck settles, and cycle 12 counts as bad.
 
 The `loop` bench ran on a copy of the working tree with the redrawn ring, the redrawn counter, the
 steered pump and detector drivers, and a reference buffer with 64-fin drivers that stands in for one
-sized for the ring's 52 fF reference load. None of these circuits is landed. They are kept on the
-branch `redraw` of the repository.
+sized for the ring's 52 fF reference load. These runs came before the redrawn circuits were merged
+into the design, and the reference buffer was sized afterwards.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -266,7 +266,8 @@ static offset within 0.2 ps and the power within 0.001 mW.
 
 ## Corner crossings of the detector and band benches
 
-The `detector` and `bands` benches of commit 3823147 ran outside CI at the crossings that the
+The `detector` and `bands` benches of commit 3823147, whose ring is the first ring, before the redraw,
+ran outside CI at the crossings that the
 specification's ranges allow, with `signoff sim ... --at`. The ss corner already carries resistors and
 capacitors at +20 % and the ff corner at -20 %, so the crossings of the passives are ss at -20 %, ff at
 +20 % and tt at both. The band runs are at 125 °C, where the lowest band's top and the highest band's
@@ -283,7 +284,8 @@ bottom are closest to their limits.
 
 Every crossing meets `detector_stuck_up` (at most -15 ps), `band_low` (at most 2.8 GHz),
 `band_high` (at least 4.2 GHz) and `band_overlap` (at least 10 %). The band margin, gain ratio and
-edge-band rows miss at the crossings as they do at the corners, on the landed ring. The `loop` and
+edge-band rows miss at the crossings as they did at the corners on that first ring. The redrawn ring
+in `circuits/ring.sp` has not been run at these crossings. The `loop` and
 `model` benches, and the blocks that only they exercise (counter, pump, filter, bias), have not been
 run at the crossings.
 
