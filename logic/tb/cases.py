@@ -341,9 +341,15 @@ def scaled_gain(params, factor):
     return dataclasses.replace(params, band_coeffs=coeffs, table_hz=table)
 
 
+def scaled_pump(params, pump):
+    """UP, DN and force_up currents times pump, since all three come from the same trimmed pump."""
+    force = None if params.icp_lsb_force is None else params.icp_lsb_force * pump
+    return dict(icp_lsb_up=params.icp_lsb_up * pump, icp_lsb_dn=params.icp_lsb_dn * pump, icp_lsb_force=force)
+
+
 def scaled_passives(params, pump, resistor, capacitor):
     return dataclasses.replace(
-        params, icp_lsb_up=params.icp_lsb_up * pump, icp_lsb_dn=params.icp_lsb_dn * pump,
+        params, **scaled_pump(params, pump),
         r_zero=params.r_zero * resistor, c1=params.c1 * capacitor, c2=params.c2 * capacitor)
 
 
@@ -370,7 +376,7 @@ def design_passives(params, design, pump, resistor, capacitor):
     The corner's own passive spread is taken out, so a crossing never stacks on it.
     """
     return dataclasses.replace(
-        params, icp_lsb_up=params.icp_lsb_up * pump, icp_lsb_dn=params.icp_lsb_dn * pump,
+        params, **scaled_pump(params, pump),
         r_zero=design.r_zero * resistor, c1=design.c1 * capacitor, c2=design.c2 * capacitor)
 
 
