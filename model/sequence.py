@@ -9,6 +9,8 @@ SETTLE_CYCLES = 4
 SEARCH_CYCLES = 16
 CHECK_CYCLES = 32
 CAL_CYCLES = 64
+DIVIDE_CYCLES = 11
+CLOSE_CYCLES = 2
 LOCK_CYCLES = 32
 LOSS_CYCLES = 8
 TIMEOUT_CYCLES = 64
@@ -132,9 +134,14 @@ class StartUp:
         return edges, outs
 
     def _count(self, band, level, cycles, preset=True):
-        """Edges in a window after SETTLE_CYCLES, with vc preset or left where it is."""
-        self._run(SETTLE_CYCLES, band=band, preset_en=int(preset), preset_sel=level)
+        """Edges in a window, with vc preset or left where it is.
+
+        The count reaches the sequencer SETTLE_CYCLES after the ring makes it, one cycle in the output
+        register and three in the edge meter. Its window therefore holds the first cycles at the new
+        controls, and the settling cycles come after it.
+        """
         edges, _ = self._run(cycles, band=band, preset_en=int(preset), preset_sel=level)
+        self._run(SETTLE_CYCLES, band=band, preset_en=int(preset), preset_sel=level)
         return edges
 
     def search(self):
@@ -163,6 +170,9 @@ class StartUp:
         while True:
             low = self._count(band, VLO, CHECK_CYCLES)
             high = self._count(band, VHI, CHECK_CYCLES)
+
+            # decide for one cycle at vmid
+            self._run(1, band=band, preset_en=1)
             too_fast, too_slow = low > target, high < target
             distance = low - target if too_fast else target - high
             take_previous = (too_fast or too_slow) and previous is not None and previous[3] < distance
@@ -200,13 +210,14 @@ class StartUp:
         level, start = self.start_level(low, high, mid)
         start *= CAL_CYCLES // CHECK_CYCLES
 
-        # preset, then release it with the lead
-        self._run(SETTLE_CYCLES, band=band, preset_en=1, preset_sel=level)
+        # preset while the lead is divided, then release it with the lead
+        self._run(DIVIDE_CYCLES, band=band, preset_en=1, preset_sel=level)
         lead_code, lead_cycles = lead_kick(target - start, span)
         self._run(lead_cycles, band=band, trim=lead_code, force_up=1)
 
         # count, then kick across the lock point
         before = self._count(band, level, CAL_CYCLES, preset=False)
+        self._run(DIVIDE_CYCLES, band=band)
         code, cycles = counted_kick(target, before, span, lead_code * lead_cycles, before - start)
         self.outcome.kick_from_v = self.plant.vc
         self._run(cycles, band=band, trim=code, force_up=1)
@@ -214,6 +225,7 @@ class StartUp:
         # count again and trim from the change
         after = self._count(band, level, CAL_CYCLES, preset=False)
         self.outcome.kick_to_v = self.plant.vc
+        self._run(DIVIDE_CYCLES, band=band)
         gain_count = round((after - before) * (1 + self.count_error))
         self.outcome.cal_code, self.outcome.kick_cycles = code, cycles
         self.outcome.lead_code, self.outcome.lead_cycles = lead_code, lead_cycles
@@ -221,10 +233,13 @@ class StartUp:
         if gain_count <= 0 or gain_count >= 2048:
             raise PlantError(f"band {band}: force_up changed the count by {gain_count} edges")
         trim = trim_from_count(code, cycles, self.n, gain_count)
+        self.close_level = self._close_level(low, high, mid, after)
+
+        # a trim out of range leaves the loop open and the old trim in place
         if not 1 <= trim <= 63:
             self.outcome.cal_fail = True
-        self.close_level = self._close_level(low, high, mid, after)
-        return min(max(trim, 1), 63)
+            return self.outcome.trim
+        return trim
 
     def _close_level(self, low, high, mid, after):
         """The preset nearest above the target, or None to close from the kick's end."""
@@ -239,7 +254,9 @@ class StartUp:
     def track(self, cycles):
         """Close the loop; returns the cycle of the lock flag or -1."""
         if self.close_level is not None:
-            self._run(2, band=self.outcome.band, trim=self.outcome.trim, preset_en=1, preset_sel=self.close_level)
+            self._run(CLOSE_CYCLES, band=self.outcome.band, trim=self.outcome.trim, preset_en=1, preset_sel=self.close_level)
+        else:
+            self._run(CLOSE_CYCLES, band=self.outcome.band, trim=self.outcome.trim)
         run = 0
         for _ in range(cycles):
             _, (out,) = self._run(1, band=self.outcome.band, trim=self.outcome.trim, pd_en=1, inj_en=1)
@@ -265,6 +282,8 @@ class StartUp:
             self.outcome.band, low, high = checked
             mid_count = mid[1] if mid is not None and mid[0] == self.outcome.band else (low + high) >> 1
             self.outcome.trim = self.calibrate(self.outcome.band, low, high, mid_count)
+            if self.outcome.cal_fail:
+                break
             self.outcome.locked_at = self.track(track_cycles)
             self.outcome.restarts = attempt
             if self.outcome.locked_at >= 0:

@@ -81,3 +81,36 @@ def test_weak_pump_gets_a_longer_kick():
     strong = sequence.StartUp(Plant(corner(1.2, 0.8, 0.8), seed=3, ring_phase=0.4), 1).start()
     assert weak.kick_cycles > strong.kick_cycles
     assert weak.trim > 1.8 * strong.trim
+
+
+def test_trim_out_of_range_fails_and_leaves_the_loop_open():
+    plant = Plant(corner(0.4, 1.0, 1.0), seed=3, ring_phase=0.4)
+    closed = []
+    step = plant.reference_cycle
+
+    def watched(ctl):
+        closed.append(ctl["pd_en"] or ctl["inj_en"])
+        return step(ctl)
+
+    plant.reference_cycle = watched
+    outcome = sequence.StartUp(plant, 1).start()
+    assert sequence.trim_from_count(outcome.cal_code, outcome.kick_cycles, 16, outcome.gain_count) > 63
+    assert outcome.cal_fail and outcome.locked_at < 0
+    assert outcome.trim == 0
+    assert not any(closed)
+
+
+def test_window_counts_its_first_cycles_and_settles_after():
+    # cycle k of the run makes k edges, so the first 32 of 36 cycles hold 528 edges and the last 32 hold 656
+    plant = Plant(corner(1.0, 1.0, 1.0), seed=3, ring_phase=0.4)
+    start = sequence.StartUp(plant, 1)
+    cycles = []
+
+    def counted(ctl):
+        cycles.append(ctl)
+        return {"edges": [0.0] * len(cycles)}
+
+    plant.reference_cycle = counted
+    assert start._count(0, sequence.VLO, sequence.CHECK_CYCLES) == 528
+    assert len(cycles) == sequence.CHECK_CYCLES + sequence.SETTLE_CYCLES
+    assert all(ctl["preset_en"] and ctl["preset_sel"] == sequence.VLO for ctl in cycles)
