@@ -30,7 +30,7 @@ module lock_monitor (
     logic [6:0]         timer;
     logic [1:0]         half;
     logic signed [7:0]  shortfall, shortfall_next;
-    logic               half_short, last_half_short;
+    logic               half_short, last_half_short, short_start;
     logic [2:0]         holdoff;
     logic               flag;
     logic               in_step;
@@ -55,6 +55,7 @@ module lock_monitor (
         else                      shortfall_next = shortfall + 8'(error);
     end
     assign half_short = shortfall_next <= -8'sd2;
+    assign short_start = error < 0 && shortfall == '0 && !last_half_short;
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
@@ -92,9 +93,14 @@ module lock_monitor (
 
             // Give one cycle of charge when both halves of 8 cycles ran two edges short or more. A
             // single slip shortens one half only, and in lock the count of a half is never two short.
+            // The first short count starts the halves, so the charge comes on the eighth short count
+            // wherever the free-running halves stood.
             half    <= half + 2'd1;
             recover <= 1'b0;
-            if (half == 2'(HALF_CYCLES - 1)) begin
+            if (short_start) begin
+                half      <= 2'd1;
+                shortfall <= shortfall_next;
+            end else if (half == 2'(HALF_CYCLES - 1)) begin
                 shortfall       <= '0;
                 recover         <= half_short && last_half_short;
                 last_half_short <= half_short && !last_half_short;

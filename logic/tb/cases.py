@@ -248,8 +248,9 @@ async def one_edge_short(dut, params):
 
             # the ring must count N again, and lock must come back
             lock = await until_lock(loop, released, seconds=LOCK_LIMIT_S)
+            # judge the loop's own force_up, not a calibration kick after a restart
             after = loop.records[disturbed:]
-            kicks = [i for i, r in enumerate(after) if r["ctl"]["force_up"]]
+            kicks = [i for i, r in enumerate(after) if r["ctl"]["force_up"] and r["ctl"]["pd_en"]]
             back = next((i for i, r in enumerate(loop.records[released:]) if r["edges"] == n), None)
             tally.check(back is not None and back <= 8, f"{what}: the ring took {back} cycles to count N again")
             tally.check(lock is not None, f"{what}: no lock within 2 us of the release")
