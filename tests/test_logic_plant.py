@@ -97,6 +97,18 @@ def test_design_passives_replace_the_corner_spread():
     assert cases.design_passives(corner, design, 1.0, 0.8, 1.2).r_zero == pytest.approx(0.8 * design.r_zero, rel=1e-12)
 
 
+@pytest.mark.parametrize("scale", [cases.design_passives, cases.scaled_passives])
+def test_pump_factor_scales_force_up_with_up_and_dn(scale):
+    design, corner = corner_plant()
+    measured = dataclasses.replace(corner, icp_lsb_force=0.3e-6)
+    arguments = (design,) if scale is cases.design_passives else ()
+    for pump in (0.8, 1.2):
+        crossed = scale(measured, *arguments, pump, 1.0, 1.0)
+        assert crossed.icp_lsb_force == pytest.approx(pump * 0.3e-6, rel=1e-12)
+        assert crossed.icp_lsb_up == pytest.approx(pump * corner.icp_lsb_up, rel=1e-12)
+    assert scale(corner, *arguments, 1.2, 1.0, 1.0).icp_lsb_force is None
+
+
 def linear_plant(slope=24e9, offset=-4.0e9):
     params = PlantParams.nominal()
     return dataclasses.replace(params, band_coeffs=[[slope, offset]] * 16, icp_lsb_up=0.36e-6, icp_lsb_dn=0.36e-6,
