@@ -9,6 +9,7 @@ SETTLE_CYCLES = 4
 SEARCH_CYCLES = 16
 CHECK_CYCLES = 32
 CAL_CYCLES = 64
+# cycles that the sequencer spends in a divide and in closing the loop
 DIVIDE_CYCLES = 11
 CLOSE_CYCLES = 2
 LOCK_CYCLES = 32
