@@ -20,8 +20,10 @@ module sequencer #(
     parameter int CAL_SCALE_Q4  = 1000,
     parameter int CAL_CODE_MIN  = 12,
     parameter int CAL_CODE_MAX  = 63,
-    // loop gain Icp Kvco / (N C fref^2) of 0.19 a cycle, times 64 cycles and 256
-    parameter int GAIN_Q8       = 3113,
+    // Loop gain Icp Kvco / (N C fref^2) of 0.19 a cycle, times 64 cycles and 256, as counted through
+    // force_up. One code of force_up gives 0.85 of the detector's charge slope (model bench detector
+    // runs, 0.847 to 0.855 over tt, ss and ff), so the count's target is 0.85 of 0.19.
+    parameter int GAIN_Q8       = 2646,
     parameter int RESTARTS      = 2
 ) (
     input  logic               clock,

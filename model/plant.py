@@ -203,10 +203,12 @@ class PlantParams:
 
         # The presets, pump, detector and ring jitter are the model bench's at tt on commit dba71e0
         # (schematic block runs), whose band 2 lies within 0.2 % of the tabled curve at vlo, vmid and vhi.
+        # force_up's current a code is the same bench's at tt on commit d59a9f9, from its detector run
+        # at the 4 ns reference period.
         return cls(
             f_ref=250e6, vdd=0.70, band_coeffs=[list(shape * r) for r in ratio], vc_lo_valid=0.20, vc_hi_valid=0.45,
             vlo=0.2830, vmid=RING_VMID, vhi=0.3812, vc_window=(0.20, 0.45),
-            icp_lsb_up=0.363e-6, icp_lsb_dn=0.346e-6, r_zero=r_zero, c1=c1, c2=c2,
+            icp_lsb_up=0.363e-6, icp_lsb_dn=0.346e-6, icp_lsb_force=0.301e-6, r_zero=r_zero, c1=c1, c2=c2,
             detector_offset_s=1.73e-12, reset_delay_s=43.5e-12, jitter_rms_s=0.96e-12,
             corner="tt", source="filter design values and the model bench's block runs at tt",
         )

@@ -24,7 +24,12 @@ VC_MIN_MV, VC_MAX_MV = 200, 450
 CAL_SCALE_Q4 = 1000
 CAL_CODE_RANGE = (12, 63)
 KICK_SHIFT_MAX = 3
-GAIN_Q8 = 3113
+LOOP_GAIN = 0.19
+
+# force_up gives 0.85 of the detector's charge slope a code (model bench detector runs, 0.847 to
+# 0.855 over the corners), so the counted kick aims at 0.85 of the loop's gain
+FORCE_SHARE = 0.85
+GAIN_Q8 = 2646
 TARGET_GAIN = GAIN_Q8 / (CAL_CYCLES * 256)
 QUOTIENT_LIMIT = 1 << 9
 

@@ -106,7 +106,8 @@ def test_pump_factor_scales_force_up_with_up_and_dn(scale):
         crossed = scale(measured, *arguments, pump, 1.0, 1.0)
         assert crossed.icp_lsb_force == pytest.approx(pump * 0.3e-6, rel=1e-12)
         assert crossed.icp_lsb_up == pytest.approx(pump * corner.icp_lsb_up, rel=1e-12)
-    assert scale(corner, *arguments, 1.2, 1.0, 1.0).icp_lsb_force is None
+    unmeasured = dataclasses.replace(corner, icp_lsb_force=None)
+    assert scale(unmeasured, *arguments, 1.2, 1.0, 1.0).icp_lsb_force is None
 
 
 def linear_plant(slope=24e9, offset=-4.0e9):

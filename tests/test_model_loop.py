@@ -147,7 +147,7 @@ def test_start_up_locks_and_calibrates():
     assert 0 < outcome.locked_at * 4e-9 < 2e-6
     assert sequence.CAL_CODE_RANGE[0] <= outcome.cal_code <= sequence.CAL_CODE_RANGE[1]
     gain = loop.per_cycle_gain(outcome.trim * plant.params.icp_lsb_up, plant.params.gain(2, plant.vc), 16, 1.6e-12, F_REF)
-    assert gain == pytest.approx(sequence.TARGET_GAIN, rel=0.15)
+    assert gain == pytest.approx(sequence.LOOP_GAIN, rel=0.15)
 
     # a counted change read 20 % high must give a smaller trim
     lower = sequence.StartUp(Plant(quiet(), seed=4, ring_phase=0.7), 1, count_error=0.2).start()

@@ -122,14 +122,15 @@ def test_bias_off_and_presets():
         assert out["vc"] == pytest.approx(level)
 
 
-def test_force_up_adds_one_up_current():
+def test_force_up_adds_its_own_current():
     params = quiet()
+    assert params.icp_lsb_force != params.icp_lsb_up
     plant = Plant(params, seed=7)
     run(plant, controls(preset_en=1, pd_en=0, inj_en=0), 2)
     plant.reference_cycle(controls(pd_en=0, inj_en=0, force_up=1, trim=5))
     shared = (params.c1 * plant.filter.v_int + params.c2 * plant.vc) / (params.c1 + params.c2)
-    assert shared - params.vmid == pytest.approx(5 * params.icp_lsb_up * T_REF / 1.6e-12, rel=1e-6)
-    assert plant.vc - plant.filter.v_int == pytest.approx(5 * params.icp_lsb_up * params.r_zero * params.c1 / (params.c1 + params.c2), rel=1e-3)
+    assert shared - params.vmid == pytest.approx(5 * params.icp_lsb_force * T_REF / 1.6e-12, rel=1e-6)
+    assert plant.vc - plant.filter.v_int == pytest.approx(5 * params.icp_lsb_force * params.r_zero * params.c1 / (params.c1 + params.c2), rel=1e-3)
 
 
 

@@ -47,17 +47,18 @@ def test_counted_kick_scales_with_the_lead_or_the_nominal_step():
 
 
 def test_trim_scales_exactly_with_the_kick_length():
-    # 3113 x 40 x 2 x 16 / (256 x 300) = 51.88
-    assert sequence.trim_from_count(40, 2, 16, 300) == 52
-    assert sequence.trim_from_count(40, 1, 16, 300) == 26
+    # 2646 x 40 x 2 x 16 / (256 x 300) = 44.1
+    assert sequence.trim_from_count(40, 2, 16, 300) == 44
+    assert sequence.trim_from_count(40, 1, 16, 300) == 22
     assert sequence.trim_from_count(40, 4, 16, 1200) == sequence.trim_from_count(40, 1, 16, 300)
-    assert sequence.trim_from_count(40, 2, 12, 300) == 39
+    assert sequence.trim_from_count(40, 2, 12, 300) == 33
 
 
 def corner(pump, resistor, capacitor):
     params = PlantParams.nominal()
     return dataclasses.replace(
         params, jitter_rms_s=0.0, icp_lsb_up=params.icp_lsb_up * pump, icp_lsb_dn=params.icp_lsb_dn * pump,
+        icp_lsb_force=params.icp_lsb_force * pump,
         r_zero=params.r_zero * resistor, c1=params.c1 * capacitor, c2=params.c2 * capacitor)
 
 
@@ -73,7 +74,7 @@ def test_counted_kick_straddles_the_lock_point(mode, pump, passives):
     n = 16 if mode else 12
     icp = outcome.trim * (params.icp_lsb_up + params.icp_lsb_dn) / 2
     gain = icp * params.gain(outcome.band, plant.vc) / (n * (params.c1 + params.c2) * params.f_ref ** 2)
-    assert gain == pytest.approx(sequence.TARGET_GAIN, rel=0.5 / outcome.trim + 0.04)
+    assert gain == pytest.approx(sequence.LOOP_GAIN, rel=0.5 / outcome.trim + 0.04)
 
 
 def test_weak_pump_gets_a_longer_kick():

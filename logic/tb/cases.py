@@ -12,7 +12,7 @@ from model.plant import Plant, PlantParams
 MODE, BAND, TRIM, STATUS = 0, 1, 2, 3
 LOCK_LIMIT_S = 2e-6
 HOLD_CYCLES = 40
-TARGET_GAIN = 3113 / (64 * 256)
+TARGET_GAIN = sequence.LOOP_GAIN
 GAIN_TOLERANCE = 0.04
 PHASES = 50
 
