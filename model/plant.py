@@ -49,6 +49,7 @@ class PlantParams:
     reset_delay_s: float
     jitter_rms_s: float = 2e-12
     flag_window_s: float = 20e-12
+    injection_memory: float = 0.0
     corner: str = "tt"
     source: str = ""
     table_vc: list = field(default_factory=list)
@@ -380,6 +381,15 @@ class Plant:
         sigma = self.params.jitter_rms_s / math.sqrt(self.n)
         self.stretch = max(1.0 + self.rng.normal() * sigma * hertz, 0.5) if sigma > 0 and hertz > 0 else 1.0
 
+    def _remember(self, previous_s, hertz):
+        """Move the cycle just injected by the injection's memory of the previous detector error.
+
+        The ring's phase starts behind by memory times that error, so every edge of the injected
+        cycle, its Nth edge among them, comes that much later.
+        """
+        shift = self.params.injection_memory * previous_s * hertz
+        self.phase = min(max(-shift, -0.5), 0.5)
+
     def _fb_edge(self, t, rate, pd_en, up_stop, paired_dn, half, period):
         """Set DN on a p7 edge of the last state; returns the new UP end and this cycle's DN time.
 
@@ -433,12 +443,16 @@ class Plant:
         if self.stalled:
             self.stalled = False
             self._p0_edge(0.0, edges, hertz)
+            if c["inj_en"] and self.carried_dn is not None:
+                self._remember(self.carried_dn + p.detector_offset_s, hertz)
         elif c["inj_en"] and self.count == last and hertz > 0:
             if self.phase >= self.SEL_PHASE:
                 # the wave already launched still reaches p7, so DN fires for this cycle
+                own = (1.0 - self.phase) / hertz * self.stretch
                 if self.phase < self.FB_PHASE:
                     fb_due = (self.FB_PHASE - self.phase) / hertz * self.stretch
                 self._p0_edge(0.0, edges, hertz)
+                self._remember(own, hertz)
             else:
                 late_injection = True
 
@@ -501,7 +515,9 @@ class Plant:
             self.phase = mark
             if kind == "inject":
                 late_injection = False
+                own = (1.0 - self.LATE_INJECTION_PHASE) / rate + t
                 self._p0_edge(t, edges, rate)
+                self._remember(own, rate)
             elif kind == "fb":
                 up_stop, paired_dn = self._fb_edge(t, rate, pd_en, up_stop, paired_dn, half, period)
             elif self.count == last and c["inj_en"]:

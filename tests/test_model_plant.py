@@ -5,6 +5,7 @@ import json
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from model.plant import GRAY_12, GRAY_16, LoopFilter, Plant, PlantError, PlantParams
 
@@ -151,9 +152,13 @@ def test_json_round_trip_and_bad_files(tmp_path):
     params.to_json(path)
     again = PlantParams.from_json(path)
     assert again.frequency(7, 0.31) == pytest.approx(params.frequency(7, 0.31))
+    assert again.injection_memory == 0.0
+    dataclasses.replace(params, injection_memory=-0.37).to_json(path)
+    assert PlantParams.from_json(path).injection_memory == -0.37
 
     data = json.loads(path.read_text())
-    for name, value in (("c1", "1.5p"), ("band_coeffs", [[1.0]] * 15), ("r_zero", float("nan")), ("vlo", 0.5)):
+    for name, value in (("c1", "1.5p"), ("band_coeffs", [[1.0]] * 15), ("r_zero", float("nan")), ("vlo", 0.5),
+                        ("injection_memory", "0.1"), ("injection_memory", float("inf")), ("injection_memory", None)):
         broken = dict(data, **{name: value})
         path.write_text(json.dumps(broken))
         with pytest.raises(PlantError):
@@ -191,3 +196,34 @@ def test_offset_for_zero_in_both_orders():
         assert out["error_s"] == pytest.approx(-1e-12, abs=0.05e-12)
     with pytest.raises(PlantError):
         PlantParams.offset_for_zero(0.0, 44e-12, 0.0, 1e-6)
+
+
+# Carry the injection's memory
+
+def memory_plant(memory, previous_s):
+    """A plant with its pump off, held at 4.0 GHz in band 2, started with the given previous error."""
+    params = dataclasses.replace(quiet(), injection_memory=memory)
+    vc = brentq(lambda v: params.frequency(2, v) - 16 / T_REF, 0.25, 0.40)
+    plant = Plant(params, seed=1)
+    plant.start_in_lock(2, vc, vc, 1, previous_s)
+    return plant
+
+
+@pytest.mark.parametrize("previous_ps", [6.0, -6.0, 12.0])
+@pytest.mark.parametrize("memory", [0.2, -0.4])
+def test_memory_moves_the_next_error(memory, previous_ps):
+    print(f"memory {memory} after a previous error of {previous_ps} ps")
+    errors = {}
+    for value in (0.0, memory):
+        plant = memory_plant(value, previous_ps * 1e-12)
+        first = plant.reference_cycle(controls(trim=0))["error_s"]
+        assert first == pytest.approx(previous_ps * 1e-12, abs=0.01e-12)
+        errors[value] = plant.reference_cycle(controls(trim=0))["error_s"]
+    assert errors[memory] - errors[0.0] == pytest.approx(memory * previous_ps * 1e-12, abs=0.01e-12)
+
+
+def test_no_memory_without_injection():
+    params = dataclasses.replace(quiet(), injection_memory=0.5)
+    plant = Plant(params, seed=1)
+    out = run(plant, controls(preset_en=1, pd_en=0, inj_en=0), 3)
+    assert np.mean(np.diff(out["edges"])) == pytest.approx(1 / params.frequency(2, params.vmid), rel=1e-6)
