@@ -5,12 +5,32 @@ import numpy as np
 from . import MeasureError
 
 
-def settled_error(cycles, step):
-    """Mean detector error, in ps, of the two cycles before the step cycle."""
-    before = [cycle for cycle in cycles if step - 2 <= cycle.index < step]
-    if len(before) != 2 or any(cycle.error_ps is None for cycle in before):
-        raise MeasureError(f"cycles {step - 2} and {step - 1} need a detector error each")
-    return float(np.mean([cycle.error_ps for cycle in before]))
+def settled_error(cycles, step, count=3):
+    """Mean detector error, in ps, of the cycles before the step cycle."""
+    return prestep(cycles, step, count)[0]
+
+
+def prestep(cycles, step, count=3):
+    """(mean, spread) of the detector errors, in ps, of the count cycles before the step cycle."""
+    by_index = {cycle.index: cycle for cycle in cycles}
+    before = [by_index.get(index) for index in range(step - count, step)]
+    if count < 1 or step - count < 0 or any(cycle is None or cycle.error_ps is None for cycle in before):
+        raise MeasureError(f"cycles {step - count} to {step - 1} need a detector error each")
+    errors = [cycle.error_ps for cycle in before]
+    return float(np.mean(errors)), float(np.ptp(errors))
+
+
+def refuse_unsettled(spread_ps, offset_ps, spread_limit_ps=0.2, offset_limit_ps=1.0):
+    """Raise when the cycles before the step spread too far or lie too far from the settling run's error."""
+    for name, value in (("spread", spread_ps), ("offset", offset_ps)):
+        if not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise MeasureError(f"the pre-step {name} {value!r} is not a finite number")
+    if spread_ps > spread_limit_ps:
+        raise MeasureError(f"the cycles before the step spread {spread_ps:.3f} ps, over {spread_limit_ps} ps: "
+                           f"the run is not settled")
+    if abs(offset_ps) > offset_limit_ps:
+        raise MeasureError(f"the cycles before the step lie {offset_ps:+.3f} ps from the settling run's error, "
+                           f"over {offset_limit_ps} ps: the run did not start in lock")
 
 
 def hold_bad_cycles(cycles, n, step, settled, count=10, tolerance_ps=1.0):
@@ -93,6 +113,22 @@ def period_spread_ps(edges, references, n):
     """Largest deviation of a free period from the median free period, over each cycle's worst."""
     rows = ring_cycles(edges, references, n)
     return float(max(np.max(np.abs(row[:-1] - np.median(row[:-1]))) for row in rows) * 1e12)
+
+
+def edge_pattern(edges, references, n):
+    """Mean timing error, in seconds, of each ring edge of a cycle against an even grid.
+
+    Each cycle runs from one injected edge to the next, so its grid spaces n edges evenly over that
+    span, and the injected interval's offset is part of the pattern. The pattern's mean is removed.
+    """
+    if not (np.all(np.isfinite(np.asarray(edges, dtype=float)))
+            and np.all(np.isfinite(np.asarray(references, dtype=float)))):
+        raise MeasureError("edge or reference times are not finite")
+    rows = ring_cycles(edges, references, n)
+    spans = rows.sum(axis=1, keepdims=True)
+    places = np.concatenate([np.zeros((len(rows), 1)), np.cumsum(rows, axis=1)[:, :-1]], axis=1)
+    pattern = np.mean(places - spans * np.arange(n)[None, :] / n, axis=0)
+    return pattern - pattern.mean()
 
 
 def phase_edges(t, phase, run, n):

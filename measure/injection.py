@@ -134,3 +134,44 @@ def net_pulse(waves, vdd, references, window, up="v(up)", dn="v(dn)"):
     t = np.asarray(waves["time"], dtype=float)
     return [pulse_time(t, waves[up], vdd, time - window, time + window)
             - pulse_time(t, waves[dn], vdd, time - window, time + window) for time in references]
+
+
+# The memory is refused when the two first timed cycles follow errors closer than this
+LEAST_SEPARATION = 5e-12
+
+
+def memory_kernel(previous, values):
+    """Share of each earlier detector error that stays in a timed quantity, one lag at a time.
+
+    values[i] belongs to the i-th of several injected cycles in a row, and previous[i] is the
+    detector error of the cycle just before it. Errors before previous[0] are taken equal to it.
+    Lag j of cycle i is then previous[i + 1 - j], so the differences between consecutive cycles
+    give a triangular system, one lag more with each cycle.
+    """
+    previous = np.asarray(previous, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if previous.ndim != 1 or previous.shape != values.shape or len(values) < 2:
+        raise MeasureError(f"{previous.size} previous errors against {values.size} timed values, 2 or more each")
+    if not (np.all(np.isfinite(previous)) and np.all(np.isfinite(values))):
+        raise MeasureError("a previous error or a timed value is not finite")
+    steps = np.diff(previous)
+    if abs(steps[0]) < LEAST_SEPARATION:
+        raise MeasureError(f"the first two timed cycles follow errors {steps[0] * 1e12:.2f} ps apart, "
+                           f"{LEAST_SEPARATION * 1e12:.0f} ps or more needed")
+
+    # Solve lag by lag
+    changes = np.diff(values)
+    kernel = np.zeros(len(changes))
+    for i, change in enumerate(changes):
+        known = sum(kernel[j] * steps[i - j] for j in range(i))
+        kernel[i] = (change - known) / steps[0]
+    return kernel
+
+
+def steady_value(previous, values, error):
+    """A timed quantity in a cycle whose earlier errors all equal error, from its last timed value."""
+    kernel = memory_kernel(previous, values)
+    previous = np.asarray(previous, dtype=float)
+    last = len(values) - 1
+    lags = [previous[max(last + 1 - j, 0)] for j in range(1, len(kernel) + 1)]
+    return float(values[-1] + sum(share * (error - before) for share, before in zip(kernel, lags)))

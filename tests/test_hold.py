@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.hold import hold_bad_cycles, period_spread_ps, phase_edges, ring_cycles, settled_error, static_offset_ps
+from measure.hold import (edge_pattern, hold_bad_cycles, period_spread_ps, phase_edges, prestep, refuse_unsettled,
+                          ring_cycles, settled_error, static_offset_ps)
+from model.noise import spur_dbc
 from measure.loop import Cycle, cycles
 from tests.test_loop import FIRST, N, T_REF, VDD, loop_record
 
@@ -35,18 +37,52 @@ def response(gain, cycles=14, offset=SETTLED, step=STEP, size=-20.0):
 
 # Find the settled error
 
-def test_settled_error_is_mean_of_two_before_step():
+def test_settled_error_is_mean_of_three_before_step():
     found = record([9.0, 4.0, 6.5, -15.0, 0.0])
-    assert settled_error(found, 3) == pytest.approx(5.25)
-    assert settled_error(found, 2) == pytest.approx(6.5)
+    assert settled_error(found, 3) == pytest.approx(6.5)
+    assert settled_error(found, 3, count=2) == pytest.approx(5.25)
+    assert settled_error(found, 2, count=1) == pytest.approx(4.0)
 
 
-def test_settled_error_needs_both_cycles():
+def test_settled_error_needs_every_cycle():
     found = record([9.0, None, 6.5, -15.0])
     with pytest.raises(MeasureError, match="detector error"):
         settled_error(found, 3)
     with pytest.raises(MeasureError):
         settled_error(record([6.5, -15.0]), 1)
+    with pytest.raises(MeasureError):
+        settled_error(record([6.5, 6.4, 6.3, -15.0]), 2)
+
+
+# Refuse a run that is not settled before the step
+
+@pytest.mark.parametrize("before", [[7.5, 6.2, 5.3], [5.3, 6.2, 7.5]])
+def test_converging_record_is_refused(before):
+    print(f"pre-step errors {before}")
+    mean, spread = prestep(record(before + [-15.0, 0.0]), STEP)
+    assert mean == pytest.approx(19.0 / 3)
+    assert spread == pytest.approx(2.2)
+    with pytest.raises(MeasureError, match="spread 2.200 ps"):
+        refuse_unsettled(spread, mean - 6.3)
+
+
+def test_settled_record_far_from_the_settling_run_is_refused():
+    mean, spread = prestep(record([1.50, 1.62, 1.55, -15.0]), STEP)
+    assert spread == pytest.approx(0.12)
+    refuse_unsettled(spread, mean - 0.60)
+    for offset in (mean - 0.44, -(mean - 0.44)):
+        with pytest.raises(MeasureError, match="from the settling run"):
+            refuse_unsettled(spread, offset)
+    refuse_unsettled(0.199, 0.999)
+    refuse_unsettled(0.199, -0.999)
+    with pytest.raises(MeasureError, match="spread"):
+        refuse_unsettled(0.201, 0.0)
+
+
+def test_refusal_needs_numbers():
+    for spread, offset in ((float("nan"), 0.0), (0.1, None), ("0.1", 0.0), (0.1, float("inf"))):
+        with pytest.raises(MeasureError, match="finite"):
+            refuse_unsettled(spread, offset)
 
 
 # Count bad cycles after the step
@@ -252,3 +288,56 @@ def test_phase_edges_garbled():
     bad[4] = np.nan
     with pytest.raises(MeasureError, match="NaN"):
         phase_edges(t, bad, np.ones(11), N)
+
+
+# Spur of the locked cycle's edges
+
+def sine_edges(amplitude, cycles=3, start=1.3e-9):
+    """p0 edges of cycles whose k-th edge sits amplitude sin(2 pi k / N) off an even grid."""
+    references = start - 5e-12 + T_REF * np.arange(cycles + 1)
+    edges = [start + T_REF * cycle + k * T_REF / N + amplitude * np.sin(2 * np.pi * k / N)
+             for cycle in range(cycles) for k in range(N)]
+    return np.array(edges + [start + T_REF * cycles]), references
+
+
+def test_sine_pattern_gives_its_spur():
+    edges, references = sine_edges(1e-12)
+    pattern = edge_pattern(edges, references, N)
+    np.testing.assert_allclose(pattern, 1e-12 * np.sin(2 * np.pi * np.arange(N) / N), atol=1e-18)
+    spur = spur_dbc(pattern, N / T_REF)
+    print(f"spur of a 1 ps sine pattern {spur:.2f} dBc")
+    assert spur == pytest.approx(20 * np.log10(np.pi * N / T_REF * 1e-12), abs=0.01)
+    assert spur == pytest.approx(-38.02, abs=0.01)
+
+
+def test_twice_the_pattern_gives_six_db_more():
+    spurs = [spur_dbc(edge_pattern(*sine_edges(amplitude), N), N / T_REF) for amplitude in (0.5e-12, 1e-12)]
+    assert spurs[1] - spurs[0] == pytest.approx(20 * np.log10(2), abs=0.01)
+
+
+def test_short_injected_interval_is_in_the_pattern():
+    # the injected interval 4 ps short and the free ones even: a ramp of 4/16 ps a period
+    start, references = 1.3e-9, 1.3e-9 - 5e-12 + T_REF * np.arange(3)
+    free = (T_REF + 4e-12) / N
+    edges = []
+    for cycle in range(2):
+        edges += [start + T_REF * cycle + k * free for k in range(N)]
+    edges.append(start + 2 * T_REF)
+    pattern = edge_pattern(np.array(edges), references, N)
+    ramp = np.arange(N) * (free - T_REF / N)
+    np.testing.assert_allclose(pattern, ramp - ramp.mean(), atol=1e-18)
+    assert ramp[-1] == pytest.approx(3.75e-12)
+
+
+def test_pattern_refuses_garbled_edges():
+    edges, references = sine_edges(1e-12)
+    broken = edges.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        edge_pattern(broken, references, N)
+    with pytest.raises(MeasureError, match="ring periods"):
+        edge_pattern(np.delete(edges, 20), references, N)
+    with pytest.raises(MeasureError):
+        edge_pattern(edges, references[:1], N)
+    with pytest.raises(ValueError):
+        spur_dbc([1e-12, np.nan, 0.0, 0.0], 4e9)

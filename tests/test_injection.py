@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.injection import injection_timing, net_pulse
+from measure.injection import injection_timing, memory_kernel, net_pulse, steady_value
 
 VDD = 0.7
 N = 16
@@ -153,3 +153,63 @@ def test_net_pulse_missing_or_outside():
     waves["v(dn)"] = np.zeros_like(t)
     with pytest.raises(MeasureError, match="outside"):
         net_pulse(waves, VDD, [3.5e-9], 1e-9)
+
+
+# Measure the injection's memory
+
+def timed_run(kernel, first_error, level, cycles=5):
+    """Timings of injected cycles at a held control voltage, each error its timing less the reference period.
+
+    The cycle after the wait follows first_error, and so do the earlier lags.
+    """
+    history = [first_error] * len(kernel)
+    previous, timings = [], []
+    for _ in range(cycles):
+        timing = level + sum(share * history[-1 - lag] for lag, share in enumerate(kernel))
+        previous.append(history[-1])
+        timings.append(timing)
+        history.append(timing)
+    return np.array(previous), np.array(timings)
+
+
+@pytest.mark.parametrize("kernel", [[0.12, 0.0, 0.0, 0.0], [-0.52, 0.0, 0.0, 0.0], [0.2, 0.08, 0.04, 0.02],
+                                    [-0.3, 0.1, -0.05, 0.02]])
+def test_memory_of_known_timings(kernel):
+    previous, timings = timed_run(kernel, -13e-12, 5e-12)
+    found = memory_kernel(previous, timings)
+    print(f"kernel {kernel}: found {np.round(found, 6)}, sum {found.sum():.4f}")
+    np.testing.assert_allclose(found, kernel, atol=1e-9)
+    assert found.sum() == pytest.approx(sum(kernel), abs=1e-9)
+
+
+def test_memory_sign_follows_the_timing():
+    # a later previous edge that makes the next cycle later is a positive memory
+    later = memory_kernel([-10e-12, 8e-12], [2e-12, 4.7e-12])
+    earlier = memory_kernel([-10e-12, 8e-12], [2e-12, -0.7e-12])
+    assert later[0] == pytest.approx(0.15)
+    assert earlier[0] == pytest.approx(-0.15)
+    assert memory_kernel([8e-12, -10e-12], [4.7e-12, 2e-12])[0] == pytest.approx(0.15)
+
+
+def test_steady_value_at_an_error():
+    kernel = [0.2, 0.08, 0.04, 0.02]
+    previous, timings = timed_run(kernel, -13e-12, 5e-12)
+    for error in (0.44e-12, -6e-12, 20e-12):
+        assert steady_value(previous, timings, error) == pytest.approx(5e-12 + sum(kernel) * error, abs=1e-18)
+    # two cycles of one-cycle memory interpolate on the line through them
+    assert steady_value([-10e-12, 8e-12], [2e-12, 4.7e-12], -1e-12) == pytest.approx(3.35e-12)
+
+
+def test_equal_previous_errors_fail():
+    with pytest.raises(MeasureError, match="apart"):
+        memory_kernel([3e-12, 3e-12, 3.1e-12], [1e-12, 1.2e-12, 1.1e-12])
+    with pytest.raises(MeasureError, match="apart"):
+        memory_kernel([3e-12, 7.9e-12], [1e-12, 1.2e-12])
+    memory_kernel([3e-12, 8.1e-12], [1e-12, 1.2e-12])
+
+
+def test_memory_refuses_garbled_input():
+    for previous, values in (([1e-12], [2e-12]), ([1e-12, 20e-12], [2e-12]), ([1e-12, np.nan], [1e-12, 2e-12]),
+                             ([1e-12, 20e-12], [1e-12, np.inf]), ([[1e-12, 20e-12]], [[1e-12, 2e-12]])):
+        with pytest.raises(MeasureError):
+            memory_kernel(previous, values)
