@@ -2,7 +2,6 @@
 """Closed-loop bench in two runs, 4.0 GHz mode"""
 
 import csv
-import resource
 import sys
 
 import numpy as np
@@ -10,18 +9,17 @@ import numpy as np
 from runner import (ROOT, MeasureError, corner_from_environment, device_count, driven_nodes, ic_lines, mdll_bench,
                     preamble, reference_pwl, say, simulate, state_at)
 import loopmodel
-from ringcurve import band_bits
+from realign import (EDGE, F_REF, LEAD, N, PULSE_WINDOW, T_REF, TRANSISTOR_STEP, controls, realignment, report,
+                     simulate_stepped)
 from settling import (TEST_CODE, FORCE_TIME, fit_curve, settling_cycles, settling_deck, settling_devices,
                       simulate_settling, stand_in)
 from measure.edges import crossings
-from measure.hold import hold_bad_cycles, period_spread_ps, settled_error, static_offset_ps
-from measure.injection import injection_timing, net_pulse
+from measure.hold import (edge_pattern, hold_bad_cycles, period_spread_ps, prestep, refuse_unsettled,
+                          static_offset_ps)
+from measure.injection import net_pulse
 from measure.loop import cycles, lock_residual, power_mw
+from model.noise import spur_dbc
 
-N = 16
-F_REF = 250e6
-T_REF = 1 / F_REF
-EDGE = 20e-12
 STEP_PS = 20.0
 PRESET_ERROR = 0.01
 LOOP_GAIN = 0.19
@@ -33,114 +31,23 @@ CLOSE_CYCLE = 4
 STEP_CYCLE = 20
 CYCLES = 45
 
-# The realignment run holds the reference low until the counter has surely reached its last state once,
-# so the ring waits at the multiplexer and is realigned by the first reference edge. The cycle it times
-# is the next one, injected while the ring runs into the reference as it does in lock, since an edge
-# injected into a waiting ring lands up to 20 ps away from one injected into a running ring.
-ALIGN_EDGE = 4.5e-9
-ALIGN_CYCLES = 2
-
 # The detector's first cycles after enable differ by up to 0.4 ps of net UP time, so the
 # calibration run compares its last two of six
 CALIBRATION_CYCLES = 6
 
-# UP and DN are read within this time either side of a ref_pd edge
-PULSE_WINDOW = 0.25e-9
-
-# transistor run: state carried from this long before a reference edge, then three cycles in lock
-LEAD = 0.5e-9
+# transistor run: three cycles in lock, then the step
 HOLD_STEP = 3
 HOLD_CYCLES = 10
-TRANSISTOR_STEP = "2p"
 
 # The pump's amplifier takes 80 to 100 ns to settle from power-up
 PUMP_SETTLE = 200e-9
-FINE_STEP = "1p"
-
-
-def controls(band, trim, pd_en, force_up=0):
-    levels = {"bias_en": 1, "preset_en": 0, "ps0": 0, "ps1": 0, "inj_en": 1, "force_up": force_up, "mode": 1,
-              "pd_en": pd_en}
-    levels |= {f"b{bit}": level for bit, level in enumerate(band_bits(band))}
-    levels |= {f"tr{bit}": (trim >> bit) & 1 for bit in range(6)}
-    return levels
 
 
 def pulse(start, stop, vdd):
     return f"0 0 {start:.6e} 0 {start + EDGE:.6e} {vdd:g} {stop:.6e} {vdd:g} {stop + EDGE:.6e} 0"
 
 
-def report(run, result, devices):
-    say(f"loop: {run}: {result.seconds:.1f} s CPU, {result.points} points, {devices} transistors, "
-        f"{result.seconds / result.points / devices * 1e6:.1f} us per device-step")
-
-
 # Transistor decks
-
-def simulate_stepped(corner, name, deck, tstop):
-    """Run a transistor deck at the bench's step, and at 1 ps if that stops; CPU of both counts.
-
-    Returns the result and the step that it ran at.
-    """
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    step = TRANSISTOR_STEP
-    try:
-        result = simulate(corner, name, deck(step), tstop)
-    except MeasureError as error:
-        if step == FINE_STEP:
-            raise
-        say(f"loop: {name}: {error}; running again with steps up to {FINE_STEP}")
-        step = FINE_STEP
-        result = simulate(corner, name, deck(step), tstop)
-    result.seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return result, step
-
-
-RING_START = " ".join(f"v(xdut.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8))
-
-
-def realignment(corner, curve):
-    """Whole transistor deck with vc held at the lock point, realigned twice, the second cycle timed.
-
-    The detector runs, and its pump current goes into the source that holds vc.
-    """
-    rises = [ALIGN_EDGE + k * T_REF for k in range(ALIGN_CYCLES + 1)]
-    tstop = rises[-1] + 0.5e-9
-    levels = controls(curve.band, TEST_CODE, 1) | {"vc": curve.vc}
-    def deck(step):
-        return mdll_bench(corner, "* realigned ring at the lock point", "mdll", levels,
-                          reference_pwl(rises, corner.vdd, T_REF / 2, EDGE), tstop, step,
-                          ic=[f".ic {RING_START}"], uic=True, flops="pins")
-
-    result, step = simulate_stepped(corner, "realign", deck, tstop)
-    report(f"realignment run (transistors, steps up to {step})", result,
-           device_count(deck(step), [corner.netlist, ROOT / "circuits/mdll.sp"]))
-
-    # Time the realigned cycle
-    names = {name: f"v(xdut.{name})" for name in ("ref", "ref_pd", "p0", "u0", "t7", "u7", "en", "sel")}
-    first = injection_timing(result.waves, corner.vdd, ALIGN_EDGE - 0.1e-9, names)
-    if first.wait < 1.5 * first.period:
-        raise MeasureError(f"realignment run: the ring did not wait for the first reference edge, the counter "
-                           f"reached its last state after {ALIGN_EDGE * 1e9:.1f} ns")
-    injection = injection_timing(result.waves, corner.vdd, rises[-2] - 0.1e-9, names)
-    for cycle, timed in (("first", first), ("timed", injection)):
-        if timed.count != N:
-            raise MeasureError(f"realignment run: {timed.count} ring periods in the {cycle} cycle, {N} expected")
-        if timed.delay > timed.period / 4:
-            raise MeasureError(f"realignment run: injected edge {timed.delay * 1e12:.1f} ps after the reference "
-                               f"in the {cycle} cycle")
-    pd = crossings(result.waves["time"], result.waves["v(xdut.ref_pd)"], corner.vdd / 2)
-    net = net_pulse(result.waves, corner.vdd, [pd[np.argmin(np.abs(pd - rises[-1]))]], PULSE_WINDOW,
-                    "v(xdut.up)", "v(xdut.dn)")[0]
-    say(f"loop: realigned cycle after a wait: Nth edge error {first.error * 1e12:.2f} ps, injection "
-        f"{first.delay * 1e12:.2f} ps")
-    say(f"loop: realigned cycle at {curve.vc:.4f} V: period {injection.period * 1e12:.2f} ps, "
-        f"injection {injection.delay * 1e12:.2f} ps, Nth edge error {injection.error * 1e12:.2f} ps, "
-        f"net UP time {net * 1e12:.2f} ps, en {injection.enter * 1e12:.1f} ps in and "
-        f"{injection.leave * 1e12:.1f} ps out, sel {injection.select * 1e12:.1f} ps in, "
-        f"t7 fall {injection.gate_fall * 1e12:.1f} ps, u7 rise {injection.u7_rise * 1e12:.1f} ps")
-    return injection, net, state_at(result.waves, rises[-1] - LEAD), result
-
 
 def transistor_run(corner, band, trim, state, shift):
     """Whole transistor deck started in lock: three cycles, a 20 ps reference step and ten cycles.
@@ -302,8 +209,20 @@ def main():
     seconds["curve runs"] = curve.seconds
     say(f"loop: band {curve.band}, lock point {curve.vc:.4f} V, ring gain {curve.fit[1] / 1e9:.2f} GHz/V "
         f"({curve.seconds:.1f} s CPU in the curve runs)")
-    injection, net, ring_state, realigned = realignment(corner, curve)
+
+    # Time the realigned cycles and the injection's memory
+    realigned = realignment(corner, curve)
     seconds["realignment run"] = realigned.seconds
+    say(f"loop: injection memory {realigned.memory:+.4f} ps/ps summed over four cycles (realignment run, "
+        f"vc held at {curve.vc:.4f} V)")
+    print(f"injection_memory = {realigned.memory:.4f}")
+
+    # Build the stand-in at a first guess of the settled error, where the net UP time is zero
+    guess = realigned.zero_net_error()
+    injection, net = realigned.timing_at(guess), realigned.net_at(guess)
+    say(f"loop: stand-in timed at a first guess of {guess * 1e12:+.2f} ps: Nth edge error "
+        f"{injection.error * 1e12:+.2f} ps, period {injection.period * 1e12:.3f} ps, injection "
+        f"{injection.delay * 1e12:.2f} ps, net UP time {net * 1e12:.2f} ps")
     model = stand_in(curve, injection, corner.vdd)
 
     # Calibrate the stand-in and the pump trim
@@ -339,6 +258,13 @@ def main():
     say(f"loop: settling run: settled_error_ps {settle_error:.4f}")
     print(f"settled_error_ps = {settle_error:.4f}")
 
+    # Carry the ring from the realigned cycle that followed the error nearest the settled one
+    ring_state, own_error, carried_cycle = realigned.state_near(settle_error * 1e-12)
+    at_lock = realigned.timing_at(settle_error * 1e-12)
+    say(f"loop: at the settled error the injected cycle's Nth edge error at {curve.vc:.4f} V is "
+        f"{at_lock.error * 1e12:+.2f} ps against {injection.error * 1e12:+.2f} ps at the first guess; ring carried "
+        f"from realigned cycle {carried_cycle}, whose own error was {own_error * 1e12:+.2f} ps")
+
     # Start the transistor run from both runs' ends
     state = dict(ring_state)
     save = settle_rises[-1] + T_REF - LEAD
@@ -349,7 +275,7 @@ def main():
     t = settled.waves["time"]
     last = (t > save - T_REF) & (t <= save)
     vc_end = np.trapezoid(settled.waves["v(vc)"][last], t[last]) / (t[last][-1] - t[last][0])
-    expected = injection.error + LEAD * (model.hertz(curve.vc) / model.hertz(vc_end) - 1)
+    expected = own_error + LEAD * (model.hertz(curve.vc) / model.hertz(vc_end) - 1)
     shift = settle_error * 1e-12 - expected
     say(f"loop: transistor run: ring carried from {curve.vc:.4f} V into {vc_end:.4f} V, first error expected "
         f"{expected * 1e12:.2f} ps, reference {shift * 1e12:.2f} ps earlier to meet {settle_error:.2f} ps")
@@ -362,39 +288,51 @@ def main():
     write_cycles(corner.folder / "loop_cycles.csv", [("settling", settle_cycles, settled.waves),
                                                    ("transistors", hold_cycles, held.waves)])
 
-    # Count the bad cycles after the step and measure power
-    settled_ps = settled_error(hold_cycles, HOLD_STEP)
-    bad, bad_reasons = hold_bad_cycles(hold_cycles, N, HOLD_STEP, settled_ps, HOLD_CYCLES)
-    for reason in bad_reasons:
-        say(f"loop: transistor run: {reason}")
+    # Measure power and the pattern before the step
     t = held.waves["time"]
     power = power_mw(t, held.waves["i(vdd)"], corner.vdd, rises[-6], rises[-1])
-    say(f"loop: transistor run (whole deck started in lock): settled error {settled_ps:.4f} ps, "
-        f"hold_bad_cycles {bad}, power_mw {power:.4f}")
-    print(f"hold_bad_cycles = {bad}")
+    say(f"loop: transistor run (whole deck started in lock): power_mw {power:.4f}")
     print(f"power_mw = {power:.4f}")
-
-    # Measure the static offset and the period spread before the step
     references = crossings(t, held.waves["v(xdut.ref)"], corner.vdd / 2)
     references = references[references > rises[0] - 0.1e-9][:HOLD_STEP]
     rails = {"p0": crossings(t, held.waves["v(xdut.p0)"], corner.vdd / 2),
              "p4": crossings(t, held.waves["v(xdut.p4)"], corner.vdd / 2, rising=False)}
     offset, per_rail = static_offset_ps(rails, references, N)
     spread = period_spread_ps(rails["p0"], references[-2:], N)
+    pattern = edge_pattern(rails["p0"], references, N)
+    spur = spur_dbc(pattern, target)
     say(f"loop: transistor run: static_offset_ps {offset:.4f} (p0 {per_rail['p0']:.4f}, p4 {per_rail['p4']:.4f}), "
-        f"period_spread_ps {spread:.4f}")
+        f"period_spread_ps {spread:.4f}, edge_spur_dbc {spur:.2f} from the p0 pattern "
+        f"{', '.join(f'{value * 1e12:+.2f}' for value in pattern)} ps")
     print(f"static_offset_ps = {offset:.4f}")
     print(f"period_spread_ps = {spread:.4f}")
+    print(f"edge_spur_dbc = {spur:.2f}")
 
-    # Compare the cycle model, started from the cycle before the step, with the transistor run
+    # Refuse a run that is not in lock before the step
+    settled_ps, prestep_spread = prestep(hold_cycles, HOLD_STEP)
+    prestep_offset = settled_ps - settle_error
+    say(f"loop: transistor run: pre-step mean {settled_ps:.4f} ps, prestep_spread_ps {prestep_spread:.4f}, "
+        f"prestep_offset_ps {prestep_offset:+.4f} from the settling run")
+    print(f"prestep_spread_ps = {prestep_spread:.4f}")
+    print(f"prestep_offset_ps = {prestep_offset:.4f}")
+    refuse_unsettled(prestep_spread, prestep_offset)
+
+    # Count the bad cycles after the step
+    bad, bad_reasons = hold_bad_cycles(hold_cycles, N, HOLD_STEP, settled_ps, HOLD_CYCLES)
+    for reason in bad_reasons:
+        say(f"loop: transistor run: {reason}")
+    say(f"loop: transistor run: hold_bad_cycles {bad} about the pre-step mean {settled_ps:.4f} ps")
+    print(f"hold_bad_cycles = {bad}")
+
+    # Compare the cycle model, started from the cycles before the step, with the transistor run
     presets = [state.get(f"xdut.{name}") for name in ("vlo", "vmid", "vhi")]
     if None in presets:
         raise MeasureError("the transistor run's start state lacks the bias levels")
     compared = loopmodel.compare(corner, held.waves, hold_cycles, settled_ps, HOLD_STEP, HOLD_CYCLES, STEP_PS * 1e-12,
                                  N, F_REF, model, loopmodel.fitted_span(curve.points, curve.vc), rate, TEST_CODE,
-                                 curve.band, trim, presets)
-    say(f"loop: transistor run against the cycle model (plant from this bench's runs, {compared.seconds:.2f} s CPU): "
-        f"agreement_pct {compared.percent:.2f}")
+                                 curve.band, trim, presets, realigned.memory)
+    say(f"loop: transistor run against the cycle model (plant from this bench's runs, injection memory "
+        f"{realigned.memory:+.4f}, {compared.seconds:.2f} s CPU): agreement_pct {compared.percent:.2f}")
     print(f"agreement_pct = {compared.percent:.2f}")
 
     # Report the CPU of each run

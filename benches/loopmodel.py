@@ -141,15 +141,15 @@ def ring_coefficients(fit, center):
     return list(np.poly1d(fit)(np.poly1d([1.0, -center])).coeffs)
 
 
-def plant_params(corner, f_ref, ring, span, rate, test_code, filter_rc, presets, zero_s, reset_s):
+def plant_params(corner, f_ref, ring, span, rate, test_code, filter_rc, presets, zero_s, reset_s, memory=0.0):
     """PlantParams at the corner from the loop bench's own measurements.
 
     ring is the stand-in ring (frequency, gain, bend about vc), whose curve comes from the curve runs
     around the lock point and is scaled to the period between injections in the realignment run. span
     is the range of control voltages that the fit goes through. rate is vc's rate under force_up at
     test_code into the whole filter. zero_s is the run's settled error, where the detector's net charge
-    is zero in lock, reset_s the reset delay read from its UP and DN pulses, and presets the run's bias
-    levels.
+    is zero in lock, reset_s the reset delay read from its UP and DN pulses, presets the run's bias
+    levels and memory the injection's measured memory.
     """
     r_zero, c1, c2 = filter_rc
 
@@ -170,7 +170,7 @@ def plant_params(corner, f_ref, ring, span, rate, test_code, filter_rc, presets,
             vc_lo_valid=span[0], vc_hi_valid=span[1], vlo=vlo, vmid=vmid, vhi=vhi, vc_window=(0.20, 0.45),
             icp_lsb_up=icp_lsb, icp_lsb_dn=icp_lsb, r_zero=r_zero, c1=c1, c2=c2,
             detector_offset_s=PlantParams.offset_for_zero(zero_s, reset_s, icp_lsb, icp_lsb),
-            reset_delay_s=reset_s, jitter_rms_s=0.0, corner=corner.name,
+            reset_delay_s=reset_s, jitter_rms_s=0.0, injection_memory=memory, corner=corner.name,
             source=f"loop bench at {corner.name} (schematic runs)")
     except PlantError as error:
         raise MeasureError(f"cycle model: {error}") from error
@@ -212,8 +212,12 @@ def anchored(params, state, settled_s):
 # Compare
 
 def compare(corner, waves, found, settled_ps, step, count, step_s, n, f_ref, ring, span, rate, test_code, band,
-            trim, presets):
-    """The cycle model started from the run's state in the cycle before the step, against the run."""
+            trim, presets, memory=0.0):
+    """The cycle model started from the run's state in the cycle before the step, against the run.
+
+    settled_ps is the run's mean error before the step, which both responses are taken less and the
+    model is anchored to hold.
+    """
     started = time.process_time()
     by_index = {cycle.index: cycle for cycle in found}
     before = [by_index.get(index) for index in (step - 2, step - 1)]
@@ -235,7 +239,8 @@ def compare(corner, waves, found, settled_ps, step, count, step_s, n, f_ref, rin
         f"{before[-1].error_ps:.3f} ps")
 
     # Run the model from the run's state, then without the step as a check of its lock
-    params = plant_params(corner, f_ref, ring, span, rate, test_code, filter_rc, presets, settled_ps * 1e-12, reset_s)
+    params = plant_params(corner, f_ref, ring, span, rate, test_code, filter_rc, presets, settled_ps * 1e-12, reset_s,
+                          memory)
     try:
         params = anchored(params, state, settled_ps * 1e-12)
         stepped = loop.step_response(params, state, count + 1, step_s)
