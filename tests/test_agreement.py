@@ -16,6 +16,7 @@ from measure import MeasureError  # noqa: E402
 from measure.agreement import agreement_pct, step_errors  # noqa: E402
 from measure.loop import Cycle  # noqa: E402
 from model import loop  # noqa: E402
+from model.plant import Plant  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RESPONSE = [4.0, 3.2, 2.6, 2.1, 1.7, 1.4, 1.1, 0.9, 0.7, 0.6]
@@ -314,3 +315,62 @@ def test_model_that_cannot_run_fails_the_comparison(tmp_path):
         loopmodel.compare(corner(tmp_path), waves, found, SETTLED, STEP, COUNT, 20e-12, 16, 250e6, RING,
                           (0.318, 0.342), RATE, 32, 9, TRIM, (0.38, 0.33, 0.28))
     assert math.isfinite(compared(tmp_path, waves, found).percent)
+
+
+def decaying_record(params, start_mv, settled=SETTLED, vc=0.3312):
+    """A run of the plant started start_mv off its lock point, with the step after three cycles.
+
+    The waves hold each cycle's filter state ahead of its reference edge, as the bench reads them.
+    """
+    state = dict(band=9, trim=TRIM, mode=1, vc=vc, v_int=vc, error_s=settled * 1e-12)
+    held = loopmodel.anchored(params, state, settled * 1e-12)
+    plant = Plant(dataclasses.replace(held, jitter_rms_s=0.0), seed=1)
+    plant.start_in_lock(9, vc + start_mv * 1e-3, vc + start_mv * 1e-3, 1, settled * 1e-12)
+    errors, levels = [], []
+    for index in range(STEP + COUNT + 1):
+        levels.append((plant.filter.vc, plant.filter.v_int))
+        period = T_REF + (20e-12 if index == STEP - 1 else 0.0)
+        errors.append(plant.reference_cycle(dict(loop.controls(9, TRIM, 1), ref_period_s=period))["error_s"] * 1e12)
+    found = record(errors)
+    t = np.arange(0.0, FIRST + (STEP + COUNT + 1) * T_REF, 0.5e-12)
+    refs = np.array([cycle.ref_time for cycle in found])
+    slot = np.clip(np.searchsorted(refs, t), 0, len(refs) - 1)
+    waves = {"time": t, "v(vc)": np.array([levels[k][0] for k in slot]),
+             "v(xdut.xfilter.fz)": np.array([levels[k][1] for k in slot]),
+             "v(xdut.up)": pulses(t, refs, 40e-12), "v(xdut.dn)": pulses(t, refs, 40e-12)}
+    return waves, found
+
+
+def test_decaying_start_cannot_pass(tmp_path):
+    params = built(tmp_path)
+    waves, found = decaying_record(params, 0.0)
+    assert compared(tmp_path, waves, found).percent < 0.5
+    for start in (0.3, -0.3):
+        waves, found = decaying_record(params, start)
+        before = [cycle.error_ps for cycle in found[:STEP]]
+        result = compared(tmp_path, waves, found, settled=float(np.mean(before)))
+        print(f"start {start:+.1f} mV: pre-step errors {np.round(before, 3)}, agreement {result.percent:.1f} %")
+        assert abs(before[0] - before[-1]) > 0.5
+        assert result.percent > 20
+
+
+def test_model_at_half_the_loop_gain_fails(tmp_path):
+    waves, found = run_record(tmp_path, built(tmp_path), 20e-12)
+    for rate in (RATE / 2, 2 * RATE):
+        result = loopmodel.compare(corner(tmp_path), waves, found, SETTLED, STEP, COUNT, 20e-12, 16, 250e6, RING,
+                                   (0.318, 0.342), rate, 32, 9, TRIM, (0.28, 0.33, 0.38))
+        print(f"model at {rate / RATE:.1f} times the pump rate: agreement {result.percent:.1f} %")
+        assert result.percent > 20
+
+
+def test_model_carries_the_measured_memory(tmp_path):
+    truth = dataclasses.replace(built(tmp_path), injection_memory=-0.4)
+    waves, found = run_record(tmp_path, truth, 20e-12)
+    results = {}
+    for memory in (-0.4, 0.0, 0.4):
+        results[memory] = loopmodel.compare(corner(tmp_path), waves, found, SETTLED, STEP, COUNT, 20e-12, 16, 250e6,
+                                            RING, (0.318, 0.342), RATE, 32, 9, TRIM, (0.28, 0.33, 0.38), memory)
+        print(f"model memory {memory:+.1f} against a run with -0.4: agreement {results[memory].percent:.1f} %")
+    assert results[-0.4].params.injection_memory == -0.4
+    assert results[-0.4].percent < 0.5
+    assert results[0.0].percent > 20 and results[0.4].percent > 20
