@@ -129,7 +129,7 @@ def realignment(corner, curve):
     with every cycle timed, the waited one first.
     """
     rises = [ALIGN_EDGE + k * T_REF for k in range(ALIGN_CYCLES + 1)]
-    tstop = rises[-1] + 0.3e-9
+    tstop = rises[-1] + 0.5e-9
     levels = controls(curve.band, TEST_CODE, 1) | {"vc": curve.vc}
 
     def deck(step):
