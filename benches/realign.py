@@ -20,10 +20,13 @@ EDGE = 20e-12
 # The realignment run holds the reference low until the counter has surely reached its last state once,
 # so the ring waits at the multiplexer and is realigned by the first reference edge. The cycles after
 # that one are injected while the ring runs into the reference, as in lock, since an edge injected into
-# a waiting ring lands up to 20 ps away from one injected into a running ring. The waited cycle's error
-# and the next cycle's lie 13 to 22 ps apart, which sets the first lag of the memory, and four more
-# cycles give the next three lags.
+# a waiting ring lands up to 20 ps away from one injected into a running ring. The first two of them
+# follow errors 13 to 22 ps apart, which sets the first lag of the memory, and four more cycles give the
+# next three lags. With every edge on the 4 ns grid that gap was 18.5 ps at tt and 17.3 ps at ff but
+# 2.9 ps at ss, where the memory is near -0.9, so the waited cycle is made 5 ps longer. That widens the
+# gap by 5 ps times one less the first lag: about 23, 21 and 12 ps.
 ALIGN_EDGE = 4.5e-9
+ALIGN_LATE = 5e-12
 ALIGN_CYCLES = 6
 LAGS = 4
 SEPARATION = (13e-12, 22e-12)
@@ -128,7 +131,7 @@ def realignment(corner, curve):
     The detector runs, and its pump current goes into the source that holds vc. Returns a Realignment
     with every cycle timed, the waited one first.
     """
-    rises = [ALIGN_EDGE + k * T_REF for k in range(ALIGN_CYCLES + 1)]
+    rises = [ALIGN_EDGE + k * T_REF + (ALIGN_LATE if k else 0.0) for k in range(ALIGN_CYCLES + 1)]
     tstop = rises[-1] + 0.5e-9
     levels = controls(curve.band, TEST_CODE, 1) | {"vc": curve.vc}
 
