@@ -281,6 +281,13 @@ def main():
         f"{expected * 1e12:.2f} ps, reference {shift * 1e12:.2f} ps earlier to meet {settle_error:.2f} ps")
     held, rises = transistor_run(corner, curve.band, trim, state, shift)
     seconds["transistor run"] = held.seconds
+
+    # Report the CPU of each run
+    for run, value in seconds.items():
+        say(f"loop: {run}: {value / 60:.2f} CPU-minutes")
+    say(f"loop: whole bench {sum(seconds.values()) / 60:.2f} CPU-minutes in ngspice")
+
+    # Read the transistor run's cycles
     waves = {"time": held.waves["time"], "v(vc)": held.waves["v(vc)"]}
     waves |= {f"v({name})": held.waves[f"v(xdut.{name})"] for name in ("ref_pd", "u7", "en", "up", "dn", "u0")}
     hold_cycles = cycles(waves, N, corner.vdd, after=rises[0] - 0.1e-9)
@@ -335,10 +342,6 @@ def main():
         f"{realigned.memory:+.4f}, {compared.seconds:.2f} s CPU): agreement_pct {compared.percent:.2f}")
     print(f"agreement_pct = {compared.percent:.2f}")
 
-    # Report the CPU of each run
-    for run, value in seconds.items():
-        say(f"loop: {run}: {value / 60:.2f} CPU-minutes")
-    say(f"loop: whole bench {sum(seconds.values()) / 60:.2f} CPU-minutes in ngspice")
 
 
 if __name__ == "__main__":
