@@ -407,3 +407,45 @@ figures of the run of d8c5c1f above. The `model` bench ran at every corner: `jtf
 `lock_time_us` 1.608, 1.608 and 1.604 at tt, ss and ff. The tenfold zero-resistor fault failed
 `jtf_peaking` at tt and ff, but at ss the model bench stopped with it (the plant did not lock after
 calibration), so signoff did not count it as caught. The Gray-bit fault was caught.
+
+## Loop bench with five timed realigned cycles
+
+Each column is one `loop` bench run with `signoff sim ... --corner`, outside CI, on the `loop` branch
+with the realignment run of five injected cycles after the waited one (the waited cycle 5 ps long).
+The three corners ran side by side with other benches on the machine, at 43 to 61 µs per
+device-step, so the CPU figures are upper ones.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim | 3, 45 | 3, 60 | 2, 24 |
+| `lock_residual_ps`, `settled_error_ps` | 0.093, 0.439 | 0.145, 0.659 | 0.070, 1.291 |
+| errors before the two first timed cycles (ps) | -18.06, +4.54 | +8.88, +21.54 | -26.02, -5.06 |
+| `injection_memory` (lags 1 to 4, ps/ps) | +0.077 (+0.086, -0.014, +0.004, +0.002) | -1.134 (-1.077, +0.046, -0.041, -0.061) | +0.259 (+0.275, -0.015, -0.004, +0.002) |
+| transistor run, cycles before the step (ps) | 1.385, 1.429, 1.183 | 0.745, -13.556, -5.576 | 1.494, 2.186, 1.901 |
+| `prestep_spread_ps`, `prestep_offset_ps` | 0.246, +0.894 | 14.301, -6.788 | 0.691, +0.569 |
+| `static_offset_ps`, `period_spread_ps` | 0.579, 4.772 | 10.861, 4.314 | 3.060, 6.871 |
+| `edge_spur_dbc` | -33.12 | -23.23 | -27.69 |
+| `power_mw` | 5.980 | 5.521 | 6.487 |
+| `hold_bad_cycles`, `agreement_pct` | refused | refused | refused |
+| CPU-minutes: realignment, settling, transistor, whole bench | 8.5, 9.7, 13.4, 34.0 | 6.4, 4.1, 12.2, 25.2 | 10.6, 9.6, 19.0, 42.8 |
+
+The bench refused the transistor run at every corner. At tt and ff the shift put the first cycle
+within 0.95 and 0.2 ps of the settling run's error, but the cycles after it lie 0.6 to 0.9 ps above
+it and fall back at the loop's own rate (about 0.81 a cycle at tt), and after the step the error
+settles towards the settling run's error. The transistor ring therefore runs slow at the carried `vc`
+by about that much. At tt its injection delay is 0.4 ps longer and its 16 periods 0.3 ps longer than
+the held-`vc` realignment run predicts from the ring's gain. The realignment run holds `vc` with an
+ideal source, so it sees neither the ring's 2.3 mV ripple on `vc` nor the pump's kick through the
+zero resistor, and the stand-in is calibrated without them.
+
+At ss the memory of the first lag is -1.08, so with `vc` held the error alternates and grows (+8.9,
++21.5, +7.9, +23.2, +5.6, +25.0 ps). Every timed cycle follows an error 5 to 23 ps above the settled
+one, and the timing at the settled error is extrapolated from there, so the transistor run started
+14 ps from its lock. After the step it alternates and settles near -0.8 ps, so the closed loop is
+stable at ss, but the linear memory measured far from lock does not hold near it.
+
+With the whole grid on 4 ns the first two timed cycles followed errors 18.5 ps (tt), 2.9 ps (ss) and
+17.3 ps (ff) apart. The waited cycle is now 5 ps longer, which gives 22.6, 12.7 and 21.0 ps. The same
+tt run on the 4 ns grid gave a memory of +0.057 and cycles of 1.367, 1.207 and 1.076 ps before the
+step (refused, spread 0.292 ps), and the bench before this change gave 1.249, 1.753 and 1.410 ps,
+`hold_bad_cycles` 0 and `agreement_pct` 86.06 in 28.2 CPU-minutes, in a run beside it.
