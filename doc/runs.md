@@ -430,13 +430,13 @@ device-step, so the CPU figures are upper ones.
 | CPU-minutes: realignment, settling, transistor, whole bench | 8.5, 9.7, 13.4, 34.0 | 6.4, 4.1, 12.2, 25.2 | 10.6, 9.6, 19.0, 42.8 |
 
 The bench refused the transistor run at every corner. At tt and ff the shift put the first cycle
-within 0.95 and 0.2 ps of the settling run's error, but the cycles after it lie 0.6 to 0.9 ps above
-it and fall back at the loop's own rate (about 0.81 a cycle at tt), and after the step the error
-settles towards the settling run's error. The transistor ring therefore runs slow at the carried `vc`
-by about that much. At tt its injection delay is 0.4 ps longer and its 16 periods 0.3 ps longer than
-the held-`vc` realignment run predicts from the ring's gain. The realignment run holds `vc` with an
-ideal source, so it sees neither the ring's 2.3 mV ripple on `vc` nor the pump's kick through the
-zero resistor, and the stand-in is calibrated without them.
+within 0.95 and 0.2 ps of the settling run's error, but the next two lie 0.6 to 1.0 ps above it, and
+after the step the error falls towards the settling run's error at the loop's own rate. The
+transistor ring therefore runs slow at the carried `vc` by about that much. In the tt run on the 4 ns
+grid its injection delay was 0.4 ps longer and its 16 periods 0.3 ps longer than the held-`vc`
+realignment run predicts from the ring's gain. The realignment run holds `vc` with an ideal source,
+so it sees neither the ring's 2.3 mV ripple on `vc` nor the pump's kick through the zero resistor,
+and the stand-in is calibrated without them.
 
 At ss the memory of the first lag is -1.08, so with `vc` held the error alternates and grows (+8.9,
 +21.5, +7.9, +23.2, +5.6, +25.0 ps). Every timed cycle follows an error 5 to 23 ps above the settled
