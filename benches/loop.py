@@ -9,6 +9,7 @@ import numpy as np
 from runner import (ROOT, MeasureError, corner_from_environment, device_count, driven_nodes, ic_lines, mdll_bench,
                     preamble, reference_pwl, say, simulate, state_at)
 import loopmodel
+from model.sequence import TARGET_GAIN
 from realign import (EDGE, F_REF, LEAD, N, PULSE_WINDOW, T_REF, TRANSISTOR_STEP, controls, realignment, report,
                      simulate_stepped)
 from settling import (TEST_CODE, FORCE_TIME, fit_curve, settling_cycles, settling_deck, settling_devices,
@@ -22,7 +23,6 @@ from model.noise import spur_dbc
 
 STEP_PS = 20.0
 PRESET_ERROR = 0.01
-LOOP_GAIN = 0.19
 
 # settling run, as the whole loop ran: the detector is enabled in the low half of the fifth reference
 # cycle, after the pump's bias has settled from power-up
@@ -233,11 +233,15 @@ def main():
     rate, pumped = pump_rate(corner, curve, model, carried, cells_text)
     seconds["pump run"] = pumped.seconds
     gain = N * model.gain * rate / TEST_CODE / model.frequency ** 2
-    trim = int(min(63, max(1, round(LOOP_GAIN / gain))))
+    # Aim at the logic's target as counted through force_up, whose charge a code is 0.85 of the
+    # detector's charge slope
+    trim = int(min(63, max(1, round(TARGET_GAIN / gain))))
     say(f"loop: stand-in net UP time {stand_in_net * 1e12:.3f} ps against {net * 1e12:.3f} ps (errors "
         f"{error:.3f} and {injection.error * 1e12:.3f} ps), Nth edge now at {model.nth:.5f} periods; "
         f"filter rate {rate / 1e6:.2f} mV/ns at code {TEST_CODE}, trim {trim} for a loop gain of "
         f"{gain * trim:.3f} per cycle")
+    print(f"band = {curve.band}")
+    print(f"trim = {trim}")
 
     # Settle the loop with the stand-in ring and counter
     settled, top, preset, settle_rises = settling_run(corner, curve, model, trim, cells_text)
@@ -322,25 +326,39 @@ def main():
         f"prestep_offset_ps {prestep_offset:+.4f} from the settling run")
     print(f"prestep_spread_ps = {prestep_spread:.4f}")
     print(f"prestep_offset_ps = {prestep_offset:.4f}")
-    refuse_unsettled(prestep_spread, prestep_offset)
+    try:
+        refuse_unsettled(prestep_spread, prestep_offset)
+        refused = None
+    except MeasureError as error:
+        refused = str(error)
+        say(f"loop: transistor run refused: {refused}. hold_bad_cycles and agreement_pct are not printed, and "
+            f"the figures below are for the record only.")
 
     # Count the bad cycles after the step
     bad, bad_reasons = hold_bad_cycles(hold_cycles, N, HOLD_STEP, settled_ps, HOLD_CYCLES)
     for reason in bad_reasons:
         say(f"loop: transistor run: {reason}")
     say(f"loop: transistor run: hold_bad_cycles {bad} about the pre-step mean {settled_ps:.4f} ps")
-    print(f"hold_bad_cycles = {bad}")
+    if not refused:
+        print(f"hold_bad_cycles = {bad}")
 
     # Compare the cycle model, started from the cycles before the step, with the transistor run
     presets = [state.get(f"xdut.{name}") for name in ("vlo", "vmid", "vhi")]
     if None in presets:
         raise MeasureError("the transistor run's start state lacks the bias levels")
-    compared = loopmodel.compare(corner, held.waves, hold_cycles, settled_ps, HOLD_STEP, HOLD_CYCLES, STEP_PS * 1e-12,
-                                 N, F_REF, model, loopmodel.fitted_span(curve.points, curve.vc), rate, TEST_CODE,
-                                 curve.band, trim, presets, realigned.memory)
+    try:
+        compared = loopmodel.compare(corner, held.waves, hold_cycles, settled_ps, HOLD_STEP, HOLD_CYCLES,
+                                     STEP_PS * 1e-12, N, F_REF, model, loopmodel.fitted_span(curve.points, curve.vc),
+                                     rate, TEST_CODE, curve.band, trim, presets, realigned.memory)
+    except MeasureError as error:
+        if not refused:
+            raise
+        say(f"loop: no comparison with the refused run: {error}")
+        return
     say(f"loop: transistor run against the cycle model (plant from this bench's runs, injection memory "
         f"{realigned.memory:+.4f}, {compared.seconds:.2f} s CPU): agreement_pct {compared.percent:.2f}")
-    print(f"agreement_pct = {compared.percent:.2f}")
+    if not refused:
+        print(f"agreement_pct = {compared.percent:.2f}")
 
 
 

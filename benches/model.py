@@ -8,12 +8,14 @@ import resource
 import subprocess
 import sys
 import time
+import types
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
 from runner import ROOT, MeasureError, corner_from_environment, preamble, say
+import realign
 import ringcurve
 import settling
 from measure.edges import crossings, pulse_time
@@ -661,10 +663,12 @@ def transfer_case(params, mode, count_error, freqs, band=None, done=None):
     results = []
     for side, lsb, step in (("UP", params.icp_lsb_up, 1e-12), ("DN", params.icp_lsb_dn, -1e-12)):
         gain = loop.per_cycle_gain(outcome.trim * lsb, kvco, n, params.c1 + params.c2, params.f_ref)
-        bandwidth, peak = loop.tracking_figures(gain, kick, freqs, params.f_ref)
+        memory = params.injection_memory
+        bandwidth, peak = loop.tracking_figures(gain, kick, freqs, params.f_ref, memory)
         passband = math.inf
         if math.isfinite(peak):
-            edge = loop.last_edge_transfer(loop.tracking_transfer(gain, kick, freqs, params.f_ref), freqs, params.f_ref)
+            edge = loop.last_edge_transfer(loop.tracking_transfer(gain, kick, freqs, params.f_ref, memory), freqs,
+                                           params.f_ref)
             passband = float(20 * np.log10(np.abs(edge)).max())
         cycle = "did not lock"
         if vc is not None:
@@ -674,8 +678,8 @@ def transfer_case(params, mode, count_error, freqs, band=None, done=None):
                 cycle = f"{cycle_bandwidth / 1e6:.2f} MHz, {max(cycle_peak, 0.0):.3f} dB"
             except PlantError as error:
                 cycle = f"gives no transfer: {error}"
-        say(f"    {side}: per-cycle gain {gain:.4f}, kick {kick:.3f}, poles "
-            f"{', '.join(f'{pole:.3f}' for pole in loop.tracking_poles(gain, kick))}; cycle model {cycle}")
+        say(f"    {side}: per-cycle gain {gain:.4f}, kick {kick:.3f}, memory {memory:+.3f}, poles "
+            f"{', '.join(f'{pole:.3f}' for pole in loop.tracking_poles(gain, kick, memory))}; cycle model {cycle}")
         results.append((bandwidth, max(peak, 0.0), passband, outcome))
     if done is not None:
         done[key] = results
@@ -796,6 +800,13 @@ def main():
             f"{detector['late'] * 1e6:.1f} uA in the detector run, so its noise is scaled by {ratio:.2f}")
     pump["density"] = pump["density"] * ratio
     params, vc_lock = plant_params(corner, small, rings, detector, 0.0)
+
+    # Measure the injection's memory on the whole transistor deck realigned at the lock point
+    realigned = realign.realignment(corner, types.SimpleNamespace(band=rings["band"], vc=rings["lock"]))
+    bench.cpu += realigned.seconds
+    params = dataclasses.replace(params, injection_memory=realigned.memory)
+    say(f"  injection memory {realigned.memory:+.4f} ps/ps summed over four cycles, lags "
+        f"{', '.join(f'{lag:+.3f}' for lag in realigned.kernel)}")
     params.to_json(corner.folder / "plant_blocks.json")
     say(f"  plant: band {rings['band']} locks at {vc_lock:.4f} V with {params.gain(rings['band'], vc_lock) / 1e9:.2f} GHz/V "
         f"(the curve runs' fit: {rings['lock']:.4f} V, {rings['gain'] / 1e9:.2f} GHz/V)")
@@ -909,6 +920,7 @@ def main():
     main_case = next(case for case in cases if case[0] == 1 and case[1] == 0.0)
     print(f"band = {main_case[5].band}")
     print(f"trim = {main_case[5].trim}")
+    print(f"injection_memory = {params.injection_memory:.4f}")
     print(f"jtf_bandwidth_mhz = {worst_bandwidth / 1e6:.3f}")
     print(f"jtf_peaking_db = {worst_peak:.3f}")
     print(f"jtf_bandwidth_vlo_mhz = {forced['vlo'] / 1e6:.3f}")

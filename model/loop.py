@@ -20,37 +20,40 @@ def kick_share(r_zero, c1, c2, f_ref):
     return r_zero * c1 ** 2 * f_ref / (c1 + c2)
 
 
-def tracking_transfer(gain, kick, freqs, f_ref):
+def tracking_transfer(gain, kick, freqs, f_ref, memory=0.0):
     """Reference phase to the phase the ring accumulates between injections.
 
     The charge of cycle k sets vc for cycle k, whose length is judged at edge k + 1, so the open loop
-    is g z^-1 (1 / (1 - z^-1) + kick).
+    is g z^-1 (1 / (1 - z^-1) + kick). The injection's memory moves each cycle's error by memory times
+    the previous cycle's error, which takes memory z^-1 from the open loop.
     """
     z = np.exp(2j * np.pi * np.asarray(freqs) / f_ref)
-    open_loop = gain * ((1 + kick) * z - kick) / (z * (z - 1))
+    open_loop = gain * ((1 + kick) * z - kick) / (z * (z - 1)) - memory / z
     return open_loop / (1 + open_loop)
 
 
 
-def tracking_poles(gain, kick):
-    """Closed-loop poles of the tracking loop, the roots of z^2 + (g (1 + kick) - 1) z - g kick."""
+def tracking_poles(gain, kick, memory=0.0):
+    """Closed-loop poles of the tracking loop, the roots of z^2 + (g (1 + kick) - 1 - m) z - (g kick - m)."""
     for name, value in (("gain", gain), ("kick", kick)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise PlantError(f"the per-cycle {name} must be a finite number at or over zero, not {value!r}")
+    if isinstance(memory, bool) or not isinstance(memory, (int, float)) or not math.isfinite(memory):
+        raise PlantError(f"the injection's memory must be a finite number, not {memory!r}")
     if gain == 0:
         raise PlantError("a per-cycle gain of zero leaves the loop open")
-    return np.roots([1.0, gain * (1 + kick) - 1, -gain * kick])
+    return np.roots([1.0, gain * (1 + kick) - 1 - memory, -(gain * kick - memory)])
 
 
-def tracking_figures(gain, kick, freqs, f_ref):
+def tracking_figures(gain, kick, freqs, f_ref, memory=0.0):
     """(-3 dB frequency, peaking in dB) of the tracking transfer with a per-cycle gain and kick.
 
     A loop with a pole on or outside the unit circle has no bounded response, so both figures are
     then not a number and infinite, and any limit fails on them.
     """
-    if np.max(np.abs(tracking_poles(gain, kick))) >= 1:
+    if np.max(np.abs(tracking_poles(gain, kick, memory))) >= 1:
         return math.nan, math.inf
-    return bandwidth_and_peaking(freqs, tracking_transfer(gain, kick, freqs, f_ref))
+    return bandwidth_and_peaking(freqs, tracking_transfer(gain, kick, freqs, f_ref, memory))
 
 def last_edge_transfer(tracking, freqs, f_ref):
     """Reference phase to the ring's own Nth edge: the all-pass injected edge plus the loop's error.

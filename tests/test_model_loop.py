@@ -172,3 +172,32 @@ def test_step_from_a_settled_state_with_pump_mismatch():
     assert np.max(np.abs(still)) < 0.01e-12
     moved = np.array(loop.step_response(params, state, 2, 1e-12)) - settled
     assert moved[0] == pytest.approx(-1e-12, abs=0.01e-12)
+
+
+def test_memory_moves_the_tracking_poles():
+    # z^2 + (0.2 x 1.5 - 1 + 0.5) z - (0.1 + 0.5): poles (0.2 +- sqrt(2.44)) / 2
+    poles = sorted(loop.tracking_poles(0.2, 0.5, -0.5).real)
+    assert poles == pytest.approx([(0.2 - 2.44 ** 0.5) / 2, (0.2 + 2.44 ** 0.5) / 2], abs=1e-9)
+    assert sorted(loop.tracking_poles(0.2, 0.5, 0.0).real) == pytest.approx(sorted(np.roots([1, -0.7, -0.1]).real))
+
+    # a memory of either sign moves the bandwidth, and a negative one rings near half the reference rate
+    freqs = loop.frequency_grid(F_REF)
+    still, flat = loop.tracking_figures(0.2, 0.5, freqs, F_REF)
+    moved, _ = loop.tracking_figures(0.2, 0.5, freqs, F_REF, 0.3)
+    assert flat < 0.1 and abs(moved / still - 1) > 0.2
+    _, ringing = loop.tracking_figures(0.2, 0.5, freqs, F_REF, -0.5)
+    assert ringing > 1.0
+
+    # past -0.9 the alternating pole leaves the unit circle
+    bandwidth, peak = loop.tracking_figures(0.2, 0.5, freqs, F_REF, -0.9)
+    assert math.isnan(bandwidth) and peak == math.inf
+    with pytest.raises(PlantError):
+        loop.tracking_poles(0.2, 0.5, float("nan"))
+
+
+def test_memory_transfer_holds_its_pole_equation():
+    # 1 + L - m / z vanishes at each pole, so the transfer's denominator does too
+    gain, kick, memory = 0.19, 0.42, -0.4
+    for pole in loop.tracking_poles(gain, kick, memory):
+        open_loop = gain * ((1 + kick) * pole - kick) / (pole * (pole - 1)) - memory / pole
+        assert abs(1 + open_loop) < 1e-9
