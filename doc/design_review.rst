@@ -3,7 +3,9 @@ Design review
 
 The plan of the MDLL was reviewed before any circuit was drawn, by working concrete cases through it
 (headroom, range, stability, start-up, sequences and simulation cost). A second reading of the plan
-added cases R1 to R4. The review of the first landing added L1 to L9, and the review of the revised plan P1 to P5. Each finding below is a failing case of the plan as it then stood, the fix that
+added cases R1 to R4. The review of the first landing added L1 to L9, the review of the revised plan
+P1 to P5, the review of the second landing S1 to S10, and the review of the plan's next revision Q1
+to Q5. Each finding below is a failing case of the plan as it then stood, the fix that
 was taken, and the test or run that covers it. "Not built yet" means that the part which carries the
 fix comes in a later landing, and the case stands in ``signoff/pending`` with the part.
 
@@ -221,3 +223,113 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - A cycle is bad when its error lies over 1 ps from the settled error and moves further from it,
        read at the ring's own Nth edge.
      - Unit tests of the hold measurement in ``tests/test_hold.py``, a reversed gain among them.
+
+   * - S1
+     - The reference's falling edge fires stage 0's idle multiplexer path. Its data devices drive the
+       isolated inner nodes past the rails, the off select devices conduct, and in lock the period
+       that holds the falling edge is 4 to 7 ps short.
+     - serious
+     - Clamp the idle path's inner nodes while ``sel`` is low and shrink the data devices. Not fixed
+       yet, because the circuits are mended after the loop's figures are honest.
+     - ``period_spread_ps`` and ``edge_spur_dbc`` of the ``loop`` bench's transistor run at every
+       corner, and ``period-spread`` in ``signoff/pending``.
+   * - S2
+     - The injected cycle remembers the previous cycle's error (+0.12, -0.52 and +0.29 ps/ps fitted at
+       tt, ss and ff), so at ss the loop's errors alternate after a step.
+     - serious
+     - The memory is measured and carried by the model. The circuit fix (charge cut where it enters
+       the starving biases, path b guarded) is not built yet.
+     - ``injection_memory`` of the ``loop`` and ``model`` benches (``benches/realign.py``, five timed
+       injected cycles, four lags summed), held to ±0.1 by a project row that stands in
+       ``signoff/pending``. Unit tests of the lag solution in ``tests/test_injection.py``.
+   * - S3
+     - The transistor run did not start in lock, because the stand-in was calibrated on a cycle whose
+       previous error was 13 to 21 ps from the settled error, so ``hold`` and the agreement read an
+       unsettled baseline.
+     - serious
+     - The realignment run times five injected cycles, and the stand-in and the carried ring are taken
+       at the settled error. The bench refuses a transistor run whose three cycles before the step
+       spread over 0.2 ps or lie over 1 ps from the settling run's error, and then prints no
+       ``hold_bad_cycles`` or ``agreement_pct``. Both take the pre-step mean as their baseline.
+     - Unit tests in ``tests/test_hold.py`` and ``tests/test_agreement.py`` (a converging record is
+       refused, a decaying start and a model at half gain fail). The ``loop`` bench prints
+       ``prestep_spread_ps`` and ``prestep_offset_ps`` at every corner.
+   * - S4
+     - A failed lock reported a residual under 1 ps.
+     - serious
+     - Any failed cycle among the last ten gives at least the 20 ps error limit.
+     - Sub-ps unit tests in ``tests/test_loop.py`` for a missing UP, a missing DN and ``vc`` outside
+       the window.
+   * - S5
+     - The model bench accepted aborted analyses.
+     - serious
+     - One checked run (``measure/raw.py``) for every ngspice run of every bench: abort lines of any
+       analysis, row counts and the sweep's end read from the deck's own analysis lines.
+     - ``tests/test_run_check.py`` feeds ``tests/cases/aborted.log``, each analysis kind's abort line
+       and truncated tables through the benches' run functions.
+   * - S6
+     - The logic's cases ran around a stale typed-in plant at one corner.
+     - serious
+     - The ``model`` bench runs every case around its own corner's plant. The nominal plant takes R, C1
+       and C2 from ``circuits/filter.sp``. The crossed corners judge the plant's own ring, with
+       passives set from the design values. A cold start with a failed check prints no lock time.
+     - ``logic_case_failures`` at tt, ss and ff (project row); ``tests/test_logic_plant.py``.
+   * - S7
+     - The model's pump, trim and band were not the loop's.
+     - serious
+     - The detector runs at the 4 ns reference period, ``force_up`` has its own measured current, and
+       the band and curve come from the loop bench's search. ``force_up`` gives 0.85 of the
+       detector's charge slope a code, so the logic's gain target is 0.85 of 0.19 as counted.
+     - ``band`` and ``trim`` printed by the ``loop`` and ``model`` benches at every corner.
+   * - S8
+     - The ring is sized around its multiplexer: 5.98 mW, a 1.0 to 8.5 GHz band range and 18.6 to
+       31.5 GHz/V at lock, so the filter resistor's noise dominates the jitter.
+     - moderate
+     - Not fixed yet: the smaller multiplexer comes with the circuit repairs. The jitter split and
+       R·C1 are listed in ``signoff/pending``.
+     - ``power``, the ring gain printed by the ``loop`` bench, and the model's ``jitter_*_ps`` split.
+   * - S9
+     - ``make loop-full`` no longer runs the landed loop.
+     - moderate
+     - Not fixed yet; it is brought to the landed blocks before the release.
+     - ``make loop-full`` at tt, ss and ff, recorded before the release.
+   * - S10
+     - Documents, pending rows and benches were out of step with the design, ``benches/closure.py``
+       built its own simulator set-up, and three benches fell back to a made-up kit path.
+     - moderate
+     - The documents and ``signoff/pending`` follow the final CI run. ``benches/closure.py`` is
+       removed, and the review runs use ``signoff sim`` (``benches/review.toml``). A bench without
+       ``PDK_ROOT`` fails.
+     - ``tests/test_run_check.py`` (the missing ``PDK_ROOT``); this table and ``signoff/pending``.
+   * - Q1
+     - A pulse or gate on the reference only moves S1's disturbance, because its return edge lands
+       while ``sel`` is low or passes into the ring.
+     - serious
+     - Clamp the idle path's inner nodes, as S1. Not built yet.
+     - ``period_spread_ps`` at every corner in both modes.
+   * - Q2
+     - Decoupling the starving biases cannot remove the memory, because a bump's area is Q/g whatever
+       the capacitance.
+     - serious
+     - Cut the charge where it enters, or raise the bias diode's conductance. Not built yet.
+     - ``injection_memory`` summed over four cycles at every corner.
+   * - Q3
+     - The refusal limits admitted a run that the agreement row must fail, and counting the step's own
+       cycle let a model at half gain pass.
+     - serious
+     - Both responses are taken less the run's own pre-step mean, the model starts there, the pre-step
+       spread must be under 0.2 ps, and the step's cycle stays out of the comparison and the peak.
+     - ``tests/test_agreement.py``: a model at half gain and a decaying start both fail.
+   * - Q4
+     - Matching the model's trim to the loop's puts the crossed corners beyond the trim range.
+     - serious
+     - The crossed setups are scaled from the design values. With the gain target counted through
+       ``force_up``'s share, the largest code asked for stays inside 63. The wider trim comes with the
+       circuit repairs.
+     - The logic's crossed-corner case around every corner's plant (``logic_case_failures``).
+   * - Q5
+     - The added runs break the CPU budget.
+     - serious
+     - One realignment run of five injected cycles gives the memory and the timing at the settled
+       error, with no second settling run.
+     - The CPU table in ``README.md`` from the CI run; ``cpu-budget`` in ``signoff/pending``.

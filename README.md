@@ -84,10 +84,13 @@ The tuning curves of the redrawn ring at tt (`make curves`, commit 342dd93, sche
 
 ![tuning curves](doc/tuning_curves.png)
 
-The lock transient below is the first ring's, before the redraw (clean-clone CI run of commit
-7bdd31a, schematic): the detector is enabled at the dotted line with the ring 1 % slow, and the
-reference steps 20 ps late at 80 ns. It has not been made again for the landed blocks, because the
-whole transistor loop (`make demo`) takes about an hour of one core.
+The lock transient below comes from the `loop` bench at tt (`signoff sim` of commit 841eb8c, drawn by
+`benches/plot_lock.py` as `make demo` does). The top two panels are the settling run, with a
+behavioural ring and counter fitted at the corner and every other block on transistors: the detector
+is enabled at the dotted line with the ring 1 % fast, and the reference steps 20 ps late at 80 ns. The
+bottom panel sets the transistor run's ten cycles after the same step beside it. That transistor run
+starts 0.89 ps above the settling run's error and its first three cycles spread 0.27 ps, so the bench
+refuses it as a measure of `hold` and of the model's agreement.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -111,11 +114,11 @@ You need these on the machine:
 Two commands do all the set-up on a fresh machine:
 
 ```
-make demo    # typical-corner closed loop, writes doc/lock_transient.png
+make demo    # the loop bench at tt, then doc/lock_transient.png from its two runs
 make test    # unit tests, then signoff run signoff/mdll.toml
 ```
 
-`make demo` takes about an hour of one core, and `make test` longer (see the CPU table). While you
+`make demo` takes about half an hour of one core, and `make test` longer (see the CPU table). While you
 work on one bench, run it at one corner with `signoff sim signoff/mdll.toml BENCH --corner tt`.
 The recorded runs of the design review run on `signoff sim` too, from `benches/review.toml`, and
 `doc/runs.md` gives their results.

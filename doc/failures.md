@@ -307,3 +307,52 @@ estimate at tt rose from 14 fs to 52 fs, because the first three stages are now 
 **Filter run without an operating point at ff.** With the 1.2 kohm zero resistor the filter's
 impedance deck found no operating point at ff and -40 °C. A 1 Tohm shunt from every node to ground,
 1e7 times the filter's impedance at 1 MHz, lets it converge.
+
+## Loop figures on a run in lock
+
+**Transistor run refused for a slow ring.** With the stand-in calibrated at the settled error, the
+transistor run's first cycle at tt landed 0.95 ps from the settling run's error and the next two sat
+0.6 to 1.0 ps high, then fell back after the step. The three cycles before the step spread 0.25 ps at
+tt and 0.69 ps at ff against 0.2 ps, so the bench refuses both runs and prints no `hold_bad_cycles` or
+`agreement_pct`. The realignment run holds `vc` with an ideal source, so it sees neither the ring's
+2.3 mV ripple on `vc` nor the pump's kick through the zero resistor, and 1 ps a cycle is only about
+0.05 mV of `vc` at 18.6 to 31.5 GHz/V. A realignment run that holds `vc` through the filter has not
+been tried. This is the first recorded attempt under `hold` in `signoff/pending`.
+
+**Memory measured far from lock at ss.** With `vc` held at the free ring's lock point, the realigned
+ring's own errors at ss alternate and grow (8.9, 21.5, 7.9, 23.2, 5.6 and 25.0 ps), and the first lag
+of the memory comes out at -1.08 ps/ps (-1.13 over four lags). Carried into the model, it puts a pole
+outside the unit circle, so the model bench prints no bandwidth, peaking or lock time at ss. The earlier
+transistor loop at ss alternated after a step but decayed (fitted at -0.52 ps/ps), so the memory near
+lock is smaller than the one measured between errors of 9 and 25 ps. Holding `vc` 1.5 to 2 mV lower
+would bring the held ring's errors near the settled error, but that needs a second realignment run.
+
+**Gain calibration counted through `force_up`.** One code of `force_up` gives 0.85 of the detector's
+charge slope a code (0.847, 0.848 and 0.855 at tt, ss and ff, model bench detector runs at the 4 ns
+reference period), while the calibration took them as equal. Every crossed corner then missed its
+loop gain by +15 to +20 % and the bandwidth rose to about 9.5 MHz. The logic's target as counted is now
+0.85 of 0.19 (`GAIN_Q8` 2646), and the `loop` bench sets its trim from the same target.
+
+**Case plants kept `force_up` unscaled.** The crossed-corner and calibration cases scaled UP and DN by
+the pump factor but left `force_up`'s own current, so calibration saw the wrong charge. All three now
+scale together.
+
+**Start-up steps in Python out of step with the sequencer.** `model/sequence.py` let `vc` settle before
+counting, where the logic counts first and settles after, and it had no decide cycle, divider waits or
+close without a preset. A trim out of range set `cal_fail` but still closed the loop. They now follow
+the sequencer cycle by cycle, and the calibration mirror case passes at every corner.
+
+**Late `force_up` for a short count.** The two 4-cycle halves of the short-count check ran free, so the
+first `force_up` came 10 to 13 cycles after the ring lost an edge. The first short count now starts the
+halves, and `force_up` comes on the eighth short cycle.
+
+**`force_up`'s inner node floats while off.** In the `loop` bench's pump run, started from a transient
+power-up, the force source's node `fu_m` sits at 0.034 V, where the operating point puts it at 0.336 V.
+The first cycle of `force_up` spends part of its charge lifting it, so that run reads 9.22 uA against
+the model bench's 9.62 uA at tt. The circuit is unchanged, and the real first kick after power-up sees
+the same charge loss.
+
+**Tenfold zero resistor stopped the model bench.** At tt and ss the tenfold resistor gives a pole
+outside the unit circle, so the cycle model never locked and the bench stopped. The bandwidth and
+peaking now come from the tracking transfer's poles, and an unstable loop prints an unbounded peaking,
+which fails the row.
