@@ -40,7 +40,7 @@ simulations in ngspice. Nothing is drawn yet.
 Each figure names the run that made it. "Schematic" means the transistor netlists of `circuits/`
 with estimated wire loads, simulated in ngspice on the kit's models. "Model" means the phase-domain
 model with parameters from schematic block runs at the same corner. The CI run is the clean-clone
-run of commit c16bf7c, whose circuits and benches are those of this commit.
+run of commit d77543d, whose circuits and benches are those of this commit.
 
 | Row | Limit | Worst figure | Where | Run, source |
 |---|---|---|---|---|
@@ -51,31 +51,38 @@ run of commit c16bf7c, whose circuits and benches are those of this commit.
 | `band_high_margin` (project) | at least 4.41 GHz | 8.488 GHz | ss, 125 °C | `bands`, CI run, schematic |
 | `ring_gain_ratio` (project) | at most 1.5 | 1.396 | ff, 125 °C | `bands`, CI run, schematic |
 | `edge_band_margin` (project) | at least 1 | 1 | ss, -40 °C | `bands`, CI run, schematic |
-| `lock_typical` | at most 1 ps | 0.093 ps | tt | `loop` settling run, CI run, schematic with behavioural ring and counter |
-| `lock` | at most 1 ps | 0.104 ps | ss (tt 0.093, ff 0.067) | `loop` settling run, CI run, schematic with behavioural ring and counter |
-| `hold_typical` | 0 | 0 | tt | `loop` transistor run, CI run, schematic |
-| `hold` | 0 | 7, not met | ff (tt 0, ss 3) | `loop` transistor run, CI run, schematic |
-| `model_agreement` | at most 20 % | 134 %, not met | ff (tt 86, ss 117) | `loop` transistor run against the cycle model, CI run |
-| `power` | at most 8 mW | 5.98 mW | tt | `loop` transistor run, CI run, schematic |
+| `lock_typical` | at most 1 ps | 0.0095 ps | tt | `loop` settling run, CI run, schematic with behavioural ring and counter |
+| `lock` | at most 1 ps | 0.166 ps | ss (tt 0.0095, ff 0.0090) | `loop` settling run, as above |
+| `hold_typical` | 0 | not measured | tt | `loop` transistor run refused: its three cycles before the step spread 0.27 ps against 0.2 ps |
+| `hold` | 0 | not measured | tt, ss and ff | `loop` transistor runs refused: spread 0.27, 14.32 and 0.78 ps |
+| `model_agreement` | at most 20 % | not measured | tt, ss and ff | as `hold`; against the refused runs the cycle model misses by 63 % (tt) and 66 % (ff) |
+| `power` | at most 8 mW | 5.97 mW | tt | `loop` transistor run, CI run, schematic |
+| `injection_memory` (project) | -0.1 to 0.1 ps/ps | -1.134, not met | ss (tt +0.077, ff +0.259) | `loop` realignment run, CI run, schematic |
+| `edge_spur_dbc` (project, stretch) | at most -40 dBc | -23.1 dBc, not met | ss (tt -33.8, ff -28.0) | `loop` transistor run's `p0` edges, CI run, schematic |
 | `detector_stuck_up` (project) | at most -15 ps | -31.78 ps | ff | `detector`, CI run, schematic |
 | `offset_systematic` (project) | -1 to 1 ps | +1.98 ps, not met | ss (tt -1.57, ff -1.90) | `offset`, CI run, schematic |
 | `detector_pump_offset` (project) | -1 to 1 ps | -0.80 ps | ff (tt -0.76, ss -0.45) | `offset`, CI run, schematic |
 | `sel_end_extra_edges` (project) | 0 | 0 | tt, ss and ff | `sel_end`, CI run, schematic |
 | `sel_end_dn_pulses` (project) | at least 1 | 1 | tt, ss and ff | `sel_end`, CI run, schematic |
-| `jtf_bandwidth` | 6 to 12 MHz | 7.07 MHz | ss (tt 7.16, ff 7.35) | `model`, CI run, model |
-| `jtf_peaking` | at most 1 dB | 0 dB | tt, ss and ff | `model`, CI run, model |
-| `jitter` | at most 4 ps | 0.90 ps, an estimate | ss (tt 0.85, ff 0.70) | `model`, CI run, model from `.noise` and impulse sensitivity |
-| `lock_time` | at most 2 µs | 1.608 µs | tt and ss (ff 1.604) | `model`, CI run, model |
-| `reference_spur` (stretch) | at most -40 dBc | -52.4 dBc | ff (tt -55.2, ss -55.5) | `model`, CI run, model |
+| `jtf_bandwidth` | 6 to 12 MHz | 12.41 MHz at ff, none at ss, not met | tt 8.03 | `model`, CI run, model with the measured injection memory |
+| `jtf_peaking` | at most 1 dB | unbounded at ss, not met | tt and ff 0 dB | `model`, as above |
+| `jitter` | at most 4 ps | 0.823 ps, an estimate | ff (tt 0.764, ss 0.779) | `model`, CI run, model from `.noise` and impulse sensitivity |
+| `lock_time` | at most 2 µs | none at ss, not met | tt 1.604, ff 1.584 µs | `model`, CI run, model with the logic |
+| `reference_spur` (stretch) | at most -40 dBc | -54.3 dBc, none at ss | ff (tt -55.6) | `model`, CI run, model |
+| `logic_case_failures` (project) | 0 | 160 at ss, not met | tt and ff 0 | `model`, CI run, the logic's cases around each corner's plant |
 | `logic_failures` | 0 | 0 | | `logic`, CI run, model |
 | `logic_cases` | at least 7 | 10 | | `logic`, CI run, model |
 
-In lock at 4.0 GHz the settled detector error is +0.44 ps at tt, +0.66 ps at ss and +1.27 ps at ff
-(settling run), and the static offset at the ring is +0.20, -7.75 and -4.02 ps (transistor run, of
-which the ss and ff runs are not settled before the step). The period that holds the reference's
-falling edge is about 4 ps short, so the free output periods spread 4.8, 4.4 and 6.0 ps from their
-median. At ss the error alternates in sign after the 20 ps step, and at ff the transistor run is still
-settling when the step comes, so `hold` is met at tt only.
+The loop bench calibrates the pump to trim 38 (tt), 51 (ss) and 20 (ff), and the model bench to 37,
+50 and 20, in the same bands (3, 3 and 2). In lock at 4.0 GHz the settled detector error is +0.70 ps
+at tt, +0.75 ps at ss and +1.48 ps at ff (settling run). The transistor run starts 0.89 ps (tt) and
+0.63 ps (ff) from it, and its errors drift by a few tenths of a picosecond a cycle before the step,
+because the realignment run that times the stand-in holds `vc` with an ideal source. At ss the
+realignment run's own errors alternate and grow with `vc` held, so the injection's memory is measured
+between errors of 9 and 25 ps at -1.13 ps/ps, the transistor run starts 7 ps from lock, and the model
+with that memory is unstable, while the transistor run itself settles after the step. The period
+that holds the reference's falling edge is about 4 ps short, so the free output periods spread 4.7,
+4.4 and 6.8 ps from their median (transistor runs, not settled).
 
 The rows `phase_spacing`, `static_phase_error` and the flow's rows have no bench yet.
 `signoff/pending` gives the reason for every row that is not met, with its figure.
@@ -186,35 +193,38 @@ died in the multiplexer. The detector's UP flop is clocked by every `ref_pd` edg
 
 ## Simulation cost
 
-Every row comes from the clean-clone CI run of commit c16bf7c, which took 59 minutes of wall time on
-eight cores with four benches at a time. The host ran slow during that run, at 31 to 73 µs per
-device-step against 19 to 27 µs on a quiet machine, so these are upper figures. The earlier CI run of
-d8c5c1f, with eight benches at a time, gave 27 to 50 µs and about 132 CPU-minutes in all.
+Every row comes from the clean-clone CI run of commit d77543d, which took 59 minutes of wall time on
+eight cores, with every bench running at once. The host ran at 36 to 57 µs per device-step in that
+run, against 19 to 27 µs on a quiet machine. The bench totals are the time of each single-threaded
+command, which equals its CPU time within a few percent where a bench logs its own.
 
 | Bench | Transistors | Time points | CPU a corner | µs per device-step |
 |---|---|---|---|---|
-| `loop`, curve, realignment, calibration and pump runs | 212 to 563 | | 6.3 (tt), 5.4 (ss) and 7.4 (ff) min | |
-| `loop`, settling run and the pump's bias run | 226 (stand-ins for ring and counter) | 24,800 to 59,200 | 4.2 (ss), 8.4 (tt) and 7.7 (ff) min, two attempts at tt and ff | 34 to 43 |
-| `loop`, transistor run | 563 | 27,000 to 34,900 | 10.4 (ss), 13.2 (tt) and 17.3 (ff) min | 41 to 53 |
-| `loop`, whole bench | | | 27.9 (tt), 20.0 (ss), 32.5 (ff) min | |
-| `bands` (one temperature) | 212 a run | 30,900 to 55,300 | 4.5 to 6.5 min, 12.1 min at ff and -40 °C (runs repeated at a finer step) | 40 to 62 |
-| `model` (one corner) | 20 to 560 a run | | 4.4 to 5.2 min | |
-| `offset` (one corner) | 413 a run | | 3.7 to 6.2 min | 31 to 73 |
-| `sel_end` (one corner) | 708 a run | | 3.0 to 3.1 min | 31 to 73 |
-| `detector` (one corner) | 141 (pfd and cp) | | 1.5 to 1.7 min | |
-| `logic` (no corners) | | | 1.7 min | |
+| `loop`, curve runs | 212 | | 0.6 to 1.0 min | |
+| `loop`, realignment run (seven reference edges) | 563 | 14,800 to 19,000 | 6.0 (ss), 7.7 (tt) and 10.1 (ff) min | 43 to 57 |
+| `loop`, calibration, pump and settling runs | 226 (stand-ins for ring and counter) | 2,800 to 59,400 | 5.1 (ss), 5.0 (tt) and 10.0 (ff) min, two calibration and two settling attempts at ff | 36 to 44 |
+| `loop`, transistor run | 563 | 27,000 to 34,900 | 10.0 (ss), 12.3 (tt) and 15.2 (ff) min | 40 to 47 |
+| `loop`, whole bench | | | 21.9 (ss), 26.6 (tt), 37.1 (ff) min | |
+| `bands` (one temperature) | 212 a run | 30,900 to 55,300 | 4.9 to 5.7 min, 10.5 min at ff and -40 °C (38 runs repeated at a finer step) | 40 to 53 |
+| `model` (one corner), with its realignment run and the logic's cases | 20 to 563 a run | | 13.5 (ss), 15.5 (tt), 17.9 (ff) min | |
+| `offset` (one corner) | 413 a run | | 4.3 to 6.4 min | |
+| `sel_end` (one corner) | 708 a run | | 2.9 to 3.2 min | |
+| `detector` (one corner) | 141 (pfd and cp) | | 1.7 to 1.8 min | |
+| `logic` (no corners) | | | 2.5 min | |
 
-The two faults rerun `model` at every corner and `logic` once, 12.6 CPU-minutes in all. The whole
-`signoff run` came to about 176 CPU-minutes: `loop` 80, `bands` 39, `model` with its fault 25,
-`offset` 15, `sel_end` 9, `detector` 5 and `logic` with its fault 3. That is well over the plan's
-120 CPU-minutes, and `signoff/pending` lists it (`cpu-budget`).
+The two faults rerun `model` at every corner (38.2 CPU-minutes) and `logic` once (2.4). The whole
+`signoff run` came to about 244 CPU-minutes: `loop` 86, `model` 47 and its fault 38, `bands` 37,
+`offset` 16, `sel_end` 9, `detector` 5 and `logic` with its fault 5. That is over the plan's 185
+CPU-minutes, and on a 2-core machine it would take about two hours, so `signoff/pending` lists it
+(`cpu-budget`). The realignment runs that measure the injection's memory in both `loop` and `model`
+(about 48 CPU-minutes with the fault's reruns) are most of the growth over the run of c16bf7c.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top level `mdll.sp` |
-| `benches/` | command benches (`bands.py`, `loop.py`, `model.py`, `logic.py`, `detector.py`), recorded runs (`dr1.py`, `dr2.py`, `curves.py`, configured in `review.toml`), the settling run's stand-ins in `standins/` |
+| `benches/` | command benches (`bands.py`, `loop.py`, `model.py`, `logic.py`, `detector.py`), the realignment run that both `loop` and `model` use (`realign.py`), recorded runs (`dr1.py`, `dr2.py`, `curves.py`, configured in `review.toml`), the settling run's stand-ins in `standins/` |
 | `model/` | phase-domain model: the plant the logic closes its loops around, the cycle model, noise and parameter extraction |
 | `logic/` | SystemVerilog logic at the reference rate, and its cocotb testbench in `tb/` |
 | `measure/` | waveform measurements used by the benches |

@@ -20,8 +20,9 @@ phase-domain model, not with the transistor loop.
 
 ## Measured performance
 
-Figures come from the clean-clone CI run of commit c16bf7c (`signoff run signoff/mdll.toml`). "Schematic" rows are transistor simulations in ngspice, "model" rows come
-from the phase-domain model with parameters from schematic block runs at the same corner.
+Figures come from the clean-clone CI run of commit d77543d (`signoff run signoff/mdll.toml`).
+"Schematic" rows are transistor simulations in ngspice, "model" rows come from the phase-domain model
+with parameters from schematic block runs at the same corner.
 
 | Parameter | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -29,20 +30,26 @@ from the phase-domain model with parameters from schematic block runs at the sam
 | Highest band at 0.45 V, -40 / 125 °C | 9.32 / 9.53 GHz | 8.60 / 8.49 GHz | 9.95 / 10.42 GHz | at least 4.2 GHz | bands, schematic |
 | Ring gain ratio between `vlo` and `vhi`, worst band | 1.31 | 1.19 | 1.40 | at most 1.5 | bands, schematic |
 | Band and lock point at 4.0 GHz | 3, 0.336 V | 3, 0.329 V | 2, 0.318 V | 0.20 to 0.45 V | loop, schematic |
-| Ring gain at the lock point | 23.5 GHz/V | 18.6 GHz/V | 31.5 GHz/V | | loop, schematic |
-| Pump code for a loop gain of 0.19 | 45 | 59 | 24 | 1 to 63 | loop, schematic |
-| Lock residual, last ten cycles | 0.093 ps | 0.104 ps | 0.067 ps | at most 1 ps | loop settling run, schematic with behavioural ring and counter |
-| Settled detector error | +0.44 ps | +0.66 ps | +1.27 ps | | loop settling run, as above |
-| Bad cycles after a 20 ps reference step | 0 | 3 | 7 | 0 | loop transistor run, schematic |
+| Pump trim, loop bench and model bench | 38 and 37 | 51 and 50 | 20 and 20 | 1 to 63 | loop, schematic; model |
+| Lock residual, last ten cycles | 0.0095 ps | 0.166 ps | 0.0090 ps | at most 1 ps | loop settling run, schematic with behavioural ring and counter |
+| Settled detector error | +0.70 ps | +0.75 ps | +1.48 ps | | loop settling run, as above |
+| Injection memory, four cycles | +0.077 | -1.134 | +0.259 | -0.1 to 0.1 (project) | loop realignment run, schematic |
+| Transistor run, spread of the three cycles before the step | 0.27 ps | 14.32 ps | 0.78 ps | at most 0.2 ps, else refused | loop transistor run, schematic |
+| Bad cycles after a 20 ps reference step | refused | refused | refused | 0 | loop transistor run, schematic |
 | Systematic offset at the ring | -1.57 ps | +1.98 ps | -1.90 ps | -1 to 1 ps (project) | offset, schematic |
-| Supply power in lock at 4.0 GHz | 5.98 mW | 5.52 mW | 6.49 mW | at most 8 mW at tt | loop transistor run, schematic |
-| Jitter-transfer bandwidth | 7.16 MHz | 7.07 MHz | 7.35 MHz | 6 to 12 MHz | model |
-| Jitter peaking | 0 dB | 0 dB | 0 dB | at most 1 dB | model, as above |
-| Random jitter, 10 kHz to 125 MHz | 0.85 ps | 0.90 ps | 0.70 ps | at most 4 ps | model estimate, as above |
-| Lock time from cold start | 1.608 µs | 1.608 µs | 1.604 µs | at most 2 µs | model with the logic, as above |
+| Supply power in lock at 4.0 GHz | 5.97 mW | 5.51 mW | 6.48 mW | at most 8 mW at tt | loop transistor run, schematic |
+| Reference spur from the `p0` edges | -33.8 dBc | -23.1 dBc | -28.0 dBc | at most -40 dBc (stretch) | loop transistor run, schematic |
+| Reference spur, model | -55.6 dBc | none | -54.3 dBc | at most -40 dBc (stretch) | model |
+| Jitter-transfer bandwidth | 8.03 MHz | unstable | 12.41 MHz | 6 to 12 MHz | model with the measured injection memory |
+| Jitter peaking | 0 dB | unbounded | 0 dB | at most 1 dB | model, as above |
+| Random jitter, 10 kHz to 125 MHz | 0.76 ps | 0.78 ps | 0.82 ps | at most 4 ps | model estimate, as above |
+| Lock time from cold start | 1.604 µs | none | 1.584 µs | at most 2 µs | model with the logic, as above |
 
-The lowest band's figure is an upper bound where the ring shows fewer than three edges in its 1.8 ns
-window (`benches/ringcurve.py`). `signoff/pending` lists every row that is not met, with its reason.
+The lowest band's figure is an upper bound where the ring shows fewer than three edges in its 2.4 ns
+window (`benches/ringcurve.py`). The ss model figures are missing because the injection's memory
+measured at ss, -1.13 ps/ps between errors of 9 and 25 ps, puts a pole of the model's loop outside the
+unit circle. The transistor run at ss settles after the step, so that memory overstates the one near
+lock. `signoff/pending` lists every row that is not met, with its reason.
 
 ## Using the MDLL
 
@@ -54,7 +61,9 @@ after reset:
    `vlo` and `vhi` over 32 cycles, stepping a band where the target lies outside it.
 2. It presets `vc` to the highest level below the target and releases it with a lead kick of
    `force_up`, counts 64 cycles, gives a counted kick of 1 to 8 cycles at a code of 12 to 63, and
-   counts again. The trim is set from the count change so that Icp·Kvco/(C·N·fref²) is 0.19.
+   counts again. The trim is set from the count change so that the loop's gain Icp·Kvco/(C·N·fref²)
+   is 0.19 a cycle. One code of `force_up` gives 0.85 of the detector's charge slope, so the count
+   aims at 0.85 of that (`GAIN_Q8` in `logic/sequencer.sv`).
 3. It closes the loop from the level nearest above the target with `inj_en` and `pd_en` raised, and
    `lock_monitor.sv` flags lock after 32 cycles with a correct edge count and quiet window flags.
 
@@ -63,10 +72,12 @@ cannot reach N·fref in any band ends in `cal_fail`.
 
 ## Limitations
 
-- At ss the error alternates in sign for several cycles after a reference phase step, because the
-  first period of each injected cycle moves with the ring's own edge. At ff the loop settles for more
-  than ten cycles after a step from the transistor run's start.
+- The injected cycle's timing follows the previous cycle's error by +0.08 (tt), -1.13 (ss) and
+  +0.26 ps/ps (ff) summed over four cycles, against 0.1. At ss the error alternates for several cycles
+  after a reference phase step.
 - The systematic offset at the ring is up to 2 ps, because the multiplexer's path from `ref` tracks
   its path from `p7` differently at ss than at tt and ff.
-- In lock the output period that holds the reference's falling edge is about 4 ps short.
-- The pump code lands at 59 of 63 at ss, so the range has about 6 % left there.
+- In lock the output period that holds the reference's falling edge is about 4 ps short, which gives
+  a reference spur of -23 to -34 dBc at the ring.
+- The loop gain in the model is set for 0.19 a cycle, but the memory moves the bandwidth to 12.4 MHz at
+  ff.

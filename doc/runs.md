@@ -533,3 +533,49 @@ With the whole grid on 4 ns the first two timed cycles followed errors 18.5 ps (
 tt run on the 4 ns grid gave a memory of +0.057 and cycles of 1.367, 1.207 and 1.076 ps before the
 step (refused, spread 0.292 ps), and the bench before this change gave 1.249, 1.753 and 1.410 ps,
 `hold_bad_cycles` 0 and `agreement_pct` 86.06 in 28.2 CPU-minutes, in a run beside it.
+
+## Loop and model benches with the measured memory (commit 841eb8c)
+
+`signoff sim signoff/mdll.toml loop` and `... model` ran at tt, ss and ff on commit 841eb8c, with the
+gain target counted through `force_up` and the injection's memory carried into the model's tracking
+transfer (schematic runs; model figures from them). The ff transistor run was stopped before its
+end, and its figures come from the CI run.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim (`loop`) | 3, 38 | 3, 51 | 2, 20 |
+| band, trim (`model`) | 3, 37 | 3, 50 | 2, 20 |
+| `injection_memory` by lag (ps/ps) | +0.086, -0.014, +0.004, +0.002 | -1.077, +0.046, -0.041, -0.061 | +0.275, -0.014, -0.004, +0.002 |
+| `injection_memory`, four lags | +0.077 | -1.134 | +0.259 |
+| `lock_residual_ps`, `settled_error_ps` | 0.0095, 0.701 | 0.166, 0.747 | 0.009, 1.484 |
+| cycles before the step (ps) | 1.593, 1.718, 1.447 | spread 14.3 | |
+| `prestep_spread_ps`, `prestep_offset_ps` | 0.271, +0.885 (refused) | 14.32, -7.03 (refused) | |
+| `jtf_bandwidth_mhz`, `jtf_peaking_db` | 8.03, 0 | unstable | 12.41, 0 |
+| `lock_time_us`, `logic_case_failures` | 1.604, 0 | none, 160 | 1.584, 0 |
+| `jitter_rms_ps` (estimate), of which pump, filter and bias | 0.764, 0.608 | 0.779, 0.617 | 0.823, 0.651 |
+| CPU, `loop` and `model` (minutes) | 28.2 and 13.4 | 23.4 and 10.7 | and 16.3 |
+
+Against the refused tt run the cycle model misses by 63 % of the response's peak, and the run would
+count 0 bad cycles about its own pre-step mean. At ss the transistor run settles after the step
+(1.49, -5.83, -1.59, -2.90, -1.77, -1.91, -1.47, -1.36, -1.14 and -1.05 ps), while the cycle model
+with -1.13 ps/ps diverges, so the memory measured with `vc` held at the free ring's lock point,
+between errors of 9 and 25 ps, overstates the memory near lock.
+
+The logic cases around the recorded plants of commit d59a9f9, rerun with the gain target counted
+through `force_up` (`python3 benches/logic.py --plant ...`), gave 0 failed checks at tt, ss and ff, and
+the nominal logic bench 0 failures in 10 cases.
+
+## CI run of commit d77543d
+
+The clean-clone `.ci/run` of commit d77543d (empty HOME, no `../shared` beside the clone) ended in
+SIGNOFF OPEN with exit 0 after 59 minutes of wall time on eight cores. The unit tests gave 620 passed
+and 1 expected failure (the listed stand-in miss). 17 of the 31 spec items passed, every failure being
+on the pending list, and 1 of the 2 faults was caught (the Gray-bit fault). The figures equal those of
+the `signoff sim` runs of commit 841eb8c above at tt and ss. At ff the transistor run's three cycles
+before the step were 1.648, 2.427 and 2.279 ps (spread 0.78 ps, 0.63 ps above the settling run's
+1.48 ps), so it was refused too, and against it the cycle model missed by 66 % with 1 bad cycle about
+its own pre-step mean.
+
+With the tenfold zero resistor the model bench gave 15.4 dB of peaking at tt, an unstable loop at ss
+and 0 dB at ff, where the +0.26 ps/ps memory moves the resistor's alternating pole from about -0.8 to
+-0.29. signoff counted no catch, because `jtf_peaking` fails at ss without the fault.
