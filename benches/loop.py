@@ -332,7 +332,8 @@ def main():
     except MeasureError as error:
         refused = str(error)
         say(f"loop: transistor run refused: {refused}. hold_bad_cycles and agreement_pct are not printed, and "
-            f"the figures below are for the record only.")
+            f"the figures below are for the record only. Power, the offset and the edge pattern above come from "
+            f"the same run.")
 
     # Count the bad cycles after the step
     bad, bad_reasons = hold_bad_cycles(hold_cycles, N, HOLD_STEP, settled_ps, HOLD_CYCLES)

@@ -14,6 +14,7 @@ from measure.agreement import agreement_pct, step_errors
 from measure.edges import pulse_time
 from model import loop
 from model.plant import PlantError, PlantParams
+from model.sequence import FORCE_SHARE
 
 MODES = {16: 1, 12: 0}
 SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -156,19 +157,23 @@ def plant_params(corner, f_ref, ring, span, rate, test_code, filter_rc, presets,
     # Take the pump current from the rate into both capacitors
     # The ring's V-to-I gate (400 fins, about 0.04 fF a fin in the sizing tables) adds about 16 fF on vc
     # in the transistor run. That is 1 % of the filter and is left out.
-    icp_lsb = rate * (c1 + c2) / test_code
+    force_lsb = rate * (c1 + c2) / test_code
+
+    # A detector pulse moves 1 / FORCE_SHARE times the charge of force_up for the same code, by the
+    # model bench's detector runs
+    icp_lsb = force_lsb / FORCE_SHARE
 
     # Repeat the lock band's curve in every band, since only that band runs
     curve = ring_coefficients([ring.bend, ring.gain, ring.frequency], ring.vc)
     vlo, vmid, vhi = presets
 
-    # The replica amplifier holds the down source equal to the up source at vc, so DN takes the
-    # force_up current as well
+    # The replica amplifier holds the down source equal to the up source at vc, so DN takes UP's
+    # current
     try:
         return PlantParams(
             f_ref=f_ref, vdd=corner.vdd, band_coeffs=[list(curve) for _ in range(16)],
             vc_lo_valid=span[0], vc_hi_valid=span[1], vlo=vlo, vmid=vmid, vhi=vhi, vc_window=(0.20, 0.45),
-            icp_lsb_up=icp_lsb, icp_lsb_dn=icp_lsb, r_zero=r_zero, c1=c1, c2=c2,
+            icp_lsb_up=icp_lsb, icp_lsb_dn=icp_lsb, icp_lsb_force=force_lsb, r_zero=r_zero, c1=c1, c2=c2,
             detector_offset_s=PlantParams.offset_for_zero(zero_s, reset_s, icp_lsb, icp_lsb),
             reset_delay_s=reset_s, jitter_rms_s=0.0, injection_memory=memory, corner=corner.name,
             source=f"loop bench at {corner.name} (schematic runs)")

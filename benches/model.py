@@ -765,6 +765,9 @@ def logic_cases(params, folder, script):
         tail = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()][-3:]
         say(f"logic cases: the bench exited with {done.returncode}, so neither figure is taken: " + " | ".join(tail))
         return None, None
+    if "logic_case_failures" not in figures:
+        say("logic cases: the bench printed no logic_case_failures, so it did not finish and neither figure is taken")
+        return None, None
     try:
         lock_us = float(figures["lock_time_us"][0]) if "lock_time_us" in figures else None
         failures = int(figures["logic_case_failures"][0]) if "logic_case_failures" in figures else None
@@ -856,8 +859,10 @@ def main():
         f"filter {sources.filter_vc_v * 1e6:.2f} uV")
     numbers = noise.LoopNumbers(f_ref=F_REF, n=16, icp=outcome.trim * (params.icp_lsb_up + params.icp_lsb_dn) / 2,
                                 kvco=params.gain(outcome.band, lock_point(params, outcome.band, MODES[1])),
-                                c_total=params.c1 + params.c2, kick=loop.kick_share(params.r_zero, params.c1, params.c2, F_REF))
-    poles = loop.tracking_poles(loop.per_cycle_gain(numbers.icp, numbers.kvco, 16, numbers.c_total, F_REF), numbers.kick)
+                                c_total=params.c1 + params.c2, kick=loop.kick_share(params.r_zero, params.c1, params.c2, F_REF),
+                                memory=params.injection_memory)
+    poles = loop.tracking_poles(loop.per_cycle_gain(numbers.icp, numbers.kvco, 16, numbers.c_total, F_REF), numbers.kick,
+                                numbers.memory)
     jitter = None
     if np.max(np.abs(poles)) < 1:
         jitter = noise.jitter_by_source(numbers, sources)

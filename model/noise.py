@@ -38,6 +38,7 @@ class LoopNumbers:
     kvco: float
     c_total: float
     kick: float
+    memory: float = 0.0
 
     @property
     def seconds_per_volt(self):
@@ -105,8 +106,9 @@ def flicker_sequence(count, rate, coefficient, rng):
 def output_edges(loop, sources, cycles, seed=1):
     """Timing error of every output edge, N a reference cycle, from the cycle model.
 
-    Each cycle starts on the injected reference edge. The ring adds its own period noise and the
-    loop's correction, which is spread evenly over the cycle's N periods.
+    Each cycle starts on the injected reference edge, moved by the injection's memory times the
+    previous cycle's error. The ring adds its own period noise and the loop's correction, which is
+    spread evenly over the cycle's N periods.
     """
     rng = np.random.default_rng(seed)
     n = loop.n
@@ -118,6 +120,7 @@ def output_edges(loop, sources, cycles, seed=1):
 
     slope = loop.seconds_per_volt
     correction = np.zeros(cycles)
+    starts = np.zeros(cycles)
     charge_sum = 0.0
     error = 0.0
     accumulated = periods.sum(axis=1)
@@ -126,11 +129,12 @@ def output_edges(loop, sources, cycles, seed=1):
         charge_sum += charge
         vc = (charge_sum + loop.kick * charge) / loop.c_total + filter_vc[k]
         correction[k] = -slope * vc
-        error = reference[k] + accumulated[k] + correction[k] - reference[k + 1]
+        starts[k] = reference[k] + loop.memory * error
+        error = starts[k] + accumulated[k] + correction[k] - reference[k + 1]
 
     steps = np.concatenate([np.zeros((cycles, 1)), np.cumsum(periods, axis=1)[:, :-1]], axis=1)
     ramp = np.arange(n)[None, :] / n * correction[:, None]
-    return (reference[:cycles, None] + steps + ramp).ravel()
+    return (starts[:, None] + steps + ramp).ravel()
 
 
 def integrated_jitter(edges, rate, low, high, segment):

@@ -29,7 +29,7 @@ LOOP_GAIN = 0.19
 # force_up gives 0.85 of the detector's charge slope a code (model bench detector runs, 0.847 to
 # 0.855 over the corners), so the counted kick aims at 0.85 of the loop's gain
 FORCE_SHARE = 0.85
-GAIN_Q8 = 2646
+GAIN_Q8 = round(LOOP_GAIN * FORCE_SHARE * CAL_CYCLES * 256)
 TARGET_GAIN = GAIN_Q8 / (CAL_CYCLES * 256)
 QUOTIENT_LIMIT = 1 << 9
 

@@ -220,7 +220,8 @@ def built(tmp_path, rate=RATE, filter_rc=None):
 
 def test_plant_from_bench_figures(tmp_path):
     params = built(tmp_path)
-    assert params.icp_lsb_up == pytest.approx(RATE * 1.6e-12 / 32)
+    assert params.icp_lsb_force == pytest.approx(RATE * 1.6e-12 / 32)
+    assert params.icp_lsb_up == pytest.approx(RATE * 1.6e-12 / 32 / 0.85)
     assert params.icp_lsb_dn == params.icp_lsb_up
     assert (params.r_zero, params.c1, params.c2) == pytest.approx((1200.0, 1.5e-12, 0.1e-12))
     assert params.detector_offset_s == pytest.approx(SETTLED * 1e-12)

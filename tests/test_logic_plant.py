@@ -236,7 +236,8 @@ def script(tmp_path, text, code=0):
 @pytest.mark.parametrize("text, expected", [
     ("lock_time_us = 1.6080\nlogic_case_failures = 0\n", (1.608, 0)),
     ("case crossed_corners\nlogic_case_failures = 7\n", (None, 7)),
-    ("lock_time_us = 1.6080\n", (1.608, None)),
+    # the failure count comes last, so output without it stopped early and gives neither figure
+    ("lock_time_us = 1.6080\n", (None, None)),
 ])
 def test_model_bench_reads_the_logic_figures(tmp_path, text, expected):
     assert model_bench.logic_cases(PlantParams.nominal(), tmp_path, script(tmp_path, text)) == expected

@@ -90,3 +90,15 @@ def test_spur_of_a_sawtooth():
 def test_resistor_noise():
     expected = math.sqrt(4 * noise.BOLTZMANN * 300 * 600 * (1.5 / 1.6) ** 2 * F_REF / 2)
     assert noise.resistor_vc_noise(600, 1.5e-12, 0.1e-12, F_REF, 300) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("memory", [0.5, -0.5])
+def test_memory_moves_each_injected_edge_by_the_previous_error(memory):
+    # open loop, the error follows e_k = m e_k-1 + a_k with a_k of 16 periods' jitter, so each cycle
+    # starts m e_k-1 late, with variance m^2 16 s^2 / (1 - m^2) and lag-one correlation m
+    sources = noise.NoiseSources(period_jitter_s=0.5e-12)
+    numbers = noise.LoopNumbers(f_ref=F_REF, n=16, icp=0.0, kvco=6e9, c_total=1.6e-12, kick=0.2, memory=memory)
+    starts = noise.output_edges(numbers, sources, 20000, seed=5).reshape(20000, 16)[:, 0]
+    expected = abs(memory) * math.sqrt(16 * 0.25e-24 / (1 - memory ** 2))
+    assert np.std(starts) == pytest.approx(expected, rel=0.05)
+    assert np.corrcoef(starts[:-1], starts[1:])[0, 1] == pytest.approx(memory, abs=0.05)

@@ -1,6 +1,8 @@
 """Start-up steps of the model: kick sizing, trim and calibration around the plant"""
 
 import dataclasses
+import re
+from pathlib import Path
 
 import pytest
 
@@ -115,3 +117,12 @@ def test_window_counts_its_first_cycles_and_settles_after():
     assert start._count(0, sequence.VLO, sequence.CHECK_CYCLES) == 528
     assert len(cycles) == sequence.CHECK_CYCLES + sequence.SETTLE_CYCLES
     assert all(ctl["preset_en"] and ctl["preset_sel"] == sequence.VLO for ctl in cycles)
+
+
+def test_gain_target_is_the_sequencers():
+    # the logic's parameter and the Python steps hold the same count target, 0.85 of 0.19 a cycle
+    text = (Path(__file__).resolve().parents[1] / "logic/sequencer.sv").read_text()
+    found = re.findall(r"parameter\s+int\s+GAIN_Q8\s*=\s*(\d+)", text)
+    assert found == [str(sequence.GAIN_Q8)]
+    assert sequence.GAIN_Q8 == round(0.19 * 0.85 * 64 * 256) == 2646
+    assert sequence.TARGET_GAIN == pytest.approx(0.19 * 0.85, rel=1e-3)
