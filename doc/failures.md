@@ -356,3 +356,12 @@ the same charge loss.
 outside the unit circle, so the cycle model never locked and the bench stopped. The bandwidth and
 peaking now come from the tracking transfer's poles, and an unstable loop prints an unbounded peaking,
 which fails the row.
+
+**Jitter estimated without the memory.** The model bench printed a jitter figure at ss from a loop
+without the injection's memory, while the same loop with it had a pole outside the unit circle and
+gave no bandwidth. The jitter's cycle model now moves each injected cycle by the memory times the
+previous error, and an unstable loop gives no jitter figure.
+
+**Cycle model pumped `force_up`'s charge.** The `loop` bench's cycle model took the detector's current
+a code from the `force_up` rate, 0.85 of the detector's charge slope, so its loop gain was about 15 %
+low. It now takes the detector's current as the `force_up` current over 0.85.
