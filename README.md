@@ -40,7 +40,7 @@ simulations in ngspice. Nothing is drawn yet.
 Each figure names the run that made it. "Schematic" means the transistor netlists of `circuits/`
 with estimated wire loads, simulated in ngspice on the kit's models. "Model" means the phase-domain
 model with parameters from schematic block runs at the same corner. The CI run is the clean-clone
-run of commit d77543d, whose circuits and benches are those of this commit.
+run of commit a693fdb, whose circuits and benches are those of this commit.
 
 | Row | Limit | Worst figure | Where | Run, source |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ run of commit d77543d, whose circuits and benches are those of this commit.
 | `lock` | at most 1 ps | 0.166 ps | ss (tt 0.0095, ff 0.0090) | `loop` settling run, as above |
 | `hold_typical` | 0 | not measured | tt | `loop` transistor run refused: its three cycles before the step spread 0.27 ps against 0.2 ps |
 | `hold` | 0 | not measured | tt, ss and ff | `loop` transistor runs refused: spread 0.27, 14.32 and 0.78 ps |
-| `model_agreement` | at most 20 % | not measured | tt, ss and ff | as `hold`; against the refused runs the cycle model misses by 63 % (tt) and 66 % (ff) |
+| `model_agreement` | at most 20 % | not measured | tt, ss and ff | as `hold`; against the refused runs the cycle model misses by 73 % (tt) and 78 % (ff) |
 | `power` | at most 8 mW | 5.97 mW | tt | `loop` transistor run, CI run, schematic |
 | `injection_memory` (project) | -0.1 to 0.1 ps/ps | -1.134, not met | ss (tt +0.077, ff +0.259) | `loop` realignment run, CI run, schematic |
 | `edge_spur_dbc` (project, stretch) | at most -40 dBc | -23.1 dBc, not met | ss (tt -33.8, ff -28.0) | `loop` transistor run's `p0` edges, CI run, schematic |
@@ -66,7 +66,7 @@ run of commit d77543d, whose circuits and benches are those of this commit.
 | `sel_end_dn_pulses` (project) | at least 1 | 1 | tt, ss and ff | `sel_end`, CI run, schematic |
 | `jtf_bandwidth` | 6 to 12 MHz | 12.41 MHz at ff, none at ss, not met | tt 8.03 | `model`, CI run, model with the measured injection memory |
 | `jtf_peaking` | at most 1 dB | unbounded at ss, not met | tt and ff 0 dB | `model`, as above |
-| `jitter` | at most 4 ps | 0.823 ps, an estimate | ff (tt 0.764, ss 0.779) | `model`, CI run, model from `.noise` and impulse sensitivity |
+| `jitter` | at most 4 ps | 1.036 ps at ff (tt 0.804), an estimate; none at ss, not met | ff | `model`, CI run, model from `.noise` and impulse sensitivity, with the measured injection memory |
 | `lock_time` | at most 2 µs | none at ss, not met | tt 1.604, ff 1.584 µs | `model`, CI run, model with the logic |
 | `reference_spur` (stretch) | at most -40 dBc | -54.3 dBc, none at ss | ff (tt -55.6) | `model`, CI run, model |
 | `logic_case_failures` (project) | 0 | 160 at ss, not met | tt and ff 0 | `model`, CI run, the logic's cases around each corner's plant |
@@ -193,31 +193,32 @@ died in the multiplexer. The detector's UP flop is clocked by every `ref_pd` edg
 
 ## Simulation cost
 
-Every row comes from the clean-clone CI run of commit d77543d, which took 59 minutes of wall time on
-eight cores, with every bench running at once. The host ran at 36 to 57 µs per device-step in that
-run, against 19 to 27 µs on a quiet machine. The bench totals are the time of each single-threaded
-command, which equals its CPU time within a few percent where a bench logs its own.
+Every row comes from the clean-clone CI run of commit a693fdb, which took 66 minutes of wall
+time on eight cores, with every bench running at once. The host ran at 32 to 56 µs per device-step in
+that run, against 19 to 27 µs on a quiet machine. The bench totals are the time of each
+single-threaded command, which equals its CPU time within a few percent where a bench logs its own.
 
 | Bench | Transistors | Time points | CPU a corner | µs per device-step |
 |---|---|---|---|---|
-| `loop`, curve runs | 212 | | 0.6 to 1.0 min | |
-| `loop`, realignment run (seven reference edges) | 563 | 14,800 to 19,000 | 6.0 (ss), 7.7 (tt) and 10.1 (ff) min | 43 to 57 |
-| `loop`, calibration, pump and settling runs | 226 (stand-ins for ring and counter) | 2,800 to 59,400 | 5.1 (ss), 5.0 (tt) and 10.0 (ff) min, two calibration and two settling attempts at ff | 36 to 44 |
-| `loop`, transistor run | 563 | 27,000 to 34,900 | 10.0 (ss), 12.3 (tt) and 15.2 (ff) min | 40 to 47 |
-| `loop`, whole bench | | | 21.9 (ss), 26.6 (tt), 37.1 (ff) min | |
-| `bands` (one temperature) | 212 a run | 30,900 to 55,300 | 4.9 to 5.7 min, 10.5 min at ff and -40 °C (38 runs repeated at a finer step) | 40 to 53 |
-| `model` (one corner), with its realignment run and the logic's cases | 20 to 563 a run | | 13.5 (ss), 15.5 (tt), 17.9 (ff) min | |
-| `offset` (one corner) | 413 a run | | 4.3 to 6.4 min | |
-| `sel_end` (one corner) | 708 a run | | 2.9 to 3.2 min | |
-| `detector` (one corner) | 141 (pfd and cp) | | 1.7 to 1.8 min | |
-| `logic` (no corners) | | | 2.5 min | |
+| `loop`, curve runs | 212 | | 0.6 to 1.3 min | |
+| `loop`, realignment run (seven reference edges) | 563 | 14,800 to 19,000 | 5.8 (ss), 7.3 (tt) and 9.6 (ff) min | |
+| `loop`, calibration, pump and settling runs | 226 (stand-ins for ring and counter) | 2,800 to 59,400 | 5.0 (ss), 4.6 (tt) and 8.8 (ff) min, two calibration and two settling attempts at ff | |
+| `loop`, transistor run | 563 | 27,000 to 34,900 | 9.3 (ss), 12.9 (tt) and 18.2 (ff) min | |
+| `loop`, whole bench | | | 20.9 (ss), 26.0 (tt), 38.3 (ff) min | 32 to 56 |
+| `bands` (one temperature) | 212 a run | 30,900 to 55,300 | 4.6 to 5.5 min, 10.6 min at ff and -40 °C (runs repeated at a finer step) | 40 to 54 |
+| `model` (one corner), with its realignment run and the logic's cases | 20 to 563 a run | | 13.1 (ss), 15.3 (tt), 16.6 (ff) min | |
+| `offset` (one corner) | 413 a run | | 4.4 to 6.1 min | |
+| `sel_end` (one corner) | 708 a run | | 2.5 to 2.7 min | |
+| `detector` (one corner) | 141 (pfd and cp) | | 1.5 to 1.8 min | |
+| `logic` (no corners) | | | 2.2 min | |
 
-The two faults rerun `model` at every corner (38.2 CPU-minutes) and `logic` once (2.4). The whole
-`signoff run` came to about 244 CPU-minutes: `loop` 86, `model` 47 and its fault 38, `bands` 37,
-`offset` 16, `sel_end` 9, `detector` 5 and `logic` with its fault 5. That is over the plan's 185
+The two faults rerun `model` at every corner (47.6 CPU-minutes) and `logic` once (2.9). The whole
+`signoff run` came to about 248 CPU-minutes: `loop` 85, `model` 45 and its fault 48, `bands` 37,
+`offset` 16, `sel_end` 8, `detector` 5 and `logic` with its fault 5. That is over the plan's 185
 CPU-minutes, and on a 2-core machine it would take about two hours, so `signoff/pending` lists it
 (`cpu-budget`). The realignment runs that measure the injection's memory in both `loop` and `model`
-(about 48 CPU-minutes with the fault's reruns) are most of the growth over the run of c16bf7c.
+(about 50 CPU-minutes with the fault's reruns) are most of the growth over the 176 CPU-minutes of the
+CI run of c16bf7c.
 
 ## Repository
 

@@ -20,7 +20,7 @@ phase-domain model, not with the transistor loop.
 
 ## Measured performance
 
-Figures come from the clean-clone CI run of commit d77543d (`signoff run signoff/mdll.toml`).
+Figures come from the clean-clone CI run of commit a693fdb (`signoff run signoff/mdll.toml`).
 "Schematic" rows are transistor simulations in ngspice, "model" rows come from the phase-domain model
 with parameters from schematic block runs at the same corner.
 
@@ -42,11 +42,11 @@ with parameters from schematic block runs at the same corner.
 | Reference spur, model | -55.6 dBc | none | -54.3 dBc | at most -40 dBc (stretch) | model |
 | Jitter-transfer bandwidth | 8.03 MHz | unstable | 12.41 MHz | 6 to 12 MHz | model with the measured injection memory |
 | Jitter peaking | 0 dB | unbounded | 0 dB | at most 1 dB | model, as above |
-| Random jitter, 10 kHz to 125 MHz | 0.76 ps | 0.78 ps | 0.82 ps | at most 4 ps | model estimate, as above |
+| Random jitter, 10 kHz to 125 MHz | 0.80 ps | unbounded | 1.04 ps | at most 4 ps | model estimate, as above |
 | Lock time from cold start | 1.604 µs | none | 1.584 µs | at most 2 µs | model with the logic, as above |
 
 The lowest band's figure is an upper bound where the ring shows fewer than three edges in its 2.4 ns
-window (`benches/ringcurve.py`). The ss model figures are missing because the injection's memory
+window (`benches/ringcurve.py`). The ss model figures, jitter included, are missing because the injection's memory
 measured at ss, -1.13 ps/ps between errors of 9 and 25 ps, puts a pole of the model's loop outside the
 unit circle. The transistor run at ss settles after the step, so that memory overstates the one near
 lock. `signoff/pending` lists every row that is not met, with its reason.

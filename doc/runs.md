@@ -579,3 +579,13 @@ its own pre-step mean.
 With the tenfold zero resistor the model bench gave 15.4 dB of peaking at tt, an unstable loop at ss
 and 0 dB at ff, where the +0.26 ps/ps memory moves the resistor's alternating pole from about -0.8 to
 -0.29. signoff counted no catch, because `jtf_peaking` fails at ss without the fault.
+
+## CI run of commit a693fdb
+
+The clean-clone `.ci/run` of commit a693fdb (empty HOME, no `../shared` beside the clone) ended in
+SIGNOFF OPEN with exit 0 after 66 minutes of wall time on eight cores, with 623 unit tests passed and 1
+expected failure. Its jitter estimate carries the injection's memory: 0.804 ps at tt and 1.036 ps at
+ff (of which pump, filter and bias 0.648 and 0.851 ps), and none at ss, where the loop with the memory
+is unstable, so 16 of the 31 spec items passed. The loop bench's cycle model now pumps the detector's
+charge, and against the refused transistor runs it misses by 73 % (tt) and 78 % (ff). Every other
+figure equals the run of d77543d above.
