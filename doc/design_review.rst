@@ -208,8 +208,8 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
    * - P3
      - The ``force_up`` gain measurement overshoots the band.
      - serious
-     - The preset is released first with a lead kick for 3/8 of the distance, and the counted kick,
-       sized from the lead's own count change and split into 1 to 8 cycles, straddles the target.
+     - The preset is released first with a first kick for 3/8 of the distance, and the counted kick,
+       sized from the first kick's own count change and split into 1 to 8 cycles, straddles the target.
        64 cycles are counted before and after.
      - Logic bench calibration and crossed-corner cases; ``lock_time``.
    * - P4

@@ -59,7 +59,7 @@ after reset:
 1. It raises `bias_en` and waits for the bias with `vc` at `vmid`. It then picks the band by a binary
    search at `vmid`, counting ring edges over 16 reference cycles, and checks the band's range at
    `vlo` and `vhi` over 32 cycles, stepping a band where the target lies outside it.
-2. It presets `vc` to the highest level below the target and releases it with a lead kick of
+2. It presets `vc` to the highest level below the target and releases it with a first kick of
    `force_up`, counts 64 cycles, gives a counted kick of 1 to 8 cycles at a code of 12 to 63, and
    counts again. The trim is set from the count change so that the loop's gain Icp·Kvco/(C·N·fref²)
    is 0.19 a cycle. One code of `force_up` gives 0.85 of the detector's charge slope, so the count

@@ -187,7 +187,7 @@ which put the offset at the ring at -2.2 to -4.4 ps. The reference edge was slow
 dummy load given 2 more fins. A lasting fix is the same stack on both paths in the ring.
 
 **p0 rail needs refb early.** That rail's PMOS stack is slower still, so `refb` must fall 5 to 6 ps
-before `ref` rises. With rvt in both branches the lead followed the corner from 2.3 ps (ff) to 6.3 ps
+before `ref` rises. With rvt in both branches that advance followed the corner from 2.3 ps (ff) to 6.3 ps
 (ss). An slvt `ref` branch with an rvt `refb` branch holds it at 5.6 to 6.5 ps.
 
 **Offset bench's select did not match the new ring.** Its 6-fin select drivers gave about 150 ps edges
@@ -217,8 +217,8 @@ slopes of 9.2 and 14.8 uA, and the plant did not lock. The switches are now 8 fi
 **Calibration step short of the lock point.** With one cycle of `force_up`, even code 63 moved `vc` by
 only about 50 mV, so the secant was taken below the lock point and the crossed-corner case calibrated
 5 to 11 % low. A single kick sized in advance cannot be centred on the lock point, because the volts a
-code-cycle gives vary 2.2 to 1 with pump current and C. The sequencer now gives a lead kick for 3/8 of
-the distance as it releases the preset, and the count change from that lead sizes the counted kick to
+code-cycle gives vary 2.2 to 1 with pump current and C. The sequencer now gives a first kick for 3/8 of
+the distance as it releases the preset, and the count change from that first kick sizes the counted kick to
 end as far above the target as it starts below. Kicks run for 1, 2, 4 or 8 cycles with codes 12 to 63,
 and the trim scales with the length. The crossed-corner case now calibrates within 4.2 % (model). About
 2.3 % of each error comes from `force_up` using only the UP current, and a lock point above `vmid` in
@@ -260,10 +260,10 @@ stronger, and at tt the `ref` delay moves by under 0.4 ps over the run.
 
 **Offset at the ring with strong reference drivers.** With drivers three times stronger, the offset
 at the ring was -5.0 ps (tt), -4.7 ps (ss) and -4.1 ps (ff). The fast `ref` edge tripped the `ref_pd`
-tap sooner than `p7`'s slow edge trips its own tap, and it cut the `refb` lead to between -0.8 and
+tap sooner than `p7`'s slow edge trips its own tap, and it cut the `refb` advance to between -0.8 and
 +0.2 ps, which left the `p0` rail 0.9 to 3.9 ps below the `p4` rail. A 7-fin tap dummy brings `ref` to
 `ref_pd` within 0.1 ps of `p7` to `u7` at every corner, and an slvt falling-edge driver on `refb` gives
-a lead of 3.6 to 5.9 ps, which brings the two rails within 0.35 ps. The offset is now -1.57 ps (tt),
+an advance of 3.6 to 5.9 ps, which brings the two rails within 0.35 ps. The offset is now -1.57 ps (tt),
 +1.98 ps (ss) and -1.90 ps (ff). The rest comes from the multiplexer, whose path from `ref` is 0.7 ps
 (tt) and 1.0 ps (ff) slower than its loop path but 1.8 ps faster at ss. Every delay in the reference
 buffer grows by 1.2 to 1.45 times at ss, so none can follow this. The same stack on both multiplexer

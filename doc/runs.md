@@ -339,9 +339,9 @@ dummy with the pass gate in slvt as well would meet tt and ff (about +0.8 and -0
 about 3 ps, estimated from one pump voltage. The detector bench at tt gave `net_up_ps` -32.39 ps on
 the same copy.
 
-## Logic testbench with the lead kick
+## Logic testbench with the first kick
 
-`python3 benches/logic.py` on the working tree with the lead kick gave `failures = 0` and `cases = 10`
+`python3 benches/logic.py` on the working tree with the first kick gave `failures = 0` and `cases = 10`
 in 70 to 78 CPU-seconds (model). The worst cold-start lock took 1.612 us, a target between two bands
 1.888 us and the 12 to 16 relock 1.556 us. In the crossed-corner case the worst loop-gain error was
 4.16 % on the budget ring and 4.43 % on the plant's own ring (printed, not judged).
