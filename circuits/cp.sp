@@ -1,12 +1,14 @@
 * Charge pump
 
-.subckt cp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc vdd vss
+.subckt cp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 tr6 trr force_up ibias vc vdd vss
 
 * Both sources run all the time and are steered between vc and the node dump by NMOS pairs of the
 * same size, driven alike from the detector. The amplifier trims the down source until dump sits at
 * vc, so the two currents are equal at the voltage where they are delivered.
 
 * Mirror the reference
+* Nref sets the unit: at 29 fins each code gives about 0.16 uA of Icp in range 0, and the unit scales
+* inversely with its fins. Nrefsw must keep the same fins.
 Nref ibias ibias ref_s vss nmos_slvt l=20n nfin=29 $ 20 uA in, about 0.8 uA per bit-0 fin
 Nrefsw ref_s vdd vss vss nmos_rvt l=20n nfin=29 $ always on, same ratio as the bit switches
 
@@ -17,12 +19,14 @@ Nbit2 vbp ibias trim_s2 vss nmos_slvt l=20n nfin=4 $ binary by fins
 Nbit3 vbp ibias trim_s3 vss nmos_slvt l=20n nfin=8 $ binary by fins
 Nbit4 vbp ibias trim_s4 vss nmos_slvt l=20n nfin=16 $ binary by fins
 Nbit5 vbp ibias trim_s5 vss nmos_slvt l=20n nfin=32 $ binary by fins
+Nbit6 vbp ibias trim_s6 vss nmos_slvt l=20n nfin=64 $ binary by fins
 Nsel0 trim_s0 tr0 vss vss nmos_rvt l=20n nfin=1 $ at the source for full gate drive, rvt for low leakage
 Nsel1 trim_s1 tr1 vss vss nmos_rvt l=20n nfin=2 $ same fins as its bit
 Nsel2 trim_s2 tr2 vss vss nmos_rvt l=20n nfin=4 $ same fins as its bit
 Nsel3 trim_s3 tr3 vss vss nmos_rvt l=20n nfin=8 $ same fins as its bit
 Nsel4 trim_s4 tr4 vss vss nmos_rvt l=20n nfin=16 $ same fins as its bit
 Nsel5 trim_s5 tr5 vss vss nmos_rvt l=20n nfin=32 $ same fins as its bit
+Nsel6 trim_s6 tr6 vss vss nmos_rvt l=20n nfin=64 $ same fins as its bit
 
 * Return it through the PMOS diode
 * Every PMOS device on vbp is a stacked rvt pair under an always-on rvt switch, with the fins of each
@@ -30,8 +34,14 @@ Nsel5 trim_s5 tr5 vss vss nmos_rvt l=20n nfin=32 $ same fins as its bit
 * between codes 6 and 38, the slvt diode fell out of saturation at low codes at 125 C, and without the
 * switches the up source gave 12 to 40 % more than force_up.
 Npdsw pd_s vss vdd vdd pmos_rvt l=20n nfin=40 $ always on, same drop per fin as Nfusw
-Npdiode pd_m vbp pd_s vdd pmos_rvt l=20n nfin=160 $ 2.5 times each source, about 0.32 uA of Icp a code
+Npdiode pd_m vbp pd_s vdd pmos_rvt l=20n nfin=160 $ 2.5 times each source
 Npdiode2 vbp vbp pd_m vdd pmos_rvt l=20n nfin=160 $ stacked for low DIBL
+
+* Halve the diode in range 1
+* The second half is switched off by trr, so each code doubles while the bits keep their own density.
+Nrngsw rng_s trr vdd vdd pmos_rvt l=20n nfin=40 $ on in range 0, same drop per fin as Npdsw
+Nrngdiode rng_m vbp rng_s vdd pmos_rvt l=20n nfin=160 $ copy of Npdiode
+Nrngdiode2 vbp vbp rng_m vdd pmos_rvt l=20n nfin=160 $ copy of Npdiode2
 Cvbp vbp vdd {200f*cscale} $ holds vbp against switch kicks
 
 * Steer the up source
@@ -79,8 +89,11 @@ Cw_trim_s2 trim_s2 vss {cwire*wscale*cscale}
 Cw_trim_s3 trim_s3 vss {cwire*wscale*cscale}
 Cw_trim_s4 trim_s4 vss {cwire*wscale*cscale}
 Cw_trim_s5 trim_s5 vss {cwire*wscale*cscale}
+Cw_trim_s6 trim_s6 vss {cwire*wscale*cscale}
 Cw_pd_s pd_s vss {cwire*wscale*cscale}
 Cw_pd_m pd_m vss {cwire*wscale*cscale}
+Cw_rng_s rng_s vss {cwire*wscale*cscale}
+Cw_rng_m rng_m vss {cwire*wscale*cscale}
 Cw_vbp vbp vss {cwire*wscale*cscale}
 Cw_up_s up_s vss {cwire*wscale*cscale}
 Cw_up_m up_m vss {cwire*wscale*cscale}

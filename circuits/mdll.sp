@@ -1,7 +1,7 @@
 * MDLL top level
 
 .subckt mdll ref_in bias_en preset_en ps0 ps1 pd_en inj_en force_up mode
-+ b0 b1 b2 b3 tr0 tr1 tr2 tr3 tr4 tr5
++ b0 b1 b2 b3 tr0 tr1 tr2 tr3 tr4 tr5 tr6 trr
 + ck0 ck45 ck90 ck135 ck180 ck225 ck270 ck315
 + ref_clk wrap g0 g1 g2 g3 lk_early lk_late vc vdd vss
 
@@ -25,7 +25,7 @@ xcounter u0 u3 mode inj_en sel selb en wrap g0 g1 g2 g3 vdd vss counter
 xpfd ref_pd u7 en pd_en up upb dn dnb lk_early lk_late vdd vss pfd
 
 * pump, filter and bias
-xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc vdd vss cp
+xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 tr6 trr force_up ibias vc vdd vss cp
 xfilter vc preset_en ps0 ps1 vlo vmid vhi vdd vss filter
 xbias bias_en ibias vlo vmid vhi vdd vss bias
 .ends

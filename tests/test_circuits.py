@@ -17,7 +17,7 @@ PORTS = {
     "taps": "p0 p1 p2 p3 p4 p5 p6 p7 t0 t1 t2 t3 t4 t5 t6 t7 u0 u1 u2 u3 u4 u5 u6 u7",
     "counter": "u0 u3 mode inj_en sel selb en wrap g0 g1 g2 g3",
     "pfd": "ref_pd u7 en pd_en up upb dn dnb lk_early lk_late",
-    "cp": "up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc",
+    "cp": "up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 tr6 trr force_up ibias vc",
     "filter": "vc preset_en ps0 ps1 vlo vmid vhi",
     "bias": "bias_en ibias vlo vmid vhi",
     "outbuf": "t0 t1 t2 t3 t4 t5 t6 t7 ck0 ck45 ck90 ck135 ck180 ck225 ck270 ck315",

@@ -74,7 +74,7 @@ run of commit a693fdb, whose circuits and benches are those of this commit.
 | `logic_cases` | at least 7 | 10 | | `logic`, CI run, model |
 
 The loop bench calibrates the pump to trim 38 (tt), 51 (ss) and 20 (ff), and the model bench to 37,
-50 and 20, in the same bands (3, 3 and 2). In lock at 4.0 GHz the settled detector error is +0.70 ps
+50 and 20, in the same bands (3, 3 and 2). These codes are of the earlier 0.32 µA unit, twice the present one. In lock at 4.0 GHz the settled detector error is +0.70 ps
 at tt, +0.75 ps at ss and +1.48 ps at ff (settling run). The transistor run starts 0.89 ps (tt) and
 0.63 ps (ff) from it, and its errors drift by a few tenths of a picosecond a cycle before the step,
 because the realignment run that times the stand-in holds `vc` with an ideal source. At ss the
@@ -170,7 +170,7 @@ The recorded runs of the design review run on `signoff sim` too, from `benches/r
 | `taps` | `circuits/taps.sp` | 32 | inverting tap and equal internal buffer on every ring node |
 | `counter` | `circuits/counter.sp` | 139 | TSPC Gray mod-16 or mod-12 edge counter, `en` and `sel` held until `u3` falls, tapered select drivers, `wrap`, `g[3:0]` |
 | `pfd` | `circuits/pfd.sp` | 100 | gated tri-state detector with reset delay, UP cleared while `ref_pd` is low, window flags |
-| `cp` | `circuits/cp.sp` | 41 | steered charge pump, 6-bit binary trim, `force_up`, replica amplifier holding the dump node at `vc` |
+| `cp` | `circuits/cp.sp` | 46 | steered charge pump, 7-bit binary trim and a range bit that doubles its unit, `force_up`, replica amplifier holding the dump node at `vc` |
 | `filter` | `circuits/filter.sp` | 34 | R = 1.2 kΩ in series with C1 = 1.5 pF, C2 = 0.1 pF, preset transmission gates |
 | `bias` | `circuits/bias.sp` | 13 | beta multiplier with start-up, 20 µA to the pump, `vlo`, `vmid`, `vhi` ladder |
 | `outbuf` | `circuits/outbuf.sp` | 16 | eight matched output inverters, each loaded by a kit flop |
