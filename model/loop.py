@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from model.plant import Plant, PlantError
+from model.plant import Plant, PlantError, trim_setting
 
 NYQUIST_POINTS = 4000
 
@@ -104,7 +104,12 @@ def frequency_grid(f_ref, low=1e4):
 
 
 def controls(band, trim, mode, **changes):
-    ctl = dict(bias_en=1, preset_en=0, preset_sel=1, band=band, trim=trim, pd_en=1, inj_en=1, force_up=0, mode=mode)
+    setting = trim_setting(trim)
+    if setting is None:
+        raise PlantError(f"trim {trim!r} is outside the pump's range")
+    code, trim_range = setting
+    ctl = dict(bias_en=1, preset_en=0, preset_sel=1, band=band, trim=code, trim_range=trim_range, pd_en=1, inj_en=1,
+               force_up=0, mode=mode)
     ctl.update(changes)
     return ctl
 

@@ -15,7 +15,20 @@ GRAY_16 = [0b0000, 0b0001, 0b0011, 0b0010, 0b0110, 0b0111, 0b0101, 0b0100,
 GRAY_12 = [g for g in GRAY_16 if not ((g >> 3) ^ (g >> 2)) & 1 or not g & 1]
 SEQUENCES = {0: GRAY_12, 1: GRAY_16}
 PRESET_NAMES = {0: "vlo", 1: "vmid", 2: "vhi"}
-CONTROLS = ("bias_en", "preset_en", "preset_sel", "band", "trim", "pd_en", "inj_en", "force_up", "mode")
+CONTROLS = ("bias_en", "preset_en", "preset_sel", "band", "trim", "trim_range", "pd_en", "inj_en", "force_up", "mode")
+TRIM_CODE_MAX = 127
+
+
+def trim_setting(units):
+    """Code and range bit for a trim in range-0 units, as the sequencer sets them, or None out of range.
+
+    Above TRIM_CODE_MAX the range bit doubles the unit and the code is halved, rounding half up.
+    """
+    if isinstance(units, bool) or not isinstance(units, (int, np.integer)) or not 0 <= units <= 2 * TRIM_CODE_MAX:
+        return None
+    if units <= TRIM_CODE_MAX:
+        return int(units), 0
+    return (int(units) + 1) >> 1, 1
 
 # Redrawn ring at tt (schematic): band 2's curve from free-running ring runs, and the frequency of four
 # bands at vmid from the model bench. The other bands follow with the period linear in band code.
@@ -205,11 +218,12 @@ class PlantParams:
         # The presets, pump, detector and ring jitter are the model bench's at tt on commit dba71e0
         # (schematic block runs), whose band 2 lies within 0.2 % of the tabled curve at vlo, vmid and vhi.
         # force_up's current a code is the same bench's at tt on commit d59a9f9, from its detector run
-        # at the 4 ns reference period.
+        # at the 4 ns reference period. All three are halved from those runs, which used a pump with
+        # twice the present unit.
         return cls(
             f_ref=250e6, vdd=0.70, band_coeffs=[list(shape * r) for r in ratio], vc_lo_valid=0.20, vc_hi_valid=0.45,
             vlo=0.2830, vmid=RING_VMID, vhi=0.3812, vc_window=(0.20, 0.45),
-            icp_lsb_up=0.363e-6, icp_lsb_dn=0.346e-6, icp_lsb_force=0.301e-6, r_zero=r_zero, c1=c1, c2=c2,
+            icp_lsb_up=0.1815e-6, icp_lsb_dn=0.173e-6, icp_lsb_force=0.1505e-6, r_zero=r_zero, c1=c1, c2=c2,
             detector_offset_s=1.73e-12, reset_delay_s=43.5e-12, jitter_rms_s=0.96e-12,
             corner="tt", source="filter design values and the model bench's block runs at tt",
         )
@@ -377,7 +391,7 @@ class Plant:
             if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
                 raise PlantError(f"control {name} must be an int, not {value!r}")
             values[name] = int(value)
-        limits = {"band": 15, "trim": 63, "preset_sel": 2}
+        limits = {"band": 15, "trim": TRIM_CODE_MAX, "preset_sel": 2}
         for name in CONTROLS:
             top = limits.get(name, 1)
             if not 0 <= values[name] <= top:
@@ -452,9 +466,10 @@ class Plant:
         preset = p.preset(c["preset_sel"]) if c["preset_en"] else None
         if preset is not None:
             self.filter.hold(preset)
-        i_up = c["trim"] * p.icp_lsb_up
-        i_dn = c["trim"] * p.icp_lsb_dn
-        i_force = (i_up if p.icp_lsb_force is None else c["trim"] * p.icp_lsb_force) if c["force_up"] else 0.0
+        units = c["trim"] << c["trim_range"]
+        i_up = units * p.icp_lsb_up
+        i_dn = units * p.icp_lsb_dn
+        i_force = (i_up if p.icp_lsb_force is None else units * p.icp_lsb_force) if c["force_up"] else 0.0
         last = self.n - 1
         hertz = p.frequency(band, self.filter.vc)
 

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from model.plant import Plant, PlantError
+from model.plant import TRIM_CODE_MAX, Plant, PlantError, trim_setting
 
 BIAS_CYCLES = 13
 SETTLE_CYCLES = 4
@@ -21,8 +21,8 @@ VLO, VMID, VHI = 0, 1, 2
 # the sequencer's parameters, in the same integer units
 VLO_MV, VHI_MV = 280, 380
 VC_MIN_MV, VC_MAX_MV = 200, 450
-CAL_SCALE_Q4 = 1000
-CAL_CODE_RANGE = (12, 63)
+CAL_SCALE_Q4 = 2000
+CAL_CODE_RANGE = (24, TRIM_CODE_MAX)
 KICK_SHIFT_MAX = 3
 LOOP_GAIN = 0.19
 
@@ -31,13 +31,15 @@ LOOP_GAIN = 0.19
 FORCE_SHARE = 0.85
 GAIN_Q8 = round(LOOP_GAIN * FORCE_SHARE * CAL_CYCLES * 256)
 TARGET_GAIN = GAIN_Q8 / (CAL_CYCLES * 256)
-QUOTIENT_LIMIT = 1 << 9
+QUOTIENT_LIMIT = 1 << 10
 
 
 @dataclass
 class Outcome:
     band: int = -1
     trim: int = 0
+    trim_code: int = 0
+    trim_range: int = 0
     cal_code: int = 0
     kick_cycles: int = 0
     lead_code: int = 0
@@ -79,7 +81,7 @@ def lead_kick(deficit, span):
     """Code and cycles of the lead, or (0, 0) for none.
 
     deficit is the 64-cycle count short of the target at the start level, span the 32-cycle change
-    from vlo to vhi. The lead is sized for three eighths of the deficit at 0.8 mV a code-cycle.
+    from vlo to vhi. The lead is sized for three eighths of the deficit at 0.4 mV a code-cycle.
     """
     wanted = (deficit >> 2) + (deficit >> 3) if deficit > 0 else 0
     codes, overflow = divide(CAL_SCALE_Q4 * wanted + 8 * span, 16 * span)
@@ -92,7 +94,7 @@ def counted_kick(target, before, span, lead_charge, lead_change):
     """Code and cycles of the counted kick, to end as far above the target as it starts below.
 
     The lead's charge in code-cycles and the change of the count that it made give the codes
-    needed, and where there was no lead the kick is sized at 0.8 mV a code-cycle.
+    needed, and where there was no lead the kick is sized at 0.4 mV a code-cycle.
     """
     wanted = max(2 * (target - before), target >> 5)
     if lead_charge and lead_change > 0:
@@ -128,6 +130,7 @@ class StartUp:
         ctl = dict(bias_en=1, preset_en=0, preset_sel=VMID, band=max(self.outcome.band, 0), trim=0,
                    pd_en=0, inj_en=0, force_up=0, mode=self.mode)
         ctl.update(pins)
+        ctl["trim"], ctl["trim_range"] = trim_setting(ctl["trim"])
         if self.ref_period_s is not None:
             ctl["ref_period_s"] = self.ref_period_s
         edges = 0
@@ -208,7 +211,10 @@ class StartUp:
         return VLO, low
 
     def calibrate(self, band, low, high, mid):
-        """Lead from the start level, count, kick across the lock point and count again; returns the trim."""
+        """Lead from the start level, count, kick across the lock point and count again.
+
+        Returns the trim in range-0 units as the pump applies it, after the range bit's rounding.
+        """
         target = CAL_CYCLES * self.n
         span = high - low
         if span <= 0:
@@ -242,10 +248,12 @@ class StartUp:
         self.close_level = self._close_level(low, high, mid, after)
 
         # a trim out of range leaves the loop open and the old trim in place
-        if not 1 <= trim <= 63:
+        setting = trim_setting(trim) if trim >= 1 else None
+        if setting is None:
             self.outcome.cal_fail = True
             return self.outcome.trim
-        return trim
+        self.outcome.trim_code, self.outcome.trim_range = setting
+        return setting[0] << setting[1]
 
     def _close_level(self, low, high, mid, after):
         """The preset nearest above the target, or None to close from the kick's end."""
@@ -301,8 +309,9 @@ def hold(plant, band, trim, mode, cycles, ref_period_s):
     """Run closed; returns the longest run of cycles with a window flag or a wrong count."""
     n = 12 if mode == 0 else 16
     worst = run = 0
-    ctl = dict(bias_en=1, preset_en=0, preset_sel=VMID, band=band, trim=trim, pd_en=1, inj_en=1, force_up=0,
-               mode=mode, ref_period_s=ref_period_s)
+    code, trim_range = trim_setting(trim)
+    ctl = dict(bias_en=1, preset_en=0, preset_sel=VMID, band=band, trim=code, trim_range=trim_range, pd_en=1, inj_en=1,
+               force_up=0, mode=mode, ref_period_s=ref_period_s)
     errors = []
     for _ in range(cycles):
         out = plant.reference_cycle(ctl)

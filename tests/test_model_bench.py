@@ -70,9 +70,9 @@ def test_plant_carries_measured_band_and_force_current():
     assert VOLTS[1] < vc_lock < VOLTS[3]
 
     # each source its own current a code
-    assert params.icp_lsb_force == pytest.approx(9.6e-6 / 32)
-    assert params.icp_lsb_up == pytest.approx(11.6e-6 / 32)
-    assert params.icp_lsb_dn == pytest.approx(11.1e-6 / 32)
+    assert params.icp_lsb_force == pytest.approx(9.6e-6 / 64)
+    assert params.icp_lsb_up == pytest.approx(11.6e-6 / 64)
+    assert params.icp_lsb_dn == pytest.approx(11.1e-6 / 64)
 
     # a missing or garbled force current fails
     small, rings, found = blocks()

@@ -18,7 +18,7 @@ def quiet():
 
 
 def controls(**changes):
-    ctl = dict(bias_en=1, preset_en=0, preset_sel=1, band=2, trim=32, pd_en=1, inj_en=1, force_up=0, mode=1)
+    ctl = dict(bias_en=1, preset_en=0, preset_sel=1, band=2, trim=32, trim_range=0, pd_en=1, inj_en=1, force_up=0, mode=1)
     ctl.update(changes)
     return ctl
 
@@ -206,7 +206,10 @@ def test_bad_controls_fail():
     plant = Plant(quiet())
     with pytest.raises(PlantError, match="missing"):
         plant.reference_cycle({k: v for k, v in controls().items() if k != "trim"})
-    for name, value in (("band", 16), ("trim", -1), ("mode", True), ("preset_sel", 3), ("pd_en", 0.5)):
+    with pytest.raises(PlantError, match="missing"):
+        plant.reference_cycle({k: v for k, v in controls().items() if k != "trim_range"})
+    for name, value in (("band", 16), ("trim", -1), ("trim", 128), ("trim_range", 2), ("mode", True), ("preset_sel", 3),
+                        ("pd_en", 0.5)):
         with pytest.raises(PlantError):
             plant.reference_cycle(controls(**{name: value}))
 

@@ -7,32 +7,32 @@ from pathlib import Path
 import pytest
 
 from model import sequence
-from model.plant import Plant, PlantParams
+from model.plant import Plant, PlantParams, trim_setting
 
 
 def test_divide_flags_a_zero_divisor_and_a_wide_quotient():
     assert sequence.divide(1000, 7) == (142, False)
     assert sequence.divide(1000, 0) == (0, True)
-    assert sequence.divide(512 * 3, 3) == (0, True)
-    assert sequence.divide(511 * 3 + 2, 3) == (511, False)
+    assert sequence.divide(1024 * 3, 3) == (0, True)
+    assert sequence.divide(1023 * 3 + 2, 3) == (1023, False)
 
 
 @pytest.mark.parametrize("codes, kick", [
-    (5, (12, 1)), (12, (12, 1)), (63, (63, 1)), (64, (32, 2)), (65, (33, 2)), (126, (63, 2)),
-    (127, (32, 4)), (252, (63, 4)), (253, (32, 8)), (504, (63, 8)), (511, (63, 8)),
+    (5, (24, 1)), (24, (24, 1)), (127, (127, 1)), (128, (64, 2)), (129, (65, 2)), (254, (127, 2)),
+    (255, (64, 4)), (508, (127, 4)), (509, (64, 8)), (1016, (127, 8)), (1023, (127, 8)),
 ])
 def test_split_kick_takes_the_shortest_power_of_two(codes, kick):
     assert sequence.split_kick(codes) == kick
 
 
 def test_split_kick_gives_the_longest_kick_on_overflow():
-    assert sequence.split_kick(0, overflow=True) == (63, 8)
+    assert sequence.split_kick(0, overflow=True) == (127, 8)
 
 
 def test_lead_kick_is_three_eighths_of_the_deficit():
-    # 150 wanted of a 400 deficit, 1000 x 150 / (16 x 200) rounded
-    assert sequence.lead_kick(400, 200) == (47, 1)
-    assert sequence.lead_kick(2000, 100) == (59, 8)
+    # 150 wanted of a 400 deficit, 2000 x 150 / (16 x 200) rounded
+    assert sequence.lead_kick(400, 200) == (94, 1)
+    assert sequence.lead_kick(2000, 100) == (117, 8)
     assert sequence.lead_kick(40, 200) == (0, 0)
     assert sequence.lead_kick(-100, 200) == (0, 0)
 
@@ -40,12 +40,13 @@ def test_lead_kick_is_three_eighths_of_the_deficit():
 def test_counted_kick_scales_with_the_lead_or_the_nominal_step():
     # 248 wanted; the lead's 20 code-cycles made 100 edges
     assert sequence.counted_kick(1024, 900, 200, 20, 100) == (50, 1)
-    assert sequence.counted_kick(1024, 900, 200, 40, 100) == (50, 2)
-    # no lead: 1000 x 248 / (16 x 200)
-    assert sequence.counted_kick(1024, 900, 200, 0, 0) == (39, 2)
-    assert sequence.counted_kick(1024, 900, 200, 20, -3) == (39, 2)
-    # a start above the target still gets 3 % of it
-    assert sequence.counted_kick(1024, 1100, 200, 20, 100) == (12, 1)
+    assert sequence.counted_kick(1024, 900, 200, 40, 100) == (99, 1)
+    assert sequence.counted_kick(1024, 900, 200, 80, 100) == (99, 2)
+    # no lead: 2000 x 248 / (16 x 200)
+    assert sequence.counted_kick(1024, 900, 200, 0, 0) == (78, 2)
+    assert sequence.counted_kick(1024, 900, 200, 20, -3) == (78, 2)
+    # a start above the target still gets 3 % of it, raised to the lowest code
+    assert sequence.counted_kick(1024, 1100, 200, 20, 100) == (24, 1)
 
 
 def test_trim_scales_exactly_with_the_kick_length():
@@ -86,8 +87,35 @@ def test_weak_pump_gets_a_longer_kick():
     assert weak.trim > 1.8 * strong.trim
 
 
+@pytest.mark.parametrize("units, setting", [
+    (0, (0, 0)), (1, (1, 0)), (76, (76, 0)), (127, (127, 0)), (128, (64, 1)), (129, (65, 1)), (253, (127, 1)),
+    (254, (127, 1)),
+])
+def test_trim_setting_doubles_the_unit_above_127(units, setting):
+    assert trim_setting(units) == setting
+
+
+@pytest.mark.parametrize("units", [255, 400, -1, True, 130.0, None])
+def test_trim_setting_refuses_what_the_pump_cannot_give(units):
+    assert trim_setting(units) is None
+
+
+def test_weak_pump_calibrates_in_range_one():
+    params = corner(0.4, 1.0, 1.0)
+    plant = Plant(params, seed=3, ring_phase=0.4)
+    outcome = sequence.StartUp(plant, 1).start()
+    assert outcome.locked_at >= 0 and not outcome.cal_fail
+    assert outcome.trim_range == 1 and outcome.trim == 2 * outcome.trim_code
+    wanted = sequence.trim_from_count(outcome.cal_code, outcome.kick_cycles, 16, outcome.gain_count)
+    assert 127 < wanted <= 254 and outcome.trim_code == (wanted + 1) // 2
+    sequence.hold(plant, outcome.band, outcome.trim, 1, 40, 1 / params.f_ref)
+    icp = outcome.trim * (params.icp_lsb_up + params.icp_lsb_dn) / 2
+    gain = icp * params.gain(outcome.band, plant.vc) / (16 * (params.c1 + params.c2) * params.f_ref ** 2)
+    assert gain == pytest.approx(sequence.LOOP_GAIN, rel=1 / outcome.trim + 0.04)
+
+
 def test_trim_out_of_range_fails_and_leaves_the_loop_open():
-    plant = Plant(corner(0.4, 1.0, 1.0), seed=3, ring_phase=0.4)
+    plant = Plant(corner(0.2, 1.0, 1.0), seed=3, ring_phase=0.4)
     closed = []
     step = plant.reference_cycle
 
@@ -97,7 +125,7 @@ def test_trim_out_of_range_fails_and_leaves_the_loop_open():
 
     plant.reference_cycle = watched
     outcome = sequence.StartUp(plant, 1).start()
-    assert sequence.trim_from_count(outcome.cal_code, outcome.kick_cycles, 16, outcome.gain_count) > 63
+    assert sequence.trim_from_count(outcome.cal_code, outcome.kick_cycles, 16, outcome.gain_count) > 254
     assert outcome.cal_fail and outcome.locked_at < 0
     assert outcome.trim == 0
     assert not any(closed)
@@ -126,3 +154,13 @@ def test_gain_target_is_the_sequencers():
     assert found == [str(sequence.GAIN_Q8)]
     assert sequence.GAIN_Q8 == round(0.19 * 0.85 * 64 * 256) == 2646
     assert sequence.TARGET_GAIN == pytest.approx(0.19 * 0.85, rel=1e-3)
+
+
+def test_kick_sizing_is_the_sequencers():
+    # the kick's scale and code range are the same numbers in the logic and in the Python steps
+    text = (Path(__file__).resolve().parents[1] / "logic/sequencer.sv").read_text()
+    found = {name: re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+             for name in ("CAL_SCALE_Q4", "CAL_CODE_MIN", "CAL_CODE_MAX")}
+    low, high = sequence.CAL_CODE_RANGE
+    assert found == {"CAL_SCALE_Q4": [str(sequence.CAL_SCALE_Q4)], "CAL_CODE_MIN": [str(low)], "CAL_CODE_MAX": [str(high)]}
+    assert (low, high) == (24, 127) and sequence.CAL_SCALE_Q4 == 2000
