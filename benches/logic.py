@@ -18,7 +18,7 @@ TESTBENCH = LOGIC / "tb"
 TOP = "mdll_logic"
 CASES = (
     "cold_start", "relock_12_to_16", "reference_step", "one_edge_short", "between_bands",
-    "crossed_corners", "phase_sweep", "cannot_reach", "recovery_timeout",
+    "crossed_corners", "phase_sweep", "cannot_reach", "recovery_timeout", "trim_range",
 )
 # The model bench runs every case of the closed-loop testbench around its corner's plant, the
 # calibration mirror as well, which the unit tests run around the nominal plant.

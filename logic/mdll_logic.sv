@@ -22,7 +22,8 @@ module mdll_logic (
     output logic       ps0,
     output logic       ps1,
     output logic [3:0] b,
-    output logic [5:0] tr,
+    output logic [6:0] tr,
+    output logic       trr,
     output logic       pd_en,
     output logic       inj_en,
     output logic       force_up,
@@ -38,7 +39,8 @@ module mdll_logic (
     logic [4:0]         ratio;
     logic               mode_write, band_force, trim_force;
     logic [3:0]         host_band;
-    logic [5:0]         host_trim;
+    logic [6:0]         host_trim;
+    logic               host_range;
     logic               lock, loss, timeout, recover, track;
     logic               bias_ok, band_done, cal_done, cal_fail, lost;
 
@@ -66,17 +68,17 @@ module mdll_logic (
 
     sequencer sequencer (
         .clock(ref_clk), .reset_n(reset_n_sync),
-        .mode, .mode_write, .band_force, .host_band, .trim_force, .host_trim,
+        .mode, .mode_write, .band_force, .host_band, .trim_force, .host_trim, .host_range,
         .edges, .lock, .timeout, .recover,
-        .bias_en, .preset_en, .preset_sel({ps1, ps0}), .band(b), .trim(tr), .pd_en, .inj_en, .force_up,
-        .track, .ratio, .bias_ok, .band_done, .cal_done, .cal_fail
+        .bias_en, .preset_en, .preset_sel({ps1, ps0}), .band(b), .trim(tr), .trim_range(trr), .pd_en,
+        .inj_en, .force_up, .track, .ratio, .bias_ok, .band_done, .cal_done, .cal_fail
     );
 
     registers registers (
         .clock(ref_clk), .reset_n(reset_n_sync),
         .write(reg_write), .address(reg_address), .write_data(reg_write_data), .read_data(reg_read_data),
-        .mode, .mode_write, .host_band, .band_force, .host_trim, .trim_force,
-        .band(b), .trim(tr), .bias_ok, .band_done, .cal_done, .cal_fail, .lock, .loss, .lost
+        .mode, .mode_write, .host_band, .band_force, .host_trim, .host_range, .trim_force,
+        .band(b), .trim(tr), .trim_range(trr), .bias_ok, .band_done, .cal_done, .cal_fail, .lock, .loss, .lost
     );
 
 endmodule

@@ -13,11 +13,13 @@ module registers (
     output logic       mode_write,
     output logic [3:0] host_band,
     output logic       band_force,
-    output logic [5:0] host_trim,
+    output logic [6:0] host_trim,
+    output logic       host_range,
     output logic       trim_force,
 
     input  logic [3:0] band,
-    input  logic [5:0] trim,
+    input  logic [6:0] trim,
+    input  logic       trim_range,
     input  logic       bias_ok,
     input  logic       band_done,
     input  logic       cal_done,
@@ -37,13 +39,14 @@ module registers (
             host_band  <= '0;
             band_force <= 1'b0;
             host_trim  <= '0;
+            host_range <= 1'b0;
             trim_force <= 1'b0;
             lost       <= 1'b0;
         end else begin
             mode_write <= write && address == MODE;
             if (write && address == MODE) mode <= write_data[0];
-            if (write && address == BAND) {band_force, host_band} <= write_data[4:0];
-            if (write && address == TRIM) {trim_force, host_trim} <= write_data[6:0];
+            if (write && address == BAND) {trim_force, band_force, host_band} <= write_data[5:0];
+            if (write && address == TRIM) {host_range, host_trim} <= write_data;
 
             // hold lost until the status register is written
             if (loss)                             lost <= 1'b1;
@@ -54,8 +57,8 @@ module registers (
     always_comb
         case (address)
             MODE:    read_data = {7'b0, mode};
-            BAND:    read_data = {3'b0, band_force, band};
-            TRIM:    read_data = {1'b0, trim_force, trim};
+            BAND:    read_data = {2'b0, trim_force, band_force, band};
+            TRIM:    read_data = {trim_range, trim};
             default: read_data = {2'b0, lost, lock, cal_fail, cal_done, band_done, bias_ok};
         endcase
 

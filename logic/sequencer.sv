@@ -12,14 +12,14 @@ module sequencer #(
     parameter int VC_MIN_MV     = 200,
     parameter int VC_MAX_MV     = 450,
     // Code-cycles of force_up that a wanted change of the 64-cycle count needs, times 16 over the
-    // ring's change between vlo and vhi in 32 cycles: 16 (VHI_MV - VLO_MV) / (2 x 0.8 mV), 0.8 mV being
-    // what one code puts on the filter in a cycle (0.32 uA for 4 ns on 1.6 pF). The trim is scaled from
+    // ring's change between vlo and vhi in 32 cycles: 16 (VHI_MV - VLO_MV) / (2 x 0.4 mV), 0.4 mV being
+    // what one code puts on the filter in a cycle (0.16 uA for 4 ns on 1.6 pF). The trim is scaled from
     // the calibration code as if the pump were linear, and its current a code falls by 5 to 6 % from
-    // code 12 to 38, so no lower code is used. One cycle at code 63 moves vc by only about 50 mV, so
-    // a kick runs for up to 8 cycles.
-    parameter int CAL_SCALE_Q4  = 1000,
-    parameter int CAL_CODE_MIN  = 12,
-    parameter int CAL_CODE_MAX  = 63,
+    // code 24 to 76, so no lower code is used. Kicks stay in range 0. One cycle at code 127 moves vc by
+    // only about 50 mV, so a kick runs for up to 8 cycles.
+    parameter int CAL_SCALE_Q4  = 2000,
+    parameter int CAL_CODE_MIN  = 24,
+    parameter int CAL_CODE_MAX  = 127,
     // Loop gain Icp Kvco / (N C fref^2) of 0.19 a cycle, times 64 cycles and 256, as counted through
     // force_up. One code of force_up gives 0.85 of the detector's charge slope (model bench detector
     // runs, 0.847 to 0.855 over tt, ss and ff), so the count's target is 0.85 of 0.19.
@@ -34,7 +34,8 @@ module sequencer #(
     input  logic               band_force,
     input  logic [3:0]         host_band,
     input  logic               trim_force,
-    input  logic [5:0]         host_trim,
+    input  logic [6:0]         host_trim,
+    input  logic               host_range,
 
     input  logic signed [11:0] edges,
     input  logic               lock,
@@ -45,7 +46,8 @@ module sequencer #(
     output logic               preset_en,
     output logic [1:0]         preset_sel,
     output logic [3:0]         band,
-    output logic [5:0]         trim,
+    output logic [6:0]         trim,
+    output logic               trim_range,
     output logic               pd_en,
     output logic               inj_en,
     output logic               force_up,
@@ -86,7 +88,7 @@ module sequencer #(
     logic signed [13:0]  mid_count;
     logic [3:0]          mid_band;
     logic                mid_known;
-    logic [5:0]          cal_code;
+    logic [6:0]          cal_code;
     logic [1:0]          kick_shift;
     logic                lead_given;
     logic signed [13:0]  start_count;
@@ -94,7 +96,8 @@ module sequencer #(
     logic signed [13:0]  count_end;
     logic [1:0]          close_sel;
     logic                close_preset;
-    logic [5:0]          cal_trim;
+    logic [6:0]          cal_trim;
+    logic                cal_range;
     logic [1:0]          restarts;
     logic                divider_started;
 
@@ -173,12 +176,12 @@ module sequencer #(
     // Size the kick to end as far above the target as it starts below, and at least 3 % of it. The
     // lead's own change of the count, where there was one, gives the codes that this needs.
     logic signed [13:0] deficit, wanted, lead_change;
-    logic [8:0]         lead_charge;
+    logic [9:0]         lead_charge;
     logic               measured;
     assign deficit     = target_cal - count_before;
     assign wanted      = (deficit <<< 1) > (target_cal >>> 5) ? deficit <<< 1 : target_cal >>> 5;
     assign lead_change = count_before - start_count;
-    assign lead_charge = 9'(cal_code) << kick_shift;
+    assign lead_charge = 10'(cal_code) << kick_shift;
     assign measured    = lead_given && lead_change > 0;
 
     // Close the loop from the level nearest above the target among the presets and the step's end,
@@ -214,7 +217,7 @@ module sequencer #(
     logic               divider_start, divider_done, divider_overflow;
     logic [25:0]        dividend;
     logic [18:0]        divisor;
-    logic [8:0]         quotient;
+    logic [9:0]         quotient;
     logic signed [13:0] gain_count;
 
     assign gain_count = count_next - count_before;
@@ -235,7 +238,7 @@ module sequencer #(
         end
     end
 
-    divider #(.DIVIDEND_BITS(26), .DIVISOR_BITS(19), .QUOTIENT_BITS(9)) divide (
+    divider #(.DIVIDEND_BITS(26), .DIVISOR_BITS(19), .QUOTIENT_BITS(10)) divide (
         .clock, .reset_n, .start(divider_start), .dividend, .divisor,
         .done(divider_done), .overflow(divider_overflow), .quotient
     );
@@ -244,25 +247,25 @@ module sequencer #(
 
     // Split a charge in code-cycles into the shortest kick of 2^shift cycles whose rounded code
     // stays at or under CAL_CODE_MAX
-    logic [5:0] split_code;
+    logic [6:0] split_code;
     logic [1:0] split_shift;
     always_comb begin
-        split_code  = 6'(CAL_CODE_MAX);
+        split_code  = 7'(CAL_CODE_MAX);
         split_shift = 2'(KICK_SHIFT_MAX);
         if (!divider_overflow) begin
             for (int shift = KICK_SHIFT_MAX; shift >= 0; shift--)
-                if (quotient <= 9'(CAL_CODE_MAX << shift)) begin
-                    split_code  = 6'((quotient + 9'((1 << shift) >> 1)) >> shift);
+                if (quotient <= 10'(CAL_CODE_MAX << shift)) begin
+                    split_code  = 7'((quotient + 10'((1 << shift) >> 1)) >> shift);
                     split_shift = 2'(shift);
                 end
-            if (quotient < 9'(CAL_CODE_MIN)) split_code = 6'(CAL_CODE_MIN);
+            if (quotient < 10'(CAL_CODE_MIN)) split_code = 7'(CAL_CODE_MIN);
         end
     end
 
     // a lead too short for the lowest code is left out
     logic kick_end, lead_due;
     assign kick_end = cycle == (8'd1 << kick_shift) - 8'd1;
-    assign lead_due = divider_overflow || quotient >= 9'(CAL_CODE_MIN);
+    assign lead_due = divider_overflow || quotient >= 10'(CAL_CODE_MIN);
 
     logic calibrating, released;
     assign calibrating = state == CAL_LEAD || state == CAL_BEFORE || state == CAL_CODE || state == CAL_KICK
@@ -277,6 +280,7 @@ module sequencer #(
             preset_sel <= VMID;
             band       <= '0;
             trim       <= '0;
+            trim_range <= 1'b0;
             pd_en      <= 1'b0;
             inj_en     <= 1'b0;
             force_up   <= 1'b0;
@@ -294,6 +298,7 @@ module sequencer #(
             band       <= state == SEARCH ? work_band | (4'd1 << bit_index) : work_band;
             trim       <= calibrating ? cal_code
                         : trim_force ? host_trim : cal_trim;
+            trim_range <= !calibrating && (trim_force ? host_range : cal_range);
             pd_en      <= state == TRACK;
             inj_en     <= state == TRACK;
             force_up   <= state == CAL_LEAD || state == CAL_KICK || (state == TRACK && recover);
@@ -320,7 +325,7 @@ module sequencer #(
             mid_count       <= '0;
             mid_band        <= '0;
             mid_known       <= 1'b0;
-            cal_code        <= 6'(CAL_CODE_MIN);
+            cal_code        <= 7'(CAL_CODE_MIN);
             kick_shift      <= '0;
             lead_given      <= 1'b0;
             start_count     <= '0;
@@ -329,6 +334,7 @@ module sequencer #(
             close_sel       <= VMID;
             close_preset    <= 1'b0;
             cal_trim        <= '0;
+            cal_range       <= 1'b0;
             restarts        <= '0;
             divider_started <= 1'b0;
             bias_ok         <= 1'b0;
@@ -490,15 +496,16 @@ module sequencer #(
                         end
                     end
 
-                    // set the trim from the counted change, rounded
+                    // set the trim from the counted change, rounded, halving it in range 1
                     CAL_TRIM: begin
                         divider_started <= 1'b1;
                         if (divider_done) begin
-                            if (divider_overflow || quotient == 9'd0 || quotient > 9'd63) begin
+                            if (divider_overflow || quotient == 10'd0 || quotient > 10'(2 * CAL_CODE_MAX)) begin
                                 cal_fail <= 1'b1;
                                 state    <= FAIL;
                             end else begin
-                                cal_trim     <= 6'(quotient);
+                                cal_range    <= quotient > 10'(CAL_CODE_MAX);
+                                cal_trim     <= quotient > 10'(CAL_CODE_MAX) ? 7'((quotient + 10'd1) >> 1) : 7'(quotient);
                                 cal_done     <= 1'b1;
                                 close_sel    <= best_sel;
                                 close_preset <= best_preset;

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "logic" / "tb"), str(ROOT)]
 
 import cases  # noqa: E402
-from model.plant import PlantParams  # noqa: E402
+from model.plant import PlantParams, trim_setting  # noqa: E402
 
 # load the bench by path, since benches/ also holds a module named model
 _spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -148,7 +148,8 @@ class FakeLoop:
     def __init__(self, params, trim, band, vc, mode):
         self.params = params
         self.plant = type("Plant", (), {"vc": vc})()
-        self.ctl = {"trim": trim, "band": band, "mode": mode}
+        code, trim_range = trim_setting(trim)
+        self.ctl = {"trim": code, "trim_range": trim_range, "band": band, "mode": mode}
 
     def controls(self):
         return self.ctl
@@ -160,6 +161,8 @@ def test_loop_gain_has_the_known_answer():
     expected = 32 * 0.36e-6 * kvco / (16 * 1.6e-12 * 250e6 ** 2)
     assert cases.loop_gain(FakeLoop(params, 32, 2, 0.31, 1)) == pytest.approx(expected, rel=1e-9)
     assert cases.loop_gain(FakeLoop(params, 32, 2, 0.31, 0)) == pytest.approx(expected * 16 / 12, rel=1e-9)
+    # range 1 doubles the unit, so code 80 there gives five times code 32 in range 0
+    assert cases.loop_gain(FakeLoop(params, 160, 2, 0.31, 1)) == pytest.approx(5 * expected, rel=1e-9)
 
 
 def test_tally_counts_checks_and_failures():
@@ -171,7 +174,7 @@ def test_tally_counts_checks_and_failures():
 
 class RecordedLoop:
     def __init__(self, rows):
-        self.records = [{"ctl": {"force_up": force, "pd_en": pd_en, "trim": trim}, "vc": vc}
+        self.records = [{"ctl": {"force_up": force, "pd_en": pd_en, "trim": trim, "trim_range": 0}, "vc": vc}
                         for force, pd_en, trim, vc in rows]
 
 

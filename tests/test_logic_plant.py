@@ -171,7 +171,7 @@ def test_full_bench_prints_no_lock_time_after_a_failed_cold_start(tmp_path, monk
     assert logic_bench.full() == 0
     out = capsys.readouterr().out
     assert "lock_time_us" not in out
-    assert re.search(r"^failures = 1$", out, re.M) and re.search(r"^cases = 10$", out, re.M)
+    assert re.search(r"^failures = 1$", out, re.M) and re.search(r"^cases = 11$", out, re.M)
 
 
 def test_plant_cases_sum_every_case_and_keep_the_lock_time_only_when_clean(tmp_path, monkeypatch, capsys):
@@ -186,7 +186,7 @@ def test_plant_cases_sum_every_case_and_keep_the_lock_time_only_when_clean(tmp_p
     assert logic_bench.plant_cases("plant.json") == 0
     out = capsys.readouterr().out
     assert re.search(r"^logic_case_failures = 2$", out, re.M) and re.search(r"^lock_time_us = 1\.6000$", out, re.M)
-    assert re.search(r"^logic_cases = 10$", out, re.M)
+    assert re.search(r"^logic_cases = 11$", out, re.M)
 
     monkeypatch.setattr(logic_bench, "closed_loop", lambda folder, case, params=None: closed_loop(folder, case, failing=3))
     assert logic_bench.plant_cases("plant.json") == 0

@@ -7,7 +7,7 @@ import numpy as np
 
 from harness import COUNTER_DELAY_S, Loop
 from model import sequence
-from model.plant import Plant, PlantParams
+from model.plant import TRIM_CODE_MAX, Plant, PlantParams, trim_setting
 
 MODE, BAND, TRIM, STATUS = 0, 1, 2, 3
 LOCK_LIMIT_S = 2e-6
@@ -15,6 +15,7 @@ HOLD_CYCLES = 40
 TARGET_GAIN = sequence.LOOP_GAIN
 GAIN_TOLERANCE = 0.04
 PHASES = 50
+MIRROR_CODES = 2
 
 
 def ratio(mode):
@@ -51,12 +52,17 @@ def limit_cycles(params, seconds=LOCK_LIMIT_S):
     return int(math.floor(seconds * params.f_ref))
 
 
+def trim_units(ctl):
+    """The trim in range-0 units, the code doubled in range 1."""
+    return ctl["trim"] << ctl["trim_range"]
+
+
 def loop_gain(loop):
     """Icp Kvco / (N C fref^2) with the trim in use and the ring's gain where the loop sits."""
     params, plant = loop.params, loop.plant
     ctl = loop.controls()
     kvco = params.gain(ctl["band"], plant.vc)
-    icp = ctl["trim"] * (params.icp_lsb_up + params.icp_lsb_dn) / 2
+    icp = trim_units(ctl) * (params.icp_lsb_up + params.icp_lsb_dn) / 2
     return icp * kvco / (ratio(ctl["mode"]) * (params.c1 + params.c2) * params.f_ref ** 2)
 
 
@@ -72,7 +78,7 @@ def calibration_kicks(loop):
         while end + 1 < len(records) and records[end + 1]["ctl"]["force_up"] and not records[end + 1]["ctl"]["pd_en"]:
             end += 1
         after = records[min(end + 2, len(records) - 1)]["vc"]
-        runs.append((ctl["trim"], end - index + 1, records[max(index - 1, 0)]["vc"], after))
+        runs.append((trim_units(ctl), end - index + 1, records[max(index - 1, 0)]["vc"], after))
         index = end + 1
     return runs
 
@@ -196,8 +202,9 @@ async def reference_step(dut, params):
                 if loop is None:
                     continue
                 if scale != 1.0:
-                    trim = min(63, round(loop.controls()["trim"] * scale))
-                    loop.write(TRIM, 0x40 | trim)
+                    code, trim_range = trim_setting(min(2 * TRIM_CODE_MAX, round(trim_units(loop.controls()) * scale)))
+                    loop.write(TRIM, trim_range << 7 | code)
+                    loop.write(BAND, 0x20)
                 bad = await hold(loop, 30)
                 tally.check(bad == 0, f"{what}: lock dropped before the step")
                 period = 1.0 / (params.f_ref * (1 + sign * 0.01))
@@ -438,7 +445,7 @@ async def crossed_corners(dut, params, design=None):
                 corner = design_passives(scaled_gain(base, gain), design, *passives)
                 loop = await start(dut, corner, mode, seed=31, phase=0.45)
                 lock = await until_lock(loop, loop.reset_cycle)
-                trim, band = loop.controls()["trim"], loop.controls()["band"]
+                trim, band = trim_units(loop.controls()), loop.controls()["band"]
                 needed = needed_trim(corner, band, mode)
                 codes.append(needed)
                 error = loop_gain(loop) / TARGET_GAIN - 1 if lock is not None else math.nan
@@ -521,6 +528,47 @@ async def cannot_reach(dut, params):
     return tally
 
 
+def typical_needed_trim(params, mode):
+    """The median over the bands with a lock point of the trim that each needs, in range-0 units."""
+    needed = [needed_trim(params, band, mode) for band in range(16)]
+    return float(np.median([code for code in needed if not math.isnan(code)]))
+
+
+async def trim_range(dut, params):
+    """A weak pump calibrates in range 1, and one too weak for range 1 ends in cal_fail.
+
+    The pump is scaled so that the bands' median need is 190 units, well inside range 1, or 400 units,
+    beyond its 254.
+    """
+    tally = Tally("trim_range")
+    for mode in (1, 0):
+        typical = typical_needed_trim(params, mode)
+        for wanted in (190, 400):
+            what = f"N = {ratio(mode)}, pump for {wanted} units"
+            weak = scaled_passives(params, typical / wanted, 1.0, 1.0)
+            loop = await start(dut, weak, mode, seed=41, phase=0.3)
+            lock = await until_lock(loop, loop.reset_cycle)
+            ctl = loop.controls()
+            needed = needed_trim(weak, ctl["band"], mode)
+            if wanted <= 2 * TRIM_CODE_MAX:
+                tally.check(lock is not None, f"{what}: no lock within 2 us (band {ctl['band']}, needed {needed:.1f})")
+                tally.check(ctl["trim_range"] == 1, f"{what}: range {ctl['trim_range']}, code {ctl['trim']}")
+                error = loop_gain(loop) / TARGET_GAIN - 1 if lock is not None else math.nan
+                tolerance = 0.5 / max(trim_units(ctl), 1) + GAIN_TOLERANCE
+                tally.check(abs(error) <= tolerance,
+                            f"{what}: loop gain {error * 100:+.1f} % from its target, more than {tolerance * 100:.1f} %")
+                if lock is not None:
+                    tally.figures[f"range_one_code_n{ratio(mode)}"] = ctl["trim"]
+            else:
+                tally.check(loop.flag("cal_fail"), f"{what}: cal_fail not set (trim {ctl['trim']}, range {ctl['trim_range']})")
+                tally.check(lock is None and not ctl["pd_en"], f"{what}: the loop closed")
+            tally.counts(loop, what)
+            print(f"trim range {what}: band {ctl['band']}, code {ctl['trim']}, range {ctl['trim_range']}, "
+                  f"needed {needed:.1f}, cal_fail {int(loop.flag('cal_fail'))}, "
+                  f"lock {lock * 1e6 if lock else float('nan'):.3f} us", flush=True)
+    return tally
+
+
 async def recovery_timeout(dut, params):
     """With a window flag stuck, each try times out 64 cycles after the loop closes, and the third ends in cal_fail."""
     tally = Tally("recovery_timeout")
@@ -563,17 +611,19 @@ async def calibration_mirror(dut, params, design=None):
             loop = await start(dut, corner, mode, seed=31, phase=0.45)
             lock = await until_lock(loop, loop.reset_cycle)
             logic = [(code, cycles) for code, cycles, _, _ in calibration_kicks(loop)]
-            trim = loop.controls()["trim"]
+            trim = trim_units(loop.controls())
 
             model = sequence.StartUp(Plant(corner, seed=31, ring_phase=0.45), mode).start()
             steps = [(model.lead_code, model.lead_cycles)] if model.lead_cycles else []
             steps.append((model.cal_code, model.kick_cycles))
 
             tally.check(lock is not None and model.locked_at >= 0, f"{what}: logic lock {lock}, model lock at {model.locked_at}")
+            # A count one edge apart moves a kick's code by about 2 %, two codes of the 0.16 uA unit near
+            # code 100, so codes agree within MIRROR_CODES.
             agree = len(logic) == len(steps) and all(
-                cycles == model_cycles and abs(code - model_code) <= 1
+                cycles == model_cycles and abs(code - model_code) <= MIRROR_CODES
                 for (code, cycles), (model_code, model_cycles) in zip(logic, steps))
             tally.check(agree, f"{what}: force_up {logic} in the logic, {steps} in the model")
-            tally.check(abs(trim - model.trim) <= 1, f"{what}: trim {trim} in the logic, {model.trim} in the model")
+            tally.check(abs(trim - model.trim) <= MIRROR_CODES, f"{what}: trim {trim} in the logic, {model.trim} in the model")
             print(f"calibration mirror {what}: logic {logic} trim {trim}, model {steps} trim {model.trim}", flush=True)
     return tally

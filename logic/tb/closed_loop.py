@@ -72,5 +72,10 @@ async def recovery_timeout(dut):
 
 
 @cocotb.test()
+async def trim_range(dut):
+    report(await cases.trim_range(dut, plant_params()))
+
+
+@cocotb.test()
 async def calibration_mirror(dut):
     report(await cases.calibration_mirror(dut, plant_params()))

@@ -99,6 +99,7 @@ class Loop:
             "preset_sel": int(dut.ps1.value) * 2 + int(dut.ps0.value),
             "band": dut.b.value.to_unsigned(),
             "trim": dut.tr.value.to_unsigned(),
+            "trim_range": int(dut.trr.value),
             "pd_en": int(dut.pd_en.value),
             "inj_en": int(dut.inj_en.value),
             "force_up": int(dut.force_up.value),

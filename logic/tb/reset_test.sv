@@ -19,7 +19,8 @@ module reset_test;
     logic [7:0] reg_read_data;
     logic       bias_en, preset_en, ps0, ps1, pd_en, inj_en, force_up, mode;
     logic [3:0] b;
-    logic [5:0] tr;
+    logic [6:0] tr;
+    logic       trr;
     logic       ring_on = 1'b0;
     int         failures = 0;
     int         checks = 0;
@@ -46,11 +47,11 @@ module reset_test;
     task automatic check(input string when);
         checks++;
         // Reduce with XOR rather than call $isunknown, whose result this Icarus version tests as true in an if
-        if ((^{reg_read_data, bias_en, preset_en, ps0, ps1, b, tr, pd_en, inj_en, force_up, mode}) === 1'bx) begin
+        if ((^{reg_read_data, bias_en, preset_en, ps0, ps1, b, tr, trr, pd_en, inj_en, force_up, mode}) === 1'bx) begin
             failures++;
             if (failures <= 10)
-                $display("unknown output %s at %0t: read %b bias %b preset %b ps %b%b b %b tr %b pd %b inj %b force %b mode %b",
-                         when, $time, reg_read_data, bias_en, preset_en, ps1, ps0, b, tr, pd_en, inj_en,
+                $display("unknown output %s at %0t: read %b bias %b preset %b ps %b%b b %b tr %b trr %b pd %b inj %b force %b mode %b",
+                         when, $time, reg_read_data, bias_en, preset_en, ps1, ps0, b, tr, trr, pd_en, inj_en,
                          force_up, mode);
         end
     endtask
