@@ -45,13 +45,13 @@ def deck(corner, tstop):
     lines += [
         "vpd_en pd_en 0 {vdd}",
         "xpfd ref_pd u7 en pd_en up upb dn dnb lk_early lk_late vdd 0 pfd",
-        "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc vdd 0 cp",
+        "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 tr6 trr force_up ibias vc vdd 0 cp",
         "vvc vc 0 0.33",
         "vbias vdd ibias_src 0",
         "ibias ibias_src ibias 20u",
         "vforce force_up 0 0",
     ]
-    lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if bit == 5 else 0}" for bit in range(6)]
+    lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if bit == 6 else 0}" for bit in range(7)] + ["vtrr trr 0 0"]
     lines += [
         "clk_early lk_early 0 1f",
         "clk_late lk_late 0 1f",

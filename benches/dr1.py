@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from runner import MeasureError, corner_from_environment, flop_loads, preamble, say, simulate
+from runner import MeasureError, corner_from_environment, flop_loads, preamble, say, simulate, trim_sources
 from ringcurve import PHASES, band_bits, lock_point
 from measure.edges import crossings
 
@@ -15,7 +15,7 @@ T_REF = 1 / F_REF
 CYCLES = 8
 SETTLE_CYCLES = 2
 OFFSETS = (0.03, -0.03)
-TRIM = 34
+TRIM = 68
 
 
 def deck(corner, band, vc, tstop):
@@ -44,14 +44,14 @@ def deck(corner, band, vc, tstop):
         "vps1 ps1 0 0",
     ]
     lines += [f"vb{bit} b{bit} 0 {'{vdd}' if level else 0}" for bit, level in enumerate(band_bits(band))]
-    lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if (TRIM >> bit) & 1 else 0}" for bit in range(6)]
+    lines += trim_sources(TRIM)
     lines += [
         f"xring vc b0 b1 b2 b3 sel selb ref refb {nodes} vdd 0 ring",
         f"xtaps {nodes} {taps} {internal} vdd 0 taps",
         f"xoutbuf {taps} {' '.join(PHASES)} vdd 0 outbuf",
         "xcounter u0 u3 mode inj_en sel selb en wrap g0 g1 g2 g3 vdd 0 counter",
         "xpfd ref_pd u7 en pd_en up upb dn dnb lk_early lk_late vdd 0 pfd",
-        "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vpump vdd 0 cp",
+        "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 tr6 trr force_up ibias vpump vdd 0 cp",
         "xfilter vpump preset_en ps0 ps1 vlo vmid vhi vdd 0 filter",
         "xbias bias_en ibias vlo vmid vhi vdd 0 bias",
     ]

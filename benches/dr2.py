@@ -256,14 +256,14 @@ def held_deck(corner, mode, lock, state, ref_times, tstop, detector=False, saved
         lines += [
             "vpd_en pd_en 0 {vdd}",
             "xpfd ref_pd u7 en pd_en up upb dn dnb lk_early lk_late vdd 0 pfd",
-            "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc vdd 0 cp",
+            "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 tr6 trr force_up ibias vc vdd 0 cp",
             "vbias vdd ibias_src 0",
             "ibias ibias_src ibias 20u",
             "vforce force_up 0 0",
             "clk_early lk_early 0 1f",
             "clk_late lk_late 0 1f",
         ]
-        lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if bit == 5 else 0}" for bit in range(6)]
+        lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if bit == 6 else 0}" for bit in range(7)] + ["vtrr trr 0 0"]
     else:
         lines += ["xload7 u7 vdd 0 mdll_tapload", "xloadref ref_pd vdd 0 mdll_tapload"]
     lines += flop_loads(PHASES)

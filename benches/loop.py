@@ -6,9 +6,10 @@ import sys
 
 import numpy as np
 
-from runner import (ROOT, MeasureError, corner_from_environment, device_count, driven_nodes, ic_lines, mdll_bench,
-                    preamble, reference_pwl, say, simulate, state_at)
+from runner import (ROOT, TRIM_PINS, MeasureError, corner_from_environment, device_count, driven_nodes, ic_lines, mdll_bench,
+                    preamble, reference_pwl, say, simulate, state_at, trim_sources)
 import loopmodel
+from model.plant import TRIM_CODE_MAX, trim_setting
 from model.sequence import TARGET_GAIN
 from realign import (EDGE, F_REF, LEAD, N, PULSE_WINDOW, T_REF, TRANSISTOR_STEP, controls, realignment, report,
                      simulate_stepped)
@@ -139,12 +140,11 @@ def pump_bias(corner, trim, vc):
 
     Returns their internal node voltages under the names they have in the MDLL.
     """
-    bits = " ".join(f"tr{bit}" for bit in range(6))
     lines = [preamble(corner, "* pump bias settled at the lock point"), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
              f"vvc vc 0 {vc:.6f}", "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
              "vforce force_up 0 0"]
-    lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if (trim >> bit) & 1 else 0}" for bit in range(6)]
-    lines += ["xbias bias_en ibias vlo vmid vhi vdd 0 bias", f"xcp up upb dn dnb {bits} force_up ibias vc vdd 0 cp",
+    lines += trim_sources(trim)
+    lines += ["xbias bias_en ibias vlo vmid vhi vdd 0 bias", f"xcp up upb dn dnb {TRIM_PINS} force_up ibias vc vdd 0 cp",
               ".options method=trap reltol=1e-5", f".tran 1p {PUMP_SETTLE * 1e9:g}n 0 20p uic", ".end"]
     result = simulate(corner, "pump_bias", "\n".join(lines) + "\n", PUMP_SETTLE)
     state = state_at(result.waves, PUMP_SETTLE)
@@ -235,10 +235,11 @@ def main():
     gain = N * model.gain * rate / TEST_CODE / model.frequency ** 2
     # Aim at the logic's target as counted through force_up, whose charge a code is 0.85 of the
     # detector's charge slope
-    trim = int(min(63, max(1, round(TARGET_GAIN / gain))))
+    code, trim_range = trim_setting(int(min(2 * TRIM_CODE_MAX, max(1, round(TARGET_GAIN / gain)))))
+    trim = code << trim_range
     say(f"loop: stand-in net UP time {stand_in_net * 1e12:.3f} ps against {net * 1e12:.3f} ps (errors "
         f"{error:.3f} and {injection.error * 1e12:.3f} ps), Nth edge now at {model.nth:.5f} periods; "
-        f"filter rate {rate / 1e6:.2f} mV/ns at code {TEST_CODE}, trim {trim} for a loop gain of "
+        f"filter rate {rate / 1e6:.2f} mV/ns at code {TEST_CODE}, trim {trim} (code {code}, range {trim_range}) for a loop gain of "
         f"{gain * trim:.3f} per cycle")
     print(f"band = {curve.band}")
     print(f"trim = {trim}")

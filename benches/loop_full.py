@@ -5,7 +5,9 @@ import csv
 import sys
 
 
-from runner import ROOT, MeasureError, corner_from_environment, device_count, flop_loads, preamble, say, simulate
+from runner import (ROOT, TRIM_PINS, MeasureError, corner_from_environment, device_count, flop_loads, preamble, say,
+                    simulate, trim_levels)
+from model.plant import TRIM_CODE_MAX
 from ringcurve import band_bits, lock_point
 from measure.loop import cycles, lock_residual, power_mw
 
@@ -25,7 +27,7 @@ CLOSE_CYCLE = 4
 
 # loop gain per reference cycle, and the pump and filter values that set it
 LOOP_GAIN = 0.19
-I_LSB = 1.6e-6
+I_LSB = 0.16e-6
 C_FILTER = 1.6e-12
 
 SAVED = ["ref_pd", "u7", "en", "up", "dn", "u0", "sel", "ref", "p7", "p0"]
@@ -34,7 +36,7 @@ SAVED = ["ref_pd", "u7", "en", "up", "dn", "u0", "sel", "ref", "p7", "p0"]
 def trim_code(gain_hz_per_v):
     """Pump code that gives LOOP_GAIN at the measured ring gain, as the gain calibration would set it."""
     current = LOOP_GAIN * C_FILTER * N * F_REF ** 2 / gain_hz_per_v
-    return int(min(63, max(1, round(current / I_LSB))))
+    return int(min(2 * TRIM_CODE_MAX, max(1, round(current / I_LSB))))
 
 
 def reference_pwl(vdd):
@@ -49,7 +51,7 @@ def deck(corner, band, trim, vc_preset, tstop):
     lines = [preamble(corner, "* closed loop, N = 16")]
     levels = {"bias_en": 1, "preset_en": 0, "ps0": 0, "ps1": 0, "inj_en": 1, "force_up": 0, "mode": 1}
     levels |= {f"b{bit}": level for bit, level in enumerate(band_bits(band))}
-    levels |= {f"tr{bit}": (trim >> bit) & 1 for bit in range(6)}
+    levels |= trim_levels(trim)
     phases = "ck0 ck45 ck90 ck135 ck180 ck225 ck270 ck315"
     lines += [
         "vdd vdd 0 {vdd}",
@@ -63,7 +65,7 @@ def deck(corner, band, trim, vc_preset, tstop):
     close = FIRST_EDGE + (CLOSE_CYCLE + 0.5) * T_REF
     lines += [f"vpd_en pd_en 0 PWL(0 0 {close:.6e} 0 {close + EDGE:.6e} {corner.vdd:g})"]
     lines += [
-        "xdut ref_in bias_en preset_en ps0 ps1 pd_en inj_en force_up mode b0 b1 b2 b3 tr0 tr1 tr2 tr3 tr4 tr5",
+        f"xdut ref_in bias_en preset_en ps0 ps1 pd_en inj_en force_up mode b0 b1 b2 b3 {TRIM_PINS}",
         f"+ {phases} ref_clk wrap g0 g1 g2 g3 lk_early lk_late vc vdd 0 mdll",
     ]
     lines += flop_loads(phases.split())

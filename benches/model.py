@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from runner import ROOT, MeasureError, corner_from_environment, preamble, say
+from runner import ROOT, MeasureError, corner_from_environment, preamble, say, trim_levels, trim_sources
 import realign
 import ringcurve
 import settling
@@ -58,7 +58,7 @@ FORCE_START = 0.45e-9
 FORCE_TIME = 1.0e-9
 FORCE_TAIL = 0.45e-9
 DETECTOR_OFFSETS = [-10e-12, -3e-12, 3e-12, 10e-12]
-DETECTOR_TRIM = 32
+DETECTOR_TRIM = 64
 EDGE = 15e-12
 DETECTOR_NODES = ["up", "upb", "dn", "dnb", "lk_early", "lk_late", "ref_pd", "u7", "en", "ref_pd_src", "u7_src", "en_src"]
 
@@ -173,9 +173,9 @@ class Bench:
                  "xbias bias_en ibias_out vlo vmid vhi vdd 0 bias", "vbias_sense ibias_out ibias 0", "vforce force_up 0 0",
                  "vpd_en pd_en 0 0", "xpfd ref_pd u7 en pd_en up upb dn dnb lk_early lk_late vdd 0 pfd",
                  "clk_early lk_early 0 1f", "clk_late lk_late 0 1f",
-                 "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc vdd 0 cp", f"vvc vc 0 {vc:.6f}"]
+                 "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 tr6 trr force_up ibias vc vdd 0 cp", f"vvc vc 0 {vc:.6f}"]
         lines += detector_inputs({name: "{vdd}" for name in ("ref_pd", "u7", "en")})
-        lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if (DETECTOR_TRIM >> bit) & 1 else 0}" for bit in range(6)]
+        lines += trim_sources(DETECTOR_TRIM)
         lines += [".options method=trap reltol=1e-5", ".control", "set wr_singlescale", "set wr_vecnames",
                   "option numdgt=12", f"tran 10p {PUMP_SETTLE * 1e9:.1f}n 0 50p uic", "wrdata settle.txt all", "quit",
                   ".endc", ".end"]
@@ -214,10 +214,10 @@ class Bench:
                  f"vbhold ibias_hold 0 {ibias:.6f}", "hbsense bnoise 0 vbsense 1", "rbsense bnoise 0 1e6",
                  "vsupply vdd ibias_src 0", f"isupply ibias_src ibias {bias_current:.6e}",
                  "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "vforce force_up 0 0",
-                 "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc vdd 0 cp", "vsense vc vcs 0",
+                 "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 tr6 trr force_up ibias vc vdd 0 cp", "vsense vc vcs 0",
                  f"vvc vcs 0 {vc:.6f}", "hsense isense 0 vsense 1", "rsense isense 0 1e6", "vnin nin 0 dc 0 ac 1",
                  "rnin nin 0 1k"]
-        lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if (DETECTOR_TRIM >> bit) & 1 else 0}" for bit in range(6)]
+        lines += trim_sources(DETECTOR_TRIM)
         # With UP held on, dump and vbn sit far from their settled levels, so the settled state is no
         # guide, and the operating point needs more iterations than the default at ff and -40 C.
         lines += [".options gmin=1e-15 itl1=1000 itl6=200", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "op",
@@ -379,7 +379,7 @@ class Bench:
         # from uic leaves the devices' internal charge at zero, and its kick on vbn and dump took tens of
         # nanoseconds to leave a pump of a few microamperes.
         driven = {"vdd": vdd, "bias_en": vdd, "vc": vc, "force_up": 0.0, "pd_en": 0.0}
-        driven |= {f"tr{bit}": vdd if (DETECTOR_TRIM >> bit) & 1 else 0.0 for bit in range(6)}
+        driven |= {name: vdd if level else 0.0 for name, level in trim_levels(DETECTOR_TRIM).items()}
         items = [f"v({node})={level:.6f}" for node, level in (settled | driven).items()]
         lines += [".ic " + " ".join(items[:6])] + ["+ " + " ".join(items[k:k + 6]) for k in range(6, len(items), 6)]
         lines += detector_inputs({name: f"PWL({pwl(edges)})" for name, edges in (("ref_pd", ref_edges), ("u7", ring_edges), ("en", window))})
@@ -389,9 +389,9 @@ class Bench:
                   f"vforce force_up 0 PWL(0 0 {force:.6e} 0 {force + EDGE:.6e} {vdd:g} {force + FORCE_TIME:.6e} {vdd:g} "
                   f"{force + FORCE_TIME + EDGE:.6e} 0)",
                   "xpfd ref_pd u7 en pd_en up upb dn dnb lk_early lk_late vdd 0 pfd",
-                  "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc vdd 0 cp",
+                  "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 tr6 trr force_up ibias vc vdd 0 cp",
                   f"vvc vc 0 {vc:.6f}", "clk_early lk_early 0 1f", "clk_late lk_late 0 1f"]
-        lines += [f"vtr{bit} tr{bit} 0 {'{vdd}' if (DETECTOR_TRIM >> bit) & 1 else 0}" for bit in range(6)]
+        lines += trim_sources(DETECTOR_TRIM)
         lines += [".options method=trap reltol=1e-5", ".control", "set wr_singlescale", "set wr_vecnames",
                   "option numdgt=12", f"tran 0.5p {stop * 1e9:.4f}n 0 1p", "wrdata detector.txt i(vvc) v(up) v(dn)",
                   "quit", ".endc", ".end"]

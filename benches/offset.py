@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from runner import ROOT, MeasureError, corner_from_environment, device_count, preamble, say, simulate
+from runner import ROOT, MeasureError, corner_from_environment, device_count, preamble, say, simulate, trim_levels
+from model.plant import TRIM_CODE_MAX
 from ringcurve import band_bits
 from measure.edges import crossings
 from measure.offset import injection, lock_figures, nearest_edge, worst
@@ -21,7 +22,7 @@ SECANT_SPAN = 0.04
 # pump code from the ring's gain, as the gain calibration sets it
 LOOP_GAIN = 0.19
 C_LOOP = 1.6e-12
-I_LSB = 0.32e-6
+I_LSB = 0.16e-6
 
 # Free-running ring for the lock point. The ring's bias takes about 0.8 ns to settle from its .ic start,
 # so periods are timed after 0.9 ns.
@@ -59,7 +60,7 @@ FLOP_PIN = "0.47f"
 
 def trim_code(gain):
     current = LOOP_GAIN * C_LOOP * N * F_REF ** 2 / gain
-    return int(min(63, max(1, round(current / I_LSB))))
+    return int(min(2 * TRIM_CODE_MAX, max(1, round(current / I_LSB))))
 
 
 def ring_lines(vc_node, loaded=range(7)):
@@ -170,7 +171,7 @@ PUMP_NODES = {"up", "upb", "dn", "dnb", "lk_early", "lk_late", "ibias"}
 def pump_lines(vc, trim):
     lines = [
         "xpfd ref_pd u7 en pd_en up upb dn dnb lk_early lk_late vdd 0 pfd",
-        "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 force_up ibias vc vdd 0 cp",
+        "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 tr6 trr force_up ibias vc vdd 0 cp",
         f"vvc vc 0 {vc:.6f}",
         "vbias vdd ibias_src 0",
         "ibias ibias_src ibias 20u",
@@ -178,7 +179,7 @@ def pump_lines(vc, trim):
         "clk_early lk_early 0 1f",
         "clk_late lk_late 0 1f",
     ]
-    return lines + level_lines([(f"tr{bit}", (trim >> bit) & 1) for bit in range(6)])
+    return lines + level_lines(list(trim_levels(trim).items()))
 
 
 def driven(name, edges, vdd, fins, flavour):

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from runner import ROOT, MeasureError, device_count, mdll_bench, reference_pwl, say, simulate, state_at
+from runner import ROOT, MeasureError, device_count, mdll_bench, reference_pwl, say, simulate, state_at, trim_levels
 from ringcurve import band_bits
 from settling import TEST_CODE
 from measure.edges import crossings
@@ -48,7 +48,7 @@ def controls(band, trim, pd_en, force_up=0):
     levels = {"bias_en": 1, "preset_en": 0, "ps0": 0, "ps1": 0, "inj_en": 1, "force_up": force_up, "mode": 1,
               "pd_en": pd_en}
     levels |= {f"b{bit}": level for bit, level in enumerate(band_bits(band))}
-    levels |= {f"tr{bit}": (trim >> bit) & 1 for bit in range(6)}
+    levels |= trim_levels(trim)
     return levels
 
 

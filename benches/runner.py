@@ -14,6 +14,9 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.raw import Sweep, check_log, check_output, dot_analyses  # noqa: E402
+from model.plant import trim_setting  # noqa: E402
+
+TRIM_PINS = "tr0 tr1 tr2 tr3 tr4 tr5 tr6 trr"
 
 
 def kit_root():
@@ -35,6 +38,20 @@ def flop_loads(clocks, supply="vddl"):
     for k, clock in enumerate(clocks):
         lines += [f"xflop{k} {clock} 0 qn{k} {supply} 0 DFFHQNx1_ASAP7_75t_R", f"cflop{k} {clock} 0 {FLOP_CLOCK_WIRING}"]
     return lines
+
+
+def trim_levels(units):
+    """Levels of the trim pins for a trim in range-0 units, with the range bit set as the sequencer sets it."""
+    setting = trim_setting(units)
+    if setting is None:
+        raise MeasureError(f"trim {units!r} is outside the pump's range")
+    code, trim_range = setting
+    return {f"tr{bit}": (code >> bit) & 1 for bit in range(7)} | {"trr": trim_range}
+
+
+def trim_sources(units):
+    """A source on each trim pin for a trim in range-0 units."""
+    return [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in trim_levels(units).items()]
 
 
 @dataclass
@@ -173,7 +190,7 @@ def mdll_bench(corner, title, dut, levels, reference, tstop, step, ic=(), uic=Fa
         else:
             lines.append(f"v{name} {name} 0 {'{vdd}' if level else 0}")
     lines += [
-        "xdut ref_in bias_en preset_en ps0 ps1 pd_en inj_en force_up mode b0 b1 b2 b3 tr0 tr1 tr2 tr3 tr4 tr5",
+        f"xdut ref_in bias_en preset_en ps0 ps1 pd_en inj_en force_up mode b0 b1 b2 b3 {TRIM_PINS}",
         f"+ {' '.join(PHASES)} {' '.join(OUTPUTS)} vc vdd 0 {dut}",
     ]
     if flops == "pins":

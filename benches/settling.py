@@ -34,7 +34,7 @@ GUIDE_WINDOW = 0.35e-9
 GUIDE_PERIOD = 50e-12
 
 # force_up test of the pump and filter in the calibration run
-TEST_CODE = 32
+TEST_CODE = 64
 FORCE_TIME = 1e-9
 
 # The stand-in starts mid-cycle and arms itself this long before the first reference edge, so that

@@ -30,7 +30,7 @@ with parameters from schematic block runs at the same corner.
 | Highest band at 0.45 V, -40 / 125 °C | 9.32 / 9.53 GHz | 8.60 / 8.49 GHz | 9.95 / 10.42 GHz | at least 4.2 GHz | bands, schematic |
 | Ring gain ratio between `vlo` and `vhi`, worst band | 1.31 | 1.19 | 1.40 | at most 1.5 | bands, schematic |
 | Band and lock point at 4.0 GHz | 3, 0.336 V | 3, 0.329 V | 2, 0.318 V | 0.20 to 0.45 V | loop, schematic |
-| Pump trim, loop bench and model bench | 38 and 37 | 51 and 50 | 20 and 20 | 1 to 63 | loop, schematic; model |
+| Pump trim in 0.32 µA codes, loop bench and model bench | 38 and 37 | 51 and 50 | 20 and 20 | 1 to 63 | loop, schematic; model |
 | Lock residual, last ten cycles | 0.0095 ps | 0.166 ps | 0.0090 ps | at most 1 ps | loop settling run, schematic with behavioural ring and counter |
 | Settled detector error | +0.70 ps | +0.75 ps | +1.48 ps | | loop settling run, as above |
 | Injection memory, four cycles | +0.077 | -1.134 | +0.259 | -0.1 to 0.1 (project) | loop realignment run, schematic |
@@ -60,15 +60,26 @@ after reset:
    search at `vmid`, counting ring edges over 16 reference cycles, and checks the band's range at
    `vlo` and `vhi` over 32 cycles, stepping a band where the target lies outside it.
 2. It presets `vc` to the highest level below the target and releases it with a first kick of
-   `force_up`, counts 64 cycles, gives a counted kick of 1 to 8 cycles at a code of 12 to 63, and
+   `force_up`, counts 64 cycles, gives a counted kick of 1 to 8 cycles at a code of 24 to 127, and
    counts again. The trim is set from the count change so that the loop's gain Icp·Kvco/(C·N·fref²)
    is 0.19 a cycle. One code of `force_up` gives 0.85 of the detector's charge slope, so the count
-   aims at 0.85 of that (`GAIN_Q8` in `logic/sequencer.sv`).
+   aims at 0.85 of that (`GAIN_Q8` in `logic/sequencer.sv`). A trim of more than 127 units sets the
+   range bit and halves the code, rounded, and a trim of more than 254 units ends in `cal_fail`.
 3. It closes the loop from the level nearest above the target with `inj_en` and `pd_en` raised, and
    `lock_monitor.sv` flags lock after 32 cycles with a correct edge count and quiet window flags.
 
 You can force the band (`band_force`) and the trim (`trim_force`) from the registers. A ring that
 cannot reach N·fref in any band ends in `cal_fail`.
+
+The pump's current is the trim code times 0.16 µA times 1 + `trr`, so the range bit doubles the unit.
+The reference mirror's device `Nref` in `circuits/cp.sp` sets the unit.
+
+| Register | Address | Bits |
+|---|---|---|
+| `mode` | 0 | 0: `mode` (0 for N = 12, 1 for N = 16); a write restarts the band search |
+| `band` | 1 | 3:0 band code, 4: `band_force`, 5: `trim_force` |
+| `trim` | 2 | 6:0 trim code, 7: range bit `trr`; reads the trim in use |
+| `status` | 3 | `bias_ok`, `band_done`, `cal_done`, `cal_fail`, `lock`, `lost` from bit 0; a write clears `lost` |
 
 ## Limitations
 
