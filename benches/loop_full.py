@@ -7,7 +7,7 @@ import sys
 
 from runner import (ROOT, TRIM_PINS, MeasureError, corner_from_environment, device_count, flop_loads, preamble, say,
                     simulate, trim_levels)
-from model.plant import TRIM_CODE_MAX
+from model.plant import PUMP_UNIT, TRIM_CODE_MAX
 from ringcurve import band_bits, lock_point
 from measure.loop import cycles, lock_residual, power_mw
 
@@ -27,7 +27,7 @@ CLOSE_CYCLE = 4
 
 # loop gain per reference cycle, and the pump and filter values that set it
 LOOP_GAIN = 0.19
-I_LSB = 0.16e-6
+I_LSB = PUMP_UNIT
 C_FILTER = 1.6e-12
 
 SAVED = ["ref_pd", "u7", "en", "up", "dn", "u0", "sel", "ref", "p7", "p0"]

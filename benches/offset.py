@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from runner import ROOT, MeasureError, corner_from_environment, device_count, preamble, say, simulate, trim_levels
-from model.plant import TRIM_CODE_MAX
+from model.plant import PUMP_UNIT, TRIM_CODE_MAX
 from ringcurve import band_bits
 from measure.edges import crossings
 from measure.offset import injection, lock_figures, nearest_edge, worst
@@ -22,7 +22,7 @@ SECANT_SPAN = 0.04
 # pump code from the ring's gain, as the gain calibration sets it
 LOOP_GAIN = 0.19
 C_LOOP = 1.6e-12
-I_LSB = 0.16e-6
+I_LSB = PUMP_UNIT
 
 # Free-running ring for the lock point. The ring's bias takes about 0.8 ns to settle from its .ic start,
 # so periods are timed after 0.9 ns.

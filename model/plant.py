@@ -17,6 +17,8 @@ SEQUENCES = {0: GRAY_12, 1: GRAY_16}
 PRESET_NAMES = {0: "vlo", 1: "vmid", 2: "vhi"}
 CONTROLS = ("bias_en", "preset_en", "preset_sel", "band", "trim", "trim_range", "pd_en", "inj_en", "force_up", "mode")
 TRIM_CODE_MAX = 127
+# pump current a code in range 0, set by the reference mirror's Nref in circuits/cp.sp
+PUMP_UNIT = 0.16e-6
 
 
 def trim_setting(units):
