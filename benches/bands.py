@@ -68,7 +68,8 @@ def main():
     print(f"edge_band_margin = {edge_band_margin(codes)}")
 
     devices = device_count(deck(corner, 0, WINDOW[0], flops=False), [corner.netlist, ROOT / "circuits/mdll.sp"])
-    say(f"bands: {curves.runs} runs ({curves.failed} repeated at a finer step), {curves.seconds:.0f} s CPU in ngspice, {curves.points} points, {devices} transistors, "
+    say(f"bands: {curves.runs} runs ({curves.failed} repeated at a finer step, {curves.started_fine} started at it), "
+        f"{curves.seconds:.0f} s CPU in ngspice, {curves.points} points, {devices} transistors, "
         f"{curves.seconds / curves.points / devices * 1e6:.1f} us per device-step")
 
 

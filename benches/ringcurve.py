@@ -114,6 +114,15 @@ def ring_frequency(corner, band, vc, tag="curve"):
     return hertz, result
 
 
+def steps_enough(hertz, step_ps, steps_per_period, slack=1.05):
+    """Whether a run whose longest step was step_ps gave a ring at hertz its steps a period, within slack.
+
+    A ring that ran faster than its guess still passes where its step was held at the longest step,
+    since a repeat sized from the faster ring would run at that same step over fewer periods.
+    """
+    return hertz * step_ps * 1e-12 * steps_per_period <= slack
+
+
 class Curves:
     """Short timed runs of the ring, each sized from a guess of its period, with CPU totals."""
 
@@ -126,7 +135,24 @@ class Curves:
         self.points = 0
         self.runs = 0
         self.failed = 0
+        self.started_fine = 0
+        self.failed_in_row = 0
         self.measured = {}
+
+    def _first_try(self, step_ps, fallback_ps):
+        """(step, reltol) of a run's first attempt.
+
+        Once two runs in a row have failed at the longer step, every later run starts at its repeat's
+        step and tolerance. At ff and -40 C nearly every run failed, each after 3 to 4 s of CPU.
+        """
+        if self.failed_in_row >= 2 and step_ps > fallback_ps + 1e-9:
+            self.started_fine += 1
+            return fallback_ps, "1e-5"
+        return step_ps, "1e-4"
+
+    def _count_attempt(self, step_ps, failed):
+        if step_ps > LONGEST_STEP_PS / 2 + 1e-9:
+            self.failed_in_row = self.failed_in_row + 1 if failed else 0
 
     def _run(self, band, vc, guess_hz, settle=SETTLE_PERIODS, timed=TIMED_PERIODS):
         period = 1 / guess_hz
@@ -137,14 +163,16 @@ class Curves:
         # Newton can fail on the starving gates' charge at long steps, so a failed run is repeated at a
         # quarter of its step and a tighter tolerance, down to 2 ps
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        reltol = "1e-4"
+        step_ps, reltol = self._first_try(step_ps, max(step_ps / 4, LONGEST_STEP_PS / 2))
         while True:
             try:
                 result = simulate(self.corner, name, deck(self.corner, band, vc, stop * 1e9, step_ps, reltol, flops=False), stop)
+                self._count_attempt(step_ps, False)
                 break
             except MeasureError as error:
                 if step_ps <= LONGEST_STEP_PS / 2 + 1e-9:
                     raise
+                self._count_attempt(step_ps, True)
                 step_ps, reltol = max(step_ps / 4, LONGEST_STEP_PS / 2), "1e-5"
                 say(f"  band {band:2d} vc {vc:.3f} V: {error}; repeated at {step_ps:.2f} ps")
                 self.failed += 1
@@ -171,16 +199,18 @@ class Curves:
         the bound that its edge count sets, and a stopped ring gives (0, 0).
         """
         stop = LOW_RUN_NS * 1e-9
-        step_ps, reltol = self.fixed_step_ps or LONGEST_STEP_PS, "1e-4"
+        step_ps, reltol = self._first_try(self.fixed_step_ps or LONGEST_STEP_PS, LONGEST_STEP_PS / 2)
         name = f"{self.tag}_b{band}_{round(vc * 1e4):04d}"
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         while True:
             try:
                 result = simulate(self.corner, name, deck(self.corner, band, vc, LOW_RUN_NS, step_ps, reltol, flops=False), stop)
+                self._count_attempt(step_ps, False)
                 break
             except MeasureError as error:
                 if step_ps <= LONGEST_STEP_PS / 2 + 1e-9:
                     raise
+                self._count_attempt(step_ps, True)
                 step_ps, reltol = LONGEST_STEP_PS / 2, "1e-5"
                 say(f"  band {band:2d} vc {vc:.3f} V: {error}; repeated at {step_ps:.2f} ps")
                 self.failed += 1
@@ -195,8 +225,8 @@ class Curves:
     def frequency(self, band, vc, guess_hz, settle=SETTLE_PERIODS, timed=TIMED_PERIODS):
         """Frequency in Hz at one band and control voltage; 0.0 where the ring has stopped.
 
-        The run is repeated when the ring ran more than 5 % faster than its guess, so that every figure
-        comes from a run of about 50 steps a period or more, and two timed periods.
+        The run is repeated when the ring ran more than 5 % faster than its step allows, so that every
+        figure comes from a run of about 50 steps a period or more, and two timed periods.
         """
         key = (band, round(vc, 6))
         if key in self.measured:
@@ -210,7 +240,7 @@ class Curves:
             if hertz is None:
                 guess = periods if periods else guess / 3
                 continue
-            if hertz <= 1.05 * guess or self.fixed_step_ps:
+            if steps_enough(hertz, step_ps, self.steps_per_period) or self.fixed_step_ps:
                 say(f"  band {band:2d} vc {vc:.3f} V: {hertz / 1e9:.4f} GHz over {periods} periods, step {step_ps:.2f} ps")
                 break
             guess = 1.02 * hertz

@@ -98,3 +98,99 @@ def test_local_gains_of_a_line():
     # 2 per volt of the 5 GHz at band 4 and vmid
     assert gains == pytest.approx([10e9, 10e9])
     assert curves.calls == [(4, 0.273), (4, 0.293), (4, 0.373), (4, 0.393)]
+
+
+# Steps a period of a ring that ran faster than its guess
+
+def test_steps_enough():
+    from ringcurve import steps_enough
+    print("steps a period against the 5 % slack")
+    assert steps_enough(5.0e9, 4.0, 50)
+    assert steps_enough(5.2e9, 4.0, 50)
+    assert not steps_enough(5.3e9, 4.0, 50)
+    assert not steps_enough(5.0e9, 8.0, 50)
+    assert steps_enough(10.0e9, 2.0, 50)
+    assert not steps_enough(10.0e9, 4.0, 50)
+
+
+class ScriptedCurves:
+    """Curves whose runs return a fixed ring frequency, each run's step sized as the bench sizes it."""
+
+    def __init__(self, hertz):
+        from ringcurve import Curves
+        self.curves = Curves(FakeCorner(), "test")
+        self.hertz = hertz
+        self.steps = []
+
+        def run(band, vc, guess_hz, settle, timed):
+            from ringcurve import LONGEST_STEP_PS, STEPS_PER_PERIOD
+            step_ps = min(1e12 / guess_hz / STEPS_PER_PERIOD, LONGEST_STEP_PS)
+            self.steps.append(step_ps)
+            return self.hertz, 3, step_ps
+
+        self.curves._run = run
+
+
+@pytest.mark.parametrize("hertz, guess, runs", [
+    (3.0e9, 2.5e9, 1),    # held at the longest step, so the faster ring stands
+    (8.0e9, 7.0e9, 2),    # sized from the guess, so it is repeated at a finer step
+    (7.1e9, 7.0e9, 1),
+    (5.6e9, 2.0e9, 2),    # too fast even for the longest step
+])
+def test_faster_ring_is_repeated_only_where_its_step_was_too_long(hertz, guess, runs):
+    print(f"ring at {hertz / 1e9:.1f} GHz against a {guess / 1e9:.1f} GHz guess")
+    scripted = ScriptedCurves(hertz)
+    assert scripted.curves.frequency(3, 0.45, guess) == hertz
+    assert len(scripted.steps) == runs
+    assert hertz * scripted.steps[-1] * 1e-12 * 50 <= 1.05
+
+
+# Runs that start at the repeat's step once the longer step keeps failing
+
+def _scripted_simulate(failing, attempts):
+    """A stand-in for simulate: a 4 GHz ring, and a failure wherever failing(step, run) says so."""
+    import re
+    from runner import Result
+
+    def simulate(corner, name, text, stop):
+        step = float(re.search(r"(?m)^\.tran (\S+)p", text).group(1))
+        reltol = re.search(r"reltol=(\S+)", text).group(1)
+        attempts.append((name, step, reltol))
+        if failing(step, len({attempt[0] for attempt in attempts})):
+            raise MeasureError(f"{name}: timestep too small")
+        t, v = _clock(250e-12, stop=stop, step=step * 1e-12)
+        return Result({"time": t, "v(p0)": v}, "", 0.0, len(t))
+    return simulate
+
+
+def _curves():
+    import types
+    from ringcurve import Curves
+    corner = types.SimpleNamespace(vdd=0.70, header="header.spice", netlist="cells.spice", wscale=1.0)
+    return Curves(corner, "test")
+
+
+def test_two_failures_in_a_row_start_later_runs_at_the_repeat_step(monkeypatch):
+    import ringcurve
+    print("every run at the longest step fails")
+    attempts = []
+    monkeypatch.setattr(ringcurve, "simulate", _scripted_simulate(lambda step, run: step > 2.5, attempts))
+    curves = _curves()
+    for band in range(4):
+        assert curves.low_end(band, 0.2) == pytest.approx((4e9, 4e9), rel=1e-3)
+    firsts = [next(attempt for attempt in attempts if attempt[0] == f"test_b{band}_2000") for band in range(4)]
+    assert [first[1] for first in firsts] == [4.0, 4.0, 2.0, 2.0]
+    assert [first[2] for first in firsts] == ["1e-4", "1e-4", "1e-5", "1e-5"]
+    assert curves.failed == 2 and curves.started_fine == 2 and len(attempts) == 6
+
+
+def test_a_single_failure_keeps_the_longer_step(monkeypatch):
+    import ringcurve
+    print("one run fails at the longest step and the next passes")
+    attempts = []
+    monkeypatch.setattr(ringcurve, "simulate", _scripted_simulate(lambda step, run: step > 2.5 and run in (1, 3), attempts))
+    curves = _curves()
+    for band in range(4):
+        curves.low_end(band, 0.2)
+    assert [attempt[1] for attempt in attempts] == [4.0, 2.0, 4.0, 4.0, 2.0, 4.0]
+    assert curves.failed == 2 and curves.started_fine == 0
