@@ -154,7 +154,7 @@ def pump_bias(corner, trim, vc):
     return carried, result
 
 
-def settling_run(corner, curve, model, trim, cells_text):
+def settling_run(corner, curve, model, trim, cells_text, held=False):
     rises = [FIRST_EDGE + k * T_REF + (STEP_PS * 1e-12 if k >= STEP_CYCLE else 0.0) for k in range(CYCLES)]
     tstop = rises[-1] + T_REF - LEAD + 0.02e-9
     close = FIRST_EDGE + (CLOSE_CYCLE + 0.5) * T_REF
@@ -169,7 +169,7 @@ def settling_run(corner, curve, model, trim, cells_text):
         return settling_deck(corner, "* settling run, stand-in ring and counter", model, levels, rises, T_REF / 2,
                              EDGE, tstop, vc, FIRST_EDGE, cells_text, held, carried)
 
-    result = simulate_settling(corner, "settling", deck, tstop)
+    result = simulate_settling(corner, "settling", deck, tstop, held)
     text, top = deck(False)
     report("settling run (stand-in ring and counter)", result, settling_devices(corner, text))
     result.seconds += biased.seconds
@@ -243,8 +243,10 @@ def main():
     print(f"band = {curve.band}")
     print(f"trim = {trim}")
 
-    # Settle the loop with the stand-in ring and counter
-    settled, top, preset, settle_rises = settling_run(corner, curve, model, trim, cells_text)
+    # Settle the loop with the stand-in ring and counter. Start it under the tighter step control where
+    # the calibration run stalled without it, because the settling run on the same stand-ins and detector
+    # stalled there too, minutes into its first attempt.
+    settled, top, preset, settle_rises = settling_run(corner, curve, model, trim, cells_text, calibrated.held)
     seconds["settling run"] = settled.seconds
     settle_cycles = settling_cycles(settled, model, corner.vdd, FIRST_EDGE - 0.1e-9)
     cycle_lines("settling", settle_cycles)

@@ -337,15 +337,24 @@ def settling_deck(corner, title, model, levels, rises, high, edge, tstop, vc, fi
     return text, top
 
 
-def simulate_settling(corner, name, deck, tstop):
-    """Run a stand-in deck, and once more under the tighter step control if it stalls; CPU of both counts."""
+def simulate_settling(corner, name, deck, tstop, held=False):
+    """Run a stand-in deck, and once more under the tighter step control if it stalls; CPU of both counts.
+
+    With held set the deck starts under the tighter control. The result's held tells which deck ran.
+    """
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    try:
-        result = simulate(corner, name, deck(False)[0], tstop)
-    except MeasureError as error:
-        say(f"loop: {name}: {error}; running again with {OPTIONS_HELD} and steps up to {STEP_HELD}")
+    if held:
+        say(f"loop: {name}: started with {OPTIONS_HELD} and steps up to {STEP_HELD}")
         result = simulate(corner, name, deck(True)[0], tstop)
+    else:
+        try:
+            result = simulate(corner, name, deck(False)[0], tstop)
+        except MeasureError as error:
+            say(f"loop: {name}: {error}; running again with {OPTIONS_HELD} and steps up to {STEP_HELD}")
+            result = simulate(corner, name, deck(True)[0], tstop)
+            held = True
     result.seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    result.held = held
     return result
 
 

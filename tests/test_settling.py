@@ -211,3 +211,54 @@ def test_stand_in_edges_follow_phase_and_vc(tmp_path):
     faster = F0 + 6e9 * 0.01
     expected = 15.9 * (1 / faster - 1 / F0)
     assert timing[15.9, 0.31] - timing[15.9, 0.30] == pytest.approx(expected, abs=0.1e-12)
+
+
+# Which deck a stand-in run starts with
+
+def _settling_runs(monkeypatch, stalls):
+    """simulate_settling against a simulate that stalls on the decks named in stalls; returns the decks run."""
+    import settling
+    from runner import Result
+    ran = []
+
+    def simulate(corner, name, text, tstop):
+        ran.append(text)
+        if text in stalls:
+            raise MeasureError(f"{name}: timestep too small")
+        return Result({"time": np.array([0.0, tstop])}, "", 0.0, 2)
+
+    monkeypatch.setattr(settling, "simulate", simulate)
+    return settling, ran
+
+
+def _deck(held):
+    return ("held deck" if held else "free deck"), None
+
+
+def test_a_stalled_deck_is_run_again_held(monkeypatch):
+    print("the free deck stalls")
+    settling, ran = _settling_runs(monkeypatch, {"free deck"})
+    result = settling.simulate_settling(None, "calibration", _deck, 1e-9)
+    assert ran == ["free deck", "held deck"] and result.held
+
+
+def test_a_free_deck_that_runs_is_kept(monkeypatch):
+    print("the free deck runs")
+    settling, ran = _settling_runs(monkeypatch, set())
+    result = settling.simulate_settling(None, "calibration", _deck, 1e-9)
+    assert ran == ["free deck"] and not result.held
+
+
+def test_a_held_start_runs_the_held_deck_alone(monkeypatch):
+    print("the run starts held")
+    settling, ran = _settling_runs(monkeypatch, {"free deck"})
+    result = settling.simulate_settling(None, "settling", _deck, 1e-9, held=True)
+    assert ran == ["held deck"] and result.held
+
+
+def test_a_held_deck_that_stalls_fails(monkeypatch):
+    print("the held deck stalls as well")
+    settling, ran = _settling_runs(monkeypatch, {"free deck", "held deck"})
+    with pytest.raises(MeasureError):
+        settling.simulate_settling(None, "settling", _deck, 1e-9, held=True)
+    assert ran == ["held deck"]
