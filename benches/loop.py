@@ -245,7 +245,7 @@ def main():
 
     # Settle the loop with the stand-in ring and counter. Start it under the tighter step control where
     # the calibration run stalled without it, because the settling run on the same stand-ins and detector
-    # stalled there too, minutes into its first attempt.
+    # stalls there too.
     settled, top, preset, settle_rises = settling_run(corner, curve, model, trim, cells_text, calibrated.held)
     seconds["settling run"] = settled.seconds
     settle_cycles = settling_cycles(settled, model, corner.vdd, FIRST_EDGE - 0.1e-9)

@@ -589,3 +589,53 @@ ff (of which pump, filter and bias 0.648 and 0.851 ps), and none at ss, where th
 is unstable, so 16 of the 31 spec items passed. The loop bench's cycle model now pumps the detector's
 charge, and against the refused transistor runs it misses by 73 % (tt) and 78 % (ff). Every other
 figure equals the run of d77543d above.
+
+## CPU of the band runs
+
+The `bands` bench sizes each run from a guess of the ring's period and repeats a run whose ring came
+out more than 5 % faster than the guess, so that every figure has about 50 steps a period. A run whose
+step was already held at the longest step (4 ps) was repeated at that same step over fewer periods,
+so such a run now stands. At ff and -40 °C nearly every run stopped at its longer step and was
+repeated at 2 ps with a reltol of 1e-5. A failing deck run by itself stopped at 184 ps on `xring.vbp`
+after 3.1 to 3.2 s of CPU, so once two runs in a row have failed, every later run starts at the
+repeat's step and tolerance.
+
+Both columns are `signoff sim` runs on this machine, before (commit fec40cc) and after (commit
+0403cb8). CPU is the bench's own ngspice total. The host ran at 38.8 to 51.9 µs per device-step
+while other benches ran beside these, so compare the points as well: the tt run at -40 °C made the
+same 48 runs with the same 30,899 points both times and took 270 and 285 s.
+
+| Corner | Runs, before and after | Points | CPU (s) | Printed figures |
+|---|---|---|---|---|
+| tt, -40 °C | 48, 48 | 30,899, 30,899 | 270, 285 | equal |
+| tt, 125 °C | 60, 47 | 35,994, 29,104 | 296, 255 | `gain_ratio` 1.312, 1.314 |
+| ff, -40 °C | 49 (38 repeated), 49 (2 repeated, 40 started at 2 ps) | 55,250, 58,327 | 608, 596 | equal |
+| ff, 125 °C | 59, 48 | 35,235, 28,781 | 332, 303 | equal |
+
+The figures were `low_ghz`, `high_ghz`, `overlap_pct`, `gain_ratio` and `edge_band_margin`. The one
+that moved is the tt gain ratio at 125 °C, by 0.15 %, because its gain runs now time four periods in
+place of three. Those runs' frequencies moved by 0.10 % at most (5.1068 to 5.1016 GHz). At ff and
+-40 °C the low ends of bands 7, 8, 9 and 15, which had passed at 4 ps, ran at 2 ps and gave the same
+bound of 0.8333 GHz. There the 36 failed attempts no longer made (about 110 s) are set against about
+40 s more for those four runs, so the saving is about 1 CPU-minute, within the host's spread.
+
+## Settling run at ff started held
+
+At ff the `loop` bench's calibration run stalls at the stand-in decks' 40 ps step and runs again under
+the tighter step control (10 ps steps, chgtol 1e-16), and the settling run did the same. The settling
+run now starts under the tighter control wherever the calibration run needed it, which gives it the
+same deck as the repeat. Both runs below are `signoff sim` at ff, before (commit fec40cc) and after
+(commit 4557f66), side by side on the same host.
+
+| Figure | Before | After |
+|---|---|---|
+| `injection_memory`, `band`, `trim` | 0.2587, 2, 20 | 0.2587, 2, 20 |
+| `lock_residual_ps`, `settled_error_ps` | 0.0090, 1.4844 | 0.0090, 1.4844 |
+| `power_mw`, `static_offset_ps`, `period_spread_ps` | 6.4838, 2.6746, 6.7868 | 6.4838, 2.6746, 6.7868 |
+| `edge_spur_dbc`, `prestep_spread_ps`, `prestep_offset_ps` | -28.04, 0.7792, 0.6334 | -28.04, 0.7792, 0.6334 |
+| settling run CPU (minutes) | 9.45 | 9.24 |
+| whole bench CPU (minutes) | 43.56 | 43.27 |
+
+The failed first attempt stopped early and cost only about 0.2 CPU-minutes, within the host's spread.
+The settling run's 9 CPU-minutes at ff belong to the held deck itself (59,372 points), so starting it
+held saves little, and a coarser held step would need its own comparison.
