@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/mdll.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff demo tables bands loop loop-full model logic clean dr1 dr2 dr5 curves
+.PHONY: test unit signoff demo tables bands loop loop-full model logic clean dr1 dr2 dr5 curves injection
 
 test: unit signoff
 
@@ -52,3 +52,8 @@ dr1 dr2:
 
 curves:
 	mkdir -p build && $(SIGNOFF) sim $(REVIEW) curves --corner tt --out build/curves | tee build/curves.txt
+
+# Realigned ring at its lock point, DUTY=0.4 for another reference duty
+DUTY ?= 0.5
+injection:
+	mkdir -p build && $(SIGNOFF) sim $(REVIEW) injection --corner $(CORNER) -D duty=$(DUTY) --out build/injection-$(CORNER) | tee build/injection-$(CORNER).txt

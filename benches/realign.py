@@ -125,11 +125,11 @@ class Realignment:
         return state_at(self.waves, end - LEAD), self.timed[index].error, index + 1
 
 
-def realignment(corner, curve):
+def realignment(corner, curve, high=T_REF / 2):
     """Whole transistor deck with vc held at the lock point, realigned on every reference edge.
 
-    The detector runs, and its pump current goes into the source that holds vc. Returns a Realignment
-    with every cycle timed, the waited one first.
+    The detector runs, and its pump current goes into the source that holds vc. The reference stays
+    high for the given time each cycle. Returns a Realignment with every cycle timed, the waited one first.
     """
     rises = [ALIGN_EDGE + k * T_REF + (ALIGN_LATE if k else 0.0) for k in range(ALIGN_CYCLES + 1)]
     tstop = rises[-1] + 0.5e-9
@@ -137,7 +137,7 @@ def realignment(corner, curve):
 
     def deck(step):
         return mdll_bench(corner, "* realigned ring at the lock point", "mdll", levels,
-                          reference_pwl(rises, corner.vdd, T_REF / 2, EDGE), tstop, step,
+                          reference_pwl(rises, corner.vdd, high, EDGE), tstop, step,
                           ic=[f".ic {RING_START}"], uic=True, flops="pins")
 
     result, step = simulate_stepped(corner, "realign", deck, tstop)

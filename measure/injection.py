@@ -175,3 +175,30 @@ def steady_value(previous, values, error):
     last = len(values) - 1
     lags = [previous[max(last + 1 - j, 0)] for j in range(1, len(kernel) + 1)]
     return float(values[-1] + sum(share * (error - before) for share, before in zip(kernel, lags)))
+
+
+def bias_steps(t, v, events, before, after):
+    """Signed largest move of a bias from its level before each event, within after of the event.
+
+    The level is read before the event, so a move that has started by then is left out of it.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise MeasureError("time and bias differ in shape")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("time or bias contains NaN or infinite values")
+    events = np.asarray(events, dtype=float)
+    if events.ndim != 1 or not len(events):
+        raise MeasureError("no event to read a bias step at")
+    steps = []
+    for time in events:
+        start, stop = time - before, time + after
+        if not t[0] <= start < stop <= t[-1]:
+            raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record {t[0]:g} to {t[-1]:g} s")
+        level = float(np.interp(start, t, v))
+        inside = v[(t > start) & (t < stop)] - level
+        if not len(inside):
+            raise MeasureError(f"no sample within {after * 1e12:.0f} ps after {time:g} s")
+        steps.append(float(inside[np.argmax(np.abs(inside))]))
+    return steps

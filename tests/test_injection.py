@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.injection import injection_timing, memory_kernel, net_pulse, steady_value
+from measure.injection import bias_steps, injection_timing, memory_kernel, net_pulse, steady_value
 
 VDD = 0.7
 N = 16
@@ -213,3 +213,41 @@ def test_memory_refuses_garbled_input():
                              ([1e-12, 20e-12], [1e-12, np.inf]), ([[1e-12, 20e-12]], [[1e-12, 2e-12]])):
         with pytest.raises(MeasureError):
             memory_kernel(previous, values)
+
+
+def bumped_bias(t, level, bumps):
+    """A bias at level with a triangular bump of each (time, height) starting at that time, 40 ps long."""
+    wave = np.full_like(t, level)
+    for time, height in bumps:
+        wave += height * np.interp(t, [time, time + 10e-12, time + 40e-12], [0.0, 1.0, 0.0], left=0.0, right=0.0)
+    return wave
+
+
+@pytest.mark.parametrize("heights", [(3e-3, -1.5e-3), (-1.5e-3, 3e-3)])
+def test_bias_steps_of_known_bumps(heights):
+    print("bias steps: two bumps of known height and sign")
+    t = np.linspace(0.0, 1e-9, 2001)
+    events = [0.2e-9, 0.6e-9]
+    wave = bumped_bias(t, 0.45, [(event + 5e-12, height) for event, height in zip(events, heights)])
+    steps = bias_steps(t, wave, events, 10e-12, 100e-12)
+    assert steps == pytest.approx(list(heights), abs=2e-5)
+
+
+def test_bias_step_level_is_read_before_the_event():
+    print("bias steps: a bias that moved earlier and stays shows no step")
+    t = np.linspace(0.0, 1e-9, 2001)
+    wave = np.where(t > 0.1e-9, 0.46, 0.45)
+    assert bias_steps(t, wave, [0.5e-9], 10e-12, 100e-12) == pytest.approx([0.0], abs=1e-9)
+
+
+def test_bias_steps_refuse_garbled_input():
+    print("bias steps: no event, a window off the record and a NaN must fail")
+    t = np.linspace(0.0, 1e-9, 2001)
+    wave = np.full_like(t, 0.45)
+    with pytest.raises(MeasureError):
+        bias_steps(t, wave, [], 10e-12, 100e-12)
+    with pytest.raises(MeasureError):
+        bias_steps(t, wave, [0.95e-9], 10e-12, 100e-12)
+    wave[100] = np.nan
+    with pytest.raises(MeasureError):
+        bias_steps(t, wave, [0.5e-9], 10e-12, 100e-12)
