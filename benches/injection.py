@@ -62,11 +62,18 @@ def main():
     rows = ring_cycles(p0, references, N)
     for index, row in enumerate(rows):
         free = row[:-1] * 1e12
-        say(f"injection: cycle {index} free periods {' '.join(f'{value:.2f}' for value in free)} ps, "
+        before = "after a wait" if index == 0 else "timed"
+        say(f"injection: cycle {index} ({before}) free periods {' '.join(f'{value:.2f}' for value in free)} ps, "
             f"median {np.median(free):.3f}, largest deviation {np.max(np.abs(free - np.median(free))):.3f} ps, "
             f"injected interval {row[-1] * 1e12:.2f} ps")
-    spread = period_spread_ps(p0, references, N)
+
+    # Leave out the cycle after the wait, which no locked ring runs
+    spread = period_spread_ps(p0, references[1:], N)
     print(f"period_spread_ps = {spread:.4f}")
+
+    # Take the last three cycles apart, whose previous errors lie close together as in lock
+    settled = period_spread_ps(p0, references[-4:], N)
+    print(f"settled_period_spread_ps = {settled:.4f}")
 
     # Find the extremes of stage 0's inner nodes
     after = t > realigned.rises[0] - 0.1e-9

@@ -365,3 +365,39 @@ previous error, and an unstable loop gives no jitter figure.
 **Cycle model pumped `force_up`'s charge.** The `loop` bench's cycle model took the detector's current
 a code from the `force_up` rate, 0.85 of the detector's charge slope, so its loop gain was about 15 %
 low. It now takes the detector's current as the `force_up` current over 0.85.
+
+## Injection multiplexer
+
+**Reference edges fired the idle multiplexer path.** With `sel` low, the 480-fin data devices of stage
+0's idle path still took the full `ref` and `refb` edges, and their gate charge drove the floating
+inner nodes to -0.19 V (`xr4.na1`) and 0.90 V (`xr0.pa`) at tt. The off select devices then
+conducted, and the period that holds the reference's falling edge was 4.6 ps short. Both paths are
+now select-data-select, and clamps gated by the same select lines hold an idle path's inner nodes at
+their rails. At tt the inner nodes now stay within 0.07 V of the rails and that period moves by
+0.06 ps. At ss it is still 0.4 to 0.5 ps short.
+
+**Memory at ss is not carried by the starving biases.** With the redrawn multiplexer the injected
+cycle's memory at ss was -1.15 ps/ps, as before the redraw. The same realignment run with `vbp` and
+`vbn` held by 1 µF gave -1.12, so the shared biases do not carry it. The realignment run held `vc` at
+the curve's lock point, where the ring ran 0.58 % slow, so its own wave reached stage 3 only 14 ps
+before the injected edge. Stages 1 to 3 then switched again before their outputs had settled (`p1`
+still 60 mV off its rail) and each ran up to 6 ps fast, by an amount that follows the previous error.
+Where the run's errors lay within 7 ps of zero the memory was -0.06 to +0.05 at every corner, and a
+latch of 0.23 of the data width gave -0.01 at ss.
+
+**First free period after an injection.** The period from the injected edge to the next `p0` edge
+is off by +0.07 to +0.14 ps at tt in settled cycles but by -1.0 ps at ss, and by -1.5 ps at tt after
+a previous error of -13 ps. Stage 0 hands over from path a to path b 41 to 80 ps after the injected
+edge, and the clamped inner nodes of path b share charge with the output as they connect.
+
+**Stack of three flattened the gain at 125 °C.** With 160-fin data and 128-fin select devices at a
+third of the first ring's current, the third series device of path b took the starving devices out
+of saturation near `vhi`, and the gain ratio for 3.0 GHz at tt and 125 °C was 1.73. Data devices of
+320 fins and select devices of 256 fins brought it to 1.29.
+
+**Band range against gain ratio.** With the wider stack the ring was too slow at -40 °C: 4.0 GHz fell
+to band 0 at tt and ss. More current (250 to 180 or 200 ohm in the V-to-I) moved it only to 4.36 GHz
+in band 0 at ss, -40 °C, and brought the gain ratio at 125 °C back to 1.55 to 1.73. The V-to-I's
+input device takes 0.18 to 0.21 V of `vc` against 0.14 V across the resistor at tt, so its current at
+`vmid` follows threshold and temperature closely and the bands must span both ends. A V-to-I whose
+input offset follows temperature and process less is still needed.
