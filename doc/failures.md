@@ -374,7 +374,10 @@ inner nodes to -0.19 V (`xr4.na1`) and 0.90 V (`xr0.pa`) at tt. The off select d
 conducted, and the period that holds the reference's falling edge was 4.6 ps short. Both paths are
 now select-data-select, and clamps gated by the same select lines hold an idle path's inner nodes at
 their rails. At tt the inner nodes now stay within 0.07 V of the rails and that period moves by
-0.06 ps. At ss it is still 0.4 to 0.5 ps short.
+0.06 ps. At ss it is still 0.65 ps short, because at 125 °C the slvt outer select leaks with its
+source 40 to 50 mV past the rail. Outer clamps of 128 fins held the nodes within 0.04 V and cut that
+period's error to 0.23 ps, but their drains added charge at the hand-over from path a to path b, and
+the first free period then ran 3.4 ps short, so the 32-fin clamps stay.
 
 **Memory at ss is not carried by the starving biases.** With the redrawn multiplexer the injected
 cycle's memory at ss was -1.15 ps/ps, as before the redraw. The same realignment run with `vbp` and
@@ -382,12 +385,13 @@ cycle's memory at ss was -1.15 ps/ps, as before the redraw. The same realignment
 the curve's lock point, where the ring ran 0.58 % slow, so its own wave reached stage 3 only 14 ps
 before the injected edge. Stages 1 to 3 then switched again before their outputs had settled (`p1`
 still 60 mV off its rail) and each ran up to 6 ps fast, by an amount that follows the previous error.
-Where the run's errors lay within 7 ps of zero the memory was -0.06 to +0.05 at every corner, and a
-latch of 0.23 of the data width gave -0.01 at ss.
+A latch of 0.23 of the data width gave -0.01 at ss but slowed the ring by two bands. With the final
+sizes the run's settled errors lie within 3 ps of zero and the memory is -0.082 (ss), +0.049 (tt) and
++0.095 (ff), so the margin at ff is small.
 
 **First free period after an injection.** The period from the injected edge to the next `p0` edge
-is off by +0.07 to +0.14 ps at tt in settled cycles but by -1.0 ps at ss, and by -1.5 ps at tt after
-a previous error of -13 ps. Stage 0 hands over from path a to path b 41 to 80 ps after the injected
+is off by +0.14 ps at tt in settled cycles but by -1.55 ps at ss and +0.45 ps at ff, and by -1.5 ps
+at tt after a previous error of -13 ps. Stage 0 hands over from path a to path b 41 to 80 ps after the injected
 edge, and the clamped inner nodes of path b share charge with the output as they connect.
 
 **Stack of three flattened the gain at 125 °C.** With 160-fin data and 128-fin select devices at a
@@ -401,3 +405,8 @@ in band 0 at ss, -40 °C, and brought the gain ratio at 125 °C back to 1.55 to 
 input device takes 0.18 to 0.21 V of `vc` against 0.14 V across the resistor at tt, so its current at
 `vmid` follows threshold and temperature closely and the bands must span both ends. A V-to-I whose
 input offset follows temperature and process less is still needed.
+
+**Stage sigma over 0.5 ps.** At half the first ring's current the 768-fin and 544-fin starving
+devices run at a higher gm/ID, and the data devices have 320 fins in place of 480, so the stage-delay
+sigma at 3.0 GHz rose from 0.530 to 0.614 ps. Larger starving devices, or the first ring's current
+density, are still needed.

@@ -589,3 +589,34 @@ ff (of which pump, filter and bias 0.648 and 0.851 ps), and none at ss, where th
 is unstable, so 16 of the 31 spec items passed. The loop bench's cycle model now pumps the detector's
 charge, and against the refused transistor runs it misses by 73 % (tt) and 78 % (ff). Every other
 figure equals the run of d77543d above.
+
+## Injection bench on the redrawn multiplexer
+
+The injection bench (`make injection`) fits the ring's curve and runs one realignment run at the lock
+point. The first ring had 480-fin data devices, path b with no outer select and no clamps, and 35 fF
+band units. The redrawn ring has select-data-select on both paths (320-fin data, 256-fin select
+devices), 32-fin clamps on the idle path's inner nodes, a 24-fin latch, 12 fF band units and about
+half the first ring's current. The spread is taken over the timed cycles after the waited one, and
+the settled spread over the last three, whose previous errors lie within 0.5 ps of each other.
+
+| Ring | Corner | Memory (ps/ps) | Spread, timed / settled (ps) | Inner nodes (V) | Power (mW) | Gain (GHz/V) | CPU-min |
+|---|---|---|---|---|---|---|---|
+| first | tt | +0.077 | 4.58 / 4.26 | -0.195 to 0.897 | 5.97 | 23.5 | 8.3 |
+| redrawn | tt | +0.049 | 1.47 / 0.14 | -0.049 to 0.760 | 3.50 | 25.0 | 10.4 |
+| redrawn | ss | -0.082 | 1.65 / 1.55 | -0.041 to 0.712 | 3.31 | 16.9 | 9.0 |
+| redrawn | ff | +0.095 | 2.18 / 0.45 | -0.064 to 0.805 | 4.27 | 31.8 | 12.5 |
+
+With a 40 % and a 60 % reference duty at tt the memory stayed at +0.049 and the settled spread was
+0.142 and 0.143 ps. In the first ring the period that holds the reference's falling edge was 4.6 ps
+short. In the redrawn ring it is 0.06 ps short at tt and 0.01 ps at ff, but 0.65 ps at ss. With
+128-fin clamps on the outer nodes it was 0.23 ps at ss, but the first free period then ran 3.4 ps
+short and the memory was -0.123. The larger
+spreads come from the first free period after the injected edge (-1.55 ps at ss, +0.45 ps at ff, and
+-1.46 ps at tt after a previous error of -12.8 ps).
+
+The `bands` bench on the redrawn ring gave a gain ratio of 1.29 at tt, 125 °C and 1.30 at ss, 125 °C,
+but 4.0 GHz fell into band 0 at -40 °C (4.157 GHz at `vmid` at tt), so `edge_band_margin` is 0 there.
+
+The one-stage mismatch bench (20 seeds, 3.0 GHz, tt, `python3 benches/stage_mismatch.py`) gave a
+stage-delay sigma of 0.614 ps on the falling edge of the `p0` rail on the redrawn ring, against 0.5 ps
+(the first ring had 0.530 ps), and 0.42 to 0.48 ps on the other edges.
