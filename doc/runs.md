@@ -614,8 +614,18 @@ short and the memory was -0.123. The larger
 spreads come from the first free period after the injected edge (-1.55 ps at ss, +0.45 ps at ff, and
 -1.46 ps at tt after a previous error of -12.8 ps).
 
-The `bands` bench on the redrawn ring gave a gain ratio of 1.29 at tt, 125 °C and 1.30 at ss, 125 °C,
-but 4.0 GHz fell into band 0 at -40 °C (4.157 GHz at `vmid` at tt), so `edge_band_margin` is 0 there.
+The `bands` bench on the redrawn ring (`wscale` 1) gave the figures below. The ss, -40 °C run was
+stopped after its 3.0 GHz search, whose band 1 ran at 2.958 GHz, so 4.0 GHz can only take band 0 there.
+`wscale` 2 was not run.
+
+| Corner | °C | low GHz | high GHz | overlap % | gain ratio | band for 3.0 / 4.0 GHz | edge margin |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.833 | 7.170 | 65.57 | 1.171 | 3 / 0 | 0 |
+| tt | 125 | 0.804 | 7.307 | 94.70 | 1.289 | 7 / 4 | 4 |
+| ss | -40 | 0.833 | 6.634 | 54.50 | | 1 / 0 | 0 |
+| ss | 125 | 0.832 | 6.554 | 57.87 | 1.297 | 4 / 2 | 2 |
+| ff | -40 | 0.417 | 7.616 | 74.13 | 1.096 | 7 / 2 | 2 |
+| ff | 125 | 1.095 | 7.939 | 96.20 | 1.343 | 13 / 7 | 2 |
 
 The one-stage mismatch bench (20 seeds, 3.0 GHz, tt, `python3 benches/stage_mismatch.py`) gave a
 stage-delay sigma of 0.614 ps on the falling edge of the `p0` rail on the redrawn ring, against 0.5 ps
