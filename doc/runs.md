@@ -639,3 +639,44 @@ same deck as the repeat. Both runs below are `signoff sim` at ff, before (commit
 The failed first attempt stopped early and cost only about 0.2 CPU-minutes, within the host's spread.
 The settling run's 9 CPU-minutes at ff belong to the held deck itself (59,372 points), so starting it
 held saves little, and a coarser held step would need its own comparison.
+
+## Injection bench on the redrawn multiplexer
+
+The injection bench (`make injection`) fits the ring's curve and runs one realignment run at the lock
+point. The first ring had 480-fin data devices, path b with no outer select and no clamps, and 35 fF
+band units. The redrawn ring has select-data-select on both paths (320-fin data, 256-fin select
+devices), 32-fin clamps on the idle path's inner nodes, a 24-fin latch, 12 fF band units and about
+half the first ring's current. The spread is taken over the timed cycles after the waited one, and
+the settled spread over the last three, whose previous errors lie within 0.5 ps of each other.
+
+| Ring | Corner | Memory (ps/ps) | Spread, timed / settled (ps) | Inner nodes (V) | Power (mW) | Gain (GHz/V) | CPU-min |
+|---|---|---|---|---|---|---|---|
+| first | tt | +0.077 | 4.58 / 4.26 | -0.195 to 0.897 | 5.97 | 23.5 | 8.3 |
+| redrawn | tt | +0.049 | 1.47 / 0.14 | -0.049 to 0.760 | 3.50 | 25.0 | 10.4 |
+| redrawn | ss | -0.082 | 1.65 / 1.55 | -0.041 to 0.712 | 3.31 | 16.9 | 9.0 |
+| redrawn | ff | +0.095 | 2.18 / 0.45 | -0.064 to 0.805 | 4.27 | 31.8 | 12.5 |
+
+With a 40 % and a 60 % reference duty at tt the memory stayed at +0.049 and the settled spread was
+0.142 and 0.143 ps. In the first ring the period that holds the reference's falling edge was 4.6 ps
+short. In the redrawn ring it is 0.06 ps short at tt and 0.01 ps at ff, but 0.65 ps at ss. With
+128-fin clamps on the outer nodes it was 0.23 ps at ss, but the first free period then ran 3.4 ps
+short and the memory was -0.123. The larger
+spreads come from the first free period after the injected edge (-1.55 ps at ss, +0.45 ps at ff, and
+-1.46 ps at tt after a previous error of -12.8 ps).
+
+The `bands` bench on the redrawn ring (`wscale` 1) gave the figures below. The ss, -40 °C run was
+stopped after its 3.0 GHz search, whose band 1 ran at 2.958 GHz, so 4.0 GHz can only take band 0 there.
+`wscale` 2 was not run.
+
+| Corner | °C | low GHz | high GHz | overlap % | gain ratio | band for 3.0 / 4.0 GHz | edge margin |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.833 | 7.170 | 65.57 | 1.171 | 3 / 0 | 0 |
+| tt | 125 | 0.804 | 7.307 | 94.70 | 1.289 | 7 / 4 | 4 |
+| ss | -40 | 0.833 | 6.634 | 54.50 | | 1 / 0 | 0 |
+| ss | 125 | 0.832 | 6.554 | 57.87 | 1.297 | 4 / 2 | 2 |
+| ff | -40 | 0.417 | 7.616 | 74.13 | 1.096 | 7 / 2 | 2 |
+| ff | 125 | 1.095 | 7.939 | 96.20 | 1.343 | 13 / 7 | 2 |
+
+The one-stage mismatch bench (20 seeds, 3.0 GHz, tt, `python3 benches/stage_mismatch.py`) gave a
+stage-delay sigma of 0.614 ps on the falling edge of the `p0` rail on the redrawn ring, against 0.5 ps
+(the first ring had 0.530 ps), and 0.42 to 0.48 ps on the other edges.
