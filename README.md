@@ -167,7 +167,7 @@ The recorded runs of the design review run on `signoff sim` too, from `benches/r
 | Block | File | Transistors | Function |
 |---|---|---|---|
 | `refbuf` | `circuits/refbuf.sp` | 26 | reference buffer: `ref`, `refb` to the multiplexer, `ref_pd` delayed by a tap and buffer to the detector, `ref_clk` |
-| `ring` | `circuits/ring.sp` | 229 | four current-starved pseudo-differential stages, injection multiplexer in stage 0 whose two paths each have select devices on both sides of the data pair and clamps that hold an idle path's inner nodes at the rails, dummies in stages 1 to 3, 4-bit capacitor band on every node, degenerated V-to-I converter with no floor current |
+| `ring` | `circuits/ring.sp` | 148 | four current-starved pseudo-differential stages, injection multiplexer in stage 0 with select devices on both sides of each data pair and dummies in stages 1 to 3, 4-bit capacitor band on every node, degenerated V-to-I converter with no floor current |
 | `taps` | `circuits/taps.sp` | 32 | inverting tap and equal internal buffer on every ring node |
 | `counter` | `circuits/counter.sp` | 139 | TSPC Gray mod-16 or mod-12 edge counter, `en` and `sel` held until `u3` falls, tapered select drivers, `wrap`, `g[3:0]` |
 | `pfd` | `circuits/pfd.sp` | 100 | gated tri-state detector with reset delay, UP cleared while `ref_pd` is low, window flags |

@@ -368,12 +368,16 @@ low. It now takes the detector's current as the `force_up` current over 0.85.
 
 ## Injection multiplexer
 
+The redraw below was built on the injection bench and the `bands` bench, and is kept out of
+`circuits/ring.sp` because it misses the band edge margin at -40 °C, which the landed ring meets. The
+landed ring is still the one with 480-fin data devices and no clamps.
+
 **Reference edges fired the idle multiplexer path.** With `sel` low, the 480-fin data devices of stage
 0's idle path still took the full `ref` and `refb` edges, and their gate charge drove the floating
 inner nodes to -0.19 V (`xr4.na1`) and 0.90 V (`xr0.pa`) at tt. The off select devices then
-conducted, and the period that holds the reference's falling edge was 4.6 ps short. Both paths are
-now select-data-select, and clamps gated by the same select lines hold an idle path's inner nodes at
-their rails. At tt the inner nodes now stay within 0.07 V of the rails and that period moves by
+conducted, and the period that holds the reference's falling edge was 4.6 ps short. In the redraw
+both paths are select-data-select, and clamps gated by the same select lines hold an idle path's inner
+nodes at their rails. At tt the inner nodes then stay within 0.07 V of the rails and that period moves by
 0.06 ps. At ss it is still 0.65 ps short, because at 125 °C the slvt outer select leaks with its
 source 40 to 50 mV past the rail. Outer clamps of 128 fins held the nodes within 0.04 V and cut that
 period's error to 0.23 ps, but their drains added charge at the hand-over from path a to path b, and
@@ -385,7 +389,7 @@ cycle's memory at ss was -1.15 ps/ps, as before the redraw. The same realignment
 the curve's lock point, where the ring ran 0.58 % slow, so its own wave reached stage 3 only 14 ps
 before the injected edge. Stages 1 to 3 then switched again before their outputs had settled (`p1`
 still 60 mV off its rail) and each ran up to 6 ps fast, by an amount that follows the previous error.
-A latch of 0.23 of the data width gave -0.01 at ss but slowed the ring by two bands. With the final
+A latch of 0.23 of the data width gave -0.01 at ss but slowed the ring by two bands. With the redraw's
 sizes the run's settled errors lie within 3 ps of zero and the memory is -0.082 (ss), +0.049 (tt) and
 +0.095 (ff), so the margin at ff is small.
 
@@ -404,9 +408,21 @@ to band 0 at tt and ss. More current (250 to 180 or 200 ohm in the V-to-I) moved
 in band 0 at ss, -40 °C, and brought the gain ratio at 125 °C back to 1.55 to 1.73. The V-to-I's
 input device takes 0.18 to 0.21 V of `vc` against 0.14 V across the resistor at tt, so its current at
 `vmid` follows threshold and temperature closely and the bands must span both ends. A V-to-I whose
-input offset follows temperature and process less is still needed.
+input offset follows temperature and process less is still needed. More current through the
+mirrors, with the resistor kept, does not serve either: a diode of 192 fins in place of 288 (1.5 times
+the rail current) put 4.0 GHz two bands in at ss, -40 °C, but gave a gain ratio of 1.84 at tt, 125 °C
+and 1.92 at ff, 125 °C, where 3.0 GHz also fell to band 15; 216 fins (1.33 times) gave a margin of one
+band at ss, -40 °C and a gain ratio of 1.66 at tt, 125 °C; and starving devices of 1152 and 816 fins
+with the diodes kept gave 1.84 (tt), 1.69 (ss) and 1.91 (ff) at 125 °C. At high current the ring's
+delay nears that of the unstarved stack, so its curve flattens near `vhi` when hot, while at -40 °C
+the V-to-I gives too little current at `vmid`.
 
 **Stage sigma over 0.5 ps.** At half the first ring's current the 768-fin and 544-fin starving
 devices run at a higher gm/ID, and the data devices have 320 fins in place of 480, so the stage-delay
 sigma at 3.0 GHz rose from 0.530 to 0.614 ps. Larger starving devices, or the first ring's current
 density, are still needed.
+
+**Quarter-period filter zero not yet usable.** With the zero resistor at 0.67 kohm (R C1 of 1.0 ns) on
+the landed ring, the model bench at ff stopped in its pump noise run (transient operating point, time
+step too small), and at tt one logic case check failed where the 1.2 kohm resistor has none. The
+injection's memory on the landed ring is +0.08 (tt) and -1.13 (ss), so the resistor stays at 1.2 kohm.

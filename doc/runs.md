@@ -643,7 +643,8 @@ held saves little, and a coarser held step would need its own comparison.
 ## Injection bench on the redrawn multiplexer
 
 The injection bench (`make injection`) fits the ring's curve and runs one realignment run at the lock
-point. The first ring had 480-fin data devices, path b with no outer select and no clamps, and 35 fF
+point. The redraw below is not in `circuits/ring.sp`, because it misses the band edge margin at -40 °C
+(doc/failures.md). The first ring had 480-fin data devices, path b with no outer select and no clamps, and 35 fF
 band units. The redrawn ring has select-data-select on both paths (320-fin data, 256-fin select
 devices), 32-fin clamps on the idle path's inner nodes, a 24-fin latch, 12 fF band units and about
 half the first ring's current. The spread is taken over the timed cycles after the waited one, and
@@ -680,3 +681,29 @@ stopped after its 3.0 GHz search, whose band 1 ran at 2.958 GHz, so 4.0 GHz can 
 The one-stage mismatch bench (20 seeds, 3.0 GHz, tt, `python3 benches/stage_mismatch.py`) gave a
 stage-delay sigma of 0.614 ps on the falling edge of the `p0` rail on the redrawn ring, against 0.5 ps
 (the first ring had 0.530 ps), and 0.42 to 0.48 ps on the other edges.
+
+Three changes of the redraw's current were run on the `bands` bench at single temperatures (schematic,
+`signoff sim signoff/mdll.toml bands --corner C --at temp=T`). None meets every band row.
+
+| Change | Corner | °C | low GHz | high GHz | overlap % | gain ratio | edge margin |
+|---|---|---|---|---|---|---|---|
+| diodes 192 / 136 fins (1.5 times the rail current) | ss | -40 | 0.475 | 8.343 | 66.31 | 1.177 | 2 |
+| | tt | -40 | 0.469 | 9.280 | 75.18 | 1.160 | 5 |
+| | tt | 125 | 1.283 | 8.576 | 92.21 | 1.839 | 3 |
+| | ff | 125 | 1.743 | 9.461 | 94.28 | 1.916 | 0 |
+| diodes 216 / 153 fins (1.33 times) | ss | -40 | 0.461 | 7.892 | 63.72 | 1.221 | 1 |
+| | tt | 125 | 1.126 | 8.257 | 93.06 | 1.655 | 4 |
+| starving devices 1152 / 816 fins (1.5 times) | ss | -40 | 0.531 | 8.745 | 68.17 | 1.148 | 2 |
+| | tt | -40 | 0.514 | 9.713 | 76.41 | 1.116 | 5 |
+| | tt | 125 | 1.333 | 9.037 | 92.34 | 1.840 | 1 |
+| | ss | 125 | 0.965 | 7.954 | 90.99 | 1.689 | 5 |
+| | ff | 125 | 1.818 | 9.967 | 94.34 | 1.910 | 0 |
+
+The injection bench on the last of these gave a memory of -0.013 ps/ps and a settled spread of
+0.050 ps at tt. At ss the diode change and the starving change both stopped the injection bench,
+because the first two timed cycles followed errors only 3.0 and 3.5 ps apart.
+
+The model bench with the zero resistor at 0.67 kohm (R C1 of 1.0 ns) on the landed ring gave at tt a
+bandwidth of 8.20 MHz, 0 dB of peaking, 0.726 ps of jitter (0.547 ps from pump, filter and bias) and one
+failed logic case check, and at ff it stopped in its pump noise run.
+
