@@ -219,8 +219,10 @@ class Bench:
                  "rnin nin 0 1k"]
         lines += trim_sources(DETECTOR_TRIM)
         # With UP held on, dump and vbn sit far from their settled levels, so the settled state is no
-        # guide, and the operating point needs more iterations than the default at ff and -40 C.
-        lines += [".options gmin=1e-15 itl1=1000 itl6=200", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "op",
+        # guide, and the operating point needs more iterations than the default at ff and -40 C. With
+        # the range bit's diode half the pump's operating point at ff failed every stepping method
+        # until each node got a 1 Tohm shunt, which adds under 1 pA.
+        lines += [".options gmin=1e-15 itl1=1000 itl6=200 rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "op",
                   "wrdata pump_op.txt i(vsense) i(vbsense)", "noise v(isense) vnin dec 10 1e4 1e10", "setplot previous",
                   "wrdata pump_noise.txt onoise_spectrum", "destroy all", "noise v(bnoise) vnin dec 10 1e4 1e10",
                   "setplot previous", "wrdata bias_noise.txt onoise_spectrum", "quit", ".endc", ".end"]

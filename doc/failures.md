@@ -423,6 +423,22 @@ sigma at 3.0 GHz rose from 0.530 to 0.614 ps. Larger starving devices, or the fi
 density, are still needed.
 
 **Quarter-period filter zero not yet usable.** With the zero resistor at 0.67 kohm (R C1 of 1.0 ns) on
-the landed ring, the model bench at ff stopped in its pump noise run (transient operating point, time
-step too small), and at tt one logic case check failed where the 1.2 kohm resistor has none. The
+the ring without clamps, one logic case check of the model bench failed at tt, where the 1.2 kohm
+resistor has none. The same run at ff stopped in the pump noise run described below, so it says
+nothing of the resistor. The
 injection's memory on the landed ring is +0.08 (tt) and -1.13 (ss), so the resistor stays at 1.2 kohm.
+
+**Pump noise operating point at ff.** With the range bit's second diode half in the pump, the model
+bench's pump noise deck (UP held on, `vc` held) found no operating point at ff and -40 °C: gmin
+stepping, source stepping and the transient start all failed, with the zero resistor at 1.2 or
+0.67 kohm, in either range and at other `vc`. A larger gmin or more steps did not help. A 1 Tohm shunt
+on every node (`rshunt`), as the filter run already has, gives the operating point and adds under 1 pA.
+
+**Clamps alone glitch the multiplexer's output at ff.** The redraw's clamps on path a alone, added to
+the landed ring, cut the period spread of the locked transistor cycles from 4.74 to 0.25 ps at tt and
+from 4.35 to 2.08 ps at ss, and the edge spur at tt from -33.8 to -51.9 dBc. At ff the loop bench
+stopped: every cycle of `p4` had 17 falling crossings against 16 rising ones. `sel` rises while `p4`
+is rising, and path a's NMOS select then joins `p4` to `na`, which the clamp has held at ground, so
+`p4` fell from 0.44 to 0.34 V, through the half-supply level, before it rose on. A clamp must leave an
+idle path's inner nodes where the hand-over finds them, or the hand-over must come while the output is
+at a rail, so the clamps are not landed.

@@ -705,5 +705,79 @@ because the first two timed cycles followed errors only 3.0 and 3.5 ps apart.
 
 The model bench with the zero resistor at 0.67 kohm (R C1 of 1.0 ns) on the landed ring gave at tt a
 bandwidth of 8.20 MHz, 0 dB of peaking, 0.726 ps of jitter (0.547 ps from pump, filter and bias) and one
-failed logic case check, and at ff it stopped in its pump noise run.
+failed logic case check, and at ff it stopped in its pump noise run, as the nominal resistor did on the
+pump with the range bit until that run's nodes got a 1 Tohm shunt (doc/failures.md).
 
+
+## Clamps on the reference path of the landed ring
+
+A copy of the landed ring took the redraw's clamps on path a alone: 32-fin lvt devices that hold `pa`,
+`pa1`, `na` and `na1` at their rails while `sel` is low, in every stage, so the dummies keep stage 0's
+load. The data and select devices, the band and the V-to-I were unchanged. It is not landed, because it
+glitches `p4` at ff (doc/failures.md). Schematic, `signoff sim`, one temperature a run.
+
+| Corner | °C | low GHz | high GHz | overlap % | gain ratio | edge margin |
+|---|---|---|---|---|---|---|
+| tt | -40 | 0.490 | 9.323 | 59.12 | 1.061 | 2 |
+| tt | 125 | 0.833 | 9.539 | 61.93 | 1.314 | 4 |
+| ss | -40 | 0.833 | 8.595 | 42.41 | 1.194 | 1 |
+| ss | 125 | 0.510 | 8.498 | 58.48 | 1.162 | 3 |
+| ff | -40 | 0.483 | 9.947 | 71.26 | 1.025 | 4 |
+| ff | 125 | 1.040 | 10.435 | 92.77 | 1.396 | 3 |
+
+The injection bench (one realignment run at the curve's lock point) gave:
+
+| Corner | Memory (ps/ps) | Spread, timed / settled (ps) | Inner nodes of stage 0 (V) | Power (mW) | Gain (GHz/V) |
+|---|---|---|---|---|---|
+| tt | +0.045 | 1.00 / 0.50 | -0.056 to 0.762 | 5.99 | 23.5 |
+| ss | -1.128 | 15.87 / 15.87 | -0.044 to 0.713 | 5.54 | 18.7 |
+| ff | +0.201 | 3.95 / 1.30 | -0.091 to 0.838 | 6.51 | 31.5 |
+
+Without the clamps the same bench gave a memory of +0.077 and a settled spread of 4.26 ps at tt. At
+ss the run's errors lie 9 to 25 ps from lock, so its periods carry the ring's own late wave and say
+little of the feedthrough. At ff (0.735 V) path b's `pb`, which has no clamp and takes the ring's own
+`p7` edge while `sel` is high, still reaches 0.84 V in `xr4`, and path a's `pa` reaches 0.81 V in `xr0`.
+
+The `loop` and `model` benches on that copy (pump with the range bit) gave:
+
+| Corner | `period_spread_ps` | `edge_spur_dbc` | `static_offset_ps` | `injection_memory` | power mW | trim (units) | model bandwidth, jitter |
+|---|---|---|---|---|---|---|---|
+| tt | 0.249 | -51.86 | -1.259 | +0.045 | 5.99 | 74 | 7.57 MHz, 0.787 ps |
+| ss | 2.082 | -25.10 | +12.38 | -1.128 | 5.57 | 99 | none, unstable |
+| ff | | | | +0.201 | 6.49 | 39 | 10.73 MHz, 0.976 ps |
+
+The transistor runs at tt and ss were refused as not in lock (pre-step spread 0.34 and 15.39 ps). At ff
+the bench stopped on `p4`'s seventeenth falling crossing in every cycle. The offset bench gave -1.80
+(tt), +1.37 (ss) and -1.90 ps (ff).
+
+## DR2 at the cold and hot crossings, and the detector at the crossings of the trimmed pump
+
+`make dr2` ran on that copy with clamps, whose `sel` lines carry the clamps' gates, and the landed
+reference buffer, with `signoff sim
+benches/review.toml dr2 --corner C --at temp=T` (schematic). Each figure is the worst of the +20 ps
+and -20 ps steps.
+
+| Margin | ss, 25 °C, N = 16 | ss, 25 °C, N = 12 | ss, -40 °C, N = 16 | ss, -40 °C, N = 12 | ff, 125 °C, N = 16 |
+|---|---|---|---|---|---|
+| `sel` rise after `fb` falls | 56.7 ps | 58.2 ps | 52.2 ps | 53.7 ps | 45.3 ps |
+| `sel` rise before both inputs rise | 38.5 ps | 82.7 ps | 42.3 ps | 85.4 ps | 55.9 ps |
+| `sel` fall after both inputs rise | 60.1 ps | 73.9 ps | 55.9 ps | 68.2 ps | 49.6 ps |
+| `sel` fall before `fb` falls | 27.6 ps | 61.7 ps | 36.3 ps | 66.4 ps | 42.2 ps |
+
+At ff and 125 °C the N = 12 run stopped before any margin: in its first held run `en` did not rise in
+the cycle of the ring's own Nth edge, so the counter's start, taken from a run of the counter alone,
+was out of step with the ring. That mode has no figure at this crossing.
+
+The pump with seven bits and the range bit ran on the `detector` bench at the crossings that the
+specification's ranges allow (ss corner with passives at +20 % and ff at -20 % already):
+
+| Crossing | `net_up_ps` |
+|---|---|
+| ss, -40 °C | -32.50 |
+| ff, 125 °C, 0.665 V | -32.39 |
+| tt, passives +20 % | -32.42 |
+| tt, passives -20 % | -32.34 |
+| ss, passives -20 % | -32.97 |
+| ff, passives +20 % | -31.86 |
+
+Every crossing meets `detector_stuck_up` (at most -15 ps).
