@@ -229,16 +229,21 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
        isolated inner nodes past the rails, the off select devices conduct, and in lock the period
        that holds the falling edge is 4 to 7 ps short.
      - serious
-     - Clamp the idle path's inner nodes while ``sel`` is low and shrink the data devices. Not fixed
-       yet, because the circuits are mended after the loop's figures are honest.
-     - ``period_spread_ps`` and ``edge_spur_dbc`` of the ``loop`` bench's transistor run at every
-       corner, and ``period-spread`` in ``signoff/pending``.
+     - Not fixed in the landed ring. The injection bench (``make injection``) found the path: the idle
+       data gates drive ``xr4.na1`` to -0.19 V and ``xr0.pa`` to 0.90 V at tt. Clamps on path a alone
+       cut the spread to 0.25 ps at tt but glitch ``p4`` at every ``sel`` rise at ff, and the whole
+       redraw misses the band edge margin at -40 °C (doc/runs.md, doc/failures.md).
+     - ``period_spread`` (project row of the ``loop`` bench, at most 0.2 ps) and ``edge_spur_dbc`` at
+       every corner, pending with the final CI run's figures; injection bench runs at 40 % and 60 %
+       reference duty in doc/runs.md.
    * - S2
      - The injected cycle remembers the previous cycle's error (+0.12, -0.52 and +0.29 ps/ps fitted at
        tt, ss and ff), so at ss the loop's errors alternate after a step.
      - serious
-     - The memory is measured and carried by the model. The circuit fix (charge cut where it enters
-       the starving biases, path b guarded) is not built yet.
+     - The memory is measured and carried by the model. On the injection bench the redraw with path b
+       guarded as path a gave +0.049, -0.082 and +0.095 ps/ps, and freezing ``vbp`` and ``vbn`` left the
+       ss memory at -1.12, so the biases do not carry it: at ss the realignment run sits 0.58 % off
+       lock and the ring's own late wave carries the error. The redraw is not landed (see S1).
      - ``injection_memory`` of the ``loop`` and ``model`` benches (``benches/realign.py``, five timed
        injected cycles, four lags summed), held to ±0.1 by a project row that stands in
        ``signoff/pending``. Unit tests of the lag solution in ``tests/test_injection.py``.
@@ -285,8 +290,10 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - The ring is sized around its multiplexer: 5.98 mW, a 1.0 to 8.5 GHz band range and 18.6 to
        31.5 GHz/V at lock, so the filter resistor's noise dominates the jitter.
      - moderate
-     - Not fixed yet: the smaller multiplexer comes with the circuit repairs. The jitter split and
-       R·C1 are listed in ``signoff/pending``.
+     - Not fixed in the landed ring. The redraw (320-fin data, 256-fin select devices) drew 3.3 to
+       4.3 mW, but its V-to-I gives too little current at ``vmid`` at -40 °C, and more current flattens
+       the curve at 125 °C (gain ratio 1.66 to 1.92, doc/runs.md). The pump trim has seven bits and a
+       range bit. The jitter split, the band range and R·C1 are listed in ``signoff/pending``.
      - ``power``, the ring gain printed by the ``loop`` bench, and the model's ``jitter_*_ps`` split.
    * - S9
      - ``make loop-full`` no longer runs the landed loop.

@@ -40,7 +40,7 @@ simulations in ngspice. Nothing is drawn yet.
 Each figure names the run that made it. "Schematic" means the transistor netlists of `circuits/`
 with estimated wire loads, simulated in ngspice on the kit's models. "Model" means the phase-domain
 model with parameters from schematic block runs at the same corner. The CI run is the clean-clone
-run of commit a693fdb, whose circuits and benches are those of this commit.
+run of commit 8e90119, whose circuits and benches are those of this commit.
 
 | Row | Limit | Worst figure | Where | Run, source |
 |---|---|---|---|---|
@@ -51,38 +51,48 @@ run of commit a693fdb, whose circuits and benches are those of this commit.
 | `band_high_margin` (project) | at least 4.41 GHz | 8.488 GHz | ss, 125 °C | `bands`, CI run, schematic |
 | `ring_gain_ratio` (project) | at most 1.5 | 1.396 | ff, 125 °C | `bands`, CI run, schematic |
 | `edge_band_margin` (project) | at least 1 | 1 | ss, -40 °C | `bands`, CI run, schematic |
-| `lock_typical` | at most 1 ps | 0.0095 ps | tt | `loop` settling run, CI run, schematic with behavioural ring and counter |
-| `lock` | at most 1 ps | 0.166 ps | ss (tt 0.0095, ff 0.0090) | `loop` settling run, as above |
-| `hold_typical` | 0 | not measured | tt | `loop` transistor run refused: its three cycles before the step spread 0.27 ps against 0.2 ps |
-| `hold` | 0 | not measured | tt, ss and ff | `loop` transistor runs refused: spread 0.27, 14.32 and 0.78 ps |
-| `model_agreement` | at most 20 % | not measured | tt, ss and ff | as `hold`; against the refused runs the cycle model misses by 73 % (tt) and 78 % (ff) |
-| `power` | at most 8 mW | 5.97 mW | tt | `loop` transistor run, CI run, schematic |
-| `injection_memory` (project) | -0.1 to 0.1 ps/ps | -1.134, not met | ss (tt +0.077, ff +0.259) | `loop` realignment run, CI run, schematic |
-| `edge_spur_dbc` (project, stretch) | at most -40 dBc | -23.1 dBc, not met | ss (tt -33.8, ff -28.0) | `loop` transistor run's `p0` edges, CI run, schematic |
+| `lock_typical` | at most 1 ps | 0.0229 ps | tt | `loop` settling run, CI run, schematic with behavioural ring and counter |
+| `lock` | at most 1 ps | 0.182 ps | ss (tt 0.0229, ff 0.0269) | `loop` settling run, as above |
+| `hold_typical` | 0 | not measured | tt | `loop` transistor run refused: its three cycles before the step spread 0.25 ps against 0.2 ps |
+| `hold` | 0 | not measured | tt, ss and ff | `loop` transistor runs refused: spread 0.25, 14.37 and 0.75 ps |
+| `model_agreement` | at most 20 % | not measured | tt, ss and ff | as `hold`; against the refused runs the cycle model misses by 80 % (tt and ff) |
+| `power` | at most 8 mW | 5.99 mW | tt | `loop` transistor run, CI run, schematic |
+| `injection_memory` (project) | -0.1 to 0.1 ps/ps | -1.134, not met | ss (tt +0.078, ff +0.259) | `loop` realignment run, CI run, schematic |
+| `period_spread` (project) | at most 0.2 ps | 6.78 ps, not met | ff (tt 4.74, ss 4.36) | `loop` transistor run's `p0` edges, CI run, schematic |
+| `edge_spur_dbc` (project, stretch) | at most -40 dBc | -23.1 dBc, not met | ss (tt -33.8, ff -28.1) | `loop` transistor run's `p0` edges, CI run, schematic |
 | `detector_stuck_up` (project) | at most -15 ps | -31.78 ps | ff | `detector`, CI run, schematic |
-| `offset_systematic` (project) | -1 to 1 ps | +1.98 ps, not met | ss (tt -1.57, ff -1.90) | `offset`, CI run, schematic |
-| `detector_pump_offset` (project) | -1 to 1 ps | -0.80 ps | ff (tt -0.76, ss -0.45) | `offset`, CI run, schematic |
+| `offset_systematic` (project) | -1 to 1 ps | +1.98 ps, not met | ss (tt -1.58, ff -1.90) | `offset`, CI run, schematic |
+| `detector_pump_offset` (project) | -1 to 1 ps | -0.80 ps | ff (tt -0.77, ss -0.45) | `offset`, CI run, schematic |
 | `sel_end_extra_edges` (project) | 0 | 0 | tt, ss and ff | `sel_end`, CI run, schematic |
 | `sel_end_dn_pulses` (project) | at least 1 | 1 | tt, ss and ff | `sel_end`, CI run, schematic |
-| `jtf_bandwidth` | 6 to 12 MHz | 12.41 MHz at ff, none at ss, not met | tt 8.03 | `model`, CI run, model with the measured injection memory |
+| `jtf_bandwidth` | 6 to 12 MHz | 12.17 MHz at ff, none at ss, not met | tt 7.89 | `model`, CI run, model with the measured injection memory |
 | `jtf_peaking` | at most 1 dB | unbounded at ss, not met | tt and ff 0 dB | `model`, as above |
-| `jitter` | at most 4 ps | 1.036 ps at ff (tt 0.804), an estimate; none at ss, not met | ff | `model`, CI run, model from `.noise` and impulse sensitivity, with the measured injection memory |
-| `lock_time` | at most 2 µs | none at ss, not met | tt 1.604, ff 1.584 µs | `model`, CI run, model with the logic |
-| `reference_spur` (stretch) | at most -40 dBc | -54.3 dBc, none at ss | ff (tt -55.6) | `model`, CI run, model |
-| `logic_case_failures` (project) | 0 | 160 at ss, not met | tt and ff 0 | `model`, CI run, the logic's cases around each corner's plant |
+| `jitter` | at most 4 ps | 1.038 ps at ff (tt 0.806), an estimate; none at ss, not met | ff | `model`, CI run, model from `.noise` and impulse sensitivity, with the measured injection memory |
+| `lock_time` | at most 2 µs | none at ss, not met | tt 1.616, ff 1.596 µs | `model`, CI run, model with the logic |
+| `reference_spur` (stretch) | at most -40 dBc | -54.25 dBc, none at ss | ff (tt -55.56) | `model`, CI run, model |
+| `logic_case_failures` (project) | 0 | 168 at ss, not met | tt and ff 0 | `model`, CI run, the logic's cases around each corner's plant |
 | `logic_failures` | 0 | 0 | | `logic`, CI run, model |
-| `logic_cases` | at least 7 | 10 | | `logic`, CI run, model |
+| `logic_cases` | at least 7 | 11 | | `logic`, CI run, model |
 
-The loop bench calibrates the pump to trim 38 (tt), 51 (ss) and 20 (ff), and the model bench to 37,
-50 and 20, in the same bands (3, 3 and 2). These codes are of the earlier 0.32 µA unit, twice the present one. In lock at 4.0 GHz the settled detector error is +0.70 ps
-at tt, +0.75 ps at ss and +1.48 ps at ff (settling run). The transistor run starts 0.89 ps (tt) and
-0.63 ps (ff) from it, and its errors drift by a few tenths of a picosecond a cycle before the step,
-because the realignment run that times the stand-in holds `vc` with an ideal source. At ss the
-realignment run's own errors alternate and grow with `vc` held, so the injection's memory is measured
-between errors of 9 and 25 ps at -1.13 ps/ps, the transistor run starts 7 ps from lock, and the model
-with that memory is unstable, while the transistor run itself settles after the step. The period
-that holds the reference's falling edge is about 4 ps short, so the free output periods spread 4.7,
-4.4 and 6.8 ps from their median (transistor runs, not settled).
+The loop bench calibrates the pump to trim 74 (tt), 100 (ss) and 39 (ff) units of 0.16 µA, all in
+range 0, and the model bench to 72, 100 and 38, in the same bands (3, 3 and 2). In lock at 4.0 GHz the
+settled detector error is +0.71 ps at tt, +0.77 ps at ss and +1.53 ps at ff (settling run). The
+transistor run starts 0.88 ps (tt) and 0.61 ps (ff) from it, and its errors drift by a few tenths of a
+picosecond a cycle before the step, because the realignment run that times the stand-in holds `vc`
+with an ideal source. At ss the realignment run's own errors alternate and grow with `vc` held, so the
+injection's memory is measured between errors of 9 and 25 ps at -1.13 ps/ps, the transistor run
+starts 7 ps from lock, and the model with that memory is unstable, while the transistor run itself
+settles after the step. The period that holds the reference's falling edge is about 4 ps short, so the
+free output periods spread 4.7, 4.4 and 6.8 ps from their median (transistor runs, not settled).
+
+| Corner | Power (mW) | Ring gain at lock (GHz/V) | Jitter: ring | reference | pump, filter, bias | total (ps) |
+|---|---|---|---|---|---|---|
+| tt | 5.99 | 23.5 | 0.473 | 0.049 | 0.650 | 0.806 |
+| ss | 5.54 | 18.6 | none, the loop with the memory is unstable | | | |
+| ff | 6.50 | 31.5 | 0.591 | 0.027 | 0.854 | 1.038 |
+
+Power is the `loop` transistor run's, the ring gain the `loop` bench's curve fit at the lock point and
+the jitter the `model` bench's, all from the CI run.
 
 The rows `phase_spacing`, `static_phase_error` and the flow's rows have no bench yet.
 `signoff/pending` gives the reason for every row that is not met, with its figure.
@@ -150,7 +160,7 @@ The recorded runs of the design review run on `signoff sim` too, from `benches/r
 | `ck0` to `ck315` | out | eight phases, `ck(45k)` in phase with ring node `pk` |
 | `mode` | in | 1 for N = 16 (4.0 GHz), 0 for N = 12 (3.0 GHz) |
 | `b0` to `b3` | in | ring band code, 0 fastest |
-| `tr0` to `tr5` | in | pump current code, Icp proportional to the code (about 0.32 µA a step) |
+| `tr0` to `tr6`, `trr` | in | pump current code, Icp proportional to the code (about 0.16 µA a step), doubled while the range bit `trr` is high |
 | `pd_en` | in | detector enable; low holds both detector flops reset |
 | `inj_en` | in | injection enable; gates `sel` only |
 | `force_up` | in | adds one UP current while high |
@@ -194,28 +204,28 @@ died in the multiplexer. The detector's UP flop is clocked by every `ref_pd` edg
 
 ## Simulation cost
 
-Every row comes from the clean-clone CI run of commit a693fdb, which took 66 minutes of wall
-time on eight cores, with every bench running at once. The host ran at 32 to 56 µs per device-step in
+Every row comes from the clean-clone CI run of commit 8e90119, which took 64 minutes of wall
+time on eight cores, with every bench running at once. The host ran at 33 to 50 µs per device-step in
 that run, against 19 to 27 µs on a quiet machine. The bench totals are the time of each
 single-threaded command, which equals its CPU time within a few percent where a bench logs its own.
 
 | Bench | Transistors | Time points | CPU a corner | µs per device-step |
 |---|---|---|---|---|
 | `loop`, curve runs | 212 | | 0.6 to 1.3 min | |
-| `loop`, realignment run (seven reference edges) | 563 | 14,800 to 19,000 | 5.8 (ss), 7.3 (tt) and 9.6 (ff) min | |
-| `loop`, calibration, pump and settling runs | 226 (stand-ins for ring and counter) | 2,800 to 59,400 | 5.0 (ss), 4.6 (tt) and 8.8 (ff) min, two calibration and two settling attempts at ff | |
-| `loop`, transistor run | 563 | 27,000 to 34,900 | 9.3 (ss), 12.9 (tt) and 18.2 (ff) min | |
-| `loop`, whole bench | | | 20.9 (ss), 26.0 (tt), 38.3 (ff) min | 32 to 56 |
-| `bands` (one temperature) | 212 a run | 30,900 to 55,300 | 4.6 to 5.5 min, 10.6 min at ff and -40 °C (runs repeated at a finer step) | 40 to 54 |
-| `model` (one corner), with its realignment run and the logic's cases | 20 to 563 a run | | 13.1 (ss), 15.3 (tt), 16.6 (ff) min | |
-| `offset` (one corner) | 413 a run | | 4.4 to 6.1 min | |
-| `sel_end` (one corner) | 708 a run | | 2.5 to 2.7 min | |
-| `detector` (one corner) | 141 (pfd and cp) | | 1.5 to 1.8 min | |
-| `logic` (no corners) | | | 2.2 min | |
+| `loop`, realignment run (seven reference edges) | 568 | 14,800 to 19,000 | 5.5 (ss), 7.3 (tt) and 9.0 (ff) min | 39 to 50 |
+| `loop`, calibration, pump and settling runs | 231 (stand-ins for ring and counter) | 2,800 to 59,400 | 4.6 (ss), 4.5 (tt) and 10.4 (ff) min | 33 to 45 |
+| `loop`, transistor run | 568 | 27,000 to 34,900 | 10.8 (ss), 13.6 (tt) and 16.3 (ff) min | 42 to 49 |
+| `loop`, whole bench | | | 21.7 (ss), 26.7 (tt), 37.3 (ff) min | |
+| `bands` (one temperature) | 212 a run | 28,800 to 58,300 | 3.8 to 4.8 min, 8.2 min at ff and -40 °C (40 runs started at the finer step) | 36 to 41 |
+| `model` (one corner), with its realignment run and the logic's cases | 20 to 568 a run | | 13.0 (ss), 14.6 (tt), 17.3 (ff) min | |
+| `offset` (one corner) | 413 a run | | 4.0 to 6.4 min | |
+| `sel_end` (one corner) | 708 a run | | 2.8 to 3.0 min | |
+| `detector` (one corner) | 146 (pfd and cp) | | 1.6 to 1.8 min | |
+| `logic` (no corners) | | | 2.7 min | |
 
-The two faults rerun `model` at every corner (47.6 CPU-minutes) and `logic` once (2.9). The whole
-`signoff run` came to about 248 CPU-minutes: `loop` 85, `model` 45 and its fault 48, `bands` 37,
-`offset` 16, `sel_end` 8, `detector` 5 and `logic` with its fault 5. That is over the plan's 185
+The two faults rerun `model` at every corner (49.1 CPU-minutes) and `logic` once (2.6). The whole
+`signoff run` came to about 244 CPU-minutes: `loop` 86, `model` 45 and its fault 49, `bands` 30,
+`offset` 15, `sel_end` 9, `detector` 5 and `logic` with its fault 5. That is over the plan's 185
 CPU-minutes, and on a 2-core machine it would take about two hours, so `signoff/pending` lists it
 (`cpu-budget`). The realignment runs that measure the injection's memory in both `loop` and `model`
 (about 50 CPU-minutes with the fault's reruns) are most of the growth over the 176 CPU-minutes of the

@@ -20,7 +20,7 @@ phase-domain model, not with the transistor loop.
 
 ## Measured performance
 
-Figures come from the clean-clone CI run of commit a693fdb (`signoff run signoff/mdll.toml`).
+Figures come from the clean-clone CI run of commit 8e90119 (`signoff run signoff/mdll.toml`).
 "Schematic" rows are transistor simulations in ngspice, "model" rows come from the phase-domain model
 with parameters from schematic block runs at the same corner.
 
@@ -30,20 +30,21 @@ with parameters from schematic block runs at the same corner.
 | Highest band at 0.45 V, -40 / 125 °C | 9.32 / 9.53 GHz | 8.60 / 8.49 GHz | 9.95 / 10.42 GHz | at least 4.2 GHz | bands, schematic |
 | Ring gain ratio between `vlo` and `vhi`, worst band | 1.31 | 1.19 | 1.40 | at most 1.5 | bands, schematic |
 | Band and lock point at 4.0 GHz | 3, 0.336 V | 3, 0.329 V | 2, 0.318 V | 0.20 to 0.45 V | loop, schematic |
-| Pump trim in 0.32 µA codes, loop bench and model bench | 38 and 37 | 51 and 50 | 20 and 20 | 1 to 63 | loop, schematic; model |
-| Lock residual, last ten cycles | 0.0095 ps | 0.166 ps | 0.0090 ps | at most 1 ps | loop settling run, schematic with behavioural ring and counter |
-| Settled detector error | +0.70 ps | +0.75 ps | +1.48 ps | | loop settling run, as above |
-| Injection memory, four cycles | +0.077 | -1.134 | +0.259 | -0.1 to 0.1 (project) | loop realignment run, schematic |
-| Transistor run, spread of the three cycles before the step | 0.27 ps | 14.32 ps | 0.78 ps | at most 0.2 ps, else refused | loop transistor run, schematic |
+| Pump trim in 0.16 µA units, loop bench and model bench | 74 and 72 | 100 and 100 | 39 and 38 | 1 to 254 | loop, schematic; model |
+| Lock residual, last ten cycles | 0.0229 ps | 0.182 ps | 0.0269 ps | at most 1 ps | loop settling run, schematic with behavioural ring and counter |
+| Settled detector error | +0.71 ps | +0.77 ps | +1.53 ps | | loop settling run, as above |
+| Injection memory, four cycles | +0.078 | -1.134 | +0.259 | -0.1 to 0.1 (project) | loop realignment run, schematic |
+| Transistor run, spread of the three cycles before the step | 0.25 ps | 14.37 ps | 0.75 ps | at most 0.2 ps, else refused | loop transistor run, schematic |
 | Bad cycles after a 20 ps reference step | refused | refused | refused | 0 | loop transistor run, schematic |
-| Systematic offset at the ring | -1.57 ps | +1.98 ps | -1.90 ps | -1 to 1 ps (project) | offset, schematic |
-| Supply power in lock at 4.0 GHz | 5.97 mW | 5.51 mW | 6.48 mW | at most 8 mW at tt | loop transistor run, schematic |
-| Reference spur from the `p0` edges | -33.8 dBc | -23.1 dBc | -28.0 dBc | at most -40 dBc (stretch) | loop transistor run, schematic |
+| Systematic offset at the ring | -1.58 ps | +1.98 ps | -1.90 ps | -1 to 1 ps (project) | offset, schematic |
+| Supply power in lock at 4.0 GHz | 5.99 mW | 5.54 mW | 6.50 mW | at most 8 mW at tt | loop transistor run, schematic |
+| Free output period spread in lock | 4.74 ps | 4.36 ps | 6.78 ps | at most 0.2 ps (project) | loop transistor run, schematic |
+| Reference spur from the `p0` edges | -33.8 dBc | -23.1 dBc | -28.1 dBc | at most -40 dBc (stretch) | loop transistor run, schematic |
 | Reference spur, model | -55.6 dBc | none | -54.3 dBc | at most -40 dBc (stretch) | model |
-| Jitter-transfer bandwidth | 8.03 MHz | unstable | 12.41 MHz | 6 to 12 MHz | model with the measured injection memory |
+| Jitter-transfer bandwidth | 7.89 MHz | unstable | 12.17 MHz | 6 to 12 MHz | model with the measured injection memory |
 | Jitter peaking | 0 dB | unbounded | 0 dB | at most 1 dB | model, as above |
-| Random jitter, 10 kHz to 125 MHz | 0.80 ps | unbounded | 1.04 ps | at most 4 ps | model estimate, as above |
-| Lock time from cold start | 1.604 µs | none | 1.584 µs | at most 2 µs | model with the logic, as above |
+| Random jitter, 10 kHz to 125 MHz | 0.81 ps | unbounded | 1.04 ps | at most 4 ps | model estimate, as above |
+| Lock time from cold start | 1.616 µs | none | 1.596 µs | at most 2 µs | model with the logic, as above |
 
 The lowest band's figure is an upper bound where the ring shows fewer than three edges in its 2.4 ns
 window (`benches/ringcurve.py`). The ss model figures, jitter included, are missing because the injection's memory
