@@ -174,7 +174,7 @@ module sequencer #(
     assign lead_wanted   = start_deficit > 0 ? (start_deficit >>> 2) + (start_deficit >>> 3) : '0;
 
     // Size the kick to end as far above the target as it starts below, and at least 3 % of it. The
-    // lead's own change of the count, where there was one, gives the codes that this needs.
+    // first kick's own change of the count, where there was one, gives the codes that this needs.
     logic signed [13:0] deficit, wanted, lead_change;
     logic [9:0]         lead_charge;
     logic               measured;
@@ -213,7 +213,7 @@ module sequencer #(
         end
     end
 
-    // divider for the lead, the kick and the trim
+    // divider for the first kick, the kick and the trim
     logic               divider_start, divider_done, divider_overflow;
     logic [25:0]        dividend;
     logic [18:0]        divisor;
@@ -435,7 +435,7 @@ module sequencer #(
                         end
                     end
 
-                    // preset vc to the start level and size the lead, or close the loop there with a host trim
+                    // preset vc to the start level and size the first kick, or close the loop there with a host trim
                     CAL_START: begin
                         divider_started <= 1'b1;
                         if (trim_force) begin
@@ -455,7 +455,7 @@ module sequencer #(
                         end
                     end
 
-                    // release the preset with the lead kick
+                    // release the preset with the first kick
                     CAL_LEAD: if (kick_end) begin
                         state <= CAL_BEFORE;
                         cycle <= '0;

@@ -78,10 +78,10 @@ def split_kick(codes, overflow=False):
 
 
 def lead_kick(deficit, span):
-    """Code and cycles of the lead, or (0, 0) for none.
+    """Code and cycles of the first kick, or (0, 0) for none.
 
     deficit is the 64-cycle count short of the target at the start level, span the 32-cycle change
-    from vlo to vhi. The lead is sized for three eighths of the deficit at 0.4 mV a code-cycle.
+    from vlo to vhi. The first kick is sized for three eighths of the deficit at 0.4 mV a code-cycle.
     """
     wanted = (deficit >> 2) + (deficit >> 3) if deficit > 0 else 0
     codes, overflow = divide(CAL_SCALE_Q4 * wanted + 8 * span, 16 * span)
@@ -93,7 +93,7 @@ def lead_kick(deficit, span):
 def counted_kick(target, before, span, lead_charge, lead_change):
     """Code and cycles of the counted kick, to end as far above the target as it starts below.
 
-    The lead's charge in code-cycles and the change of the count that it made give the codes
+    The first kick's charge in code-cycles and the change of the count that it made give the codes
     needed, and where there was no lead the kick is sized at 0.4 mV a code-cycle.
     """
     wanted = max(2 * (target - before), target >> 5)
@@ -222,7 +222,7 @@ class StartUp:
         level, start = self.start_level(low, high, mid)
         start *= CAL_CYCLES // CHECK_CYCLES
 
-        # preset while the lead is divided, then release it with the lead
+        # preset while the first kick is divided, then release it with that kick
         self._run(DIVIDE_CYCLES, band=band, preset_en=1, preset_sel=level)
         lead_code, lead_cycles = lead_kick(target - start, span)
         self._run(lead_cycles, band=band, trim=lead_code, force_up=1)

@@ -38,7 +38,7 @@ def test_lead_kick_is_three_eighths_of_the_deficit():
 
 
 def test_counted_kick_scales_with_the_lead_or_the_nominal_step():
-    # 248 wanted; the lead's 20 code-cycles made 100 edges
+    # 248 wanted; the first kick's 20 code-cycles made 100 edges
     assert sequence.counted_kick(1024, 900, 200, 20, 100) == (50, 1)
     assert sequence.counted_kick(1024, 900, 200, 40, 100) == (99, 1)
     assert sequence.counted_kick(1024, 900, 200, 80, 100) == (99, 2)
