@@ -235,7 +235,12 @@ def main():
     gain = N * model.gain * rate / TEST_CODE / model.frequency ** 2
     # Aim at the logic's target as counted through force_up, whose charge a code is 0.85 of the
     # detector's charge slope
-    code, trim_range = trim_setting(int(min(2 * TRIM_CODE_MAX, max(1, round(TARGET_GAIN / gain)))))
+    units = round(TARGET_GAIN / gain)
+    setting = trim_setting(units) if units > 0 else None
+    if setting is None:
+        raise MeasureError(f"the loop gain asks for a trim of {units} units, outside 1 to {2 * TRIM_CODE_MAX}, "
+                           "where the sequencer fails calibration")
+    code, trim_range = setting
     trim = code << trim_range
     say(f"loop: stand-in net UP time {stand_in_net * 1e12:.3f} ps against {net * 1e12:.3f} ps (errors "
         f"{error:.3f} and {injection.error * 1e12:.3f} ps), Nth edge now at {model.nth:.5f} periods; "

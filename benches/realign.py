@@ -57,7 +57,7 @@ def report(run, result, devices):
         f"{result.seconds / result.points / devices * 1e6:.1f} us per device-step")
 
 
-def simulate_stepped(corner, name, deck, tstop):
+def simulate_stepped(corner, name, deck, tstop, shared=False):
     """Run a transistor deck at the bench's step, and at 1 ps if that stops; CPU of both counts.
 
     Returns the result and the step that it ran at.
@@ -65,13 +65,13 @@ def simulate_stepped(corner, name, deck, tstop):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     step = TRANSISTOR_STEP
     try:
-        result = simulate(corner, name, deck(step), tstop)
+        result = simulate(corner, name, deck(step), tstop, shared)
     except MeasureError as error:
         if step == FINE_STEP:
             raise
         say(f"loop: {name}: {error}; running again with steps up to {FINE_STEP}")
         step = FINE_STEP
-        result = simulate(corner, name, deck(step), tstop)
+        result = simulate(corner, name, deck(step), tstop, shared)
     result.seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return result, step
 
@@ -140,7 +140,8 @@ def realignment(corner, curve, high=T_REF / 2):
                           reference_pwl(rises, corner.vdd, high, EDGE), tstop, step,
                           ic=[f".ic {RING_START}"], uic=True, flops="pins")
 
-    result, step = simulate_stepped(corner, "realign", deck, tstop)
+    # Share the run with the other benches of the tree, since loop and model make the same one
+    result, step = simulate_stepped(corner, "realign", deck, tstop, shared=True)
     report(f"realignment run (transistors, steps up to {step})", result,
            device_count(deck(step), [corner.netlist, ROOT / "circuits/mdll.sp"]))
 

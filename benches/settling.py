@@ -200,7 +200,7 @@ def ring_run(corner, band, vc, run, tag):
         if count != 1:
             raise MeasureError("the ring curve deck has no single .tran line")
         try:
-            result = simulate(corner, name, text, length)
+            result = simulate(corner, name, text, length, shared=True)
             break
         except MeasureError as error:
             if longest == "1p":

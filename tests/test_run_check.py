@@ -321,3 +321,92 @@ def test_kit_root_needs_pdk_root(monkeypatch, tmp_path):
         runner.kit_root()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert runner.kit_root() == tmp_path / "asap7"
+
+
+# Share identical runs between benches
+
+def counted_transient(log_text, time, calls):
+    run = fake_transient(log_text, time)
+
+    def counted(command, cwd, **options):
+        calls.append(command)
+        return run(command, cwd, **options)
+    return counted
+
+
+def shared_setup(tmp_path, monkeypatch, log_text=TRAN_LOG):
+    calls = []
+    monkeypatch.setattr(runner, "CACHE", tmp_path / "runs")
+    monkeypatch.setattr(runner, "_digests", {"simulator": "one ngspice"})
+    monkeypatch.setattr(runner.subprocess, "run", counted_transient(log_text, np.linspace(0, 2e-9, 201), calls))
+    folders = []
+    for name in ("loop", "model"):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "cells.spice").write_text(f"* The cells of bench {name}\nr2 a 0 2k\n")
+        folders.append(folder)
+    return calls, folders
+
+
+def shared_deck(folder, title):
+    return TRAN_DECK.replace("* short\n", f"{title}\n.include \"{folder / 'cells.spice'}\"\n")
+
+
+def test_shared_run_is_made_once_for_two_benches(tmp_path, monkeypatch):
+    calls, (loop, model) = shared_setup(tmp_path, monkeypatch)
+    first = runner.simulate(SimpleNamespace(folder=loop), "realign", shared_deck(loop, "* loop"), 2e-9, shared=True)
+    second = runner.simulate(SimpleNamespace(folder=model), "realign", shared_deck(model, "* model"), 2e-9,
+                             shared=True)
+    assert len(calls) == 1
+    assert second.points == first.points == 201 and second.seconds == 0.0
+    assert np.array_equal(second.waves["time"], first.waves["time"])
+    assert (model / "realign.raw").exists() and (model / "realign.log").read_text() == TRAN_LOG
+
+
+def test_shared_run_is_made_again_when_a_file_it_includes_differs(tmp_path, monkeypatch):
+    calls, (loop, model) = shared_setup(tmp_path, monkeypatch)
+    (model / "cells.spice").write_text("* The cells of bench model\nr2 a 0 2.2k\n")
+    for folder in (loop, model):
+        runner.simulate(SimpleNamespace(folder=folder), "realign", shared_deck(folder, "*"), 2e-9, shared=True)
+    assert len(calls) == 2
+
+
+def test_shared_run_is_made_again_when_the_deck_differs(tmp_path, monkeypatch):
+    calls, (loop, model) = shared_setup(tmp_path, monkeypatch)
+    runner.simulate(SimpleNamespace(folder=loop), "realign", shared_deck(loop, "*"), 2e-9, shared=True)
+    changed = shared_deck(model, "*").replace("r1 a 0 1k", "r1 a 0 1.1k")
+    runner.simulate(SimpleNamespace(folder=model), "realign", changed, 2e-9, shared=True)
+    assert len(calls) == 2
+
+
+def test_unshared_runs_are_always_made(tmp_path, monkeypatch):
+    calls, (loop, _) = shared_setup(tmp_path, monkeypatch)
+    for _ in range(2):
+        runner.simulate(SimpleNamespace(folder=loop), "rc", shared_deck(loop, "*"), 2e-9)
+    assert len(calls) == 2 and not (tmp_path / "runs").exists()
+
+
+def test_garbled_stored_run_is_made_again(tmp_path, monkeypatch):
+    calls, (loop, model) = shared_setup(tmp_path, monkeypatch)
+    runner.simulate(SimpleNamespace(folder=loop), "realign", shared_deck(loop, "*"), 2e-9, shared=True)
+    stored = next((tmp_path / "runs").iterdir()) / "run.raw"
+    stored.unlink()
+    stored.write_text("Title: * short\nNo. Points: 3\n")
+    result = runner.simulate(SimpleNamespace(folder=model), "realign", shared_deck(model, "*"), 2e-9, shared=True)
+    assert len(calls) == 2 and result.points == 201
+
+
+def test_failed_shared_run_is_not_kept(tmp_path, monkeypatch):
+    calls, (loop, model) = shared_setup(tmp_path, monkeypatch, (CASES / "aborted.log").read_text())
+    for folder in (loop, model):
+        with pytest.raises(MeasureError, match="realign: "):
+            runner.simulate(SimpleNamespace(folder=folder), "realign", shared_deck(folder, "*"), 2e-9, shared=True)
+    assert len(calls) == 2
+
+
+def test_shared_run_needs_its_included_files(tmp_path, monkeypatch):
+    calls, (loop, _) = shared_setup(tmp_path, monkeypatch)
+    (loop / "cells.spice").unlink()
+    with pytest.raises(MeasureError, match="cannot read the included file"):
+        runner.simulate(SimpleNamespace(folder=loop), "realign", shared_deck(loop, "*"), 2e-9, shared=True)
+    assert not calls
