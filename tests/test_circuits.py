@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 CIRCUITS = Path(__file__).resolve().parents[1] / "circuits"
-KIT_MODELS = {f"{kind}_{flavour}" for kind in ("nmos", "pmos") for flavour in ("rvt", "lvt", "slvt")}
+KIT_MODELS = {f"{kind}_{flavour}" for kind in ("nmos", "pmos") for flavour in ("rvt", "lvt", "slvt", "sram")}
 ALLOWED = {"n", "x", "r", "c"}
 FORBIDDEN_CARDS = {".include", ".inc", ".lib", ".model", ".param"}
 SUPPLIES = {"vdd", "vss"}

@@ -368,9 +368,9 @@ low. It now takes the detector's current as the `force_up` current over 0.85.
 
 ## Injection multiplexer
 
-The redraw below was built on the injection bench and the `bands` bench, and is kept out of
-`circuits/ring.sp` because it misses the band edge margin at -40 °C, which the landed ring meets. The
-landed ring is still the one with 480-fin data devices and no clamps.
+The redraw below was built on the injection bench and the `bands` bench. With the first V-to-I it
+missed the band edge margin at -40 °C, which the landed ring meets. With the follower V-to-I and the
+15 fF band unit described at the end of this section it meets every band row.
 
 **Reference edges fired the idle multiplexer path.** With `sel` low, the 480-fin data devices of stage
 0's idle path still took the full `ref` and `refb` edges, and their gate charge drove the floating
@@ -416,6 +416,41 @@ band at ss, -40 °C and a gain ratio of 1.66 at tt, 125 °C; and starving device
 with the diodes kept gave 1.84 (tt), 1.69 (ss) and 1.91 (ff) at 125 °C. At high current the ring's
 delay nears that of the unstarved stack, so its curve flattens near `vhi` when hot, while at -40 °C
 the V-to-I gives too little current at `vmid`.
+
+**V-to-I current over temperature and process.** Runs of the ring with its input current forced (a
+1 mA/V source in place of `Nvin` and `Rdeg`) show what the V-to-I must give. With 0.55 mA into the
+diode, band 0 ran at 5.56, 4.77 and 3.73 GHz at ss, tt and ff at -40 °C, and at 5.14, 4.60 and
+3.78 GHz at 125 °C. The ring therefore needs about 1.5 times as much current at ff as at ss, and
+nearly the same current at both temperatures. The first V-to-I gave 0.34 mA at `vmid` at ss, -40 °C
+and 0.98 mA at ff, 125 °C, 2.9 times as much. In its place a PMOS source follower (`Npfol`, slvt,
+about 2 µA per fin through `Rfol`) lifts `vc` by its own gate voltage before the degenerated input
+device, which is now sram. Both gate voltages fall with temperature at nearly the same rate and their
+difference stays near 0.19 V, so the current at `vmid` rises by only 6 to 8 % from -40 to 125 °C, and
+it follows the resistor corner, as the ring needs. The follower's density sets that balance: at
+about 0.5 µA per fin the current at ss fell 10 % from -40 to 125 °C. Two other forms were dropped on
+DC runs of the V-to-I alone. The old slvt input beside a follower branch still spread the current by
+2.5 times from ss, -40 °C to ff, 125 °C, and an rvt input with a larger resistor narrowed the spread
+from ss to ff to 1.9 times but lowered the gain by 27 %.
+
+**Band window between ss and ff.** With the follower V-to-I and the 12 fF band unit, 4.0 GHz took
+band 1 at ss, 125 °C, and 3.0 GHz took band 14 at ff at both temperatures (2.956 GHz at -40 °C,
+within 2 % of band 15). The current still spreads by 2.0 times from ss to ff because of the
+resistor corner and the ladder's `vmid`, which follows the supply. The band unit is also a smaller
+share of the node's load at ff, because the corner's capacitance scale reaches the band capacitors
+and not the devices. A 15 fF unit, with its switches scaled to 9 fins, put 3.0 GHz in band 11 or 12
+at ff and kept 4.0 GHz in band 2 at ss.
+
+**Memory at ss with the 15 fF unit.** With the 15 fF unit and the 24-fin latch the injected cycle's
+memory at ss was -0.124 ps/ps and the settled spread 2.1 ps, because 4.0 GHz now locks in band 2 with
+more capacitance on each node and the stages settle more slowly before the injected edge. A 40-fin
+latch gave -0.015 but slowed the ring so that 4.0 GHz fell to band 0 at ss, -40 °C. The 32-fin
+latch gives -0.038 with one band of margin at ss.
+
+**sram input device against the circuit test.** The input device `Nvin` uses the kit's `nmos_sram`
+model, which the circuit file test does not list among the kit models (it lists rvt, lvt and slvt),
+so `tests/test_circuits.py` fails on `ring.sp`. Either the list must take the sram flavour or the
+input device must move to rvt. An rvt input needs about 330 ohm for the same current at `vmid` and
+gives 27 % less V-to-I gain, and it has not been run on the benches.
 
 **Stage sigma over 0.5 ps.** At half the first ring's current the 768-fin and 544-fin starving
 devices run at a higher gm/ID, and the data devices have 320 fins in place of 480, so the stage-delay

@@ -643,8 +643,8 @@ held saves little, and a coarser held step would need its own comparison.
 ## Injection bench on the redrawn multiplexer
 
 The injection bench (`make injection`) fits the ring's curve and runs one realignment run at the lock
-point. The redraw below is not in `circuits/ring.sp`, because it misses the band edge margin at -40 °C
-(doc/failures.md). The first ring had 480-fin data devices, path b with no outer select and no clamps, and 35 fF
+point. With its first V-to-I the redraw below missed the band edge margin at -40 °C (Design failures,
+section Injection multiplexer). The next section gives it with the follower V-to-I. The first ring had 480-fin data devices, path b with no outer select and no clamps, and 35 fF
 band units. The redrawn ring has select-data-select on both paths (320-fin data, 256-fin select
 devices), 32-fin clamps on the idle path's inner nodes, a 24-fin latch, 12 fF band units and about
 half the first ring's current. The spread is taken over the timed cycles after the waited one, and
@@ -708,6 +708,84 @@ bandwidth of 8.20 MHz, 0 dB of peaking, 0.726 ps of jitter (0.547 ps from pump, 
 failed logic case check, and at ff it stopped in its pump noise run, as the nominal resistor did on the
 pump with the range bit until that run's nodes got a 1 Tohm shunt (doc/failures.md).
 
+
+## Follower V-to-I on the redrawn ring
+
+The redrawn ring in `circuits/ring.sp` takes its current from a PMOS source follower (`Npfol`, slvt,
+64 fins, with `Rfol` at 860 ohm) that drives an sram input device of 560 fins over a 218 ohm resistor.
+Its band unit is 15 fF with 9-fin switches, and its latch has 32 fins. At `vmid` the follower's
+gate voltage and the input device's cancel to within 0.19 V, so the current rises by 6 to 8 % from
+-40 to 125 °C against 43 % in the first V-to-I.
+
+Runs of the ring with a forced input current (a 1 mA/V source in place of `Nvin` and `Rdeg`, band 0)
+set the target. They take about 6 s of CPU each.
+
+| Corner | °C | 0.30 mA | 0.40 mA | 0.55 mA | 0.70 mA |
+|---|---|---|---|---|---|
+| ss | -40 | 3.032 | 4.152 | 5.561 | 6.674 |
+| tt | -40 | 2.291 | 3.331 | 4.771 | 6.021 |
+| ff | -40 | 1.643 | 2.469 | 3.730 | 4.930 |
+| ss | 125 | 2.956 | 3.952 | 5.141 | 6.014 |
+| tt | 125 | 2.369 | 3.314 | 4.597 | 5.669 |
+| ff | 125 | 1.828 | 2.610 | 3.775 | 4.856 |
+
+The figures are in GHz. DC runs of the V-to-I alone, with the starving devices held at half the
+supply, gave the input current at `vmid` below (mA).
+
+| V-to-I | ss, -40 °C | tt, -40 °C | ff, -40 °C | ss, 125 °C | tt, 125 °C | ff, 125 °C |
+|---|---|---|---|---|---|---|
+| first (slvt input, 250 ohm) | 0.341 | 0.494 | 0.718 | 0.511 | 0.707 | 0.982 |
+| follower, sram input, 218 ohm | 0.499 | 0.708 | 1.017 | 0.541 | 0.760 | 1.080 |
+
+The `bands` bench (`signoff sim signoff/mdll.toml bands --corner C --at temp=T`, `wscale` 1) gave the
+figures below. CPU is that of ngspice in minutes.
+
+| Latch | Corner | °C | low GHz | high GHz | overlap % | gain ratio | band for 3.0 / 4.0 GHz | edge margin | CPU-min |
+|---|---|---|---|---|---|---|---|---|---|
+| 24 | tt | -40 | 0.771 | 7.787 | 90.23 | 1.249 | 6 / 3 | 3 | 5.9 |
+| 24 | tt | 125 | 1.068 | 7.061 | 86.21 | 1.341 | 7 / 3 | 3 | 6.9 |
+| 24 | ss | -40 | 0.833 | 6.840 | 47.12 | 1.243 | 3 / 2 | 2 | 7.9 |
+| 24 | ss | 125 | 0.783 | 6.166 | 83.06 | 1.317 | 4 / 2 | 2 | 6.2 |
+| 24 | ff | -40 | 1.165 | 8.632 | 92.67 | 1.266 | 11 / 7 | 4 | 13.4 |
+| 24 | ff | 125 | 1.560 | 7.868 | 89.35 | 1.397 | 12 / 7 | 3 | 6.4 |
+| 32 | tt | -40 | 0.786 | 7.261 | 60.91 | 1.244 | 5 / 3 | 3 | 7.1 |
+| 32 | tt | 125 | 0.984 | 6.644 | 87.22 | 1.332 | 6 / 3 | 3 | 6.4 |
+| 32 | ss | -40 | 0.804 | 6.380 | 44.03 | 1.325 | 3 / 1 | 1 | 6.5 |
+| 32 | ss | 125 | 0.766 | 5.810 | 43.07 | 1.363 | 3 / 1 | 1 | 6.8 |
+| 32 | ff | -40 | 1.015 | 8.034 | 93.60 | 1.268 | 10 / 5 | 5 | 13.1 |
+| 32 | ff | 125 | 1.435 | 7.405 | 90.18 | 1.382 | 11 / 6 | 4 | 6.4 |
+
+With `wscale` 2 at ff and 125 °C (24-fin latch), where the gain ratio is highest, the figures were
+1.558 and 7.811 GHz, 89.53 %, a gain ratio of 1.397, bands 12 and 7 and a margin of 3 (5.9 CPU-minutes).
+With the 32-fin latch and `wscale` 2 at ss and 125 °C, where the margin is one band, they were 0.765
+and 5.729 GHz, 42.99 %, a gain ratio of 1.366, bands 3 and 1 and a margin of 1 (6.3 CPU-minutes).
+
+The injection bench (`signoff sim benches/review.toml injection --corner C`, at each corner's own
+temperature) gave the figures below.
+The ring gain at the lock point is lower than the first V-to-I's 25.0 GHz/V at tt, because the
+larger current at `vmid` puts 4.0 GHz in a band with more capacitance, and the pump's trim is set from
+the measured gain.
+
+| Latch | Corner | Memory (ps/ps) | Spread, timed / settled (ps) | Power (mW) | Band, gain (GHz/V) | CPU-min |
+|---|---|---|---|---|---|---|
+| 24 | tt | -0.008 | 0.32 / 0.05 | 4.37 | 3, 13.9 | 9.1 |
+| 24 | ss | -0.124 | 2.30 / 2.12 | 3.57 | 2, 10.4 | 7.8 |
+| 24 | ff | +0.029 | 0.40 / 0.40 | 5.96 | 5, 15.4 | 11.2 |
+| 32 | tt | +0.032 | 0.77 / 0.08 | 4.27 | 2, 15.0 | 9.1 |
+| 32 | ss | -0.038 | 1.26 / 1.23 | 3.36 | 1, 11.7 | 7.5 |
+| 32 | ff | +0.047 | 0.58 / 0.33 | 6.01 | 4, 15.9 | 12.1 |
+
+With the 15 fF unit and the 24-fin latch the memory at ss was -0.124. The ring ran 0.3 % slow at the
+lock point, and the first free period after the injection was 2.1 ps short. A 40-fin latch gave
+-0.015 and a settled spread of 1.05 ps at ss, but band 0 then ran at 4.28 GHz at `vmid` at ss,
+-40 °C, and 4.0 GHz fell to band 0. The 12 fF unit with the 24-fin latch and a 229 ohm resistor gave
+-0.081 and 1.55 ps at ss, but 3.0 GHz took band 14 at ff, 125 °C (search runs at `vmid` only).
+
+The one-stage mismatch bench (`python3 benches/stage_mismatch.py`, 20 seeds, 3.0 GHz, tt) gave
+a stage-delay sigma of 0.556 ps on the falling edge of the `p0` rail with the 32-fin latch (0.376 to
+0.425 ps on the other edges, about 11 CPU-minutes), against 0.5 ps, and 0.532 ps with the 24-fin latch. With
+the 24-fin latch, NMOS starving devices of 816 fins and an NMOS diode of 306 fins (the same current)
+gave 0.485 ps, but that change has not been run on the other benches.
 
 ## Clamps on the reference path of the landed ring
 
