@@ -447,10 +447,22 @@ latch gave -0.015 but slowed the ring so that 4.0 GHz fell to band 0 at ss, -40 
 latch gives -0.038 with one band of margin at ss.
 
 **sram input device against the circuit test.** The input device `Nvin` uses the kit's `nmos_sram`
-model, which the circuit file test does not list among the kit models (it lists rvt, lvt and slvt),
-so `tests/test_circuits.py` fails on `ring.sp`. Either the list must take the sram flavour or the
-input device must move to rvt. An rvt input needs about 330 ohm for the same current at `vmid` and
-gives 27 % less V-to-I gain, and it has not been run on the benches.
+model, which the circuit file test did not list among the kit models (it listed rvt, lvt and slvt), so
+`tests/test_circuits.py` failed on `ring.sp`. The model is in the kit's files at all three corners, so
+the test now takes the sram flavour. An rvt input would need about 330 ohm for the same current at
+`vmid` and give 27 % less V-to-I gain.
+
+**Floating band capacitors.** A second version of the redraw, kept on its own branch, doubled the band
+unit to 24 fF with more current and a wider stack in place of the follower V-to-I. Its injection
+bench at ss gave a memory of -0.64 and a settled spread of 13 ps, because the realignment run's ring
+ran 0.76 % slower than the curve runs had found at the same `vc`. The inner node of an idle band
+capacitor floats behind its off switch and drifted by up to 90 mV over 5 ns, while the curve runs time
+the ring after two periods. An NMOS shunt across each capacitor, gated by the inverted band bit, made
+the period settle within two cycles. The landed ring's band capacitors have no shunt yet, so
+`signoff/pending` lists it (`band-node-float`). That version also met every band row, with starving
+devices of 1536 and 1088 fins, 512-fin inner selects and diodes of 432 and 306 fins, and brought the
+stage sigma to 0.505 ps, but its summed memory was +0.121 (tt) and +0.191 (ff), and a stronger latch
+raised the memory at every corner, so it was not landed (doc/runs.md).
 
 **Stage sigma over 0.5 ps.** At half the first ring's current the 768-fin and 544-fin starving
 devices run at a higher gm/ID, and the data devices have 320 fins in place of 480, so the stage-delay

@@ -787,6 +787,41 @@ a stage-delay sigma of 0.556 ps on the falling edge of the `p0` rail with the 32
 the 24-fin latch, NMOS starving devices of 816 fins and an NMOS diode of 306 fins (the same current)
 gave 0.485 ps, but that change has not been run on the other benches.
 
+## Wider stack with shunted bands, not landed
+
+A second version of the redraw (branch `vtoi2`) kept the first V-to-I and took 1.33 times its current
+through diodes of 432 and 306 fins, starving devices of 1536 and 1088 fins, 512-fin inner selects,
+a 36-fin latch and a 24 fF band unit whose idle capacitors are shunted. It met every band row, but not
+the memory at tt and ff, so the follower version above was landed.
+
+| Corner | °C | low GHz | high GHz | overlap % | gain ratio | band for 3.0 / 4.0 GHz | edge margin |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.543 | 9.310 | 55.72 | 1.022 | 3 / 2 | 2 |
+| tt | 125 | 0.833 | 9.157 | 60.45 | 1.314 | 6 / 4 | 4 |
+| ss | -40 | 0.833 | 8.460 | 38.37 | 1.124 | 2 / 1 | 1 |
+| ss | 125 | 0.448 | 8.111 | 64.07 | 1.255 | 4 / 2 | 2 |
+| ff | -40 | 0.556 | 10.035 | 68.96 | 1.063 | 6 / 4 | 4 |
+| ff | 125 | 0.943 | 10.061 | 91.81 | 1.401 | 11 / 7 | 4 |
+
+On the injection bench it gave a summed memory of +0.121 (tt), -0.014 (ss) and +0.191 (ff) ps/ps,
+settled spreads of 1.06, 1.37 and 0.91 ps and 4.57, 4.03 and 5.67 mW. Its stage sigma was 0.505 ps.
+
+## Zero resistor at a quarter of the reference period on the landed ring
+
+The `model` bench ran at tt and ss on the landed ring with the zero resistor at 1.2 kohm (R C1 of
+1.8 ns) and at 0.67 kohm (1.0 ns), schematic, `signoff sim signoff/mdll.toml model --corner C`.
+
+| Corner | R | Memory (ps/ps) | Trim (units) | Bandwidth (MHz) | Jitter (ps) | Lock time (us) | Failed logic checks |
+|---|---|---|---|---|---|---|---|
+| tt | 1.2 kohm | +0.032 | 113 | 7.58 | 0.657 | 1.616 | 1 |
+| tt | 0.67 kohm | -0.008 | 122 | 7.55 | 0.567 | 1.616 | 2 |
+| ss | 1.2 kohm | -0.038 | 160 | 7.03 | 0.636 | none | 3 |
+| ss | 0.67 kohm | -0.124 | 176 | 6.77 | 0.536 | none | 3 |
+
+The 0.67 kohm runs used the ring with the 24-fin latch, whose memory is in the table above. Both
+resistors give failed logic checks at tt and ss on this ring's plants (doc/failures.md), so the
+resistor stays at 1.2 kohm until those cases pass.
+
 ## Clamps on the reference path of the landed ring
 
 A copy of the landed ring took the redraw's clamps on path a alone: 32-fin lvt devices that hold `pa`,
