@@ -9,8 +9,10 @@ SETTLE_CYCLES = 4
 SEARCH_CYCLES = 16
 CHECK_CYCLES = 32
 CAL_CYCLES = 64
-# cycles that the sequencer spends in a divide and in closing the loop
-DIVIDE_CYCLES = 11
+# The sequencer's divider gives one quotient bit a cycle after a start cycle, and the state
+# moves on a cycle after done, so a divide takes two cycles more than the quotient has bits.
+QUOTIENT_BITS = 10
+DIVIDE_CYCLES = QUOTIENT_BITS + 2
 CLOSE_CYCLES = 2
 LOCK_CYCLES = 32
 LOSS_CYCLES = 8
@@ -31,7 +33,7 @@ LOOP_GAIN = 0.19
 FORCE_SHARE = 0.85
 GAIN_Q8 = round(LOOP_GAIN * FORCE_SHARE * CAL_CYCLES * 256)
 TARGET_GAIN = GAIN_Q8 / (CAL_CYCLES * 256)
-QUOTIENT_LIMIT = 1 << 10
+QUOTIENT_LIMIT = 1 << QUOTIENT_BITS
 
 
 @dataclass

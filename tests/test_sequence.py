@@ -164,3 +164,13 @@ def test_kick_sizing_is_the_sequencers():
     low, high = sequence.CAL_CODE_RANGE
     assert found == {"CAL_SCALE_Q4": [str(sequence.CAL_SCALE_Q4)], "CAL_CODE_MIN": [str(low)], "CAL_CODE_MAX": [str(high)]}
     assert (low, high) == (24, 127) and sequence.CAL_SCALE_Q4 == 2000
+
+
+def test_divide_takes_the_sequencers_cycles():
+    # the divider gives a quotient bit a cycle after its start cycle, and the state moves a cycle after done
+    text = (Path(__file__).resolve().parents[1] / "logic/sequencer.sv").read_text()
+    found = re.findall(r"divider\s+#\(.*?\.QUOTIENT_BITS\((\d+)\)", text)
+    assert found == [str(sequence.QUOTIENT_BITS)]
+    assert sequence.DIVIDE_CYCLES == 12
+    assert sequence.QUOTIENT_LIMIT == 1 << 10
+
