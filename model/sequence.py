@@ -113,10 +113,12 @@ class StartUp:
     """The start-up steps of the logic, written out in Python for the model's own cases.
 
     Counts are whole ring edges per window, as the wrap counters give them. count_error scales the
-    counted gain change, to place the calibration at either end of its counting error.
+    counted gain change, to place the calibration at either end of its counting error. sample_skew_s
+    is how much later the counter's state reaches its sampling flops than ref_clk does, so an edge
+    within that time of a cycle's end is counted in the next cycle, as the logic counts it.
     """
 
-    def __init__(self, plant, mode, count_error=0.0, band=None):
+    def __init__(self, plant, mode, count_error=0.0, band=None, sample_skew_s=0.0):
         if not isinstance(plant, Plant):
             raise PlantError("StartUp needs a Plant")
         self.plant = plant
@@ -124,6 +126,8 @@ class StartUp:
         self.n = 12 if mode == 0 else 16
         self.count_error = count_error
         self.forced_band = band
+        self.sample_skew_s = sample_skew_s
+        self.late_edges = 0
         self.cycle = 0
         self.ref_period_s = None
         self.outcome = Outcome()
@@ -135,11 +139,16 @@ class StartUp:
         ctl["trim"], ctl["trim_range"] = trim_setting(ctl["trim"])
         if self.ref_period_s is not None:
             ctl["ref_period_s"] = self.ref_period_s
+        period = ctl.get("ref_period_s", 1.0 / self.plant.params.f_ref)
         edges = 0
         outs = []
         for _ in range(cycles):
             out = self.plant.reference_cycle(ctl)
-            edges += len(out["edges"])
+
+            # carry the edges that the sample misses into the next cycle
+            late = sum(moment >= period - self.sample_skew_s for moment in out["edges"]) if self.sample_skew_s else 0
+            edges += len(out["edges"]) - late + self.late_edges
+            self.late_edges = late
             outs.append(out)
             self.cycle += 1
         return edges, outs

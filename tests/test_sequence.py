@@ -174,3 +174,26 @@ def test_divide_takes_the_sequencers_cycles():
     assert sequence.DIVIDE_CYCLES == 12
     assert sequence.QUOTIENT_LIMIT == 1 << 10
 
+
+def edges_at(plant, moments):
+    """The plant made to give edges at the same moments in every cycle."""
+    def cycle(ctl):
+        return {"edges": list(moments)}
+
+    plant.reference_cycle = cycle
+    return plant
+
+
+@pytest.mark.parametrize("skew, before_end, count", [
+    (0.0, (3e-9, 5e-12), 64), (4e-12, (3e-9, 5e-12), 64), (10e-12, (3e-9, 5e-12), 63), (60e-12, (55e-12, 5e-12), 62),
+])
+def test_sample_skew_counts_a_late_edge_in_the_next_cycle(skew, before_end, count):
+    # Two edges a 4 ns cycle, at these times before it ends. An edge within the skew of the end is
+    # counted in the next cycle, so the window's first cycle loses it and the next window gains it.
+    plant = Plant(corner(1.0, 1.0, 1.0), seed=3, ring_phase=0.4)
+    period = 1.0 / plant.params.f_ref
+    assert period == pytest.approx(4e-9)
+    edges_at(plant, [period - moment for moment in before_end])
+    start = sequence.StartUp(plant, 1, sample_skew_s=skew)
+    assert start._count(0, sequence.VLO, sequence.CHECK_CYCLES) == count
+    assert start._count(0, sequence.VLO, sequence.CHECK_CYCLES) == 64

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from harness import COUNTER_DELAY_S, Loop
+from harness import CLOCK_DELAY_S, COUNTER_DELAY_S, Loop
 from model import sequence
 from model.plant import TRIM_CODE_MAX, Plant, PlantParams, trim_setting
 
@@ -613,13 +613,16 @@ async def calibration_mirror(dut, params, design=None):
             logic = [(code, cycles) for code, cycles, _, _ in calibration_kicks(loop)]
             trim = trim_units(loop.controls())
 
-            model = sequence.StartUp(Plant(corner, seed=31, ring_phase=0.45), mode).start()
+            model = sequence.StartUp(Plant(corner, seed=31, ring_phase=0.45), mode,
+                                     sample_skew_s=COUNTER_DELAY_S - CLOCK_DELAY_S).start()
             steps = [(model.lead_code, model.lead_cycles)] if model.lead_cycles else []
             steps.append((model.cal_code, model.kick_cycles))
 
             tally.check(lock is not None and model.locked_at >= 0, f"{what}: logic lock {lock}, model lock at {model.locked_at}")
-            # A count one edge apart moves a kick's code by about 2 %, two codes of the 0.16 uA unit near
-            # code 100, so codes agree within MIRROR_CODES.
+            # The Python steps count each edge in the cycle whose ref_clk sample sees it, as the logic
+            # does, because on the redrawn ring a lead moves the count by only 25 to 40 edges and one
+            # edge there moves the counted kick's code by up to 4 %. MIRROR_CODES is two codes of the
+            # 0.16 uA unit.
             agree = len(logic) == len(steps) and all(
                 cycles == model_cycles and abs(code - model_code) <= MIRROR_CODES
                 for (code, cycles), (model_code, model_cycles) in zip(logic, steps))
