@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "logic" / "tb"), str(ROOT)]
 
 import cases  # noqa: E402
+import harness  # noqa: E402
 from model.plant import PlantParams, trim_setting  # noqa: E402
 
 # load the bench by path, since benches/ also holds a module named model
@@ -186,6 +187,17 @@ def test_calibration_kicks_reads_each_open_loop_run_of_force_up():
     assert [(code, cycles) for code, cycles, _, _ in kicks] == [(20, 1), (43, 2)]
     assert kicks[1][2:] == (0.301, 0.348)
     assert cases.calibration_kicks(RecordedLoop(rows[:1])) == []
+
+
+@pytest.mark.parametrize("events, moment", [
+    ([], 1000),
+    ([(1000, 0, "state", 3)], 999),
+    ([(1000, 0, "wrap", 1), (999, 1, "state", 8)], 998),
+    ([(1000, 0, "jump", 8)], 999),
+    ([(1000, 0, "fall", None), (1001, 1, "state", 2), (999, 2, "flags", (0, 0))], 1000),
+])
+def test_clock_moves_ahead_of_a_counter_transition_on_it(events, moment):
+    assert harness.clock_moment(1000, events) == moment
 
 
 def test_logic_and_python_steps_choose_the_same_kicks(tmp_path):

@@ -19,10 +19,22 @@ CLOCK_DELAY_S = 30e-12
 COUNTER_DELAY_S = 40e-12
 WRAP_DELAY_S = 20e-12
 FLAG_DELAY_S = 150e-12
+COUNTER_EVENTS = ("state", "jump", "wrap")
 
 
 def femto(seconds):
     return int(round(seconds * FEMTO))
+
+
+def clock_moment(rise_fs, events):
+    """The ref_clk edge in fs, moved ahead of any counter transition that lands on it.
+
+    Both would be written in one simulator step, where the flops take the old state, while the count
+    checked against them would take the new one.
+    """
+    while any(event[0] == rise_fs and event[2] in COUNTER_EVENTS for event in events):
+        rise_fs -= 1
+    return rise_fs
 
 
 class Loop:
@@ -145,7 +157,7 @@ class Loop:
         rise = start + self.clock_delay_s
         if self.clock_jitter_s:
             rise += self.jitter.normal() * self.clock_jitter_s
-        self._push(rise, "rise")
+        self._push(clock_moment(femto(rise), self.events) / FEMTO, "rise")
         self._push(start + self.clock_delay_s + period / 2, "fall")
         flags = (int(out["lk_early"]), int(out["lk_late"])) if self.stuck_flags is None else self.stuck_flags
         self._push(start + FLAG_DELAY_S, "flags", flags)
