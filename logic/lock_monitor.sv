@@ -94,7 +94,8 @@ module lock_monitor (
             // Give one cycle of charge when both halves of 8 cycles ran two edges short or more. A
             // single slip shortens one half only, and in lock the count of a half is never two short.
             // The first short count starts the halves, so the charge comes on the eighth short count
-            // wherever the free-running halves stood.
+            // wherever the free-running halves stood. The last count must still be short, because the
+            // counts arrive three cycles late and a ring already back at N would be thrown past lock.
             half    <= half + 2'd1;
             recover <= 1'b0;
             if (short_start) begin
@@ -102,7 +103,7 @@ module lock_monitor (
                 shortfall <= shortfall_next;
             end else if (half == 2'(HALF_CYCLES - 1)) begin
                 shortfall       <= '0;
-                recover         <= half_short && last_half_short;
+                recover         <= half_short && last_half_short && error < 0;
                 last_half_short <= half_short && !last_half_short;
             end else begin
                 shortfall <= shortfall_next;

@@ -203,3 +203,14 @@ def test_clock_moves_ahead_of_a_counter_transition_on_it(events, moment):
 def test_logic_and_python_steps_choose_the_same_kicks(tmp_path):
     result = bench.closed_loop(tmp_path, "calibration_mirror")
     assert result["checks"] >= 30 and result["failures"] == 0, result["failed"]
+
+
+def test_ring_held_short_recovers_without_a_restart(tmp_path, monkeypatch):
+    # A restart repeats the band search, the check and the calibration, well over 1 us, so a relock
+    # under 0.5 us after the release came from force_up alone. The build goes in this test's own folder.
+    monkeypatch.setattr(bench, "RUNNER", None)
+    result = bench.closed_loop(tmp_path, "one_edge_short")
+    assert result["failures"] == 0, result["failed"]
+    for n in (16, 12):
+        assert result["figures"][f"relock_us_n{n}_held"] < 0.5
+        assert result["figures"][f"relock_us_n{n}_dropped"] < 0.5
