@@ -132,6 +132,32 @@ timeout. The loop now closes from the nearest preset above the target.
 **Calibration code too large at N = 12.** A 6 % step from `vmid` on the flat part of the first ring's
 curve asked for trim 81. The calibration step now starts below the target and straddles it.
 
+**Python steps a cycle short in each divide.** The sequencer's quotient grew to 10 bits with the
+range bit, so each divide takes 12 cycles, but the Python start-up steps still waited 11. Their plant
+drifted from the logic's by a cycle a divide. They now take the divide's length from the quotient's
+width.
+
+**Python steps counted a late edge a cycle early.** The counter's state reaches its sampling flops
+10 ps after `ref_clk`, so the logic counts an edge from the last 10 ps of a cycle in the next one. On
+the redrawn ring a lead kick moves the 64-cycle count by only 25 to 40 edges, so a count one or two
+edges apart moved the counted kick by 4 to 11 % (71 against 79 at tt, 84 against 87 at ss), and the
+calibration mirror case failed. The Python steps take the counter's skew when they mirror the logic,
+and then choose the logic's kicks and trim on all four corner plants.
+
+**Count check and flops split a transition on the clock edge.** When a counter transition fell on the
+same femtosecond as `ref_clk` in the testbench, the flops took the old state but the check counted the
+new one, which reported two wrong counts in the ss cold start (about one edge in 500 000 lands there).
+The testbench moves `ref_clk` a femtosecond ahead of such a transition.
+
+**Second charge after a held slip forced a restart.** With the ring held one edge short for 16
+cycles, the monitor charged again 5 cycles after the release, from the stalled cycle still in its
+window, since counts reach it three cycles late. The ring was already back at N, so the charge threw
+`vc` about 45 mV past lock, and pull-in and the 32 lock cycles overran the 64-cycle timeout from the
+loss. Every corner plant relocked only through a restart (about 1.75 us). At ss with 1.2 kohm band 1
+locks at `vmid`, so the restarted search needed a band step and relock took 2.06 us. The monitor now
+charges only while the last count is still short, and the held ring relocks in 0.16 us. Loop gain and
+trim were not at fault, because the error fell by about 15 % a cycle after each charge.
+
 **`$isunknown` in Icarus 13.** `if ($isunknown(x))` was taken even where the call returned 0. The
 reset test uses `(^x) === 1'bx`.
 
