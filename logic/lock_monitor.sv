@@ -31,6 +31,7 @@ module lock_monitor (
     logic [1:0]         half;
     logic signed [7:0]  shortfall, shortfall_next;
     logic               half_short, last_half_short, short_start;
+    logic               last_full;
     logic [2:0]         holdoff;
     logic               flag;
     logic               in_step;
@@ -66,6 +67,7 @@ module lock_monitor (
             half      <= '0;
             shortfall <= '0;
             last_half_short <= 1'b0;
+            last_full <= 1'b0;
             holdoff   <= 3'(HOLDOFF_CYCLES);
             lock      <= 1'b0;
             loss      <= 1'b0;
@@ -79,6 +81,7 @@ module lock_monitor (
             half      <= '0;
             shortfall <= '0;
             last_half_short <= 1'b0;
+            last_full <= 1'b0;
             holdoff   <= 3'(HOLDOFF_CYCLES);
             lock      <= 1'b0;
             loss      <= 1'b0;
@@ -94,16 +97,18 @@ module lock_monitor (
             // Give one cycle of charge when both halves of 8 cycles ran two edges short or more. A
             // single slip shortens one half only, and in lock the count of a half is never two short.
             // The first short count starts the halves, so the charge comes on the eighth short count
-            // wherever the free-running halves stood. The last count must still be short, because the
-            // counts arrive three cycles late and a ring already back at N would be thrown past lock.
-            half    <= half + 2'd1;
-            recover <= 1'b0;
+            // wherever the free-running halves stood. No charge comes once two counts running reach N,
+            // because counts arrive three cycles late and a ring already back at N would be thrown past
+            // lock.
+            half      <= half + 2'd1;
+            recover   <= 1'b0;
+            last_full <= error >= 0;
             if (short_start) begin
                 half      <= 2'd1;
                 shortfall <= shortfall_next;
             end else if (half == 2'(HALF_CYCLES - 1)) begin
                 shortfall       <= '0;
-                recover         <= half_short && last_half_short && error < 0;
+                recover         <= half_short && last_half_short && !(error >= 0 && last_full);
                 last_half_short <= half_short && !last_half_short;
             end else begin
                 shortfall <= shortfall_next;

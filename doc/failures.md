@@ -155,7 +155,7 @@ window, since counts reach it three cycles late. The ring was already back at N,
 `vc` about 45 mV past lock, and pull-in and the 32 lock cycles overran the 64-cycle timeout from the
 loss. Every corner plant relocked only through a restart (about 1.75 us). At ss with 1.2 kohm band 1
 locks at `vmid`, so the restarted search needed a band step and relock took 2.06 us. The monitor now
-charges only while the last count is still short, and the held ring relocks in 0.16 us. Loop gain and
+gives no charge once two counts running reach N, and the held ring relocks in 0.16 us. Loop gain and
 trim were not at fault, because the error fell by about 15 % a cycle after each charge.
 
 **`$isunknown` in Icarus 13.** `if ($isunknown(x))` was taken even where the call returned 0. The
