@@ -9,8 +9,10 @@ SETTLE_CYCLES = 4
 SEARCH_CYCLES = 16
 CHECK_CYCLES = 32
 CAL_CYCLES = 64
-# cycles that the sequencer spends in a divide and in closing the loop
-DIVIDE_CYCLES = 11
+# The sequencer's divider gives one quotient bit a cycle after a start cycle, and the state
+# moves on a cycle after done, so a divide takes two cycles more than the quotient has bits.
+QUOTIENT_BITS = 10
+DIVIDE_CYCLES = QUOTIENT_BITS + 2
 CLOSE_CYCLES = 2
 LOCK_CYCLES = 32
 LOSS_CYCLES = 8
@@ -31,7 +33,7 @@ LOOP_GAIN = 0.19
 FORCE_SHARE = 0.85
 GAIN_Q8 = round(LOOP_GAIN * FORCE_SHARE * CAL_CYCLES * 256)
 TARGET_GAIN = GAIN_Q8 / (CAL_CYCLES * 256)
-QUOTIENT_LIMIT = 1 << 10
+QUOTIENT_LIMIT = 1 << QUOTIENT_BITS
 
 
 @dataclass
@@ -111,10 +113,12 @@ class StartUp:
     """The start-up steps of the logic, written out in Python for the model's own cases.
 
     Counts are whole ring edges per window, as the wrap counters give them. count_error scales the
-    counted gain change, to place the calibration at either end of its counting error.
+    counted gain change, to place the calibration at either end of its counting error. sample_skew_s
+    is how much later the counter's state reaches its sampling flops than ref_clk does, so an edge
+    within that time of a cycle's end is counted in the next cycle, as the logic counts it.
     """
 
-    def __init__(self, plant, mode, count_error=0.0, band=None):
+    def __init__(self, plant, mode, count_error=0.0, band=None, sample_skew_s=0.0):
         if not isinstance(plant, Plant):
             raise PlantError("StartUp needs a Plant")
         self.plant = plant
@@ -122,6 +126,8 @@ class StartUp:
         self.n = 12 if mode == 0 else 16
         self.count_error = count_error
         self.forced_band = band
+        self.sample_skew_s = sample_skew_s
+        self.late_edges = 0
         self.cycle = 0
         self.ref_period_s = None
         self.outcome = Outcome()
@@ -133,11 +139,16 @@ class StartUp:
         ctl["trim"], ctl["trim_range"] = trim_setting(ctl["trim"])
         if self.ref_period_s is not None:
             ctl["ref_period_s"] = self.ref_period_s
+        period = ctl.get("ref_period_s", 1.0 / self.plant.params.f_ref)
         edges = 0
         outs = []
         for _ in range(cycles):
             out = self.plant.reference_cycle(ctl)
-            edges += len(out["edges"])
+
+            # carry the edges that the sample misses into the next cycle
+            late = sum(moment >= period - self.sample_skew_s for moment in out["edges"]) if self.sample_skew_s else 0
+            edges += len(out["edges"]) - late + self.late_edges
+            self.late_edges = late
             outs.append(out)
             self.cycle += 1
         return edges, outs
