@@ -32,14 +32,13 @@ def trim_setting(units):
         return int(units), 0
     return (int(units) + 1) >> 1, 1
 
-# Landed ring at tt (schematic): band 3's curve from the tuning-curve runs (doc/tuning_curves.csv,
-# written by `make curves`), and four bands at vmid from the same runs, each band's six points fitted
-# with a quintic. The other bands follow with the period linear in band code.
+# Redrawn ring at tt (schematic): band 2's curve from free-running ring runs, and the frequency of four
+# bands at vmid from the model bench. The other bands follow with the period linear in band code.
 RING_VC = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45]
-RING_BAND = 3
-RING_GHZ = [1.9010, 2.6524, 3.3778, 4.0427, 4.6239, 5.1039]
+RING_BAND = 2
+RING_GHZ = [1.1522, 2.3355, 3.6678, 5.0282, 6.3229, 7.4316]
 RING_VMID = 0.3321
-RING_VMID_GHZ = {0: 5.4272, 3: 3.8133, 7: 2.6241, 15: 1.5894}
+RING_VMID_GHZ = {0: 6.2768, 2: 4.5372, 5: 3.0013, 15: 1.3571}
 
 ROOT = Path(__file__).resolve().parents[1]
 FILTER_NETLIST = ROOT / "circuits/filter.sp"

@@ -103,11 +103,11 @@ def test_plant_step_matches_the_closed_form():
 def test_plant_transfer_matches_the_closed_form():
     params = quiet()
     freqs = loop.frequency_grid(F_REF)
-    state, _ = loop.settled_state(params, 2, 64, 1, 0.31)
-    gain = loop.per_cycle_gain(64 * params.icp_lsb_up, params.gain(2, state["vc"]), 16, params.c1 + params.c2, F_REF)
+    state, _ = loop.settled_state(params, 2, 32, 1, 0.31)
+    gain = loop.per_cycle_gain(32 * params.icp_lsb_up, params.gain(2, state["vc"]), 16, params.c1 + params.c2, F_REF)
     kick = loop.kick_share(params.r_zero, params.c1, params.c2, F_REF)
     closed, _ = loop.bandwidth_and_peaking(freqs, loop.tracking_transfer(gain, kick, freqs, F_REF))
-    model, peak = loop.bandwidth_and_peaking(freqs, loop.plant_transfer(params, 2, 64, 1, 0.31, 1e-12, freqs))
+    model, peak = loop.bandwidth_and_peaking(freqs, loop.plant_transfer(params, 2, 32, 1, 0.31, 1e-12, freqs))
     assert model == pytest.approx(closed, rel=0.03)
     assert peak < 0.1
 

@@ -101,7 +101,7 @@ def test_trim_setting_refuses_what_the_pump_cannot_give(units):
 
 
 def test_weak_pump_calibrates_in_range_one():
-    params = corner(0.6, 1.0, 1.0)
+    params = corner(0.4, 1.0, 1.0)
     plant = Plant(params, seed=3, ring_phase=0.4)
     outcome = sequence.StartUp(plant, 1).start()
     assert outcome.locked_at >= 0 and not outcome.cal_fail

@@ -822,6 +822,23 @@ The 0.67 kohm runs used the ring with the 24-fin latch, whose memory is in the t
 resistors give failed logic checks at tt and ss on this ring's plants (doc/failures.md), so the
 resistor stays at 1.2 kohm until those cases pass.
 
+## DR2 on the landed ring at the cold and hot crossings
+
+`signoff sim benches/review.toml dr2 --corner C --at temp=T` on the landed ring, counter and
+reference buffer (schematic). Each figure is the worst of the +20 ps and -20 ps steps.
+
+| Margin | ss, 25 °C, N = 16 | ss, 25 °C, N = 12 | ss, -40 °C, N = 16 | ss, -40 °C, N = 12 | ff, 125 °C, N = 16 |
+|---|---|---|---|---|---|
+| `sel` rise after `fb` falls | 58.4 ps | 60.2 ps | 54.0 ps | 55.6 ps | 46.9 ps |
+| `sel` rise before both inputs rise | 40.8 ps | 85.0 ps | 45.6 ps | 88.2 ps | 57.4 ps |
+| `sel` fall after both inputs rise | 57.0 ps | 68.2 ps | 53.8 ps | 63.5 ps | 46.0 ps |
+| `sel` fall before `fb` falls | 30.0 ps | 61.2 ps | 35.5 ps | 65.8 ps | 41.8 ps |
+
+The worst margins are 30.0 ps (ss, 25 °C) and 35.5 ps (ss, -40 °C). At ff and 125 °C the N = 12 run
+stopped again before any margin, because `en` did not rise in the cycle of the ring's own Nth edge:
+the counter's start, taken from a run of the counter alone, was out of step with the ring. That mode
+has no figure at this crossing, and `signoff/pending` keeps it (`dr2-margins`).
+
 ## Clamps on the reference path of the landed ring
 
 A copy of the landed ring took the redraw's clamps on path a alone: 32-fin lvt devices that hold `pa`,
