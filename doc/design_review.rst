@@ -231,8 +231,10 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - serious
      - Not fixed in the landed ring. The injection bench (``make injection``) found the path: the idle
        data gates drive ``xr4.na1`` to -0.19 V and ``xr0.pa`` to 0.90 V at tt. Clamps on path a alone
-       cut the spread to 0.25 ps at tt but glitch ``p4`` at every ``sel`` rise at ff, and the whole
-       redraw misses the band edge margin at -40 °C (doc/runs.md, doc/failures.md).
+       cut the spread to 0.25 ps at tt, and the redraw with the follower V-to-I to 0.045 ps at tt and
+       1.12 ps at ss, but both glitch ``p4`` at every ``sel`` rise at ff, because a clamp holds ``na``
+       at ground while ``p4`` is high. Clamps that follow the output's level at each hand-over are the
+       next fix (doc/failures.md, doc/runs.md).
      - ``period_spread`` (project row of the ``loop`` bench, at most 0.2 ps) and ``edge_spur_dbc`` at
        every corner, pending with the final CI run's figures; injection bench runs at 40 % and 60 %
        reference duty in doc/runs.md.
@@ -243,7 +245,9 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - The memory is measured and carried by the model. On the injection bench the redraw with path b
        guarded as path a gave +0.049, -0.082 and +0.095 ps/ps, and freezing ``vbp`` and ``vbn`` left the
        ss memory at -1.12, so the biases do not carry it: at ss the realignment run sits 0.58 % off
-       lock and the ring's own late wave carries the error. The redraw is not landed (see S1).
+       lock and the ring's own late wave carries the error. The redraw with the follower V-to-I gave
+       +0.032, -0.038 and +0.047 on the ``loop`` bench, and its ss step response decayed without
+       alternating. It is not landed (see S1).
      - ``injection_memory`` of the ``loop`` and ``model`` benches (``benches/realign.py``, five timed
        injected cycles, four lags summed), held to ±0.1 by a project row that stands in
        ``signoff/pending``. Unit tests of the lag solution in ``tests/test_injection.py``.
@@ -290,10 +294,12 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - The ring is sized around its multiplexer: 5.98 mW, a 1.0 to 8.5 GHz band range and 18.6 to
        31.5 GHz/V at lock, so the filter resistor's noise dominates the jitter.
      - moderate
-     - Not fixed in the landed ring. The redraw (320-fin data, 256-fin select devices) drew 3.3 to
-       4.3 mW, but its V-to-I gives too little current at ``vmid`` at -40 °C, and more current flattens
-       the curve at 125 °C (gain ratio 1.66 to 1.92, doc/runs.md). The pump trim has seven bits and a
-       range bit. The jitter split, the band range and R·C1 are listed in ``signoff/pending``.
+     - Not fixed in the landed ring. The redraw (320-fin data, 256-fin select devices) with a PMOS
+       source follower ahead of the V-to-I, whose current at ``vmid`` holds within 10 % from -40 to
+       125 °C, meets every band row, draws 3.4 to 6.0 mW with 11.6 to 15.9 GHz/V at lock, and gives
+       0.40 to 0.44 ps of jitter from pump, filter and bias in the model, but is held back by S1's
+       glitch at ff. The pump trim has seven bits and a range bit. The jitter split, the band range
+       and R·C1 are listed in ``signoff/pending``.
      - ``power``, the ring gain printed by the ``loop`` bench, and the model's ``jitter_*_ps`` split.
    * - S9
      - ``make loop-full`` no longer runs the landed loop.
@@ -312,7 +318,7 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - A pulse or gate on the reference only moves S1's disturbance, because its return edge lands
        while ``sel`` is low or passes into the ring.
      - serious
-     - Clamp the idle path's inner nodes, as S1. Not built yet.
+     - Clamp the idle path's inner nodes, as S1. Built on a branch; the clamp levels must follow the output at each hand-over.
      - ``period_spread_ps`` at every corner in both modes.
    * - Q2
      - Decoupling the starving biases cannot remove the memory, because a bump's area is Q/g whatever

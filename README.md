@@ -40,7 +40,7 @@ simulations in ngspice. Nothing is drawn yet.
 Each figure names the run that made it. "Schematic" means the transistor netlists of `circuits/`
 with estimated wire loads, simulated in ngspice on the kit's models. "Model" means the phase-domain
 model with parameters from schematic block runs at the same corner. The CI run is the clean-clone
-run of commit 8e90119, whose circuits and benches are those of this commit.
+run of commit 58a2f18, whose circuits and benches are those of this commit.
 
 | Row | Limit | Worst figure | Where | Run, source |
 |---|---|---|---|---|
@@ -67,15 +67,15 @@ run of commit 8e90119, whose circuits and benches are those of this commit.
 | `sel_end_dn_pulses` (project) | at least 1 | 1 | tt, ss and ff | `sel_end`, CI run, schematic |
 | `jtf_bandwidth` | 6 to 12 MHz | 12.17 MHz at ff, none at ss, not met | tt 7.89 | `model`, CI run, model with the measured injection memory |
 | `jtf_peaking` | at most 1 dB | unbounded at ss, not met | tt and ff 0 dB | `model`, as above |
-| `jitter` | at most 4 ps | 1.038 ps at ff (tt 0.806), an estimate; none at ss, not met | ff | `model`, CI run, model from `.noise` and impulse sensitivity, with the measured injection memory |
+| `jitter` | at most 4 ps | 1.039 ps at ff (tt 0.806), an estimate; none at ss, not met | ff | `model`, CI run, model from `.noise` and impulse sensitivity, with the measured injection memory |
 | `lock_time` | at most 2 µs | none at ss, not met | tt 1.616, ff 1.596 µs | `model`, CI run, model with the logic |
 | `reference_spur` (stretch) | at most -40 dBc | -54.25 dBc, none at ss | ff (tt -55.56) | `model`, CI run, model |
-| `logic_case_failures` (project) | 0 | 168 at ss, not met | tt and ff 0 | `model`, CI run, the logic's cases around each corner's plant |
+| `logic_case_failures` (project) | 0 | 169 at ss, not met | tt and ff 0 | `model`, CI run, the logic's cases around each corner's plant |
 | `logic_failures` | 0 | 0 | | `logic`, CI run, model |
 | `logic_cases` | at least 7 | 11 | | `logic`, CI run, model |
 
 The loop bench calibrates the pump to trim 74 (tt), 100 (ss) and 39 (ff) units of 0.16 µA, all in
-range 0, and the model bench to 72, 100 and 38, in the same bands (3, 3 and 2). In lock at 4.0 GHz the
+range 0, and the model bench to 72, 100 and 39, in the same bands (3, 3 and 2). In lock at 4.0 GHz the
 settled detector error is +0.71 ps at tt, +0.77 ps at ss and +1.53 ps at ff (settling run). The
 transistor run starts 0.88 ps (tt) and 0.61 ps (ff) from it, and its errors drift by a few tenths of a
 picosecond a cycle before the step, because the realignment run that times the stand-in holds `vc`
@@ -89,10 +89,16 @@ free output periods spread 4.7, 4.4 and 6.8 ps from their median (transistor run
 |---|---|---|---|---|---|---|
 | tt | 5.99 | 23.5 | 0.473 | 0.049 | 0.650 | 0.806 |
 | ss | 5.54 | 18.6 | none, the loop with the memory is unstable | | | |
-| ff | 6.50 | 31.5 | 0.591 | 0.027 | 0.854 | 1.038 |
+| ff | 6.50 | 31.5 | 0.591 | 0.027 | 0.854 | 1.039 |
 
 Power is the `loop` transistor run's, the ring gain the `loop` bench's curve fit at the lock point and
 the jitter the `model` bench's, all from the CI run.
+
+A redraw of the ring with equal guarded multiplexer paths, clamps on the idle path and a
+source-follower V-to-I meets every band row and the injection memory at every corner (+0.032, -0.038
+and +0.047 ps/ps), draws 4.3 mW at tt and gives 0.40 to 0.44 ps of jitter from pump, filter and bias,
+but its clamps glitch `p4` at ff, so it is not in `circuits/` yet (doc/runs.md, "Whole signoff run of
+the follower redraw", and doc/failures.md).
 
 The rows `phase_spacing`, `static_phase_error` and the flow's rows have no bench yet.
 `signoff/pending` gives the reason for every row that is not met, with its figure.
@@ -204,32 +210,32 @@ died in the multiplexer. The detector's UP flop is clocked by every `ref_pd` edg
 
 ## Simulation cost
 
-Every row comes from the clean-clone CI run of commit 8e90119, which took 64 minutes of wall
-time on eight cores, with every bench running at once. The host ran at 33 to 50 µs per device-step in
-that run, against 19 to 27 µs on a quiet machine. The bench totals are the time of each
-single-threaded command, which equals its CPU time within a few percent where a bench logs its own.
+Every row comes from the clean-clone CI run of commit 58a2f18, which took 63 minutes of wall time on
+eight cores, with every bench running at once. Each bench says its own CPU (its process and its
+simulators) when it ends, and the table takes those figures. The `loop` and `model` benches make the
+same curve and realignment runs, so the first bench of a corner to reach one runs it and the other
+takes it from `build/runs`, keyed by the deck's text and the contents of every file it includes. A run
+taken that way counts as 0 s in the bench that took it.
 
 | Bench | Transistors | Time points | CPU a corner | µs per device-step |
 |---|---|---|---|---|
-| `loop`, curve runs | 212 | | 0.6 to 1.3 min | |
-| `loop`, realignment run (seven reference edges) | 568 | 14,800 to 19,000 | 5.5 (ss), 7.3 (tt) and 9.0 (ff) min | 39 to 50 |
-| `loop`, calibration, pump and settling runs | 231 (stand-ins for ring and counter) | 2,800 to 59,400 | 4.6 (ss), 4.5 (tt) and 10.4 (ff) min | 33 to 45 |
-| `loop`, transistor run | 568 | 27,000 to 34,900 | 10.8 (ss), 13.6 (tt) and 16.3 (ff) min | 42 to 49 |
-| `loop`, whole bench | | | 21.7 (ss), 26.7 (tt), 37.3 (ff) min | |
-| `bands` (one temperature) | 212 a run | 28,800 to 58,300 | 3.8 to 4.8 min, 8.2 min at ff and -40 °C (40 runs started at the finer step) | 36 to 41 |
-| `model` (one corner), with its realignment run and the logic's cases | 20 to 568 a run | | 13.0 (ss), 14.6 (tt), 17.3 (ff) min | |
-| `offset` (one corner) | 413 a run | | 4.0 to 6.4 min | |
-| `sel_end` (one corner) | 708 a run | | 2.8 to 3.0 min | |
+| `loop`, realignment run (seven reference edges), where it ran | 568 | 14,800 to 19,000 | 6.0 (ss), 8.1 (tt) and 10.3 (ff) min | 43 to 57 |
+| `loop`, calibration, pump and settling runs | 231 (stand-ins for ring and counter) | 2,800 to 59,400 | 5.5 (ss), 5.4 (tt) and 11.3 (ff) min | |
+| `loop`, transistor run | 568 | 27,000 to 34,900 | 11.9 (ss), 13.9 (tt) and 16.3 (ff) min | |
+| `loop`, whole bench | | | 19.5 (ss), 17.6 (tt), 38.2 (ff) min | |
+| `model` (one corner), with the logic's cases | 20 to 568 a run | | 12.8 (ss), 15.1 (tt), 8.6 (ff) min | |
+| `bands` (one temperature) | 212 a run | 28,800 to 58,300 | 3.3 to 4.0 min, 7.7 min at ff and -40 °C | |
+| `offset` (one corner) | 413 a run | | 4.3 to 7.1 min | |
+| `sel_end` (one corner) | 708 a run | | 3.0 to 3.2 min | |
 | `detector` (one corner) | 146 (pfd and cp) | | 1.6 to 1.8 min | |
-| `logic` (no corners) | | | 2.7 min | |
+| `logic` (no corners) | | | 2.5 min | |
 
-The two faults rerun `model` at every corner (49.1 CPU-minutes) and `logic` once (2.6). The whole
-`signoff run` came to about 244 CPU-minutes: `loop` 86, `model` 45 and its fault 49, `bands` 30,
-`offset` 15, `sel_end` 9, `detector` 5 and `logic` with its fault 5. That is over the plan's 185
-CPU-minutes, and on a 2-core machine it would take about two hours, so `signoff/pending` lists it
-(`cpu-budget`). The realignment runs that measure the injection's memory in both `loop` and `model`
-(about 50 CPU-minutes with the fault's reruns) are most of the growth over the 176 CPU-minutes of the
-CI run of c16bf7c.
+The realignment run at tt and ss ran in the `model` bench and at ff in the `loop` bench. The two faults
+rerun `model` at every corner in a patched copy, where nothing is shared (44.3 CPU-minutes), and `logic`
+once (3.0). The whole `signoff run` came to about 219 CPU-minutes: `loop` 75, `model` 37 and its fault
+44, `bands` 26, `offset` 17, `sel_end` 9, `detector` 5 and `logic` with its fault 6. That is over the
+plan's 185 CPU-minutes, and on a 2-core machine it would take about two hours, so `signoff/pending`
+lists it (`cpu-budget`).
 
 ## Repository
 

@@ -20,7 +20,7 @@ phase-domain model, not with the transistor loop.
 
 ## Measured performance
 
-Figures come from the clean-clone CI run of commit 8e90119 (`signoff run signoff/mdll.toml`).
+Figures come from the clean-clone CI run of commit 58a2f18 (`signoff run signoff/mdll.toml`).
 "Schematic" rows are transistor simulations in ngspice, "model" rows come from the phase-domain model
 with parameters from schematic block runs at the same corner.
 
@@ -30,7 +30,7 @@ with parameters from schematic block runs at the same corner.
 | Highest band at 0.45 V, -40 / 125 °C | 9.32 / 9.53 GHz | 8.60 / 8.49 GHz | 9.95 / 10.42 GHz | at least 4.2 GHz | bands, schematic |
 | Ring gain ratio between `vlo` and `vhi`, worst band | 1.31 | 1.19 | 1.40 | at most 1.5 | bands, schematic |
 | Band and lock point at 4.0 GHz | 3, 0.336 V | 3, 0.329 V | 2, 0.318 V | 0.20 to 0.45 V | loop, schematic |
-| Pump trim in 0.16 µA units, loop bench and model bench | 74 and 72 | 100 and 100 | 39 and 38 | 1 to 254 | loop, schematic; model |
+| Pump trim in 0.16 µA units, loop bench and model bench | 74 and 72 | 100 and 100 | 39 and 39 | 1 to 254 | loop, schematic; model |
 | Lock residual, last ten cycles | 0.0229 ps | 0.182 ps | 0.0269 ps | at most 1 ps | loop settling run, schematic with behavioural ring and counter |
 | Settled detector error | +0.71 ps | +0.77 ps | +1.53 ps | | loop settling run, as above |
 | Injection memory, four cycles | +0.078 | -1.134 | +0.259 | -0.1 to 0.1 (project) | loop realignment run, schematic |

@@ -394,9 +394,12 @@ low. It now takes the detector's current as the `force_up` current over 0.85.
 
 ## Injection multiplexer
 
-The redraw below was built on the injection bench and the `bands` bench. With the first V-to-I it
-missed the band edge margin at -40 °C, which the landed ring meets. With the follower V-to-I and the
-15 fF band unit described at the end of this section it meets every band row.
+The redraw below was built on the injection bench and the `bands` bench, and is kept out of
+`circuits/ring.sp` (branch `vtoi1`). With the first V-to-I it missed the band edge margin at -40 °C,
+which the landed ring meets. With the follower V-to-I and the 15 fF band unit described at the end of
+this section it meets every band row and the memory at every corner, but its clamps glitch `p4` at ff
+and stop the `loop` bench there, so the landed ring is still the one with 480-fin data devices and no
+clamps.
 
 **Reference edges fired the idle multiplexer path.** With `sel` low, the 480-fin data devices of stage
 0's idle path still took the full `ref` and `refb` edges, and their gate charge drove the floating
@@ -478,6 +481,29 @@ model, which the circuit file test did not list among the kit models (it listed 
 the test now takes the sram flavour. An rvt input would need about 330 ohm for the same current at
 `vmid` and give 27 % less V-to-I gain.
 
+**Clamped inner nodes glitch the output at ff.** The follower version ran the whole `signoff run` on
+a fresh clone. At tt it met `period_spread` (0.045 ps), the edge spur (-47.6 dBc) and `hold` (no bad
+cycle), and at ss the memory was -0.038 with a step response that decays without alternating. At ff
+the `loop` bench stopped on 17 ring periods between two injections: `p4` rose at 453.6 ps and fell
+again at 461.1 ps, through the half-supply level, at every `sel` rise. Path a's NMOS select then joins
+the rising `p4` to `na`, which the clamp has held at ground, as on the clamp copy of the landed ring.
+The `sel_end` bench at ff also stopped, because `en` rose after the ring's own Nth edge. Landing it
+would leave `lock` unmeasured at ff, where the landed ring meets it, so the redraw stays on its branch.
+The fix is to clamp each of stage 0's inner nodes to the level that the output has when its path takes
+over: `p4` is high when `sel` rises and low when it falls, and `p0` the opposite, so the two rails of
+stage 0 need clamps of opposite polarity on their output-side nodes. The first free period after the
+hand-over to path b (-1.2 ps at ss) comes from the same charge.
+
+**Output-following clamps draw a crowbar current.** On branch `clamp2` the output-side nodes of
+stage 0 (`pa`, `na`, `pb`, `nb`) were clamped to the level its output has at each hand-over, high for
+`p4` when `sel` rises and low when it falls, the opposite for `p0`, while the supply-side nodes kept
+their clamps to the rails. On the injection bench at ff the `p4` glitch was gone (as many falling as
+rising crossings) and the memory was +0.057, but the supply current rose from 6.0 to 10.6 mW and the
+first free period ran 1.25 ps long. While `ref` is high in the idle half of the cycle, the on data
+device joins `na`, held at vdd, to `na1`, held at ground, so the two clamps conduct through it, and the
+PMOS clamp on `na` turns on before the NMOS select turns off as `sel` falls. A clamp on each side of a
+data device must hold the same level, and the clamp gates need a delay against the select.
+
 **Floating band capacitors.** A second version of the redraw, kept on its own branch, doubled the band
 unit to 24 fF with more current and a wider stack in place of the follower V-to-I. Its injection
 bench at ss gave a memory of -0.64 and a settled spread of 13 ps, because the realignment run's ring
@@ -515,3 +541,30 @@ is rising, and path a's NMOS select then joins `p4` to `na`, which the clamp has
 `p4` fell from 0.44 to 0.34 V, through the half-supply level, before it rose on. A clamp must leave an
 idle path's inner nodes where the hand-over finds them, or the hand-over must come while the output is
 at a rail, so the clamps are not landed.
+
+## Rows still missed after three attempts
+
+The landed ring still misses four loop rows. Each attempt below is a version of the ring that ran on the
+benches named, with its figures at tt, ss and ff, and the reason it was not landed.
+
+| Row | Landed ring | Attempt | Figures | Not landed because |
+|---|---|---|---|---|
+| `injection_memory` | +0.078, -1.134, +0.259 | redraw, first V-to-I (injection bench) | +0.049, -0.082, +0.095 | band edge margin 0 at -40 °C |
+| | | clamps on path a alone (`loop`) | +0.045, -1.128, +0.201 | `p4` glitch at ff |
+| | | wider stack, shunted bands (injection bench) | +0.121, -0.014, +0.191 | memory at tt and ff |
+| | | follower V-to-I redraw (`loop`) | +0.032, -0.038, +0.047 | `p4` glitch at ff stops the loop bench |
+| `period_spread` | 4.74, 4.36, 6.78 ps | redraw, first V-to-I (injection bench, settled) | 0.14, 1.55, 0.45 ps | band edge margin |
+| | | clamps on path a alone (`loop`) | 0.249, 2.08 ps, stopped | `p4` glitch at ff |
+| | | follower V-to-I redraw (`loop`) | 0.045, 1.12 ps, stopped | `p4` glitch at ff |
+| `hold` | refused at every corner | stand-in taken at the settled error (section "Loop figures on a run in lock") | refused (pre-step spread 0.25, 14.4, 0.75 ps) | runs not settled |
+| | | clamps on path a alone | refused (0.34, 15.39 ps), stopped | `p4` glitch at ff |
+| | | follower V-to-I redraw | 0 bad cycles at tt; ss refused (0.385 ps); stopped at ff | `p4` glitch at ff |
+| `model_agreement` | refused at every corner | stand-in at the settled error | refused | runs not settled |
+| | | clamps on path a alone | refused | `p4` glitch at ff |
+| | | follower V-to-I redraw | 20.60 % at tt against 20 %; ss refused | `p4` glitch at ff |
+
+At ss the follower redraw's transistor run was refused because its first cycle came 0.8 ps from lock
+against 0.42 and 0.49 ps for the next two, a start transient of the carried state, while its step
+response decayed without alternating. The next version of stage 0 needs clamps whose level follows the
+output at each hand-over (section "Injection multiplexer"), and the transistor run a settled cycle
+ahead of the three it judges.

@@ -711,7 +711,7 @@ pump with the range bit until that run's nodes got a 1 Tohm shunt (doc/failures.
 
 ## Follower V-to-I on the redrawn ring
 
-The redrawn ring in `circuits/ring.sp` takes its current from a PMOS source follower (`Npfol`, slvt,
+The redrawn ring on branch `vtoi1` (not landed, doc/failures.md) takes its current from a PMOS source follower (`Npfol`, slvt,
 64 fins, with `Rfol` at 860 ohm) that drives an sram input device of 560 fins over a 218 ohm resistor.
 Its band unit is 15 fF with 9-fin switches, and its latch has 32 fins. At `vmid` the follower's
 gate voltage and the input device's cancel to within 0.19 V, so the current rises by 6 to 8 % from
@@ -787,6 +787,43 @@ a stage-delay sigma of 0.556 ps on the falling edge of the `p0` rail with the 32
 the 24-fin latch, NMOS starving devices of 816 fins and an NMOS diode of 306 fins (the same current)
 gave 0.485 ps, but that change has not been run on the other benches.
 
+## Whole signoff run of the follower redraw
+
+`signoff run signoff/mdll.toml` ran on a fresh clone of commit a92fe05, which carried the follower
+redraw, and was stopped during its fault reruns (schematic). The `model` figures below come from
+`signoff sim` runs of commit c7ee9d1 (the same ring with the logic's repairs and the plant constants of
+that ring), whose logic cases all pass.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `injection_memory` (ps/ps) | +0.032 | -0.038 | +0.047 |
+| band, trim (units) | 2, 116 | 1, 160 | 4, 78 |
+| `lock_residual_ps` | 0.039 | 0.111 | 0.040 |
+| `period_spread_ps` | 0.045 | 1.121 | loop bench stopped |
+| `edge_spur_dbc` | -47.62 | -35.94 | |
+| `static_offset_ps` | -1.04 | -3.47 | |
+| `prestep_spread_ps` | 0.084 | 0.385 (refused) | not printed |
+| `hold_bad_cycles`, `agreement_pct` | 0, 20.60 | | |
+| `power_mw` | 4.30 | 3.38 | 6.02 |
+| `offset_ps` (offset bench) | +1.60 | +3.38 | +0.79 |
+| model bandwidth (MHz), peaking (dB) | 7.58, 0 | 7.03, 0 | 7.70, 0 |
+| model jitter (ps), of it pump, filter and bias | 0.657, 0.438 | 0.636, 0.415 | 0.558, 0.401 |
+| model lock time (us), failed logic checks | 1.616, 0 | 1.908, 0 | 1.612, 0 |
+
+Every band row was met at every corner and temperature (doc/runs.md, "Follower V-to-I on the redrawn
+ring", 32-fin latch). The `sel_end` bench met its rows at tt and ss and stopped at ff, where `en` rose
+after the ring's own Nth edge. The transistor run at ff counted 16 edges a cycle, but `p4` crossed the
+half-supply level twice more at every `sel` rise (doc/failures.md).
+
+## Output-following clamps on the follower redraw
+
+Branch `clamp2` moved the output-side clamps of every rail into two cells, `ring_clamp_high` for
+`p4` to `p7` and `ring_clamp_low` for `p0` to `p3`, on the follower redraw. The injection bench at
+ff (`signoff sim benches/review.toml injection --corner ff`, schematic) gave a summed memory of +0.057,
+a settled spread of 1.25 ps (the first free period 251.2 ps against 249.95 ps), 112 rising and 112
+falling `p4` crossings, and 10.56 mW against 6.01 mW without the change. The `loop` bench at ff was
+stopped before its transistor run.
+
 ## Wider stack with shunted bands, not landed
 
 A second version of the redraw (branch `vtoi2`) kept the first V-to-I and took 1.33 times its current
@@ -806,9 +843,9 @@ the memory at tt and ff, so the follower version above was landed.
 On the injection bench it gave a summed memory of +0.121 (tt), -0.014 (ss) and +0.191 (ff) ps/ps,
 settled spreads of 1.06, 1.37 and 0.91 ps and 4.57, 4.03 and 5.67 mW. Its stage sigma was 0.505 ps.
 
-## Zero resistor at a quarter of the reference period on the landed ring
+## Zero resistor at a quarter of the reference period on the follower redraw
 
-The `model` bench ran at tt and ss on the landed ring with the zero resistor at 1.2 kohm (R C1 of
+The `model` bench ran at tt and ss on the follower redraw with the zero resistor at 1.2 kohm (R C1 of
 1.8 ns) and at 0.67 kohm (1.0 ns), schematic, `signoff sim signoff/mdll.toml model --corner C`.
 
 | Corner | R | Memory (ps/ps) | Trim (units) | Bandwidth (MHz) | Jitter (ps) | Lock time (us) | Failed logic checks |
@@ -818,14 +855,32 @@ The `model` bench ran at tt and ss on the landed ring with the zero resistor at 
 | ss | 1.2 kohm | -0.038 | 160 | 7.03 | 0.636 | none | 3 |
 | ss | 0.67 kohm | -0.124 | 176 | 6.77 | 0.536 | none | 3 |
 
-The 0.67 kohm runs used the ring with the 24-fin latch, whose memory is in the table above. Both
-resistors give failed logic checks at tt and ss on this ring's plants (doc/failures.md), so the
-resistor stays at 1.2 kohm until those cases pass.
+The 0.67 kohm runs used the ring with the 24-fin latch, whose memory is in the table above. The failed
+checks came from the logic's mirror and testbench, not from the resistor, and after their repair
+(doc/failures.md, "Model and logic") the logic's cases pass on all four plants, with cold-start lock
+times of 1.616 and 1.908 us (1.2 kohm) and 1.616 and 1.624 us (0.67 kohm). The resistor stays at
+1.2 kohm on the landed ring, whose memory at ss is still -1.13.
 
 ## DR2 on the landed ring at the cold and hot crossings
 
-`signoff sim benches/review.toml dr2 --corner C --at temp=T` on the landed ring, counter and
-reference buffer (schematic). Each figure is the worst of the +20 ps and -20 ps steps.
+`signoff sim benches/review.toml dr2 --corner C --at temp=T` on the landed ring, counter and reference
+buffer of commit 58a2f18 (schematic). Each figure is the worst of the +20 ps and -20 ps steps.
+
+| Margin | ss, 25 °C, N = 16 | ss, 25 °C, N = 12 | ss, -40 °C, N = 16 | ss, -40 °C, N = 12 | ff, 125 °C, N = 16 |
+|---|---|---|---|---|---|
+| `sel` rise after `fb` falls | 56.1 ps | 57.5 ps | 51.5 ps | 53.0 ps | 45.0 ps |
+| `sel` rise before both inputs rise | 38.8 ps | 84.7 ps | 42.7 ps | 86.3 ps | 57.9 ps |
+| `sel` fall after both inputs rise | 59.8 ps | 71.0 ps | 56.8 ps | 63.2 ps | 49.0 ps |
+| `sel` fall before `fb` falls | 27.3 ps | 61.5 ps | 36.6 ps | 66.6 ps | 42.3 ps |
+
+The worst margins are 27.3 ps (ss, 25 °C) and 36.6 ps (ss, -40 °C). At ff and 125 °C the N = 12 run
+stopped before any margin, as on the clamp copy and the follower redraw: `en` did not rise in the cycle
+of the ring's own Nth edge, so the bench's counter start was out of step with the ring.
+
+## DR2 on the follower redraw at the cold and hot crossings
+
+`signoff sim benches/review.toml dr2 --corner C --at temp=T` on the follower redraw (branch `vtoi1`),
+with the landed counter and reference buffer (schematic). Each figure is the worst of the +20 ps and -20 ps steps.
 
 | Margin | ss, 25 °C, N = 16 | ss, 25 °C, N = 12 | ss, -40 °C, N = 16 | ss, -40 °C, N = 12 | ff, 125 °C, N = 16 |
 |---|---|---|---|---|---|
