@@ -620,9 +620,9 @@ async def calibration_mirror(dut, params, design=None):
 
             tally.check(lock is not None and model.locked_at >= 0, f"{what}: logic lock {lock}, model lock at {model.locked_at}")
             # The Python steps count each edge in the cycle whose ref_clk sample sees it, as the logic
-            # does, because on the redrawn ring a lead moves the count by only 25 to 40 edges and one
-            # edge there moves the counted kick's code by up to 4 %. MIRROR_CODES is two codes of the
-            # 0.16 uA unit.
+            # does, because on a ring of lower gain a lead moves the count by only 25 to 40 edges and
+            # one edge there moves the counted kick's code by up to 4 %. MIRROR_CODES is two codes of
+            # the 0.16 uA unit.
             agree = len(logic) == len(steps) and all(
                 cycles == model_cycles and abs(code - model_code) <= MIRROR_CODES
                 for (code, cycles), (model_code, model_cycles) in zip(logic, steps))
