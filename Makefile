@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/mdll.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff demo tables bands loop loop-full model logic clean dr1 dr2 dr5 curves injection
+.PHONY: test unit signoff demo tables bands loop loop-full model logic clean dr1 dr2 dr5 curves injection wires
 
 test: unit signoff
 
@@ -57,3 +57,8 @@ curves:
 DUTY ?= 0.5
 injection:
 	mkdir -p build && $(SIGNOFF) sim $(REVIEW) injection --corner $(CORNER) -D duty=$(DUTY) --out build/injection-$(CORNER) | tee build/injection-$(CORNER).txt
+
+# Every bench at every corner with wscale 1 and 2, then doc/wire_loads.md; about four CPU-hours, JOBS=8 for more at once
+JOBS ?= 4
+wires:
+	$(PYTHON) benches/wires.py --jobs $(JOBS) --signoff $(SIGNOFF)

@@ -2,25 +2,27 @@
 """Closed-loop bench in two runs, 4.0 GHz mode"""
 
 import csv
+import importlib.util
 import sys
 
 import numpy as np
 
-from runner import (ROOT, TRIM_PINS, MeasureError, corner_from_environment, device_count, driven_nodes, ic_lines, mdll_bench,
-                    preamble, reference_pwl, say, simulate, state_at, trim_sources)
+from runner import (ROOT, MeasureError, corner_from_environment, device_count, driven_nodes, ic_lines, mdll_bench,
+                    reference_pwl, say, state_at)
 import loopmodel
-from model.plant import TRIM_CODE_MAX, trim_setting
-from model.sequence import TARGET_GAIN
-from realign import (EDGE, F_REF, LEAD, N, PULSE_WINDOW, T_REF, TRANSISTOR_STEP, controls, realignment, report,
+from realign import (EDGE, F_REF, LEAD, N, T_REF, TRANSISTOR_STEP, controls, held_vc, report, settle, settled_bias,
                      simulate_stepped)
-from settling import (TEST_CODE, FORCE_TIME, fit_curve, settling_cycles, settling_deck, settling_devices,
-                      simulate_settling, stand_in)
+from settling import (TEST_CODE, settling_cycles, settling_deck, settling_devices, simulate_settling, stand_in)
 from measure.edges import crossings
 from measure.hold import (edge_pattern, hold_bad_cycles, period_spread_ps, prestep, refuse_unsettled,
                           static_offset_ps)
-from measure.injection import net_pulse
 from measure.loop import cycles, lock_residual, power_mw
 from model.noise import spur_dbc
+
+# The model bench's script, under a name that leaves the model package visible
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_bench)
 
 STEP_PS = 20.0
 PRESET_ERROR = 0.01
@@ -32,16 +34,16 @@ CLOSE_CYCLE = 4
 STEP_CYCLE = 20
 CYCLES = 45
 
-# The detector's first cycles after enable differ by up to 0.4 ps of net UP time, so the
-# calibration run compares its last two of six
+# The stand-in's first cycles after its start differ by up to 0.4 ps, so the calibration run compares its
+# last two of six
 CALIBRATION_CYCLES = 6
 
-# transistor run: three cycles in lock, then the step
+# transistor run: the first reference edge ends the carried cycle and the cycle after it settles unjudged,
+# then three judged cycles in lock, the step and ten cycles after it
+UNJUDGED = 2
 HOLD_STEP = 3
+STEP_INDEX = UNJUDGED + HOLD_STEP
 HOLD_CYCLES = 10
-
-# The pump's amplifier takes 80 to 100 ns to settle from power-up
-PUMP_SETTLE = 200e-9
 
 
 def pulse(start, stop, vdd):
@@ -56,8 +58,8 @@ def transistor_run(corner, band, trim, state, shift):
     The reference comes shift earlier than the carried ring's own phase, so that its first Nth edge
     lands at the settled error.
     """
-    rises = [LEAD - shift + k * T_REF + (STEP_PS * 1e-12 if k >= HOLD_STEP else 0.0)
-             for k in range(HOLD_STEP + HOLD_CYCLES + 1)]
+    rises = [LEAD - shift + k * T_REF + (STEP_PS * 1e-12 if k >= STEP_INDEX else 0.0)
+             for k in range(STEP_INDEX + HOLD_CYCLES + 1)]
     tstop = rises[-1] + 0.25e-9
     levels = controls(band, trim, 1)
     reference = reference_pwl(rises, corner.vdd, T_REF / 2, EDGE)
@@ -78,80 +80,39 @@ def transistor_run(corner, band, trim, state, shift):
 
 # Settling decks
 
-def calibration(corner, curve, model, carried, cells_text):
-    """Stand-in deck with vc held at the lock point and the detector on.
+def calibration(corner, curve, model, carried, cells_text, vc):
+    """Stand-in deck with vc on the filter's capacitors and the detector held reset.
 
-    The stand-in's Nth-edge phase is then set so that the detector's net UP time at the lock point is
-    the one it gives with the transistor ring, which takes in how the detector takes either ring's edges.
+    Returns the Nth-edge error of its last cycle, taken to vc along the stand-in's curve from the level
+    that the capacitors held, and the run. The stand-in's Nth-edge phase is then set so that this
+    matches the transistor ring's own u7 edges at vc.
     """
     rises = [FIRST_EDGE + k * T_REF for k in range(CALIBRATION_CYCLES)]
     tstop = rises[-1] + 0.5e-9
-    levels = controls(curve.band, TEST_CODE, 1) | {"vc": curve.vc}
+    levels = controls(curve.band, TEST_CODE, 0)
 
     def deck(held):
         return settling_deck(corner, "* stand-in calibration at the lock point", model, levels, rises, T_REF / 2,
-                             EDGE, tstop, curve.vc, FIRST_EDGE, cells_text, held, carried)
+                             EDGE, tstop, vc, FIRST_EDGE, cells_text, held, carried)
 
     result = simulate_settling(corner, "calibration", deck, tstop)
     report("calibration run (stand-in ring and counter)", result, settling_devices(corner, deck(False)[0]))
 
-    # Read the net UP time and the error after the first whole cycle
+    # Read the errors after the first whole cycle
     found = [cycle for cycle in settling_cycles(result, model, corner.vdd, FIRST_EDGE - 0.1e-9)[2:]
              if cycle.error_ps is not None][-2:]
     if len(found) < 2:
-        raise MeasureError(f"calibration run: {len(found)} cycles with a detector error, 2 needed")
-    nets = net_pulse(result.waves, corner.vdd, [cycle.ref_time for cycle in found], PULSE_WINDOW,
-                     "v(xdut.up)", "v(xdut.dn)")
-    say(f"loop: calibration: stand-in net UP time {', '.join(f'{net * 1e12:.3f}' for net in nets)} ps, "
-        f"errors {', '.join(f'{cycle.error_ps:.3f}' for cycle in found)} ps at the lock point")
-    if np.ptp(nets) > 0.2e-12:
-        raise MeasureError(f"calibration run: net UP times at a held vc spread over {np.ptp(nets) * 1e12:.3f} ps")
-    return nets[-1], found[-1].error_ps, result
+        raise MeasureError(f"calibration run: {len(found)} cycles with a Nth-edge error, 2 needed")
+    errors = [cycle.error_ps * 1e-12 for cycle in found]
+    if np.ptp(errors) > 0.2e-12:
+        raise MeasureError(f"calibration run: Nth-edge errors at a held vc spread over {np.ptp(errors) * 1e12:.3f} ps")
 
-
-def pump_rate(corner, curve, model, carried, cells_text):
-    """Rate of vc under force_up at the test code, once the bias has settled, less vc's drift before it."""
-    rises = [FIRST_EDGE + k * T_REF for k in range(5)]
-    force = rises[-1] + 1e-9
-    tstop = force + FORCE_TIME + 1.0e-9
-    levels = controls(curve.band, TEST_CODE, 0, pulse(force, force + FORCE_TIME, corner.vdd))
-
-    def deck(held):
-        return settling_deck(corner, "* force_up into the filter", model, levels, rises, T_REF / 2, EDGE, tstop,
-                             curve.vc, FIRST_EDGE, cells_text, held, carried)
-
-    result = simulate_settling(corner, "pump", deck, tstop)
-    report("pump run (stand-in ring and counter)", result, settling_devices(corner, deck(False)[0]))
-
-    # Take the rate over the pulse, less the drift before it
-    t, vc = result.waves["time"], result.waves["v(vc)"]
-    times = np.array([rises[-1] + 0.2e-9, force - 0.05e-9, tstop - 0.05e-9])
-    start, before, after = np.interp(times, t, vc)
-    drift = (before - start) / (times[1] - times[0])
-    rate = (after - before - drift * (times[2] - times[1])) / FORCE_TIME
-    say(f"loop: pump run: vc drifts {drift / 1e6:.3f} mV/ns before the force_up pulse and "
-        f"moves {(after - before) * 1e3:.2f} mV over it")
-    return rate, result
-
-
-def pump_bias(corner, trim, vc):
-    """Pump and bias alone with vc held and the switches off, powered up from zero and run until the pump's
-    amplifier has settled.
-
-    Returns their internal node voltages under the names they have in the MDLL.
-    """
-    lines = [preamble(corner, "* pump bias settled at the lock point"), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
-             f"vvc vc 0 {vc:.6f}", "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
-             "vforce force_up 0 0"]
-    lines += trim_sources(trim)
-    lines += ["xbias bias_en ibias vlo vmid vhi vdd 0 bias", f"xcp up upb dn dnb {TRIM_PINS} force_up ibias vc vdd 0 cp",
-              ".options method=trap reltol=1e-5", f".tran 1p {PUMP_SETTLE * 1e9:g}n 0 20p uic", ".end"]
-    result = simulate(corner, "pump_bias", "\n".join(lines) + "\n", PUMP_SETTLE)
-    state = state_at(result.waves, PUMP_SETTLE)
-    carried = {f"xdut.{node}": value for node, value in state.items() if node.startswith(("xcp.", "xbias."))}
-    carried |= {f"xdut.{node}": state[node] for node in ("ibias", "vlo", "vmid", "vhi")}
-    say(f"loop: pump bias run: {result.seconds:.1f} s CPU, {len(carried)} nodes carried from {PUMP_SETTLE * 1e9:.0f} ns")
-    return carried, result
+    # Take the error to vc, since the stand-in's start moves the held level a little
+    held = held_vc(result.waves, [found[-1].ref_time - T_REF, found[-1].ref_time])[0]
+    error = errors[-1] + model.nth * (1 / model.hertz(vc) - 1 / model.hertz(held))
+    say(f"loop: calibration: vc held at {held:.5f} V against {vc:.5f} V, error {errors[-1] * 1e12:+.3f} ps there and "
+        f"{error * 1e12:+.3f} ps at {vc:.5f} V")
+    return error, result
 
 
 def settling_run(corner, curve, model, trim, cells_text, held=False):
@@ -163,7 +124,7 @@ def settling_run(corner, curve, model, trim, cells_text, held=False):
 
     # Start the pump's bias settled, as the start-up sequence leaves it, since a few mV of kick on vc
     # from its power-up are percents of frequency
-    carried, biased = pump_bias(corner, trim, vc)
+    carried, biased = settled_bias(corner, trim, vc)
 
     def deck(held):
         return settling_deck(corner, "* settling run, stand-in ring and counter", model, levels, rises, T_REF / 2,
@@ -204,50 +165,37 @@ def main():
     seconds = {}
     say(f"loop: corner {corner.name}, {corner.vdd} V, {corner.temp} C")
 
-    # Fit the ring at the corner
-    curve = fit_curve(corner, target)
-    seconds["curve runs"] = curve.seconds
-    say(f"loop: band {curve.band}, lock point {curve.vc:.4f} V, ring gain {curve.fit[1] / 1e9:.2f} GHz/V "
-        f"({curve.seconds:.1f} s CPU in the curve runs)")
-
-    # Time the realigned cycles and the injection's memory
-    realigned = realignment(corner, curve)
-    seconds["realignment run"] = realigned.seconds
-    say(f"loop: injection memory {realigned.memory:+.4f} ps/ps summed over four cycles (realignment run, "
-        f"vc held at {curve.vc:.4f} V)")
+    # Measure the plant and run the model, as the model bench does
+    measured = model_bench.measure(corner)
+    seconds["model bench's block runs, realignment run included"] = measured.bench.cpu
+    for name, value in model_bench.figures(measured).items():
+        say(f"loop: model: {name} = {value}")
+    curve, realigned, params = measured.rings["fit"], measured.realigned, measured.params
     print(f"injection_memory = {realigned.memory:.4f}")
 
-    # Build the stand-in at a first guess of the settled error, where the net UP time is zero
-    guess = realigned.zero_net_error()
-    injection, net = realigned.timing_at(guess), realigned.net_at(guess)
-    say(f"loop: stand-in timed at a first guess of {guess * 1e12:+.2f} ps: Nth edge error "
-        f"{injection.error * 1e12:+.2f} ps, period {injection.period * 1e12:.3f} ps, injection "
-        f"{injection.delay * 1e12:.2f} ps, net UP time {net * 1e12:.2f} ps")
-    model = stand_in(curve, injection, corner.vdd)
-
-    # Calibrate the stand-in and the pump trim
-    carried, biased = pump_bias(corner, TEST_CODE, curve.vc)
-    stand_in_net, error, calibrated = calibration(corner, curve, model, carried, cells_text)
-    seconds["calibration run"] = calibrated.seconds + biased.seconds
-    model.nth += (net - stand_in_net) * model.frequency
-    rate, pumped = pump_rate(corner, curve, model, carried, cells_text)
-    seconds["pump run"] = pumped.seconds
-    gain = N * model.gain * rate / TEST_CODE / model.frequency ** 2
-    # Aim at the logic's target as counted through force_up, whose charge a code is 0.85 of the
-    # detector's charge slope
-    units = round(TARGET_GAIN / gain)
-    setting = trim_setting(units) if units > 0 else None
-    if setting is None:
-        raise MeasureError(f"the loop gain asks for a trim of {units} units, outside 1 to {2 * TRIM_CODE_MAX}, "
-                           "where the sequencer fails calibration")
-    code, trim_range = setting
-    trim = code << trim_range
-    say(f"loop: stand-in net UP time {stand_in_net * 1e12:.3f} ps against {net * 1e12:.3f} ps (errors "
-        f"{error:.3f} and {injection.error * 1e12:.3f} ps), Nth edge now at {model.nth:.5f} periods; "
-        f"filter rate {rate / 1e6:.2f} mV/ns at code {TEST_CODE}, trim {trim} (code {code}, range {trim_range}) for a loop gain of "
-        f"{gain * trim:.3f} per cycle")
+    # Take the trim that the start-up sequence sets on this plant
+    outcome, _ = model_bench.calibrated(params, 1, 0.0, curve.band)
+    trim = outcome.trim
+    if outcome.cal_fail or trim < 1:
+        raise MeasureError(f"the start-up sequence's gain calibration failed on the model bench's plant (trim {trim})")
     print(f"band = {curve.band}")
     print(f"trim = {trim}")
+
+    # Build the stand-in at the detector's zero net charge
+    guess = measured.detector["offset"]
+    injection = realigned.timing_at(guess)
+    model = stand_in(curve, injection, corner.vdd, realigned.vc)
+    say(f"loop: stand-in timed at the detector's zero {guess * 1e12:+.2f} ps: Nth edge error "
+        f"{injection.error * 1e12:+.2f} ps, period {injection.period * 1e12:.3f} ps, injection "
+        f"{injection.delay * 1e12:.2f} ps; trim {trim} from the start-up sequence on the model bench's plant")
+
+    # Place the stand-in's Nth edge on the ring's own u7 edges at the lock point
+    carried, biased = settled_bias(corner, TEST_CODE, realigned.vc)
+    stand_error, calibrated = calibration(corner, curve, model, carried, cells_text, realigned.vc)
+    seconds["calibration run"] = calibrated.seconds + biased.seconds
+    model.nth += (injection.error - stand_error) * model.frequency
+    say(f"loop: calibration: stand-in error {stand_error * 1e12:+.3f} ps against the ring's {injection.error * 1e12:+.3f} ps "
+        f"at {realigned.vc:.5f} V, Nth edge now at {model.nth:.5f} periods")
 
     # Settle the loop with the stand-in ring and counter. Start it under the tighter step control where
     # the calibration run stalled without it, because the settling run on the same stand-ins and detector
@@ -257,40 +205,39 @@ def main():
     settle_cycles = settling_cycles(settled, model, corner.vdd, FIRST_EDGE - 0.1e-9)
     cycle_lines("settling", settle_cycles)
     residual, reasons = lock_residual(settle_cycles, N, 1e12 / target)
-    for reason in reasons:
-        say(f"loop: settling run not locked: {reason}")
-    tail = [cycle.error_ps for cycle in settle_cycles if cycle.complete][-10:]
-    tail = [error for error in tail if error is not None]
     say(f"loop: settling run (stand-in ring and counter, band {curve.band}, preset {preset:.4f} V, trim {trim}): "
         f"lock_residual_ps {residual:.4f}")
     print(f"lock_residual_ps = {residual:.4f}")
-    if not tail:
-        raise MeasureError("settling run: no detector error in the last ten cycles to start the transistor run from")
+    if reasons:
+        for reason in reasons:
+            say(f"loop: settling run not locked: {reason}")
+        say("loop: no transistor run, since the settling run it starts from is not locked")
+        return
+    tail = [cycle.error_ps for cycle in settle_cycles if cycle.complete][-10:]
     settle_error = float(np.mean(tail))
     say(f"loop: settling run: settled_error_ps {settle_error:.4f}")
     print(f"settled_error_ps = {settle_error:.4f}")
 
-    # Carry the ring from the realigned cycle that followed the error nearest the settled one
-    ring_state, own_error, carried_cycle = realigned.state_near(settle_error * 1e-12)
-    at_lock = realigned.timing_at(settle_error * 1e-12)
-    say(f"loop: at the settled error the injected cycle's Nth edge error at {curve.vc:.4f} V is "
-        f"{at_lock.error * 1e12:+.2f} ps against {injection.error * 1e12:+.2f} ps at the first guess; ring carried "
-        f"from realigned cycle {carried_cycle}, whose own error was {own_error * 1e12:+.2f} ps")
+    # Carry the realignment run on to cycles at the settled error
+    placed = settle(corner, realigned, settle_error * 1e-12)
+    seconds["placed cycles"] = placed.seconds
 
     # Start the transistor run from both runs' ends
-    state = dict(ring_state)
+    state = dict(placed.state)
     save = settle_rises[-1] + T_REF - LEAD
     shared = state_at(settled.waves, save)
     state |= {node: value for node, value in shared.items() if node in state and node not in top.driven}
 
-    # Phase the reference to the carried ring, which ran at the lock point's vc until LEAD before its edge
+    # Phase the reference to the carried ring, which ran at its own held vc until LEAD before its edge
     t = settled.waves["time"]
     last = (t > save - T_REF) & (t <= save)
     vc_end = np.trapezoid(settled.waves["v(vc)"][last], t[last]) / (t[last][-1] - t[last][0])
-    expected = own_error + LEAD * (model.hertz(curve.vc) / model.hertz(vc_end) - 1)
+    vc_held = held_vc(placed.waves, placed.rises)[-1]
+    expected = placed.error + LEAD * (model.hertz(vc_held) / model.hertz(vc_end) - 1)
     shift = settle_error * 1e-12 - expected
-    say(f"loop: transistor run: ring carried from {curve.vc:.4f} V into {vc_end:.4f} V, first error expected "
-        f"{expected * 1e12:.2f} ps, reference {shift * 1e12:.2f} ps earlier to meet {settle_error:.2f} ps")
+    say(f"loop: transistor run: ring carried from a cycle with error {placed.error * 1e12:+.3f} ps at {vc_held:.5f} V "
+        f"into {vc_end:.5f} V, first error expected {expected * 1e12:.3f} ps, reference {shift * 1e12:.3f} ps earlier "
+        f"to meet {settle_error:.3f} ps")
     held, rises = transistor_run(corner, curve.band, trim, state, shift)
     seconds["transistor run"] = held.seconds
 
@@ -307,28 +254,8 @@ def main():
     write_cycles(corner.folder / "loop_cycles.csv", [("settling", settle_cycles, settled.waves),
                                                    ("transistors", hold_cycles, held.waves)])
 
-    # Measure power and the pattern before the step
-    t = held.waves["time"]
-    power = power_mw(t, held.waves["i(vdd)"], corner.vdd, rises[-6], rises[-1])
-    say(f"loop: transistor run (whole deck started in lock): power_mw {power:.4f}")
-    print(f"power_mw = {power:.4f}")
-    references = crossings(t, held.waves["v(xdut.ref)"], corner.vdd / 2)
-    references = references[references > rises[0] - 0.1e-9][:HOLD_STEP]
-    rails = {"p0": crossings(t, held.waves["v(xdut.p0)"], corner.vdd / 2),
-             "p4": crossings(t, held.waves["v(xdut.p4)"], corner.vdd / 2, rising=False)}
-    offset, per_rail = static_offset_ps(rails, references, N)
-    spread = period_spread_ps(rails["p0"], references[-2:], N)
-    pattern = edge_pattern(rails["p0"], references, N)
-    spur = spur_dbc(pattern, target)
-    say(f"loop: transistor run: static_offset_ps {offset:.4f} (p0 {per_rail['p0']:.4f}, p4 {per_rail['p4']:.4f}), "
-        f"period_spread_ps {spread:.4f}, edge_spur_dbc {spur:.2f} from the p0 pattern "
-        f"{', '.join(f'{value * 1e12:+.2f}' for value in pattern)} ps")
-    print(f"static_offset_ps = {offset:.4f}")
-    print(f"period_spread_ps = {spread:.4f}")
-    print(f"edge_spur_dbc = {spur:.2f}")
-
-    # Refuse a run that is not in lock before the step
-    settled_ps, prestep_spread = prestep(hold_cycles, HOLD_STEP)
+    # Refuse a run that is not in lock before the step, before any figure is taken from it
+    settled_ps, prestep_spread = prestep(hold_cycles, STEP_INDEX, HOLD_STEP)
     prestep_offset = settled_ps - settle_error
     say(f"loop: transistor run: pre-step mean {settled_ps:.4f} ps, prestep_spread_ps {prestep_spread:.4f}, "
         f"prestep_offset_ps {prestep_offset:+.4f} from the settling run")
@@ -336,44 +263,46 @@ def main():
     print(f"prestep_offset_ps = {prestep_offset:.4f}")
     try:
         refuse_unsettled(prestep_spread, prestep_offset)
-        refused = None
     except MeasureError as error:
-        refused = str(error)
-        say(f"loop: transistor run refused: {refused}. hold_bad_cycles and agreement_pct are not printed, and "
-            f"the figures below are for the record only. Power, the offset and the edge pattern above come from "
-            f"the same run.")
+        say(f"loop: transistor run refused: {error}. No figure is taken from it.")
+        return
+
+    # Measure power and the pattern of the judged cycles before the step
+    t = held.waves["time"]
+    power = power_mw(t, held.waves["i(vdd)"], corner.vdd, rises[-6], rises[-1])
+    references = crossings(t, held.waves["v(xdut.ref)"], corner.vdd / 2)
+    references = references[references > rises[0] - 0.1e-9][UNJUDGED - 1:STEP_INDEX]
+    rails = {"p0": crossings(t, held.waves["v(xdut.p0)"], corner.vdd / 2),
+             "p4": crossings(t, held.waves["v(xdut.p4)"], corner.vdd / 2, rising=False)}
+    offset, per_rail = static_offset_ps(rails, references, N)
+    spread = period_spread_ps(rails["p0"], references[-2:], N)
+    pattern = edge_pattern(rails["p0"], references, N)
+    spur = spur_dbc(pattern, target)
+    say(f"loop: transistor run (whole deck started in lock): power_mw {power:.4f}, static_offset_ps {offset:.4f} "
+        f"(p0 {per_rail['p0']:.4f}, p4 {per_rail['p4']:.4f}), period_spread_ps {spread:.4f}, edge_spur_dbc {spur:.2f} "
+        f"from the p0 pattern {', '.join(f'{value * 1e12:+.2f}' for value in pattern)} ps")
+    print(f"power_mw = {power:.4f}")
+    print(f"static_offset_ps = {offset:.4f}")
+    print(f"period_spread_ps = {spread:.4f}")
+    print(f"edge_spur_dbc = {spur:.2f}")
 
     # Count the bad cycles after the step
-    bad, bad_reasons = hold_bad_cycles(hold_cycles, N, HOLD_STEP, settled_ps, HOLD_CYCLES)
+    bad, bad_reasons = hold_bad_cycles(hold_cycles, N, STEP_INDEX, settled_ps, HOLD_CYCLES)
     for reason in bad_reasons:
         say(f"loop: transistor run: {reason}")
     say(f"loop: transistor run: hold_bad_cycles {bad} about the pre-step mean {settled_ps:.4f} ps")
-    if not refused:
-        print(f"hold_bad_cycles = {bad}")
+    print(f"hold_bad_cycles = {bad}")
 
-    # Compare the cycle model, started from the cycles before the step, with the transistor run
-    presets = [state.get(f"xdut.{name}") for name in ("vlo", "vmid", "vhi")]
-    if None in presets:
-        raise MeasureError("the transistor run's start state lacks the bias levels")
-    try:
-        compared = loopmodel.compare(corner, held.waves, hold_cycles, settled_ps, HOLD_STEP, HOLD_CYCLES,
-                                     STEP_PS * 1e-12, N, F_REF, model, loopmodel.fitted_span(curve.points, curve.vc),
-                                     rate, TEST_CODE, curve.band, trim, presets, realigned.memory)
-    except MeasureError as error:
-        if not refused:
-            raise
-        say(f"loop: no comparison with the refused run: {error}")
-        return
-    say(f"loop: transistor run against the cycle model (plant from this bench's runs, injection memory "
-        f"{realigned.memory:+.4f}, {compared.seconds:.2f} s CPU): agreement_pct {compared.percent:.2f}")
-    if not refused:
-        print(f"agreement_pct = {compared.percent:.2f}")
-
-
+    # Compare the model bench's plant, started from the cycles before the step, with the transistor run
+    compared = loopmodel.compare(corner, held.waves, hold_cycles, settled_ps, STEP_INDEX, HOLD_CYCLES,
+                                 STEP_PS * 1e-12, N, params, curve.band, trim)
+    say(f"loop: transistor run against the model bench's plant ({compared.seconds:.2f} s CPU): "
+        f"agreement_pct {compared.percent:.2f}")
+    print(f"agreement_pct = {compared.percent:.2f}")
 
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, model_bench.PlantError) as error:
         print(f"loop failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,13 +8,12 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from runner import ROOT, MeasureError, say
+from runner import MeasureError, say
 from settling import subckt
 from measure.agreement import agreement_pct, step_errors
 from measure.edges import pulse_time
 from model import loop
 from model.plant import PlantError, PlantParams
-from model.sequence import FORCE_SHARE
 
 MODES = {16: 1, 12: 0}
 SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -44,27 +43,6 @@ class Comparison:
 
 
 # Read the circuit
-
-def corner_scales(header_text):
-    """rscale and cscale from the .param lines of a corner header."""
-    found = {}
-    for line in header_text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".param":
-            for name, value in re.findall(r"(\w+)\s*=\s*([^\s]+)", line):
-                found[name.lower()] = value
-    scales = {}
-    for name in ("rscale", "cscale"):
-        try:
-            scales[name] = float(found[name])
-        except KeyError:
-            raise MeasureError(f"the corner header sets no {name}")
-        except ValueError:
-            raise MeasureError(f"the corner header sets {name} to {found[name]!r}")
-        if not scales[name] > 0:
-            raise MeasureError(f"the corner header sets {name} to {scales[name]}")
-    return scales
-
 
 def scaled_value(text, scales):
     """A value written as {number*rscale} or {number*cscale}, at the corner."""
@@ -127,58 +105,15 @@ def filter_state(waves, reference, vc="v(vc)", integrating="v(xdut.xfilter.fz)")
     return tuple(float(np.mean(np.interp(grid, t, waves[name]))) for name in (vc, integrating))
 
 
-# Build the plant
+# Hold the plant at the run's lock
 
-def fitted_span(points, center):
-    """Lowest and highest control voltage of the three curve points that the fit goes through."""
-    nearest = sorted(points, key=lambda vc: abs(vc - center))[:3]
-    if len(nearest) < 3:
-        raise MeasureError(f"{len(nearest)} curve points, 3 needed")
-    return min(nearest), max(nearest)
-
-
-def ring_coefficients(fit, center):
-    """Coefficients in vc of a polynomial given in vc - center."""
-    return list(np.poly1d(fit)(np.poly1d([1.0, -center])).coeffs)
-
-
-def plant_params(corner, f_ref, ring, span, rate, test_code, filter_rc, presets, zero_s, reset_s, memory=0.0):
-    """PlantParams at the corner from the loop bench's own measurements.
-
-    ring is the stand-in ring (frequency, gain, bend about vc), whose curve comes from the curve runs
-    around the lock point and is scaled to the period between injections in the realignment run. span
-    is the range of control voltages that the fit goes through. rate is vc's rate under force_up at
-    test_code into the whole filter. zero_s is the run's settled error, where the detector's net charge
-    is zero in lock, reset_s the reset delay read from its UP and DN pulses, presets the run's bias
-    levels and memory the injection's measured memory.
-    """
-    r_zero, c1, c2 = filter_rc
-
-    # Take the pump current from the rate into both capacitors
-    # The ring's V-to-I gate (400 fins, about 0.04 fF a fin in the sizing tables) adds about 16 fF on vc
-    # in the transistor run. That is 1 % of the filter and is left out.
-    force_lsb = rate * (c1 + c2) / test_code
-
-    # A detector pulse moves 1 / FORCE_SHARE times the charge of force_up for the same code, by the
-    # model bench's detector runs
-    icp_lsb = force_lsb / FORCE_SHARE
-
-    # Repeat the lock band's curve in every band, since only that band runs
-    curve = ring_coefficients([ring.bend, ring.gain, ring.frequency], ring.vc)
-    vlo, vmid, vhi = presets
-
-    # The replica amplifier holds the down source equal to the up source at vc, so DN takes UP's
-    # current
+def held_at(params, settled_s):
+    """The plant with its detector's zero net charge at the run's own settled error."""
     try:
-        return PlantParams(
-            f_ref=f_ref, vdd=corner.vdd, band_coeffs=[list(curve) for _ in range(16)],
-            vc_lo_valid=span[0], vc_hi_valid=span[1], vlo=vlo, vmid=vmid, vhi=vhi, vc_window=(0.20, 0.45),
-            icp_lsb_up=icp_lsb, icp_lsb_dn=icp_lsb, icp_lsb_force=force_lsb, r_zero=r_zero, c1=c1, c2=c2,
-            detector_offset_s=PlantParams.offset_for_zero(zero_s, reset_s, icp_lsb, icp_lsb),
-            reset_delay_s=reset_s, jitter_rms_s=0.0, injection_memory=memory, corner=corner.name,
-            source=f"loop bench at {corner.name} (schematic runs)")
+        offset = PlantParams.offset_for_zero(settled_s, params.reset_delay_s, params.icp_lsb_up, params.icp_lsb_dn)
     except PlantError as error:
         raise MeasureError(f"cycle model: {error}") from error
+    return dataclasses.replace(params, detector_offset_s=offset)
 
 
 def shifted(params, band, hertz):
@@ -216,12 +151,13 @@ def anchored(params, state, settled_s):
 
 # Compare
 
-def compare(corner, waves, found, settled_ps, step, count, step_s, n, f_ref, ring, span, rate, test_code, band,
-            trim, presets, memory=0.0):
-    """The cycle model started from the run's state in the cycle before the step, against the run.
+def compare(corner, waves, found, settled_ps, step, count, step_s, n, params, band, trim):
+    """The model bench's plant, started from the run's state in the cycle before the step, against the run.
 
-    settled_ps is the run's mean error before the step, which both responses are taken less and the
-    model is anchored to hold.
+    params is the plant that the model bench's block runs measured at this corner, memory included.
+    settled_ps is the run's mean error before the step: both responses are taken less it, the
+    plant's detector zero is put there, and the ring's level is moved until the plant holds it, so the
+    run's own lock is the one state carried in.
     """
     started = time.process_time()
     by_index = {cycle.index: cycle for cycle in found}
@@ -232,33 +168,29 @@ def compare(corner, waves, found, settled_ps, step, count, step_s, n, f_ref, rin
         raise MeasureError(f"cycle {step - 1} has no detector error")
     run_ps = step_errors(found, step, count)
 
-    # Measure the run's state and the circuit's filter
+    # Read the run's state before the step
     vc, v_int = filter_state(waves, before[-1].ref_time)
     reset_s = reset_delay(waves, corner.vdd, [cycle.ref_time for cycle in before])
-    scales = corner_scales(corner.header.read_text())
-    filter_rc = filter_values((ROOT / "circuits/filter.sp").read_text(), scales)
     state = dict(band=band, trim=trim, mode=MODES[n], vc=vc, v_int=v_int, error_s=before[-1].error_ps * 1e-12)
-    say(f"loop: cycle model: R {filter_rc[0]:.1f} ohm, C1 {filter_rc[1] * 1e12:.4f} pF, C2 {filter_rc[2] * 1e12:.4f} pF, "
-        f"pump {rate * (filter_rc[1] + filter_rc[2]) / test_code * 1e6:.4f} uA a code, reset {reset_s * 1e12:.2f} ps, "
-        f"zero {settled_ps:.3f} ps; start at vc {vc:.5f} V, integrating node {v_int:.5f} V, error "
-        f"{before[-1].error_ps:.3f} ps")
+    say(f"loop: cycle model: the model bench's plant, R {params.r_zero:.1f} ohm, C1 {params.c1 * 1e12:.4f} pF, "
+        f"C2 {params.c2 * 1e12:.4f} pF, UP {params.icp_lsb_up * 1e6:.4f} and DN {params.icp_lsb_dn * 1e6:.4f} uA a code "
+        f"at trim {trim}, reset {params.reset_delay_s * 1e12:.2f} ps (the run's {reset_s * 1e12:.2f} ps), memory {params.injection_memory:+.4f}; start at vc "
+        f"{vc:.5f} V, integrating node {v_int:.5f} V, error {before[-1].error_ps:.3f} ps, held at {settled_ps:.3f} ps")
 
     # Run the model from the run's state, then without the step as a check of its lock
-    params = plant_params(corner, f_ref, ring, span, rate, test_code, filter_rc, presets, settled_ps * 1e-12, reset_s,
-                          memory)
     try:
-        params = anchored(params, state, settled_ps * 1e-12)
-        stepped = loop.step_response(params, state, count + 1, step_s)
-        still = loop.step_response(params, state, count + 1, 0.0)
+        held = anchored(held_at(params, settled_ps * 1e-12), state, settled_ps * 1e-12)
+        stepped = loop.step_response(held, state, count + 1, step_s)
+        still = loop.step_response(held, state, count + 1, 0.0)
     except PlantError as error:
         raise MeasureError(f"cycle model: {error}") from error
     if any(error is None for error in stepped + still):
         raise MeasureError("cycle model: DN did not fire in every cycle")
     model_ps = [error * 1e12 for error in stepped]
     still_ps = max(abs(error * 1e12 - settled_ps) for error in still)
-    curve = ring_coefficients([ring.bend, ring.gain, ring.frequency], ring.vc)
-    say(f"loop: cycle model: ring {(params.band_coeffs[band][-1] - curve[-1]) / 1e6:+.3f} MHz off its curve, gain "
-        f"{params.gain(band, vc) / 1e9:.3f} GHz/V at the start; without the step it stays within {still_ps:.3f} ps")
+    say(f"loop: cycle model: ring {(held.frequency(band, vc) - params.frequency(band, vc)) / 1e6:+.3f} MHz off its "
+        f"curve, gain {held.gain(band, vc) / 1e9:.3f} GHz/V at the start; without the step it stays within "
+        f"{still_ps:.3f} ps")
 
     # Both must see the step's own cycle move with the step
     run_first = by_index[step].error_ps - settled_ps
@@ -269,5 +201,5 @@ def compare(corner, waves, found, settled_ps, step, count, step_s, n, f_ref, rin
     say(f"  step cycle {step:2d}: run {run_first:+.3f} ps, model {model_first:+.3f} ps (left out)")
     for offset, (run_error, model_error) in enumerate(zip(run_ps, model_ps[1:]), start=1):
         say(f"  step cycle {step + offset:2d}: run {run_error - settled_ps:+.3f} ps, model {model_error - settled_ps:+.3f} ps")
-    return Comparison(percent, run_ps, model_ps[1:], settled_ps, still_ps, params, state,
+    return Comparison(percent, run_ps, model_ps[1:], settled_ps, still_ps, held, state,
                       time.process_time() - started)

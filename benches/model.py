@@ -267,7 +267,7 @@ class Bench:
         self.cpu += result.seconds
         volts = sorted(points)
         return dict(levels=levels, band=band, lock=curve.vc, gain=float(curve.fit[1]), volts=volts,
-                    curve=[points[vc] for vc in volts], slow=slow, slow_hz=slow_hz, supply=supply)
+                    curve=[points[vc] for vc in volts], slow=slow, slow_hz=slow_hz, supply=supply, fit=curve)
 
     def ring_deck_lines(self, band, vc):
         """The curve deck with the flops replaced by their clock-pin capacitance, less its analysis.
@@ -779,11 +779,8 @@ def logic_cases(params, folder, script):
     return lock_us, failures
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--coldstart", default=str(COLDSTART), help="script that runs the logic's cases around a plant")
-    args = parser.parse_args()
-    corner = corner_from_environment()
+def measure(corner):
+    """Every block run at the corner, and the plant built from them."""
     bench = Bench(corner)
     say(f"model bench at {corner.name}: block runs")
 
@@ -826,6 +823,14 @@ def main():
     ring = bench.ring_noise(rings["band"], vc_lock, 1 / (MODES[1] * F_REF), kick)
     reference = bench.reference()
     say(f"  block runs: {bench.cpu:.1f} s CPU")
+    return types.SimpleNamespace(corner=corner, bench=bench, small=small, rings=rings, detector=detector, pump=pump,
+                                 ring=ring, reference=reference, params=params, vc_lock=vc_lock, realigned=realigned)
+
+
+def figures(measured, coldstart=COLDSTART):
+    """The model's figures from the measured plant, in the order the bench prints them."""
+    corner, bench, params, rings = measured.corner, measured.bench, measured.params, measured.rings
+    pump, ring, reference = measured.pump, measured.ring, measured.reference
 
     # calibrate in both modes, at either end of the count error, N = 16 in the loop bench's band
     say("model: jitter transfer after calibration")
@@ -920,34 +925,40 @@ def main():
             f"{'holds' if worst < sequence.LOSS_CYCLES else 'lost'}")
 
     # every case of the logic around this plant, the cold start among them
-    lock_us, case_failures = logic_cases(params, corner.folder, Path(args.coldstart))
+    lock_us, case_failures = logic_cases(params, corner.folder, Path(coldstart))
     params.to_json(corner.folder / "plant.json")
 
     say(f"model bench: {bench.cpu:.1f} s CPU in ngspice, {time.process_time():.1f} s in Python")
     main_case = next(case for case in cases if case[0] == 1 and case[1] == 0.0)
-    print(f"band = {main_case[5].band}")
-    print(f"trim = {main_case[5].trim}")
-    print(f"injection_memory = {params.injection_memory:.4f}")
-    print(f"jtf_bandwidth_mhz = {worst_bandwidth / 1e6:.3f}")
-    print(f"jtf_peaking_db = {worst_peak:.3f}")
-    print(f"jtf_bandwidth_vlo_mhz = {forced['vlo'] / 1e6:.3f}")
-    print(f"jtf_bandwidth_vhi_mhz = {forced['vhi'] / 1e6:.3f}")
-    print(f"last_edge_peaking_db = {max(case[4] for case in cases):.3f}")
+    found = {"band": main_case[5].band, "trim": main_case[5].trim, "injection_memory": f"{params.injection_memory:.4f}",
+             "jtf_bandwidth_mhz": f"{worst_bandwidth / 1e6:.3f}", "jtf_peaking_db": f"{worst_peak:.3f}",
+             "jtf_bandwidth_vlo_mhz": f"{forced['vlo'] / 1e6:.3f}", "jtf_bandwidth_vhi_mhz": f"{forced['vhi'] / 1e6:.3f}",
+             "last_edge_peaking_db": f"{max(case[4] for case in cases):.3f}"}
     if jitter is not None:
-        print(f"jitter_rms_ps = {jitter['total'][0] * 1e12:.3f}")
+        found["jitter_rms_ps"] = f"{jitter['total'][0] * 1e12:.3f}"
         for group in ("ring", "reference", "pump_filter_bias"):
-            print(f"jitter_{group}_ps = {jitter[group][0] * 1e12:.3f}")
+            found[f"jitter_{group}_ps"] = f"{jitter[group][0] * 1e12:.3f}"
     if lock_us is not None:
-        print(f"lock_time_us = {lock_us:.3f}")
+        found["lock_time_us"] = f"{lock_us:.3f}"
     if case_failures is not None:
-        print(f"logic_case_failures = {case_failures}")
+        found["logic_case_failures"] = case_failures
     if spur is not None:
-        print(f"spur_dbc = {spur:.2f}")
+        found["spur_dbc"] = f"{spur:.2f}"
     if relock_us is not None:
-        print(f"relock_us = {relock_us:.3f}")
+        found["relock_us"] = f"{relock_us:.3f}"
     if steps:
-        print(f"reference_step_flagged_cycles = {max(steps.values())}")
+        found["reference_step_flagged_cycles"] = max(steps.values())
+    return found
 
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--coldstart", default=str(COLDSTART), help="script that runs the logic's cases around a plant")
+    args = parser.parse_args()
+    corner = corner_from_environment()
+    measured = measure(corner)
+    for name, value in figures(measured, args.coldstart).items():
+        print(f"{name} = {value}")
 
 if __name__ == "__main__":
     try:

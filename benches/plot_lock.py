@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.raw import read_raw  # noqa: E402
-from loop import CLOSE_CYCLE, FIRST_EDGE, HOLD_STEP, STEP_CYCLE, T_REF  # noqa: E402
+from loop import CLOSE_CYCLE, FIRST_EDGE, STEP_CYCLE, STEP_INDEX, T_REF  # noqa: E402
 
 
 def newest(root, name):
@@ -57,7 +57,7 @@ def main():
     top.set_title("Lock at tt, 4.0 GHz: settling run (fitted ring and counter) and transistor run", fontsize=9)
 
     # Draw both runs' errors against cycles from the reference step
-    for name, found, step in (("settling run", settling, STEP_CYCLE), ("transistor run", transistors, HOLD_STEP)):
+    for name, found, step in (("settling run", settling, STEP_CYCLE), ("transistor run", transistors, STEP_INDEX)):
         shown = [row for row in found if -4 <= int(row["cycle"]) - step <= 12]
         cycles = [int(row["cycle"]) - step for row in shown]
         bottom.plot(cycles, [float(row["error_ps"]) for row in shown], "o-", markersize=3, linewidth=0.8, label=name)

@@ -6,11 +6,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from runner import ROOT, MeasureError, device_count, mdll_bench, reference_pwl, say, simulate, state_at, trim_levels
+from runner import (ROOT, TRIM_PINS, MeasureError, device_count, driven_nodes, ic_lines, mdll_bench, preamble,
+                    reference_pwl, say, simulate, state_at, trim_levels, trim_sources)
 from ringcurve import band_bits
 from settling import TEST_CODE
 from measure.edges import crossings
-from measure.injection import injection_timing, memory_kernel, net_pulse, steady_value
+from measure.injection import injection_timing, memory_kernel, steady_value
 
 N = 16
 F_REF = 250e6
@@ -37,6 +38,20 @@ PULSE_WINDOW = 0.25e-9
 # Ring state carried into the transistor run from this long before a reference edge
 LEAD = 0.5e-9
 
+# The realignment run goes on from its last timed cycle with the reference edges placed for the settled
+# error: the first edge is moved so that the cycle it ends has that error, and the next two are placed
+# from the measured memory. The timed cycles lie some tens of ps from the settled error, so the memory's
+# straight line misses by a few ps there and an edge near the ring's own Nth edge moves that edge by
+# about a ps. The run is therefore made again from the same state with each edge moved by its cycle's
+# miss, less the share of the earlier misses that the memory carries, until the last cycle lies within
+# SETTLED_TOLERANCE of the settled error. The ring that starts the transistor run is taken from it.
+SETTLED_EDGES = 3
+SETTLED_TOLERANCE = 0.2e-12
+SETTLED_ATTEMPTS = 3
+
+# The pump's amplifier takes 80 to 100 ns to settle from power-up
+PUMP_SETTLE = 200e-9
+
 TRANSISTOR_STEP = "2p"
 FINE_STEP = "1p"
 
@@ -57,7 +72,27 @@ def report(run, result, devices):
         f"{result.seconds / result.points / devices * 1e6:.1f} us per device-step")
 
 
-def simulate_stepped(corner, name, deck, tstop, shared=False):
+def settled_bias(corner, trim, vc):
+    """Pump and bias alone with vc held and the switches off, powered up from zero and run until the pump's
+    amplifier has settled.
+
+    Returns their internal node voltages under the names they have in the MDLL, and the run.
+    """
+    lines = [preamble(corner, "* pump bias settled at the lock point"), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}",
+             f"vvc vc 0 {vc:.6f}", "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+             "vforce force_up 0 0"]
+    lines += trim_sources(trim)
+    lines += ["xbias bias_en ibias vlo vmid vhi vdd 0 bias", f"xcp up upb dn dnb {TRIM_PINS} force_up ibias vc vdd 0 cp",
+              ".options method=trap reltol=1e-5", f".tran 1p {PUMP_SETTLE * 1e9:g}n 0 20p uic", ".end"]
+    result = simulate(corner, "pump_bias", "\n".join(lines) + "\n", PUMP_SETTLE)
+    state = state_at(result.waves, PUMP_SETTLE)
+    carried = {f"xdut.{node}": value for node, value in state.items() if node.startswith(("xcp.", "xbias."))}
+    carried |= {f"xdut.{node}": state[node] for node in ("ibias", "vlo", "vmid", "vhi")}
+    say(f"loop: pump bias run: {result.seconds:.1f} s CPU, {len(carried)} nodes carried from {PUMP_SETTLE * 1e9:.0f} ns")
+    return carried, result
+
+
+def simulate_stepped(corner, name, deck, tstop):
     """Run a transistor deck at the bench's step, and at 1 ps if that stops; CPU of both counts.
 
     Returns the result and the step that it ran at.
@@ -65,13 +100,13 @@ def simulate_stepped(corner, name, deck, tstop, shared=False):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     step = TRANSISTOR_STEP
     try:
-        result = simulate(corner, name, deck(step), tstop, shared)
+        result = simulate(corner, name, deck(step), tstop)
     except MeasureError as error:
         if step == FINE_STEP:
             raise
         say(f"loop: {name}: {error}; running again with steps up to {FINE_STEP}")
         step = FINE_STEP
-        result = simulate(corner, name, deck(step), tstop, shared)
+        result = simulate(corner, name, deck(step), tstop)
     result.seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return result, step
 
@@ -80,17 +115,19 @@ def simulate_stepped(corner, name, deck, tstop, shared=False):
 class Realignment:
     """Cycles of the realignment run, the waited one first, with the memory of the ones after it.
 
-    previous[i] is the detector error just before timed cycle i, and kernel[j] the share of the
+    vc is the level that the filter's capacitors held over the timed cycles, which the ring's start
+    moves by a few mV from the level it is given. previous[i] is the detector error just before timed cycle i, and kernel[j] the share of the
     error j + 1 cycles back that stays in a timed cycle's Nth edge.
     """
     vc: float
     rises: list
     cycles: list
-    nets: list
     previous: list
     kernel: np.ndarray
     waves: dict
     seconds: float
+    levels: dict
+    step: str
 
     @property
     def timed(self):
@@ -101,78 +138,219 @@ class Realignment:
         """Move of the Nth edge per ps of the previous error, summed over the four cycles after it."""
         return float(np.sum(self.kernel))
 
+    def error_after(self, history):
+        """Nth-edge error of an injected cycle on the reference grid, given the errors before it, latest first.
+
+        Lags that history does not reach are taken equal to its earliest error.
+        """
+        history = list(history)
+        if not history:
+            raise MeasureError("no earlier error to place a cycle from")
+        history += [history[-1]] * (len(self.kernel) - len(history))
+        last = len(self.timed) - 1
+        lags = [self.previous[max(last + 1 - lag, 0)] for lag in range(1, len(self.kernel) + 1)]
+        return float(self.timed[-1].error + sum(share * (error - before)
+                                                for share, error, before in zip(self.kernel, history, lags)))
+
     def timing_at(self, error):
         """The injected cycle's timing at the held vc once every earlier error equals error."""
         values = {name: steady_value(self.previous, [getattr(cycle, name) for cycle in self.timed], error)
                   for name in TIMED_FIELDS}
         return dataclasses.replace(self.timed[-1], **values)
 
-    def net_at(self, error):
-        """The detector's net UP time at the end of such a cycle."""
-        return steady_value(self.previous, self.nets[1:], error)
-
-    def zero_net_error(self):
-        """The error at which the last timed cycle's net UP time would be zero, a first guess of the lock."""
-        return self.timed[-1].error - self.nets[-1]
-
-    def state_near(self, error):
-        """(ring state, its cycle's own error) from the timed cycle whose previous error lies nearest.
-
-        The state is taken LEAD before the reference edge that ends that cycle.
-        """
-        index = int(np.argmin(np.abs(np.asarray(self.previous) - error)))
-        end = self.rises[index + 2]
-        return state_at(self.waves, end - LEAD), self.timed[index].error, index + 1
-
 
 def realignment(corner, curve, high=T_REF / 2):
-    """Whole transistor deck with vc held at the lock point, realigned on every reference edge.
+    """Whole transistor deck realigned on every reference edge, with vc held on the filter's capacitors.
 
-    The detector runs, and its pump current goes into the source that holds vc. The reference stays
-    high for the given time each cycle. Returns a Realignment with every cycle timed, the waited one first.
+    The detector is held reset, so no pump charge moves vc, and the pump and bias start settled at the
+    held vc. The reference stays high for the given time each cycle. Returns a Realignment with every
+    cycle timed, the waited one first.
     """
     rises = [ALIGN_EDGE + k * T_REF + (ALIGN_LATE if k else 0.0) for k in range(ALIGN_CYCLES + 1)]
     tstop = rises[-1] + 0.5e-9
-    levels = controls(curve.band, TEST_CODE, 1) | {"vc": curve.vc}
+    levels = controls(curve.band, TEST_CODE, 0)
+    carried, biased = settled_bias(corner, TEST_CODE, curve.vc)
+    start = carried | {"vc": curve.vc, "xdut.xfilter.fz": curve.vc}
 
     def deck(step):
         return mdll_bench(corner, "* realigned ring at the lock point", "mdll", levels,
                           reference_pwl(rises, corner.vdd, high, EDGE), tstop, step,
-                          ic=[f".ic {RING_START}"], uic=True, flops="pins")
+                          ic=[f".ic {RING_START}"] + ic_lines(start), uic=True, flops="pins")
 
-    # Share the run with the other benches of the tree, since loop and model make the same one
-    result, step = simulate_stepped(corner, "realign", deck, tstop, shared=True)
+    result, step = simulate_stepped(corner, "realign", deck, tstop)
     report(f"realignment run (transistors, steps up to {step})", result,
            device_count(deck(step), [corner.netlist, ROOT / "circuits/mdll.sp"]))
+    result.seconds += biased.seconds
 
     # Time every cycle
-    names = {name: f"v(xdut.{name})" for name in ("ref", "ref_pd", "p0", "u0", "t7", "u7", "en", "sel")}
-    cycles = [injection_timing(result.waves, corner.vdd, rise - 0.1e-9, names) for rise in rises[:-1]]
+    cycles = [injection_timing(result.waves, corner.vdd, rise - 0.1e-9, INJECTION_NAMES) for rise in rises[:-1]]
     if cycles[0].wait < 1.5 * cycles[0].period:
         raise MeasureError(f"realignment run: the ring did not wait for the first reference edge, the counter "
                            f"reached its last state after {ALIGN_EDGE * 1e9:.1f} ns")
-    for index, cycle in enumerate(cycles):
-        if cycle.count != N:
-            raise MeasureError(f"realignment run: {cycle.count} ring periods in cycle {index}, {N} expected")
-        if cycle.delay > cycle.period / 4:
-            raise MeasureError(f"realignment run: injected edge {cycle.delay * 1e12:.1f} ps after the reference "
-                               f"at the end of cycle {index}")
-    pd = crossings(result.waves["time"], result.waves["v(xdut.ref_pd)"], corner.vdd / 2)
-    ends = [pd[np.argmin(np.abs(pd - rise))] for rise in rises[1:]]
-    nets = net_pulse(result.waves, corner.vdd, ends, PULSE_WINDOW, "v(xdut.up)", "v(xdut.dn)")
+    check_cycles("realignment run", cycles)
+    held = held_vc(result.waves, rises)
 
     # Measure the memory of the Nth edge
     previous = [cycle.error for cycle in cycles[:-1]]
-    kernel = memory_kernel(previous, [cycle.error for cycle in cycles[1:]])[:LAGS]
-    for index, (cycle, net) in enumerate(zip(cycles, nets)):
+    for index, cycle in enumerate(cycles):
         before = "after a wait" if index == 0 else f"previous error {previous[index - 1] * 1e12:+.2f} ps"
         say(f"loop: realigned cycle {index} ({before}): Nth edge error {cycle.error * 1e12:+.2f} ps, period "
-            f"{cycle.period * 1e12:.3f} ps, injection {cycle.delay * 1e12:.2f} ps, net UP time {net * 1e12:.2f} ps, "
+            f"{cycle.period * 1e12:.3f} ps, injection {cycle.delay * 1e12:.2f} ps, vc {held[index]:.6f} V, "
             f"en {cycle.enter * 1e12:.1f} ps in and {cycle.leave * 1e12:.1f} ps out, sel {cycle.select * 1e12:.1f} ps in")
+    check_separation(previous)
+    kernel = memory_kernel(previous, [cycle.error for cycle in cycles[1:]])[:LAGS]
+    vc = float(np.mean(held[1:]))
+    say(f"loop: injection memory by lag {', '.join(f'{share:+.4f}' for share in kernel)} ps/ps, "
+        f"{np.sum(kernel):+.4f} ps/ps over {LAGS} cycles, vc held at {vc:.5f} V from {curve.vc:.5f} V at the start; "
+        f"vc moved {(held[-1] - held[1]) * 1e6:+.2f} uV over the timed cycles")
+    return Realignment(vc, rises, cycles, previous, kernel, result.waves, result.seconds, levels, step)
+
+
+INJECTION_NAMES = {name: f"v(xdut.{name})" for name in ("ref", "ref_pd", "p0", "u0", "t7", "u7", "en", "sel")}
+
+
+def check_separation(previous):
+    """Refuse a run whose first two timed cycles follow errors outside SEPARATION apart."""
     separation = abs(previous[1] - previous[0])
     if not SEPARATION[0] <= separation <= SEPARATION[1]:
-        say(f"loop: the first two timed cycles follow errors {separation * 1e12:.2f} ps apart, outside "
-            f"{SEPARATION[0] * 1e12:.0f} to {SEPARATION[1] * 1e12:.0f} ps")
-    say(f"loop: injection memory at {curve.vc:.4f} V by lag {', '.join(f'{share:+.4f}' for share in kernel)} ps/ps, "
-        f"{np.sum(kernel):+.4f} ps/ps over {LAGS} cycles")
-    return Realignment(curve.vc, rises, cycles, nets, previous, kernel, result.waves, result.seconds)
+        raise MeasureError(f"realignment run: the first two timed cycles follow errors {separation * 1e12:.2f} ps "
+                           f"apart, outside {SEPARATION[0] * 1e12:.0f} to {SEPARATION[1] * 1e12:.0f} ps")
+
+
+def check_cycles(run, cycles):
+    for index, cycle in enumerate(cycles):
+        if cycle.count != N:
+            raise MeasureError(f"{run}: {cycle.count} ring periods in cycle {index}, {N} expected")
+        if cycle.delay > cycle.period / 4:
+            raise MeasureError(f"{run}: injected edge {cycle.delay * 1e12:.1f} ps after the reference at the end of "
+                               f"cycle {index}")
+
+
+def held_vc(waves, rises):
+    """Mean vc over each reference cycle."""
+    t, vc = waves["time"], waves["v(vc)"]
+    means = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"no vc samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        means.append(float(np.trapezoid(vc[inside], t[inside]) / (t[inside][-1] - t[inside][0])))
+    return means
+
+
+def own_error(waves, vdd, rise):
+    """Error of the ring's own Nth edge at the ref_pd edge that follows a reference edge, as injection_timing reads it."""
+    t = waves["time"]
+    pd = crossings(t, waves["v(xdut.ref_pd)"], vdd / 2)
+    pd = pd[(pd > rise) & (pd < rise + T_REF / 4)]
+    u7 = crossings(t, waves["v(xdut.u7)"], vdd / 2)
+    if not len(pd) or not len(u7):
+        raise MeasureError(f"no ref_pd or u7 edge after the reference edge at {rise * 1e9:.4f} ns")
+    nearest = u7[np.argmin(np.abs(u7 - pd[0]))]
+    if abs(nearest - pd[0]) > T_REF / (4 * N):
+        raise MeasureError(f"no u7 edge within a quarter period of the ref_pd edge at {pd[0] * 1e9:.4f} ns")
+    return float(nearest - pd[0])
+
+
+@dataclass
+class Settled:
+    """Realigned cycles at the settled error, and the ring state carried from the one nearest it."""
+    state: dict
+    error: float
+    errors: list
+    rises: list
+    waves: dict
+    seconds: float
+
+
+def placed_rises(realigned, target, edges=SETTLED_EDGES):
+    """Reference edges, from the carried state's start, that put each cycle's error at target.
+
+    The first edge ends the last timed cycle, whose error on the grid is known, and each later one
+    is placed from the error that the memory gives after the errors planned before it.
+    """
+    history = [cycle.error for cycle in reversed(realigned.cycles)]
+    rises = [LEAD + history[0] - target]
+    history[0] = target
+    for _ in range(edges - 1):
+        rises.append(rises[-1] + T_REF + realigned.error_after(history) - target)
+        history.insert(0, target)
+    return rises
+
+
+def corrected_rises(rises, errors, target, kernel, gain=1.0):
+    """The placed edges moved so that each cycle's error meets target, to first order.
+
+    A later edge lowers its own cycle's error by gain times as much, and each earlier error carries
+    into a cycle by the memory's share at its lag, so edge k moves by its miss less the carried share of
+    the misses before it, over gain.
+    """
+    if len(rises) != len(errors) or not len(rises):
+        raise MeasureError(f"{len(rises)} placed edges against {len(errors)} errors")
+    if not 0.5 <= gain <= 1.5:
+        raise MeasureError(f"an edge moves its cycle's error by {gain:.3f} times as much, outside 0.5 to 1.5")
+    misses = [error - target for error in errors]
+    spacing = [rises[0]] + [later - earlier for earlier, later in zip(rises[:-1], rises[1:])]
+    for k, miss in enumerate(misses):
+        carried = sum(share * misses[k - lag] for lag, share in enumerate(kernel, 1) if k - lag >= 0)
+        spacing[k] += (miss - carried) / gain
+    return [float(value) for value in np.cumsum(spacing)]
+
+
+def edge_gain(before, after):
+    """How far the first cycle's error falls per second that its edge moved later, between two attempts.
+
+    Each attempt is (rises, errors). An edge near the ring's own Nth edge moves that edge too, so
+    the error moves by less than the edge. Returns 1 where the edge hardly moved.
+    """
+    moved = after[0][0] - before[0][0]
+    if abs(moved) < 0.05e-12:
+        return 1.0
+    return float(np.clip(-(after[1][0] - before[1][0]) / moved, 0.5, 1.5))
+
+
+def settle(corner, realigned, target):
+    """The realignment run carried on with its reference edges placed for the settled error target.
+
+    Starts from every node of the realignment run LEAD before its last reference edge, with vc still
+    on the filter's capacitors and the detector held reset. The operating point is solved with every
+    node held, not skipped, so that the devices' internal nodes start where the run left them.
+    """
+    start = realigned.rises[-1] - LEAD
+    state = state_at(realigned.waves, start)
+    rises = placed_rises(realigned, target)
+    seconds = 0.0
+
+    def deck(rises, step):
+        tstop = rises[-1] + 0.5e-9
+        reference = reference_pwl(rises, corner.vdd, T_REF / 2, EDGE)
+        bare = mdll_bench(corner, "* realigned ring placed at the settled error", "mdll", realigned.levels, reference,
+                          tstop, step, flops="pins")
+        free = {node: value for node, value in state.items() if node not in driven_nodes(bare)}
+        return mdll_bench(corner, "* realigned ring placed at the settled error", "mdll", realigned.levels, reference,
+                          tstop, step, ic=ic_lines(free), flops="pins")
+
+    tried = []
+    for attempt in range(1, SETTLED_ATTEMPTS + 1):
+        text = deck(rises, realigned.step)
+        result = simulate(corner, f"realign_settled{attempt}", text, rises[-1] + 0.5e-9)
+        seconds += result.seconds
+        report(f"realignment run carried on at the settled error, attempt {attempt} (steps up to {realigned.step})",
+               result, device_count(text, [corner.netlist, ROOT / "circuits/mdll.sp"]))
+
+        # Time the placed cycles
+        errors = [own_error(result.waves, corner.vdd, rise) for rise in rises]
+        check_cycles("settled cycles", [injection_timing(result.waves, corner.vdd, rise - 0.1e-9, INJECTION_NAMES)
+                                        for rise in rises[:-1]])
+        say(f"loop: cycles placed for {target * 1e12:+.3f} ps, attempt {attempt}: reference edges "
+            f"{', '.join(f'{rise * 1e9:.5f}' for rise in rises)} ns give errors "
+            f"{', '.join(f'{error * 1e12:+.3f}' for error in errors)} ps")
+        if abs(errors[-1] - target) <= SETTLED_TOLERANCE:
+            ring = state_at(result.waves, rises[-1] - LEAD)
+            return Settled(ring, errors[-1], errors, rises, result.waves, seconds)
+        tried.append((rises, errors))
+        gain = edge_gain(*tried[-2:]) if len(tried) > 1 else 1.0
+        rises = corrected_rises(rises, errors, target, realigned.kernel, gain)
+    raise MeasureError(f"settled cycles: the last placed cycle is {(errors[-1] - target) * 1e12:+.3f} ps from the "
+                       f"settled error {target * 1e12:+.3f} ps after {SETTLED_ATTEMPTS} attempts, over "
+                       f"{SETTLED_TOLERANCE * 1e12:.1f} ps")

@@ -104,7 +104,7 @@ def ring_frequency(corner, band, vc, tag="curve"):
     An upper bound can only raise a band's lower end, so the band range and overlap stay conservative.
     """
     name = f"{tag}_b{band}_{round(vc * 1e4):04d}"
-    result = simulate(corner, name, deck(corner, band, vc), RUN_NS * 1e-9, shared=True)
+    result = simulate(corner, name, deck(corner, band, vc), RUN_NS * 1e-9)
     hertz, how = frequency_or_bound(result.waves["time"], result.waves["v(p0)"], corner.vdd,
                                     MEASURE_FROM_NS * 1e-9, RUN_NS * 1e-9)
     if hertz == 0.0:

@@ -1,11 +1,8 @@
 """ngspice runs for the command benches"""
 
 import atexit
-import fcntl
-import hashlib
 import os
 import resource
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -70,7 +67,7 @@ class Corner:
 
 
 def say_cpu_at_exit():
-    """CPU of the bench and its simulators, said at exit, since a bench that waits for a shared run idles."""
+    """CPU of the bench and its simulators, said at exit."""
     def spent():
         own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
         total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
@@ -115,11 +112,8 @@ class Result:
     points: int
 
 
-def simulate(corner, name, deck, tstop, shared=False):
-    """Run one deck in batch mode and return its waveforms; any sign of a failed run raises.
-
-    A shared run is kept, and a later run of the same deck in any bench takes it in place of running.
-    """
+def simulate(corner, name, deck, tstop):
+    """Run one deck in batch mode and return its waveforms; any sign of a failed run raises."""
     folder = corner.folder
     deck_path, raw_path, log_path = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
 
@@ -134,23 +128,6 @@ def simulate(corner, name, deck, tstop, shared=False):
     raw_path.unlink(missing_ok=True)
     log_path.unlink(missing_ok=True)
 
-    if not shared:
-        return _run(folder, name, deck_path, raw_path, log_path, sweep, end)
-
-    # Take an identical deck's run from the store, or wait while another bench makes it
-    entry = CACHE / deck_key(deck, folder)
-    entry.mkdir(parents=True, exist_ok=True)
-    with open(entry / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        cached = cached_run(entry, raw_path, log_path, sweep, end, name)
-        if cached is not None:
-            return cached
-        result = _run(folder, name, deck_path, raw_path, log_path, sweep, end)
-        store_run(entry, raw_path, log_path, result.seconds)
-    return result
-
-
-def _run(folder, name, deck_path, raw_path, log_path, sweep, end):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", "-r", str(raw_path), "-o", str(log_path), str(deck_path)],
                           cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
@@ -163,94 +140,6 @@ def _run(folder, name, deck_path, raw_path, log_path, sweep, end):
     return Result(waves, log, seconds, len(waves["time"]))
 
 
-# Shared runs, kept for the benches of one tree; a deck is known by its text and its files' contents
-CACHE = ROOT / "build" / "runs"
-_digests = {}
-
-
-def _file_digest(path):
-    """Digest of a file's lines without comments, with the files it includes in place of their names."""
-    path = Path(path)
-    key = str(path.resolve())
-    if key not in _digests:
-        try:
-            text = path.read_text(errors="replace")
-        except OSError as error:
-            raise MeasureError(f"cannot read the included file {path}: {error}") from None
-        _digests[key] = _text_digest(text, path.parent, skip_title=False)
-    return _digests[key]
-
-
-def _text_digest(text, base, skip_title):
-    lines = text.split("\n")[1 if skip_title else 0:]
-    digest = hashlib.sha256()
-    for line in lines:
-        stripped = line.strip()
-        if not stripped or stripped[0] == "*":
-            continue
-        words = stripped.split(None, 1)
-        if words[0].lower() in (".include", ".inc", ".lib") and len(words) > 1:
-            name = words[1].split()[0].strip("'\"")
-            stripped = f"{words[0].lower()} {_file_digest(Path(base) / name)}"
-        digest.update(stripped.encode() + b"\n")
-    return digest.hexdigest()
-
-
-def _simulator_digest():
-    """The simulator's version and the init file it reads, which decide a run as much as the deck."""
-    if "simulator" not in _digests:
-        version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        init = ""
-        init_folder = os.environ.get("SPICE_USERINIT_DIR")
-        if init_folder and (Path(init_folder) / ".spiceinit").exists():
-            init = (Path(init_folder) / ".spiceinit").read_text(errors="replace")
-        _digests["simulator"] = hashlib.sha256((version.stdout + init).encode()).hexdigest()
-    return _digests["simulator"]
-
-
-def deck_key(deck, folder):
-    """Cache key of a deck: its title is left out, its included files count by content."""
-    local = Path(folder) / ".spiceinit"
-    init = local.read_text(errors="replace") if local.exists() else ""
-    parts = [_text_digest(deck, folder, skip_title=True), _simulator_digest(), init]
-    return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:32]
-
-
-def _place(source, target):
-    target.unlink(missing_ok=True)
-    try:
-        os.link(source, target)
-    except OSError:
-        shutil.copyfile(source, target)
-
-
-def cached_run(entry, raw_path, log_path, sweep, end, name):
-    """The stored run placed in this bench's folder, or None if there is none or it does not read back.
-
-    Its seconds are the CPU spent here, none; the first run's CPU is said.
-    """
-    stored = entry / "seconds"
-    if not stored.exists():
-        return None
-    try:
-        first = float(stored.read_text())
-        _place(entry / "run.raw", raw_path)
-        _place(entry / "run.log", log_path)
-        log = log_path.read_text(errors="replace")
-        check_log(log, end, name)
-        waves = check_output(raw_path, sweep, name)
-    except (OSError, ValueError, MeasureError) as error:
-        say(f"{name}: the stored run does not read back ({error}); running it again")
-        stored.unlink(missing_ok=True)
-        return None
-    say(f"{name}: same deck as a run already made in this tree ({first:.1f} s CPU), taken from {entry}")
-    return Result(waves, log, 0.0, len(waves["time"]))
-
-
-def store_run(entry, raw_path, log_path, seconds):
-    _place(raw_path, entry / "run.raw")
-    _place(log_path, entry / "run.log")
-    (entry / "seconds").write_text(f"{seconds:.3f}\n")
 def device_count(deck, files):
     """Transistors in a deck once its subcircuits are expanded."""
     import re

@@ -200,7 +200,7 @@ def ring_run(corner, band, vc, run, tag):
         if count != 1:
             raise MeasureError("the ring curve deck has no single .tran line")
         try:
-            result = simulate(corner, name, text, length, shared=True)
+            result = simulate(corner, name, text, length)
             break
         except MeasureError as error:
             if longest == "1p":
@@ -285,17 +285,20 @@ def fit_curve(corner, target):
     return Curve(band, float(lock), shifted, dict(points), seconds, steps, dict(tried))
 
 
-def stand_in(curve, injection, vdd):
-    """Stand-in parameters from the curve and one realigned cycle of the transistor ring.
+def stand_in(curve, injection, vdd, vc):
+    """Stand-in parameters from the curve and one realigned cycle of the transistor ring at vc.
 
     The curve is scaled to the period that the ring keeps between injections inside the loop, which
-    carries the counter's and detector's loads. The Nth-edge phase is a first guess until calibrated.
-    The u7 gate's RC gives the tap output's measured 20 to 80 % fall time.
+    carries the counter's and detector's loads, and taken about vc, where the realigned cycle ran.
+    The Nth-edge phase is a first guess until calibrated. The u7 gate's RC gives the tap output's
+    measured 20 to 80 % fall time.
     """
     frequency = 1 / injection.period
-    scale = frequency / np.polyval(curve.fit, 0.0)
+    offset = vc - curve.vc
+    scale = frequency / np.polyval(curve.fit, offset)
+    slope = curve.fit[1] + 2 * curve.fit[0] * offset
     count = injection.count
-    return StandIn(frequency=frequency, gain=scale * curve.fit[1], bend=scale * curve.fit[0], vc=curve.vc,
+    return StandIn(frequency=frequency, gain=scale * slope, bend=scale * curve.fit[0], vc=vc,
                    count=count, rest=-injection.delay * frequency, nth=injection.nth * frequency,
                    select=count - 1 + injection.select * frequency, enter=count - 1 + injection.enter * frequency,
                    leave=injection.leave * frequency, edge=EDGE_RC,

@@ -5,9 +5,11 @@ The plan of the MDLL was reviewed before any circuit was drawn, by working concr
 (headroom, range, stability, start-up, sequences and simulation cost). A second reading of the plan
 added cases R1 to R4. The review of the first landing added L1 to L9, the review of the revised plan
 P1 to P5, the review of the second landing S1 to S10, and the review of the plan's next revision Q1
-to Q5. Each finding below is a failing case of the plan as it then stood, the fix that
-was taken, and the test or run that covers it. "Not built yet" means that the part which carries the
-fix comes in a later landing, and the case stands in ``signoff/pending`` with the part.
+to Q5. The review of the third landing added T1 to T10, and the review of the plan's next revision
+U1 to U4. Each finding below is a failing case of the plan as it then stood, the fix that was
+taken, and the test or run that covers it. "Not built yet" means that the part which carries the fix
+comes in a later landing, and the case stands in ``signoff/pending`` with the part. "Open" marks a
+case whose fix is planned but not built.
 
 .. list-table::
    :header-rows: 1
@@ -346,3 +348,185 @@ fix comes in a later landing, and the case stands in ``signoff/pending`` with th
      - One realignment run of five injected cycles gives the memory and the timing at the settled
        error, with no second settling run.
      - The CPU table in ``README.md`` from the CI run; ``cpu-budget`` in ``signoff/pending``.
+   * - T1
+     - A run cache under ``build/runs``, keyed by the deck's text and its included files, shared runs
+       between benches and across runs. In one ``signoff run`` the ``model`` bench took the ``loop``
+       bench's realignment and curve runs, so the model's memory and ``injection_memory`` came from one
+       simulation. After ``make demo`` a later ``make test`` took every curve and realignment run from
+       the old tree. The key also left out the device models and the ``.lib`` section name.
+     - serious
+     - The cache, its key, its lock and its tests are removed from ``benches/runner.py`` and
+       ``tests/test_run_check.py``. The ``loop`` bench loads the ``model`` bench's script
+       (``benches/model.py``) and calls its ``measure`` (every block run, the plant and the realignment
+       run) and its ``figures`` (the model). It then makes its own settling, placed-cycle and transistor
+       runs. The block runs are paid for again, so they must be kept short (U4).
+     - Two benches at one corner leave two sets of run folders, and nothing under ``build/`` outlives a
+       run. The final clean-clone CI run, whose commit the README names with its results.
+   * - T2
+     - The ``loop`` bench printed ``power_mw``, ``static_offset_ps``, ``period_spread_ps`` and
+       ``edge_spur_dbc`` before it refused the transistor run, and it made the transistor run even when
+       the settling run was not locked. At tt the run was refused for a pre-step spread of 0.254 ps
+       against 0.2 ps, yet its 5.99 mW met the ``power`` row.
+     - serious
+     - ``benches/loop.py`` decides the refusal before it prints any figure of the transistor run.
+       ``refuse_unsettled`` in ``measure/hold.py`` refuses a pre-step spread over 0.2 ps or a pre-step
+       mean over 1 ps from the settling run's error. A refused run prints only ``prestep_spread_ps``
+       and ``prestep_offset_ps``. When the settling run is not locked, the bench stops before the
+       transistor run.
+     - The ``loop`` bench at every corner in the CI run. The rows of a refused corner stand in
+       ``signoff/pending`` with the refused run's figures.
+   * - T3
+     - ``model_agreement`` did not test the ``model`` bench's model. The comparison built its own plant,
+       with the pump current taken as the ``force_up`` rate divided by 0.85 (a constant frozen from
+       earlier runs), the filter from the netlist and the ring from the stand-in, shifted until it held
+       the run's pre-step error. A pump current 30 % off in the ``model`` bench moved
+       ``jtf_bandwidth``, ``jitter`` and ``lock_time`` but left ``agreement_pct`` unchanged.
+     - serious
+     - ``compare`` in ``benches/loopmodel.py`` takes the ``model`` bench's own plant (``PlantParams``),
+       with the pump currents from its detector run, its filter fit, the ring's tabled curve and gain,
+       and the measured injection memory. Only the run's own state before the step is carried in
+       (``vc``, the integrating node and the settled error). The plant's detector zero is placed at that
+       error, and its ring level is anchored there.
+     - ``tests/test_agreement.py::test_pump_current_thirty_percent_off_fails``. A plant whose pump
+       current is 0.7 or 1.3 times the run's gives 30 % against the 20 % limit.
+   * - T4
+     - The realignment run held ``vc`` with a 0 ohm source while the detector was enabled, so the pump's
+       charge went into the source. That run set ``injection_memory``, the stand-in's timing, the ring
+       state that starts the transistor run and the model's memory. The transistor run then drifted by
+       a few tenths of a ps a cycle, with a pre-step mean of 1.59 ps against the settling run's 0.71 ps
+       at tt and 2.13 ps against 1.53 ps at ff, and it was refused at every corner. The step responses
+       decayed more slowly than the cycle model with the measured memory predicts, most of all at ff,
+       where the model's 12.17 MHz bandwidth rests on that memory.
+     - serious
+     - ``benches/realign.py`` holds ``vc`` on the filter's own capacitors from ``.ic`` with the detector
+       disabled (``pd_en`` low), and the pump and bias start settled at the held ``vc``. The run is then
+       carried on (``settle``) with its reference edges placed from the measured memory
+       (``placed_rises``), so that its last cycles lie at the settled error. The ring that starts the
+       transistor run is taken from the last of them, within 0.2 ps of that error. The transistor run
+       has two unjudged cycles (the carried one and one settled reference cycle) ahead of the three it
+       judges.
+     - ``tests/test_realign.py::test_placed_edges_put_every_cycle_at_the_target``. The
+       ``prestep_spread_ps`` and ``prestep_offset_ps`` that the ``loop`` bench prints at every corner
+       in the CI run.
+   * - T5
+     - The memory's separation check could not fail. ``benches/realign.py`` only logged a run whose
+       first two timed cycles followed errors outside 13 to 22 ps apart, and the solver refused only
+       gaps under 5 ps. The recorded ss run had a gap of 12.66 ps.
+     - moderate
+     - ``check_separation`` in ``benches/realign.py`` raises an error for a gap outside 13 to 22 ps.
+     - ``tests/test_realign.py::test_separation_of_the_first_timed_cycles``. Gaps of 12 and 23 ps fail
+       and gaps of 13.5 and 21 ps pass, with the two errors in either order.
+   * - T6
+     - ``tests/test_settling.py::test_stand_in_edges_follow_phase_and_vc`` was marked as an expected
+       failure, but it looked for ``u7`` within one reference period after each reference edge. The
+       stand-in puts the Nth edge 16.02 periods after the reference, so the first window was empty by
+       construction and the test failed for a reason other than the one given.
+     - moderate
+     - The test looks for ``u7`` from half a reference period after each reference edge. Its
+       expected-failure mark and its row in ``signoff/pending`` are removed.
+     - The test passes and asserts the edges.
+   * - T7
+     - The README and ``cpu-budget`` gave 219 CPU-minutes at 43 to 57 µs a device-step, measured while
+       other simulations shared the machine. A clean-clone CI run of the same commit with nothing else
+       running took 101 CPU-minutes (30 minutes on 8 cores) at 16 to 26 µs a device-step. The pending
+       row also named the run cache (T1) as the cure.
+     - moderate
+     - The README's CPU table is taken from the final CI run with nothing else running. The whole
+       ``signoff run`` must stay under 160 CPU-minutes, the CPU budget as U4 revised it.
+     - The README's CPU table from the final CI run, and the whole ``signoff run`` under 160
+       CPU-minutes.
+   * - T8
+     - Pending rows and documents were out of step with the design. ``corner-crossings`` gave loop and
+       model crossings from commits before the landed ring and the seven-bit trim as current.
+       ``jtf_bandwidth`` and ``jtf_peaking`` read "not printed" where the bench prints ``nan`` and
+       ``inf``. The pending rows cited one CI run and the README another, and the recorded runs held
+       neither.
+     - moderate
+     - Every pending row and every figure in the documents names the final CI run.
+     - ``signoff/pending`` and the documents read against the final CI run.
+   * - T9
+     - The counter times ``sel``, and its delay does not follow the ring. From ``p3`` rising to ``sel``
+       it takes 36 ps at ff, -40 °C, 45 ps at tt and 60 ps at ss, 125 °C, while the locked stage delay
+       is 31.25 ps at every corner. ``sel`` therefore rises 5.1 ps after ``p4``'s midpoint at ff,
+       -40 °C and 28 ps after it at ss, 125 °C. The common shifts of the ``sel`` pulse that keep both
+       hand-overs clear of ``p4`` and ``p7`` are +16 to +29 ps at the first and -3 to +3 ps at the
+       second, so no one timing fits. An ideal 20 ps delay removed the ff glitch but put the ``sel``
+       fall into ``p7``'s fall at tt and ss.
+     - serious
+     - Open. Each edge of ``sel`` and ``selb`` is to be placed by a ring phase through one gate, with the
+       counter only arming it, and the phases are to be chosen so that each edge lies in the middle of
+       its window at every corner. Not built yet.
+     - ``handover_margin_ps`` at every corner and both temperatures in both modes, with at least 5 ps
+       between each hand-over's 20/80 points and those of the nearest ``p4``/``p0`` and ``p7``/``p3``
+       transition. Not built yet. Found on the DR2 runs of the landed ring (*Recorded runs*, "DR2 on
+       the landed ring at the cold and hot crossings").
+   * - T10
+     - On the follower redraw at ff, -40 °C ``sel`` is 4.8 to 7.9 ps ahead of ``selb``, and the two cross
+       at 539 mV. Around the ``sel`` rise the select device ``Nnsa`` (1.17 mA peak) and the clamp
+       ``Nnca`` (1.28 mA, 6.7 fC) conduct together, as do ``Nnsb`` and ``Nncb``, while the pull-up
+       hands over from ``Npsb`` to ``Npsa`` with a 2.5 ps gap. ``p4`` falls from 445 mV to 336 mV,
+       below half the supply. With ``sel`` alone delayed by 5 ps the dip was gone, and with both selects
+       delayed and the skew kept it stayed at 0.15 of the supply.
+     - serious
+     - Open. ``sel`` and ``selb`` are to come from complementary phases through matched gates and cross
+       within 1 ps of each other. Each clamp is to turn on only after its select devices are off and to
+       turn off before they turn on. Not built yet.
+     - The injection bench at ff, -40 °C with equal numbers of rising and falling ``p4`` crossings and
+       no dip below 0.8 of the supply, and ``handover_margin_ps`` at every corner and both
+       temperatures in both modes. Found with the injection bench on the follower redraw at ff, -40 °C
+       (*Recorded runs*, and *Design failures*, "Injection multiplexer").
+   * - U1
+     - The counter's arm can end ``sel`` before its placed fall. ``en`` ends one counter delay (36 to
+       60 ps) after the injected ``u0`` edge at 8d, while the placed fall comes 1.5d after that edge,
+       46.9 ps at 4.0 GHz and 62.5 ps at 3.0 GHz. At 3.0 GHz the counter ends ``sel`` first at every
+       corner, and at 4.0 GHz it does so at ff, where the fall lands 8.5 ps past the injected edge's
+       80 % point. The arm also opens before the previous cycle's placing pulse ends, so at 3.0 GHz and
+       ff ``sel`` pulses from about 36 to 62 ps with ``ref`` low and ``p7`` high.
+     - serious
+     - Open. The arm is to set a latch that the falling edge's phase clears, so that the counter's
+       delay decides neither edge of ``sel``. Not built yet.
+     - ``handover_margin_ps`` with the arm's clearance counted in both modes, and the ``sel_end`` rows.
+   * - U2
+     - With a 10 ps hand-over margin the rise's midpoint must lie between 162.5 and 181.3 ps after
+       ``p0`` rises at 4.0 GHz. With path delays spread about ±25 % over the corners, only ``p5``
+       through one gate of 11 to 20 ps fits both modes. A gate small enough for the ring cannot drive
+       the 125 fF select line, so ``p5`` and ``p1`` would each carry about 26 fF of gate, and by DR3
+       every ring node the same. That costs 1.7 band units, and 4.0 GHz at ss, -40 °C has one band to
+       spare.
+     - serious
+     - Open. The hand-over margin is 5 ps, which widens the rise's window to about 29 ps (157.5 to
+       186.3 ps). The select line's load is to be cut until a small gate drives it in under 20 ps, or
+       the added load is to be budgeted in the band plan, or the select driver is to be built from
+       stages starved by a copy of the ring's bias current, so that its delay follows the locked stage
+       delay. The window arithmetic for both modes is to be kept in ``doc/``. Not built yet.
+     - ``handover_margin_ps`` at every corner and both temperatures in both modes, and the band rows
+       with ``wscale`` 1 and 2.
+   * - U3
+     - The clamp rule contradicted itself. At the ``sel`` rise ``Nnda`` is off, with ``na`` high at
+       ``p4``'s level and ``na1`` near 0 V at ``sn``. Take-over levels on both sides make ``Nnda`` join
+       two clamped levels for the 1.9 ns of each cycle that ``ref`` is high while path a idles. That is
+       the crowbar that raised the power from 6.0 to 10.6 mW at ff. The same low level on both sides
+       brings back the ff dip of ``p4`` from 0.44 to 0.34 V. ``Npdb`` at the ``sel`` fall and the ``p0``
+       rail have the same conflict.
+     - serious
+     - Open. All four inner nodes of an idle path are to be clamped to its output's level at that
+       path's take-over. The charge then brought to ``sp`` or ``sn`` is bounded by the memory and
+       period-spread rows. Not built yet.
+     - ``injection_memory``, ``period_spread_ps`` and ``power`` at every corner, and the injection
+       bench at ff, -40 °C with equal numbers of rising and falling ``p4`` crossings.
+   * - U4
+     - The CPU budget did not close. Scaled by the quiet machine's 0.46, the third landing's benches
+       cost about 113 CPU-minutes with nothing shared (``loop`` 51, ``model`` 20, its resistor fault 20,
+       ``bands`` 12 and the rest 9). Five seeds and a nominal run in both modes at three corners make
+       36 ``phases`` runs of 1.4 to 1.9 CPU-minutes, 50 to 68 CPU-minutes against 40 for every
+       mismatch bench. A dummy-multiplexer fault aimed at ``phases`` reruns all of it, which with the
+       flow gives 230 to 265 CPU-minutes against 150.
+     - serious
+     - The dummy-multiplexer fault is to aim at a nominal spacing bench of its own, and the hand-over
+       bench is to be counted. The ``model`` script's block runs are to be kept short, because they are
+       paid three times (the ``model`` bench, the ``loop`` bench and the resistor fault). The limit comes
+       from a timed 2-core run. A clean-clone CI of the third landing pinned to two cores with nothing
+       else running took 60 minutes for 99 CPU-minutes, so the whole run's limit is 160 CPU-minutes on
+       a quiet machine. The ``phases`` bench and that fault are not built yet.
+     - The CPU of the whole run is read from the final CI run (the README's CPU table), with nothing
+       else running, and must stay under 160 CPU-minutes.

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import MeasureError
-from .edges import crossings, pulse_time
+from .edges import crossings
 
 DEFAULT_NAMES = {
     "ref": "v(ref)",
@@ -121,19 +121,6 @@ def injection_timing(waves, vdd, after, names=None):
     return Injection(delay=stop - float(second), wait=wait, count=len(edges), period=period, nth=nth - start,
                      error=nth - closest, enter=enter, select=select, leave=leave, tap=tap,
                      gate_fall=gate_fall, u7_rise=u7_rise)
-
-
-def net_pulse(waves, vdd, references, window, up="v(up)", dn="v(dn)"):
-    """UP time less DN time, in seconds, within a window around each reference edge.
-
-    Each pulse is taken as the time integral of its level over vdd, so a partial swing counts in part.
-    """
-    for name in ("time", up, dn):
-        if name not in waves:
-            raise MeasureError(f"waveforms lack {name}")
-    t = np.asarray(waves["time"], dtype=float)
-    return [pulse_time(t, waves[up], vdd, time - window, time + window)
-            - pulse_time(t, waves[dn], vdd, time - window, time + window) for time in references]
 
 
 # The memory is refused when the two first timed cycles follow errors closer than this

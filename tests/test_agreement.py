@@ -11,17 +11,15 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loopmodel  # noqa: E402
-from runner import Corner  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.agreement import agreement_pct, step_errors  # noqa: E402
 from measure.loop import Cycle  # noqa: E402
 from model import loop  # noqa: E402
-from model.plant import Plant  # noqa: E402
+from model.plant import Plant, PlantParams  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RESPONSE = [4.0, 3.2, 2.6, 2.1, 1.7, 1.4, 1.1, 0.9, 0.7, 0.6]
 SETTLED = 5.0
-STEP = 3
 COUNT = 10
 T_REF = 4e-9
 FIRST = 1.0e-9
@@ -111,39 +109,33 @@ def test_refuses_unequal_lengths_short_runs_and_no_response():
 # Pick the cycles after the step
 
 def test_step_errors_leave_out_the_step_cycle():
-    errors = [SETTLED] * STEP + [SETTLED - 20.0] + shifted(RESPONSE)
-    assert step_errors(record(errors), STEP, COUNT) == shifted(RESPONSE)
-    assert step_errors(record(errors), STEP, 4) == shifted(RESPONSE)[:4]
+    errors = [SETTLED] * 3 + [SETTLED - 20.0] + shifted(RESPONSE)
+    assert step_errors(record(errors), 3, COUNT) == shifted(RESPONSE)
+    assert step_errors(record(errors), 3, 4) == shifted(RESPONSE)[:4]
 
 
 def test_step_errors_refuse_missing_cycles_and_errors():
-    errors = [SETTLED] * STEP + [SETTLED - 20.0] + shifted(RESPONSE)
+    errors = [SETTLED] * 3 + [SETTLED - 20.0] + shifted(RESPONSE)
     with pytest.raises(MeasureError, match="cycle 14"):
-        step_errors(record(errors), STEP, COUNT + 1)
+        step_errors(record(errors), 3, COUNT + 1)
     errors[8] = None
     with pytest.raises(MeasureError, match="cycle 8 has no detector error"):
-        step_errors(record(errors), STEP, COUNT)
+        step_errors(record(errors), 3, COUNT)
     gap = [cycle for cycle in record(shifted(RESPONSE) * 2) if cycle.index != 6]
     with pytest.raises(MeasureError, match="cycle 6"):
-        step_errors(gap, STEP, COUNT)
+        step_errors(gap, 3, COUNT)
 
 
 # Read the circuit and the run
 
-def test_corner_scales_and_filter_values():
-    scales = loopmodel.corner_scales("* ss\n.temp 125\n.param vdd=0.665\n.param rscale=1.2\n.param cscale=0.8\n")
-    assert scales == {"rscale": 1.2, "cscale": 0.8}
-    r_zero, c1, c2 = loopmodel.filter_values((ROOT / "circuits/filter.sp").read_text(), scales)
+def test_filter_values_at_the_corner():
+    r_zero, c1, c2 = loopmodel.filter_values((ROOT / "circuits/filter.sp").read_text(), {"rscale": 1.2, "cscale": 0.8})
     assert r_zero == pytest.approx(1440.0)
     assert c1 == pytest.approx(1.2e-12)
     assert c2 == pytest.approx(0.08e-12)
-    assert loopmodel.corner_scales(".param rscale=0.8 cscale=1.2 vdd=0.7") == {"rscale": 0.8, "cscale": 1.2}
 
 
-def test_corner_and_filter_refuse_garbled_text():
-    for header in (".param rscale=1.2", ".param cscale=1.2", ".param rscale=x cscale=1", ".param rscale=0 cscale=1"):
-        with pytest.raises(MeasureError):
-            loopmodel.corner_scales(header)
+def test_filter_refuses_garbled_text():
     scales = {"rscale": 1.0, "cscale": 1.0}
     good = (ROOT / "circuits/filter.sp").read_text()
     for wrong in (good.replace("{1.2k*rscale}", "600"), good.replace("{1.5p*cscale}", "{1.5p*wscale}"),
@@ -188,78 +180,63 @@ def test_filter_state_averages_the_ripple_ahead_of_the_pulses():
         loopmodel.filter_state(waves, 0.1e-9)
 
 
-def test_curve_about_the_lock_point_in_absolute_volts():
-    coeffs = loopmodel.ring_coefficients([2e10, 1.5e10, 4e9], 0.33)
-    for vc in (0.31, 0.33, 0.36):
-        assert np.polyval(coeffs, vc) == pytest.approx(4e9 + 1.5e10 * (vc - 0.33) + 2e10 * (vc - 0.33) ** 2)
-    points = {0.30: 1, 0.318: 2, 0.342: 3, 0.33: 4, 0.37: 5}
-    assert loopmodel.fitted_span(points, 0.331) == (0.318, 0.342)
-    with pytest.raises(MeasureError):
-        loopmodel.fitted_span({0.3: 1, 0.31: 2}, 0.3)
-
-
 # Build and run the model
 
-RING = SimpleNamespace(vc=0.33, frequency=4.0e9, gain=12e9, bend=-5e9)
-RATE = 20e-3 / 1e-9
 TRIM = 18
+STEP = 5
+BAND = 9
 
 
-def corner(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n.param rscale=1\n.param cscale=1\n")
-    return Corner("tt", VDD, 25.0, header, tmp_path / "cells.spice", tmp_path)
+def plant(r_zero=600.0, icp=2.0e-6, memory=0.0):
+    """A plant as the model bench builds it: one band's curve in every band, pump currents a code."""
+    curve = [-5e9, 12e9 + 2 * 5e9 * 0.33, 4.0e9 - 12e9 * 0.33 - 5e9 * 0.33 ** 2]
+    return PlantParams(f_ref=250e6, vdd=VDD, band_coeffs=[list(curve)] * 16, vc_lo_valid=0.28, vc_hi_valid=0.38,
+                       vlo=0.28, vmid=0.33, vhi=0.38, vc_window=(0.20, 0.45), icp_lsb_up=icp, icp_lsb_dn=icp,
+                       icp_lsb_force=0.85 * icp, r_zero=r_zero, c1=1.5e-12, c2=0.1e-12, detector_offset_s=2e-12,
+                       reset_delay_s=40e-12, jitter_rms_s=0.0, injection_memory=memory, corner="tt",
+                       source="unit test")
 
 
-def built(tmp_path, rate=RATE, filter_rc=None):
-    if filter_rc is None:
-        filter_rc = loopmodel.filter_values((ROOT / "circuits/filter.sp").read_text(), {"rscale": 1.0, "cscale": 1.0})
-    return loopmodel.plant_params(corner(tmp_path), 250e6, RING, (0.318, 0.342), rate, 32, filter_rc,
-                                  (0.28, 0.33, 0.38), SETTLED * 1e-12, 40e-12)
-
-
-def test_plant_from_bench_figures(tmp_path):
-    params = built(tmp_path)
-    assert params.icp_lsb_force == pytest.approx(RATE * 1.6e-12 / 32)
-    assert params.icp_lsb_up == pytest.approx(RATE * 1.6e-12 / 32 / 0.85)
-    assert params.icp_lsb_dn == params.icp_lsb_up
-    assert (params.r_zero, params.c1, params.c2) == pytest.approx((1200.0, 1.5e-12, 0.1e-12))
-    assert params.detector_offset_s == pytest.approx(SETTLED * 1e-12)
-    assert params.frequency(9, 0.34) == pytest.approx(4e9 + 12e9 * 0.01 - 5e9 * 1e-4)
-    assert params.gain(9, 0.33) == pytest.approx(12e9, rel=1e-6)
+def test_plant_held_at_the_run_lock():
+    params = plant()
+    held = loopmodel.held_at(params, SETTLED * 1e-12)
+    assert held.detector_offset_s == pytest.approx(SETTLED * 1e-12)
+    assert held.icp_lsb_up == params.icp_lsb_up and held.r_zero == params.r_zero
+    uneven = dataclasses.replace(params, icp_lsb_up=1.1 * params.icp_lsb_up)
+    assert loopmodel.held_at(uneven, SETTLED * 1e-12).detector_offset_s == pytest.approx(
+        SETTLED * 1e-12 + 40e-12 * 0.1)
     with pytest.raises(MeasureError, match="cycle model"):
-        built(tmp_path, rate=-RATE)
+        loopmodel.held_at(dataclasses.replace(params, icp_lsb_dn=0.0), SETTLED * 1e-12)
 
 
-def test_anchored_model_holds_the_measured_lock(tmp_path):
-    # a fixed 600 ohm filter, so the case does not move with the circuit's resistor
-    params = built(tmp_path, filter_rc=(600.0, 1.5e-12, 0.1e-12))
-    state = dict(band=9, trim=TRIM, mode=1, vc=0.3312, v_int=0.3311, error_s=SETTLED * 1e-12)
+def test_anchored_model_holds_the_measured_lock():
+    params = loopmodel.held_at(plant(), SETTLED * 1e-12)
+    state = dict(band=BAND, trim=TRIM, mode=1, vc=0.3312, v_int=0.3311, error_s=SETTLED * 1e-12)
     held = loopmodel.anchored(params, state, SETTLED * 1e-12)
     still = np.array(loop.step_response(held, state, 12, 0.0)) - SETTLED * 1e-12
     assert np.max(np.abs(still)) < 0.02e-12
     # the curve moved to 16 periods in the reference period and the error at the filter's shared level,
     # the gain kept
     shared = (1.5 * 0.3311 + 0.1 * 0.3312) / 1.6
-    moved = held.band_coeffs[9][-1] - params.band_coeffs[9][-1]
-    assert moved == pytest.approx(16 / (T_REF + SETTLED * 1e-12) - params.frequency(9, shared), rel=0.01)
-    assert held.gain(9, 0.33) == pytest.approx(params.gain(9, 0.33))
+    moved = held.band_coeffs[BAND][-1] - params.band_coeffs[BAND][-1]
+    assert moved == pytest.approx(16 / (T_REF + SETTLED * 1e-12) - params.frequency(BAND, shared), rel=0.01)
+    assert held.gain(BAND, 0.33) == pytest.approx(params.gain(BAND, 0.33))
 
 
-def test_reference_later_makes_the_ring_early_then_late(tmp_path):
+def test_reference_later_makes_the_ring_early_then_late():
     # the bench's step makes every reference edge from the step on come later, as a positive step_s does
-    params = built(tmp_path)
-    state = dict(band=9, trim=TRIM, mode=1, vc=0.3312, v_int=0.3312, error_s=SETTLED * 1e-12)
+    params = loopmodel.held_at(plant(), SETTLED * 1e-12)
+    state = dict(band=BAND, trim=TRIM, mode=1, vc=0.3312, v_int=0.3312, error_s=SETTLED * 1e-12)
     held = loopmodel.anchored(params, state, SETTLED * 1e-12)
     errors = (np.array(loop.step_response(held, state, 4, 20e-12)) - SETTLED * 1e-12) * 1e12
     assert errors[0] == pytest.approx(-20.0, abs=0.05)
     assert errors[1] > 1.0
 
 
-def run_record(tmp_path, params, step_s, settled=SETTLED, vc=0.3312):
+def run_record(params, step_s, settled=SETTLED, vc=0.3312):
     """A transistor run made by the plant itself, with the waves that compare reads."""
-    state = dict(band=9, trim=TRIM, mode=1, vc=vc, v_int=vc, error_s=settled * 1e-12)
-    held = loopmodel.anchored(params, state, settled * 1e-12)
+    state = dict(band=BAND, trim=TRIM, mode=1, vc=vc, v_int=vc, error_s=settled * 1e-12)
+    held = loopmodel.anchored(loopmodel.held_at(params, settled * 1e-12), state, settled * 1e-12)
     after = [error * 1e12 for error in loop.step_response(held, state, COUNT + 1, step_s)]
     found = record([settled] * STEP + after)
     t = np.arange(0.0, FIRST + (STEP + COUNT + 1) * T_REF, 0.5e-12)
@@ -269,69 +246,82 @@ def run_record(tmp_path, params, step_s, settled=SETTLED, vc=0.3312):
     return waves, found
 
 
-def compared(tmp_path, waves, found, settled=SETTLED):
-    return loopmodel.compare(corner(tmp_path), waves, found, settled, STEP, COUNT, 20e-12, 16, 250e6, RING,
-                             (0.318, 0.342), RATE, 32, 9, TRIM, (0.28, 0.33, 0.38))
+CORNER = SimpleNamespace(name="tt", vdd=VDD)
 
 
-def test_compare_a_run_made_by_the_same_plant(tmp_path):
-    print("cycle model against a run of the same plant")
-    waves, found = run_record(tmp_path, built(tmp_path), 20e-12)
-    result = compared(tmp_path, waves, found)
+def compared(waves, found, params, settled=SETTLED):
+    return loopmodel.compare(CORNER, waves, found, settled, STEP, COUNT, 20e-12, 16, params, BAND, TRIM)
+
+
+def test_compare_a_run_made_by_the_same_plant():
+    print("model bench's plant against a run of the same plant")
+    waves, found = run_record(plant(), 20e-12)
+    result = compared(waves, found, plant())
     assert result.percent < 0.5
     assert len(result.run_ps) == len(result.model_ps) == COUNT
     assert result.run_ps[0] - SETTLED > 1.0
     assert result.still_ps < 0.02
 
 
-def test_compare_sees_a_pump_at_twice_the_current(tmp_path):
-    truth = built(tmp_path)
+@pytest.mark.parametrize("share", [0.7, 1.3])
+def test_pump_current_thirty_percent_off_fails(share):
+    waves, found = run_record(plant(), 20e-12)
+    truth = plant()
+    wrong = dataclasses.replace(truth, icp_lsb_up=share * truth.icp_lsb_up, icp_lsb_dn=share * truth.icp_lsb_dn)
+    result = compared(waves, found, wrong)
+    print(f"pump current at {share:.1f} times the run's: agreement {result.percent:.1f} %")
+    assert result.percent > 20
+
+
+def test_compare_sees_a_run_at_twice_the_current():
+    truth = plant()
     stronger = dataclasses.replace(truth, icp_lsb_up=2 * truth.icp_lsb_up, icp_lsb_dn=2 * truth.icp_lsb_dn)
-    waves, found = run_record(tmp_path, stronger, 20e-12)
-    assert compared(tmp_path, waves, found).percent > 30
+    waves, found = run_record(stronger, 20e-12)
+    assert compared(waves, found, truth).percent > 30
 
 
-def test_compare_refuses_a_step_the_other_way(tmp_path):
-    waves, found = run_record(tmp_path, built(tmp_path), -20e-12)
+def test_compare_refuses_a_step_the_other_way():
+    waves, found = run_record(plant(), -20e-12)
     with pytest.raises(MeasureError, match="step moves"):
-        compared(tmp_path, waves, found)
+        compared(waves, found, plant())
 
 
-def test_compare_refuses_a_missing_node_or_cycle(tmp_path):
-    waves, found = run_record(tmp_path, built(tmp_path), 20e-12)
+def test_compare_refuses_a_missing_node_or_cycle():
+    waves, found = run_record(plant(), 20e-12)
     with pytest.raises(MeasureError, match="fz"):
-        compared(tmp_path, {name: wave for name, wave in waves.items() if "fz" not in name}, found)
-    with pytest.raises(MeasureError, match="cycle 13"):
-        compared(tmp_path, waves, found[:-1])
-    with pytest.raises(MeasureError, match="cycles 1 to 3"):
-        compared(tmp_path, waves, [cycle for cycle in found if cycle.index != 2])
+        compared({name: wave for name, wave in waves.items() if "fz" not in name}, found, plant())
+    with pytest.raises(MeasureError, match="cycle 15"):
+        compared(waves, found[:-1], plant())
+    with pytest.raises(MeasureError, match="cycles 3 to 5"):
+        compared(waves, [cycle for cycle in found if cycle.index != 4], plant())
     gone = [dataclasses.replace(cycle, error_ps=None) if cycle.index == 9 else cycle for cycle in found]
     with pytest.raises(MeasureError, match="cycle 9"):
-        compared(tmp_path, waves, gone)
+        compared(waves, gone, plant())
 
 
-def test_model_that_cannot_run_fails_the_comparison(tmp_path):
-    waves, found = run_record(tmp_path, built(tmp_path), 20e-12)
+def test_model_that_cannot_run_fails_the_comparison():
+    waves, found = run_record(plant(), 20e-12)
+    slow = plant()
+    slow = dataclasses.replace(slow, band_coeffs=[coeffs[:-1] + [coeffs[-1] - 1e9] for coeffs in slow.band_coeffs])
     with pytest.raises(MeasureError, match="cycle model"):
-        loopmodel.compare(corner(tmp_path), waves, found, SETTLED, STEP, COUNT, 20e-12, 16, 250e6, RING,
-                          (0.318, 0.342), RATE, 32, 9, TRIM, (0.38, 0.33, 0.28))
-    assert math.isfinite(compared(tmp_path, waves, found).percent)
+        compared(waves, found, slow)
+    assert math.isfinite(compared(waves, found, plant()).percent)
 
 
 def decaying_record(params, start_mv, settled=SETTLED, vc=0.3312):
-    """A run of the plant started start_mv off its lock point, with the step after three cycles.
+    """A run of the plant started start_mv off its lock point, with the step after STEP cycles.
 
     The waves hold each cycle's filter state ahead of its reference edge, as the bench reads them.
     """
-    state = dict(band=9, trim=TRIM, mode=1, vc=vc, v_int=vc, error_s=settled * 1e-12)
-    held = loopmodel.anchored(params, state, settled * 1e-12)
-    plant = Plant(dataclasses.replace(held, jitter_rms_s=0.0), seed=1)
-    plant.start_in_lock(9, vc + start_mv * 1e-3, vc + start_mv * 1e-3, 1, settled * 1e-12)
+    state = dict(band=BAND, trim=TRIM, mode=1, vc=vc, v_int=vc, error_s=settled * 1e-12)
+    held = loopmodel.anchored(loopmodel.held_at(params, settled * 1e-12), state, settled * 1e-12)
+    plant_run = Plant(dataclasses.replace(held, jitter_rms_s=0.0), seed=1)
+    plant_run.start_in_lock(BAND, vc + start_mv * 1e-3, vc + start_mv * 1e-3, 1, settled * 1e-12)
     errors, levels = [], []
     for index in range(STEP + COUNT + 1):
-        levels.append((plant.filter.vc, plant.filter.v_int))
+        levels.append((plant_run.filter.vc, plant_run.filter.v_int))
         period = T_REF + (20e-12 if index == STEP - 1 else 0.0)
-        errors.append(plant.reference_cycle(dict(loop.controls(9, TRIM, 1), ref_period_s=period))["error_s"] * 1e12)
+        errors.append(plant_run.reference_cycle(dict(loop.controls(BAND, TRIM, 1), ref_period_s=period))["error_s"] * 1e12)
     found = record(errors)
     t = np.arange(0.0, FIRST + (STEP + COUNT + 1) * T_REF, 0.5e-12)
     refs = np.array([cycle.ref_time for cycle in found])
@@ -342,35 +332,24 @@ def decaying_record(params, start_mv, settled=SETTLED, vc=0.3312):
     return waves, found
 
 
-def test_decaying_start_cannot_pass(tmp_path):
-    params = built(tmp_path)
+def test_decaying_start_cannot_pass():
+    params = plant()
     waves, found = decaying_record(params, 0.0)
-    assert compared(tmp_path, waves, found).percent < 0.5
+    assert compared(waves, found, params).percent < 0.5
     for start in (0.3, -0.3):
         waves, found = decaying_record(params, start)
-        before = [cycle.error_ps for cycle in found[:STEP]]
-        result = compared(tmp_path, waves, found, settled=float(np.mean(before)))
+        before = [cycle.error_ps for cycle in found[STEP - 3:STEP]]
+        result = compared(waves, found, params, settled=float(np.mean(before)))
         print(f"start {start:+.1f} mV: pre-step errors {np.round(before, 3)}, agreement {result.percent:.1f} %")
         assert abs(before[0] - before[-1]) > 0.5
         assert result.percent > 20
 
 
-def test_model_at_half_the_loop_gain_fails(tmp_path):
-    waves, found = run_record(tmp_path, built(tmp_path), 20e-12)
-    for rate in (RATE / 2, 2 * RATE):
-        result = loopmodel.compare(corner(tmp_path), waves, found, SETTLED, STEP, COUNT, 20e-12, 16, 250e6, RING,
-                                   (0.318, 0.342), rate, 32, 9, TRIM, (0.28, 0.33, 0.38))
-        print(f"model at {rate / RATE:.1f} times the pump rate: agreement {result.percent:.1f} %")
-        assert result.percent > 20
-
-
-def test_model_carries_the_measured_memory(tmp_path):
-    truth = dataclasses.replace(built(tmp_path), injection_memory=-0.4)
-    waves, found = run_record(tmp_path, truth, 20e-12)
+def test_model_carries_the_measured_memory():
+    waves, found = run_record(plant(memory=-0.4), 20e-12)
     results = {}
     for memory in (-0.4, 0.0, 0.4):
-        results[memory] = loopmodel.compare(corner(tmp_path), waves, found, SETTLED, STEP, COUNT, 20e-12, 16, 250e6,
-                                            RING, (0.318, 0.342), RATE, 32, 9, TRIM, (0.28, 0.33, 0.38), memory)
+        results[memory] = compared(waves, found, plant(memory=memory))
         print(f"model memory {memory:+.1f} against a run with -0.4: agreement {results[memory].percent:.1f} %")
     assert results[-0.4].params.injection_memory == -0.4
     assert results[-0.4].percent < 0.5

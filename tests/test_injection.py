@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.injection import bias_steps, injection_timing, memory_kernel, net_pulse, steady_value
+from measure.injection import bias_steps, injection_timing, memory_kernel, steady_value
 
 VDD = 0.7
 N = 16
@@ -131,28 +131,6 @@ def test_garbled_wave():
 def test_ring_that_did_not_wait():
     found = injection_timing(realigned(wait=PERIOD), VDD, FIRST - 0.1e-9)
     assert found.wait == pytest.approx(PERIOD, abs=1e-14)
-
-
-# Measure the detector's net UP time
-
-@pytest.mark.parametrize("up_width, dn_width", [(45e-12, 30e-12), (30e-12, 45e-12), (20e-12, 20e-12)])
-def test_net_pulse_both_signs(up_width, dn_width):
-    t = np.arange(0, 10e-9, 0.5e-12)
-    refs = [2e-9, 6e-9]
-    waves = {"time": t, "v(up)": pulses(t, refs, up_width, rise=6e-12),
-             "v(dn)": pulses(t, [r + 5e-12 for r in refs], dn_width, rise=6e-12)}
-    nets = net_pulse(waves, VDD, refs, 1e-9)
-    assert nets == pytest.approx([up_width - dn_width] * 2, abs=1e-15)
-
-
-def test_net_pulse_missing_or_outside():
-    t = np.arange(0, 4e-9, 0.5e-12)
-    waves = {"time": t, "v(up)": np.zeros_like(t)}
-    with pytest.raises(MeasureError, match="v\\(dn\\)"):
-        net_pulse(waves, VDD, [2e-9], 1e-9)
-    waves["v(dn)"] = np.zeros_like(t)
-    with pytest.raises(MeasureError, match="outside"):
-        net_pulse(waves, VDD, [3.5e-9], 1e-9)
 
 
 # Measure the injection's memory

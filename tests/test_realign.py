@@ -1,4 +1,4 @@
-"""Realigned cycles and the timing at the settled error"""
+"""Realigned cycles, the timing at the settled error and the placed reference edges"""
 
 import sys
 from pathlib import Path
@@ -14,6 +14,7 @@ from measure.injection import Injection  # noqa: E402
 T_REF = 4e-9
 FIRST = 4.5e-9
 KERNEL = [0.3, 0.1, 0.0, 0.0]
+LEVEL = 5e-12
 
 
 def cycle(error, period=250e-12, delay=31e-12):
@@ -21,21 +22,25 @@ def cycle(error, period=250e-12, delay=31e-12):
                      select=138e-12, leave=58e-12, tap=17e-12, gate_fall=9.5e-12, u7_rise=3.3e-12)
 
 
-def realigned(first_error=-13e-12, level=5e-12, kernel=KERNEL):
+def next_error(history, kernel=KERNEL, level=LEVEL):
+    """Error on the reference grid after the errors in history, latest last."""
+    return level + sum(share * history[-1 - lag] for lag, share in enumerate(kernel))
+
+
+def realigned(first_error=-13e-12, level=LEVEL, kernel=KERNEL):
     """Six cycles at a held vc, the first after a wait, each later error set by the kernel."""
     errors = [first_error]
     history = [first_error] * len(kernel)
     for _ in range(5):
-        errors.append(level + sum(share * history[-1 - lag] for lag, share in enumerate(kernel)))
+        errors.append(next_error(history, kernel, level))
         history.append(errors[-1])
     cycles = [cycle(error, period=250e-12 + 0.01 * error) for error in errors]
-    nets = [error + 1.2e-12 for error in errors]
     rises = [FIRST + k * T_REF for k in range(7)]
     t = np.linspace(0.0, rises[-1] + 0.5e-9, 2001)
     waves = {"time": t, "v(xdut.p0)": t / t[-1]}
     previous = errors[:-1]
     found = realign.memory_kernel(previous, errors[1:])
-    return realign.Realignment(0.33, rises, cycles, nets, previous, found, waves, 0.0)
+    return realign.Realignment(0.33, rises, cycles, previous, found, waves, 0.0, {}, "2p")
 
 
 def test_memory_and_timing_at_an_error():
@@ -47,19 +52,101 @@ def test_memory_and_timing_at_an_error():
     assert at.error == pytest.approx(5e-12 + 0.4 * 0.5e-12, abs=1e-18)
     assert at.period == pytest.approx(250e-12 + 0.01 * at.error, abs=1e-18)
     assert at.delay == pytest.approx(31e-12) and at.count == 16
-    assert run.net_at(0.5e-12) == pytest.approx(at.error + 1.2e-12, abs=1e-18)
-    assert run.zero_net_error() == pytest.approx(-1.2e-12)
 
 
-def test_state_from_the_cycle_after_the_nearest_error():
+def test_error_after_a_history():
     run = realigned()
-    for index in (0, 2, 4):
-        state, own, carried = run.state_near(run.previous[index] + 0.1e-12)
-        assert carried == index + 1
-        assert own == run.cycles[index + 1].error
-        assert state["xdut.p0"] == pytest.approx((run.rises[index + 2] - realign.LEAD) / run.waves["time"][-1])
+    for history in ([1e-12], [2e-12, -3e-12], [0.0, 4e-12, -1e-12, 7e-12]):
+        padded = history + [history[-1]] * (4 - len(history))
+        expected = next_error(list(reversed(padded)))
+        print(f"history {np.round(np.array(history) * 1e12, 2)} ps: error {run.error_after(history) * 1e12:.4f} ps")
+        assert run.error_after(history) == pytest.approx(expected, abs=1e-18)
+    with pytest.raises(MeasureError):
+        run.error_after([])
+
+
+@pytest.mark.parametrize("target", [0.7e-12, -2.0e-12, 9.0e-12])
+def test_placed_edges_put_every_cycle_at_the_target(target):
+    run = realigned()
+    rises = realign.placed_rises(run, target)
+    assert len(rises) == realign.SETTLED_EDGES
+
+    # Replay the plan: the first edge ends the last timed cycle, each later one a cycle run on the grid
+    last = run.cycles[-1].error
+    errors = [last - (rises[0] - realign.LEAD)]
+    history = [cycle.error for cycle in run.cycles[:-1]] + [errors[0]]
+    for before, after in zip(rises[:-1], rises[1:]):
+        errors.append(next_error(history) - (after - before - T_REF))
+        history.append(errors[-1])
+    print(f"target {target * 1e12:+.2f} ps: edges {np.round(np.array(rises) * 1e9, 5)} ns, errors "
+          f"{np.round(np.array(errors) * 1e12, 4)} ps")
+    assert errors == pytest.approx([target] * len(rises), abs=1e-18)
+
+    # A later target puts the first edge earlier
+    assert realign.placed_rises(run, target + 1e-12)[0] == pytest.approx(rises[0] - 1e-12, abs=1e-18)
 
 
 def test_equal_errors_give_no_memory():
     with pytest.raises(MeasureError, match="apart"):
         realigned(first_error=5e-12 / 0.6, kernel=[0.4, 0.0, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("gap, good", [(12e-12, False), (13.5e-12, True), (21e-12, True), (23e-12, False)])
+def test_separation_of_the_first_timed_cycles(gap, good):
+    for first in (-4e-12, 8e-12):
+        for previous in ([first, first + gap, 0.0], [first + gap, first, 0.0]):
+            if good:
+                realign.check_separation(previous)
+            else:
+                with pytest.raises(MeasureError, match="apart"):
+                    realign.check_separation(previous)
+
+
+# Place the edges again from the misses
+
+def ring_errors(rises, start, kernel, gain, levels):
+    """Errors of a linear ring: each cycle's level, its edge's move times gain, and the memory of earlier errors."""
+    errors = []
+    spacing = [rises[0] - start] + [later - earlier - T_REF for earlier, later in zip(rises[:-1], rises[1:])]
+    for k, (level, moved) in enumerate(zip(levels, spacing)):
+        carried = sum(share * errors[k - lag] for lag, share in enumerate(kernel, 1) if k - lag >= 0)
+        errors.append(level + carried - gain * moved)
+    return errors
+
+
+@pytest.mark.parametrize("gain", [0.84, 1.0, 1.2])
+def test_corrected_edges_meet_the_target(gain):
+    levels, target = [-48e-12, -43e-12, -44e-12], 0.5e-12
+    rises = [realign.LEAD + k * T_REF for k in range(3)]
+    first = ring_errors(rises, realign.LEAD, KERNEL, gain, levels)
+    moved = realign.corrected_rises(rises, first, target, KERNEL, gain)
+    second = ring_errors(moved, realign.LEAD, KERNEL, gain, levels)
+    print(f"gain {gain}: errors {np.round(np.array(first) * 1e12, 3)} then {np.round(np.array(second) * 1e12, 4)} ps")
+    assert second == pytest.approx([target] * 3, abs=1e-18)
+
+    # The gain read from two attempts is the ring's own, and it sets the third attempt on the target
+    unit = realign.corrected_rises(rises, first, target, KERNEL)
+    tried = ring_errors(unit, realign.LEAD, KERNEL, gain, levels)
+    found = realign.edge_gain((rises, first), (unit, tried))
+    assert found == pytest.approx(gain)
+    third = ring_errors(realign.corrected_rises(unit, tried, target, KERNEL, found), realign.LEAD, KERNEL, gain, levels)
+    assert third == pytest.approx([target] * 3, abs=1e-18)
+
+
+def test_an_error_too_high_moves_the_edge_later():
+    rises = [realign.LEAD, realign.LEAD + T_REF]
+    later = realign.corrected_rises(rises, [2e-12, 0.5e-12], 0.5e-12, [0.0])
+    assert later[0] == pytest.approx(rises[0] + 1.5e-12) and later[1] == pytest.approx(rises[1] + 1.5e-12)
+    earlier = realign.corrected_rises(rises, [0.5e-12, -1e-12], 0.5e-12, [0.0])
+    assert earlier[0] == pytest.approx(rises[0]) and earlier[1] == pytest.approx(rises[1] - 1.5e-12)
+
+
+def test_corrected_edges_refuse_garbled_input():
+    with pytest.raises(MeasureError, match="against"):
+        realign.corrected_rises([1e-9, 5e-9], [0.0], 0.0, KERNEL)
+    with pytest.raises(MeasureError, match="against"):
+        realign.corrected_rises([], [], 0.0, KERNEL)
+    with pytest.raises(MeasureError, match="outside"):
+        realign.corrected_rises([1e-9], [0.0], 0.0, KERNEL, gain=2.5)
+    assert realign.edge_gain(([1e-9], [1e-12]), ([1e-9 + 0.01e-12], [5e-12])) == 1.0
+    assert realign.edge_gain(([1e-9], [0.0]), ([1e-9 + 1e-12], [-3e-12])) == 1.5

@@ -95,7 +95,8 @@ def test_stand_in_from_fits():
     curve = Curve(band=7, vc=0.30, fit=np.array([-5e10, 6e9, 3.98e9]), points={}, seconds=0.0, steps=0.0)
     injection = Injection(delay=30e-12, wait=700e-12, count=16, period=250e-12, nth=3.98e-9, error=4e-12, enter=60e-12,
                           select=135e-12, leave=50e-12, tap=17e-12, gate_fall=8e-12, u7_rise=5e-12)
-    model = stand_in(curve, injection, 0.7)
+    model = stand_in(curve, injection, 0.7, 0.30)
+    assert model.vc == 0.30
     assert model.frequency == pytest.approx(4e9)
     assert model.gain == pytest.approx(6e9 * 4e9 / 3.98e9)
     assert model.bend == pytest.approx(-5e10 * 4e9 / 3.98e9)
@@ -105,6 +106,20 @@ def test_stand_in_from_fits():
     assert model.enter == pytest.approx(15.24)
     assert model.leave == pytest.approx(0.2)
     assert model.ramp == pytest.approx(8e-12 * 4e9 / (2 * np.arctanh(0.6)))
+
+
+def test_stand_in_taken_about_the_realigned_vc():
+    curve = Curve(band=7, vc=0.30, fit=np.array([-5e10, 6e9, 3.98e9]), points={}, seconds=0.0, steps=0.0)
+    injection = Injection(delay=30e-12, wait=700e-12, count=16, period=250e-12, nth=3.98e-9, error=4e-12, enter=60e-12,
+                          select=135e-12, leave=50e-12, tap=17e-12, gate_fall=8e-12, u7_rise=5e-12)
+    model = stand_in(curve, injection, 0.7, 0.302)
+    free = 3.98e9 + 6e9 * 0.002 - 5e10 * 0.002 ** 2
+    assert model.vc == 0.302
+    assert model.hertz(0.302) == pytest.approx(4e9)
+    assert model.gain == pytest.approx((6e9 - 2 * 5e10 * 0.002) * 4e9 / free)
+    # the scaled curve keeps the free ring's shape: its ratio to the free curve is the same at any vc
+    for vc in (0.29, 0.31):
+        assert model.hertz(vc) / np.polyval(curve.fit, vc - 0.30) == pytest.approx(4e9 / free, rel=1e-12)
 
 
 def test_stand_in_curve_inverts():
@@ -184,7 +199,6 @@ needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or PDK is Non
 
 @pytest.mark.ngspice
 @needs_ngspice
-@pytest.mark.xfail(reason="listed miss: the stand-in alone gives no u7 edge within a reference period after one of its reference edges", strict=False)
 def test_stand_in_edges_follow_phase_and_vc(tmp_path):
     # Time the Nth edge after each reference edge for two Nth phases and two control voltages
     timing = {}
@@ -193,7 +207,8 @@ def test_stand_in_edges_follow_phase_and_vc(tmp_path):
         t = waves["time"]
         u7 = crossings(t, waves["v(u7)"], 0.35)
         en_up, en_down = crossings(t, waves["v(en)"], 0.35), crossings(t, waves["v(en)"], 0.35, rising=False)
-        delays = [u7[(u7 > r) & (u7 < r + T_REF)][0] - r for r in rises[:-1]]
+        # Look from half a reference period on, since the Nth edge comes just after the next reference edge
+        delays = [u7[(u7 > r + T_REF / 2) & (u7 < r + 1.5 * T_REF)][0] - r for r in rises[:-1]]
         timing[nth, vc] = delays[-1]
 
         # Count N p0 edges and one u7 pulse inside en in every reference cycle
@@ -201,7 +216,7 @@ def test_stand_in_edges_follow_phase_and_vc(tmp_path):
                                 for side in "ab"])
         for start, stop in zip(rises[:-1], rises[1:]):
             assert np.count_nonzero((edges > start) & (edges <= stop)) == 16
-            assert np.count_nonzero((u7 > start) & (u7 <= stop)) == 1
+            assert np.count_nonzero((u7 > start + T_REF / 2) & (u7 <= stop + T_REF / 2)) == 1
         for edge in u7[u7 > rises[0] + 1e-9]:
             assert np.any((en_up < edge) & (en_up > edge - 0.5e-9))
             assert np.any((en_down > edge) & (en_down < edge + 0.5e-9))

@@ -542,6 +542,24 @@ is rising, and path a's NMOS select then joins `p4` to `na`, which the clamp has
 idle path's inner nodes where the hand-over finds them, or the hand-over must come while the output is
 at a rail, so the clamps are not landed.
 
+## Loop bench carried on from the model bench
+
+**Placed cycles restarted from zero inside the devices.** The realignment run's carried-on cycles first
+started from its node voltages with `uic`, so the devices' internal nodes began at 0 V. The ring lost
+about 80 ps in its first period and then ran 1.2 % fast (244.4 ps against the realignment run's
+247.3 ps at tt), and the second placed reference edge found no `u7` edge within a quarter period. The
+carried-on run now solves its operating point with every node held by `.ic`, as the transistor run
+does, and its first cycle then follows the realignment run.
+
+**Placed cycles missed the settled error by 1 to 2 ps.** With `vc` held on the filter's capacitors
+at the curve fit's lock point, the realigned ring's own errors settle near -49 ps at tt, so the
+memory's straight line is taken some 50 ps from the settled error, and a reference edge that arrives
+with the ring's own Nth edge moves that edge too (0.84 ps for each ps the reference moved, at tt). The
+first placement at +0.50 ps gave -0.63, -1.45 and -1.56 ps. The run is now made again from the same
+state with each edge moved by its cycle's miss less the share of the earlier misses that the memory
+carries, over the gain read from the two attempts before. The second attempt gave +0.31, +0.03 and
+-0.09 ps and the third +0.46, +0.41 and +0.35 ps, within the 0.2 ps that the transistor run's start needs.
+
 ## Rows still missed after three attempts
 
 The landed ring still misses four loop rows. Each attempt below is a version of the ring that ran on the
