@@ -19,17 +19,18 @@ T_REF = 1 / F_REF
 EDGE = 20e-12
 
 # The realignment run holds the reference low until the counter has surely reached its last state once,
-# so the ring waits at the multiplexer and is realigned by the first reference edge. The cycles after
-# that one are injected while the ring runs into the reference, as in lock, since an edge injected into
-# a waiting ring lands up to 20 ps away from one injected into a running ring. The first two of them
-# follow errors 13 to 22 ps apart, which sets the first lag of the memory, and four more cycles give the
-# next three lags. With every edge on the 4 ns grid that gap was 18.5 ps at tt and 17.3 ps at ff but
-# 2.9 ps at ss, where the memory is near -0.9, so the waited cycle is made 5 ps longer. That widens the
-# gap by 5 ps times one less the first lag: about 23, 21 and 12 ps.
+# so the ring waits at the multiplexer and is realigned by the first reference edge. It then runs into
+# the reference for RUNNING cycles, as in lock. The edge that ends the next cycle is moved PERTURB later,
+# so the timed cycles from that one on follow errors about PERTURB apart, which sets the first lag of
+# the memory, and four more cycles give the next three lags. The waited cycle cannot set that gap,
+# because an edge injected into a waiting ring lands 5 to 14 ps from one injected into a running ring
+# depending on the corner, against a 9 ps wide window.
 ALIGN_EDGE = 4.5e-9
-ALIGN_LATE = 5e-12
-ALIGN_CYCLES = 6
+RUNNING = 2
+PERTURB = 17e-12
 LAGS = 4
+FIRST_TIMED = 1 + RUNNING
+ALIGN_CYCLES = FIRST_TIMED + LAGS + 1
 SEPARATION = (13e-12, 22e-12)
 
 # UP and DN are read within this time either side of a ref_pd edge
@@ -113,25 +114,23 @@ def simulate_stepped(corner, name, deck, tstop):
 
 @dataclass
 class Realignment:
-    """Cycles of the realignment run, the waited one first, with the memory of the ones after it.
+    """Cycles of the realignment run, the waited one first, with the memory of the timed ones.
 
     vc is the level that the filter's capacitors held over the timed cycles, which the ring's start
-    moves by a few mV from the level it is given. previous[i] is the detector error just before timed cycle i, and kernel[j] the share of the
-    error j + 1 cycles back that stays in a timed cycle's Nth edge.
+    moves by a few mV from the level it is given. timed holds the timed cycles with each error taken
+    to the 4 ns grid, previous[i] the error that the ring saw just before timed cycle i, and kernel[j]
+    the share of the error j + 1 cycles back that stays in a timed cycle's Nth edge.
     """
     vc: float
     rises: list
     cycles: list
     previous: list
+    timed: list
     kernel: np.ndarray
     waves: dict
     seconds: float
     levels: dict
     step: str
-
-    @property
-    def timed(self):
-        return self.cycles[1:]
 
     @property
     def memory(self):
@@ -166,7 +165,7 @@ def realignment(corner, curve, high=T_REF / 2):
     held vc. The reference stays high for the given time each cycle. Returns a Realignment with every
     cycle timed, the waited one first.
     """
-    rises = [ALIGN_EDGE + k * T_REF + (ALIGN_LATE if k else 0.0) for k in range(ALIGN_CYCLES + 1)]
+    rises = [ALIGN_EDGE + k * T_REF + (PERTURB if k > FIRST_TIMED else 0.0) for k in range(ALIGN_CYCLES + 1)]
     tstop = rises[-1] + 0.5e-9
     levels = controls(curve.band, TEST_CODE, 0)
     carried, biased = settled_bias(corner, TEST_CODE, curve.vc)
@@ -191,22 +190,37 @@ def realignment(corner, curve, high=T_REF / 2):
     held = held_vc(result.waves, rises)
 
     # Measure the memory of the Nth edge
-    previous = [cycle.error for cycle in cycles[:-1]]
     for index, cycle in enumerate(cycles):
-        before = "after a wait" if index == 0 else f"previous error {previous[index - 1] * 1e12:+.2f} ps"
-        say(f"loop: realigned cycle {index} ({before}): Nth edge error {cycle.error * 1e12:+.2f} ps, period "
+        before = "after a wait" if index == 0 else f"previous error {cycles[index - 1].error * 1e12:+.2f} ps"
+        moved = f", its edge moved {PERTURB * 1e12:.0f} ps later" if index == FIRST_TIMED else ""
+        say(f"loop: realigned cycle {index} ({before}{moved}): Nth edge error {cycle.error * 1e12:+.2f} ps, period "
             f"{cycle.period * 1e12:.3f} ps, injection {cycle.delay * 1e12:.2f} ps, vc {held[index]:.6f} V, "
             f"en {cycle.enter * 1e12:.1f} ps in and {cycle.leave * 1e12:.1f} ps out, sel {cycle.select * 1e12:.1f} ps in")
+    previous, timed = split_cycles(cycles)
     check_separation(previous)
-    kernel = memory_kernel(previous, [cycle.error for cycle in cycles[1:]])[:LAGS]
-    vc = float(np.mean(held[1:]))
+    kernel = memory_kernel(previous, [cycle.error for cycle in timed])[:LAGS]
+    vc = float(np.mean(held[FIRST_TIMED:]))
     say(f"loop: injection memory by lag {', '.join(f'{share:+.4f}' for share in kernel)} ps/ps, "
         f"{np.sum(kernel):+.4f} ps/ps over {LAGS} cycles, vc held at {vc:.5f} V from {curve.vc:.5f} V at the start; "
-        f"vc moved {(held[-1] - held[1]) * 1e6:+.2f} uV over the timed cycles")
-    return Realignment(vc, rises, cycles, previous, kernel, result.waves, result.seconds, levels, step)
+        f"vc moved {(held[-1] - held[FIRST_TIMED]) * 1e6:+.2f} uV over the timed cycles")
+    return Realignment(vc, rises, cycles, previous, timed, kernel, result.waves, result.seconds, levels, step)
 
 
 INJECTION_NAMES = {name: f"v(xdut.{name})" for name in ("ref", "ref_pd", "p0", "u0", "t7", "u7", "en", "sel")}
+
+
+def split_cycles(cycles):
+    """(previous errors, timed cycles) of a realignment run's cycles, the waited one first.
+
+    The timed cycles start at FIRST_TIMED, whose closing edge came PERTURB late, so its error is taken
+    back to the grid; the errors that the ring saw are left as they were.
+    """
+    if len(cycles) < FIRST_TIMED + 2:
+        raise MeasureError(f"{len(cycles)} realigned cycles, {FIRST_TIMED + 2} or more needed")
+    previous = [cycle.error for cycle in cycles[FIRST_TIMED - 1:-1]]
+    timed = list(cycles[FIRST_TIMED:])
+    timed[0] = dataclasses.replace(timed[0], error=timed[0].error + PERTURB)
+    return previous, timed
 
 
 def check_separation(previous):

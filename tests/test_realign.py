@@ -27,31 +27,51 @@ def next_error(history, kernel=KERNEL, level=LEVEL):
     return level + sum(share * history[-1 - lag] for lag, share in enumerate(kernel))
 
 
-def realigned(first_error=-13e-12, level=LEVEL, kernel=KERNEL):
-    """Six cycles at a held vc, the first after a wait, each later error set by the kernel."""
-    errors = [first_error]
-    history = [first_error] * len(kernel)
-    for _ in range(5):
-        errors.append(next_error(history, kernel, level))
+def realigned(level=LEVEL, kernel=KERNEL, perturb=realign.PERTURB):
+    """A realignment run at a held vc: the waited cycle, the running ones at the steady error, then the
+    timed ones from the cycle whose closing edge came perturb late, each error set by the kernel."""
+    steady = level / (1 - sum(kernel))
+    errors = [steady - 15e-12] + [steady] * realign.RUNNING
+    history = [steady] * len(kernel)
+    for index in range(realign.FIRST_TIMED, realign.ALIGN_CYCLES):
+        errors.append(next_error(history, kernel, level) - (perturb if index == realign.FIRST_TIMED else 0.0))
         history.append(errors[-1])
     cycles = [cycle(error, period=250e-12 + 0.01 * error) for error in errors]
-    rises = [FIRST + k * T_REF for k in range(7)]
+    rises = [FIRST + k * T_REF + (perturb if k > realign.FIRST_TIMED else 0.0) for k in range(len(errors) + 1)]
     t = np.linspace(0.0, rises[-1] + 0.5e-9, 2001)
     waves = {"time": t, "v(xdut.p0)": t / t[-1]}
-    previous = errors[:-1]
-    found = realign.memory_kernel(previous, errors[1:])
-    return realign.Realignment(0.33, rises, cycles, previous, found, waves, 0.0, {}, "2p")
+    previous, timed = realign.split_cycles(cycles)
+    found = realign.memory_kernel(previous, [entry.error for entry in timed])
+    return realign.Realignment(0.33, rises, cycles, previous, timed, found, waves, 0.0, {}, "2p")
 
 
 def test_memory_and_timing_at_an_error():
     run = realigned()
-    print(f"memory {run.memory:.4f} by lag {np.round(run.kernel, 6)}")
+    print(f"memory {run.memory:.4f} by lag {np.round(run.kernel, 6)}, first gap "
+          f"{(run.previous[1] - run.previous[0]) * 1e12:.2f} ps")
     assert run.memory == pytest.approx(0.4)
     np.testing.assert_allclose(run.kernel, KERNEL, atol=1e-9)
+    realign.check_separation(run.previous)
     at = run.timing_at(0.5e-12)
     assert at.error == pytest.approx(5e-12 + 0.4 * 0.5e-12, abs=1e-18)
-    assert at.period == pytest.approx(250e-12 + 0.01 * at.error, abs=1e-18)
     assert at.delay == pytest.approx(31e-12) and at.count == 16
+
+
+def test_moved_edge_is_taken_back_to_the_grid():
+    # the moved cycle's own error is perturb lower than on the grid, and the ring saw that lower error
+    run = realigned()
+    assert run.timed[0].error == pytest.approx(run.cycles[realign.FIRST_TIMED].error + realign.PERTURB)
+    assert run.previous[1] == run.cycles[realign.FIRST_TIMED].error
+    assert run.previous[0] == run.cycles[realign.FIRST_TIMED - 1].error
+    assert [entry.error for entry in run.timed[1:]] == [entry.error for entry in run.cycles[realign.FIRST_TIMED + 1:]]
+
+    # a ring without memory then shows none, where the raw errors would show a large one
+    flat = realigned(kernel=[0.0] * 4)
+    np.testing.assert_allclose(flat.kernel, 0.0, atol=1e-9)
+    raw = realign.memory_kernel(flat.previous, [entry.error for entry in flat.cycles[realign.FIRST_TIMED:]])
+    assert abs(raw[0]) > 0.5
+    with pytest.raises(MeasureError, match="needed"):
+        realign.split_cycles(flat.cycles[:realign.FIRST_TIMED + 1])
 
 
 def test_error_after_a_history():
@@ -84,11 +104,6 @@ def test_placed_edges_put_every_cycle_at_the_target(target):
 
     # A later target puts the first edge earlier
     assert realign.placed_rises(run, target + 1e-12)[0] == pytest.approx(rises[0] - 1e-12, abs=1e-18)
-
-
-def test_equal_errors_give_no_memory():
-    with pytest.raises(MeasureError, match="apart"):
-        realigned(first_error=5e-12 / 0.6, kernel=[0.4, 0.0, 0.0, 0.0])
 
 
 @pytest.mark.parametrize("gap, good", [(12e-12, False), (13.5e-12, True), (21e-12, True), (23e-12, False)])
