@@ -218,20 +218,24 @@ def main():
     say(f"loop: settling run: settled_error_ps {settle_error:.4f}")
     print(f"settled_error_ps = {settle_error:.4f}")
 
-    # Carry the realignment run on to cycles at the settled error
-    placed = settle(corner, realigned, settle_error * 1e-12)
+    # Carry the realignment run on to cycles at the settled error, with the filter at the settled loop's
+    # levels, so that the ring's bias already sits where the transistor run starts it
+    save = settle_rises[-1] + T_REF - LEAD
+    shared = state_at(settled.waves, save)
+    filter_levels = {node: shared[node] for node in ("vc", "xdut.xfilter.fz")}
+    t = settled.waves["time"]
+    last = (t > save - T_REF) & (t <= save)
+    vc_end = np.trapezoid(settled.waves["v(vc)"][last], t[last]) / (t[last][-1] - t[last][0])
+    period = 1 / model.hertz(vc_end) - 1 / model.hertz(realigned.vc)
+    placed = settle(corner, realigned, settle_error * 1e-12, filter_levels, model.nth * period,
+                    LEAD * period * model.hertz(realigned.vc))
     seconds["placed cycles"] = placed.seconds
 
     # Start the transistor run from both runs' ends
     state = dict(placed.state)
-    save = settle_rises[-1] + T_REF - LEAD
-    shared = state_at(settled.waves, save)
     state |= {node: value for node, value in shared.items() if node in state and node not in top.driven}
 
     # Phase the reference to the carried ring, which ran at its own held vc until LEAD before its edge
-    t = settled.waves["time"]
-    last = (t > save - T_REF) & (t <= save)
-    vc_end = np.trapezoid(settled.waves["v(vc)"][last], t[last]) / (t[last][-1] - t[last][0])
     vc_held = held_vc(placed.waves, placed.rises)[-1]
     expected = placed.error + LEAD * (model.hertz(vc_held) / model.hertz(vc_end) - 1)
     shift = settle_error * 1e-12 - expected

@@ -277,17 +277,19 @@ class Settled:
     seconds: float
 
 
-def placed_rises(realigned, target, edges=SETTLED_EDGES):
+def placed_rises(realigned, target, shift=0.0, first_shift=0.0, edges=SETTLED_EDGES):
     """Reference edges, from the carried state's start, that put each cycle's error at target.
 
     The first edge ends the last timed cycle, whose error on the grid is known, and each later one
-    is placed from the error that the memory gives after the errors planned before it.
+    is placed from the error that the memory gives after the errors planned before it. shift is the
+    move of a whole cycle's Nth edge where the placed cycles run at another vc than the timed ones, and
+    first_shift that of the first cycle, which runs there only from the start.
     """
     history = [cycle.error for cycle in reversed(realigned.cycles)]
-    rises = [LEAD + history[0] - target]
+    rises = [LEAD + history[0] + first_shift - target]
     history[0] = target
     for _ in range(edges - 1):
-        rises.append(rises[-1] + T_REF + realigned.error_after(history) - target)
+        rises.append(rises[-1] + T_REF + realigned.error_after(history) + shift - target)
         history.insert(0, target)
     return rises
 
@@ -323,16 +325,17 @@ def edge_gain(before, after):
     return float(np.clip(-(after[1][0] - before[1][0]) / moved, 0.5, 1.5))
 
 
-def settle(corner, realigned, target):
+def settle(corner, realigned, target, levels, shift=0.0, first_shift=0.0):
     """The realignment run carried on with its reference edges placed for the settled error target.
 
-    Starts from every node of the realignment run LEAD before its last reference edge, with vc still
-    on the filter's capacitors and the detector held reset. The operating point is solved with every
-    node held, not skipped, so that the devices' internal nodes start where the run left them.
+    Starts from every node of the realignment run LEAD before its last reference edge, with the
+    filter's nodes set to levels (the settled loop's) and the detector held reset. The operating point
+    is solved with every node held, not skipped, so that the devices' internal nodes start where the run
+    left them. shift and first_shift are as placed_rises takes them.
     """
     start = realigned.rises[-1] - LEAD
-    state = state_at(realigned.waves, start)
-    rises = placed_rises(realigned, target)
+    state = state_at(realigned.waves, start) | dict(levels)
+    rises = placed_rises(realigned, target, shift, first_shift)
     seconds = 0.0
 
     def deck(rises, step):
@@ -361,6 +364,9 @@ def settle(corner, realigned, target):
             f"{', '.join(f'{error * 1e12:+.3f}' for error in errors)} ps")
         if abs(errors[-1] - target) <= SETTLED_TOLERANCE:
             ring = state_at(result.waves, rises[-1] - LEAD)
+            drift = errors[-1] + rises[-1] - rises[-2] - T_REF - target
+            say(f"loop: the last placed cycle's error on the 4 ns grid lies {drift * 1e12:+.3f} ps from the settled "
+                f"error, the move a cycle that the transistor ring would make at this vc before the pump acts")
             return Settled(ring, errors[-1], errors, rises, result.waves, seconds)
         tried.append((rises, errors))
         gain = edge_gain(*tried[-2:]) if len(tried) > 1 else 1.0

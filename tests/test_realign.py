@@ -165,3 +165,13 @@ def test_corrected_edges_refuse_garbled_input():
         realign.corrected_rises([1e-9], [0.0], 0.0, KERNEL, gain=2.5)
     assert realign.edge_gain(([1e-9], [1e-12]), ([1e-9 + 0.01e-12], [5e-12])) == 1.0
     assert realign.edge_gain(([1e-9], [0.0]), ([1e-9 + 1e-12], [-3e-12])) == 1.5
+
+
+def test_placed_edges_follow_a_vc_move():
+    run = realigned()
+    still = realign.placed_rises(run, 0.5e-12)
+    moved = realign.placed_rises(run, 0.5e-12, shift=3e-12, first_shift=0.4e-12)
+    steps = np.diff(np.array(moved) - np.array(still))
+    print(f"edges moved by {np.round((np.array(moved) - np.array(still)) * 1e12, 3)} ps")
+    assert moved[0] - still[0] == pytest.approx(0.4e-12, abs=1e-18)
+    assert steps == pytest.approx([3e-12] * (len(moved) - 1), abs=1e-18)
