@@ -231,12 +231,22 @@ def main():
                     LEAD * period * model.hertz(realigned.vc))
     seconds["placed cycles"] = placed.seconds
 
-    # Start the transistor run from both runs' ends
+    # Start the transistor run from both runs' ends, with the filter moved to where the transistor ring
+    # itself holds the settled error. The stand-in's curve is taken some mV from the lock point, and a
+    # ps a cycle of its error is hundredths of a mV of vc.
     state = dict(placed.state)
     state |= {node: value for node, value in shared.items() if node in state and node not in top.driven}
+    vc_held = held_vc(placed.waves, placed.rises)[-1]
+    hertz = model.hertz(vc_held)
+    slope = model.gain + 2 * model.bend * (vc_held - model.vc)
+    moved = placed.drift * hertz ** 2 / (model.nth * slope)
+    for node in filter_levels:
+        state[node] += moved
+    say(f"loop: transistor run: filter moved {moved * 1e6:+.2f} uV for a ring {placed.drift * 1e12:+.3f} ps a cycle "
+        f"off the settled error at {vc_held:.5f} V ({slope / 1e9:.2f} GHz/V)")
 
     # Phase the reference to the carried ring, which ran at its own held vc until LEAD before its edge
-    vc_held = held_vc(placed.waves, placed.rises)[-1]
+    vc_end += moved
     expected = placed.error + LEAD * (model.hertz(vc_held) / model.hertz(vc_end) - 1)
     shift = settle_error * 1e-12 - expected
     say(f"loop: transistor run: ring carried from a cycle with error {placed.error * 1e12:+.3f} ps at {vc_held:.5f} V "

@@ -48,7 +48,7 @@ LEAD = 0.5e-9
 # SETTLED_TOLERANCE of the settled error. The ring that starts the transistor run is taken from it.
 SETTLED_EDGES = 3
 SETTLED_TOLERANCE = 0.2e-12
-SETTLED_ATTEMPTS = 3
+SETTLED_ATTEMPTS = 4
 
 # The pump's amplifier takes 80 to 100 ns to settle from power-up
 PUMP_SETTLE = 200e-9
@@ -268,13 +268,30 @@ def own_error(waves, vdd, rise):
 
 @dataclass
 class Settled:
-    """Realigned cycles at the settled error, and the ring state carried from the one nearest it."""
+    """Realigned cycles at the settled error, and the ring state carried from the last of them.
+
+    drift is the move a cycle that the ring would make at the held vc in a loop at the settled error
+    before the pump acts, positive for a ring too slow.
+    """
     state: dict
     error: float
     errors: list
     rises: list
     waves: dict
     seconds: float
+    drift: float
+
+
+def steady_drift(realigned, rises, errors, target):
+    """How far the last placed cycle's error on the grid lies from target once its history is target.
+
+    The placed cycles' own errors and the timed ones before them make up its history, and the memory
+    takes out what the errors that differ from target add.
+    """
+    grid = errors[-1] + (rises[-1] - rises[-2] - T_REF if len(rises) > 1 else rises[-1] - LEAD)
+    history = list(reversed(errors[:-1])) + [cycle.error for cycle in reversed(realigned.cycles[:-1])]
+    carried = sum(share * (error - target) for share, error in zip(realigned.kernel, history))
+    return float(grid - carried - target)
 
 
 def placed_rises(realigned, target, shift=0.0, first_shift=0.0, edges=SETTLED_EDGES):
@@ -364,10 +381,10 @@ def settle(corner, realigned, target, levels, shift=0.0, first_shift=0.0):
             f"{', '.join(f'{error * 1e12:+.3f}' for error in errors)} ps")
         if abs(errors[-1] - target) <= SETTLED_TOLERANCE:
             ring = state_at(result.waves, rises[-1] - LEAD)
-            drift = errors[-1] + rises[-1] - rises[-2] - T_REF - target
-            say(f"loop: the last placed cycle's error on the 4 ns grid lies {drift * 1e12:+.3f} ps from the settled "
-                f"error, the move a cycle that the transistor ring would make at this vc before the pump acts")
-            return Settled(ring, errors[-1], errors, rises, result.waves, seconds)
+            drift = steady_drift(realigned, rises, errors, target)
+            say(f"loop: at this vc the ring's Nth edge on the 4 ns grid would lie {drift * 1e12:+.3f} ps from the "
+                f"settled error once every earlier error is the settled one")
+            return Settled(ring, errors[-1], errors, rises, result.waves, seconds, drift)
         tried.append((rises, errors))
         gain = edge_gain(*tried[-2:]) if len(tried) > 1 else 1.0
         rises = corrected_rises(rises, errors, target, realigned.kernel, gain)

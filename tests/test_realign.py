@@ -175,3 +175,24 @@ def test_placed_edges_follow_a_vc_move():
     print(f"edges moved by {np.round((np.array(moved) - np.array(still)) * 1e12, 3)} ps")
     assert moved[0] - still[0] == pytest.approx(0.4e-12, abs=1e-18)
     assert steps == pytest.approx([3e-12] * (len(moved) - 1), abs=1e-18)
+
+
+@pytest.mark.parametrize("offset", [-0.8e-12, 0.0, 1.1e-12])
+def test_steady_drift_leaves_out_the_timed_history(offset):
+    # a ring at another vc: its level moves by offset, and the timed errors lie far from the target
+    run = realigned(level=LEVEL)
+    target = 0.5e-12
+    rises = realign.placed_rises(run, target)
+    history = [cycle.error for cycle in run.cycles]
+    spacing = [rises[0] - realign.LEAD] + [later - earlier - T_REF for earlier, later in zip(rises[:-1], rises[1:])]
+    errors = []
+    for k, moved in enumerate(spacing):
+        # the first placed edge ends the last timed cycle, already in flight
+        grid = history[-1] if k == 0 else next_error(history, KERNEL, LEVEL + offset)
+        errors.append(grid - moved)
+        history = history[:-1] + [errors[-1]] if k == 0 else history + [errors[-1]]
+    drift = realign.steady_drift(run, rises, errors, target)
+    expected = LEVEL + offset + sum(KERNEL) * target - target
+    print(f"offset {offset * 1e12:+.2f} ps: placed errors {np.round(np.array(errors) * 1e12, 3)} ps, drift "
+          f"{drift * 1e12:+.4f} ps against {expected * 1e12:+.4f} ps")
+    assert drift == pytest.approx(expected, abs=1e-18)
