@@ -227,23 +227,22 @@ def main():
     last = (t > save - T_REF) & (t <= save)
     vc_end = np.trapezoid(settled.waves["v(vc)"][last], t[last]) / (t[last][-1] - t[last][0])
     period = 1 / model.hertz(vc_end) - 1 / model.hertz(realigned.vc)
-    placed = settle(corner, realigned, settle_error * 1e-12, filter_levels, model.nth * period,
-                    LEAD * period * model.hertz(realigned.vc))
+    slope = model.gain + 2 * model.bend * (vc_end - model.vc)
+    cycle_time = model.nth / model.hertz(vc_end)
+    placed = settle(corner, realigned, settle_error * 1e-12, filter_levels, -cycle_time * slope / model.hertz(vc_end),
+                    cycle_time, model.nth * period, LEAD * period * model.hertz(realigned.vc))
     seconds["placed cycles"] = placed.seconds
 
-    # Start the transistor run from both runs' ends, with the filter moved to where the transistor ring
-    # itself holds the settled error. The stand-in's curve is taken some mV from the lock point, and a
-    # ps a cycle of its error is hundredths of a mV of vc.
+    # Start the transistor run from both runs' ends, with the filter where the placed cycles held the
+    # settled error: the stand-in's curve is taken some mV from the lock point, and a ps a cycle of its
+    # error is hundredths of a mV of vc
     state = dict(placed.state)
     state |= {node: value for node, value in shared.items() if node in state and node not in top.driven}
+    state |= placed.levels
     vc_held = held_vc(placed.waves, placed.rises)[-1]
-    hertz = model.hertz(vc_held)
-    slope = model.gain + 2 * model.bend * (vc_held - model.vc)
-    moved = placed.drift * hertz ** 2 / (model.nth * slope)
-    for node in filter_levels:
-        state[node] += moved
-    say(f"loop: transistor run: filter moved {moved * 1e6:+.2f} uV for a ring {placed.drift * 1e12:+.3f} ps a cycle "
-        f"off the settled error at {vc_held:.5f} V ({slope / 1e9:.2f} GHz/V)")
+    moved = placed.levels["vc"] - filter_levels["vc"]
+    say(f"loop: transistor run: filter {moved * 1e6:+.2f} uV from the settling run's, where the ring drifts "
+        f"{placed.drift * 1e12:+.3f} ps a cycle")
 
     # Phase the reference to the carried ring, which ran at its own held vc until LEAD before its edge
     vc_end += moved

@@ -117,10 +117,13 @@ def held_at(params, settled_s):
 
 
 def shifted(params, band, hertz):
-    """The band's curve moved by hertz, its gain unchanged."""
+    """The band's curve moved by hertz, its gain unchanged, in its table too where it has one."""
     coeffs = [list(c) for c in params.band_coeffs]
     coeffs[band][-1] += hertz
-    return dataclasses.replace(params, band_coeffs=coeffs)
+    table = [list(row) for row in params.table_hz] if params.table_hz else params.table_hz
+    if table:
+        table[band] = [value + hertz for value in table[band]]
+    return dataclasses.replace(params, band_coeffs=coeffs, table_hz=table)
 
 
 def anchored(params, state, settled_s):

@@ -46,9 +46,10 @@ LEAD = 0.5e-9
 # about a ps. The run is therefore made again from the same state with each edge moved by its cycle's
 # miss, less the share of the earlier misses that the memory carries, until the last cycle lies within
 # SETTLED_TOLERANCE of the settled error. The ring that starts the transistor run is taken from it.
-SETTLED_EDGES = 3
+SETTLED_EDGES = 4
 SETTLED_TOLERANCE = 0.2e-12
-SETTLED_ATTEMPTS = 4
+SETTLED_ATTEMPTS = 5
+DRIFT_TOLERANCE = 0.1e-12
 
 # The pump's amplifier takes 80 to 100 ns to settle from power-up
 PUMP_SETTLE = 200e-9
@@ -280,6 +281,7 @@ class Settled:
     waves: dict
     seconds: float
     drift: float
+    levels: dict
 
 
 def steady_drift(realigned, rises, errors, target):
@@ -342,16 +344,20 @@ def edge_gain(before, after):
     return float(np.clip(-(after[1][0] - before[1][0]) / moved, 0.5, 1.5))
 
 
-def settle(corner, realigned, target, levels, shift=0.0, first_shift=0.0):
+def settle(corner, realigned, target, levels, per_volt, cycle_time, shift=0.0, first_shift=0.0):
     """The realignment run carried on with its reference edges placed for the settled error target.
 
     Starts from every node of the realignment run LEAD before its last reference edge, with the
     filter's nodes set to levels (the settled loop's) and the detector held reset. The operating point
     is solved with every node held, not skipped, so that the devices' internal nodes start where the run
-    left them. shift and first_shift are as placed_rises takes them.
+    left them. shift and first_shift are as placed_rises takes them. Where the ring at those levels
+    would drift from the target by more than DRIFT_TOLERANCE a cycle, the filter is moved by the drift
+    over per_volt (the Nth edge's move per volt of vc) and the edges with it, cycle_time being the time
+    from an injection to the Nth edge.
     """
     start = realigned.rises[-1] - LEAD
-    state = state_at(realigned.waves, start) | dict(levels)
+    base = state_at(realigned.waves, start)
+    levels = dict(levels)
     rises = placed_rises(realigned, target, shift, first_shift)
     seconds = 0.0
 
@@ -360,7 +366,7 @@ def settle(corner, realigned, target, levels, shift=0.0, first_shift=0.0):
         reference = reference_pwl(rises, corner.vdd, T_REF / 2, EDGE)
         bare = mdll_bench(corner, "* realigned ring placed at the settled error", "mdll", realigned.levels, reference,
                           tstop, step, flops="pins")
-        free = {node: value for node, value in state.items() if node not in driven_nodes(bare)}
+        free = {node: value for node, value in (base | levels).items() if node not in driven_nodes(bare)}
         return mdll_bench(corner, "* realigned ring placed at the settled error", "mdll", realigned.levels, reference,
                           tstop, step, ic=ic_lines(free), flops="pins")
 
@@ -379,15 +385,27 @@ def settle(corner, realigned, target, levels, shift=0.0, first_shift=0.0):
         say(f"loop: cycles placed for {target * 1e12:+.3f} ps, attempt {attempt}: reference edges "
             f"{', '.join(f'{rise * 1e9:.5f}' for rise in rises)} ns give errors "
             f"{', '.join(f'{error * 1e12:+.3f}' for error in errors)} ps")
-        if abs(errors[-1] - target) <= SETTLED_TOLERANCE:
+        drift = steady_drift(realigned, rises, errors, target)
+        say(f"loop: at vc {levels['vc']:.6f} V the ring's Nth edge on the 4 ns grid would lie {drift * 1e12:+.3f} ps "
+            f"from the settled error once every earlier error is the settled one")
+        if abs(errors[-1] - target) <= SETTLED_TOLERANCE and abs(drift) <= DRIFT_TOLERANCE:
             ring = state_at(result.waves, rises[-1] - LEAD)
-            drift = steady_drift(realigned, rises, errors, target)
-            say(f"loop: at this vc the ring's Nth edge on the 4 ns grid would lie {drift * 1e12:+.3f} ps from the "
-                f"settled error once every earlier error is the settled one")
-            return Settled(ring, errors[-1], errors, rises, result.waves, seconds, drift)
+            return Settled(ring, errors[-1], errors, rises, result.waves, seconds, drift, levels)
         tried.append((rises, errors))
         gain = edge_gain(*tried[-2:]) if len(tried) > 1 else 1.0
         rises = corrected_rises(rises, errors, target, realigned.kernel, gain)
-    raise MeasureError(f"settled cycles: the last placed cycle is {(errors[-1] - target) * 1e12:+.3f} ps from the "
-                       f"settled error {target * 1e12:+.3f} ps after {SETTLED_ATTEMPTS} attempts, over "
-                       f"{SETTLED_TOLERANCE * 1e12:.1f} ps")
+
+        # Move the filter to where the ring holds the target, and every edge after the first by the drift
+        if abs(drift) > DRIFT_TOLERANCE:
+            moved = -drift / per_volt
+            levels = {node: value + moved for node, value in levels.items()}
+            spacing = np.diff([0.0] + rises)
+            spacing[0] -= drift * LEAD / cycle_time
+            spacing[1:] -= drift
+            rises = [float(value) for value in np.cumsum(spacing)]
+            tried.clear()
+            say(f"loop: filter moved {moved * 1e6:+.2f} uV for the next attempt")
+    raise MeasureError(f"settled cycles: after {SETTLED_ATTEMPTS} attempts the last placed cycle is "
+                       f"{(errors[-1] - target) * 1e12:+.3f} ps from the settled error {target * 1e12:+.3f} ps against "
+                       f"{SETTLED_TOLERANCE * 1e12:.1f} ps, and the ring drifts {drift * 1e12:+.3f} ps a cycle against "
+                       f"{DRIFT_TOLERANCE * 1e12:.1f} ps")

@@ -400,14 +400,17 @@ case whose fix is planned but not built.
      - serious
      - ``benches/realign.py`` holds ``vc`` on the filter's own capacitors from ``.ic`` with the detector
        disabled (``pd_en`` low), and the pump and bias start settled at the held ``vc``. The run is then
-       carried on (``settle``) with its reference edges placed from the measured memory
-       (``placed_rises``), so that its last cycles lie at the settled error. The ring that starts the
-       transistor run is taken from the last of them, within 0.2 ps of that error. The transistor run
-       has two unjudged cycles (the carried one and one settled reference cycle) ahead of the three it
-       judges.
-     - ``tests/test_realign.py::test_placed_edges_put_every_cycle_at_the_target``. The
-       ``prestep_spread_ps`` and ``prestep_offset_ps`` that the ``loop`` bench prints at every corner
-       in the CI run.
+       carried on (``settle``) at the settled loop's filter levels, with its reference edges placed from
+       the measured memory (``placed_rises``) and placed again from each attempt's misses
+       (``corrected_rises``) until its last cycle lies within 0.2 ps of the settled error. The ring
+       that starts the transistor run is taken from that cycle, and the filter is moved by the few µV
+       at which the transistor ring itself holds the settled error (``steady_drift``). The transistor
+       run has two unjudged cycles (the carried one and one settled reference cycle) ahead of the three
+       it judges.
+     - ``tests/test_realign.py``: ``test_placed_edges_put_every_cycle_at_the_target``,
+       ``test_corrected_edges_meet_the_target`` and ``test_steady_drift_leaves_out_the_timed_history``.
+       The ``prestep_spread_ps`` and ``prestep_offset_ps`` that the ``loop`` bench prints at every
+       corner in the CI run.
    * - T5
      - The memory's separation check could not fail. ``benches/realign.py`` only logged a run whose
        first two timed cycles followed errors outside 13 to 22 ps apart, and the solver refused only
