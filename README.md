@@ -148,7 +148,7 @@ The recorded runs of the design review run on `signoff sim` too, from `benches/r
 
 | Target | What it runs |
 |---|---|
-| `make loop CORNER=ss` | the `loop` bench at one corner: settling run and transistor run |
+| `make loop CORNER=ss` | the `loop` bench at one corner: the `model` bench's block runs and model, then the calibration, settling, placed-cycle and transistor runs |
 | `make loop-full CORNER=ss` | the whole 45-cycle transistor loop, about an hour a corner |
 | `make model CORNER=ss` | block runs at the corner, then the phase-domain model |
 | `make logic` | the logic in Icarus around the plant model, with its reset test |
@@ -157,6 +157,7 @@ The recorded runs of the design review run on `signoff sim` too, from `benches/r
 | `make dr5` | the `loop` bench at tt on a copy with the detector's enable held low (DR5) |
 | `make curves` | the ring's tuning curves at tt, written to `doc/tuning_curves.csv` and `.png` |
 | `make injection CORNER=ss DUTY=0.4` | one realignment run at the lock point: the injection's memory by lag, every free period, stage 0's inner nodes, the bias steps at each edge and power |
+| `make wires JOBS=8` | every bench at every corner with `wscale` 1 and 2, then `doc/wire_loads.md` with each row's margin at both and its change |
 
 ## Pins
 
@@ -208,6 +209,32 @@ the other rail of the last stage, has fallen after the injected `p0` edge, so th
 died in the multiplexer. The detector's UP flop is clocked by every `ref_pd` edge and cleared while
 `ref_pd` is low, and its DN flop by the `u7` edge that marks `fb` rising, only while `en` is high.
 
+## How the loop is verified
+
+The `loop` bench is the `model` bench's script carried on. It makes every block run of the `model`
+bench at the corner (bias ladder, filter, band search and curve, detector and pump, ring and pump
+noise, reference buffer and the realignment run), builds the same plant and runs the same model.
+It then makes four runs of its own.
+
+1. The calibration run places the stand-in ring's Nth edge on the transistor ring's own `u7` edges
+   at the `vc` that the realignment run held.
+2. The settling run closes the loop on transistors around the stand-in ring and counter, with the
+   trim that the start-up sequence sets on the model's plant. It steps the reference by 20 ps and
+   gives `lock_residual_ps` and the settled error.
+3. The placed cycles carry the realignment run on at the settling run's filter levels with the
+   detector held reset. Their reference edges are placed so that four cycles meet the settled error,
+   and the run is made again from the same state until the last cycle lies within 0.2 ps of it and
+   the ring drifts less than 0.1 ps a cycle there. The filter is moved by the few µV that this takes.
+4. The transistor run starts from that cycle's ring and the settling run's pump, bias and filter.
+   Its first two cycles are not judged. When the next three spread over 0.2 ps or lie over 1 ps from
+   the settled error, the run is refused and prints nothing but `prestep_spread_ps` and
+   `prestep_offset_ps`. An accepted run gives power, `hold_bad_cycles`, the pattern of the output
+   periods and `agreement_pct` against the `model` bench's plant started from the run's own state.
+
+The realignment run holds `vc` on the filter's capacitors, never on a source, and the detector is held
+reset while it runs. No bench reads a run that another bench or an earlier run made, so the `loop`
+bench pays for the `model` bench's block runs again.
+
 ## Simulation cost
 
 Every row comes from the clean-clone CI run of commit 58a2f18, which took 63 minutes of wall time on
@@ -242,7 +269,7 @@ lists it (`cpu-budget`).
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top level `mdll.sp` |
-| `benches/` | command benches (`bands.py`, `loop.py`, `model.py`, `logic.py`, `detector.py`), the realignment run that both `loop` and `model` use (`realign.py`), recorded runs (`dr1.py`, `dr2.py`, `curves.py`, configured in `review.toml`), the settling run's stand-ins in `standins/` |
+| `benches/` | command benches (`bands.py`, `loop.py`, `model.py`, `logic.py`, `detector.py`), the realignment run of the `model` bench and its placed cycles (`realign.py`), recorded runs (`dr1.py`, `dr2.py`, `curves.py`, configured in `review.toml`), the wire-load table's generator (`wires.py`), the settling run's stand-ins in `standins/` |
 | `model/` | phase-domain model: the plant the logic closes its loops around, the cycle model, noise and parameter extraction |
 | `logic/` | SystemVerilog logic at the reference rate, and its cocotb testbench in `tb/` |
 | `measure/` | waveform measurements used by the benches |

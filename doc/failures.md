@@ -560,6 +560,27 @@ state with each edge moved by its cycle's miss less the share of the earlier mis
 carries, over the gain read from the two attempts before. The second attempt gave +0.31, +0.03 and
 -0.09 ps and the third +0.46, +0.41 and +0.35 ps, within the 0.2 ps that the transistor run's start needs.
 
+**Placed cycles too few for the memory's four lags.** With three placed cycles the carried cycle's
+history still held two timed errors near -49 ps at tt, and the memory's third and fourth lags
+(-0.009 and -0.011 ps/ps) then lifted the transistor run's first cycle by 0.58 ps. That step decayed
+through the judged cycles (0.84, 0.71, 0.64 ps against a settled 0.51 ps), so the run was refused for
+a spread of 0.201 ps against 0.2 ps. The run now places four cycles, so that every lag of the cycle
+after the carried one lies at the settled error.
+
+**Stand-in's lock away from the transistor ring's.** The settling run's `vc` is where the stand-in,
+timed at the realignment run's held `vc`, holds the settled error. That level lies 1.8 mV (tt) to 3 mV
+(ff) below the held one, and the stand-in's curve is scaled from free-running ring runs, so at the
+settling run's `vc` the transistor ring moved by -0.8 ps (ss) to +5.9 ps (ff) a cycle before the pump
+acted. At ss the transistor run's first cycle then came 1.1 ps early and rang through the judged
+cycles (0.20, -0.11, 0.10 ps). The placed cycles now measure that drift, less the memory of the
+timed cycles, and move the filter until it is under 0.1 ps a cycle (16 to 21 µV at tt, 34 µV at ss,
+about 190 µV at ff), and the transistor run starts at that level.
+
+**Cycle model's ring level did not move.** The comparison moves the plant's ring level until it
+holds the run's settled error, but it moved only the band polynomial, while the `model` bench's plant
+reads its tabled curve. Every level then gave the same error (-27.3 ps at ss) and the comparison
+stopped. The level now moves the table too.
+
 ## Rows still missed after three attempts
 
 The landed ring still misses four loop rows. Each attempt below is a version of the ring that ran on the
