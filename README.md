@@ -40,7 +40,7 @@ simulations in ngspice. Nothing is drawn yet.
 Each figure names the run that made it. "Schematic" means the transistor netlists of `circuits/`
 with estimated wire loads, simulated in ngspice on the kit's models. "Model" means the phase-domain
 model with parameters from schematic block runs at the same corner. The CI run is the clean-clone
-run of commit 58a2f18, whose circuits and benches are those of this commit.
+run of commit 112ad42, whose circuits and benches are those of this commit.
 
 | Row | Limit | Worst figure | Where | Run, source |
 |---|---|---|---|---|
@@ -51,54 +51,57 @@ run of commit 58a2f18, whose circuits and benches are those of this commit.
 | `band_high_margin` (project) | at least 4.41 GHz | 8.488 GHz | ss, 125 °C | `bands`, CI run, schematic |
 | `ring_gain_ratio` (project) | at most 1.5 | 1.396 | ff, 125 °C | `bands`, CI run, schematic |
 | `edge_band_margin` (project) | at least 1 | 1 | ss, -40 °C | `bands`, CI run, schematic |
-| `lock_typical` | at most 1 ps | 0.0229 ps | tt | `loop` settling run, CI run, schematic with behavioural ring and counter |
-| `lock` | at most 1 ps | 0.182 ps | ss (tt 0.0229, ff 0.0269) | `loop` settling run, as above |
-| `hold_typical` | 0 | not measured | tt | `loop` transistor run refused: its three cycles before the step spread 0.25 ps against 0.2 ps |
-| `hold` | 0 | not measured | tt, ss and ff | `loop` transistor runs refused: spread 0.25, 14.37 and 0.75 ps |
-| `model_agreement` | at most 20 % | not measured | tt, ss and ff | as `hold`; against the refused runs the cycle model misses by 80 % (tt and ff) |
-| `power` | at most 8 mW | 5.99 mW | tt | `loop` transistor run, CI run, schematic |
-| `injection_memory` (project) | -0.1 to 0.1 ps/ps | -1.134, not met | ss (tt +0.078, ff +0.259) | `loop` realignment run, CI run, schematic |
-| `period_spread` (project) | at most 0.2 ps | 6.78 ps, not met | ff (tt 4.74, ss 4.36) | `loop` transistor run's `p0` edges, CI run, schematic |
-| `edge_spur_dbc` (project, stretch) | at most -40 dBc | -23.1 dBc, not met | ss (tt -33.8, ff -28.1) | `loop` transistor run's `p0` edges, CI run, schematic |
+| `lock_typical` | at most 1 ps | 0.287 ps | tt | `loop` settling run, CI run, schematic with behavioural ring and counter |
+| `lock` | at most 1 ps | 0.287 ps | tt (ss 0.120, ff 0.013) | `loop` settling run, as above |
+| `hold_typical` | 0 | 1, not met | tt | `loop` transistor run, accepted (pre-step spread 0.162 ps), CI run, schematic |
+| `hold` | 0 | 1, not met | tt and ff (ss 0) | `loop` transistor runs, all accepted (spread 0.162, 0.152 and 0.090 ps) |
+| `model_agreement` | at most 20 % | 178.7 %, not met | ff (tt 80.05, ss 59.39) | `loop` transistor runs against the `model` bench's plant, CI run |
+| `power` | at most 8 mW | 5.99 mW | tt | `loop` transistor run, accepted, CI run, schematic |
+| `injection_memory` (project) | -0.1 to 0.1 ps/ps | +0.085 | tt (ss -0.078, ff +0.071) | realignment run of the `loop` bench, CI run, schematic |
+| `period_spread` (project) | at most 0.2 ps | 6.99 ps, not met | ff (tt 4.84, ss 4.25) | `loop` transistor run's `p0` edges, CI run, schematic |
+| `edge_spur_dbc` (project, stretch) | at most -40 dBc | -26.9 dBc, not met | ff (tt -31.5, ss -36.2) | `loop` transistor run's `p0` edges, CI run, schematic |
 | `detector_stuck_up` (project) | at most -15 ps | -31.78 ps | ff | `detector`, CI run, schematic |
 | `offset_systematic` (project) | -1 to 1 ps | +1.98 ps, not met | ss (tt -1.58, ff -1.90) | `offset`, CI run, schematic |
 | `detector_pump_offset` (project) | -1 to 1 ps | -0.80 ps | ff (tt -0.77, ss -0.45) | `offset`, CI run, schematic |
 | `sel_end_extra_edges` (project) | 0 | 0 | tt, ss and ff | `sel_end`, CI run, schematic |
 | `sel_end_dn_pulses` (project) | at least 1 | 1 | tt, ss and ff | `sel_end`, CI run, schematic |
-| `jtf_bandwidth` | 6 to 12 MHz | 12.17 MHz at ff, none at ss, not met | tt 7.89 | `model`, CI run, model with the measured injection memory |
-| `jtf_peaking` | at most 1 dB | unbounded at ss, not met | tt and ff 0 dB | `model`, as above |
-| `jitter` | at most 4 ps | 1.039 ps at ff (tt 0.806), an estimate; none at ss, not met | ff | `model`, CI run, model from `.noise` and impulse sensitivity, with the measured injection memory |
-| `lock_time` | at most 2 µs | none at ss, not met | tt 1.616, ff 1.596 µs | `model`, CI run, model with the logic |
-| `reference_spur` (stretch) | at most -40 dBc | -54.25 dBc, none at ss | ff (tt -55.56) | `model`, CI run, model |
-| `logic_case_failures` (project) | 0 | 169 at ss, not met | tt and ff 0 | `model`, CI run, the logic's cases around each corner's plant |
+| `jtf_bandwidth` | 6 to 12 MHz | 6.87 MHz | ss (tt 7.96, ff 8.08) | `model`, CI run, model with the measured injection memory |
+| `jtf_peaking` | at most 1 dB | 0 dB | tt, ss and ff | `model`, as above |
+| `jitter` | at most 4 ps | 0.866 ps, an estimate | ff (tt 0.810, ss 0.760) | `model`, CI run, model from `.noise` and impulse sensitivity, with the measured injection memory |
+| `lock_time` | at most 2 µs | 1.624 µs | ss (tt and ff 1.612) | `model`, CI run, model with the logic |
+| `reference_spur` (stretch) | at most -40 dBc | -52.53 dBc | ff (tt -55.62, ss -55.17) | `model`, CI run, model |
+| `logic_case_failures` (project) | 0 | 8 at ss, not met | tt and ff 0 | `model`, CI run, the logic's cases around each corner's plant |
 | `logic_failures` | 0 | 0 | | `logic`, CI run, model |
 | `logic_cases` | at least 7 | 11 | | `logic`, CI run, model |
 
-The loop bench calibrates the pump to trim 74 (tt), 100 (ss) and 39 (ff) units of 0.16 µA, all in
-range 0, and the model bench to 72, 100 and 39, in the same bands (3, 3 and 2). In lock at 4.0 GHz the
-settled detector error is +0.71 ps at tt, +0.77 ps at ss and +1.53 ps at ff (settling run). The
-transistor run starts 0.88 ps (tt) and 0.61 ps (ff) from it, and its errors drift by a few tenths of a
-picosecond a cycle before the step, because the realignment run that times the stand-in holds `vc`
-with an ideal source. At ss the realignment run's own errors alternate and grow with `vc` held, so the
-injection's memory is measured between errors of 9 and 25 ps at -1.13 ps/ps, the transistor run
-starts 7 ps from lock, and the model with that memory is unstable, while the transistor run itself
-settles after the step. The period that holds the reference's falling edge is about 4 ps short, so the
-free output periods spread 4.7, 4.4 and 6.8 ps from their median (transistor runs, not settled).
+Both planted faults were caught in the CI run: the tenfold zero resistor fails `jtf_peaking`, and the
+swapped Gray bits fail `logic_failures`.
+
+The start-up sequence on each corner's plant sets the pump to 72 (tt), 100 (ss) and 39 (ff) units of
+0.16 µA, all in range 0, in bands 3, 3 and 2, and the `loop` bench runs with that trim. In lock at
+4.0 GHz the settled detector error is +0.51 ps at tt, +0.68 ps at ss and +1.47 ps at ff (settling run).
+The transistor runs start 0.00, -0.35 and +0.01 ps from it, and their three judged cycles spread
+0.16, 0.15 and 0.09 ps, so every corner's run is accepted. The period that holds the reference's
+falling edge is about 4 ps short, so the free output periods spread 4.8, 4.3 and 7.0 ps from their
+median. After the 20 ps reference step the transistor loop answers with less than the model at tt,
+rings at ss, and lags it by a cycle at ff, so the model's agreement is missed at every corner.
+A reference edge that arrives with the ring's own Nth edge moves that edge, which the cycle model
+does not carry (`signoff/pending`, `model_agreement`).
 
 | Corner | Power (mW) | Ring gain at lock (GHz/V) | Jitter: ring | reference | pump, filter, bias | total (ps) |
 |---|---|---|---|---|---|---|
-| tt | 5.99 | 23.5 | 0.473 | 0.049 | 0.650 | 0.806 |
-| ss | 5.54 | 18.6 | none, the loop with the memory is unstable | | | |
-| ff | 6.50 | 31.5 | 0.591 | 0.027 | 0.854 | 1.039 |
+| tt | 5.99 | 23.5 | 0.475 | 0.049 | 0.655 | 0.810 |
+| ss | 5.54 | 18.6 | 0.460 | 0.102 | 0.596 | 0.760 |
+| ff | 6.50 | 31.5 | 0.518 | 0.030 | 0.693 | 0.866 |
 
-Power is the `loop` transistor run's, the ring gain the `loop` bench's curve fit at the lock point and
+Power is the `loop` transistor runs', the ring gain the `model` bench's curve fit at the lock point and
 the jitter the `model` bench's, all from the CI run.
 
 A redraw of the ring with equal guarded multiplexer paths, clamps on the idle path and a
-source-follower V-to-I meets every band row and the injection memory at every corner (+0.032, -0.038
-and +0.047 ps/ps), draws 4.3 mW at tt and gives 0.40 to 0.44 ps of jitter from pump, filter and bias,
-but its clamps glitch `p4` at ff, so it is not in `circuits/` yet (doc/runs.md, "Whole signoff run of
-the follower redraw", and doc/failures.md).
+source-follower V-to-I meets every band row and the injection memory at every corner, draws 4.3 mW at
+tt and gives 0.40 to 0.44 ps of jitter from pump, filter and bias, but its clamps glitch `p4` at ff,
+so it is not in `circuits/` yet (doc/runs.md, "Whole signoff run of the follower redraw", and
+doc/failures.md).
 
 The rows `phase_spacing`, `static_phase_error` and the flow's rows have no bench yet.
 `signoff/pending` gives the reason for every row that is not met, with its figure.
@@ -107,13 +110,13 @@ The tuning curves of the redrawn ring at tt (`make curves`, commit 342dd93, sche
 
 ![tuning curves](doc/tuning_curves.png)
 
-The lock transient below comes from the `loop` bench at tt (`signoff sim` of commit 841eb8c, drawn by
-`benches/plot_lock.py` as `make demo` does). The top two panels are the settling run, with a
+The lock transient below comes from the `loop` bench at tt in the CI run of commit 112ad42, drawn by
+`benches/plot_lock.py` as `make demo` does. The top two panels are the settling run, with a
 behavioural ring and counter fitted at the corner and every other block on transistors: the detector
 is enabled at the dotted line with the ring 1 % fast, and the reference steps 20 ps late at 80 ns. The
-bottom panel sets the transistor run's ten cycles after the same step beside it. That transistor run
-starts 0.89 ps above the settling run's error and its first three cycles spread 0.27 ps, so the bench
-refuses it as a measure of `hold` and of the model's agreement.
+bottom panel sets the transistor run's cycles around the same step beside it. That run is accepted:
+its three judged cycles before the step spread 0.16 ps and their mean lies 0.003 ps from the settling
+run's error.
 
 ![lock transient](doc/lock_transient.png)
 
@@ -237,32 +240,32 @@ bench pays for the `model` bench's block runs again.
 
 ## Simulation cost
 
-Every row comes from the clean-clone CI run of commit 58a2f18, which took 63 minutes of wall time on
-eight cores, with every bench running at once. Each bench says its own CPU (its process and its
-simulators) when it ends, and the table takes those figures. The `loop` and `model` benches make the
-same curve and realignment runs, so the first bench of a corner to reach one runs it and the other
-takes it from `build/runs`, keyed by the deck's text and the contents of every file it includes. A run
-taken that way counts as 0 s in the bench that took it.
+Every row comes from the clean-clone CI run of commit 112ad42, made with nothing else running on the
+machine. It took about 50 minutes of wall time on eight cores, with the benches running at once (the
+spec 2143 s and the faults 624 s). Each bench says its own CPU (its process and its simulators) when it
+ends, and the table takes those figures. No bench shares a run with another, so the `loop` bench makes
+every block run of the `model` bench again.
 
-| Bench | Transistors | Time points | CPU a corner | µs per device-step |
+| Bench | Transistors | Time points | CPU a corner (tt, ss, ff) | µs per device-step |
 |---|---|---|---|---|
-| `loop`, realignment run (seven reference edges), where it ran | 568 | 14,800 to 19,000 | 6.0 (ss), 8.1 (tt) and 10.3 (ff) min | 43 to 57 |
-| `loop`, calibration, pump and settling runs | 231 (stand-ins for ring and counter) | 2,800 to 59,400 | 5.5 (ss), 5.4 (tt) and 11.3 (ff) min | |
-| `loop`, transistor run | 568 | 27,000 to 34,900 | 11.9 (ss), 13.9 (tt) and 16.3 (ff) min | |
-| `loop`, whole bench | | | 19.5 (ss), 17.6 (tt), 38.2 (ff) min | |
-| `model` (one corner), with the logic's cases | 20 to 568 a run | | 12.8 (ss), 15.1 (tt), 8.6 (ff) min | |
-| `bands` (one temperature) | 212 a run | 28,800 to 58,300 | 3.3 to 4.0 min, 7.7 min at ff and -40 °C | |
-| `offset` (one corner) | 413 a run | | 4.3 to 7.1 min | |
-| `sel_end` (one corner) | 708 a run | | 3.0 to 3.2 min | |
-| `detector` (one corner) | 146 (pfd and cp) | | 1.6 to 1.8 min | |
-| `logic` (no corners) | | | 2.5 min | |
+| `loop`, the `model` bench's block runs with its realignment run (nine reference edges) | 20 to 568 a run | 18,900 to 24,400 in the realignment run | 8.95, 7.45, 10.14 min | 28 to 33 |
+| `loop`, calibration and settling runs | 231 (stand-ins for ring and counter) | | 2.39, 2.31, 4.84 min | |
+| `loop`, placed cycles (three attempts at each corner) | 568 | 6,700 to 8,600 an attempt | 5.46, 4.29, 6.13 min | 20 to 30 |
+| `loop`, transistor run (sixteen reference edges) | 568 | 31,000 to 40,200 | 7.30, 6.21, 10.41 min | 21 to 27 |
+| `loop`, whole bench with the model's Python | | | 25.54, 21.78, 33.02 min | |
+| `model`, with the logic's cases | 20 to 568 a run | | 10.83, 8.59, 12.92 min | |
+| `bands` (-40 and 125 °C) | 212 a run | | 5.21, 4.96, 7.75 min | |
+| `offset` | 413 a run | | 2.88, 2.07, 3.91 min | |
+| `sel_end` | 708 a run | | 1.83, 1.92, 2.16 min | |
+| `detector` | 146 (pfd and cp) | | 0.82, 1.07, 1.01 min | |
+| `logic` (no corners) | | | 0.93 min | |
 
-The realignment run at tt and ss ran in the `model` bench and at ff in the `loop` bench. The two faults
-rerun `model` at every corner in a patched copy, where nothing is shared (44.3 CPU-minutes), and `logic`
-once (3.0). The whole `signoff run` came to about 219 CPU-minutes: `loop` 75, `model` 37 and its fault
-44, `bands` 26, `offset` 17, `sel_end` 9, `detector` 5 and `logic` with its fault 6. That is over the
-plan's 185 CPU-minutes, and on a 2-core machine it would take about two hours, so `signoff/pending`
-lists it (`cpu-budget`).
+The faults rerun `model` at every corner in a patched copy (8.56, 7.28 and 10.36 minutes) and `logic`
+once (0.86). The whole `signoff run` came to about 176 CPU-minutes: `loop` 80.3, `model` 32.3 and its
+fault 26.2, `bands` 17.9, `offset` 8.9, `sel_end` 5.9, `detector` 2.9 and `logic` with its fault 1.8.
+That is over the plan's 160 CPU-minutes, so `signoff/pending` lists it (`cpu-budget`). The realignment
+run, made once in each of the `model` bench, the `loop` bench and the resistor fault at every corner,
+is about 53 of them.
 
 ## Repository
 

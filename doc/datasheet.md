@@ -20,7 +20,7 @@ phase-domain model, not with the transistor loop.
 
 ## Measured performance
 
-Figures come from the clean-clone CI run of commit 58a2f18 (`signoff run signoff/mdll.toml`).
+Figures come from the clean-clone CI run of commit 112ad42 (`signoff run signoff/mdll.toml`).
 "Schematic" rows are transistor simulations in ngspice, "model" rows come from the phase-domain model
 with parameters from schematic block runs at the same corner.
 
@@ -29,28 +29,28 @@ with parameters from schematic block runs at the same corner.
 | Lowest band at 0.20 V, -40 / 125 °C | 0.49 / 0.83 GHz | 0.83 / 0.51 GHz | 0.48 / 1.03 GHz | at most 2.8 GHz | bands, schematic |
 | Highest band at 0.45 V, -40 / 125 °C | 9.32 / 9.53 GHz | 8.60 / 8.49 GHz | 9.95 / 10.42 GHz | at least 4.2 GHz | bands, schematic |
 | Ring gain ratio between `vlo` and `vhi`, worst band | 1.31 | 1.19 | 1.40 | at most 1.5 | bands, schematic |
-| Band and lock point at 4.0 GHz | 3, 0.336 V | 3, 0.329 V | 2, 0.318 V | 0.20 to 0.45 V | loop, schematic |
-| Pump trim in 0.16 µA units, loop bench and model bench | 74 and 72 | 100 and 100 | 39 and 39 | 1 to 254 | loop, schematic; model |
-| Lock residual, last ten cycles | 0.0229 ps | 0.182 ps | 0.0269 ps | at most 1 ps | loop settling run, schematic with behavioural ring and counter |
-| Settled detector error | +0.71 ps | +0.77 ps | +1.53 ps | | loop settling run, as above |
-| Injection memory, four cycles | +0.078 | -1.134 | +0.259 | -0.1 to 0.1 (project) | loop realignment run, schematic |
-| Transistor run, spread of the three cycles before the step | 0.25 ps | 14.37 ps | 0.75 ps | at most 0.2 ps, else refused | loop transistor run, schematic |
-| Bad cycles after a 20 ps reference step | refused | refused | refused | 0 | loop transistor run, schematic |
+| Band and lock point at 4.0 GHz | 3, 0.336 V | 3, 0.329 V | 2, 0.318 V | 0.20 to 0.45 V | model bench's curve runs, schematic |
+| Pump trim in 0.16 µA units, set by the start-up sequence | 72 | 100 | 39 | 1 to 254 | model |
+| Lock residual, last ten cycles | 0.287 ps | 0.120 ps | 0.013 ps | at most 1 ps | loop settling run, schematic with behavioural ring and counter |
+| Settled detector error | +0.51 ps | +0.68 ps | +1.47 ps | | loop settling run, as above |
+| Injection memory, four cycles | +0.085 | -0.078 | +0.071 | -0.1 to 0.1 (project) | loop realignment run, schematic |
+| Transistor run, spread of the three judged cycles before the step | 0.16 ps | 0.15 ps | 0.09 ps | at most 0.2 ps, else refused | loop transistor run, schematic |
+| Bad cycles after a 20 ps reference step | 1 | 0 | 1 | 0 | loop transistor run, schematic |
+| Model against transistors after the step | 80.1 % | 59.4 % | 178.7 % | at most 20 % | loop transistor run and model |
 | Systematic offset at the ring | -1.58 ps | +1.98 ps | -1.90 ps | -1 to 1 ps (project) | offset, schematic |
 | Supply power in lock at 4.0 GHz | 5.99 mW | 5.54 mW | 6.50 mW | at most 8 mW at tt | loop transistor run, schematic |
-| Free output period spread in lock | 4.74 ps | 4.36 ps | 6.78 ps | at most 0.2 ps (project) | loop transistor run, schematic |
-| Reference spur from the `p0` edges | -33.8 dBc | -23.1 dBc | -28.1 dBc | at most -40 dBc (stretch) | loop transistor run, schematic |
-| Reference spur, model | -55.6 dBc | none | -54.3 dBc | at most -40 dBc (stretch) | model |
-| Jitter-transfer bandwidth | 7.89 MHz | unstable | 12.17 MHz | 6 to 12 MHz | model with the measured injection memory |
-| Jitter peaking | 0 dB | unbounded | 0 dB | at most 1 dB | model, as above |
-| Random jitter, 10 kHz to 125 MHz | 0.81 ps | unbounded | 1.04 ps | at most 4 ps | model estimate, as above |
-| Lock time from cold start | 1.616 µs | none | 1.596 µs | at most 2 µs | model with the logic, as above |
+| Free output period spread in lock | 4.84 ps | 4.25 ps | 6.99 ps | at most 0.2 ps (project) | loop transistor run, schematic |
+| Reference spur from the `p0` edges | -31.5 dBc | -36.2 dBc | -26.9 dBc | at most -40 dBc (stretch) | loop transistor run, schematic |
+| Reference spur, model | -55.6 dBc | -55.2 dBc | -52.5 dBc | at most -40 dBc (stretch) | model |
+| Jitter-transfer bandwidth | 7.96 MHz | 6.87 MHz | 8.08 MHz | 6 to 12 MHz | model with the measured injection memory |
+| Jitter peaking | 0 dB | 0 dB | 0 dB | at most 1 dB | model, as above |
+| Random jitter, 10 kHz to 125 MHz | 0.81 ps | 0.76 ps | 0.87 ps | at most 4 ps | model estimate, as above |
+| Lock time from cold start | 1.612 µs | 1.624 µs | 1.612 µs | at most 2 µs | model with the logic, as above |
 
 The lowest band's figure is an upper bound where the ring shows fewer than three edges in its 2.4 ns
-window (`benches/ringcurve.py`). The ss model figures, jitter included, are missing because the injection's memory
-measured at ss, -1.13 ps/ps between errors of 9 and 25 ps, puts a pole of the model's loop outside the
-unit circle. The transistor run at ss settles after the step, so that memory overstates the one near
-lock. `signoff/pending` lists every row that is not met, with its reason.
+window (`benches/ringcurve.py`). The injection's memory is measured with `vc` held on the filter's
+capacitors and the detector held reset, a few tens of ps from the settled error at tt and ff.
+`signoff/pending` lists every row that is not met, with its reason.
 
 ## Using the MDLL
 
@@ -84,12 +84,14 @@ The reference mirror's device `Nref` in `circuits/cp.sp` sets the unit.
 
 ## Limitations
 
-- The injected cycle's timing follows the previous cycle's error by +0.08 (tt), -1.13 (ss) and
-  +0.26 ps/ps (ff) summed over four cycles, against 0.1. At ss the error alternates for several cycles
-  after a reference phase step.
+- The transistor loop answers a 20 ps reference step with an error that, at tt and ff, lies further
+  from lock in the second cycle after the step than in the first, and at ss it alternates for about
+  six cycles. The model does not reproduce either (80 to 179 % against the 20 % agreement), because a
+  reference edge that arrives with the ring's own Nth edge moves that edge and the model leaves this
+  out.
 - The systematic offset at the ring is up to 2 ps, because the multiplexer's path from `ref` tracks
   its path from `p7` differently at ss than at tt and ff.
 - In lock the output period that holds the reference's falling edge is about 4 ps short, which gives
-  a reference spur of -23 to -34 dBc at the ring.
-- The loop gain in the model is set for 0.19 a cycle, but the memory moves the bandwidth to 12.4 MHz at
-  ff.
+  a reference spur of -27 to -36 dBc at the ring.
+- With every band at 0.3 of its frequency, the ss plant still reaches 4.0 GHz inside the `vc`
+  window, so the logic's case for a ring that cannot reach its target does not end in `cal_fail` at ss.

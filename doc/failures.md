@@ -583,8 +583,11 @@ stopped. The level now moves the table too.
 
 ## Rows still missed after three attempts
 
-The landed ring still misses four loop rows. Each attempt below is a version of the ring that ran on the
-benches named, with its figures at tt, ss and ff, and the reason it was not landed.
+The attempts below were each a version of the ring or of the `loop` bench that ran on the benches
+named, with its figures at tt, ss and ff, and the reason it was not landed. With the realignment run
+holding `vc` on the filter's capacitors, the landed ring meets `injection_memory` at every corner
+(+0.085, -0.078 and +0.071 ps/ps in the CI run of commit 112ad42), and its transistor runs are
+accepted at every corner. `period_spread`, `hold` and `model_agreement` are still missed.
 
 | Row | Landed ring | Attempt | Figures | Not landed because |
 |---|---|---|---|---|
@@ -595,12 +598,15 @@ benches named, with its figures at tt, ss and ff, and the reason it was not land
 | `period_spread` | 4.74, 4.36, 6.78 ps | redraw, first V-to-I (injection bench, settled) | 0.14, 1.55, 0.45 ps | band edge margin |
 | | | clamps on path a alone (`loop`) | 0.249, 2.08 ps, stopped | `p4` glitch at ff |
 | | | follower V-to-I redraw (`loop`) | 0.045, 1.12 ps, stopped | `p4` glitch at ff |
+| | | landed ring, accepted runs (CI run of 112ad42) | 4.84, 4.25, 6.99 ps | the circuit is unchanged |
 | `hold` | refused at every corner | stand-in taken at the settled error (section "Loop figures on a run in lock") | refused (pre-step spread 0.25, 14.4, 0.75 ps) | runs not settled |
 | | | clamps on path a alone | refused (0.34, 15.39 ps), stopped | `p4` glitch at ff |
 | | | follower V-to-I redraw | 0 bad cycles at tt; ss refused (0.385 ps); stopped at ff | `p4` glitch at ff |
+| | | landed ring, realignment held on the filter's capacitors, placed cycles (CI run of 112ad42) | 1, 0, 1 bad cycles, every run accepted | landed; the second cycle after the step lies further from lock than the first at tt and ff |
 | `model_agreement` | refused at every corner | stand-in at the settled error | refused | runs not settled |
 | | | clamps on path a alone | refused | `p4` glitch at ff |
 | | | follower V-to-I redraw | 20.60 % at tt against 20 %; ss refused | `p4` glitch at ff |
+| | | the `model` bench's plant against accepted runs (CI run of 112ad42) | 80.05, 59.39, 178.70 % | landed; the model leaves out how a reference edge moves the ring's own Nth edge |
 
 At ss the follower redraw's transistor run was refused because its first cycle came 0.8 ps from lock
 against 0.42 and 0.49 ps for the next two, a start transient of the carried state, while its step

@@ -966,3 +966,61 @@ specification's ranges allow (ss corner with passives at +20 % and ff at -20 % a
 | ff, passives +20 % | -31.86 |
 
 Every crossing meets `detector_stuck_up` (at most -15 ps).
+
+## Loop bench carried on from the model bench
+
+These `loop` bench runs were made with `signoff sim signoff/mdll.toml loop --corner C` on copies of
+the commits named, outside CI and with other runs sharing the machine, while the bench was built up.
+All are schematic.
+
+With `vc` held on the filter's capacitors and the detector held reset, the ring's start lifts `vc`
+from the curve fit's lock point (0.33590, 0.32882 and 0.31839 V) to 0.33814, 0.33042 and 0.32140 V
+(tt, ss, ff), where the capacitors then hold it within 1 µV (tt, ff) and 25 µV (ss) over the timed
+cycles. The realigned ring's own errors there settle near -49 ps (tt), -2 ps (ss) and -103 ps (ff).
+
+| Run | Commit | Corner | Memory, four lags (ps/ps) | Result |
+|---|---|---|---|---|
+| first timing, waited cycle 5 ps long | 59cb57c with the stand-in taken about the held `vc` | tt | +0.145 | gap 14.14 ps; transistor run refused, spread 0.415 ps (first cycle 2 ps early) |
+| | | ss | -0.064 | gap 19.25 ps |
+| | | ff | not measured | refused: the first two timed cycles follow errors 10.03 ps apart, outside 13 to 22 ps |
+| edge moved 17 ps after two running cycles | 71dc6d4 | tt, ss, ff | +0.085, -0.078, +0.071 | gaps within 13 to 22 ps at every corner |
+| placed cycles at the settling run's filter levels | cfcc4ba | ss | -0.078 | transistor run refused, spread 0.314 ps: the ring moved -0.8 ps a cycle at the settled `vc` and its first cycle rang through the judged ones |
+| filter moved by the placed cycles' drift, three placed cycles | 570222b | tt | +0.085 | refused, spread 0.201 ps: first cycle lifted 0.58 ps by the memory of the timed errors |
+| | | ss | -0.078 | accepted, spread 0.135 ps; 0 bad cycles, 5.54 mW; the comparison stopped (the ring level did not move the tabled curve) |
+| four placed cycles, filter moved until the drift is under 0.1 ps | 31ba82e | tt | +0.085 | accepted, spread 0.162 ps, offset -0.003 ps; 1 bad cycle, 5.99 mW, agreement 80.05 % |
+| | | ss | -0.078 | accepted, spread 0.152 ps, offset -0.348 ps; 0 bad cycles, 5.54 mW, agreement 59.39 % |
+
+On commit 31ba82e the placed cycles took three attempts at tt and ss. At ff they took three as well,
+with the filter moved 189 µV and then 6 µV for a ring 5.9 ps a cycle slow at the settling run's `vc`;
+that run was stopped before its transistor run to leave the machine to the CI run.
+
+The model bench's figures from the same runs (the `loop` bench runs the `model` bench's code and logs
+them) met `jtf_bandwidth` (7.96, 6.87 and 8.08 MHz), `jtf_peaking` (0 dB), `jitter` (0.81, 0.76 and
+0.87 ps) and `lock_time` (1.612, 1.624 and 1.612 µs) at tt, ss and ff. The logic's cases failed 8
+checks at ss, all in `cannot_reach`.
+
+At tt the accepted run's step response after the 20 ps reference step was +1.94, +2.02, +1.63, +1.35,
++1.05, +0.86, +0.66, +0.53, +0.38 and +0.24 ps from its pre-step mean, against +3.55, +3.19, +2.59,
++2.11, +1.72, +1.40, +1.14, +0.93, +0.76 and +0.62 ps from the model bench's plant. The second cycle
+lies further from lock than the first, so `hold_bad_cycles` counts one cycle. At ss the run's errors
+after the step cycle were +9.43, -4.01, +4.58, -0.57, +2.38 and +0.44 ps (pre-step mean +0.34 ps), an
+alternation that the plant, whose alternating pole is -0.23, does not reproduce.
+
+## CI run of commit 112ad42
+
+The clean-clone `.ci/run` of commit 112ad42 (empty HOME, nothing else running on the machine) ended in
+SIGNOFF OPEN with exit 0 after about 50 minutes on eight cores: 691 unit tests passed, 21 of 32 spec
+items passed with every failure on the pending list, and both planted faults were caught. Its `loop`
+transistor runs were accepted at every corner:
+
+| Corner | Placed cycles' drift, filter moved | Pre-step spread, offset | Bad cycles | Power | Agreement |
+|---|---|---|---|---|---|
+| tt | +0.007 ps a cycle, +20.7 µV | 0.162, -0.003 ps | 1 | 5.99 mW | 80.05 % |
+| ss | -0.047 ps a cycle, -34.2 µV | 0.152, -0.348 ps | 0 | 5.54 mW | 59.39 % |
+| ff | -0.012 ps a cycle, +194.3 µV | 0.090, +0.008 ps | 1 | 6.50 mW | 178.70 % |
+
+At ff the run's error after the step cycle was -1.28, +2.53, +2.28 and +1.80 ps from its pre-step
+mean, against +3.25, +3.23, +2.61 and +2.11 ps from the `model` bench's plant: the run answers a cycle
+later. The step cycle itself read -18.5 (tt), -19.3 (ss) and -17.5 ps (ff) for a 20 ps step, because
+the late reference edge moves the ring's own Nth edge as it arrives. The README tables the CPU of
+every bench in this run.
