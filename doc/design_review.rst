@@ -360,8 +360,9 @@ case whose fix is planned but not built.
        (``benches/model.py``) and calls its ``measure`` (every block run, the plant and the realignment
        run) and its ``figures`` (the model). It then makes its own settling, placed-cycle and transistor
        runs. The block runs are paid for again, so they must be kept short (U4).
-     - Two benches at one corner leave two sets of run folders, and nothing under ``build/`` outlives a
-       run. The final clean-clone CI run, whose commit the README names with its results.
+     - ``tests/test_run_check.py::test_every_run_is_made_in_its_own_folder``: the same deck in two
+       benches' folders runs twice and leaves nothing under ``build/``. The CI run of commit 112ad42,
+       where the ``model`` and ``loop`` benches each made their own realignment run at every corner.
    * - T2
      - The ``loop`` bench printed ``power_mw``, ``static_offset_ps``, ``period_spread_ps`` and
        ``edge_spur_dbc`` before it refused the transistor run, and it made the transistor run even when
@@ -436,8 +437,9 @@ case whose fix is planned but not built.
      - moderate
      - The README's CPU table is taken from the final CI run with nothing else running. The whole
        ``signoff run`` must stay under 160 CPU-minutes, the CPU budget as U4 revised it.
-     - The README's CPU table from the final CI run, and the whole ``signoff run`` under 160
-       CPU-minutes.
+     - The README's CPU table from the CI run of commit 112ad42, made with nothing else running. That
+       run took 176 CPU-minutes, so the limit is not met yet and ``cpu-budget`` stays in
+       ``signoff/pending``.
    * - T8
      - Pending rows and documents were out of step with the design. ``corner-crossings`` gave loop and
        model crossings from commits before the landed ring and the seven-bit trim as current.

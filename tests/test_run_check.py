@@ -322,3 +322,26 @@ def test_kit_root_needs_pdk_root(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert runner.kit_root() == tmp_path / "asap7"
 
+
+
+def test_every_run_is_made_in_its_own_folder(tmp_path, monkeypatch):
+    print("the same deck in two benches' folders runs twice and leaves nothing elsewhere")
+    calls = []
+    run = fake_transient(TRAN_LOG, np.linspace(0, 2e-9, 201))
+
+    def counted(command, cwd, **options):
+        calls.append(Path(cwd))
+        return run(command, cwd, **options)
+
+    monkeypatch.setattr(runner.subprocess, "run", counted)
+    folders = [tmp_path / "loop", tmp_path / "model"]
+    before = set((ROOT / "build").rglob("*")) if (ROOT / "build").exists() else set()
+    for folder in folders:
+        folder.mkdir()
+        runner.simulate(SimpleNamespace(folder=folder), "realign", TRAN_DECK, 2e-9)
+    assert calls == folders
+    for folder in folders:
+        assert sorted(path.name for path in folder.iterdir()) == ["realign.log", "realign.raw", "realign.sp"]
+    after = set((ROOT / "build").rglob("*")) if (ROOT / "build").exists() else set()
+    assert not [path for path in after - before if "realign" in path.name]
+    assert not hasattr(runner, "CACHE")
