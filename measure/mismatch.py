@@ -88,3 +88,86 @@ def sample_sigma(values):
     if not np.all(np.isfinite(table)):
         raise MeasureError("figures contain NaN or infinite values")
     return float(np.std(table, ddof=1))
+
+
+SUBCKT = re.compile(r"(?msi)^\.subckt\s+(\S+)[^\n]*\n.*?^\.ends\b[^\n]*")
+
+
+def subcircuits(text):
+    """Every subcircuit of a netlist by name, its continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = {}
+    for match in SUBCKT.finditer(joined):
+        key = match[1].lower()
+        if key in found:
+            raise MeasureError(f"subcircuit {match[1]} is defined twice")
+        found[key] = match[0]
+    return found
+
+
+def instance_target(line):
+    """The subcircuit that an X line instantiates: its last token that is not a parameter."""
+    tokens = [token for token in line.split("$")[0].split() if "=" not in token]
+    if len(tokens) < 2:
+        raise MeasureError(f"instance line without a subcircuit: {line!r}")
+    return tokens[-1]
+
+
+def seeded_copies(library, instances, seed, keep=(), one_fin=SIGMA_ONE_FIN):
+    """A copy of each instance's subcircuit, and of every subcircuit inside it, with its own offsets.
+
+    library is netlist text holding the subcircuits; instances maps a top-level instance name to the
+    subcircuit it instantiates. Every subcircuit below those, except the ones named in keep (the kit's
+    cells, which are no block of the MDLL), is copied once for each path that reaches it, and every
+    device in a copy gets an offset drawn from the seed with a sigma of one_fin / sqrt(nfin). Returns
+    the copies' text, the copy name for each instance, and the offset of each device path
+    (instance.subinstance.device).
+    """
+    bodies = subcircuits(library)
+    keep = {name.lower() for name in keep}
+    if not instances:
+        raise MeasureError("no instances to give offsets to")
+    plans = []
+
+    def plan(path, name):
+        key = name.lower()
+        if key not in bodies:
+            raise MeasureError(f"{path}: subcircuit {name} is not in the library")
+        copy = f"{name}__{path.replace('.', '_')}".lower()
+        lines = bodies[key].splitlines()
+        header, inner, ends = lines[0], lines[1:-1], lines[-1]
+        children = {}
+        for line in inner:
+            word = line.strip()
+            if word[:1].lower() == "x":
+                target = instance_target(word)
+                if target.lower() in bodies and target.lower() not in keep:
+                    children[word.split()[0]] = plan(f"{path}.{word.split()[0]}", target)
+        devices = devices_in("\n".join(inner)) if any(DEVICE.match(l.split("$")[0].strip()) for l in inner) else []
+        plans.append((path, name, copy, header, inner, ends, children, devices))
+        return copy
+
+    top = {instance: plan(instance, name) for instance, name in instances.items()}
+    flat = [(f"{path}.{device}", nfin) for path, *_, devices in plans for device, nfin in devices]
+    if not flat:
+        raise MeasureError("the instances hold no devices")
+    drawn = draw_offsets(flat, seed, one_fin)
+
+    texts = []
+    for path, name, copy, header, inner, ends, children, devices in plans:
+        body = []
+        for line in inner:
+            word = line.strip()
+            first = word.split()[0] if word else ""
+            if first in children:
+                tokens = line.split("$")[0].split()
+                where = max(k for k, token in enumerate(tokens) if "=" not in token)
+                tokens[where] = children[first]
+                line = " ".join(tokens)
+            body.append(line)
+        text = "\n".join([re.sub(rf"(?i)^\.subckt\s+{re.escape(name)}\b", f".subckt {copy}", header)] + body
+                         + [f".ends {copy}"]) + "\n"
+        if devices:
+            text = with_offsets(text, {device: drawn[f"{path}.{device}"] for device, _ in devices})
+        texts.append(text)
+    return "\n".join(texts), top, drawn

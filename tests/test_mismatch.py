@@ -88,3 +88,66 @@ def test_sample_sigma():
     for bad in ([1.0, 2.0], [1.0, np.nan, 2.0], [[1.0, 2.0, 3.0]]):
         with pytest.raises(MeasureError):
             sample_sigma(bad)
+
+
+LIBRARY = """.subckt inv a y vdd vss
+Np y a vdd vdd pmos_slvt l=20n nfin=4 $ pull-up
+Nn y a vss vss nmos_slvt l=20n nfin=1
+.ends inv
+.subckt pair a y vdd vss
+Xi1 a m vdd vss inv
+Xi2 m y vdd vss inv
+Xk m vss q vdd vss KITCELL_R
+.ends pair
+.subckt KITCELL_R a b q vdd vss
+MM0 q a vdd vdd pmos_rvt l=20n nfin=2
+.ends KITCELL_R
+"""
+
+
+def test_each_path_gets_its_own_copy():
+    from measure.mismatch import seeded_copies
+    text, top, drawn = seeded_copies(LIBRARY, {"xa": "pair", "xb": "pair"}, 5, keep=["KITCELL_R"])
+    assert top == {"xa": "pair__xa", "xb": "pair__xb"}
+    assert sorted(drawn) == ["xa.Xi1.Nn", "xa.Xi1.Np", "xa.Xi2.Nn", "xa.Xi2.Np",
+                             "xb.Xi1.Nn", "xb.Xi1.Np", "xb.Xi2.Nn", "xb.Xi2.Np"]
+    assert "Xi1 a m vdd vss inv__xa_xi1" in text and "Xi2 m y vdd vss inv__xb_xi2" in text
+    # the kit cell is left as it is, with no offsets and no copy
+    assert "Xk m vss q vdd vss KITCELL_R" in text and "kitcell_r__" not in text.lower()
+    assert text.count("delvtrand") == 8
+    # each copy carries its own draw, and the 1-fin device has twice the 4-fin device's sigma
+    for path, value in drawn.items():
+        assert f"delvtrand={value:.6e}" in text
+    assert len(set(drawn.values())) == 8
+
+
+def test_copies_repeat_with_the_seed():
+    from measure.mismatch import seeded_copies
+    first = seeded_copies(LIBRARY, {"xa": "pair"}, 11, keep=["KITCELL_R"])[0]
+    assert first == seeded_copies(LIBRARY, {"xa": "pair"}, 11, keep=["KITCELL_R"])[0]
+    assert first != seeded_copies(LIBRARY, {"xa": "pair"}, 12, keep=["KITCELL_R"])[0]
+
+
+def test_copy_sigma_scales_with_fins():
+    from measure.mismatch import seeded_copies
+    wide = LIBRARY.replace("nfin=1\n", "nfin=16\n")
+    instances = {f"x{k}": "inv" for k in range(3000)}
+    drawn = seeded_copies(wide, instances, 2)[2]
+    narrow = np.array([drawn[f"x{k}.Np"] for k in range(3000)])
+    broad = np.array([drawn[f"x{k}.Nn"] for k in range(3000)])
+    assert np.std(narrow) == pytest.approx(0.015 / 2, rel=0.06)
+    assert np.std(broad) == pytest.approx(0.015 / 4, rel=0.06)
+
+
+@pytest.mark.parametrize("instances, seed", [({"xa": "pair"}, None), ({}, 1), ({"xa": "nosuch"}, 1)])
+def test_copies_need_a_seed_and_known_cells(instances, seed):
+    from measure.mismatch import seeded_copies
+    with pytest.raises(MeasureError):
+        seeded_copies(LIBRARY, instances, seed, keep=["KITCELL_R"])
+
+
+def test_kit_cell_not_kept_is_copied_with_offsets():
+    from measure.mismatch import seeded_copies
+    # a kit cell that is not named in keep is copied, and its devices get offsets too
+    text, _, drawn = seeded_copies(LIBRARY, {"xa": "pair"}, 1)
+    assert "xa.Xk.MM0" in drawn
