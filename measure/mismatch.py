@@ -141,8 +141,12 @@ def seeded_copies(library, instances, seed, keep=(), one_fin=SIGMA_ONE_FIN):
             word = line.strip()
             if word[:1].lower() == "x":
                 target = instance_target(word)
-                if target.lower() in bodies and target.lower() not in keep:
-                    children[word.split()[0]] = plan(f"{path}.{word.split()[0]}", target)
+                if target.lower() in keep:
+                    continue
+                if target.lower() not in bodies:
+                    raise MeasureError(f"{path}.{word.split()[0]}: subcircuit {target} is neither in the "
+                                       "library nor kept, so its devices would get no offsets")
+                children[word.split()[0]] = plan(f"{path}.{word.split()[0]}", target)
         devices = devices_in("\n".join(inner)) if any(DEVICE.match(l.split("$")[0].strip()) for l in inner) else []
         plans.append((path, name, copy, header, inner, ends, children, devices))
         return copy

@@ -115,7 +115,7 @@ def test_each_path_gets_its_own_copy():
     # the kit cell is left as it is, with no offsets and no copy
     assert "Xk m vss q vdd vss KITCELL_R" in text and "kitcell_r__" not in text.lower()
     assert text.count("delvtrand") == 8
-    # each copy carries its own draw, and the 1-fin device has twice the 4-fin device's sigma
+    # each copy carries its own draw
     for path, value in drawn.items():
         assert f"delvtrand={value:.6e}" in text
     assert len(set(drawn.values())) == 8
@@ -151,3 +151,10 @@ def test_kit_cell_not_kept_is_copied_with_offsets():
     # a kit cell that is not named in keep is copied, and its devices get offsets too
     text, _, drawn = seeded_copies(LIBRARY, {"xa": "pair"}, 1)
     assert "xa.Xk.MM0" in drawn
+
+
+def test_child_neither_in_library_nor_kept_fails():
+    from measure.mismatch import seeded_copies
+    # a cell that the library does not define and keep does not name would be left without offsets
+    with pytest.raises(MeasureError, match="KITCELL_R"):
+        seeded_copies(LIBRARY.replace(".subckt KITCELL_R", ".subckt OTHER_R"), {"xa": "pair"}, 1)
