@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/mdll.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff demo tables bands loop loop-full model logic clean dr1 dr2 dr5 curves injection wires
+.PHONY: test unit signoff demo tables bands loop loop-full model logic clean dr1 dr2 dr5 curves injection wires mismatch
 
 test: unit signoff
 
@@ -62,3 +62,8 @@ injection:
 JOBS ?= 4
 wires:
 	$(PYTHON) benches/wires.py --jobs $(JOBS) --signoff $(SIGNOFF)
+
+# Phase spacing and static phase error over 20 mismatch seeds at every corner, SEEDS=40 for more
+SEEDS ?= 20
+mismatch:
+	mkdir -p build && $(SIGNOFF) sim $(CONFIG) phases spe --corner tt,ss,ff -D seeds=$(SEEDS) --out build/mismatch | tee build/mismatch.txt

@@ -117,19 +117,25 @@ def free_deck(corner, band, vc, tstop):
     return "\n".join(lines) + "\n"
 
 
-def free_run(corner, band, vc, tag):
-    """(frequency, Lock or None, CPU seconds) of the free ring, 0 Hz if it is too slow to time."""
+def free_run(corner, band, vc, tag, edit=None):
+    """(frequency, Lock or None, CPU seconds) of the free ring, 0 Hz if it is too slow to time.
+
+    edit, when given, rewrites the deck (a seeded copy of the blocks); such runs are never reused.
+    """
     key = (corner.name, band, round(vc, 6))
-    if key in FREE_RUNS:
+    if edit is None and key in FREE_RUNS:
         return FREE_RUNS[key][:2] + (0.0,)
     tstop = FREE_NS * 1e-9
     name = f"{tag}_b{band}_{round(vc * 1e5):05d}"
-    result = simulate(corner, name, free_deck(corner, band, vc, tstop), tstop)
+    text = free_deck(corner, band, vc, tstop)
+    result = simulate(corner, name, edit(text) if edit else text, tstop)
     t, waves = result.waves["time"], result.waves
     rises = crossings(t, waves["v(p0)"], corner.vdd / 2)
     late = rises[rises >= SETTLE_NS * 1e-9]
     if len(late) < 3:
         say(f"  band {band:2d} vc {vc:.5f} V: stopped or too slow, {len(late)} edges after {SETTLE_NS} ns")
+        if edit is not None:
+            return 0.0, None, result.seconds
         FREE_RUNS[key] = (0.0, None, result.seconds)
         return FREE_RUNS[key]
     hertz = (len(late) - 1) / (late[-1] - late[0])
@@ -140,8 +146,10 @@ def free_run(corner, band, vc, tag):
     if not len(ref):
         raise MeasureError("no reference edge reached the multiplexer in the free run")
     say(f"  band {band:2d} vc {vc:.5f} V: {hertz / 1e9:.5f} GHz ({result.seconds:.1f} s CPU, {result.points} points)")
-    FREE_RUNS[key] = (hertz, Lock(band, vc, hertz, rises, fb, ref[0] - source[-1]), result.seconds)
-    return FREE_RUNS[key]
+    run = (hertz, Lock(band, vc, hertz, rises, fb, ref[0] - source[-1]), result.seconds)
+    if edit is None:
+        FREE_RUNS[key] = run
+    return run
 
 
 def find_lock(corner, target, tolerance=TOLERANCE):
@@ -279,13 +287,15 @@ def held_deck(corner, mode, lock, state, ref_times, tstop, detector=False, saved
     return "\n".join(lines) + "\n"
 
 
-def held_run(corner, mode, lock, state, name, arrival, tstop, **options):
+def held_run(corner, mode, lock, state, name, arrival, tstop, edit=None, **options):
     """One held run whose reference reaches the multiplexer at arrival.
 
     The counter must enter its last state in the cycle that holds the ring's own Nth edge, or it started
-    out of step with the ring.
+    out of step with the ring. edit, when given, rewrites the deck.
     """
     text = held_deck(corner, mode, lock, state, [arrival - lock.ref_delay], tstop, **options)
+    if edit is not None:
+        text = edit(text)
     result = simulate(corner, name, text, tstop)
     devices = device_count(text, [corner.netlist, ROOT / "circuits/mdll.sp"])
     say(f"  {name}: {result.seconds:.1f} s CPU, {result.points} points, {devices} transistors, "

@@ -41,7 +41,11 @@ case whose fix is planned but not built.
      - serious
      - Every tap drives its output buffer and an equal internal buffer, and every internal buffer
        drives exactly one standard load inverter (counter, ``sel`` flop, detector or dummy).
-     - ``phases`` bench, not built yet.
+     - ``phases`` bench at every corner in both modes with seeds 1 to 5 in CI and 1 to 20 in
+       ``make mismatch``, and the ``spacing`` bench's steady row without mismatch (0.07, 0.19 and
+       0.03 ps at tt, ss and ff, at most 0.5 ps). Moving the counter onto the taps ``t4`` and ``t7``
+       gave 1.18 ps there (``tests/faults/counter_on_tap.patch``, doc/runs.md). ``phase_spacing``
+       misses for other reasons (S1, T9) and is listed in ``signoff/pending``.
    * - DR4
      - Gain trim held the wrong product and ignored the resistor's kick.
      - serious
@@ -84,7 +88,9 @@ case whose fix is planned but not built.
      - CI time could not hold at the planned simulation rate.
      - serious
      - Every bench's CPU cost is measured and tabled in the README. Ring benches start from ``.ic``.
-     - CPU table in ``README.md``.
+     - CPU table in ``README.md``, from the CI run of the commit that added the ``phases``,
+       ``spacing`` and ``spe`` benches; the whole run is over its 160 CPU-minutes and listed as
+       ``cpu-budget``.
    * - DR11
      - 10 % overlap left dead zones for band search at ``vmid``.
      - serious
@@ -95,7 +101,9 @@ case whose fix is planned but not built.
      - serious
      - Larger starving devices, cross-coupled pair of 8 fins a stage, one starving pair for both
        multiplexer paths.
-     - One-stage mismatch bench and ``phases``, not built yet.
+     - One-stage mismatch bench (0.530 ps at tt) and the ``phases`` bench: over 20 seeds the steady
+       spacing error reaches 3.75 ps (tt) and 4.61 ps (ss) at 3.0 GHz, so the stage sigma is still
+       too large for 3 ps (doc/runs.md, ``phase_spacing`` in ``signoff/pending``).
    * - DR13
      - A floor current lifted the lowest band above 2.8 GHz at ff.
      - serious
@@ -145,8 +153,10 @@ case whose fix is planned but not built.
        The offset at the ring is -1.57, +1.98 and -1.90 ps, because the multiplexer's path from
        ``ref`` against its path from ``p7`` changes sign at ss. Same stack on both paths is the fix.
      - ``settled_error_ps`` and ``static_offset_ps`` of the ``loop`` bench, ``offset_systematic`` and
-       ``detector_pump_offset`` of the ``offset`` bench; listed as ``static-offset`` and
-       ``offset_systematic`` in ``signoff/pending``.
+       ``detector_pump_offset`` of the ``spe`` bench's nominal comparisons (formerly the ``offset``
+       bench); listed as ``static-offset`` and ``offset_systematic`` in ``signoff/pending``. The
+       ``spe`` bench's nominal static phase error, +1.33, -1.77 and +1.70 ps, agrees with the ``loop``
+       bench within 0.5 ps at tt and ss and not at ff.
    * - L2
      - The ring's gain changes about 6:1 between ``vlo`` and ``vhi``.
      - serious
@@ -179,7 +189,8 @@ case whose fix is planned but not built.
      - The starving devices are far below DR12's size.
      - serious
      - The redrawn ring has 768-fin and 544-fin starving devices. The bench gives 0.530 ps at tt.
-     - One-stage mismatch bench over 20 seeds; listed as ``stage-mismatch``.
+     - One-stage mismatch bench over 20 seeds; listed as ``stage-mismatch``. The ``phases`` bench
+       over 20 seeds shows what it costs in spacing (DR12).
    * - L8
      - Power is 0.28 mW against 8 mW.
      - note
@@ -205,8 +216,9 @@ case whose fix is planned but not built.
      - The CPU budget left out the seeds and the faults.
      - serious
      - Each fault aims at a short bench: the tenfold zero resistor at ``model``, the Gray bits at
-       ``logic``.
-     - The CPU table in ``README.md`` from the CI run.
+       ``logic``, the missing dummy multiplexer at the nominal ``spacing`` bench. CI runs seeds 1 to
+       5 of the ``phases`` and ``spe`` benches, and ``make mismatch`` runs 1 to 20.
+     - The CPU table in ``README.md`` from the CI run; over budget, listed as ``cpu-budget``.
    * - P3
      - The ``force_up`` gain measurement overshoots the band.
      - serious
@@ -218,7 +230,10 @@ case whose fix is planned but not built.
      - Static phase error was defined at the detector's pins.
      - serious
      - It is taken at the ring, on both rails.
-     - ``static_offset_ps`` in the ``loop`` bench's transistor run; the ``spe`` bench is not built yet.
+     - ``static_offset_ps`` in the ``loop`` bench's transistor run and the ``spe`` bench at every
+       corner over seeds 1 to 5 (``make mismatch``: 1 to 20). Mismatch moves the pump's zero by up to
+       38 ps through its amplifier's 4-fin input pair, so ``static_phase_error`` is listed in
+       ``signoff/pending``.
    * - P5
      - The hold check read the sign at the detector alone.
      - moderate
@@ -239,7 +254,8 @@ case whose fix is planned but not built.
        next fix (doc/failures.md, doc/runs.md).
      - ``period_spread`` (project row of the ``loop`` bench, at most 0.2 ps) and ``edge_spur_dbc`` at
        every corner, pending with the final CI run's figures; injection bench runs at 40 % and 60 %
-       reference duty in doc/runs.md.
+       reference duty in doc/runs.md. The ``phases`` bench sees the same period 4.3 to 5.6 ps short
+       without mismatch.
    * - S2
      - The injected cycle remembers the previous cycle's error (+0.12, -0.52 and +0.29 ps/ps fitted at
        tt, ss and ff), so at ss the loop's errors alternate after a step.

@@ -61,8 +61,13 @@ run of commit 112ad42, whose circuits and benches are those of this commit.
 | `period_spread` (project) | at most 0.2 ps | 6.99 ps, not met | ff (tt 4.84, ss 4.25) | `loop` transistor run's `p0` edges, CI run, schematic |
 | `edge_spur_dbc` (project, stretch) | at most -40 dBc | -26.9 dBc, not met | ff (tt -31.5, ss -36.2) | `loop` transistor run's `p0` edges, CI run, schematic |
 | `detector_stuck_up` (project) | at most -15 ps | -31.78 ps | ff | `detector`, CI run, schematic |
-| `offset_systematic` (project) | -1 to 1 ps | +1.98 ps, not met | ss (tt -1.58, ff -1.90) | `offset`, CI run, schematic |
-| `detector_pump_offset` (project) | -1 to 1 ps | -0.80 ps | ff (tt -0.77, ss -0.45) | `offset`, CI run, schematic |
+| `offset_systematic` (project) | -1 to 1 ps | +1.98 ps, not met | ss (tt -1.58, ff -1.90) | `spe` nominal comparisons, CI run, schematic |
+| `detector_pump_offset` (project) | -1 to 1 ps | -0.80 ps | ff (tt -0.77, ss -0.45) | `spe` nominal comparisons, CI run, schematic |
+| `static_phase_error` | at most 4 ps | 38.45 ps, not met | ff, seed 3 (tt 30.20, ss 26.87) | `spe`, seeds 1 to 5, CI run, schematic |
+| `phase_spacing` | at most 3 ps | 15.46 ps, not met | tt, N = 12, seed 4 (ss 5.82, ff 15.11) | `phases`, seeds 1 to 5, CI run, schematic |
+| `spacing_nominal` (project) | at most 1 ps | 13.84 ps, not met | tt, N = 12 (ss 4.30, ff 13.46) | `phases` nominal run, CI run, schematic |
+| `spacing_nominal_quiet` (project) | at most 1 ps | 1.64 ps, not met | ss, N = 16 (tt 0.68, ff 0.81) | `spacing`, CI run, schematic |
+| `spacing_steady` (project) | at most 0.5 ps | 0.19 ps | ss, N = 16 (tt 0.08, ff 0.03) | `spacing`, CI run, schematic |
 | `sel_end_extra_edges` (project) | 0 | 0 | tt, ss and ff | `sel_end`, CI run, schematic |
 | `sel_end_dn_pulses` (project) | at least 1 | 1 | tt, ss and ff | `sel_end`, CI run, schematic |
 | `jtf_bandwidth` | 6 to 12 MHz | 6.87 MHz | ss (tt 7.96, ff 8.08) | `model`, CI run, model with the measured injection memory |
@@ -74,8 +79,9 @@ run of commit 112ad42, whose circuits and benches are those of this commit.
 | `logic_failures` | 0 | 0 | | `logic`, CI run, model |
 | `logic_cases` | at least 7 | 11 | | `logic`, CI run, model |
 
-Both planted faults were caught in the CI run: the tenfold zero resistor fails `jtf_peaking`, and the
-swapped Gray bits fail `logic_failures`.
+The three planted faults were caught in the CI run: the tenfold zero resistor fails `jtf_peaking`,
+the swapped Gray bits fail `logic_failures`, and stage 1 without its dummy multiplexer path fails
+`spacing_steady` (0.75 ps at tt in a run before commit).
 
 The start-up sequence on each corner's plant sets the pump to 72 (tt), 100 (ss) and 39 (ff) units of
 0.16 µA, all in range 0, in bands 3, 3 and 2, and the `loop` bench runs with that trim. In lock at
@@ -103,8 +109,16 @@ tt and gives 0.40 to 0.44 ps of jitter from pump, filter and bias, but its clamp
 so it is not in `circuits/` yet (doc/runs.md, "Whole signoff run of the follower redraw", and
 doc/failures.md).
 
-The rows `phase_spacing`, `static_phase_error` and the flow's rows have no bench yet.
-`signoff/pending` gives the reason for every row that is not met, with its figure.
+The flow's rows have no bench yet. `signoff/pending` gives the reason for every row that is not met,
+with its figure.
+
+Phase spacing misses before any mismatch. In the output cycle that ends with the injection `sel`
+rises while `p4` is still rising, so for N = 12 `ck180` comes about 13.8 ps late at tt and ff, and
+the period that holds the reference's falling edge is 4 to 6 ps short. Over 20 seeds
+(`make mismatch`) the worst error is 18.0 ps (tt), 9.1 ps (ss) and 16.6 ps (ff), and mismatch alone
+gives up to 4.6 ps of steady spacing error at 3.0 GHz. The static phase error is 1.3 to 1.8 ps
+without mismatch, but the pump's replica amplifier has a 4-fin input pair, and its offset moves the
+pump's zero by up to 38 ps over five seeds (doc/runs.md).
 
 The tuning curves of the redrawn ring at tt (`make curves`, commit 342dd93, schematic):
 
@@ -160,6 +174,7 @@ The recorded runs of the design review run on `signoff sim` too, from `benches/r
 | `make dr5` | the `loop` bench at tt on a copy with the detector's enable held low (DR5) |
 | `make curves` | the ring's tuning curves at tt, written to `doc/tuning_curves.csv` and `.png` |
 | `make injection CORNER=ss DUTY=0.4` | one realignment run at the lock point: the injection's memory by lag, every free period, stage 0's inner nodes, the bias steps at each edge and power |
+| `make mismatch` | the `phases` and `spe` benches with seeds 1 to 20 at tt, ss and ff (`SEEDS=40` for more), about an hour of wall time on three cores |
 | `make wires JOBS=8` | every bench at every corner with `wscale` 1 and 2, then `doc/wire_loads.md` with each row's margin at both and its change |
 
 ## Pins
@@ -238,6 +253,47 @@ The realignment run holds `vc` on the filter's capacitors, never on a source, an
 reset while it runs. No bench reads a run that another bench or an earlier run made, so the `loop`
 bench pays for the `model` bench's block runs again.
 
+## How phase spacing is measured
+
+The `phases` bench holds the ring, taps, output buffers with a kit flop on every phase, the edge
+counter and the reference buffer, with injection on, at 3.0 and 4.0 GHz. A search of free runs puts the
+ring on the band and `vc` for N fref, a run of the counter alone gives its state a few cycles before
+its last, and the held runs start from `.ic`. Short probe runs move the reference until it reaches the
+multiplexer within 0.3 ps of the ring's own `p7` edge, so the figure holds no static phase error (the
+`spe` bench gives that), and then one run covers the N output cycles around the injection: the cycle
+that ends with the injected `ck0` edge and the N - 1 free cycles after it, which hold the reference's
+falling edge.
+
+In every one of those cycles each phase's rising edge is compared with the cycle's own `ck0` edge plus
+k pitches, and the next cycle's `ck0` with eight pitches. The pitch is an eighth of the median period
+of the cycles after the injection, which the loop would hold at T_ref/N. `worst_error_ps` is the
+largest such error over every cycle, both modes and the seeds.
+
+Mismatch is a threshold offset (`delvtrand`) of 15 mV/sqrt(nfin) sigma on every transistor of the
+ring, taps, output buffers, counter, reference buffer and tap loads. Each block instance gets its own
+seeded copy of its subcircuits (`measure/mismatch.py`), and the kit's reference driver and flops carry
+none. CI runs seeds 1 to 5 at every corner and in both modes (`seeds` in `signoff/mdll.toml`), and
+`make mismatch` runs seeds 1 to 20. Each seed's ring is moved to its own `vc` for N fref within 0.2 %,
+as the loop would, because the bias mirrors' mismatch moves the whole ring by several per cent.
+
+The `spacing` bench is the nominal run alone, at a 2 ps step. Its project rows hold the largest error
+over the cycles that hold no reference edge to 1 ps, and each phase's median error over those cycles,
+the spacing that every settled cycle repeats, to 0.5 ps. The dummy-multiplexer fault is aimed at the
+second.
+
+## How the static phase error is measured
+
+The static phase error is the injected cycle's stage-0 interval less the free cycles', in lock, on
+both rails. The `spe` bench holds the reference buffer, the ring at its lock point for 4.0 GHz with
+its taps and loads, the multiplexer, the detector and the pump, with the ring's gain measured at the
+corner. Three comparisons, each a run of its own, impose input errors around the detector's zero, and
+the detector and pump offset is the error at zero net charge. The path differences (`ref` to `ref_pd`
+against `p7` to `u7`, and the multiplexer's two paths on each rail) are added, and so is the shift that
+the pump's ripple on `vc` gives the ring's Nth edge, from the charge's first moment at zero net charge,
+the filter's R, C1 and C2 and the ring's gain. The nominal run repeats the comparisons with the pump at
+0.28 and 0.38 V for `detector_pump_offset` and `offset_systematic`. Each seed gets its own lock point,
+pump settling and three comparisons, and `worst_ps` is the largest magnitude over the seeds and rails.
+
 ## Simulation cost
 
 Every row comes from the clean-clone CI run of commit 112ad42, made with nothing else running on the
@@ -272,7 +328,7 @@ is about 53 of them.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top level `mdll.sp` |
-| `benches/` | command benches (`bands.py`, `loop.py`, `model.py`, `logic.py`, `detector.py`), the realignment run of the `model` bench and its placed cycles (`realign.py`), recorded runs (`dr1.py`, `dr2.py`, `curves.py`, configured in `review.toml`), the wire-load table's generator (`wires.py`), the settling run's stand-ins in `standins/` |
+| `benches/` | command benches (`bands.py`, `loop.py`, `model.py`, `logic.py`, `detector.py`, `spe.py`, `sel_end.py`, and `phases.py` for both the `phases` and `spacing` benches), the realignment run of the `model` bench and its placed cycles (`realign.py`), recorded runs (`dr1.py`, `dr2.py`, `curves.py`, configured in `review.toml`), the wire-load table's generator (`wires.py`), the settling run's stand-ins in `standins/` |
 | `model/` | phase-domain model: the plant the logic closes its loops around, the cycle model, noise and parameter extraction |
 | `logic/` | SystemVerilog logic at the reference rate, and its cocotb testbench in `tb/` |
 | `measure/` | waveform measurements used by the benches |

@@ -37,7 +37,12 @@ with parameters from schematic block runs at the same corner.
 | Transistor run, spread of the three judged cycles before the step | 0.16 ps | 0.15 ps | 0.09 ps | at most 0.2 ps, else refused | loop transistor run, schematic |
 | Bad cycles after a 20 ps reference step | 1 | 0 | 1 | 0 | loop transistor run, schematic |
 | Model against transistors after the step | 80.1 % | 59.4 % | 178.7 % | at most 20 % | loop transistor run and model |
-| Systematic offset at the ring | -1.58 ps | +1.98 ps | -1.90 ps | -1 to 1 ps (project) | offset, schematic |
+| Systematic offset at the ring | -1.58 ps | +1.98 ps | -1.90 ps | -1 to 1 ps (project) | spe nominal comparisons, schematic |
+| Static phase error without mismatch (injected less free interval) | +1.33 ps | -1.77 ps | +1.70 ps | | spe, schematic |
+| Static phase error, worst of seeds 1 to 5 | 30.20 ps | 26.87 ps | 38.45 ps | at most 4 ps | spe, schematic |
+| Phase spacing error without mismatch, 4.0 / 3.0 GHz | 4.73 / 13.84 ps | 4.27 / 4.30 ps | 6.45 / 13.46 ps | at most 1 ps (project) | phases, schematic |
+| Phase spacing error, worst of seeds 1 to 5 | 15.46 ps | 5.82 ps | 15.11 ps | at most 3 ps | phases, schematic |
+| Steady phase spacing without mismatch | 0.08 ps | 0.19 ps | 0.03 ps | at most 0.5 ps (project) | spacing, schematic |
 | Supply power in lock at 4.0 GHz | 5.99 mW | 5.54 mW | 6.50 mW | at most 8 mW at tt | loop transistor run, schematic |
 | Free output period spread in lock | 4.84 ps | 4.25 ps | 6.99 ps | at most 0.2 ps (project) | loop transistor run, schematic |
 | Reference spur from the `p0` edges | -31.5 dBc | -36.2 dBc | -26.9 dBc | at most -40 dBc (stretch) | loop transistor run, schematic |
@@ -102,5 +107,9 @@ The reference mirror's device `Nref` in `circuits/cp.sp` sets the unit.
   its path from `p7` differently at ss than at tt and ff.
 - In lock the output period that holds the reference's falling edge is about 4 ps short, which gives
   a reference spur of -27 to -36 dBc at the ring.
+- The select hand-over delays `ck180` by up to 14 ps in the output cycle before each injection at
+  3.0 GHz, and with mismatch the phases lie up to 18 ps from ideal spacing over 20 seeds, against 3 ps.
+- The pump's replica amplifier offset moves the static phase error by up to 38 ps with mismatch,
+  against 4 ps.
 - With every band at 0.3 of its frequency, the ss plant still reaches 4.0 GHz inside the `vc`
   window, so the logic's case for a ring that cannot reach its target does not end in `cal_fail` at ss.

@@ -581,6 +581,32 @@ holds the run's settled error, but it moved only the band polynomial, while the 
 reads its tabled curve. Every level then gave the same error (-27.3 ps at ss) and the comparison
 stopped. The level now moves the table too.
 
+## Phase spacing and static phase error
+
+**The select hand-over delays `p4` before the injection.** On the `phases` bench without mismatch,
+`ck180` in the output cycle that ends with the injection came 13.8 ps late for N = 12 at tt and
+13.5 ps at ff, and that cycle was 6 to 9 ps long. The counter's `sel` rises while `p4` is still
+rising (156 ps into the 334 ps cycle at tt, where `p4` crosses at 181 ps against an ideal 167 ps),
+and path a's unclamped inner nodes share their charge with `p4` as it takes over. The counter's own
+delay sets that edge, so its place against `p4` changes with corner and mode. Placing each `sel` edge
+with a ring phase and clamping the idle path's inner nodes to the level that the output has at the
+hand-over is the fix. It is not in the landed ring, and `phase_spacing` and `spacing_nominal` stand in
+`signoff/pending`.
+
+**Mismatch spreads the phases by up to 4.6 ps at 3.0 GHz.** Over 20 seeds the steady spacing error
+(each phase's median error over the settled cycles, from the cycle's `ck0`) reached 3.75 ps at tt and
+4.61 ps at ss for N = 12. The ring's stage sigma of about 0.53 ps at tt adds up over the four stages
+from `ck0` to `ck180`, and it grows with the stage delay. Larger starving and data devices, or a
+measure of spacing that takes out the common offset of a cycle, would bring it down. Neither is made
+here.
+
+**The pump's amplifier offset moves the detector's zero by up to 38 ps.** With mismatch on every
+block the `spe` bench gave -30.2 ps (tt), -26.9 ps (ss) and -38.5 ps (ff) at seed 3. With only the
+pump seeded, the zero moved 16.7 and 20.5 ps at seeds 1 and 3, and with only the detector seeded
+0.2 and 1.5 ps. The replica amplifier's 4-fin input pair leaves the dump node 21 to 27 mV from `vc`,
+so the UP and DN currents differ while both conduct. A larger input pair is the fix. It is not made
+here, and `static_phase_error` stands in `signoff/pending`.
+
 ## Rows still missed after three attempts
 
 The attempts below were each a version of the ring or of the `loop` bench that ran on the benches

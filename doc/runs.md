@@ -1024,3 +1024,90 @@ mean, against +3.25, +3.23, +2.61 and +2.11 ps from the `model` bench's plant: t
 later. The step cycle itself read -18.5 (tt), -19.3 (ss) and -17.5 ps (ff) for a 20 ps step, because
 the late reference edge moves the ring's own Nth edge as it arrives. The README tables the CPU of
 every bench in this run.
+
+## CI run of commit 3f5b237
+
+The clean-clone `.ci/run` of commit 3f5b237 (empty HOME, eight cores) ended in SIGNOFF OPEN with exit 0:
+699 unit tests passed, 21 of 32 spec items passed with every failure on the pending list, and both
+planted faults were caught. Its benches were those of commit 112ad42. Other simulations shared the
+machine during its fault runs, so its CPU figures are not tabled.
+
+## Phase spacing, nominal and over 20 seeds
+
+The `phases` bench ran at tt, ss and ff with seeds 1 to 20 (`make mismatch`, before commit, schematic,
+with other simulations sharing the machine). Figures are the largest error of any phase from ideal
+spacing over the N output cycles around one injection, with the reference placed within 0.3 ps of the
+ring's own `p7` edge (every placement came within 0.30 ps).
+
+| Corner | N | Nominal | Worst of seeds 1 to 5 | Worst of seeds 1 to 20 | Where the worst lies |
+|---|---|---|---|---|---|
+| tt | 16 | 4.73 ps | 4.83 ps (seed 1) | 4.95 ps (seed 9) | period that holds the reference's falling edge |
+| tt | 12 | 13.84 ps | 15.46 ps (seed 4) | 18.00 ps (seed 10) | `ck180` in the cycle that ends with the injection |
+| ss | 16 | 4.27 ps | 4.33 ps (seed 5) | 4.85 ps (seed 6) | falling-edge period; seed 6 at `ck45` after the injection |
+| ss | 12 | 4.30 ps | 5.82 ps (seed 4) | 9.15 ps (seed 6) | `ck225` in the cycle that ends with the injection |
+| ff | 16 | 6.45 ps | 7.09 ps (seed 1) | 10.44 ps (seed 16) | the cycle that ends with the injection |
+| ff | 12 | 13.46 ps | 15.11 ps (seed 5) | 16.62 ps (seed 10) | `ck180` in the cycle that ends with the injection |
+
+Two systematic errors set the nominal figures. In the output cycle that ends with the injection,
+`sel` rises while `p4` is still rising (at tt for N = 12, `sel` crosses 156 ps into the 334 ps cycle
+and `p4` at 181 ps against its ideal 167 ps), so `ck180` comes 13.8 ps late and the rest of the cycle
+follows it: the period that ends with the injected edge is 8.9 ps long, because the ring's own `p7`
+edge, on which the reference was placed, is late too. For N = 16 at tt `sel` rises with `p4` and the
+same cycle is 2.3 ps long. The period that holds the reference's falling edge is 4.3 to 5.6 ps short
+at every corner (S1). Mismatch adds up to 4.5 ps in the cycles with no reference edge.
+
+Each phase's median error over the cycles with no reference edge (the steady spacing, measured from
+the cycle's own `ck0`) is at most 0.07 ps (tt), 0.19 ps (ss) and 0.03 ps (ff) without mismatch. Over
+seeds 1 to 20 it spans 0.76 to 2.88 ps (tt), 1.04 to 3.61 ps (ss) and 0.60 to 2.62 ps (ff) for
+N = 16, and 0.93 to 3.75, 1.31 to 4.61 and 0.73 to 3.41 ps for N = 12, so mismatch alone would miss
+the 3 ps row at 3.0 GHz at tt and ss, where the stage delay is longest. The one-stage bench's
+0.53 ps stage sigma at tt, added over the four stages from `ck0` to `ck180`, gives about 1.1 ps of
+sigma there.
+
+## Dummy multiplexer left off, counter on a tap, and the step
+
+These ran once on copies at tt before commit (schematic), with the `spacing` bench unless a
+1 ps step is named.
+
+| Change | Step | Steady error (N = 16, 12) | Largest error over quiet cycles (N = 16, 12) |
+|---|---|---|---|
+| none | 1 ps | 0.070, 0.074 ps | 0.663, 0.555 ps |
+| none | 2 ps | 0.064, 0.076 ps | 0.677, 0.577 ps |
+| stage 1 without its dummy path (`tests/faults/dummy_mux_off.patch`) | 2 ps | 0.746, 0.722 ps | 0.818, 0.934 ps |
+| counter on `t4` and `t7` (`tests/faults/counter_on_tap.patch`) | 2 ps | 1.077, 1.178 ps | 1.308, 1.442 ps |
+
+At a 1 ps step the dummy fault gave a steady error of 0.75 and 0.73 ps at tt, 0.76 and 0.78 ps at ss
+and 0.62 and 0.61 ps at ff, against 0.07, 0.19 and 0.03 ps without it, and a largest error over the
+quiet cycles of 0.81 to 0.95 ps at tt, 1.58 to 1.80 ps at ss (1.45 to 1.64 ps without it) and 0.61 to
+0.63 ps at ff. The missing dummy moves `ck45` by about 0.75 ps in every cycle, inside the 1 ps row over
+the quiet cycles, so the fault is aimed at the steady row (0.5 ps), which it fails at every corner.
+`phase_spacing` fails with and without the fault, so it cannot count the fault as caught.
+
+At 2 ps the every-cycle figure of the nominal run came out 13.50 ps against 13.84 ps at 1 ps (tt,
+N = 12) and 4.69 against 4.73 ps (N = 16), so the `phases` bench keeps a 1 ps step, and the `spacing`
+bench, whose quiet and steady figures moved by at most 0.02 ps, runs at 2 ps.
+
+## Static phase error over five seeds
+
+The `spe` bench ran at tt, ss and ff with seeds 1 to 5 before commit (schematic, other simulations
+sharing the machine, 5.6 to 8.3 CPU-minutes a corner). Figures are the injected stage-0 interval less
+the free one, worst rail, in ps.
+
+| Corner | Pump offset | Path offset | `offset_ps` | Ripple | Nominal | Seeds 1 to 5 |
+|---|---|---|---|---|---|---|
+| tt | -0.770 | -0.805 | -1.575 | 0.0020 | +1.331 | -21.88, +11.63, -30.20, -9.95, -8.50 |
+| ss | -0.449 | +1.859 | +1.979 | 0.0050 | -1.774 | -21.89, +9.73, -26.87, -12.16, -8.65 |
+| ff | -0.797 | -1.106 | -1.903 | 0.0056 | +1.700 | -27.81, +12.46, -38.45, -12.77, -13.55 |
+
+`offset_ps` keeps the offset bench's sign (free interval less injected, worst over three pump
+voltages), so the nominal figure at the lock point has the other sign. Against the `loop` bench's
+`static_offset_ps` (+1.64, -1.50 and +3.93 ps in the CI run of 112ad42) it agrees within 0.5 ps at tt
+and ss and lies 2.2 ps away at ff. A run of the detector and pump on the real filter in place of the
+ideal `vc` source moved the zero by +0.49 ps (tt), +0.23 ps (ss) and +1.25 ps (ff), in the direction
+that lowers the `spe` figure, so it does not explain ff.
+
+Seeding one block at a time at tt placed the cause of the large seeded figures in the pump: with only
+the pump seeded the zero moved 16.7 ps (seed 1) and 20.5 ps (seed 3), and with only the detector
+seeded 0.2 and 1.5 ps. The replica amplifier's 4-fin input pair leaves the dump node 21 to 27 mV from
+`vc` in those seeds. At ff four of the five seeds stopped at a 2 ps step at the kit buffer's output
+and ran again at 1 ps.
