@@ -385,15 +385,16 @@ def main_deck(corner, band, vc_ring, vc_pump, trim, period, state, arrivals, anc
     return "\n".join(lines) + "\n", arrivals, tstop
 
 
-def offset_run(corner, band, vc_ring, vc_pump, trim, period, state, idle, arrivals, anchors, name, blocks=NOMINAL):
-    text, arrivals, tstop = main_deck(corner, band, vc_ring, vc_pump, trim, period, state, arrivals, anchors)
+def stepped_run(corner, blocks, name, text, tstop):
+    """(result, deck text) of one run, repeated at a 1 ps step when the 2 ps run fails.
 
-    # Repeat a failed run at a 1 ps step, since the kit buffer's output can stop a 2 ps run at ff. A
-    # seed's later runs then start at 1 ps, because its copies tend to stop every 2 ps run.
+    The kit buffer's output can stop a 2 ps run at ff. A seed's later runs then start at 1 ps, because
+    its copies tend to stop every 2 ps run.
+    """
     if blocks.step != STEP:
         text = text.replace(f" 0 {STEP}\n", f" 0 {blocks.step}\n")
     try:
-        result = blocks.run(corner, name, text, tstop)
+        return blocks.run(corner, name, text, tstop), text
     except MeasureError as error:
         if blocks.step != STEP:
             raise
@@ -402,6 +403,12 @@ def offset_run(corner, band, vc_ring, vc_pump, trim, period, state, idle, arriva
         result = blocks.run(corner, name, text, tstop)
         if blocks.names:
             blocks.step = "1p"
+        return result, text
+
+
+def offset_run(corner, band, vc_ring, vc_pump, trim, period, state, idle, arrivals, anchors, name, blocks=NOMINAL):
+    text, arrivals, tstop = main_deck(corner, band, vc_ring, vc_pump, trim, period, state, arrivals, anchors)
+    result, text = stepped_run(corner, blocks, name, text, tstop)
     devices = device_count(blocks.deck(text), [corner.netlist, ROOT / "circuits/mdll.sp"])
     say(f"spe: pump at {vc_pump:.4f} V: {result.seconds:.1f} s CPU, {result.points} points, {devices} transistors, "
         f"{result.seconds / result.points / devices * 1e6:.1f} us per device-step")
@@ -438,7 +445,7 @@ def own_edge(corner, band, vc, trim, period, state, blocks=NOMINAL):
     launch = [LAUNCH]
     wanted = schedule(period)[1]
     text, _, tstop = main_deck(corner, band, vc, vc, trim, period, state, launch, launch, wanted + period / 2)
-    result = blocks.run(corner, f"offset_{round(vc * 1e4):04d}_own", text, tstop)
+    result, _ = stepped_run(corner, blocks, f"offset_{round(vc * 1e4):04d}_own", text, tstop)
     edge = nearest_edge(crossings(result.waves["time"], result.waves["v(p7)"], corner.vdd / 2), wanted, period / 2)
     say(f"spe: the ring's own edge comes {(edge - wanted) * 1e12:+.1f} ps off the free period ({result.seconds:.1f} s CPU)")
     return edge, result.seconds
