@@ -40,7 +40,8 @@ simulations in ngspice. Nothing is drawn yet.
 Each figure names the run that made it. "Schematic" means the transistor netlists of `circuits/`
 with estimated wire loads, simulated in ngspice on the kit's models. "Model" means the phase-domain
 model with parameters from schematic block runs at the same corner. The CI run is the clean-clone
-run of commit 112ad42, whose circuits and benches are those of this commit.
+run of commit 5c2ec86, whose circuits and benches are those of this commit; every worst figure that it
+shares with the run of commit 112ad42 came out the same.
 
 | Row | Limit | Worst figure | Where | Run, source |
 |---|---|---|---|---|
@@ -63,11 +64,11 @@ run of commit 112ad42, whose circuits and benches are those of this commit.
 | `detector_stuck_up` (project) | at most -15 ps | -31.78 ps | ff | `detector`, CI run, schematic |
 | `offset_systematic` (project) | -1 to 1 ps | +1.98 ps, not met | ss (tt -1.58, ff -1.90) | `spe` nominal comparisons, CI run, schematic |
 | `detector_pump_offset` (project) | -1 to 1 ps | -0.80 ps | ff (tt -0.77, ss -0.45) | `spe` nominal comparisons, CI run, schematic |
-| `static_phase_error` | at most 4 ps | 38.45 ps, not met | ff, seed 3 (tt 30.20, ss 26.87) | `spe`, seeds 1 to 5, CI run, schematic |
-| `phase_spacing` | at most 3 ps | 15.46 ps, not met | tt, N = 12, seed 4 (ss 5.82, ff 15.11) | `phases`, seeds 1 to 5, CI run, schematic |
+| `static_phase_error` | at most 4 ps | 38.45 ps, not met | ff, seed 3 (tt 30.20, ss 26.87; nominal +1.33, -1.77, +1.70) | `spe`, seeds 1 to 5, CI run, schematic |
+| `phase_spacing` | at most 3 ps | 15.46 ps, not met | tt, N = 12, seed 4 (ss 5.82 seed 4, ff 15.11 seed 5) | `phases`, seeds 1 to 5, CI run, schematic |
 | `spacing_nominal` (project) | at most 1 ps | 13.84 ps, not met | tt, N = 12 (ss 4.30, ff 13.46) | `phases` nominal run, CI run, schematic |
-| `spacing_nominal_quiet` (project) | at most 1 ps | 1.64 ps, not met | ss, N = 16 (tt 0.68, ff 0.81) | `spacing`, CI run, schematic |
-| `spacing_steady` (project) | at most 0.5 ps | 0.19 ps | ss, N = 16 (tt 0.08, ff 0.03) | `spacing`, CI run, schematic |
+| `spacing_nominal_quiet` (project) | at most 1 ps | 1.616 ps, not met | ss, N = 16 (tt 0.677, ff 0.826) | `spacing`, CI run, schematic |
+| `spacing_steady` (project) | at most 0.5 ps | 0.190 ps | ss, N = 16 (tt 0.076, ff 0.046) | `spacing`, CI run, schematic |
 | `sel_end_extra_edges` (project) | 0 | 0 | tt, ss and ff | `sel_end`, CI run, schematic |
 | `sel_end_dn_pulses` (project) | at least 1 | 1 | tt, ss and ff | `sel_end`, CI run, schematic |
 | `jtf_bandwidth` | 6 to 12 MHz | 6.87 MHz | ss (tt 7.96, ff 8.08) | `model`, CI run, model with the measured injection memory |
@@ -81,7 +82,7 @@ run of commit 112ad42, whose circuits and benches are those of this commit.
 
 The three planted faults were caught in the CI run: the tenfold zero resistor fails `jtf_peaking`,
 the swapped Gray bits fail `logic_failures`, and stage 1 without its dummy multiplexer path fails
-`spacing_steady` (0.75 ps at tt in a run before commit).
+`spacing_steady` (0.746, 0.775 and 0.609 ps at tt, ss and ff against 0.5 ps).
 
 The start-up sequence on each corner's plant sets the pump to 72 (tt), 100 (ss) and 39 (ff) units of
 0.16 µA, all in range 0, in bands 3, 3 and 2, and the `loop` bench runs with that trim. In lock at
@@ -296,32 +297,31 @@ pump settling and three comparisons, and `worst_ps` is the largest magnitude ove
 
 ## Simulation cost
 
-Every row comes from the clean-clone CI run of commit 112ad42, made with nothing else running on the
-machine. It took about 50 minutes of wall time on eight cores, with the benches running at once (the
-spec 2143 s and the faults 624 s). Each bench says its own CPU (its process and its simulators) when it
+Every row comes from the clean-clone CI run of commit 5c2ec86, made with nothing else running on the
+machine. It took 56 minutes of wall time on eight cores, with the benches running at once (the spec
+2181 s and the faults 843 s). Each bench says its own CPU (its process and its simulators) when it
 ends, and the table takes those figures. No bench shares a run with another, so the `loop` bench makes
 every block run of the `model` bench again.
 
 | Bench | Transistors | Time points | CPU a corner (tt, ss, ff) | µs per device-step |
 |---|---|---|---|---|
-| `loop`, the `model` bench's block runs with its realignment run (nine reference edges) | 20 to 568 a run | 18,900 to 24,400 in the realignment run | 8.95, 7.45, 10.14 min | 28 to 33 |
-| `loop`, calibration and settling runs | 231 (stand-ins for ring and counter) | | 2.39, 2.31, 4.84 min | |
-| `loop`, placed cycles (three attempts at each corner) | 568 | 6,700 to 8,600 an attempt | 5.46, 4.29, 6.13 min | 20 to 30 |
-| `loop`, transistor run (sixteen reference edges) | 568 | 31,000 to 40,200 | 7.30, 6.21, 10.41 min | 21 to 27 |
-| `loop`, whole bench with the model's Python | | | 25.54, 21.78, 33.02 min | |
-| `model`, with the logic's cases | 20 to 568 a run | | 10.83, 8.59, 12.92 min | |
-| `bands` (-40 and 125 °C) | 212 a run | | 5.21, 4.96, 7.75 min | |
-| `offset` | 413 a run | | 2.88, 2.07, 3.91 min | |
-| `sel_end` | 708 a run | | 1.83, 1.92, 2.16 min | |
-| `detector` | 146 (pfd and cp) | | 0.82, 1.07, 1.01 min | |
-| `logic` (no corners) | | | 0.93 min | |
+| `loop`, with the `model` bench's block runs | 20 to 568 a run | | 20.43, 16.19, 26.23 min | |
+| `model`, with the logic's cases | 20 to 568 a run | | 7.68, 6.30, 8.81 min | |
+| `phases`, nominal and seeds 1 to 5 in both modes | 571 a held run | about 5,200 a held run | 15.30, 15.43, 15.91 min | 15 to 22 |
+| `spe`, nominal and seeds 1 to 5 | 418 a run | 880 to 900 a comparison | 6.33, 5.06, 8.34 min | 20 to 21 |
+| `spacing` (2 ps step) | 571 a held run | about 2,600 a held run | 2.60, 2.36, 2.38 min | |
+| `bands` (-40 and 125 °C) | 212 a run | | 3.73, 4.24, 5.79 min | |
+| `sel_end` | 708 a run | | 1.19, 1.21, 1.42 min | |
+| `detector` | 146 (pfd and cp) | | 0.87, 0.76, 0.76 min | |
+| `logic` (no corners) | | | 0.82 min | |
 
-The faults rerun `model` at every corner in a patched copy (8.56, 7.28 and 10.36 minutes) and `logic`
-once (0.86). The whole `signoff run` came to about 176 CPU-minutes: `loop` 80.3, `model` 32.3 and its
-fault 26.2, `bands` 17.9, `offset` 8.9, `sel_end` 5.9, `detector` 2.9 and `logic` with its fault 1.8.
-That is over the plan's 160 CPU-minutes, so `signoff/pending` lists it (`cpu-budget`). The realignment
-run, made once in each of the `model` bench, the `loop` bench and the resistor fault at every corner,
-is about 53 of them.
+The faults rerun `model` at every corner in a patched copy (7.02, 5.81 and 8.21 minutes), `spacing`
+at every corner (2.46, 2.23 and 2.15) and `logic` once (0.81). The whole `signoff run` came to about
+209 CPU-minutes: `loop` 62.9, `phases` 46.6, `model` 22.8 and its fault 21.0, `spe` 19.7, `bands`
+13.8, `spacing` 7.3 and its fault 6.8, `sel_end` 3.8, `detector` 2.4 and `logic` with its fault 1.6.
+That is over the plan's 160 CPU-minutes, and the mismatch benches with their fault take 80.5 against
+their 40, so `signoff/pending` lists it (`cpu-budget`). At this rate a two-core machine would need
+about 105 minutes for the sign-off alone.
 
 ## Repository
 

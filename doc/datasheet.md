@@ -20,7 +20,8 @@ phase-domain model, not with the transistor loop.
 
 ## Measured performance
 
-Figures come from the clean-clone CI run of commit 112ad42 (`signoff run signoff/mdll.toml`).
+Figures come from the clean-clone CI run of commit 5c2ec86 (`signoff run signoff/mdll.toml`), whose
+worst figures on the rows it shares with the run of commit 112ad42 came out the same.
 "Schematic" rows are transistor simulations in ngspice, "model" rows come from the phase-domain model
 with parameters from schematic block runs at the same corner.
 
@@ -42,7 +43,7 @@ with parameters from schematic block runs at the same corner.
 | Static phase error, worst of seeds 1 to 5 | 30.20 ps | 26.87 ps | 38.45 ps | at most 4 ps | spe, schematic |
 | Phase spacing error without mismatch, 4.0 / 3.0 GHz | 4.73 / 13.84 ps | 4.27 / 4.30 ps | 6.45 / 13.46 ps | at most 1 ps (project) | phases, schematic |
 | Phase spacing error, worst of seeds 1 to 5 | 15.46 ps | 5.82 ps | 15.11 ps | at most 3 ps | phases, schematic |
-| Steady phase spacing without mismatch | 0.08 ps | 0.19 ps | 0.03 ps | at most 0.5 ps (project) | spacing, schematic |
+| Steady phase spacing without mismatch | 0.08 ps | 0.19 ps | 0.05 ps | at most 0.5 ps (project) | spacing, schematic |
 | Supply power in lock at 4.0 GHz | 5.99 mW | 5.54 mW | 6.50 mW | at most 8 mW at tt | loop transistor run, schematic |
 | Free output period spread in lock | 4.84 ps | 4.25 ps | 6.99 ps | at most 0.2 ps (project) | loop transistor run, schematic |
 | Reference spur from the `p0` edges | -31.5 dBc | -36.2 dBc | -26.9 dBc | at most -40 dBc (stretch) | loop transistor run, schematic |

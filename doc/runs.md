@@ -1111,3 +1111,31 @@ the pump seeded the zero moved 16.7 ps (seed 1) and 20.5 ps (seed 3), and with o
 seeded 0.2 and 1.5 ps. The replica amplifier's 4-fin input pair leaves the dump node 21 to 27 mV from
 `vc` in those seeds. At ff four of the five seeds stopped at a 2 ps step at the kit buffer's output
 and ran again at 1 ps.
+
+## Static phase error over 20 seeds
+
+`make mismatch` ran the `spe` bench with seeds 1 to 20 at tt, ss and ff before commit 5c2ec86
+(schematic, with the `phases` runs done and nothing else but the bench's own corners on the machine).
+
+| Corner | Worst of seeds 1 to 20 | Mean, sigma over the seeds | CPU-minutes |
+|---|---|---|---|
+| tt | -30.20 ps (seed 3) | -3.3, 14.4 ps | 18.3 |
+| ss | -26.87 ps (seed 3) | -5.0, 11.9 ps | 14.7 |
+| ff | stopped at seed 12 | seeds 1 to 11 span -38.45 to +20.75 ps | 15.0 |
+
+At ff seed 12's own-edge run stopped at a 2 ps step at the kit buffer's output, and the bench then
+refused the corner. The comparisons already repeated such a run at 1 ps and the own-edge run did not;
+commit 5c2ec86 gives it the same repeat. The ff corner has not been run again with 20 seeds. A sigma of
+12 to 14 ps against the 4 ps limit comes from the pump's amplifier offset (section "Static phase error
+over five seeds").
+
+## CI run of commit 5c2ec86
+
+The clean-clone `.ci/run` of commit 5c2ec86 (empty HOME, nothing else running on the machine) ended in
+SIGNOFF OPEN with exit 0 after 56 minutes on eight cores: 723 unit tests passed, 22 of 35 spec items
+passed with every failure on the pending list, and all three planted faults were caught. The
+dummy-multiplexer fault gave a steady spacing error of 0.746, 0.775 and 0.609 ps at tt, ss and ff
+against 0.5 ps (0.076, 0.190 and 0.046 ps without it). The `phases` bench's seeds 1 to 5 gave the same
+figures as in `make mismatch`: worst 15.46 ps at tt (N = 12, seed 4), 5.82 ps at ss and 15.11 ps at ff.
+The `spe` bench gave 30.20, 26.87 and 38.45 ps at seed 3 and a nominal +1.33, -1.77 and +1.70 ps. The
+README tables the CPU of every bench in this run (about 209 CPU-minutes in all).
