@@ -1121,13 +1121,15 @@ and ran again at 1 ps.
 |---|---|---|---|
 | tt | -30.20 ps (seed 3) | -3.3, 14.4 ps | 18.3 |
 | ss | -26.87 ps (seed 3) | -5.0, 11.9 ps | 14.7 |
-| ff | stopped at seed 12 | seeds 1 to 11 span -38.45 to +20.75 ps | 15.0 |
+| ff | refused at seed 12 | seeds 1 to 11 span -38.45 to +20.75 ps | 15.0 |
 
-At ff seed 12's own-edge run stopped at a 2 ps step at the kit buffer's output, and the bench then
-refused the corner. The comparisons already repeated such a run at 1 ps and the own-edge run did not;
-commit 5c2ec86 gives it the same repeat. The ff corner has not been run again with 20 seeds. A sigma of
-12 to 14 ps against the 4 ps limit comes from the pump's amplifier offset (section "Static phase error
-over five seeds").
+At ff seed 12's own-edge run stopped at a 2 ps step, and the bench then refused the corner. Commit
+5c2ec86 repeats that run at 1 ps as the comparisons already did, and `make mismatch` was run again at
+ff on that commit: seeds 1 to 11 gave the same figures, and seed 12's own-edge run stopped at 1 ps too
+(ngspice exited with 1 after singular-matrix warnings at inner nodes of the seeded reference buffer
+and detector), so the bench refused the corner again and ff has no 20-seed figure. A sigma of 12 to
+14 ps against the 4 ps limit comes from the pump's amplifier offset (section "Static phase error over
+five seeds").
 
 ## CI run of commit 5c2ec86
 
