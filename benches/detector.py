@@ -3,7 +3,8 @@
 
 import sys
 
-from runner import MeasureError, corner_from_environment, preamble, say, simulate
+from runner import MeasureError, corner_from_environment, preamble, say, simulate, trim_sources
+from measure import flags
 from measure.edges import pulse_time
 
 T_REF = 4e-9
@@ -63,8 +64,98 @@ def deck(corner, tstop):
     return "\n".join(lines) + "\n", refs
 
 
+# Flag runs. Errors are u7 less ref_pd, in ps. The sequence holds power-up and small errors after large
+# ones of either sign at the reference period. Each ladder rung follows a large error of its own sign,
+# so the flag must fall from high; 70 ps lies inside the detector's early range at ss (DN is cleared
+# when u7 falls, half a ring period after it rises).
+FLAG_FIRST = 1.0e-9
+FLAG_SEQUENCE = [0, 0, 0, 100, 0, 5, 0, 0, -100, 0, -5, 0, 0, 30, 10, 0, 0]
+FLAG_SMALL = 5
+FLAG_LARGE = 70
+FLAG_COARSE = list(range(6, 61, 6))
+FLAG_LADDER_PERIOD = 1e-9
+FLAG_TRIM = 72
+FLAG_VC = 0.33
+FLAG_STEP = "5p"
+SOURCE_OHMS = 200
+
+
+def flag_deck(corner, errors_ps, period, title="* detector window flags", first=FLAG_FIRST):
+    """pfd, cp and bias as the top level holds them, ref_pd and u7 through two tap inverters, en from a kit
+    buffer and each flag on a tap load. One comparison a reference cycle."""
+    vdd = corner.vdd
+    refs = [first + k * period for k in range(len(errors_ps))]
+    ref_edges = [(r, True) for r in refs] + [(r + period / 2, False) for r in refs]
+    ring_edges, window = [], []
+    for r, error in zip(refs, errors_ps):
+        nth = r + error * 1e-12
+        ring_edges += [(nth + j * T_OUT, True) for j in (-1, 0, 1)] + [(nth + (j + 0.5) * T_OUT, False) for j in (-1, 0, 1)]
+        window += [(nth - 150e-12, True), (nth + 80e-12, False)]
+
+    lines = [preamble(corner, title), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}", "vpd_en pd_en 0 {vdd}",
+             "vforce force_up 0 0", f"vvc vc 0 {FLAG_VC}"]
+    for name, edges in (("ref_pd", ref_edges), ("u7", ring_edges)):
+        lines += [f"v{name}_src {name}_drv 0 PWL({pwl(edges, vdd)})", f"r{name}_src {name}_drv {name}_src {SOURCE_OHMS}",
+                  f"x{name}_tap {name}_src {name}_t vdd 0 taps_inverter",
+                  f"x{name}_buf {name}_t {name} vdd 0 taps_inverter"]
+    lines += [f"ven_src en_drv 0 PWL({pwl(window, vdd)})", f"ren_src en_drv en_src {SOURCE_OHMS}",
+              "xen_buf en_src vdd 0 en BUFx2_ASAP7_75t_R",
+              "xpfd ref_pd u7 en pd_en up upb dn dnb lk_early lk_late vdd 0 pfd",
+              "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 tr6 trr force_up ibias vc vdd 0 cp",
+              "xbias bias_en ibias vlo vmid vhi vdd 0 bias",
+              "xload_early lk_early vdd 0 mdll_tapload", "xload_late lk_late vdd 0 mdll_tapload"]
+    lines += trim_sources(FLAG_TRIM)
+    stop = refs[-1] + 0.6 * period
+    # Gear integration, since trap stopped flag runs at ff on a too-small step at an input edge
+    lines += [".options method=gear reltol=1e-5 abstol=1e-10 klu", f".tran 1p {stop * 1e9:.4f}n 0 {FLAG_STEP} uic",
+              ".save v(lk_early) v(lk_late) v(ref_pd) v(u7)", ".end"]
+    return "\n".join(lines) + "\n", refs, stop
+
+
+def flag_readings(corner, name, errors_ps, period):
+    """Both flags read at each reference cycle's falling edge; returns them and the run's CPU seconds."""
+    text, refs, stop = flag_deck(corner, errors_ps, period)
+    result = simulate(corner, name, text, stop)
+    t, waves = result.waves["time"], result.waves
+    times = [r + period / 2 for r in refs]
+    early = flags.states(flags.levels_at(t, waves["v(lk_early)"], times), corner.vdd)
+    late = flags.states(flags.levels_at(t, waves["v(lk_late)"], times), corner.vdd)
+    return early, late, result.seconds
+
+
+def ladder_run(corner, name, rungs):
+    """Each rung after a large error of its own sign, on both sides; returns the late and early readings."""
+    errors = [value for rung in rungs for value in (FLAG_LARGE, rung, -FLAG_LARGE, -rung)]
+    early, late, seconds = flag_readings(corner, name, errors, FLAG_LADDER_PERIOD)
+    for k, rung in enumerate(rungs):
+        if late[4 * k] is not True or early[4 * k] is not False or early[4 * k + 2] is not True or late[4 * k + 2] is not False:
+            raise MeasureError(f"{name}: a {FLAG_LARGE} ps error before rung {rung} did not raise its own flag alone")
+    return [late[4 * k + 1] for k in range(len(rungs))], [early[4 * k + 3] for k in range(len(rungs))], seconds
+
+
+def flag_thresholds(corner, prefix="flag_ladder"):
+    """Late and early flag thresholds in ps from a coarse ladder and a 1 ps ladder inside its step, and CPU seconds."""
+    late, early, seconds = ladder_run(corner, f"{prefix}_coarse", FLAG_COARSE)
+    steps = {}
+    for side, readings in (("late", late), ("early", early)):
+        low, high = flags.bracket(FLAG_COARSE, readings)
+        steps[side] = list(range(int(low) + 1, int(high)))
+    fine_late, fine_early, more = ladder_run(corner, f"{prefix}_fine", steps["late"])
+    if steps["early"] != steps["late"]:
+        _, fine_early, extra = ladder_run(corner, f"{prefix}_fine_early", steps["early"])
+        more += extra
+    found = {}
+    for side, coarse, fine in (("late", late, fine_late), ("early", early, fine_early)):
+        rungs = sorted(zip(FLAG_COARSE + steps[side], coarse + fine))
+        found[side] = flags.threshold([rung for rung, _ in rungs], [reading for _, reading in rungs])
+        say(f"  {side} flag: " + " ".join(f"{rung}{'H' if reading else 'L'}" for rung, reading in rungs))
+    return found["late"], found["early"], seconds + more
+
+
 def main():
     corner = corner_from_environment()
+
+    # UP left on, ring early in every later cycle
     tstop = FIRST_REF + (CYCLES - 0.5) * T_REF
     text, refs = deck(corner, tstop)
     result = simulate(corner, "detector", text, tstop)
@@ -77,7 +168,24 @@ def main():
         dn = pulse_time(t, waves["v(dn)"], corner.vdd, r - T_REF / 2 + 0.1e-9, min(r + T_REF / 2 - 0.1e-9, t[-1]))
         nets.append((up - dn) * 1e12)
         say(f"detector: reference at {r * 1e9:.2f} ns, UP {up * 1e12:.1f} ps, DN {dn * 1e12:.1f} ps")
-    print(f"net_up_ps = {max(nets):.2f}")
+    print(f"net_up_ps = {max(nets):.2f}", flush=True)
+
+    # flags at power-up and after large errors, at the reference period
+    early, late, _ = flag_readings(corner, "flags", FLAG_SEQUENCE, T_REF)
+    for error, high_early, high_late in zip(FLAG_SEQUENCE, early, late):
+        say(f"flags: error {error:+4d} ps, lk_early {flags.label(high_early)}, lk_late {flags.label(high_late)}")
+    uncleared, judged = flags.uncleared(FLAG_SEQUENCE, early, late, FLAG_SMALL)
+    say(f"flags: {uncleared} of {judged} cycles within {FLAG_SMALL} ps leave a flag up")
+    print(f"flag_uncleared = {uncleared}", flush=True)
+
+    # thresholds, each rung after a large error
+    try:
+        late_ps, early_ps, _ = flag_thresholds(corner)
+    except MeasureError as error:
+        say(f"flag thresholds not measured: {error}")
+    else:
+        print(f"flag_late_ps = {late_ps:.1f}", flush=True)
+        print(f"flag_early_ps = {early_ps:.1f}", flush=True)
 
 
 if __name__ == "__main__":
