@@ -65,41 +65,39 @@ def deck(corner, tstop):
 
 
 # Flag runs. Errors are u7 less ref_pd, in ps. The sequence holds power-up and small errors after large
-# ones of either sign at the reference period. Each ladder rung follows a large error of its own sign,
-# so the flag must fall from high; 70 ps lies inside the detector's early range at ss (DN is cleared
-# when u7 falls, half a ring period after it rises).
+# ones of either sign at the reference period. Each ladder starts from a large error of its own sign and
+# steps down, so every rung finds the flag high until one clears it. 70 ps lies inside the detector's
+# early range at ss (DN is cleared when u7 falls, half a ring period after it rises).
 FLAG_FIRST = 1.0e-9
 FLAG_SEQUENCE = [0, 0, 0, 100, 0, 5, 0, 0, -100, 0, -5, 0, 0, 30, 10, 0, 0]
 FLAG_SMALL = 5
 FLAG_LARGE = 70
 FLAG_COARSE = list(range(6, 61, 6))
-FLAG_LADDER_PERIOD = 1e-9
+FLAG_LADDER_PERIOD = 0.6e-9
 FLAG_TRIM = 72
 FLAG_VC = 0.33
 FLAG_STEP = "5p"
-SOURCE_OHMS = 200
 
 
 def flag_deck(corner, errors_ps, period, title="* detector window flags", first=FLAG_FIRST):
-    """pfd, cp and bias as the top level holds them, ref_pd and u7 through two tap inverters, en from a kit
-    buffer and each flag on a tap load. One comparison a reference cycle."""
+    """pfd, cp and bias as the top level holds them, ref_pd and u7 each from a kit buffer through two tap
+    inverters, en from a kit buffer and each flag on a tap load. One comparison a reference cycle."""
     vdd = corner.vdd
     refs = [first + k * period for k in range(len(errors_ps))]
     ref_edges = [(r, True) for r in refs] + [(r + period / 2, False) for r in refs]
     ring_edges, window = [], []
     for r, error in zip(refs, errors_ps):
         nth = r + error * 1e-12
-        ring_edges += [(nth + j * T_OUT, True) for j in (-1, 0, 1)] + [(nth + (j + 0.5) * T_OUT, False) for j in (-1, 0, 1)]
+        ring_edges += [(nth + j * T_OUT, True) for j in (-1, 0)] + [(nth + (j + 0.5) * T_OUT, False) for j in (-1, 0)]
         window += [(nth - 150e-12, True), (nth + 80e-12, False)]
 
     lines = [preamble(corner, title), "vdd vdd 0 {vdd}", "vbias_en bias_en 0 {vdd}", "vpd_en pd_en 0 {vdd}",
              "vforce force_up 0 0", f"vvc vc 0 {FLAG_VC}"]
     for name, edges in (("ref_pd", ref_edges), ("u7", ring_edges)):
-        lines += [f"v{name}_src {name}_drv 0 PWL({pwl(edges, vdd)})", f"r{name}_src {name}_drv {name}_src {SOURCE_OHMS}",
+        lines += [f"v{name}_src {name}_drv 0 PWL({pwl(edges, vdd)})", f"x{name}_src {name}_drv vdd 0 {name}_src BUFx2_ASAP7_75t_R",
                   f"x{name}_tap {name}_src {name}_t vdd 0 taps_inverter",
                   f"x{name}_buf {name}_t {name} vdd 0 taps_inverter"]
-    lines += [f"ven_src en_drv 0 PWL({pwl(window, vdd)})", f"ren_src en_drv en_src {SOURCE_OHMS}",
-              "xen_buf en_src vdd 0 en BUFx2_ASAP7_75t_R",
+    lines += [f"ven_src en_drv 0 PWL({pwl(window, vdd)})", "xen_buf en_drv vdd 0 en BUFx2_ASAP7_75t_R",
               "xpfd ref_pd u7 en pd_en up upb dn dnb lk_early lk_late vdd 0 pfd",
               "xcp up upb dn dnb tr0 tr1 tr2 tr3 tr4 tr5 tr6 trr force_up ibias vc vdd 0 cp",
               "xbias bias_en ibias vlo vmid vhi vdd 0 bias",
@@ -123,30 +121,32 @@ def flag_readings(corner, name, errors_ps, period):
     return early, late, result.seconds
 
 
-def ladder_run(corner, name, rungs):
-    """Each rung after a large error of its own sign, on both sides; returns the late and early readings."""
-    errors = [value for rung in rungs for value in (FLAG_LARGE, rung, -FLAG_LARGE, -rung)]
+def ladder_run(corner, name, late_rungs, early_rungs):
+    """A large error and then the rungs from the largest down, late and then early; returns each side's readings
+    in the order of its rungs, and CPU seconds."""
+    late_down, early_down = sorted(late_rungs, reverse=True), sorted(early_rungs, reverse=True)
+    errors = [FLAG_LARGE] + late_down + [-FLAG_LARGE] + [-rung for rung in early_down]
     early, late, seconds = flag_readings(corner, name, errors, FLAG_LADDER_PERIOD)
-    for k, rung in enumerate(rungs):
-        if late[4 * k] is not True or early[4 * k] is not False or early[4 * k + 2] is not True or late[4 * k + 2] is not False:
-            raise MeasureError(f"{name}: a {FLAG_LARGE} ps error before rung {rung} did not raise its own flag alone")
-    return [late[4 * k + 1] for k in range(len(rungs))], [early[4 * k + 3] for k in range(len(rungs))], seconds
+    turn = len(late_down) + 1
+    if late[0] is not True or early[0] is not False or early[turn] is not True or late[turn] is not False:
+        raise MeasureError(f"{name}: a {FLAG_LARGE} ps error did not raise its own flag alone")
+    late_side, early_side = dict(zip(late_down, late[1:turn])), dict(zip(early_down, early[turn + 1:]))
+    return [late_side[rung] for rung in late_rungs], [early_side[rung] for rung in early_rungs], seconds
 
 
 def flag_thresholds(corner, prefix="flag_ladder"):
     """Late and early flag thresholds in ps from a coarse ladder and a 1 ps ladder inside its step, and CPU seconds."""
-    late, early, seconds = ladder_run(corner, f"{prefix}_coarse", FLAG_COARSE)
-    steps = {}
-    for side, readings in (("late", late), ("early", early)):
-        low, high = flags.bracket(FLAG_COARSE, readings)
-        steps[side] = list(range(int(low) + 1, int(high)))
-    fine_late, fine_early, more = ladder_run(corner, f"{prefix}_fine", steps["late"])
-    if steps["early"] != steps["late"]:
-        _, fine_early, extra = ladder_run(corner, f"{prefix}_fine_early", steps["early"])
-        more += extra
+    coarse = {}
+    coarse["late"], coarse["early"], seconds = ladder_run(corner, f"{prefix}_coarse", FLAG_COARSE, FLAG_COARSE)
+    fine = {}
+    for side in ("late", "early"):
+        low, high = flags.bracket(FLAG_COARSE, coarse[side])
+        fine[side] = list(range(int(low) + 1, int(high)))
+    readings = {}
+    readings["late"], readings["early"], more = ladder_run(corner, f"{prefix}_fine", fine["late"], fine["early"])
     found = {}
-    for side, coarse, fine in (("late", late, fine_late), ("early", early, fine_early)):
-        rungs = sorted(zip(FLAG_COARSE + steps[side], coarse + fine))
+    for side in ("late", "early"):
+        rungs = sorted(zip(FLAG_COARSE + fine[side], coarse[side] + readings[side]))
         found[side] = flags.threshold([rung for rung, _ in rungs], [reading for _, reading in rungs])
         say(f"  {side} flag: " + " ".join(f"{rung}{'H' if reading else 'L'}" for rung, reading in rungs))
     return found["late"], found["early"], seconds + more

@@ -15,6 +15,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from runner import ROOT, MeasureError, corner_from_environment, preamble, say, trim_levels, trim_sources
+import detector as flag_bench
 import realign
 import ringcurve
 import settling
@@ -618,7 +619,8 @@ def plant_params(corner, small, rings, detector, jitter_rms_s):
         vc_window=(0.20, 0.45), icp_lsb_up=detector["late"] / DETECTOR_TRIM, icp_lsb_dn=detector["early"] / DETECTOR_TRIM,
         icp_lsb_force=detector["force"] / DETECTOR_TRIM, r_zero=small["r_zero"], c1=small["c1"], c2=small["c2"],
         detector_offset_s=PlantParams.offset_for_zero(detector["offset"], detector["reset"], detector["late"], detector["early"]),
-        reset_delay_s=detector["reset"], jitter_rms_s=jitter_rms_s, corner=corner.name,
+        reset_delay_s=detector["reset"], flag_late_s=detector["flag_late"], flag_early_s=detector["flag_early"],
+        jitter_rms_s=jitter_rms_s, corner=corner.name,
         source=f"model bench at {corner.name} (schematic block runs)",
         table_vc=[float(v) for v in volts], table_hz=[list(hertz)] * 16)
 
@@ -794,6 +796,11 @@ def measure(corner):
         f"DN {detector['early'] * 1e6:.1f} uA at code {DETECTOR_TRIM}, reset {detector['reset'] * 1e12:.1f} ps, "
         f"{detector['idle'] * 1e9:+.1f} nA idle; force_up {detector['force'] * 1e6:.2f} uA over "
         f"{detector['drift'] * 1e9:+.1f} nA of drift")
+    late_ps, early_ps, seconds = flag_bench.flag_thresholds(corner)
+    bench.cpu += seconds
+    detector |= {"flag_late": late_ps * 1e-12, "flag_early": early_ps * 1e-12}
+    say(f"  window flags: late {late_ps:.1f} ps, early {early_ps:.1f} ps, each after a {flag_bench.FLAG_LARGE} ps error "
+        f"({seconds:.1f} s CPU)")
     pump = bench.pump_noise(small["levels"][1], settled, bias_current)
     # scale the noise to the current that the detector run delivered, as a mirror's noise goes with its current
     ratio = detector["late"] / pump["up"]

@@ -59,26 +59,85 @@ Cw_out_1 out_1 vss {cwire*wscale*cscale}
 Cw_out_b_1 out_b_1 vss {cwire*wscale*cscale}
 .ends
 
-* Window flag. flag takes the level of pulse when the window closes and
-* holds it until the window opens again.
-.subckt pfd_flag pulse window window_b flag vdd vss
+* Window flag. At each comparison flag takes the level that pulse had one
+* threshold before both flops were set, so it rises when its own flop led by
+* more than the threshold and falls on a smaller lead. sample is high while both
+* flops are set, and the master closes as it falls. Without a comparison flag
+* holds, and pd_en_b high clears it.
+.subckt pfd_flag pulse sample late_b pd_en_b flag vdd vss
 
-* buffer the flop output
-Npd pulse_n pulse vdd vdd pmos_rvt l=20n nfin=1 $ keeps the pass gate charge off the flop
-Nnd pulse_n pulse vss vss nmos_rvt l=20n nfin=1 $ same
+* delay the flop output by the threshold
+Npd d1 pulse vdd vdd pmos_rvt l=20n nfin=1 $ keeps the delay line's charge off the flop
+Nnd d1 pulse vss vss nmos_rvt l=20n nfin=1 $ same
+Npa2 d2_p d1 vdd vdd pmos_rvt l=20n nfin=1 $ stacked stages set most of the delay
+Npb2 d2 d1 d2_p vdd pmos_rvt l=20n nfin=1 $ same
+Nna2 d2_n d1 vss vss nmos_rvt l=20n nfin=1 $ same
+Nnb2 d2 d1 d2_n vss nmos_rvt l=20n nfin=1 $ same
+Npa3 d3_p d2 vdd vdd pmos_rvt l=20n nfin=1 $ same
+Npb3 d3 d2 d3_p vdd pmos_rvt l=20n nfin=1 $ same
+Nna3 d3_n d2 vss vss nmos_rvt l=20n nfin=1 $ same
+Nnb3 d3 d2 d3_n vss nmos_rvt l=20n nfin=1 $ same
+Npa4 d4_p d3 vdd vdd pmos_rvt l=20n nfin=1 $ same
+Npb4 d4 d3 d4_p vdd pmos_rvt l=20n nfin=1 $ same
+Nna4 d4_n d3 vss vss nmos_rvt l=20n nfin=1 $ same
+Nnb4 d4 d3 d4_n vss nmos_rvt l=20n nfin=1 $ same
+Npa5 d5_p d4 vdd vdd pmos_rvt l=20n nfin=1 $ same
+Npb5 d5 d4 d5_p vdd pmos_rvt l=20n nfin=1 $ same
+Nna5 d5_n d4 vss vss nmos_rvt l=20n nfin=1 $ same
+Nnb5 d5 d4 d5_n vss nmos_rvt l=20n nfin=1 $ same
+Np6 d6 d5 vdd vdd pmos_rvt l=20n nfin=2 $ trims the threshold to about 19 ps at tt
+Nn6 d6 d5 vss vss nmos_rvt l=20n nfin=2 $ same
+Np7 d7 d6 vdd vdd pmos_rvt l=20n nfin=2 $ same
+Nn7 d7 d6 vss vss nmos_rvt l=20n nfin=2 $ same
+Np8 d8 d7 vdd vdd pmos_rvt l=20n nfin=4 $ sharp edge into the master, and little lift when the master opens on an old high
+Nn8 d8 d7 vss vss nmos_rvt l=20n nfin=4 $ same
 
-* sample and hold
-Npg pulse_n window_b store vdd pmos_rvt l=20n nfin=3 $ overrides the keeper
-Nng pulse_n window store vss nmos_rvt l=20n nfin=3 $ same
-Npf flag store vdd vdd pmos_rvt l=20n nfin=1 $ light logic load
-Nnf flag store vss vss nmos_rvt l=20n nfin=1 $ same
-Npw store flag keep_p vdd pmos_rvt l=20n nfin=1 $ keeper, two in series to stay weak
-Npx keep_p flag vdd vdd pmos_rvt l=20n nfin=1 $ same
-Nnw store flag keep_n vss nmos_rvt l=20n nfin=1 $ same
+* master, open while both flops are set
+Nnm d8 sample m vss nmos_rvt l=20n nfin=3 $ m follows d8 within a few ps of the sample's end
+Npm d8 late_b m vdd pmos_rvt l=20n nfin=3 $ same, and shuts one gate after Nnm
+Npi m_b m vdd vdd pmos_rvt l=20n nfin=1 $ light, so m stays quick
+Nni m_b m vss vss nmos_rvt l=20n nfin=1 $ same
+Npj m_p m_b vdd vdd pmos_rvt l=20n nfin=1 $ master feedback, on only once the master has shut
+Npk m sample m_p vdd pmos_rvt l=20n nfin=1 $ same
+Nnk m late_b m_n vss nmos_rvt l=20n nfin=1 $ same
+Nnj m_n m_b vss vss nmos_rvt l=20n nfin=1 $ same
+Nnc m pd_en_b vss vss nmos_rvt l=20n nfin=1 $ clear, overrides the feedback
+
+* slave, open between comparisons
+Nps s_p m vdd vdd pmos_rvt l=20n nfin=1 $ clocked inverter, so the slave's old level cannot kick back into the master
+Npt hold sample s_p vdd pmos_rvt l=20n nfin=1 $ same
+Nnt hold late_b s_n vss nmos_rvt l=20n nfin=1 $ same
+Nns s_n m vss vss nmos_rvt l=20n nfin=1 $ same
+Npx keep_p flag vdd vdd pmos_rvt l=20n nfin=1 $ slave feedback, on while the master is open
+Npw hold late_b keep_p vdd pmos_rvt l=20n nfin=1 $ same
+Nnw hold sample keep_n vss nmos_rvt l=20n nfin=1 $ same
 Nnx keep_n flag vss vss nmos_rvt l=20n nfin=1 $ same
+Npf flag hold vdd vdd pmos_rvt l=20n nfin=2 $ drives the logic's input and wiring
+Nnf flag hold vss vss nmos_rvt l=20n nfin=2 $ same
 
-Cw_pulse_n pulse_n vss {cwire*wscale*cscale}
-Cw_store store vss {cwire*wscale*cscale}
+Cw_d1 d1 vss {cwire*wscale*cscale}
+Cw_d2 d2 vss {cwire*wscale*cscale}
+Cw_d2_p d2_p vss {cwire*wscale*cscale}
+Cw_d2_n d2_n vss {cwire*wscale*cscale}
+Cw_d3 d3 vss {cwire*wscale*cscale}
+Cw_d3_p d3_p vss {cwire*wscale*cscale}
+Cw_d3_n d3_n vss {cwire*wscale*cscale}
+Cw_d4 d4 vss {cwire*wscale*cscale}
+Cw_d4_p d4_p vss {cwire*wscale*cscale}
+Cw_d4_n d4_n vss {cwire*wscale*cscale}
+Cw_d5 d5 vss {cwire*wscale*cscale}
+Cw_d5_p d5_p vss {cwire*wscale*cscale}
+Cw_d5_n d5_n vss {cwire*wscale*cscale}
+Cw_d6 d6 vss {cwire*wscale*cscale}
+Cw_d7 d7 vss {cwire*wscale*cscale}
+Cw_d8 d8 vss {cwire*wscale*cscale}
+Cw_m m vss {cwire*wscale*cscale}
+Cw_m_b m_b vss {cwire*wscale*cscale}
+Cw_m_p m_p vss {cwire*wscale*cscale}
+Cw_m_n m_n vss {cwire*wscale*cscale}
+Cw_s_p s_p vss {cwire*wscale*cscale}
+Cw_s_n s_n vss {cwire*wscale*cscale}
+Cw_hold hold vss {cwire*wscale*cscale}
 Cw_keep_p keep_p vss {cwire*wscale*cscale}
 Cw_keep_n keep_n vss {cwire*wscale*cscale}
 .ends
@@ -86,9 +145,8 @@ Cw_keep_n keep_n vss {cwire*wscale*cscale}
 * Detector. up is set by ref_pd rising and dn by u7 rising with en high.
 * upb and dnb are inverted from up and dn. up is cleared while ref_pd is
 * low and dn while u7 is low.
-* The flags change between the first and the second edge of each comparison,
-* close to the rising edge of ref_pd. Sample them on the falling edge of
-* ref_clk to avoid that race.
+* The flags change 80 to 165 ps after the later edge of each comparison, close
+* to the rising edge of ref_pd, so the logic takes them through a synchronizer.
 .subckt pfd ref_pd u7 en pd_en up upb dn dnb lk_early lk_late vdd vss
 
 * invert the inputs
@@ -119,19 +177,30 @@ Nnr2 reset_1 pd_en vss vss nmos_rvt l=20n nfin=2 $ stacked pair
 Xupdrv up_q up_qb up upb vdd vss pfd_driver
 Xdndrv dn_q dn_qb dn dnb vdd vss pfd_driver
 
-* open the window while one flop is set
-Npw1 vdd up_q window_1 vdd pmos_rvt l=20n nfin=2 $ stacked pair
-Npw2 window_1 dn_q window_b vdd pmos_rvt l=20n nfin=2 $ stacked pair
-Npw3 vdd both_n window_b vdd pmos_rvt l=20n nfin=1 $ minimum size
-Nnw1 window_b up_q window_2 vss nmos_rvt l=20n nfin=1 $ minimum size
-Nnw2 window_b dn_q window_2 vss nmos_rvt l=20n nfin=1 $ minimum size
-Nnw3 window_2 both_n vss vss nmos_rvt l=20n nfin=2 $ closes the window when both are set
-Npwn window window_b vdd vdd pmos_rvt l=20n nfin=2 $ pass gate pair load
-Nnwn window window_b vss vss nmos_rvt l=20n nfin=2 $ same
+* Load each flop output as the former window gate did, so that the flops, the pump's drive and the
+* start from power-up stay as they were
+Npw1 vdd up_q window_1 vdd pmos_rvt l=20n nfin=2 $ dummy, stacked pair
+Npw2 window_1 dn_q window_b vdd pmos_rvt l=20n nfin=2 $ dummy, stacked pair
+Npw3 vdd sample_b window_b vdd pmos_rvt l=20n nfin=1 $ dummy, minimum size
+Nnw1 window_b up_q window_2 vss nmos_rvt l=20n nfin=1 $ dummy, minimum size
+Nnw2 window_b dn_q window_2 vss nmos_rvt l=20n nfin=1 $ dummy, minimum size
+Nnw3 window_2 sample_b vss vss nmos_rvt l=20n nfin=2 $ dummy
+Npwn window window_b vdd vdd pmos_rvt l=20n nfin=2 $ dummy
+Nnwn window window_b vss vss nmos_rvt l=20n nfin=2 $ dummy
 
-* sample the flags
-Xlate up_q window window_b lk_late vdd vss pfd_flag
-Xearly dn_q window window_b lk_early vdd vss pfd_flag
+* sample the flags while both flops are set
+Npsa both both_n vdd vdd pmos_rvt l=20n nfin=1 $ the gate load that both_n has always carried, so the reset delay holds
+Nnsa both both_n vss vss nmos_rvt l=20n nfin=2 $ same
+Npsb sample_b both vdd vdd pmos_rvt l=20n nfin=2 $ buffer to the four switches and two feedbacks
+Nnsb sample_b both vss vss nmos_rvt l=20n nfin=2 $ same
+Npsc sample sample_b vdd vdd pmos_rvt l=20n nfin=3 $ sharp close of the masters
+Nnsc sample sample_b vss vss nmos_rvt l=20n nfin=3 $ same
+Npsd late_b sample vdd vdd pmos_rvt l=20n nfin=3 $ complement, one gate late, so every feedback turns on after its switch is off
+Nnsd late_b sample vss vss nmos_rvt l=20n nfin=3 $ same
+Npe pd_en_b pd_en vdd vdd pmos_rvt l=20n nfin=1 $ static
+Nne pd_en_b pd_en vss vss nmos_rvt l=20n nfin=1 $ static
+Xlate up_q sample late_b pd_en_b lk_late vdd vss pfd_flag
+Xearly dn_q sample late_b pd_en_b lk_early vdd vss pfd_flag
 
 Cw_ref_n ref_n vss {cwire*wscale*cscale}
 Cw_u7_n u7_n vss {cwire*wscale*cscale}
@@ -145,14 +214,19 @@ Cw_delay_1 delay_1 vss {cwire*wscale*cscale}
 Cw_delay_2 delay_2 vss {cwire*wscale*cscale}
 Cw_reset reset vss {cwire*wscale*cscale}
 Cw_reset_1 reset_1 vss {cwire*wscale*cscale}
-Cw_window window vss {cwire*wscale*cscale}
-Cw_window_1 window_1 vss {cwire*wscale*cscale}
-Cw_window_2 window_2 vss {cwire*wscale*cscale}
-Cw_window_b window_b vss {cwire*wscale*cscale}
 Cw_up up vss {cwire*wscale*cscale}
 Cw_upb upb vss {cwire*wscale*cscale}
 Cw_dn dn vss {cwire*wscale*cscale}
 Cw_dnb dnb vss {cwire*wscale*cscale}
+Cw_both both vss {cwire*wscale*cscale}
+Cw_window window vss {cwire*wscale*cscale}
+Cw_window_1 window_1 vss {cwire*wscale*cscale}
+Cw_window_2 window_2 vss {cwire*wscale*cscale}
+Cw_window_b window_b vss {cwire*wscale*cscale}
+Cw_sample_b sample_b vss {cwire*wscale*cscale}
+Cw_sample sample vss {cwire*wscale*cscale}
+Cw_late_b late_b vss {cwire*wscale*cscale}
+Cw_pd_en_b pd_en_b vss {cwire*wscale*cscale}
 Cw_lk_early lk_early vss {cwire*wscale*cscale}
 Cw_lk_late lk_late vss {cwire*wscale*cscale}
 .ends

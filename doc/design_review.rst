@@ -5,8 +5,8 @@ The plan of the MDLL was reviewed before any circuit was drawn, by working concr
 (headroom, range, stability, start-up, sequences and simulation cost). A second reading of the plan
 added cases R1 to R4. The review of the first landing added L1 to L9, the review of the revised plan
 P1 to P5, the review of the second landing S1 to S10, and the review of the plan's next revision Q1
-to Q5. The review of the third landing added T1 to T10, and the review of the plan's next revision
-U1 to U4. Each finding below is a failing case of the plan as it then stood, the fix that was
+to Q5. The review of the third landing added T1 to T10, the review of the plan's next revision
+U1 to U4, and a report on the window flags V1. Each finding below is a failing case of the plan as it then stood, the fix that was
 taken, and the test or run that covers it. "Not built yet" means that the part which carries the fix
 comes in a later landing, and the case stands in ``signoff/pending`` with the part. "Open" marks a
 case whose fix is planned but not built.
@@ -551,3 +551,9 @@ case whose fix is planned but not built.
        a quiet machine. The ``phases`` bench and that fault are not built yet.
      - The CPU of the whole run is read from the final CI run (the README's CPU table), with nothing
        else running, and must stay under 160 CPU-minutes.
+   * - V1
+     - The window flags kept the last large error, so small errors never cleared them and lock was
+       never declared.
+     - serious
+     - Each comparison now writes both flags from a sampled, delayed flop output.
+     - ``flags_clear`` and the flag thresholds at every corner.

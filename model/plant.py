@@ -66,8 +66,9 @@ class PlantParams:
     c2: float
     detector_offset_s: float
     reset_delay_s: float
+    flag_late_s: float
+    flag_early_s: float
     jitter_rms_s: float = 2e-12
-    flag_window_s: float = 20e-12
     injection_memory: float = 0.0
     corner: str = "tt"
     source: str = ""
@@ -103,7 +104,7 @@ class PlantParams:
                 raise PlantError(f"{item.name} must be a finite number, not {value!r}")
         self.band_coeffs = [[float(c) for c in coeffs] for coeffs in self.band_coeffs]
         self.vc_window = tuple(float(v) for v in self.vc_window)
-        positive = ("f_ref", "vdd", "c1", "c2", "reset_delay_s", "flag_window_s")
+        positive = ("f_ref", "vdd", "c1", "c2", "reset_delay_s", "flag_late_s", "flag_early_s")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise PlantError(f"{name} must be positive, not {getattr(self, name)}")
@@ -221,12 +222,14 @@ class PlantParams:
         # (schematic block runs), whose band 2 lies within 0.2 % of the tabled curve at vlo, vmid and vhi.
         # force_up's current a code is the same bench's at tt on commit d59a9f9, from its detector run
         # at the 4 ns reference period. All three are halved from those runs, which used a pump with
-        # twice the present unit.
+        # twice the present unit. The flag thresholds are the detector bench's ladder at tt on the
+        # sampled flag (schematic).
         return cls(
             f_ref=250e6, vdd=0.70, band_coeffs=[list(shape * r) for r in ratio], vc_lo_valid=0.20, vc_hi_valid=0.45,
             vlo=0.2830, vmid=RING_VMID, vhi=0.3812, vc_window=(0.20, 0.45),
             icp_lsb_up=0.1815e-6, icp_lsb_dn=0.173e-6, icp_lsb_force=0.1505e-6, r_zero=r_zero, c1=c1, c2=c2,
-            detector_offset_s=1.73e-12, reset_delay_s=43.5e-12, jitter_rms_s=0.96e-12,
+            detector_offset_s=1.73e-12, reset_delay_s=43.5e-12, flag_late_s=18.5e-12, flag_early_s=19.5e-12,
+            jitter_rms_s=0.96e-12,
             corner="tt", source="filter design values and the model bench's block runs at tt",
         )
 
@@ -345,6 +348,7 @@ class Plant:
         self.dn_low = math.inf
         self.dn_reset = math.inf
         self.carried_dn = None
+        self.flags = (False, False)
 
     @property
     def n(self):
@@ -575,13 +579,14 @@ class Plant:
                 self.dn_set -= period
                 self.dn_low -= period
 
-        # judge this reference edge
-        if pd_en:
-            if paired_dn is None:
-                out["lk_late"] = True
-            else:
-                out["error_s"] = paired_dn + p.detector_offset_s
-                out["lk_late"] = paired_dn > p.flag_window_s
-                out["lk_early"] = paired_dn < -p.flag_window_s
+        # Judge this reference edge. Each comparison writes both flags, one without DN writes neither, and
+        # pd_en low clears them. A DN that u7 cleared before the reference edge still pairs here, where the
+        # circuit makes no comparison.
+        if not pd_en:
+            self.flags = (False, False)
+        elif paired_dn is not None:
+            out["error_s"] = paired_dn + p.detector_offset_s
+            self.flags = (out["error_s"] < -p.flag_early_s, out["error_s"] > p.flag_late_s)
+        out["lk_early"], out["lk_late"] = self.flags
         out.update(vc=self.filter.vc, gray=self.gray, frequency_hz=p.frequency(band, self.filter.vc))
         return out

@@ -193,7 +193,8 @@ def plant(r_zero=600.0, icp=2.0e-6, memory=0.0):
     return PlantParams(f_ref=250e6, vdd=VDD, band_coeffs=[list(curve)] * 16, vc_lo_valid=0.28, vc_hi_valid=0.38,
                        vlo=0.28, vmid=0.33, vhi=0.38, vc_window=(0.20, 0.45), icp_lsb_up=icp, icp_lsb_dn=icp,
                        icp_lsb_force=0.85 * icp, r_zero=r_zero, c1=1.5e-12, c2=0.1e-12, detector_offset_s=2e-12,
-                       reset_delay_s=40e-12, jitter_rms_s=0.0, injection_memory=memory, corner="tt",
+                       reset_delay_s=40e-12, flag_late_s=17e-12, flag_early_s=16e-12, jitter_rms_s=0.0,
+                       injection_memory=memory, corner="tt",
                        source="unit test")
 
 

@@ -30,7 +30,8 @@ def period(code):
 def blocks(**detector):
     small = dict(levels=(0.283, 0.332, 0.381), r_zero=1200.0, c1=1.5e-12, c2=0.1e-12)
     rings = dict(band=3, volts=VOLTS, curve=HERTZ, slow=6, slow_hz=HERTZ[2] * 0.7, lock=0.336, gain=23.5e9)
-    found = dict(late=11.6e-6, early=11.1e-6, force=9.6e-6, offset=-0.4e-12, reset=43e-12) | detector
+    found = dict(late=11.6e-6, early=11.1e-6, force=9.6e-6, offset=-0.4e-12, reset=43e-12, flag_late=17e-12,
+                 flag_early=14e-12) | detector
     return small, rings, found
 
 
@@ -74,6 +75,11 @@ def test_plant_carries_measured_band_and_force_current():
     assert params.icp_lsb_up == pytest.approx(11.6e-6 / 64)
     assert params.icp_lsb_dn == pytest.approx(11.1e-6 / 64)
 
+    # each flag its own threshold, in both orders
+    assert (params.flag_late_s, params.flag_early_s) == pytest.approx((17e-12, 14e-12), abs=1e-18)
+    swapped, _ = BENCH.plant_params(Corner, *blocks(flag_late=14e-12, flag_early=17e-12), 0.0)
+    assert (swapped.flag_late_s, swapped.flag_early_s) == pytest.approx((14e-12, 17e-12), abs=1e-18)
+
     # a missing or garbled force current fails
     small, rings, found = blocks()
     del found["force"]
@@ -81,6 +87,9 @@ def test_plant_carries_measured_band_and_force_current():
         BENCH.plant_params(Corner, small, rings, found, 0.0)
     with pytest.raises(PlantError):
         BENCH.plant_params(Corner, *blocks(force=float("nan")), 0.0)
+    for garbled in (float("nan"), 0.0, -5e-12):
+        with pytest.raises(PlantError):
+            BENCH.plant_params(Corner, *blocks(flag_late=garbled), 0.0)
 
 
 def test_lock_point_inside_the_window_or_refused():

@@ -82,7 +82,9 @@ def test_stopped_ring_gets_up_alone():
     params = quiet()
     plant = Plant(params, seed=3, ring_phase=0.5)
     out = plant.reference_cycle(controls())
-    assert out["edges"] == [] and out["error_s"] is None and out["lk_late"] and not out["lk_early"]
+
+    # no DN makes no comparison, so neither flag is written
+    assert out["edges"] == [] and out["error_s"] is None and not out["lk_late"] and not out["lk_early"]
     assert out["up_s"] == pytest.approx(T_REF / 2)
     assert out["vc"] == pytest.approx(32 * params.icp_lsb_up * T_REF / 2 / 1.6e-12, rel=1e-6)
 
@@ -258,3 +260,52 @@ def test_no_memory_without_injection():
     plant = Plant(params, seed=1)
     out = run(plant, controls(preset_en=1, pd_en=0, inj_en=0), 3)
     assert np.mean(np.diff(out["edges"])) == pytest.approx(1 / params.frequency(2, params.vmid), rel=1e-6)
+
+
+# Write both flags at every comparison
+
+def flag_plant(late_s, early_s):
+    params = dataclasses.replace(quiet(), flag_late_s=late_s, flag_early_s=early_s)
+    vc = brentq(lambda v: params.frequency(2, v) - 16 / T_REF, 0.25, 0.40)
+    return Plant(params, seed=1), vc
+
+
+def test_each_comparison_writes_both_flags():
+    plant, vc = flag_plant(20e-12, 10e-12)
+    expected = {40: (False, True), 5: (False, False), -15: (True, False), -5: (False, False), 15: (False, False),
+                -25: (True, False), 0: (False, False)}
+    for error_ps in (40, 5, -15, -5, 15, -25, 0):
+        plant.start_in_lock(2, vc, vc, 1, error_ps * 1e-12)
+        out = plant.reference_cycle(controls(trim=0))
+        assert out["error_s"] == pytest.approx(error_ps * 1e-12, abs=1e-15)
+        assert (out["lk_early"], out["lk_late"]) == expected[error_ps], f"{error_ps} ps"
+
+
+def test_each_flag_takes_its_own_threshold():
+    for late_s, early_s, late_high, early_high in ((10e-12, 20e-12, True, False), (20e-12, 10e-12, False, True)):
+        plant, vc = flag_plant(late_s, early_s)
+        plant.start_in_lock(2, vc, vc, 1, 15e-12)
+        assert plant.reference_cycle(controls(trim=0))["lk_late"] is late_high
+        plant.start_in_lock(2, vc, vc, 1, -15e-12)
+        assert plant.reference_cycle(controls(trim=0))["lk_early"] is early_high
+
+
+def test_flags_hold_without_a_comparison_and_clear_with_the_detector_off():
+    plant, vc = flag_plant(20e-12, 20e-12)
+    plant.start_in_lock(2, vc, vc, 1, 50e-12)
+    assert plant.reference_cycle(controls(trim=0))["lk_late"]
+
+    # a slow ring misses most comparisons, and every cycle without one keeps the flags it found
+    previous, missed = (False, True), 0
+    for _ in range(12):
+        out = plant.reference_cycle(controls(band=15, preset_en=1, preset_sel=0))
+        flags = (out["lk_early"], out["lk_late"])
+        if out["error_s"] is None:
+            missed += 1
+            assert flags == previous
+        previous = flags
+    assert missed >= 6
+
+    # the detector held off clears both
+    out = plant.reference_cycle(controls(pd_en=0))
+    assert not out["lk_late"] and not out["lk_early"]

@@ -23,6 +23,22 @@ gate against its keeper, and sampling the flop's internal node directly cut the 
 pulse from 39 to 30 ps. The flag window is now "exactly one flop set", read through an isolating
 inverter.
 
+**Window flags kept the last large error.** `pfd_flag` wrote its store only while the window (one
+flop set, the other not) was open, and a window shorter than about 100 ps at tt never turned its pass
+gates on. After a large error of either sign, and from power-up, a flag stayed high through every
+small error: the detector bench's flag run found 13 of 13 cycles within 5 ps with a flag high at tt,
+ss and ff, so the lock monitor could never have declared lock. The plant's fixed 20 ps window, with no
+memory, hid it from the model and the logic's cases. Each flag is now a master-slave latch that takes
+its own flop's output, delayed by the threshold, while both flops are set, so every comparison writes
+both flags. The first samplers kept 2 to 8 ps of hysteresis near the threshold, because the slave's old
+level kicked back through its pass gate into the master and the master's old level lifted the delay
+line's last node when it opened. A clocked-inverter slave, a 4-fin last stage and a light master bring
+it to 0 to 4 ps. The first such flag hung a 3-fin inverter on each flop output in place of the former
+window gates, which changed the pump's switch glitch at power-up enough to move the realignment run's
+held `vc` by 32 µV and the injection memory at tt from +0.084 to +0.104 ps/ps, over its 0.1 limit. The
+former window gates now stay as dummy loads, with a 1-fin first stage, and the memory is +0.085 again.
+Trap integration stopped the flag runs at ff on a too-small step at an input edge, so they use Gear.
+
 **Slow reference edge.** `ref` had an 18 ps edge at ss behind an output pass gate. The pass gate now
 sits in front of the driver.
 

@@ -1141,3 +1141,41 @@ against 0.5 ps (0.076, 0.190 and 0.046 ps without it). The `phases` bench's seed
 figures as in `make mismatch`: worst 15.46 ps at tt (N = 12, seed 4), 5.82 ps at ss and 15.11 ps at ff.
 The `spe` bench gave 30.20, 26.87 and 38.45 ps at seed 3 and a nominal +1.33, -1.77 and +1.70 ps. The
 README tables the CPU of every bench in this run (about 209 CPU-minutes in all).
+
+## Window flags
+
+The `detector` bench's flag run reads `lk_early` and `lk_late` at each reference cycle's falling edge,
+with one error a reference cycle (`u7` less `ref_pd`) of 0, 0, 0, +100, 0, +5, 0, 0, -100, 0, -5, 0, 0,
++30, +10, 0 and 0 ps. On the detector whose flag store was written only while one flop was set (commit
+8c668d3, `signoff sim signoff/mdll.toml detector`, schematic, the same at tt, ss and ff):
+
+| Cycles | Error | `lk_early` | `lk_late` |
+|---|---|---|---|
+| first three | 0 ps | high | high |
+| after +100 ps | 0, +5, 0, 0 ps | low | high |
+| after -100 ps | 0, -5, 0, 0 ps | high | low |
+| +30 ps and after | +30, +10, 0, 0 ps | high | high |
+
+All 13 cycles within 5 ps left a flag high at every corner, and the ladder stopped at its first 70 ps
+error, which did not raise its own flag alone. With each flag sampled while both flops are set, none of
+the 13 leaves a flag high, and the ladders, each stepping down from a 70 ps error of its own sign, give
+these thresholds (`signoff sim` of the landed detector, schematic):
+
+| Corner | Late | Early |
+|---|---|---|
+| tt | 18.5 ps | 19.5 ps |
+| ss | 31.5 ps | 33.5 ps |
+| ff | 11.5 ps | 11.5 ps |
+
+The same deck at a 0.6 ns reference period was also run with each rung of a 2 ps ladder after a 70 ps
+late error and, separately, after a zero error. The late flag first stayed high at 20 ps after either
+at tt, at 32 ps after a large error and 36 ps after a zero one at ss, and at 12 and 14 ps at ff, so the
+flag holds up to 4 ps of hysteresis. Earlier samplers kept 2 to 8 ps (doc/failures.md). The script
+that made those runs was not kept, so they can't be repeated on the present tree.
+
+The first landed sampler loaded each flop output with one 3-fin inverter in place of the former window
+gates. That changed how the pump's switches glitch when the whole deck powers up, and the realignment
+run at tt then held `vc` 32 µV lower and gave an injection memory of +0.104 ps/ps (+0.084 on the
+former detector, limit 0.1). With the former window gates kept as dummy loads and a 1-fin first stage,
+the same run gives +0.085 ps/ps (realignment runs of the model bench's script at band 3 and 0.3359 V,
+tt, schematic).
