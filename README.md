@@ -71,14 +71,18 @@ shares with the run of commit 112ad42 came out the same.
 | `spacing_steady` (project) | at most 0.5 ps | 0.190 ps | ss, N = 16 (tt 0.076, ff 0.046) | `spacing`, CI run, schematic |
 | `sel_end_extra_edges` (project) | 0 | 0 | tt, ss and ff | `sel_end`, CI run, schematic |
 | `sel_end_dn_pulses` (project) | at least 1 | 1 | tt, ss and ff | `sel_end`, CI run, schematic |
-| `jtf_bandwidth` | 6 to 12 MHz | 6.87 MHz | ss (tt 7.96, ff 8.08) | `model`, CI run, model with the measured injection memory |
-| `jtf_peaking` | at most 1 dB | 0 dB | tt, ss and ff | `model`, as above |
+| `jtf_bandwidth` | 6 to 12 MHz | 6.87 MHz | ss (tt 7.96, ff 8.08) | `model`, CI run, model with the measured injection memory, tracking loop (note below) |
+| `jtf_peaking` | at most 1 dB | 0 dB | tt, ss and ff | `model`, as above, tracking loop (note below) |
 | `jitter` | at most 4 ps | 0.866 ps, an estimate | ff (tt 0.810, ss 0.760) | `model`, CI run, model from `.noise` and impulse sensitivity, with the measured injection memory |
 | `lock_time` | at most 2 µs | 1.624 µs | ss (tt and ff 1.612) | `model`, CI run, model with the logic |
 | `reference_spur` (stretch) | at most -40 dBc | -52.53 dBc | ff (tt -55.62, ss -55.17) | `model`, CI run, model |
 | `logic_case_failures` (project) | 0 | 8 at ss, not met | tt and ff 0 | `model`, CI run, the logic's cases around each corner's plant |
 | `logic_failures` | 0 | 0 | | `logic`, CI run, model |
 | `logic_cases` | at least 7 | 11 | | `logic`, CI run, model |
+
+The jitter-transfer rows give the frequency-tracking loop, from the reference's phase to the phase
+that the ring accumulates between injections. From the reference to the outputs the transfer is
+close to one at all offsets, so the reference's jitter reaches the outputs unfiltered.
 
 The three planted faults were caught in the CI run: the tenfold zero resistor fails `jtf_peaking`,
 the swapped Gray bits fail `logic_failures`, and stage 1 without its dummy multiplexer path fails

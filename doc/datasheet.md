@@ -48,10 +48,14 @@ with parameters from schematic block runs at the same corner.
 | Free output period spread in lock | 4.84 ps | 4.25 ps | 6.99 ps | at most 0.2 ps (project) | loop transistor run, schematic |
 | Reference spur from the `p0` edges | -31.5 dBc | -36.2 dBc | -26.9 dBc | at most -40 dBc (stretch) | loop transistor run, schematic |
 | Reference spur, model | -55.6 dBc | -55.2 dBc | -52.5 dBc | at most -40 dBc (stretch) | model |
-| Jitter-transfer bandwidth | 7.96 MHz | 6.87 MHz | 8.08 MHz | 6 to 12 MHz | model with the measured injection memory |
-| Jitter peaking | 0 dB | 0 dB | 0 dB | at most 1 dB | model, as above |
+| Jitter-transfer bandwidth, tracking loop (note below) | 7.96 MHz | 6.87 MHz | 8.08 MHz | 6 to 12 MHz | model with the measured injection memory |
+| Jitter peaking, tracking loop (note below) | 0 dB | 0 dB | 0 dB | at most 1 dB | model, as above |
 | Random jitter, 10 kHz to 125 MHz | 0.81 ps | 0.76 ps | 0.87 ps | at most 4 ps | model estimate, as above |
 | Lock time from cold start | 1.612 µs | 1.624 µs | 1.612 µs | at most 2 µs | model with the logic, as above |
+
+The jitter-transfer rows give the frequency-tracking loop, from the reference's phase to the phase
+that the ring accumulates between injections. From the reference to the outputs the transfer is
+close to one at all offsets, so the reference's jitter reaches the outputs unfiltered.
 
 The lowest band's figure is an upper bound where the ring shows fewer than three edges in its 2.4 ns
 window (`benches/ringcurve.py`). The injection's memory is measured with `vc` held on the filter's
@@ -81,6 +85,9 @@ after reset:
    is 0.19 a cycle. One code of `force_up` gives 0.85 of the detector's charge slope, so the count
    aims at 0.85 of that (`GAIN_Q8` in `logic/sequencer.sv`). A trim of more than 127 units sets the
    range bit and halves the code, rounded, and a trim of more than 254 units ends in `cal_fail`.
+   The trim holds the loop's bandwidth at the temperature and supply at which the sequence ran. A
+   later change of either moves the loop's gain with the ring's, so write `mode` to run the sequence
+   again after such a change.
 3. It closes the loop from the level nearest above the target with `inj_en` and `pd_en` raised, and
    `lock_monitor.sv` flags lock after 32 cycles with a correct edge count and quiet window flags.
 
