@@ -227,7 +227,17 @@ class Bench:
                   "wrdata pump_op.txt i(vsense) i(vbsense)", "noise v(isense) vnin dec 10 1e4 1e10", "setplot previous",
                   "wrdata pump_noise.txt onoise_spectrum", "destroy all", "noise v(bnoise) vnin dec 10 1e4 1e10",
                   "setplot previous", "wrdata bias_noise.txt onoise_spectrum", "quit", ".endc", ".end"]
-        operating, pump, bias = self.run("pump_noise", lines, ["pump_op.txt", "pump_noise.txt", "bias_noise.txt"])
+        # At ff the operating point can fail for one held level and pass 1 uV away, so a failed one is tried
+        # once more there; the noise does not move on that scale.
+        outputs = ["pump_op.txt", "pump_noise.txt", "bias_noise.txt"]
+        try:
+            operating, pump, bias = self.run("pump_noise", lines, outputs)
+        except MeasureError as error:
+            if "operating point" not in str(error) and "op failed" not in str(error):
+                raise
+            say(f"  pump_noise: no operating point with the bias held at {ibias:.6f} V, so again at {ibias + 1e-6:.6f} V")
+            moved = [f"vbhold ibias_hold 0 {ibias + 1e-6:.6f}" if line.startswith("vbhold ") else line for line in lines]
+            operating, pump, bias = self.run("pump_noise", moved, outputs)
         up, held = self.table(operating, 3, rows=1)[0, -2:]
         if abs(held - bias_current) > 0.1 * abs(bias_current):
             raise MeasureError(f"the held bias gives {held * 1e6:.2f} uA against {bias_current * 1e6:.2f} uA settled")

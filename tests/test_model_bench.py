@@ -1,6 +1,7 @@
 """Plant and loop figures of the model bench"""
 
 import dataclasses
+import types
 import importlib.util
 import math
 import sys
@@ -116,3 +117,47 @@ def test_transfer_figures_need_no_lock():
     ringing = dataclasses.replace(quiet, r_zero=10 * quiet.r_zero)
     peaks = [peak for _, peak, _, _ in BENCH.transfer_case(ringing, 1, 0.0, freqs)]
     assert min(peaks) > 1.0 and np.all(np.isfinite(peaks))
+
+
+class NoiseBench(BENCH.Bench):
+    """The pump noise run with ngspice replaced: the first operating point fails where fail_first is set."""
+
+    def __init__(self, fail_first, message="pump_noise: Error: Transient op failed, timestep too small"):
+        super().__init__(types.SimpleNamespace(name="ff", vdd=0.735, temp=-40, header="h", netlist="n", wscale=1.0))
+        self.fail_first, self.message, self.decks = fail_first, message, []
+
+    def run(self, name, lines, outputs):
+        self.decks.append(list(lines))
+        if self.fail_first and len(self.decks) == 1:
+            raise MeasureError(self.message)
+        return outputs
+
+    @staticmethod
+    def table(path, columns, rows=2):
+        if path == "pump_op.txt":
+            return np.array([[0.0, 11e-6, 20e-6]])
+        return np.array([[1e6, 1e-12], [1e7, 1e-12]])
+
+
+def held(deck):
+    return [line for line in deck if line.startswith("vbhold ")]
+
+
+def test_pump_noise_tries_a_failed_operating_point_once_more():
+    settled = {"ibias": 0.200819}
+    bench = NoiseBench(fail_first=True)
+    found = bench.pump_noise(0.35, settled, 20e-6)
+    assert found["up"] == pytest.approx(11e-6)
+
+    # the second deck holds the bias 1 uV higher, and nothing else moves
+    first, second = bench.decks
+    assert held(first) == ["vbhold ibias_hold 0 0.200819"] and held(second) == ["vbhold ibias_hold 0 0.200820"]
+    assert [line for line in first if not line.startswith("vbhold ")] == [line for line in second if not line.startswith("vbhold ")]
+
+    # a run that passes is made once, and any other failure is not tried again
+    assert len(NoiseBench(fail_first=False).decks) == 0
+    passing = NoiseBench(fail_first=False)
+    passing.pump_noise(0.35, settled, 20e-6)
+    assert len(passing.decks) == 1
+    with pytest.raises(MeasureError):
+        NoiseBench(fail_first=True, message="pump_noise: ngspice exited with 1").pump_noise(0.35, settled, 20e-6)

@@ -121,6 +121,11 @@ and the steered pump's both-on state had no operating point that ngspice found. 
 starts the pump and bias from a 120 ns transient from 0 V, and runs the ladder and filter alone with
 `itl1=1000`.
 
+**Pump noise run on a knife edge at ff.** With the sampled window flags the pump settling run at ff
+held the bias at 0.200819 V, and the pump noise run found no operating point there, while the old
+detector's cells gave the same failure at that level and 1 µV either side converged. The pump noise run
+now tries a failed operating point once more with the bias held 1 µV higher.
+
 **Bent ring curve fitted by a polynomial.** A polynomial through the first ring's bent curve wiggled
 to 0.37 GHz/V at `vhi`, which gave trim 63 and 24 MHz. The model now uses a monotone cubic table of
 the measured points.
