@@ -66,13 +66,13 @@ def deck(corner, tstop):
 
 # Flag runs. Errors are u7 less ref_pd, in ps. The sequence holds power-up and small errors after large
 # ones of either sign at the reference period. Each ladder starts from a large error of its own sign and
-# steps down, so every rung finds the flag high until one clears it. 70 ps lies inside the detector's
+# steps down, so every rung finds the flag high until one clears it. 85 ps lies inside the detector's
 # early range at ss (DN is cleared when u7 falls, half a ring period after it rises).
 FLAG_FIRST = 1.0e-9
 FLAG_SEQUENCE = [0, 0, 0, 100, 0, 5, 0, 0, -100, 0, -5, 0, 0, 30, 10, 0, 0]
 FLAG_SMALL = 5
-FLAG_LARGE = 70
-FLAG_COARSE = list(range(6, 61, 6))
+FLAG_LARGE = 85
+FLAG_COARSE = list(range(6, 79, 6))
 FLAG_LADDER_PERIOD = 0.6e-9
 FLAG_TRIM = 72
 FLAG_VC = 0.33

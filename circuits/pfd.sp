@@ -85,8 +85,16 @@ Npa5 d5_p d4 vdd vdd pmos_rvt l=20n nfin=1 $ same
 Npb5 d5 d4 d5_p vdd pmos_rvt l=20n nfin=1 $ same
 Nna5 d5_n d4 vss vss nmos_rvt l=20n nfin=1 $ same
 Nnb5 d5 d4 d5_n vss nmos_rvt l=20n nfin=1 $ same
-Np6 d6 d5 vdd vdd pmos_rvt l=20n nfin=2 $ trims the threshold to about 19 ps at tt
-Nn6 d6 d5 vss vss nmos_rvt l=20n nfin=2 $ same
+Npe1 e1 d5 vdd vdd pmos_rvt l=20n nfin=1 $ lifts the threshold above 20 ps at ff
+Nne1 e1 d5 vss vss nmos_rvt l=20n nfin=1 $ same
+Npl1 e1_x e1 vdd vdd pmos_rvt l=20n nfin=1 $ dummy load, one gate's worth
+Nnl1 e1_x e1 vss vss nmos_rvt l=20n nfin=1 $ same
+Npe2 e2 e1 vdd vdd pmos_rvt l=20n nfin=1 $ same as Npe1
+Nne2 e2 e1 vss vss nmos_rvt l=20n nfin=1 $ same
+Npl2 e2_x e2 vdd vdd pmos_rvt l=20n nfin=1 $ dummy load, one gate's worth
+Nnl2 e2_x e2 vss vss nmos_rvt l=20n nfin=1 $ same
+Np6 d6 e2 vdd vdd pmos_rvt l=20n nfin=2 $ buffer to the last stage
+Nn6 d6 e2 vss vss nmos_rvt l=20n nfin=2 $ same
 Np7 d7 d6 vdd vdd pmos_rvt l=20n nfin=2 $ same
 Nn7 d7 d6 vss vss nmos_rvt l=20n nfin=2 $ same
 Np8 d8 d7 vdd vdd pmos_rvt l=20n nfin=4 $ sharp edge into the master, and little lift when the master opens on an old high
@@ -128,6 +136,10 @@ Cw_d4_n d4_n vss {cwire*wscale*cscale}
 Cw_d5 d5 vss {cwire*wscale*cscale}
 Cw_d5_p d5_p vss {cwire*wscale*cscale}
 Cw_d5_n d5_n vss {cwire*wscale*cscale}
+Cw_e1 e1 vss {cwire*wscale*cscale}
+Cw_e1_x e1_x vss {cwire*wscale*cscale}
+Cw_e2 e2 vss {cwire*wscale*cscale}
+Cw_e2_x e2_x vss {cwire*wscale*cscale}
 Cw_d6 d6 vss {cwire*wscale*cscale}
 Cw_d7 d7 vss {cwire*wscale*cscale}
 Cw_d8 d8 vss {cwire*wscale*cscale}

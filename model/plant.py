@@ -228,7 +228,7 @@ class PlantParams:
             f_ref=250e6, vdd=0.70, band_coeffs=[list(shape * r) for r in ratio], vc_lo_valid=0.20, vc_hi_valid=0.45,
             vlo=0.2830, vmid=RING_VMID, vhi=0.3812, vc_window=(0.20, 0.45),
             icp_lsb_up=0.1815e-6, icp_lsb_dn=0.173e-6, icp_lsb_force=0.1505e-6, r_zero=r_zero, c1=c1, c2=c2,
-            detector_offset_s=1.73e-12, reset_delay_s=43.5e-12, flag_late_s=18.5e-12, flag_early_s=19.5e-12,
+            detector_offset_s=1.73e-12, reset_delay_s=43.5e-12, flag_late_s=33.5e-12, flag_early_s=34.5e-12,
             jitter_rms_s=0.96e-12,
             corner="tt", source="filter design values and the model bench's block runs at tt",
         )

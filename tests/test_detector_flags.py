@@ -46,7 +46,8 @@ def test_ladder_steps_down_from_a_large_error_on_each_side(monkeypatch):
 
     monkeypatch.setattr(detector, "flag_readings", readings)
     detector.ladder_run(None, "ladder", [6, 18, 12], [30, 24])
-    assert seen == [[70, 18, 12, 6, -70, -30, -24]]
+    large = detector.FLAG_LARGE
+    assert seen == [[large, 18, 12, 6, -large, -30, -24]]
 
 
 def test_flag_that_keeps_a_large_error_fails(monkeypatch):
@@ -56,12 +57,12 @@ def test_flag_that_keeps_a_large_error_fails(monkeypatch):
 
 
 def test_large_error_that_raises_no_flag_fails(monkeypatch):
-    monkeypatch.setattr(detector, "flag_readings", comparator(80, 16.6))
+    monkeypatch.setattr(detector, "flag_readings", comparator(detector.FLAG_LARGE + 5, 16.6))
     with pytest.raises(MeasureError):
         detector.flag_thresholds(None)
 
 
 def test_threshold_beyond_the_ladder_fails(monkeypatch):
-    monkeypatch.setattr(detector, "flag_readings", comparator(16.6, 65))
+    monkeypatch.setattr(detector, "flag_readings", comparator(16.6, (max(detector.FLAG_COARSE) + detector.FLAG_LARGE) / 2))
     with pytest.raises(MeasureError):
         detector.flag_thresholds(None)

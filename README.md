@@ -198,7 +198,7 @@ The recorded runs of the design review run on `signoff sim` too, from `benches/r
 | `preset_en`, `ps0`, `ps1` | in | tie `vc` to `vlo` (00), `vmid` (01) or `vhi` (10) |
 | `ref_clk` | out | buffered reference for the logic |
 | `wrap`, `g0` to `g3` | out | last-state window and Gray state of the edge counter |
-| `lk_early`, `lk_late` | out | ring early or late by more than the flag threshold (18.5 to 19.5 ps at tt, 31.5 to 33.5 ps at ss, 11.5 ps at ff), written at every comparison, so a smaller error clears both; held through a cycle without a comparison, low while `pd_en` is low |
+| `lk_early`, `lk_late` | out | ring early or late by more than the flag threshold (33.5 to 34.5 ps at tt, 55.5 to 62.5 ps at ss, 21.5 to 22.5 ps at ff), written at every comparison, so a smaller error clears both; held through a cycle without a comparison, low while `pd_en` is low |
 | `vc` | analog | control voltage, 0.20 to 0.45 V |
 | `vdd`, `vss` | supply | 0.7 V |
 
@@ -210,12 +210,12 @@ The recorded runs of the design review run on `signoff sim` too, from `benches/r
 | `ring` | `circuits/ring.sp` | 148 | four current-starved pseudo-differential stages, injection multiplexer in stage 0 with select devices on both sides of each data pair and dummies in stages 1 to 3, 4-bit capacitor band on every node, degenerated V-to-I converter with no floor current |
 | `taps` | `circuits/taps.sp` | 32 | inverting tap and equal internal buffer on every ring node |
 | `counter` | `circuits/counter.sp` | 139 | TSPC Gray mod-16 or mod-12 edge counter, `en` and `sel` held until `u3` falls, tapered select drivers, `wrap`, `g[3:0]` |
-| `pfd` | `circuits/pfd.sp` | 176 | gated tri-state detector with reset delay, UP cleared while `ref_pd` is low, window flags sampled while both flops are set |
+| `pfd` | `circuits/pfd.sp` | 192 | gated tri-state detector with reset delay, UP cleared while `ref_pd` is low, window flags sampled while both flops are set |
 | `cp` | `circuits/cp.sp` | 46 | steered charge pump, 7-bit binary trim and a range bit that doubles its unit, `force_up`, replica amplifier holding the dump node at `vc` |
 | `filter` | `circuits/filter.sp` | 34 | R = 1.2 kΩ in series with C1 = 1.5 pF, C2 = 0.1 pF, preset transmission gates |
 | `bias` | `circuits/bias.sp` | 13 | beta multiplier with start-up, 20 µA to the pump, `vlo`, `vmid`, `vhi` ladder |
 | `outbuf` | `circuits/outbuf.sp` | 16 | eight matched output inverters, each loaded by a kit flop |
-| `mdll` | `circuits/mdll.sp` | 640 | top level, with a dummy tap load on `u1`, `u2`, `u4`, `u5`, `u6` |
+| `mdll` | `circuits/mdll.sp` | 656 | top level, with a dummy tap load on `u1`, `u2`, `u4`, `u5`, `u6` |
 
 Every local net carries `cwire` (0.15 fF) times `wscale`. Resistors and capacitors are ideal and
 scale with the corner's `rscale` and `cscale`. The sizing tables in `sizing/tables/` come from

@@ -37,6 +37,10 @@ it to 0 to 4 ps. The first such flag hung a 3-fin inverter on each flop output i
 window gates, which changed the pump's switch glitch at power-up enough to move the realignment run's
 held `vc` by 32 µV and the injection memory at tt from +0.084 to +0.104 ps/ps, over its 0.1 limit. The
 former window gates now stay as dummy loads, with a 1-fin first stage, and the memory is +0.085 again.
+A threshold of 11.5 ps at ff then made the logic drop lock
+during a 1 % reference step at 0.7 times the calibrated trim, because the lock monitor's 8 flagged
+cycles were sized for a 20 ps window. Two more inverter stages lift the threshold to 21.5 ps at ff,
+and 55.5 to 62.5 ps at ss, since every gate delay in the path is 2.6 to 2.8 times longer there.
 Trap integration stopped the flag runs at ff on a too-small step at an input edge, so they use Gear.
 
 **Slow reference edge.** `ref` had an 18 ps edge at ss behind an output pass gate. The pass gate now

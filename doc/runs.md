@@ -1158,20 +1158,20 @@ with one error a reference cycle (`u7` less `ref_pd`) of 0, 0, 0, +100, 0, +5, 0
 
 All 13 cycles within 5 ps left a flag high at every corner, and the ladder stopped at its first 70 ps
 error, which did not raise its own flag alone. With each flag sampled while both flops are set, none of
-the 13 leaves a flag high, and the ladders, each stepping down from a 70 ps error of its own sign, give
+the 13 leaves a flag high, and the ladders, each stepping down from an 85 ps error of its own sign, give
 these thresholds (`signoff sim` of the landed detector, schematic):
 
 | Corner | Late | Early |
 |---|---|---|
-| tt | 18.5 ps | 19.5 ps |
-| ss | 31.5 ps | 33.5 ps |
-| ff | 11.5 ps | 11.5 ps |
+| tt | 33.5 ps | 34.5 ps |
+| ss | 55.5 ps | 62.5 ps |
+| ff | 21.5 ps | 22.5 ps |
 
-The same deck at a 0.6 ns reference period was also run with each rung of a 2 ps ladder after a 70 ps
-late error and, separately, after a zero error. The late flag first stayed high at 20 ps after either
-at tt, at 32 ps after a large error and 36 ps after a zero one at ss, and at 12 and 14 ps at ff, so the
-flag holds up to 4 ps of hysteresis. Earlier samplers kept 2 to 8 ps (doc/failures.md). The script
-that made those runs was not kept, so they can't be repeated on the present tree.
+The same deck at a 0.6 ns reference period was also run with each rung of a 2 ps ladder after an 85 ps
+late error and, separately, after a zero error. The late flag first stayed high at 34 ps after a large
+error and 36 ps after a zero one at tt, at 56 and 60 ps at ss, and at 22 and 24 ps at ff, so the flag
+holds up to 4 ps of hysteresis. Earlier samplers kept 2 to 8 ps (doc/failures.md). The script that made
+those runs was not kept, so they can't be repeated on the present tree.
 
 The first landed sampler loaded each flop output with one 3-fin inverter in place of the former window
 gates. That changed how the pump's switches glitch when the whole deck powers up, and the realignment
@@ -1179,3 +1179,14 @@ run at tt then held `vc` 32 µV lower and gave an injection memory of +0.104 ps/
 former detector, limit 0.1). With the former window gates kept as dummy loads and a 1-fin first stage,
 the same run gives +0.085 ps/ps (realignment runs of the model bench's script at band 3 and 0.3359 V,
 tt, schematic).
+
+A sampler whose threshold was 11.5 ps at ff passed every other check, but around the model bench's ff
+plant with those thresholds the logic's reference-step case lost lock at 0.7 times the calibrated trim
+in both modes and after steps of either sign (4 failed checks). A 1 % step leaves about 40 ps a cycle at
+first, and the lock monitor drops lock on a flag held for 8 cycles. With the plant's thresholds set to
+14, 17 and 20 ps the same case failed 2, 1 and 0 checks, so two more inverter stages lift the threshold
+to 21.5 ps at ff. Around the model bench's plants from the runs of this
+work, with their flag thresholds set to the present ones, the logic's cases fail 0 checks at tt, 8 at
+ss (`cannot_reach`, listed in signoff/pending) and 0 at ff, and the nominal plant's logic bench fails
+none.
+
