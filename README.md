@@ -40,8 +40,7 @@ simulations in ngspice. Nothing is drawn yet.
 Each figure names the run that made it. "Schematic" means the transistor netlists of `circuits/`
 with estimated wire loads, simulated in ngspice on the kit's models. "Model" means the phase-domain
 model with parameters from schematic block runs at the same corner. The CI run is the clean-clone
-run of commit 5c2ec86, whose circuits and benches are those of this commit; every worst figure that it
-shares with the run of commit 112ad42 came out the same.
+run of commit 2e01fda, whose circuits and benches are those of this commit.
 
 | Row | Limit | Worst figure | Where | Run, source |
 |---|---|---|---|---|
@@ -52,30 +51,33 @@ shares with the run of commit 112ad42 came out the same.
 | `band_high_margin` (project) | at least 4.41 GHz | 8.488 GHz | ss, 125 °C | `bands`, CI run, schematic |
 | `ring_gain_ratio` (project) | at most 1.5 | 1.396 | ff, 125 °C | `bands`, CI run, schematic |
 | `edge_band_margin` (project) | at least 1 | 1 | ss, -40 °C | `bands`, CI run, schematic |
-| `lock_typical` | at most 1 ps | 0.287 ps | tt | `loop` settling run, CI run, schematic with behavioural ring and counter |
-| `lock` | at most 1 ps | 0.287 ps | tt (ss 0.120, ff 0.013) | `loop` settling run, as above |
+| `lock_typical` | at most 1 ps | 0.077 ps | tt | `loop` settling run, CI run, schematic with behavioural ring and counter |
+| `lock` | at most 1 ps | 0.168 ps | ss (tt 0.077, ff 0.013) | `loop` settling run, as above |
 | `hold_typical` | 0 | 1, not met | tt | `loop` transistor run, accepted (pre-step spread 0.162 ps), CI run, schematic |
 | `hold` | 0 | 1, not met | tt and ff (ss 0) | `loop` transistor runs, all accepted (spread 0.162, 0.152 and 0.090 ps) |
-| `model_agreement` | at most 20 % | 178.7 %, not met | ff (tt 80.05, ss 59.39) | `loop` transistor runs against the `model` bench's plant, CI run |
+| `model_agreement` | at most 20 % | 180.3 %, not met | ff (tt 80.68, ss 60.79) | `loop` transistor runs against the `model` bench's plant, CI run |
 | `power` | at most 8 mW | 5.99 mW | tt | `loop` transistor run, accepted, CI run, schematic |
-| `injection_memory` (project) | -0.1 to 0.1 ps/ps | +0.085 | tt (ss -0.078, ff +0.071) | realignment run of the `loop` bench, CI run, schematic |
-| `period_spread` (project) | at most 0.2 ps | 6.99 ps, not met | ff (tt 4.84, ss 4.25) | `loop` transistor run's `p0` edges, CI run, schematic |
-| `edge_spur_dbc` (project, stretch) | at most -40 dBc | -26.9 dBc, not met | ff (tt -31.5, ss -36.2) | `loop` transistor run's `p0` edges, CI run, schematic |
-| `detector_stuck_up` (project) | at most -15 ps | -31.78 ps | ff | `detector`, CI run, schematic |
-| `offset_systematic` (project) | -1 to 1 ps | +1.98 ps, not met | ss (tt -1.58, ff -1.90) | `spe` nominal comparisons, CI run, schematic |
-| `detector_pump_offset` (project) | -1 to 1 ps | -0.80 ps | ff (tt -0.77, ss -0.45) | `spe` nominal comparisons, CI run, schematic |
-| `static_phase_error` | at most 4 ps | 38.45 ps, not met | ff, seed 3 (tt 30.20, ss 26.87; nominal +1.33, -1.77, +1.70) | `spe`, seeds 1 to 5, CI run, schematic |
+| `injection_memory` (project) | -0.1 to 0.1 ps/ps | +0.086 | tt (ss -0.075, ff +0.071) | realignment run of the `loop` bench, CI run, schematic |
+| `period_spread` (project) | at most 0.2 ps | 6.96 ps, not met | ff (tt 4.83, ss 4.25) | `loop` transistor run's `p0` edges, CI run, schematic |
+| `edge_spur_dbc` (project, stretch) | at most -40 dBc | -27.0 dBc, not met | ff (tt -31.7, ss -36.3) | `loop` transistor run's `p0` edges, CI run, schematic |
+| `detector_stuck_up` (project) | at most -15 ps | -31.77 ps | ff (tt -32.24, ss -32.55) | `detector`, CI run, schematic |
+| `flags_clear` (project) | 0 | 0 | tt, ss and ff | `detector` flag run, CI run, schematic |
+| `flag_threshold_late` (project) | 20 to 70 ps | 21.5 ps | ff (tt 33.5, ss 55.5) | `detector` ladders, CI run, schematic |
+| `flag_threshold_early` (project) | 20 to 70 ps | 22.5 ps | ff (tt 34.5, ss 62.5) | `detector` ladders, CI run, schematic |
+| `offset_systematic` (project) | -1 to 1 ps | +2.02 ps, not met | ss (tt -1.47, ff -1.85) | `spe` nominal comparisons, CI run, schematic |
+| `detector_pump_offset` (project) | -1 to 1 ps | -0.75 ps | ff (tt -0.68, ss -0.38) | `spe` nominal comparisons, CI run, schematic |
+| `static_phase_error` | at most 4 ps | 42.28 ps, not met | ff, seed 5 (tt 27.47, ss 20.37, both seed 5; nominal +1.24, -1.83, +1.64) | `spe`, seeds 1 to 5, CI run, schematic |
 | `phase_spacing` | at most 3 ps | 15.46 ps, not met | tt, N = 12, seed 4 (ss 5.82 seed 4, ff 15.11 seed 5) | `phases`, seeds 1 to 5, CI run, schematic |
 | `spacing_nominal` (project) | at most 1 ps | 13.84 ps, not met | tt, N = 12 (ss 4.30, ff 13.46) | `phases` nominal run, CI run, schematic |
 | `spacing_nominal_quiet` (project) | at most 1 ps | 1.616 ps, not met | ss, N = 16 (tt 0.677, ff 0.826) | `spacing`, CI run, schematic |
 | `spacing_steady` (project) | at most 0.5 ps | 0.190 ps | ss, N = 16 (tt 0.076, ff 0.046) | `spacing`, CI run, schematic |
 | `sel_end_extra_edges` (project) | 0 | 0 | tt, ss and ff | `sel_end`, CI run, schematic |
 | `sel_end_dn_pulses` (project) | at least 1 | 1 | tt, ss and ff | `sel_end`, CI run, schematic |
-| `jtf_bandwidth` | 6 to 12 MHz | 6.87 MHz | ss (tt 7.96, ff 8.08) | `model`, CI run, model with the measured injection memory, tracking loop (note below) |
+| `jtf_bandwidth` | 6 to 12 MHz | 7.00 MHz | ss (tt 8.09, ff 8.18) | `model`, CI run, model with the measured injection memory, tracking loop (note below) |
 | `jtf_peaking` | at most 1 dB | 0 dB | tt, ss and ff | `model`, as above, tracking loop (note below) |
-| `jitter` | at most 4 ps | 0.866 ps, an estimate | ff (tt 0.810, ss 0.760) | `model`, CI run, model from `.noise` and impulse sensitivity, with the measured injection memory |
-| `lock_time` | at most 2 µs | 1.624 µs | ss (tt and ff 1.612) | `model`, CI run, model with the logic |
-| `reference_spur` (stretch) | at most -40 dBc | -52.53 dBc | ff (tt -55.62, ss -55.17) | `model`, CI run, model |
+| `jitter` | at most 4 ps | 0.868 ps, an estimate | ff (tt 0.813, ss 0.762) | `model`, CI run, model from `.noise` and impulse sensitivity, with the measured injection memory |
+| `lock_time` | at most 2 µs | 1.608 µs | ff (tt 1.600, ss 1.592) | `model`, CI run, model with the logic |
+| `reference_spur` (stretch) | at most -40 dBc | -53.99 dBc | ss (tt -57.80, ff -54.12) | `model`, CI run, model |
 | `logic_case_failures` (project) | 0 | 8 at ss, not met | tt and ff 0 | `model`, CI run, the logic's cases around each corner's plant |
 | `logic_failures` | 0 | 0 | | `logic`, CI run, model |
 | `logic_cases` | at least 7 | 11 | | `logic`, CI run, model |
@@ -90,9 +92,9 @@ the swapped Gray bits fail `logic_failures`, and stage 1 without its dummy multi
 
 The start-up sequence on each corner's plant sets the pump to 72 (tt), 100 (ss) and 39 (ff) units of
 0.16 µA, all in range 0, in bands 3, 3 and 2, and the `loop` bench runs with that trim. In lock at
-4.0 GHz the settled detector error is +0.51 ps at tt, +0.68 ps at ss and +1.47 ps at ff (settling run).
-The transistor runs start 0.00, -0.35 and +0.01 ps from it, and their three judged cycles spread
-0.16, 0.15 and 0.09 ps, so every corner's run is accepted. The period that holds the reference's
+4.0 GHz the settled detector error is +0.59 ps at tt, +0.73 ps at ss and +1.60 ps at ff (settling run).
+The transistor runs start +0.02, -0.34 and -0.02 ps from it, and their three judged cycles spread
+0.19, 0.16 and 0.11 ps, so every corner's run is accepted. The period that holds the reference's
 falling edge is about 4 ps short, so the free output periods spread 4.8, 4.3 and 7.0 ps from their
 median. After the 20 ps reference step the transistor loop answers with less than the model at tt,
 rings at ss, and lags it by a cycle at ff, so the model's agreement is missed at every corner.
@@ -101,9 +103,9 @@ does not carry (`signoff/pending`, `model_agreement`).
 
 | Corner | Power (mW) | Ring gain at lock (GHz/V) | Jitter: ring | reference | pump, filter, bias | total (ps) |
 |---|---|---|---|---|---|---|
-| tt | 5.99 | 23.5 | 0.475 | 0.049 | 0.655 | 0.810 |
-| ss | 5.54 | 18.6 | 0.460 | 0.102 | 0.596 | 0.760 |
-| ff | 6.50 | 31.5 | 0.518 | 0.030 | 0.693 | 0.866 |
+| tt | 5.99 | 23.5 | 0.475 | 0.049 | 0.657 | 0.813 |
+| ss | 5.54 | 18.6 | 0.460 | 0.102 | 0.599 | 0.762 |
+| ff | 6.50 | 31.5 | 0.518 | 0.030 | 0.696 | 0.868 |
 
 Power is the `loop` transistor runs', the ring gain the `model` bench's curve fit at the lock point and
 the jitter the `model` bench's, all from the CI run.
@@ -121,9 +123,9 @@ Phase spacing misses before any mismatch. In the output cycle that ends with the
 rises while `p4` is still rising, so for N = 12 `ck180` comes about 13.8 ps late at tt and ff, and
 the period that holds the reference's falling edge is 4 to 6 ps short. Over 20 seeds
 (`make mismatch`) the worst error is 18.0 ps (tt), 9.1 ps (ss) and 16.6 ps (ff), and mismatch alone
-gives up to 4.6 ps of steady spacing error at 3.0 GHz. The static phase error is 1.3 to 1.8 ps
-without mismatch, but the pump's replica amplifier has a 4-fin input pair, and its offset moves the
-pump's zero by up to 38 ps over five seeds (doc/runs.md).
+gives up to 4.6 ps of steady spacing error at 3.0 GHz. The static phase error is 1.2 to 1.8 ps
+without mismatch, but the pump's replica amplifier has a 4-fin input pair, and with mismatch the static
+phase error reaches 42 ps over five seeds in the CI run (doc/runs.md).
 
 The tuning curves of the redrawn ring at tt (`make curves`, commit 342dd93, schematic):
 
@@ -304,31 +306,33 @@ pump settling and three comparisons, and `worst_ps` is the largest magnitude ove
 
 ## Simulation cost
 
-Every row comes from the clean-clone CI run of commit 5c2ec86, made with nothing else running on the
-machine. It took 56 minutes of wall time on eight cores, with the benches running at once (the spec
-2181 s and the faults 843 s). Each bench says its own CPU (its process and its simulators) when it
-ends, and the table takes those figures. No bench shares a run with another, so the `loop` bench makes
-every block run of the `model` bench again.
+Every row comes from the clean-clone CI run of commit 2e01fda, with nothing else started on the
+machine. It took 96 minutes of wall time on eight cores, with the benches running at once (the spec
+4034 s and the faults 1680 s). Each bench says its own CPU (its process and its simulators) when it
+ends, and the table takes those figures. Benches that this run shares unchanged with the run of
+commit 5c2ec86 (`phases`, `spacing`, `bands`) took 1.3 to 1.6 times the CPU that they took there, so
+the machine ran slower in this run, and the table is high by about that much. No bench shares a run
+with another, so the `loop` bench makes every block run of the `model` bench again.
 
 | Bench | Transistors | Time points | CPU a corner (tt, ss, ff) | µs per device-step |
 |---|---|---|---|---|
-| `loop`, with the `model` bench's block runs | 20 to 568 a run | | 20.43, 16.19, 26.23 min | |
-| `model`, with the logic's cases | 20 to 568 a run | | 7.68, 6.30, 8.81 min | |
-| `phases`, nominal and seeds 1 to 5 in both modes | 571 a held run | about 5,200 a held run | 15.30, 15.43, 15.91 min | 15 to 22 |
-| `spe`, nominal and seeds 1 to 5 | 418 a run | 880 to 900 a comparison | 6.33, 5.06, 8.34 min | 20 to 21 |
-| `spacing` (2 ps step) | 571 a held run | about 2,600 a held run | 2.60, 2.36, 2.38 min | |
-| `bands` (-40 and 125 °C) | 212 a run | | 3.73, 4.24, 5.79 min | |
-| `sel_end` | 708 a run | | 1.19, 1.21, 1.42 min | |
-| `detector` | 146 (pfd and cp) | | 0.87, 0.76, 0.76 min | |
-| `logic` (no corners) | | | 0.82 min | |
+| `loop`, with the `model` bench's block runs | 20 to 660 a run | | 35.18, 31.50, 49.06 min | |
+| `model`, with the logic's cases | 20 to 660 a run | | 15.07, 12.76, 17.86 min | |
+| `phases`, nominal and seeds 1 to 5 in both modes | 571 a held run | about 5,200 a held run | 23.46, 23.76, 24.33 min | |
+| `spe`, nominal and seeds 1 to 5 | 510 a run | 880 to 900 a comparison | 12.89, 9.73, 15.67 min | |
+| `spacing` (2 ps step) | 571 a held run | about 2,600 a held run | 4.11, 3.81, 4.19 min | |
+| `bands` (-40 and 125 °C) | 212 a run | | 5.16, 5.45, 8.01 min | |
+| `sel_end` | 800 a run | | 2.27, 2.32, 2.47 min | |
+| `detector`, UP left on, the flag run and two ladders | 244 and 275 a run | | 4.83, 4.31, 4.87 min | |
+| `logic` (no corners) | | | 1.38 min | |
 
-The faults rerun `model` at every corner in a patched copy (7.02, 5.81 and 8.21 minutes), `spacing`
-at every corner (2.46, 2.23 and 2.15) and `logic` once (0.81). The whole `signoff run` came to about
-209 CPU-minutes: `loop` 62.9, `phases` 46.6, `model` 22.8 and its fault 21.0, `spe` 19.7, `bands`
-13.8, `spacing` 7.3 and its fault 6.8, `sel_end` 3.8, `detector` 2.4 and `logic` with its fault 1.6.
-That is over the plan's 160 CPU-minutes, and the mismatch benches with their fault take 80.5 against
-their 40, so `signoff/pending` lists it (`cpu-budget`). At this rate a two-core machine would need
-about 105 minutes for the sign-off alone.
+The faults rerun `model` at every corner in a patched copy (13.90, 11.53 and 16.42 minutes),
+`spacing` at every corner (3.71, 3.32 and 3.28) and `logic` once (1.43). The whole `signoff run` came
+to about 378 CPU-minutes: `loop` 115.7, `phases` 71.6, `model` 45.7 and its fault 41.9, `spe` 38.3,
+`bands` 18.6, `detector` 14.0, `spacing` 12.1 and its fault 10.3, `sel_end` 7.1 and `logic` with its
+fault 2.8. That is over the plan's 160 CPU-minutes even at the rates of the run of 5c2ec86 (about 230
+CPU-minutes, an estimate), so `signoff/pending` lists it (`cpu-budget`). A two-core machine would need well over the
+120 minutes that CI may take.
 
 ## Repository
 

@@ -20,8 +20,7 @@ phase-domain model, not with the transistor loop.
 
 ## Measured performance
 
-Figures come from the clean-clone CI run of commit 5c2ec86 (`signoff run signoff/mdll.toml`), whose
-worst figures on the rows it shares with the run of commit 112ad42 came out the same.
+Figures come from the clean-clone CI run of commit 2e01fda (`signoff run signoff/mdll.toml`).
 "Schematic" rows are transistor simulations in ngspice, "model" rows come from the phase-domain model
 with parameters from schematic block runs at the same corner.
 
@@ -32,26 +31,28 @@ with parameters from schematic block runs at the same corner.
 | Ring gain ratio between `vlo` and `vhi`, worst band | 1.31 | 1.19 | 1.40 | at most 1.5 | bands, schematic |
 | Band and lock point at 4.0 GHz | 3, 0.336 V | 3, 0.329 V | 2, 0.318 V | 0.20 to 0.45 V | model bench's curve runs, schematic |
 | Pump trim in 0.16 µA units, set by the start-up sequence | 72 | 100 | 39 | 1 to 254 | model |
-| Lock residual, last ten cycles | 0.287 ps | 0.120 ps | 0.013 ps | at most 1 ps | loop settling run, schematic with behavioural ring and counter |
-| Settled detector error | +0.51 ps | +0.68 ps | +1.47 ps | | loop settling run, as above |
-| Injection memory, four cycles | +0.085 | -0.078 | +0.071 | -0.1 to 0.1 (project) | loop realignment run, schematic |
-| Transistor run, spread of the three judged cycles before the step | 0.16 ps | 0.15 ps | 0.09 ps | at most 0.2 ps, else refused | loop transistor run, schematic |
+| Lock residual, last ten cycles | 0.077 ps | 0.168 ps | 0.013 ps | at most 1 ps | loop settling run, schematic with behavioural ring and counter |
+| Settled detector error | +0.59 ps | +0.73 ps | +1.60 ps | | loop settling run, as above |
+| Injection memory, four cycles | +0.086 | -0.075 | +0.071 | -0.1 to 0.1 (project) | loop realignment run, schematic |
+| Transistor run, spread of the three judged cycles before the step | 0.19 ps | 0.16 ps | 0.11 ps | at most 0.2 ps, else refused | loop transistor run, schematic |
 | Bad cycles after a 20 ps reference step | 1 | 0 | 1 | 0 | loop transistor run, schematic |
-| Model against transistors after the step | 80.1 % | 59.4 % | 178.7 % | at most 20 % | loop transistor run and model |
-| Systematic offset at the ring | -1.58 ps | +1.98 ps | -1.90 ps | -1 to 1 ps (project) | spe nominal comparisons, schematic |
-| Static phase error without mismatch (injected less free interval) | +1.33 ps | -1.77 ps | +1.70 ps | | spe, schematic |
-| Static phase error, worst of seeds 1 to 5 | 30.20 ps | 26.87 ps | 38.45 ps | at most 4 ps | spe, schematic |
+| Model against transistors after the step | 80.7 % | 60.8 % | 180.3 % | at most 20 % | loop transistor run and model |
+| Systematic offset at the ring | -1.47 ps | +2.02 ps | -1.85 ps | -1 to 1 ps (project) | spe nominal comparisons, schematic |
+| Static phase error without mismatch (injected less free interval) | +1.24 ps | -1.83 ps | +1.64 ps | | spe, schematic |
+| Static phase error, worst of seeds 1 to 5 (seed 5 at each corner) | 27.47 ps | 20.37 ps | 42.28 ps | at most 4 ps | spe, schematic |
 | Phase spacing error without mismatch, 4.0 / 3.0 GHz | 4.73 / 13.84 ps | 4.27 / 4.30 ps | 6.45 / 13.46 ps | at most 1 ps (project) | phases, schematic |
 | Phase spacing error, worst of seeds 1 to 5 | 15.46 ps | 5.82 ps | 15.11 ps | at most 3 ps | phases, schematic |
 | Steady phase spacing without mismatch | 0.08 ps | 0.19 ps | 0.05 ps | at most 0.5 ps (project) | spacing, schematic |
 | Supply power in lock at 4.0 GHz | 5.99 mW | 5.54 mW | 6.50 mW | at most 8 mW at tt | loop transistor run, schematic |
-| Free output period spread in lock | 4.84 ps | 4.25 ps | 6.99 ps | at most 0.2 ps (project) | loop transistor run, schematic |
-| Reference spur from the `p0` edges | -31.5 dBc | -36.2 dBc | -26.9 dBc | at most -40 dBc (stretch) | loop transistor run, schematic |
-| Reference spur, model | -55.6 dBc | -55.2 dBc | -52.5 dBc | at most -40 dBc (stretch) | model |
-| Jitter-transfer bandwidth, tracking loop (note below) | 7.96 MHz | 6.87 MHz | 8.08 MHz | 6 to 12 MHz | model with the measured injection memory |
+| Free output period spread in lock | 4.83 ps | 4.25 ps | 6.96 ps | at most 0.2 ps (project) | loop transistor run, schematic |
+| Reference spur from the `p0` edges | -31.7 dBc | -36.3 dBc | -27.0 dBc | at most -40 dBc (stretch) | loop transistor run, schematic |
+| Reference spur, model | -57.8 dBc | -54.0 dBc | -54.1 dBc | at most -40 dBc (stretch) | model |
+| Jitter-transfer bandwidth, tracking loop (note below) | 8.09 MHz | 7.00 MHz | 8.18 MHz | 6 to 12 MHz | model with the measured injection memory |
 | Jitter peaking, tracking loop (note below) | 0 dB | 0 dB | 0 dB | at most 1 dB | model, as above |
 | Random jitter, 10 kHz to 125 MHz | 0.81 ps | 0.76 ps | 0.87 ps | at most 4 ps | model estimate, as above |
-| Lock time from cold start | 1.612 µs | 1.624 µs | 1.612 µs | at most 2 µs | model with the logic, as above |
+| Lock time from cold start | 1.600 µs | 1.592 µs | 1.608 µs | at most 2 µs | model with the logic, as above |
+| Window flag threshold, late / early | 33.5 / 34.5 ps | 55.5 / 62.5 ps | 21.5 / 22.5 ps | 20 to 70 ps (project) | detector ladders, schematic |
+| Small-error cycles that leave a flag high | 0 | 0 | 0 | 0 (project) | detector flag run, schematic |
 
 The jitter-transfer rows give the frequency-tracking loop, from the reference's phase to the phase
 that the ring accumulates between injections. From the reference to the outputs the transfer is
@@ -117,7 +118,7 @@ The reference mirror's device `Nref` in `circuits/cp.sp` sets the unit.
   a reference spur of -27 to -36 dBc at the ring.
 - The select hand-over delays `ck180` by up to 14 ps in the output cycle before each injection at
   3.0 GHz, and with mismatch the phases lie up to 18 ps from ideal spacing over 20 seeds, against 3 ps.
-- The pump's replica amplifier offset moves the static phase error by up to 38 ps with mismatch,
+- The pump's replica amplifier offset moves the static phase error by up to 42 ps with mismatch,
   against 4 ps.
 - With every band at 0.3 of its frequency, the ss plant still reaches 4.0 GHz inside the `vc`
   window, so the logic's case for a ring that cannot reach its target does not end in `cal_fail` at ss.
