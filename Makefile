@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/mdll.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff demo tables bands loop loop-full model logic clean dr1 dr2 dr5 curves injection wires mismatch
+.PHONY: test unit signoff demo tables bands loop loop-full model tracking logic clean dr1 dr2 dr5 curves injection wires mismatch
 
 test: unit signoff
 
@@ -24,7 +24,7 @@ demo:
 tables:
 	$(PYTHON) sizing/make_tables.py
 
-bands loop model:
+bands loop model tracking:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # Whole 45-cycle transistor loop, about an hour a corner

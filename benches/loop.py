@@ -165,11 +165,9 @@ def main():
     seconds = {}
     say(f"loop: corner {corner.name}, {corner.vdd} V, {corner.temp} C")
 
-    # Measure the plant and run the model, as the model bench does
-    measured = model_bench.measure(corner)
+    # Measure the plant as the model bench does, without its noise runs, which no loop figure uses
+    measured = model_bench.measure(corner, noise=False)
     seconds["model bench's block runs, realignment run included"] = measured.bench.cpu
-    for name, value in model_bench.figures(measured).items():
-        say(f"loop: model: {name} = {value}")
     curve, realigned, params = measured.rings["fit"], measured.realigned, measured.params
     print(f"injection_memory = {realigned.memory:.4f}")
 

@@ -791,8 +791,10 @@ def logic_cases(params, folder, script):
     return lock_us, failures
 
 
-def measure(corner):
-    """Every block run at the corner, and the plant built from them."""
+def measure(corner, noise=True, memory=True):
+    """Every block run at the corner, and the plant built from them. Without noise the noise runs are left
+    out, and pump, ring and reference are None. Without memory the realignment run is left out, realigned
+    is None and the plant has no injection memory."""
     bench = Bench(corner)
     say(f"model bench at {corner.name}: block runs")
 
@@ -811,24 +813,32 @@ def measure(corner):
     detector |= {"flag_late": late_ps * 1e-12, "flag_early": early_ps * 1e-12}
     say(f"  window flags: late {late_ps:.1f} ps, early {early_ps:.1f} ps, each after a {flag_bench.FLAG_LARGE} ps error "
         f"({seconds:.1f} s CPU)")
+    params, vc_lock = plant_params(corner, small, rings, detector, 0.0)
+
+    # Measure the injection's memory on the whole transistor deck realigned at the lock point
+    realigned = None
+    if memory:
+        realigned = realign.realignment(corner, types.SimpleNamespace(band=rings["band"], vc=rings["lock"]))
+        bench.cpu += realigned.seconds
+        params = dataclasses.replace(params, injection_memory=realigned.memory)
+        say(f"  injection memory {realigned.memory:+.4f} ps/ps summed over four cycles, lags "
+            f"{', '.join(f'{lag:+.3f}' for lag in realigned.kernel)}")
+    params.to_json(corner.folder / "plant_blocks.json")
+    say(f"  plant: band {rings['band']} locks at {vc_lock:.4f} V with {params.gain(rings['band'], vc_lock) / 1e9:.2f} GHz/V "
+        f"(the curve runs' fit: {rings['lock']:.4f} V, {rings['gain'] / 1e9:.2f} GHz/V)")
+
+    if not noise:
+        say(f"  block runs without the noise runs: {bench.cpu:.1f} s CPU")
+        return types.SimpleNamespace(corner=corner, bench=bench, small=small, rings=rings, detector=detector, pump=None,
+                                     ring=None, reference=None, params=params, vc_lock=vc_lock, realigned=realigned)
+
+    # scale the pump's noise to the current that the detector run delivered, as a mirror's noise goes with its current
     pump = bench.pump_noise(small["levels"][1], settled, bias_current)
-    # scale the noise to the current that the detector run delivered, as a mirror's noise goes with its current
     ratio = detector["late"] / pump["up"]
     if abs(ratio - 1) > 0.25:
         say(f"  note: the up source gives {pump['up'] * 1e6:.1f} uA at its operating point against "
             f"{detector['late'] * 1e6:.1f} uA in the detector run, so its noise is scaled by {ratio:.2f}")
     pump["density"] = pump["density"] * ratio
-    params, vc_lock = plant_params(corner, small, rings, detector, 0.0)
-
-    # Measure the injection's memory on the whole transistor deck realigned at the lock point
-    realigned = realign.realignment(corner, types.SimpleNamespace(band=rings["band"], vc=rings["lock"]))
-    bench.cpu += realigned.seconds
-    params = dataclasses.replace(params, injection_memory=realigned.memory)
-    say(f"  injection memory {realigned.memory:+.4f} ps/ps summed over four cycles, lags "
-        f"{', '.join(f'{lag:+.3f}' for lag in realigned.kernel)}")
-    params.to_json(corner.folder / "plant_blocks.json")
-    say(f"  plant: band {rings['band']} locks at {vc_lock:.4f} V with {params.gain(rings['band'], vc_lock) / 1e9:.2f} GHz/V "
-        f"(the curve runs' fit: {rings['lock']:.4f} V, {rings['gain'] / 1e9:.2f} GHz/V)")
 
     # kick each node with a small share of the charge it swings, I / (8 f) from the supply current
     (low, drawn_low), (high, drawn_high) = sorted(rings["supply"].items())

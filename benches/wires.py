@@ -21,7 +21,7 @@ RUNS = "build/wires"
 TABLE = "doc/wire_loads.md"
 SCALES = ("1", "2")
 # The phase-domain model's benches; every other bench simulates the schematic
-MODEL_BENCHES = ("model", "logic")
+MODEL_BENCHES = ("model", "tracking", "logic")
 COLUMNS = ["Row", "Corner", "Temp (°C)", "Min", "Max", "Unit", "wscale 1", "wscale 2",
            "Margin at 1", "Margin at 2", "Margin change", "Notes"]
 

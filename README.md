@@ -75,6 +75,7 @@ run of commit 2e01fda, whose circuits and benches are those of this commit.
 | `sel_end_dn_pulses` (project) | at least 1 | 1 | tt, ss and ff | `sel_end`, CI run, schematic |
 | `jtf_bandwidth` | 6 to 12 MHz | 7.00 MHz | ss (tt 8.09, ff 8.18) | `model`, CI run, model with the measured injection memory, tracking loop (note below) |
 | `jtf_peaking` | at most 1 dB | 0 dB | tt, ss and ff | `model`, as above, tracking loop (note below) |
+| `tracking_peaking` (project) | at most 1 dB | 0 dB | tt, ss and ff | `tracking`, `signoff sim` runs of this commit, model without the injection memory |
 | `jitter` | at most 4 ps | 0.868 ps, an estimate | ff (tt 0.813, ss 0.762) | `model`, CI run, model from `.noise` and impulse sensitivity, with the measured injection memory |
 | `lock_time` | at most 2 µs | 1.608 µs | ff (tt 1.600, ss 1.592) | `model`, CI run, model with the logic |
 | `reference_spur` (stretch) | at most -40 dBc | -53.99 dBc | ss (tt -57.80, ff -54.12) | `model`, CI run, model |
@@ -86,9 +87,11 @@ The jitter-transfer rows give the frequency-tracking loop, from the reference's 
 that the ring accumulates between injections. From the reference to the outputs the transfer is
 close to one at all offsets, so the reference's jitter reaches the outputs unfiltered.
 
-The three planted faults were caught in the CI run: the tenfold zero resistor fails `jtf_peaking`,
-the swapped Gray bits fail `logic_failures`, and stage 1 without its dummy multiplexer path fails
-`spacing_steady` (0.746, 0.775 and 0.609 ps at tt, ss and ff against 0.5 ps).
+In the CI run of commit 2e01fda the tenfold zero resistor failed `jtf_peaking`, the swapped Gray bits
+failed `logic_failures`, and stage 1 without its dummy multiplexer path failed `spacing_steady`
+(0.746, 0.775 and 0.609 ps at tt, ss and ff against 0.5 ps). The zero resistor is now planted against
+`tracking_peaking`, where `signoff sim` runs of the patched copy gave 25.13 dB at tt and 4.88 dB at ff,
+and at ss a calibrated loop with a pole outside the unit circle, whose peaking is not finite.
 
 The start-up sequence on each corner's plant sets the pump to 72 (tt), 100 (ss) and 39 (ff) units of
 0.16 µA, all in range 0, in bands 3, 3 and 2, and the `loop` bench runs with that trim. In lock at
@@ -239,10 +242,10 @@ threshold, so the flags change 80 to 165 ps after the later input edge, near the
 
 ## How the loop is verified
 
-The `loop` bench is the `model` bench's script carried on. It makes every block run of the `model`
-bench at the corner (bias ladder, filter, band search and curve, detector and pump, ring and pump
-noise, reference buffer and the realignment run), builds the same plant and runs the same model.
-It then makes four runs of its own.
+The `loop` bench is the `model` bench's script carried on. It makes the `model` bench's block runs at
+the corner (bias ladder, filter, band search and curve, detector and pump, window-flag ladders and the
+realignment run) and builds the same plant. It leaves out the noise runs and the model's figures,
+which no loop figure uses, and then makes four runs of its own.
 
 1. The calibration run places the stand-in ring's Nth edge on the transistor ring's own `u7` edges
    at the `vc` that the realignment run held.
@@ -262,6 +265,12 @@ It then makes four runs of its own.
 The realignment run holds `vc` on the filter's capacitors, never on a source, and the detector is held
 reset while it runs. No bench reads a run that another bench or an earlier run made, so the `loop`
 bench pays for the `model` bench's block runs again.
+
+The `tracking` bench makes the same block runs without the noise runs and the realignment run, so its
+plant has no injection memory. It calibrates that plant in both modes at count errors of 0 and ±2 %
+and gives the worst peaking of the tracking loop from the filter, pump and ring gain alone
+(`tracking_peaking`). The tenfold zero resistor is planted against this short bench, so that the
+fault does not rerun the realignment run and the noise runs at every corner.
 
 ## How phase spacing is measured
 
@@ -339,7 +348,7 @@ CPU-minutes, an estimate), so `signoff/pending` lists it (`cpu-budget`). A two-c
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top level `mdll.sp` |
-| `benches/` | command benches (`bands.py`, `loop.py`, `model.py`, `logic.py`, `detector.py`, `spe.py`, `sel_end.py`, and `phases.py` for both the `phases` and `spacing` benches), the realignment run of the `model` bench and its placed cycles (`realign.py`), recorded runs (`dr1.py`, `dr2.py`, `curves.py`, configured in `review.toml`), the wire-load table's generator (`wires.py`), the settling run's stand-ins in `standins/` |
+| `benches/` | command benches (`bands.py`, `loop.py`, `model.py`, `tracking.py`, `logic.py`, `detector.py`, `spe.py`, `sel_end.py`, and `phases.py` for both the `phases` and `spacing` benches), the realignment run of the `model` bench and its placed cycles (`realign.py`), recorded runs (`dr1.py`, `dr2.py`, `curves.py`, configured in `review.toml`), the wire-load table's generator (`wires.py`), the settling run's stand-ins in `standins/` |
 | `model/` | phase-domain model: the plant the logic closes its loops around, the cycle model, noise and parameter extraction |
 | `logic/` | SystemVerilog logic at the reference rate, and its cocotb testbench in `tb/` |
 | `measure/` | waveform measurements used by the benches |

@@ -92,6 +92,16 @@ and the band measurement refused a stopped ring's 0 Hz lower end as a unit error
 clean-clone CI run of commit 7bdd31a. The bench now prints the figures as they come, and a lower end
 of exactly 0 is accepted as a stopped ring (`tests/test_bands.py`).
 
+**CI over its time.** The window-flag latches nearly doubled the detector (244 transistors with the
+pump, from 146), and every run that holds it grew with it (the realignment run from 320 to 410 s
+CPU at tt on a quiet machine, the detector and pump run from 43 to 74 s). The flag ladders added
+65 s a corner to each of the `model`, `loop` and resistor-fault runs. The clean-clone CI of commit
+2e01fda then came to about 378 CPU-minutes, and CI on a smaller machine did not end within its
+120 minutes. The `loop` bench now leaves out the `model` bench's noise runs and figures, which no
+loop figure uses (about 3 CPU-minutes a corner), and the tenfold zero resistor is planted against
+the new `tracking` bench, which leaves out the realignment run as well (3.5 against 13.8 CPU-minutes
+a corner at tt).
+
 ## Static offset
 
 **Pump offset from source switching.** The loop settled with the detector error at +5.1 ps (tt),
