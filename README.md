@@ -40,7 +40,7 @@ simulations in ngspice. Nothing is drawn yet.
 Each figure names the run that made it. "Schematic" means the transistor netlists of `circuits/`
 with estimated wire loads, simulated in ngspice on the kit's models. "Model" means the phase-domain
 model with parameters from schematic block runs at the same corner. The CI run is the clean-clone
-run of commit 2e01fda, whose circuits and benches are those of this commit.
+run of commit d6a2664, whose circuits and benches are those of this commit.
 
 | Row | Limit | Worst figure | Where | Run, source |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ run of commit 2e01fda, whose circuits and benches are those of this commit.
 | `sel_end_dn_pulses` (project) | at least 1 | 1 | tt, ss and ff | `sel_end`, CI run, schematic |
 | `jtf_bandwidth` | 6 to 12 MHz | 7.00 MHz | ss (tt 8.09, ff 8.18) | `model`, CI run, model with the measured injection memory, tracking loop (note below) |
 | `jtf_peaking` | at most 1 dB | 0 dB | tt, ss and ff | `model`, as above, tracking loop (note below) |
-| `tracking_peaking` (project) | at most 1 dB | 0 dB | tt, ss and ff | `tracking`, `signoff sim` runs of this commit, model without the injection memory |
+| `tracking_peaking` (project) | at most 1 dB | 0 dB | tt, ss and ff | `tracking`, CI run, model without the injection memory |
 | `jitter` | at most 4 ps | 0.868 ps, an estimate | ff (tt 0.813, ss 0.762) | `model`, CI run, model from `.noise` and impulse sensitivity, with the measured injection memory |
 | `lock_time` | at most 2 µs | 1.608 µs | ff (tt 1.600, ss 1.592) | `model`, CI run, model with the logic |
 | `reference_spur` (stretch) | at most -40 dBc | -53.99 dBc | ss (tt -57.80, ff -54.12) | `model`, CI run, model |
@@ -87,11 +87,11 @@ The jitter-transfer rows give the frequency-tracking loop, from the reference's 
 that the ring accumulates between injections. From the reference to the outputs the transfer is
 close to one at all offsets, so the reference's jitter reaches the outputs unfiltered.
 
-In the CI run of commit 2e01fda the tenfold zero resistor failed `jtf_peaking`, the swapped Gray bits
-failed `logic_failures`, and stage 1 without its dummy multiplexer path failed `spacing_steady`
-(0.746, 0.775 and 0.609 ps at tt, ss and ff against 0.5 ps). The zero resistor is now planted against
-`tracking_peaking`, where `signoff sim` runs of the patched copy gave 25.13 dB at tt and 4.88 dB at ff,
-and at ss a calibrated loop with a pole outside the unit circle, whose peaking is not finite.
+The three planted faults were caught in the CI run. The tenfold zero resistor fails `tracking_peaking`
+(25.13 dB at tt and 4.88 dB at ff, and at ss a calibrated loop with a pole outside the unit circle,
+whose peaking is not finite), the swapped Gray bits fail `logic_failures`, and stage 1 without its
+dummy multiplexer path fails `spacing_steady`. In the CI run of commit 2e01fda the zero resistor was
+planted against `jtf_peaking` on the whole `model` bench, which it failed.
 
 The start-up sequence on each corner's plant sets the pump to 72 (tt), 100 (ss) and 39 (ff) units of
 0.16 µA, all in range 0, in bands 3, 3 and 2, and the `loop` bench runs with that trim. In lock at
@@ -315,33 +315,35 @@ pump settling and three comparisons, and `worst_ps` is the largest magnitude ove
 
 ## Simulation cost
 
-Every row comes from the clean-clone CI run of commit 2e01fda, with nothing else started on the
-machine. It took 96 minutes of wall time on eight cores, with the benches running at once (the spec
-4034 s and the faults 1680 s). Each bench says its own CPU (its process and its simulators) when it
-ends, and the table takes those figures. Benches that this run shares unchanged with the run of
-commit 5c2ec86 (`phases`, `spacing`, `bands`) took 1.3 to 1.6 times the CPU that they took there, so
-the machine ran slower in this run, and the table is high by about that much. No bench shares a run
-with another, so the `loop` bench makes every block run of the `model` bench again.
+Every row comes from the clean-clone CI run of commit d6a2664, with nothing else started on the
+machine. It took 61 minutes of wall time on eight cores, with the benches running at once (the spec
+3182 s and the faults 410 s). Each bench says its own CPU (its process and its simulators) when it
+ends, and the table takes those figures. CPU per step is about twice as high while the cores are
+shared as on a quiet machine. No bench shares a run with another, so the `loop` and `tracking` benches
+make the `model` bench's block runs again, the `loop` bench without the noise runs and `tracking`
+without the realignment run as well.
 
 | Bench | Transistors | Time points | CPU a corner (tt, ss, ff) | µs per device-step |
 |---|---|---|---|---|
-| `loop`, with the `model` bench's block runs | 20 to 660 a run | | 35.18, 31.50, 49.06 min | |
-| `model`, with the logic's cases | 20 to 660 a run | | 15.07, 12.76, 17.86 min | |
-| `phases`, nominal and seeds 1 to 5 in both modes | 571 a held run | about 5,200 a held run | 23.46, 23.76, 24.33 min | |
-| `spe`, nominal and seeds 1 to 5 | 510 a run | 880 to 900 a comparison | 12.89, 9.73, 15.67 min | |
-| `spacing` (2 ps step) | 571 a held run | about 2,600 a held run | 4.11, 3.81, 4.19 min | |
-| `bands` (-40 and 125 °C) | 212 a run | | 5.16, 5.45, 8.01 min | |
-| `sel_end` | 800 a run | | 2.27, 2.32, 2.47 min | |
-| `detector`, UP left on, the flag run and two ladders | 244 and 275 a run | | 4.83, 4.31, 4.87 min | |
-| `logic` (no corners) | | | 1.38 min | |
+| `loop`, with the `model` bench's block runs | 20 to 660 a run | | 26.51, 23.26, 38.28 min | |
+| `model`, with the logic's cases | 20 to 660 a run | | 12.45, 10.13, 14.21 min | |
+| `tracking` | 20 to 275 a run | | 3.70, 2.97, 4.05 min | |
+| `phases`, nominal and seeds 1 to 5 in both modes | 571 a held run | about 5,200 a held run | 18.72, 18.73, 18.91 min | |
+| `spe`, nominal and seeds 1 to 5 | 510 a run | 880 to 900 a comparison | 9.79, 7.47, 12.48 min | |
+| `spacing` (2 ps step) | 571 a held run | about 2,600 a held run | 3.17, 2.87, 3.06 min | |
+| `bands` (-40 and 125 °C) | 212 a run | | 3.98, 4.26, 6.00 min | |
+| `sel_end` | 800 a run | | 1.85, 1.88, 2.11 min | |
+| `detector`, UP left on, the flag run and two ladders | 244 and 275 a run | | 3.35, 3.18, 4.17 min | |
+| `logic` (no corners) | | | 1.26 min | |
 
-The faults rerun `model` at every corner in a patched copy (13.90, 11.53 and 16.42 minutes),
-`spacing` at every corner (3.71, 3.32 and 3.28) and `logic` once (1.43). The whole `signoff run` came
-to about 378 CPU-minutes: `loop` 115.7, `phases` 71.6, `model` 45.7 and its fault 41.9, `spe` 38.3,
-`bands` 18.6, `detector` 14.0, `spacing` 12.1 and its fault 10.3, `sel_end` 7.1 and `logic` with its
-fault 2.8. That is over the plan's 160 CPU-minutes even at the rates of the run of 5c2ec86 (about 230
-CPU-minutes, an estimate), so `signoff/pending` lists it (`cpu-budget`). A two-core machine would need well over the
-120 minutes that CI may take.
+The faults rerun `tracking` at every corner in a patched copy (3.47, 3.08 and 3.72 minutes),
+`spacing` at every corner (3.43, 3.24 and 2.94) and `logic` once (1.43). The whole `signoff run` came
+to about 285 CPU-minutes: `loop` 88.1, `phases` 56.4, `model` 36.8, `spe` 29.7, `bands` 14.2,
+`tracking` 10.7 and its fault 10.3, `detector` 10.7, `spacing` 9.1 and its fault 9.6, `sel_end` 5.8
+and `logic` with its fault 2.7. The run of commit 2e01fda came to about 378, with the resistor fault
+on the whole `model` bench (41.9) and the `loop` bench making its noise runs and figures. Both are over
+the plan's 160 CPU-minutes, so `signoff/pending` lists it (`cpu-budget`). A two-core machine would
+need close to the 120 minutes that CI may take.
 
 ## Repository
 

@@ -20,7 +20,7 @@ phase-domain model, not with the transistor loop.
 
 ## Measured performance
 
-Figures come from the clean-clone CI run of commit 2e01fda (`signoff run signoff/mdll.toml`).
+Figures come from the clean-clone CI run of commit d6a2664 (`signoff run signoff/mdll.toml`).
 "Schematic" rows are transistor simulations in ngspice, "model" rows come from the phase-domain model
 with parameters from schematic block runs at the same corner.
 

@@ -93,14 +93,16 @@ clean-clone CI run of commit 7bdd31a. The bench now prints the figures as they c
 of exactly 0 is accepted as a stopped ring (`tests/test_bands.py`).
 
 **CI over its time.** The window-flag latches nearly doubled the detector (244 transistors with the
-pump, from 146), and every run that holds it grew with it (the realignment run from 320 to 410 s
-CPU at tt on a quiet machine, the detector and pump run from 43 to 74 s). The flag ladders added
+pump, from 146), and every run that holds it grew with it (in `model` bench runs of both versions at
+tt, made here with other runs on the machine, the realignment run took 410 against 320 s of CPU and the
+detector and pump run 74 against 43 s). The flag ladders added
 65 s a corner to each of the `model`, `loop` and resistor-fault runs. The clean-clone CI of commit
 2e01fda then came to about 378 CPU-minutes, and CI on a smaller machine did not end within its
 120 minutes. The `loop` bench now leaves out the `model` bench's noise runs and figures, which no
 loop figure uses (about 3 CPU-minutes a corner), and the tenfold zero resistor is planted against
 the new `tracking` bench, which leaves out the realignment run as well (3.5 against 13.8 CPU-minutes
-a corner at tt).
+a corner at tt). The clean-clone CI of commit d6a2664 came to about 285 CPU-minutes and 61 minutes
+on eight cores, which is still over the plan's 160 (`cpu-budget` in `signoff/pending`).
 
 ## Static offset
 
