@@ -29,6 +29,9 @@ def main():
         for count_error in COUNT_ERRORS:
             band = rings["band"] if mode == 1 else None
             for bandwidth, peak, _, outcome in model_bench.transfer_case(params, mode, count_error, freqs, band, done):
+                if outcome.cal_fail or outcome.trim < 1:
+                    raise MeasureError(f"the start-up sequence's calibration failed for N = {model_bench.MODES[mode]}, "
+                                       f"count error {count_error:+.0%} (trim {outcome.trim}), so no peaking is taken")
                 say(f"tracking: N = {model_bench.MODES[mode]}, count error {count_error:+.0%}: band {outcome.band}, "
                     f"trim {outcome.trim}, {bandwidth / 1e6:.2f} MHz, peaking {peak:.3f} dB")
                 peaks.append(peak)
