@@ -269,8 +269,9 @@ bench pays for the `model` bench's block runs again.
 The `tracking` bench makes the same block runs without the noise runs and the realignment run, so its
 plant has no injection memory. It calibrates that plant in both modes at count errors of 0 and ±2 %
 and gives the worst peaking of the tracking loop from the filter, pump and ring gain alone
-(`tracking_peaking`). A case whose calibration fails stops the bench with no figure. The tenfold zero resistor is planted against this short bench, so that the
-fault does not rerun the realignment run and the noise runs at every corner.
+(`tracking_peaking`). A case whose calibration fails stops the bench with no figure. The tenfold
+zero resistor is planted against this short bench, so that the fault does not rerun the realignment
+run and the noise runs at every corner.
 
 ## How phase spacing is measured
 

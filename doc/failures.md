@@ -100,8 +100,8 @@ detector and pump run 74 against 43 s). The flag ladders added
 2e01fda then came to about 378 CPU-minutes, and CI on a smaller machine did not end within its
 120 minutes. The `loop` bench now leaves out the `model` bench's noise runs and figures, which no
 loop figure uses (about 3 CPU-minutes a corner), and the tenfold zero resistor is planted against
-the new `tracking` bench, which leaves out the realignment run as well (3.5 against 13.8 CPU-minutes
-a corner at tt). The clean-clone CI of commit d6a2664 came to about 285 CPU-minutes and 61 minutes
+the new `tracking` bench, which leaves out the realignment run as well (3.70 against 12.45
+CPU-minutes at tt in the CI run of commit d6a2664). The clean-clone CI of commit d6a2664 came to about 285 CPU-minutes and 61 minutes
 on eight cores, which is still over the plan's 160 (`cpu-budget` in `signoff/pending`).
 
 ## Static offset
